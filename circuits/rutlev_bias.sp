@@ -1,0 +1,53 @@
+* Rutlev bias: beta multiplier with cascode legs and start-up
+
+.subckt rutlev_bias VDD VSS VBN VBP VCN VCP
+
+* core
+XP1 PMID VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8.4 l=2 ad=2.436 as=2.436 pd=17.38 ps=17.38 $ 5 % wider than XP2, so a VBN unit also carries 10 uA
+XP1C VBN PCASCODE PMID VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ holds XP1 at VDD - 0.4 V
+XP2 VBP VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ VBP diode, half unit
+XN1 VBN VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ VBN diode, half unit
+XN2 PCASCODE VBN DEGEN VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 4x XN1
+XR1 DEGEN VSS VSS sky130_fd_pr__res_high_po w=0.69 l=42.8 $ 10 uA per unit at tt
+
+* cascode gate
+* RC drops PCASCODE below VBP, so XP1 and XP3 sit at VDD - 0.4 V like the summing sources. Without
+* these cascodes the core follows the supply, and VCN and VCP drift through the end of a slow ramp.
+XRCA VBP PCASCODE1 VSS sky130_fd_pr__res_high_po w=0.69 l=57
+XRCB PCASCODE1 PCASCODE2 VSS sky130_fd_pr__res_high_po w=0.69 l=57
+XRCC PCASCODE2 PCASCODE VSS sky130_fd_pr__res_high_po w=0.69 l=57
+
+* VCN leg
+XP3 PLEG VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2.5 uA
+XP3C VCN PCASCODE PLEG VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN3 VCN VCN NDROP1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half NMOS cascode
+XR2A NDROP1 NDROP2 VSS sky130_fd_pr__res_high_po w=0.69 l=65.5 $ mirror drains near 0.35 V
+XR2B NDROP2 NDROP3 VSS sky130_fd_pr__res_high_po w=0.69 l=65.5
+XR2C NDROP3 NDROP4 VSS sky130_fd_pr__res_high_po w=0.69 l=65.5
+XR2D NDROP4 NDROP5 VSS sky130_fd_pr__res_high_po w=0.69 l=65.5
+XR2E NDROP5 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=65.5
+
+* VCP leg
+XN4 NLEG VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 2.5 uA
+XN4C VCP VCN NLEG VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP4 VCP VCP PDROP1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half PMOS cascode
+XR3A VDD PDROP6 VSS sky130_fd_pr__res_high_po w=0.69 l=72.5 $ source drains near VDD - 0.4 V
+XR3B PDROP6 PDROP5 VSS sky130_fd_pr__res_high_po w=0.69 l=72.5
+XR3C PDROP5 PDROP4 VSS sky130_fd_pr__res_high_po w=0.69 l=72.5
+XR3D PDROP4 PDROP3 VSS sky130_fd_pr__res_high_po w=0.69 l=72.5
+XR3E PDROP3 PDROP2 VSS sky130_fd_pr__res_high_po w=0.69 l=72.5
+XR3F PDROP2 PDROP1 VSS sky130_fd_pr__res_high_po w=0.69 l=72.5
+
+* start-up
+XS1 SENSE VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS2 SENSE VBN PULLUP VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak
+XS3 PULLUP VBN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak
+XSU VBP SENSE VBN VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ injector
+
+* wire loads
+Cw_vbp VBP VSS 40f
+Cw_vbn VBN VSS 30f
+Cw_vcn VCN VSS 20f
+Cw_vcp VCP VSS 20f
+
+.ends

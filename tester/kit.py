@@ -1,0 +1,115 @@
+"""SKY130 model headers and ngspice runs for the project's own scripts."""
+
+import os
+import pathlib
+import subprocess
+
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVES = ("typical", "high", "low")
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set ngbehavior=hsa
+set numdgt=10
+"""
+
+
+class KitError(RuntimeError):
+    pass
+
+
+def combined_dir():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set")
+    path = pathlib.Path(root) / os.environ.get("PDK", "sky130A") / "libs.tech" / "combined"
+    if not path.is_dir():
+        raise KitError(f"no SKY130 combined models at {path}")
+    return path
+
+
+def header(process="tt", res="typical", cap="typical", temp=27.0, vdd=3.3):
+    """Model and condition lines for one corner, as the kit's combined library assembles it."""
+    if process not in PROCESSES:
+        raise KitError(f"unknown process corner {process!r}; use one of {', '.join(PROCESSES)}")
+    for name, value in (("res", res), ("cap", cap)):
+        if value not in PASSIVES:
+            raise KitError(f"unknown {name} corner {value!r}; use one of {', '.join(PASSIVES)}")
+    if (res == "typical") != (cap == "typical"):
+        raise KitError("the kit has res and cap corners only as typical pairs or high/low pairs")
+    kit = combined_dir()
+    rescap = "res_typical__cap_typical" if res == "typical" else f"res_{res}__cap_{cap}"
+    resfile = "nom" if res == "typical" else res
+    capfile = "nom" if cap == "typical" else cap
+    lines = [
+        f"* {process}, res {res}, cap {cap}, {temp} C, {vdd} V",
+        ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1",
+        f".include {kit}/continuous/parameters_fet_{process}.spice",
+        f".include {kit}/continuous/parameters_res_{resfile}.spice",
+        f".include {kit}/continuous/parameters_cap_{capfile}.spice",
+    ]
+    for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
+        lines.append(f".include {kit}/continuous/models_{part}.spice")
+    lines += [
+        f".include {kit}/corners/{process}.spice",
+        f".include {kit}/corners/{process}/specialized_cells.spice",
+        f".include {kit}/rescap/{rescap}.spice",
+        f".include {kit}/rescap/{rescap}__lin.spice",
+        f".temp {temp}",
+        f".param vdd={vdd}",
+    ]
+    for path in lines:
+        if path.startswith(".include ") and not pathlib.Path(path.split(" ", 1)[1]).is_file():
+            raise KitError(f"missing model file {path.split(' ', 1)[1]}")
+    return "\n".join(lines) + "\n"
+
+
+def run(deck, workdir, name="run.sp", timeout=1800):
+    """Run one deck in batch mode and return its output; any ngspice error raises."""
+    workdir = pathlib.Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text(SPICEINIT)
+    (workdir / name).write_text(deck)
+    try:
+        done = subprocess.run(["ngspice", "-b", name], cwd=workdir, capture_output=True,
+                              text=True, timeout=timeout)
+    except FileNotFoundError as error:
+        raise KitError("ngspice is not installed") from error
+    except subprocess.TimeoutExpired as error:
+        raise KitError(f"ngspice did not finish {name} in {timeout} s") from error
+    output = done.stdout + done.stderr
+    (workdir / (pathlib.Path(name).stem + ".log")).write_text(output)
+    if done.returncode != 0:
+        raise KitError(f"ngspice exited with {done.returncode} on {name}; see {workdir}")
+    # errors inside .control leave the exit code at 0; failed measures are the caller's to judge
+    for line in output.splitlines():
+        text = line.strip().lower()
+        if text.startswith("error") and "measure" not in text:
+            raise KitError(f"ngspice error in {name}: {line.strip()}; see {workdir}")
+    return output
+
+
+def bench(deck_path, header_text, params=None, replace=None):
+    """A sign-off bench deck made runnable on its own: header first, includes made absolute.
+
+    replace maps an include as written in the deck (../circuits/rutlev.sp) to another file,
+    so that a test can put a stand-in with known answers in place of the circuit.
+    """
+    deck_path = pathlib.Path(deck_path).resolve()
+    if not deck_path.is_file():
+        raise KitError(f"no bench deck at {deck_path}")
+    replace = dict(replace or {})
+    title, *body = deck_path.read_text().splitlines()
+    lines = [title, header_text.rstrip("\n")]
+    lines += [f".param {name}={value}" for name, value in (params or {}).items()]
+    for line in body:
+        if line.lower().startswith(".include "):
+            target = line.split(None, 1)[1].strip().strip('"')
+            if target in replace:
+                line = f".include {pathlib.Path(replace.pop(target)).resolve()}"
+            else:
+                line = f".include {(deck_path.parent / target).resolve()}"
+        lines.append(line)
+    if replace:
+        raise KitError(f"{deck_path.name} has no include of {', '.join(replace)}")
+    return "\n".join(lines) + "\n"
