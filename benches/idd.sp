@@ -22,18 +22,29 @@ let id_x = $id_vdd - 0.3
 let id_y = $id_vdd - 1.2
 set id_levels = ( 0.3 0.8 1.3 1.7 1.9 2.1 2.3 2.5 $&id_y $&id_x )
 set id_worst = 0
+set id_bad = 0
 foreach id_level $id_levels
   alter vin dc = $id_level
   tran 10n 2u
   meas tran id_average avg i(vsupply) from = 1u to = 2u
+  meas tran id_out avg v(out) from = 1u to = 2u
   let id_ua = -1e6 * id_average
-  echo "idd at $id_level V: $&id_ua uA"
+  echo "idd at $id_level V: $&id_ua uA, OUT $&id_out V"
+
+  * a buffer that does not follow its input is not in its working state
+  if abs(id_out - $id_level) > 0.1
+    set id_bad = 1
+  end
   if id_ua > $id_worst
     set id_worst = $&id_ua
   end
   destroy all
 end
-echo "idd_ua = $id_worst"
+if $id_bad = 0
+  echo "idd_ua = $id_worst"
+else
+  echo "idd: no figure, OUT did not follow the input at every level"
+end
 .endc
 
 .end

@@ -39,7 +39,7 @@ foreach trim_code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let trim_follow = (trim_error lt 0.1) * (trim_idd gt 50e-6) * (trim_idd lt 1e-3)
     set trim_op_ok = $&trim_follow
     ac dec 30 1e5 1e9
-    let trim_gain = vdb(out) - vdb(vin)
+    let trim_gain = db(mag(v(out)) + 1e-15) - vdb(vin)
     * a dead or broken circuit has no -3 dB point: it scores 0
     let trim_f3db = 0
     meas ac trim_f3db when trim_gain = -3 fall = 1

@@ -106,3 +106,44 @@ serious it was, what was done, and the run or test that covers it now. Figures a
      - Unit strength raised to 1/8, so that ss with low passives picks code 12 and ff with high passives
        code 2. The three crossings are kept as corners of the project's configuration.
      - Corners ss_low_passives, ff_high_passives and ff_hot_low_supply in the sign-off configuration.
+
+Diode arrangement
+-----------------
+
+The review left open whether a thick-oxide diode would do better than the native one. We compared them with
+a DC gm sweep of rutlev_input at tt, with ideal 10 uA references in place of rutlev_bias, Ik = 40 uA, every
+code at 27 °C and the best code held at 0 °C and 70 °C. The thick-oxide runs replaced each native finger with
+an nfet_g5v0d10v5 of W = 8, L = 1 or W = 4, L = 2. These scratch decks are not kept in the repository.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Diode unit
+     - Best code at 27 °C
+     - gm ratio at 27 °C
+     - Held at 0 °C
+     - Held at 70 °C
+     - N_zero - P_full drift
+   * - Native, two 1/8 fingers
+     - 5
+     - 1.28
+     - 1.37
+     - 1.35
+     - -1.4 mV/K
+   * - Thick oxide, two 8/1 fingers
+     - 15 (end of range)
+     - 1.22
+     - 1.71
+     - 1.42
+     - -3.7 mV/K
+   * - Thick oxide, two 4/2 fingers
+     - 15 (end of range)
+     - 1.72
+     - 3.17
+     - 1.19
+     - -3.4 mV/K
+
+The thick-oxide diode's threshold dominates its shift, so the code moves N_zero by only 0.2 V to 0.5 V over
+the whole range and the best code sits at its end. Its threshold also drifts against the P side. We keep the
+native diode with a standing current. With the real beta multiplier the native drift changes sign
+(+1.5 mV/K at tt in the crossover record), because the bias lifts the diode's overdrive with temperature.

@@ -140,7 +140,10 @@ def load(path):
         names = handle.readline().split()
     if names != ["v-sweep", *COLUMNS]:
         raise CrossoverError(f"{path}: unexpected columns {names}")
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise CrossoverError(f"{path}: unreadable sweep data ({error})") from error
     points = round(VDD / STEP) + 1
     if data.shape != (points, len(COLUMNS) + 1):
         raise CrossoverError(f"{path}: {data.shape[0]} rows, expected {points}")

@@ -101,8 +101,12 @@ def bench(deck_path, header_text, params=None, replace=None):
     replace = dict(replace or {})
     title, *body = deck_path.read_text().splitlines()
     lines = [title, header_text.rstrip("\n")]
-    lines += [f".param {name}={value}" for name, value in (params or {}).items()]
+    # the last .param wins, so the run's supply and parameters follow the deck's own defaults
+    conditions = [line for line in header_text.splitlines() if line.lower().startswith(".param vdd")]
+    conditions += [f".param {name}={value}" for name, value in (params or {}).items()]
     for line in body:
+        if line.strip().lower() == ".end":
+            continue
         if line.lower().startswith(".include "):
             target = line.split(None, 1)[1].strip().strip('"')
             if target in replace:
@@ -112,4 +116,5 @@ def bench(deck_path, header_text, params=None, replace=None):
         lines.append(line)
     if replace:
         raise KitError(f"{deck_path.name} has no include of {', '.join(replace)}")
+    lines += conditions + [".end"]
     return "\n".join(lines) + "\n"

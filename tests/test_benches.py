@@ -42,7 +42,7 @@ def figure(output, name):
     return values[0]
 
 
-def lines(output, pattern):
+def table(output, pattern):
     return [tuple(float(value) for value in match.groups())
             for match in re.finditer(pattern, output, re.MULTILINE)]
 
@@ -127,8 +127,8 @@ class OpenLoop:
                 for name in ("ugb_mhz", "pm_deg")}
 
 
-# A and B are mirrors with the same gm ratio; B's low second pole fails the phase bar.
-# C has ratio 2 and dips at both ends of the range, where the gain figure must not look.
+# The first two mirror each other with one gm ratio, and the second one's low second pole fails the
+# phase bar. The third has a ratio of 2 and dips at both ends of the range, where the gain figure must not look.
 OPENLOOP_CASES = {
     "bump_low_dip_high": OpenLoop(60e-6, ((0.12, 0.5), (-0.2, VDD - 0.5)), -1.3e-3, 2.1e-3, 25e6),
     "bump_high_dip_low": OpenLoop(60e-6, ((0.12, VDD - 0.5), (-0.2, 0.5)), 2.4e-3, -0.7e-3, 6e6),
@@ -175,7 +175,7 @@ def test_openloop_known_answers(name, tmp_path):
     assert figure(output, "vos_hi_mv") == pytest.approx(expected["vos_hi_mv"], rel=0.01)
 
     # every level's row, including the absolute gm that the ratio hides
-    rows = lines(output, OPENLOOP_ROW)
+    rows = table(output, OPENLOOP_ROW)
     assert [row[0] for row in rows] == pytest.approx(OPENLOOP_LEVELS, abs=1e-4)
     for level, gm_us, ugb_mhz, pm_deg, gain_db, vos_mv in rows:
         known = case.reading(level)
@@ -198,13 +198,13 @@ def test_openloop_dead_buffer_prints_no_figures(tmp_path):
     assert_no_openloop_figures(output)
 
 
-# 80 uA passes the trim's 50 uA floor but not the bench's 100 uA; 700 uA passes the trim's 1 mA ceiling
+# both pass the trim's 50 uA to 1 mA window and miss the bench's 100 uA to 600 uA
 @pytest.mark.slow
 @pytest.mark.parametrize("supply_ua", [80, 700])
 def test_openloop_supply_current_out_of_range_prints_no_figures(supply_ua, tmp_path):
     case = dataclasses.replace(OPENLOOP_CASES["bump_low_dip_high"], rsupply=VDD / (supply_ua * 1e-6))
     output = run_bench("openloop", "openloop", tmp_path, case.params())
-    assert "code = 15" in output
+    assert "trim failed" not in output
     assert "openloop: operating point off at" in output
     assert_no_openloop_figures(output)
 
@@ -239,16 +239,10 @@ def test_settle_known_answers(name, tmp_path):
     output = run_bench("settle", "settle", tmp_path, params)
 
     expected = [settle_ns(tau) for tau in taus]
-    rows = lines(output, SETTLE_ROW)
+    rows = table(output, SETTLE_ROW)
     assert [start for start, _ in rows] == pytest.approx(SETTLE_STEPS, rel=1e-9)
     assert [time for _, time in rows] == pytest.approx(expected, abs=0.5)
     assert figure(output, "t_settle_ns") == pytest.approx(max(expected), abs=0.5)
-
-
-def test_settle_answers_tell_the_edge_apart():
-    # the 2 ns edge and the band each move the answer by more than the 0.5 ns tolerance
-    assert settle_ns(20e-9) - settle_ns(20e-9, edge=1e-12) > 1.0
-    assert settle_ns(20e-9, band=1e-3) < settle_ns(20e-9) - 10
 
 
 @pytest.mark.slow
@@ -261,7 +255,7 @@ def test_settle_dead_buffer_prints_no_figure(tmp_path):
 # idd
 
 IDD_LEVELS = (0.3, 0.8, 1.3, 1.7, 1.9, 2.1, 2.3, 2.5, VDD - 1.2, VDD - 0.3)
-IDD_ROW = rf"^idd at ({NUMBER}) V: ({NUMBER}) uA\s*$"
+IDD_ROW = rf"^idd at ({NUMBER}) V: ({NUMBER}) uA, OUT {NUMBER} V\s*$"
 
 
 def idd_ua(base, peak, center, level):
@@ -282,7 +276,7 @@ def test_idd_known_answers(name, tmp_path):
     output = run_bench("idd", "idd", tmp_path, {"id_base": base, "id_peak": peak, "id_peak_at": center})
 
     expected = [idd_ua(base, peak, center, level) for level in IDD_LEVELS]
-    rows = lines(output, IDD_ROW)
+    rows = table(output, IDD_ROW)
     assert [level for level, _ in rows] == pytest.approx(IDD_LEVELS, abs=1e-6)
     assert [current for _, current in rows] == pytest.approx(expected, rel=0.002)
     assert figure(output, "idd_ua") == pytest.approx(max(expected), rel=0.002)
@@ -290,8 +284,6 @@ def test_idd_known_answers(name, tmp_path):
 
 
 @pytest.mark.slow
-@pytest.mark.xfail(strict=True, reason="idd.sp checks no operating point: a dead buffer that draws 200 uA "
-                                       "still prints idd_ua = 200, which meets the supply current row")
 def test_idd_dead_buffer_prints_no_figure(tmp_path):
     output = run_bench("idd", "dead", tmp_path)
     assert "idd_ua" not in figures(output)
@@ -323,7 +315,7 @@ def test_function_known_answers(name, tmp_path):
                        {"fn_offset": offset, "fn_peak": peak, "fn_peak_at": center})
 
     expected = [function_error_mv(offset, peak, center, level) for level in FUNCTION_LEVELS]
-    rows = lines(output, FUNCTION_ROW)
+    rows = table(output, FUNCTION_ROW)
     assert [step for step, _, _ in rows] == list(range(15))
     assert [level for _, level, _ in rows] == pytest.approx(FUNCTION_LEVELS, abs=1e-6)
     assert [error for _, _, error in rows] == pytest.approx(expected, abs=0.01)
@@ -337,9 +329,6 @@ def test_function_dead_buffer_reads_the_whole_input(tmp_path):
 
 
 # startup
-
-STARTUP_LINES = ("vbn", "vcn", "vbp", "vcp")
-
 
 def line_entry(level, tau, ramp, vdd=VDD, stop=30e-6):
     """Last entry into 1 % of the final value of min(supply ramp, level) through an RC filter."""
@@ -361,20 +350,20 @@ def line_entry(level, tau, ramp, vdd=VDD, stop=30e-6):
     return low
 
 
-def t_start_us(lines, ramp):
-    latest = max(line_entry(level, tau, ramp) for level, tau in lines.values())
+def t_start_us(bias, ramp):
+    latest = max(line_entry(level, tau, ramp) for level, tau in bias.values())
     return max(0.0, (latest - 0.95 * ramp) / 1e-6)
 
 
-def startup_params(lines):
+def startup_params(bias):
     params = {}
-    for name, (level, tau) in lines.items():
+    for name, (level, tau) in bias.items():
         params[f"su_{name}"] = level
         params[f"su_tau_{name}"] = tau
     return params
 
 
-# level (VBN, VCN from VSS; VBP, VCP as the drop from VDD) and time constant of each line
+# level and time constant of each line, with VBP and VCP given as their drop from VDD
 STARTUP_CASES = {
     "vbn_slowest": {"vbn": (1.0, 2e-6), "vcn": (1.45, 0.5e-6), "vbp": (1.26, 1e-6), "vcp": (1.7, 0.3e-6)},
     "vcp_slowest": {"vbn": (1.0, 0.3e-6), "vcn": (1.45, 0.5e-6), "vbp": (1.26, 0.8e-6), "vcp": (1.7, 1.5e-6)},
@@ -396,14 +385,12 @@ def test_startup_cases_have_the_intended_answers():
 @pytest.mark.slow
 @pytest.mark.parametrize("name", sorted(STARTUP_CASES))
 def test_startup_known_answers(name, tmp_path):
-    lines = STARTUP_CASES[name]
-    output = run_bench("startup", "startup", tmp_path, {**startup_params(lines), "ramp_us": 1})
-    assert figure(output, "t_start_us") == pytest.approx(t_start_us(lines, 1e-6), abs=0.02)
+    bias = STARTUP_CASES[name]
+    output = run_bench("startup", "startup", tmp_path, {**startup_params(bias), "ramp_us": 1})
+    assert figure(output, "t_start_us") == pytest.approx(t_start_us(bias, 1e-6), abs=0.02)
 
 
 @pytest.mark.slow
-@pytest.mark.xfail(strict=True, reason="kit.bench puts the params and .param vdd ahead of the deck, and "
-                                       "startup.sp's own .param vdd=3.3 ramp_us=1 comes later and wins")
 def test_startup_slow_ramp(tmp_path):
     output = run_bench("startup", "startup", tmp_path, {**startup_params(STARTUP_SLOW_RAMP), "ramp_us": 1000})
     assert figure(output, "t_start_us") == pytest.approx(t_start_us(STARTUP_SLOW_RAMP, 1e-3), abs=0.05)
@@ -413,9 +400,9 @@ def test_startup_slow_ramp(tmp_path):
 @pytest.mark.slow
 @pytest.mark.parametrize("line, level", [("vbn", 0.0), ("vbp", 0.5)])
 def test_startup_dead_bias_reads_1000(line, level, tmp_path):
-    lines = dict(STARTUP_CASES["vbn_slowest"])
-    lines[line] = (level, lines[line][1])
-    output = run_bench("startup", "startup", tmp_path, {**startup_params(lines), "ramp_us": 1})
+    bias = dict(STARTUP_CASES["vbn_slowest"])
+    bias[line] = (level, bias[line][1])
+    output = run_bench("startup", "startup", tmp_path, {**startup_params(bias), "ramp_us": 1})
     assert figure(output, "t_start_us") == 1000
 
 

@@ -69,3 +69,15 @@ left a dead zone. A failed operating point puts OUT near a rail, so the bound is
 In ngspice's control language `<` and `>` inside a `let` are taken as file redirections, so a yield flag
 written as `ol_ratio <= bar` was not computed as intended. The benches use `lt`, `le`, `gt` and `ge` in
 `let` expressions.
+
+## Supply current of a dead buffer passed
+
+The idd bench read the supply current without checking that the buffer was working, so a stand-in that drew
+200 uA with a dead output printed a passing figure. The bench now requires OUT within 0.1 V of the input at
+every level, and prints no figure otherwise. The known-answer tests in `tests/test_benches.py` found it.
+
+## Stand-alone bench runs ignored their conditions
+
+`tester/kit.py` put the run's supply and parameters ahead of the deck, so a deck's own defaults won and the
+startup bench always ran at 3.3 V with a 1 us ramp outside the sign-off tool. The conditions now come last,
+as the sign-off tool writes them.
