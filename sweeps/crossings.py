@@ -6,7 +6,6 @@ import concurrent.futures
 import pathlib
 import re
 import sys
-import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -29,16 +28,10 @@ CROSSINGS = [
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
-def tt_params():
-    limits = tomllib.loads((ROOT / "signoff" / "rutlev.limits.toml").read_text())
-    corner = next(c for c in limits["corner"] if c["name"] == "tt")
-    return corner.get("params", {})
-
-
 def run_one(bench, process, passives, temp, vdd, workroot):
     name = f"{bench}_{process}_{passives}_{temp}C_{vdd}V"
     header = kit.header(process, passives, passives, temp, vdd)
-    params = dict(tt_params(), ramp_us=1)
+    params = dict(kit.corner("tt")["params"], ramp_us=1)
     deck = kit.bench(ROOT / "benches" / f"{bench}.sp", header, params)
     output = kit.run(deck, pathlib.Path(workroot) / name)
     figures = {}

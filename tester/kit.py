@@ -3,6 +3,7 @@
 import os
 import pathlib
 import subprocess
+import tomllib
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVES = ("typical", "high", "low")
@@ -14,8 +15,20 @@ set numdgt=10
 """
 
 
+LIMITS = pathlib.Path(__file__).resolve().parents[1] / "signoff" / "rutlev.limits.toml"
+
+
 class KitError(RuntimeError):
     pass
+
+
+def corner(name):
+    """One corner of the locked limits, with its process, passives, conditions and params."""
+    limits = tomllib.loads(LIMITS.read_text())
+    for entry in limits["corner"]:
+        if entry["name"] == name:
+            return entry
+    raise KitError(f"no corner {name!r} in {LIMITS.name}")
 
 
 def combined_dir():

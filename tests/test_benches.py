@@ -3,7 +3,6 @@ import dataclasses
 import math
 import pathlib
 import re
-import tomllib
 
 import pytest
 
@@ -18,9 +17,7 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 def tt_params():
-    limits = tomllib.loads((ROOT / "signoff" / "rutlev.limits.toml").read_text())
-    corner = next(entry for entry in limits["corner"] if entry["name"] == "tt")
-    return dict(corner["params"])
+    return dict(kit.corner("tt")["params"])
 
 
 def run_bench(bench, stand_in, folder, params=None, stand_in_path=None):
@@ -243,6 +240,12 @@ def test_settle_known_answers(name, tmp_path):
     assert [start for start, _ in rows] == pytest.approx(SETTLE_STEPS, rel=1e-9)
     assert [time for _, time in rows] == pytest.approx(expected, abs=0.5)
     assert figure(output, "t_settle_ns") == pytest.approx(max(expected), abs=0.5)
+
+
+def test_settle_answers_tell_the_edge_apart():
+    # the 2 ns edge and the band each move the answer by more than the 0.5 ns tolerance
+    assert settle_ns(20e-9) - settle_ns(20e-9, edge=1e-12) > 1.0
+    assert settle_ns(20e-9, band=1e-3) < settle_ns(20e-9) - 10
 
 
 @pytest.mark.slow

@@ -2,7 +2,6 @@ import pathlib
 import re
 import shutil
 import subprocess
-import tomllib
 
 import pytest
 
@@ -14,15 +13,6 @@ FAILURE = "openloop: no figures, an operating point failed its check"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
-def corner_header(name):
-    limits = tomllib.loads((ROOT / "signoff" / "rutlev.limits.toml").read_text())
-    corner = next(entry for entry in limits["corner"] if entry["name"] == name)
-    header = kit.header(corner["process"], corner.get("res", "typical"), corner.get("cap", "typical"),
-                        corner["temp"], corner["vdd"])
-    params = " ".join(f"{key}={value}" for key, value in corner.get("params", {}).items())
-    return header + (f".param {params}\n" if params else "")
-
-
 def run_openloop(folder, patch=None):
     for part in ("circuits", "benches"):
         shutil.copytree(ROOT / part, folder / part)
@@ -30,15 +20,10 @@ def run_openloop(folder, patch=None):
         done = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=folder, capture_output=True, text=True)
         assert done.returncode == 0, done.stdout + done.stderr
 
-    # the deck's own title goes, its includes point into the copy
-    benches = folder / "benches"
-    body = []
-    for line in (benches / "openloop.sp").read_text().splitlines()[1:]:
-        if line.lower().startswith(".include "):
-            line = f".include {(benches / line.split(None, 1)[1].strip()).resolve()}"
-        body.append(line)
-    deck = "* openloop at tt\n" + corner_header("tt") + "\n".join(body) + "\n"
-    return kit.run(deck, benches, name="openloop_tt.sp")
+    tt = kit.corner("tt")
+    header = kit.header(tt["process"], tt.get("res", "typical"), tt.get("cap", "typical"), tt["temp"], tt["vdd"])
+    deck = kit.bench(folder / "benches" / "openloop.sp", header, tt.get("params"))
+    return kit.run(deck, folder / "benches", name="openloop_tt.sp")
 
 
 def figures(output):
