@@ -3,6 +3,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/rutlev.toml
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PLOT_PYTHON = build/plot/bin/python
 
 .PHONY: all trim function test unit signoff crossover crossings clean
@@ -20,8 +21,9 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration runs, and a failed one fails the target after the others have run
 signoff:
-	$(SIGNOFF) run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 crossover: $(PLOT_PYTHON)
 	$(PLOT_PYTHON) sweeps/crossover.py
