@@ -8,7 +8,9 @@ XP1C VBN PCASCODE PMID VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 
 XP2 VBP VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ VBP diode, half unit
 XN1 VBN VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ VBN diode, half unit
 XN2 PCASCODE VBN DEGEN VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 4x XN1
-XR1 DEGEN VSS VSS sky130_fd_pr__res_high_po w=0.69 l=42.8 $ 10 uA per unit at tt
+* n-diffusion (+0.14 %/K) in place of high_po poly (+0.05 %/K): the overdrives then rise less with
+* temperature, which holds N_zero - P_full of a held code within 0.7 mV/K
+XR1 DEGEN VSS VSS sky130_fd_pr__res_generic_nd w=1 l=175.5 $ 10 uA per unit at tt
 
 * cascode gate
 * RC drops PCASCODE below VBP, so XP1 and XP3 sit at VDD - 0.4 V like the summing sources. Without

@@ -92,7 +92,7 @@ def data_name(temp, code, sign):
     return f"gm_{temp:g}_{code}_{sign}.txt"
 
 
-def deck(case):
+def deck(case, codes=CODES):
     lines = [
         f"* rutlev_input crossover sweep, {case.label}",
         kit.header(case.process, case.passives, case.passives, case.temps[0], VDD),
@@ -105,7 +105,7 @@ def deck(case):
     ]
     for temp in case.temps:
         lines.append(f"option temp = {temp:g}")
-        for code in CODES:
+        for code in codes:
             for bit in range(4):
                 lines.append(f"alter VTRIM{bit} dc = {VDD if code >> bit & 1 else 0:g}")
             for sign, half in (("p", DIFF / 2), ("m", -DIFF / 2)):
@@ -119,7 +119,7 @@ def deck(case):
     return "\n".join(lines)
 
 
-def check_log(case, output):
+def check_log(case, output, codes=CODES):
     if "Transient op" in output:
         raise CrossoverError(f"{case.label}: an operating point fell back to a transient")
     for line in output.splitlines():
@@ -127,7 +127,7 @@ def check_log(case, output):
             raise CrossoverError(f"{case.label}: ngspice reported: {line.strip()}")
     temps = [float(line.split("=")[1].split()[0])
              for line in output.splitlines() if line.startswith("Doing analysis at TEMP")]
-    expected = [temp for temp in case.temps for _ in range(2 * len(CODES))]
+    expected = [temp for temp in case.temps for _ in range(2 * len(codes))]
     if temps != expected:
         raise CrossoverError(f"{case.label}: analyses ran at {sorted(set(temps))} °C, "
                              f"{len(temps)} of them, expected {len(expected)} at {list(case.temps)}")
@@ -209,19 +209,19 @@ class Sweep:
         self.lowest = low / (0.5 * (self.flat_p + self.reference_n))
 
 
-def simulate(case, workdir):
+def simulate(case, workdir, codes=CODES):
     start = time.monotonic()
-    print(f"{case.label}: running {len(case.temps) * len(CODES) * 2} sweeps", flush=True)
+    print(f"{case.label}: running {len(case.temps) * len(codes) * 2} sweeps", flush=True)
     folder = workdir / case.key
-    output = kit.run(deck(case), folder, "crossover.sp")
-    check_log(case, output)
+    output = kit.run(deck(case, codes), folder, "crossover.sp")
+    check_log(case, output, codes)
     results = {}
     for temp in case.temps:
         condition = case.condition(temp)
         results[temp] = {code: Sweep(condition, code,
                                      load(folder / data_name(temp, code, "p")),
                                      load(folder / data_name(temp, code, "m")))
-                         for code in CODES}
+                         for code in codes}
         best = min(results[temp].values(), key=lambda sweep: sweep.ratio)
         print(f"{condition}: best code {best.code}, gm ratio {best.ratio:.3f}", flush=True)
     print(f"{case.label}: done in {time.monotonic() - start:.0f} s", flush=True)

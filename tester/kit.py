@@ -15,7 +15,9 @@ set numdgt=10
 """
 
 
-LIMITS = pathlib.Path(__file__).resolve().parents[1] / "signoff" / "rutlev.limits.toml"
+SIGNOFF = pathlib.Path(__file__).resolve().parents[1] / "signoff"
+LIMITS = SIGNOFF / "rutlev.limits.toml"
+CONFIG = SIGNOFF / "rutlev.toml"
 
 
 class KitError(RuntimeError):
@@ -23,12 +25,12 @@ class KitError(RuntimeError):
 
 
 def corner(name):
-    """One corner of the locked limits, with its process, passives, conditions and params."""
-    limits = tomllib.loads(LIMITS.read_text())
-    for entry in limits["corner"]:
-        if entry["name"] == name:
-            return entry
-    raise KitError(f"no corner {name!r} in {LIMITS.name}")
+    """One corner of the locked limits or of the project's configuration, with its conditions and params."""
+    for path in (LIMITS, CONFIG):
+        for entry in tomllib.loads(path.read_text()).get("corner", []):
+            if entry["name"] == name:
+                return entry
+    raise KitError(f"no corner {name!r} in {LIMITS.name} or {CONFIG.name}")
 
 
 def combined_dir():
