@@ -6,7 +6,7 @@ CONFIG = signoff/rutlev.toml
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PLOT_PYTHON = build/plot/bin/python
 
-.PHONY: all trim function test unit signoff crossover crossings clean
+.PHONY: all trim function test unit signoff crossover crossings layout layout-picture clean
 
 all: trim function
 
@@ -35,6 +35,12 @@ $(PLOT_PYTHON):
 
 crossings:
 	$(PYTHON) sweeps/crossings.py --bench openloop --bench settle --bench startup --bench idd --bench function
+
+layout:
+	$(PYTHON) layout/rutlev_input.py
+
+layout-picture: layout
+	$(PYTHON) layout/picture.py
 
 clean:
 	rm -rf build

@@ -77,12 +77,4 @@ XMD15A S S U15 VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 p
 XMD15B S S U15 VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMS15 U15 TRIM3 T VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* wire loads
-Cw_ps PS VSS 10f
-Cw_s S VSS 25f
-Cw_t T VSS 25f
-Cw_nd1 ND1 VSS 10f
-Cw_nd2 ND2 VSS 10f
-Cw_pd1 PD1 VSS 10f
-Cw_pd2 PD2 VSS 10f
 .ends rutlev_input
