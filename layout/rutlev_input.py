@@ -253,6 +253,7 @@ ring_right = array_right + GAP + TAP_W / 2
 array_bottom = 0.0
 row_y = [array_bottom + n * ROW_PITCH for n in range(len(diode_fingers) + 2)]
 y_ring_top = row_y[-1] + DIODE_W + CLEAR
+y_s = y_ring_top + TAP_W / 2
 y_ring_bottom = array_bottom - GAP - TAP_W
 
 ring(x_dummy_left - GAP, array_bottom - GAP, array_right + GAP, y_ring_top, "p")
@@ -369,10 +370,9 @@ for unit in range(16):
     via1(x, y_switch_via)
     via2(x, y_switch_via + 0.5)
     m2(x, y_switch_via, x, y_switch_via + 0.5)
-    m3(x, y_switch_via + 0.5, x, max(unit_tracks[unit], default=y_switch_via + 0.5))
+    m3(x, y_switch_via + 0.5, x, max(unit_tracks[unit]))
 
 # input pairs over the array, on the right
-y_s = y_ring_top + TAP_W / 2
 npair_width = NPAIR_W / NPAIR_FINGERS
 ppair_width = PPAIR_W / PPAIR_FINGERS
 tail_width = PTAIL_W / PTAIL_FINGERS
