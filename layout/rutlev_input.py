@@ -286,17 +286,6 @@ for n, y in enumerate(row_y):
             finger_sources.append((unit, island.columns[column], y, track))
             unit_tracks[unit].append(track)
 
-# centroids from the fingers as drawn
-centre_x = sum(f[1] for f in fingers_drawn) / len(fingers_drawn)
-centre_y = sum(f[2] for f in fingers_drawn) / len(fingers_drawn)
-print(f"diode array centre ({centre_x:.3f}, {centre_y:.3f}) um")
-print(f"{'segment':8} {'units':>5} {'fingers':>7} {'dx um':>7} {'dy um':>7}")
-for name, members in SEGMENTS:
-    placed = [f for f in fingers_drawn if f[0] in members]
-    dx = round(sum(f[1] for f in placed) / len(placed) - centre_x, 3) + 0.0
-    dy = round(sum(f[2] for f in placed) / len(placed) - centre_y, 3) + 0.0
-    print(f"{name:8} {len(members):5} {len(placed):7} {dx:7.3f} {dy:7.3f}")
-
 # switches and N tail under the array
 ntail_width = NTAIL_W / NTAIL_FINGERS
 y_band_top = y_ring_bottom
@@ -477,9 +466,23 @@ m3(x_vdd_rail, y_track["VDD"], x_vdd_rail, y_tail + tail_width / 2)
 via2(x_vdd_rail, y_track["VDD"])
 m2(x_vdd_rail, y_track["VDD"], switch_gate["VDD"][0], y_track["VDD"])
 
-# HVI over everything drawn
+# HVI over everything drawn, then the lower left corner to the origin
 bbox = top.bbox().to_dtype(layout.dbu)
 rect("hvi", bbox.left - WELL, bbox.bottom - WELL, bbox.right + WELL, bbox.top + WELL)
+shift_x, shift_y = WELL - bbox.left, WELL - bbox.bottom
+top.transform(db.Trans(round(shift_x * 1000), round(shift_y * 1000)))
+
+# centroids from the fingers as drawn
+centre_x = sum(f[1] for f in fingers_drawn) / len(fingers_drawn)
+centre_y = sum(f[2] for f in fingers_drawn) / len(fingers_drawn)
+print(f"diode array centre ({centre_x + shift_x:.3f}, {centre_y + shift_y:.3f}) um")
+print(f"{'segment':8} {'units':>5} {'fingers':>7} {'dx um':>7} {'dy um':>7}")
+for name, members in SEGMENTS:
+    placed = [f for f in fingers_drawn if f[0] in members]
+    dx = round(sum(f[1] for f in placed) / len(placed) - centre_x, 3) + 0.0
+    dy = round(sum(f[2] for f in placed) / len(placed) - centre_y, 3) + 0.0
+    print(f"{name:8} {len(members):5} {len(placed):7} {dx:7.3f} {dy:7.3f}")
+
 
 os.makedirs("build/gds", exist_ok=True)
 layout.write("build/gds/rutlev_input.gds")
