@@ -1,6 +1,8 @@
 # Rutlev: transistor benches, trim and sign-off
 
 PYTHON ?= python3
+# the layout scripts import klayout, which the test venv that CI passes as PYTHON does not carry
+LAYOUT_PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/rutlev.toml
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -22,7 +24,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration runs, and a failed one fails the target after the others have run
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 crossover: $(PLOT_PYTHON)
@@ -37,10 +39,10 @@ crossings:
 	$(PYTHON) sweeps/crossings.py --bench openloop --bench settle --bench startup --bench idd --bench function
 
 layout:
-	$(PYTHON) layout/rutlev_input.py
+	$(LAYOUT_PYTHON) layout/rutlev_input.py
 
 layout-picture: layout
-	$(PYTHON) layout/picture.py
+	$(LAYOUT_PYTHON) layout/picture.py
 
 clean:
 	rm -rf build
