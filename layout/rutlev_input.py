@@ -237,8 +237,7 @@ def pair(x, y, kind, width, length, nets):
 
 
 # diode array
-assert PTAIL_L == IK_L
-diode_fingers = [row for row in PLACEMENT] + [row[::-1] for row in PLACEMENT[::-1]]
+diode_fingers = PLACEMENT + [row[::-1] for row in PLACEMENT[::-1]]
 dummy_length = 2 * SD + DIODE_L
 island_length = 3 * SD + 2 * DIODE_L
 x_dummy_left = 0.0
@@ -365,7 +364,7 @@ for unit in range(16):
 npair_width = NPAIR_W / NPAIR_FINGERS
 ppair_width = PPAIR_W / PPAIR_FINGERS
 tail_width = PTAIL_W / PTAIL_FINGERS
-assert IK_W / IK_FINGERS == tail_width
+assert IK_W / IK_FINGERS == tail_width and IK_L == PTAIL_L
 tail_columns = ["VDD" if n % 2 == 0 else "S" for n in range(IK_FINGERS)]
 tail_columns += ["VDD" if n % 2 == 0 else "PS" for n in range(PTAIL_FINGERS + 1)]
 tail_length = len(tail_columns) * SD + (len(tail_columns) - 1) * PTAIL_L
@@ -393,7 +392,7 @@ rect("nwell", x_pair - GAP - TAP_W - WELL, y_ppair_ring - WELL, pair_right + GAP
 
 # pair drains and sources
 x_pin_right = ring_right + TAP_W / 2 + 1.2
-for row, (columns, gates), names, y_source in ((npair, npair_nets, ("ND1", "ND2"), y_s),
+for row, (columns, _), names, y_source in ((npair, npair_nets, ("ND1", "ND2"), y_s),
                                                (ppair, ppair_nets, ("PD1", "PD2"), y_ps)):
     y_drain = {names[0]: row.y1 + 1.0, names[1]: row.y0 - 1.0}
     for n in range(1, len(columns) - 1):
