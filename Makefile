@@ -1,12 +1,14 @@
 # Rutlev: transistor benches, trim and sign-off
 
 PYTHON ?= python3
+# the layout scripts import klayout, which the test venv that CI passes as PYTHON does not carry
+LAYOUT_PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/rutlev.toml
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PLOT_PYTHON = build/plot/bin/python
 
-.PHONY: all trim function test unit signoff crossover crossings mismatch-held clean
+.PHONY: all trim function test unit signoff crossover crossings mismatch-held layout layout-picture clean
 
 all: trim function
 
@@ -22,7 +24,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration runs, and a failed one fails the target after the others have run
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 crossover: $(PLOT_PYTHON)
@@ -38,6 +40,11 @@ crossings:
 
 mismatch-held:
 	$(PYTHON) sweeps/mismatch_held.py
+layout:
+	$(LAYOUT_PYTHON) layout/rutlev_input.py
+
+layout-picture: layout
+	$(LAYOUT_PYTHON) layout/picture.py
 
 clean:
 	rm -rf build
