@@ -1,4 +1,4 @@
-# Rutlev: transistor benches, trim and sign-off
+# Rutlev: layout, transistor benches, trim and sign-off
 
 PYTHON ?= python3
 # the layout scripts import klayout, which the test venv that CI passes as PYTHON does not carry
@@ -8,26 +8,36 @@ CONFIG = signoff/rutlev.toml
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PLOT_PYTHON = build/plot/bin/python
 
-.PHONY: all trim function test unit signoff crossover crossings mismatch-held layout layout-picture clean
+.PHONY: all trim function test unit signoff layout layout-picture extract crossover crossings mismatch-held clean
 
 all: trim function
 
-trim:
+trim: extract
 	$(PYTHON) tester/trim.py --corner tt
 
-function:
+function: layout
 	$(SIGNOFF) sim $(CONFIG) function --corner tt --samples 0 --out build/function
 
 test: unit signoff
 
-unit:
+unit: extract
 	$(PYTHON) -m pytest -q tests
 
 # every configuration runs, and a failed one fails the target after the others have run
 signoff: layout
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
-crossover: $(PLOT_PYTHON)
+layout:
+	$(LAYOUT_PYTHON) layout/rutlev_input.py
+
+layout-picture: layout
+	$(LAYOUT_PYTHON) layout/picture.py
+
+# the project's own scripts simulate this netlist, never the input stage's bare schematic
+extract: layout
+	$(SIGNOFF) extract signoff/rutlev_input.toml rutlev_input
+
+crossover: $(PLOT_PYTHON) extract
 	$(PLOT_PYTHON) sweeps/crossover.py
 
 # plots need matplotlib, which CI does not install
@@ -35,16 +45,11 @@ $(PLOT_PYTHON):
 	python3 -m venv build/plot
 	$(PLOT_PYTHON) -m pip install --quiet numpy matplotlib
 
-crossings:
+crossings: extract
 	$(PYTHON) sweeps/crossings.py --bench openloop --bench settle --bench startup --bench idd --bench function
 
-mismatch-held:
+mismatch-held: extract
 	$(PYTHON) sweeps/mismatch_held.py
-layout:
-	$(LAYOUT_PYTHON) layout/rutlev_input.py
-
-layout-picture: layout
-	$(LAYOUT_PYTHON) layout/picture.py
 
 clean:
 	rm -rf build

@@ -32,8 +32,10 @@ def run_one(bench, process, passives, temp, vdd, workroot):
     name = f"{bench}_{process}_{passives}_{temp}C_{vdd}V"
     header = kit.header(process, passives, passives, temp, vdd)
     params = dict(kit.corner("tt")["params"], ramp_us=1)
-    deck = kit.bench(ROOT / "benches" / f"{bench}.sp", header, params)
-    output = kit.run(deck, pathlib.Path(workroot) / name)
+    folder = pathlib.Path(workroot) / name
+    deck = kit.bench(ROOT / "benches" / f"{bench}.sp", header, params,
+                     replace={"../circuits/rutlev.sp": kit.circuit(folder)})
+    output = kit.run(deck, folder)
     figures = {}
     for line in output.splitlines():
         match = FIGURE.match(line.strip())
@@ -52,6 +54,7 @@ def main():
     benches = args.bench or ["openloop"]
     chosen = [CROSSINGS[i] for i in args.only] if args.only else CROSSINGS
     jobs = [(bench,) + crossing for bench in benches for crossing in chosen]
+    print(f"crossings: {kit.VIEW}", flush=True)
     failed = False
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
         futures = [pool.submit(run_one, *job, args.work) for job in jobs]

@@ -15,9 +15,14 @@ set numdgt=10
 """
 
 
-SIGNOFF = pathlib.Path(__file__).resolve().parents[1] / "signoff"
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+SIGNOFF = ROOT / "signoff"
 LIMITS = SIGNOFF / "rutlev.limits.toml"
 CONFIG = SIGNOFF / "rutlev.toml"
+
+# the drawn input stage as `signoff extract` writes it (make extract)
+EXTRACTED = ROOT / "build" / "extracted" / "rutlev_input.spice"
+VIEW = "rutlev_input extracted from its layout, other blocks schematic with wire loads"
 
 
 class KitError(RuntimeError):
@@ -133,3 +138,24 @@ def bench(deck_path, header_text, params=None, replace=None):
         raise KitError(f"{deck_path.name} has no include of {', '.join(replace)}")
     lines += conditions + [".end"]
     return "\n".join(lines) + "\n"
+
+
+def extracted():
+    """The extracted input stage; its schematic has no wire loads, so it is never simulated in its place."""
+    if not EXTRACTED.is_file():
+        raise KitError(f"no extracted input stage at {EXTRACTED}; run make extract")
+    return EXTRACTED
+
+
+def circuit(folder):
+    """The whole buffer with the extracted input stage, written to folder; returns its path."""
+    lines = ["* rutlev, " + VIEW]
+    lines += [f".include {ROOT / 'circuits' / f'rutlev_{block}.sp'}" for block in ("bias", "sum", "out")]
+    lines.append(f".include {extracted()}")
+    top = (ROOT / "circuits" / "rutlev.sp").read_text().splitlines()
+    lines += [line for line in top if not line.lower().startswith(".include")]
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "rutlev_extracted.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path

@@ -164,11 +164,16 @@ def main(argv=None):
                                 27.0 if args.temp is None else args.temp,
                                 3.3 if args.vdd is None else args.vdd)
 
-        netlist = pathlib.Path(os.environ.get("SIGNOFF_NETLIST") or ROOT / "circuits" / "rutlev.sp")
+        workdir = args.workdir or os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="rutlev_trim_")
+        if os.environ.get("SIGNOFF_NETLIST"):
+            netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+            view = f"cells from the sign-off netlist {netlist}"
+        else:
+            netlist = kit.circuit(workdir)
+            view = kit.VIEW
         if not netlist.is_file():
             raise TrimError(f"no netlist file {netlist}")
-
-        workdir = args.workdir or os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="rutlev_trim_")
+        print(f"netlist: {view}")
         output = kit.run(deck(header, netlist), workdir, name="trim.sp")
         table, code = parse(output)
         expected = choose(table)

@@ -269,8 +269,8 @@ def test_stand_in_best_code_is_where_the_edges_meet():
 def test_crossover_deck_on_stand_in_cells(tmp_path):
     case = crossover.Case("tt", "tt", "Typical process", "tt", "typical", (27.0,))
     deck = crossover.deck(case)
-    for block in ("bias", "input"):
-        include = f".include {ROOT / 'circuits' / f'rutlev_{block}.sp'}"
+    for block, netlist in (("bias", ROOT / "circuits" / "rutlev_bias.sp"), ("input", kit.EXTRACTED)):
+        include = f".include {netlist}"
         assert include in deck
         deck = deck.replace(include, f".include {CASES / f'standin_crossover_{block}.sp'}")
     params = " ".join(f"{name}={value}" for name, value in STAND_IN.items())

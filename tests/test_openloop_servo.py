@@ -22,7 +22,8 @@ def run_openloop(folder, patch=None):
 
     tt = kit.corner("tt")
     header = kit.header(tt["process"], tt.get("res", "typical"), tt.get("cap", "typical"), tt["temp"], tt["vdd"])
-    deck = kit.bench(folder / "benches" / "openloop.sp", header, tt.get("params"))
+    deck = kit.bench(folder / "benches" / "openloop.sp", header, tt.get("params"),
+                     replace={"../circuits/rutlev.sp": kit.circuit(folder)})
     return kit.run(deck, folder / "benches", name="openloop_tt.sp")
 
 

@@ -158,7 +158,8 @@ def test_cli_at_tt_with_the_kit_and_with_signoff_files(tmp_path):
                            env=cli_env(), capture_output=True, text=True)
     assert plain.returncode == 0, plain.stderr
     lines = plain.stdout.strip().splitlines()
-    assert len(lines) == 18
+    assert len(lines) == 19
+    assert lines[0] == f"netlist: {kit.VIEW}"
     code = int(lines[-1].removeprefix("code = "))
     assert 0 <= code <= 15
 
@@ -166,12 +167,13 @@ def test_cli_at_tt_with_the_kit_and_with_signoff_files(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(kit.header("tt"))
     cells = tmp_path / "cells.spice"
-    cells.write_text("\n".join((ROOT / "circuits" / f"rutlev_{block}.sp").read_text()
-                               for block in ("bias", "input", "sum", "out")))
+    blocks = [ROOT / "circuits" / f"rutlev_{block}.sp" for block in ("bias", "sum", "out")] + [kit.extracted()]
+    cells.write_text("\n".join(block.read_text() for block in blocks))
     env = cli_env(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(cells), SIGNOFF_DIR=str(tmp_path / "signoff"))
     handed = subprocess.run(CLI, env=env, capture_output=True, text=True)
     assert handed.returncode == 0, handed.stderr
-    assert handed.stdout == plain.stdout
+    assert handed.stdout.splitlines()[0] == f"netlist: cells from the sign-off netlist {cells}"
+    assert handed.stdout.splitlines()[1:] == plain.stdout.splitlines()[1:]
 
 
 # ngspice's rule against Python's, on the same tables
@@ -266,3 +268,9 @@ def test_trim_inc_on_a_first_order_stand_in(tmp_path):
     # 9 is flat, 10 ties with it and wins, 12 would be flat but has a dead level
     assert trim.choose(expected) == 10
     assert code == 10
+
+
+def test_whole_circuit_needs_the_extracted_stage(tmp_path, monkeypatch):
+    monkeypatch.setattr(kit, "EXTRACTED", tmp_path / "absent.spice")
+    with pytest.raises(kit.KitError, match="make extract"):
+        kit.circuit(tmp_path)
