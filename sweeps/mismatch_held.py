@@ -80,7 +80,10 @@ def simulate(corner, count, jobs, out):
     print("mismatch-held: " + " ".join(command), flush=True)
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (pathlib.Path(out) / f"{corner}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
+
+    # exit 1 also means a row was missed (the 1.6 yield bar, say); every sample's log is read either way
+    lines = done.stdout.strip().splitlines()
+    if done.returncode not in (0, 1) or not lines or not lines[-1].startswith("Not a sign-off"):
         raise MismatchError(f"signoff sim exited with {done.returncode} at {corner}; see {out}/{corner}.log")
     return folder
 
