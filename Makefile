@@ -1,7 +1,7 @@
 # Rutlev: layout, transistor benches, trim and sign-off
 
 PYTHON ?= python3
-# the layout scripts import klayout, which the test venv that CI passes as PYTHON does not carry
+# the layout scripts need the klayout module, which .ci/run installs in its venv
 LAYOUT_PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/rutlev.toml

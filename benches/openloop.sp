@@ -1,7 +1,8 @@
 * openloop: gm, gain, UGB and phase margin against input level, output servoed to VDD/2
 .include ../circuits/rutlev.sp
 
-.param cc_nominal=1p
+* Cc's typical value; gm is read through it
+.param cc_nominal=0.733p
 VSUPPLY vdd 0 dc {vdd}
 VTRIM0 trim0 0 dc 0
 VTRIM1 trim1 0 dc 0

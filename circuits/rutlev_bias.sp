@@ -46,6 +46,13 @@ XS2 SENSE VBN PULLUP VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.
 XS3 PULLUP VBN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak
 XSU VBP SENSE VBN VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ injector
 
+* cascode line bypass
+* An output step kicks PCASCODE, VCP and VCN through the cascodes' gate capacitance, and their 2.5 uA legs
+* took 125 ns to restore them, leaving a 0.3 mV settling tail. Larger caps slow the start-up.
+XCVCP VCP VDD sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCVCN VCN VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCPC PCASCODE VDD sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
 * wire loads
 Cw_vbp VBP VSS 40f
 Cw_vbn VBN VSS 30f

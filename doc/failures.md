@@ -81,3 +81,39 @@ every level, and prints no figure otherwise. The known-answer tests in `tests/te
 `tester/kit.py` put the run's supply and parameters ahead of the deck, so a deck's own defaults won and the
 startup bench always ran at 3.3 V with a 1 us ramp outside the sign-off tool. The conditions now come last,
 as the sign-off tool writes them.
+
+## Held crossover drifted twice the budget
+
+With the code trimmed at 27 °C and held, N_zero − P_full drifted +1.49 mV/K at tt, +1.83 at ss and +1.15 at
+ff (crossover sweep, schematic, tt's code 5), against the 0.7 mV/K of the Rutlev architecture (Crossover).
+At ff, 70 °C and 3.27 V, 24 mismatch samples gave held gm ratios up to 2.06. Almost all of the native diode's
+shift is overdrive, and the beta multiplier made every overdrive rise about 0.5 %/K, because its high_po
+resistor has a temperature coefficient of only +0.05 %/K. So N_zero rose about 2.3 mV/K while P_full, lowered
+by the rising P overdrives, rose only 0.8 mV/K.
+
+Attempt 1 (kept) put the beta multiplier's resistor in n-diffusion (res_generic_nd, W 1 um, L 175.5 um,
++0.14 %/K), with the same 20.7 kohm at 27 °C. The overdrives now rise less with temperature, which lowers
+N_zero's drift and raises P_full's. With each process's own 27 °C code held (crossover sweep at 3.3 V, 0 °C to
+70 °C, schematic), the drift of N_zero − P_full came to +0.35 mV/K at tt (code 5), −0.05 at ss (code 9) and
++0.70 at ff (code 3). The openloop bench's held gm ratio at ff, 70 °C and 3.27 V fell from 1.653 to 1.339,
+and 50 mismatch samples there (`make mismatch-held`, schematic with wire loads, commit 6556e36) gave a worst
+of 1.893, with none above 2.0.
+
+## Offset sigma twice the stretch row
+
+Offset sigma was 6.5 mV at tt against the 3 mV stretch row. The kit's mismatch is on threshold alone
+(12 mV um for the 5 V PMOS, 8.2 mV um for the 5 V NMOS), so each matched pair adds its threshold sigma times
+its gm over the input pair's gm. At 0.5 V input the P pair gave 4.24 mV, the summing stage's top sources
+(W 40, L 2) 2.85 mV and its mirror (W 12, L 2) 3.50 mV, 6.2 mV in all. At VDD − 0.5 V the N pair gave 4.55 mV,
+the sources 2.89 mV and the mirror 2.42 mV, 5.9 mV in all. A scratch op-point Monte Carlo of 200 samples at
+code 5 gave 6.12 mV and 5.94 mV.
+
+Attempt 1 made the sources W 70, L 3.5 and the mirror W 24, L 4, each at the same W/L. Sigma fell to 4.82 mV
+and 4.96 mV. The mirror carries half the signal, and its gate capacitance put a pole near 70 MHz. With Cc cut
+to 0.73 pF, phase margin at fast_hot fell from 74° to 62°, and the lower phase margin moved the trim's
+closed-loop bandwidths enough to pick code 4 at tt (gm ratio 1.48). The mirror change was dropped.
+
+Attempt 2 added the pairs at the same W/L (P pair W 48, L 3, N pair W 19.5, L 3). Sigma fell to 3.20 mV and
+2.72 mV, but the larger drains slowed the folding nodes. Phase margin fell to 56.7° at fast_hot and 59.8° at
+ss with low passives, below the 60° kept for every corner, and the held gm ratio rose to 1.61 at slow_cold.
+It was dropped.
