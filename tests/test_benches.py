@@ -66,7 +66,8 @@ class OpenLoop:
     rsupply: float = 11e3
 
     def params(self):
-        values = {"ol_gm": self.gm, "ol_width": self.width, "ol_r1": self.r1, "ol_pole2": self.pole2,
+        # the stand-in's own Miller capacitor, through which the bench reads gm
+        values = {"cc_nominal": CC, "ol_gm": self.gm, "ol_width": self.width, "ol_r1": self.r1, "ol_pole2": self.pole2,
                   "ol_vos_low": self.vos_low, "ol_vos_high": self.vos_high, "ol_rsupply": self.rsupply}
         bumps = list(self.bumps) + [(0.0, 0.0)] * (3 - len(self.bumps))
         for index, (height, center) in enumerate(bumps, start=1):
