@@ -8,7 +8,7 @@ CONFIG = signoff/rutlev.toml
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PLOT_PYTHON = build/plot/bin/python
 
-.PHONY: all trim function test unit signoff layout layout-picture extract crossover crossings mismatch-held clean
+.PHONY: all trim function test unit signoff layout layout-picture extract crossover crossings mismatch-held settle-tail clean
 
 all: trim function
 
@@ -50,6 +50,9 @@ crossings: extract
 
 mismatch-held: extract
 	$(PYTHON) sweeps/mismatch_held.py
+
+settle-tail: extract
+	$(PYTHON) sweeps/settle_tail.py --corner slow_cold
 
 clean:
 	rm -rf build
