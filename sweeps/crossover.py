@@ -209,12 +209,19 @@ class Sweep:
         self.lowest = low / (0.5 * (self.flat_p + self.reference_n))
 
 
-def simulate(case, workdir, codes=CODES):
+def simulate(case, workdir, codes=CODES, reuse=False):
+    """Sweeps of one case; with reuse, the data and log of an earlier run in workdir are read again."""
     start = time.monotonic()
-    print(f"{case.label}: running {len(case.temps) * len(codes) * 2} sweeps", flush=True)
     folder = workdir / case.key
-    kit.extracted()
-    output = kit.run(deck(case, codes), folder, "crossover.sp")
+    if reuse:
+        log = folder / "crossover.log"
+        if not log.is_file():
+            raise CrossoverError(f"{case.label}: no earlier run in {folder}")
+        output = log.read_text()
+    else:
+        print(f"{case.label}: running {len(case.temps) * len(codes) * 2} sweeps", flush=True)
+        kit.extracted()
+        output = kit.run(deck(case, codes), folder, "crossover.sp")
     check_log(case, output, codes)
     results = {}
     for temp in case.temps:
@@ -353,18 +360,21 @@ def write_doc(results, held, plotted, path):
     out += [
         "## Temperature drift",
         "",
-        "Drift is the change of each edge from 0 °C to 70 °C over 70 K, in mV/K, with the code held. "
+        "Drift is the change of each edge from 0 °C to 70 °C over 70 K, in mV/K, with the code held. Each "
+        "process shows tt's code and its own best code at 27 °C, which is the one a part of that process "
+        "keeps after its trim. "
         f"The Rutlev architecture (Crossover) allows N_zero − P_full to drift by at most ±{DRIFT_BUDGET:g} mV/K.",
         "",
     ]
     rows = []
-    drift_codes = sorted(set(SHOWN_CODES) | {held})
     for process in ("ss", "tt", "ff"):
         cold, hot = results[process][0.0], results[process][70.0]
-        for code in drift_codes:
+        own = best_code(results[process][27.0])
+        for code in sorted(set(SHOWN_CODES) | {held, own}):
             drift = [drift_text(cold[code].edges[name], hot[code].edges[name]) for name in EDGES]
             gap = drift_text(gap_of(cold[code]), gap_of(hot[code]))
-            mark = " (held)" if code == held else ""
+            marks = [name for name, value in (("tt's", held), ("own", own)) if code == value]
+            mark = f" ({' and '.join(marks)})" if marks else ""
             rows.append([process, code_text(code) + mark] + drift + [gap])
     out += [table(["Process", "Code"] + [f"{title} (mV/K)" for title in EDGE_TITLES]
                   + ["N_zero − P_full (mV/K)"], rows), ""]
@@ -448,6 +458,12 @@ def write_doc(results, held, plotted, path):
     else:
         out.append(f"- With tt's code held, N_zero − P_full drifts by at most ±{DRIFT_BUDGET:g} mV/K "
                    "at every process.")
+    own_drifts = []
+    for process in ("ss", "tt", "ff"):
+        own = best_code(results[process][27.0])
+        own_drifts.append(f"{process} ({drift_text(gap_of(results[process][0.0][own]), gap_of(results[process][70.0][own]))}"
+                          f" mV/K with code {own})")
+    out.append(f"- With each process's own 27 °C code held, N_zero − P_full drifts {listing(own_drifts)}.")
     out.append("")
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(out))
@@ -479,6 +495,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--workdir", type=pathlib.Path, help="folder for the decks and sweep data")
     parser.add_argument("--no-plot", action="store_true", help="skip doc/crossover.png")
+    parser.add_argument("--reuse", action="store_true",
+                        help="read the sweeps of an earlier run in --workdir again instead of simulating")
     args = parser.parse_args()
 
     pyplot = None
@@ -490,6 +508,8 @@ def main():
         except ImportError:
             sys.exit("crossover: matplotlib is needed for doc/crossover.png; install it or pass --no-plot")
 
+    if args.reuse and not args.workdir:
+        sys.exit("crossover: --reuse needs the --workdir of the earlier run")
     workdir = args.workdir or pathlib.Path(tempfile.mkdtemp(prefix="crossover-"))
     print(f"crossover: decks and data in {workdir}; {kit.VIEW}", flush=True)
     start = time.monotonic()
@@ -498,7 +518,7 @@ def main():
     order = sorted(CASES, key=lambda case: -len(case.temps))
     try:
         with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
-            futures = {case.key: pool.submit(simulate, case, workdir) for case in order}
+            futures = {case.key: pool.submit(simulate, case, workdir, CODES, args.reuse) for case in order}
             results = {key: future.result() for key, future in futures.items()}
     except (kit.KitError, CrossoverError) as error:
         sys.exit(f"crossover: {error}")

@@ -295,3 +295,9 @@ def test_crossover_deck_on_stand_in_cells(tmp_path):
         assert sweep.ratio == pytest.approx(total.max() / total.min(), rel=1e-4), f"code {code}"
         assert sweep.edges == pytest.approx(edges, abs=2e-3), f"code {code}"
     assert crossover.best_code(sweeps) == 10
+
+
+def test_reuse_without_an_earlier_run_fails(tmp_path):
+    case = crossover.Case("tt", "tt", "Typical process", "tt", "typical", (27.0,))
+    with pytest.raises(crossover.CrossoverError, match="no earlier run"):
+        crossover.simulate(case, tmp_path, (5,), reuse=True)
