@@ -2,8 +2,12 @@ Rutlev design review
 ====================
 
 The plan was reviewed before design work by reading it against the Rutlev specification and working
-concrete cases by hand. A second review of the plan added case S1. Each row gives the failing case, how
-serious it was, what was done, and the run or test that covers it now. Figures are from the schematic.
+concrete cases by hand. A second review of the plan added case S1. A review of the first whole circuit, made
+by running its benches and reading the waveforms, added cases C1 to C6. Each row gives the failing case, how
+serious it was, what was done, and the run or test that covers it now. Figures of R1 to S1 are from the
+schematic; C1 to C6 say which view each comes from. The fixes of C1 to C6 resize devices, change one
+resistor's material and add bypass capacitors inside the bias. None adds a block, a current branch or a trim
+step, so none was taken to a separate review of the architecture.
 
 .. list-table::
    :header-rows: 1
@@ -82,8 +86,9 @@ serious it was, what was done, and the run or test that covers it now. Figures a
    * - M4
      - A 4 x 4 diode array cannot centre the single-unit segments.
      - Minor
-     - Each unit is two fingers, for a 4 x 8 array.
-     - Layout of rutlev_input, pending.
+     - Each unit is two fingers, for a 4 x 8 array, with each unit's fingers point-symmetric about the
+       array's centre.
+     - The centroid table that ``layout/rutlev_input.py`` prints, in the layout record.
    * - M5
      - 50 mV steps miss VDD and VDD - 0.1 V.
      - Minor
@@ -106,6 +111,55 @@ serious it was, what was done, and the run or test that covers it now. Figures a
      - Unit strength raised to 1/8, so that ss with low passives picks code 12 and ff with high passives
        code 2. The three crossings are kept as corners of the project's configuration.
      - Corners ss_low_passives, ff_high_passives and ff_hot_low_supply in the sign-off configuration.
+   * - C1
+     - Only openloop had run at the crossings outside the sign-off corners. Settle, idd, startup and
+       function had never run there.
+     - Minor
+     - All five benches ran at all eleven crossings, first on the schematic (commit 83de920) and again on the
+       final circuit with the extracted input stage (commit e403169). Every figure met its row both times.
+     - ``make crossings``, recorded in the crossings record with the command and commit.
+   * - C3
+     - ff, 70 °C, 3.27 V, 24 mismatch samples trimmed at 27 °C and held: held gm ratios from 1.26 to 2.06,
+       one sample above 2.0. N_zero − P_full drifted +1.5 mV/K at tt with the code held, twice the budget.
+     - Serious
+     - The beta multiplier's resistor is now n-diffusion (+0.14 %/K) in place of high_po (+0.05 %/K), so
+       the overdrives rise less with temperature. The held drift came to +0.35 mV/K at tt, −0.05 at ss and
+       +0.70 at ff (schematic), and 50 samples at the hot crossing gave a worst of 1.928 and 50 at
+       slow_cold 1.680, none above 2.0 (extracted). One attempt, recorded in the failure notes.
+     - ``make mismatch-held`` (50 samples at ff_hot_low_supply and slow_cold), recorded in the crossings
+       record; gm_ratio_held at every corner.
+   * - C4
+     - Offset sigma 6.5 mV at tt against the 3 mV stretch rows.
+     - Minor (stretch)
+     - Shares found from the kit's threshold mismatch: the input pair about 4.3 mV, the summing mirror
+       3.5 mV and the summing sources 2.9 mV at 0.5 V. Three attempts (larger mirror and sources, then the
+       pairs too, then the sources alone) cut sigma to as little as 3.2 mV but each cost phase margin or
+       moved the trim's choice, so none was kept. The rows stay printed as missed.
+     - offset_sigma_low and offset_sigma_high (stretch, 50 samples); the attempts are in the failure notes.
+   * - C2
+     - Phase margin 81° to 86° at every corner while the lowest UGB was 9.96 MHz (ff with high passives),
+       24 % above the 8 MHz floor.
+     - Minor
+     - Cc cut from 22 x 22 um (0.98 pF) to 19 x 19 um (0.73 pF) and Rz raised from 3.3 to 4.3 kohm, at the
+       same supply current. Lowest UGB 13.4 MHz and lowest phase margin 74.8° over the sign-off corners
+       (extracted), 76.1° over the other crossings.
+     - unity_gain_bandwidth and phase_margin at every corner; ``make crossings``.
+   * - C5
+     - slow_cold settling: a 0.3 mV tail decaying with a 125 ns time constant, inside the 0.5 mV band but
+       using 60 % of it.
+     - Minor
+     - The tail was not in the signal path. An output step kicked PCASCODE, VCP and VCN by 22 to 44 mV
+       through the cascodes' gate capacitance, and their 2.5 uA bias legs restored them slowly. A 0.52 pF MIM
+       on each line cut the tail at 150 ns from 0.20 to 0.22 mV to 0.04 to 0.07 mV (extracted, slow_cold).
+       Start-up rose from 1.4 us to 3.4 us, against 10 us.
+     - settling and startup at every corner.
+   * - C6
+     - The rows that the specification takes on the extracted layout were judged on the schematic, because
+       rutlev_input was not drawn.
+     - Serious
+     - rutlev_input is drawn by ``layout/rutlev_input.py`` and passes DRC and LVS. Both configurations
+       simulate its extracted netlist. The schematic-against-extracted table is in the README.
+     - signoff/rutlev_input.toml (drc, lvs, pex, gm_ratio_held) and every row of signoff/rutlev.toml.
 
 Diode arrangement
 -----------------

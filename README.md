@@ -9,47 +9,80 @@ Its main figure is a flat input transconductance across the whole input range. T
 diode-connected native level shift, which raises the input at which the N pair turns on so that it takes over
 where the P pair leaves. A standing current keeps the diode conducting at the N pair's turn-on, so the shift
 exists there and follows the trim. The diode is 16 equal units, of which 1 + code are switched in by four
-static pins.
+static pins. The input stage is drawn (right), and its extracted netlist is what every bench simulates.
+
+<table>
+<tr>
+<td>
 
 ```
-           +------------------------------ rutlev ----------------------------------+
-VDD, VSS ->| rutlev_bias    beta multiplier and start-up  -> VBN VBP VCN VCP           |
-INP, INM ->| rutlev_input   N pair over a trimmed diode (1 to 16 units) over N tail    |
-TRIM0..3 ->|                P pair over P tail                     -> ND1 ND2 PD1 PD2  |
-           | rutlev_sum     PMOS sources and cascodes on ND, NMOS mirror on PD  -> O1  |
-           | rutlev_out     NMOS common source, PMOS load, Cc (MIM) and Rz (poly)      |---> OUT
-           +------------------------------------------------------------------------+
+           +------------------- rutlev -------------------+
+VDD, VSS ->| rutlev_bias   beta multiplier, start-up      |
+           |               -> VBN VBP VCN VCP             |
+INP, INM ->| rutlev_input  N pair over a trimmed diode    |
+TRIM0..3 ->|               (1 to 16 units) over N tail,   |
+           |               P pair over P tail             |
+           |               -> ND1 ND2 PD1 PD2             |
+           | rutlev_sum    PMOS sources and cascodes on   |
+           |               ND, NMOS mirror on PD  -> O1   |
+           | rutlev_out    NMOS common source, PMOS load, |---> OUT
+           |               Cc (MIM) and Rz (poly)         |
+           +----------------------------------------------+
 ```
+
+</td>
+<td><img src="doc/rutlev_input_layout.png" width="300" alt="rutlev_input layout"></td>
+</tr>
+</table>
 
 ## Results
 
-Every figure below comes from the schematic (ngspice, junction areas and estimated wire loads), from the
-sign-off run `signoff run signoff/rutlev.toml` after the production trim. The corners are tt (3.3 V, 27 °C),
-slow_cold (ss, 3.27 V, 0 °C, high R and C) and fast_hot (ff, 3.33 V, 70 °C, low R and C), plus three
-crossings kept as corners: ss with low passives, ff with high passives, and ff at 70 °C and 3.27 V.
-The rows that the Rutlev specification takes on the extracted layout are judged on the schematic until the
-input stage is drawn.
+The figures come from two sign-off runs at commit 089d7d3. `signoff run signoff/rutlev.toml` simulates the
+whole circuit with rutlev_input extracted from its layout (Magic, capacitance only) and the other three blocks
+as schematic with estimated wire loads. `signoff run signoff/rutlev_input.toml` checks the drawn stage alone.
+The corners are tt (3.3 V, 27 °C), slow_cold (ss, 3.27 V, 0 °C, high R and C) and fast_hot (ff, 3.33 V, 70 °C,
+low R and C), plus three crossings kept as corners: ss with low passives, ff with high passives, and ff at
+70 °C and 3.27 V. Every figure is the worst over those six corners unless the row names one.
 
-| Row | Limit | Figure | Worst corner |
-|---|---|---|---|
-| gm max/min after trim, tt | at most 1.5 | 1.249 | tt |
-| gm max/min with the code held | at most 2.0 | 1.653 | ff, 70 °C, 3.27 V |
-| Phase margin, 2 pF, every input level | at least 55° | 81.0° | ss with low passives |
-| Unity-gain bandwidth, 2 pF, every input level | at least 8 MHz | 9.96 MHz | ff with high passives |
-| DC gain, input 0.1 V to VDD - 0.1 V | at least 65 dB | 92.3 dB | fast_hot |
-| Settling of 0.5 V steps to 0.1 % | at most 300 ns | 126 ns | ff with high passives |
-| Yield of gm max/min at most 1.6, 50 samples at tt | at least 0.96 | 1.00 | tt |
-| Yield of phase margin at least 50°, 50 samples at 0 °C, 3.27 V | at least 0.96 | 1.00 | tt, 0 °C, 3.27 V |
-| Supply current, largest over input levels | at most 500 uA | 237 uA | tt |
-| Tracking error of the whole circuit from power-up, tt | at most 3 mV | 0.26 mV | tt |
-| Tracking error of the whole circuit from power-up | at most 3 mV | 0.66 mV | fast_hot |
-| Bias start-up after a 1 us or 1 ms ramp | at most 10 us | 1.46 us | slow_cold, 1 us ramp |
-| gm max/min after trim, tt (stretch) | at most 1.2 | 1.249, missed | tt |
-| Input offset sigma at 0.5 V and VDD - 0.5 V (stretch) | at most 3 mV | 6.48 mV and 6.35 mV, missed | tt |
-| Model against transistors, UGB error | at most 10 % | not built | |
+The schematic column is the openloop bench on the same circuits with rutlev_input's estimated wire loads put
+back, which is the last view with wire loads (`signoff sim signoff/rutlev.toml openloop --samples 0` in a
+copy of commit e403169 whose rutlev_input has the wire loads of commit 6556e36 and no layout key). The
+sign-off table labels its rows "schematic" as long as any listed block is, but its decks hold the extracted
+rutlev_input.
 
-The trim chose code 5 at tt, 6 at slow_cold and 5 at fast_hot. The model row is open, and the verdict is
-SIGNOFF OPEN with every open item in `signoff/pending`.
+| Row | Limit | Schematic | Extracted input stage | Worst corner (extracted) |
+|---|---|---|---|---|
+| gm max/min after trim, tt | at most 1.5 | 1.251 | 1.257 | tt |
+| gm max/min with the code held | at most 2.0 | 1.526 | 1.334 | slow_cold |
+| gm max/min with the code held, drawn stage alone | at most 2.0 | | 1.334 | slow_cold |
+| Phase margin, 2 pF, every input level | at least 55° | 74.6° | 75.0° | fast_hot |
+| Unity-gain bandwidth, 2 pF, every input level | at least 8 MHz | 13.32 MHz | 13.37 MHz | ff with high passives |
+| DC gain, input 0.1 V to VDD - 0.1 V | at least 65 dB | 91.2 dB | 91.0 dB | fast_hot |
+| Settling of 0.5 V steps to 0.1 % | at most 300 ns | | 104 ns | ff with high passives |
+| Yield of gm max/min at most 1.6, 50 samples at tt | at least 0.96 | | 1.00 | tt |
+| Yield of phase margin at least 50°, 50 samples at 0 °C, 3.27 V | at least 0.96 | | 1.00 | tt, 0 °C, 3.27 V |
+| Supply current, largest over input levels | at most 500 uA | | 237 uA | tt |
+| Tracking error of the whole circuit from power-up, tt | at most 3 mV | | 0.27 mV | tt |
+| Tracking error of the whole circuit from power-up | at most 3 mV | | 0.85 mV | fast_hot |
+| Bias start-up after a 1 us or 1 ms ramp | at most 10 us | | 3.38 us | slow_cold, 1 us ramp |
+| gm max/min after trim, tt (stretch) | at most 1.2 | 1.251, missed | 1.257, missed | tt |
+| Input offset sigma at 0.5 V and VDD - 0.5 V (stretch) | at most 3 mV | | 6.87 mV and 6.54 mV, missed | tt |
+| Model against transistors, UGB error | at most 10 % | | not built | |
+
+At slow_cold the schematic trims to code 6 and the extracted stage to code 7. The spreads of the two codes
+differ by 0.008 on the schematic and by 0.004 on the extracted stage, which falls within the trim's tie of
+0.005, so the extracted stage keeps the higher code and a flatter held gm. The rows without a
+schematic figure were run only with the extracted input stage. The trim chose code 5 at tt, 7 at slow_cold and
+4 at fast_hot. The drawn input stage measures 61.93 um by 63.34 um (3922 um²) and carries 325 fF of extracted
+wiring. It passes DRC in the kit's KLayout deck and in Magic's full rules, and LVS, and signoff/rutlev_input.toml
+ends SIGNOFF PASS. The model row is open, so signoff/rutlev.toml ends SIGNOFF OPEN with every open item in
+`signoff/pending`. Both stretch rows are printed as missed. The offset attempts, each of which cost phase
+margin or trim accuracy, are in the failure notes.
+
+Mismatch at the two crossings that strain the held code most, 50 samples each (`make mismatch-held`, commit
+e403169, extracted), kept every sample's held gm ratio within 2.0, the worst being 1.928 at ff, 70 °C and
+3.27 V and 1.680 at slow_cold. All five benches also meet their rows at the eleven crossings of process,
+passives, supply and temperature (`make crossings`, crossings record).
 
 ## Pins
 
@@ -72,21 +105,31 @@ procedure on its own instance before it measures (`benches/trim.inc`).
 
 ## Use
 
-The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Python 3.11 with pytest, and `signoff`, the
-sign-off command installed on the machine. The last line of `signoff run` decides: only SIGNOFF PASS is signed
+The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Magic and Netgen, Python 3.11 with pytest and
+klayout, and `signoff`, the sign-off command installed on the machine. The last line of `signoff run` decides: only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failure stands in `signoff/pending`, with its reason.
 
 | Command | What it does |
 |---|---|
 | `make` | the trim and the function bench at tt, with their results |
-| `make test` | the unit tests, then `signoff run signoff/rutlev.toml` |
+| `make test` | the layout, the unit tests, then `signoff run` on every configuration in `signoff/` |
+| `make layout` | draws rutlev_input into build/gds/rutlev_input.gds (klayout.db) |
+| `make layout-picture` | redraws doc/rutlev_input_layout.png from that GDS |
+| `make extract` | writes the extracted input stage that the project's own scripts simulate |
 | `make crossover` | the DC gm sweep of the input stage over process, passives and temperature (`doc/crossover.md`) |
-| `make crossings` | the transistor benches at the crossings outside the three corners |
+| `make crossings` | every transistor bench at the crossings outside the three corners |
+| `make mismatch-held` | the held gm ratio of 50 mismatch samples at ff, 70 °C, 3.27 V and at slow_cold |
+| `make settle-tail` | the settling tail of the four steps at slow_cold, and the bias lines behind it |
 
-`.ci/run` checks the tools, installs pytest in a venv under `build/`, and runs `make test`.
+The project's own scripts (`tester/trim.py` and everything in `sweeps/`) simulate rutlev_input from the
+netlist that `signoff extract` writes, never from its schematic, which carries no wire loads, and print which
+netlist they used. `.ci/run` checks the tools (ngspice, signoff, KLayout, Magic and Netgen), installs pytest,
+numpy and klayout in a venv under `build/`, and runs `make test`.
 
 ## Documents
 
+- `doc/rutlev_input_layout.md`: floorplan, matching, centroids and pins of the drawn input stage
 - `doc/crossover.md`: edges, best codes and drifts of the crossover, from the DC gm sweep
+- `doc/crossings.md`: every bench at the crossings, and the held gm ratio under mismatch
 - `doc/design_review.rst`: the review cases of the plan, their fixes and the runs that cover them
 - `doc/failures.md`: design failures met on the way, with cause and fix

@@ -52,3 +52,25 @@ Before the changes of this record (Cc, the bias resistor and the bias bypass), t
 every crossing at commit 83de920, on the schematic with wire loads. Every figure met its row there too, with
 a held gm ratio of at most 1.653 (ff, 70 °C, 3.27 V), settling within 126 ns, at most 358 µA, start-up
 within 1.49 µs and tracking within 0.58 mV.
+
+## Held gm ratio under mismatch
+
+A part is trimmed once, at 27 °C and 3.3 V, and then keeps its code over supply and temperature, so its own
+mismatch adds to the drift of the crossover. `make mismatch-held` (`sweeps/mismatch_held.py`) runs the
+openloop bench on 50 fixed-seed mismatch samples at the two crossings that strain the held code most, ff at
+70 °C and 3.27 V and slow_cold (ss, 0 °C, 3.27 V, high passives). Each sample trims its own instance and is then
+measured at the corner. The script reads every sample's log and fails on a missing or garbled one. The drift
+is that of N_zero − P_full for the nominal stage with its nominal code, from a DC gm sweep between 27 °C and
+the corner's temperature at 3.3 V.
+
+The table is from commit e403169, with rutlev_input extracted from its layout and the other blocks as
+schematic with wire loads.
+
+| Corner | Nominal code | Nominal held gm ratio | Worst sample (code) | Worst held gm ratio | Samples above 2.0 | N_zero − P_full drift (mV/K) |
+|---|---|---|---|---|---|---|
+| ff_hot_low_supply | 3 | 1.313 | 12 (2) | 1.928 | 0 of 50 | +0.76 |
+| slow_cold | 7 | 1.334 | 23 (4) | 1.680 | 0 of 50 | −0.10 |
+
+Every sample keeps its held gm ratio within the specification's 2.0 at both crossings, and the nominal part
+stays within 1.5 there. The worst sample at the hot crossing trims to code 2, one below the nominal code. Before the bias resistor
+became n-diffusion, 24 samples at the hot crossing had given a worst of 2.06, with one above 2.0.

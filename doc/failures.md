@@ -97,7 +97,10 @@ N_zero's drift and raises P_full's. With each process's own 27 °C code held (cr
 70 °C, schematic), the drift of N_zero − P_full came to +0.35 mV/K at tt (code 5), −0.05 at ss (code 9) and
 +0.70 at ff (code 3). The openloop bench's held gm ratio at ff, 70 °C and 3.27 V fell from 1.653 to 1.339,
 and 50 mismatch samples there (`make mismatch-held`, schematic with wire loads, commit 6556e36) gave a worst
-of 1.893, with none above 2.0.
+of 1.893, with none above 2.0. On the final circuit, with the input stage extracted, the drift with each
+process's own code held is −0.03 mV/K at ss, +0.38 at tt and +0.74 at ff (crossover record). The ff figure is
+just outside the budget. The held gm ratio and its mismatch samples stay well inside the specification's 2.0
+(crossings record), so we did not make a second attempt.
 
 ## Offset sigma twice the stretch row
 
@@ -117,3 +120,41 @@ Attempt 2 added the pairs at the same W/L (P pair W 48, L 3, N pair W 19.5, L 3)
 2.72 mV, but the larger drains slowed the folding nodes. Phase margin fell to 56.7° at fast_hot and 59.8° at
 ss with low passives, below the 60° kept for every corner, and the held gm ratio rose to 1.61 at slow_cold.
 It was dropped.
+
+Attempt 3 kept the pairs and the mirror and made only the top sources W 70, L 3.5. Their gates sit on VBP,
+outside the signal path, so we expected no bandwidth cost. The larger drains on ND1 and ND2 still moved the
+trim's closed-loop bandwidths enough to pick code 4 at tt, with a gm ratio of 1.45 against 1.26. It was
+dropped too. Offset sigma therefore stays near 6.4 mV, and both stretch rows are printed as missed. The
+figures of the three attempts come from scratch runs of copies of the project (op-point Monte Carlo and the
+openloop bench at six corners), not kept.
+
+## Settling tail from the cascode bias lines
+
+At slow_cold every 0.5 V step left a tail of about 0.3 mV at 150 ns that decayed with a 125 ns time constant.
+It was inside the 0.5 mV band but used 60 % of it. The tail was there on the steps between 0.3 and 0.8 V too,
+where the N pair is off, so the S node and its native array were not the cause. The waveforms showed PCASCODE,
+VCP and VCN kicked by 22 mV to 44 mV through the gate capacitance of the cascodes, and the bias restoring them
+through 2.5 uA legs and their resistor strings with the same 125 ns time constant. Every current source and
+cascode moved with them, and the mismatch between the two sides of the summing stage left the tail at OUT.
+
+A MIM of 0.52 pF from PCASCODE and VCP to VDD and from VCN to VSS cut the kick to a few millivolts. The error
+of OUT at 150 ns fell to 0.04 mV to 0.07 mV, and to 0.03 mV to 0.05 mV at 200 ns (`make settle-tail`, slow_cold,
+input stage extracted). Caps of 1 pF cut the tail a little more but slowed the start-up from 1.4 us to 5.4 us
+at slow_cold. The 0.52 pF caps give 3.4 us there. A cap on VCP and VCN alone left most of the tail, because
+PCASCODE also feeds the two legs.
+
+## Cc traded for bandwidth
+
+Phase margin was 81° to 86° at every corner, while ff with high passives had only 9.96 MHz of UGB. Cc went from
+22 x 22 um (0.98 pF) to 19 x 19 um (0.73 pF). With Rz left at 3.3 kohm, phase margin fell to 70.5° at
+fast_hot. Raising Rz to about 4.3 kohm (L 12 um) moved the zero back under the second pole and gave 74.4°. On
+the final circuit the lowest UGB is 13.4 MHz (ff with high passives) and the lowest phase margin 74.8°
+(fast_hot), both with the input stage extracted.
+
+## Layout: rules that Magic holds and the first floorplan missed
+
+Two of Magic's full rules set the shape of the drawn input stage. The middle of each island of native fingers
+lay more than 15 um from a p-tap, which Magic's latch-up rule refuses, so a p-tap column now runs down the
+middle of the diode array between the two islands of every row. Separate 5 V n-wells must stand 2 um apart
+in Magic's rules, so the P pair's well on PS keeps 2 um from the well on VDD of the P tail and the Ik source.
+The layout record gives the floorplan that followed.

@@ -106,8 +106,9 @@ the units of one trim segment are wired alike and cannot be told apart by their 
 extraction (capacitance only) puts 325 fF of wiring on the cell.
 
 The same run simulates the openloop bench with this cell's extracted netlist and the other blocks as
-schematic. The held gm ratio came to between 1.256 and 1.336 over the three corners, the worst at fast_hot,
-against the specification's limit of 2.0. Mismatch was not simulated.
+schematic. At commit 089d7d3 the held gm ratio came to between 1.257 and 1.334 over the three corners, the
+worst at slow_cold, against the specification's limit of 2.0. Mismatch is not simulated in that run. The
+mismatch runs of the held ratio are in the crossings record.
 
 Two planted faults cover the drawing. `tests/faults/layout_segment_slip.patch` straps the two fingers of unit 4
 (TRIM2) to unit 8 (TRIM3) in the script, and LVS then fails. It is listed as a fault of
