@@ -71,7 +71,7 @@ rutlev_input.
 
 At slow_cold the schematic trims to code 6 and the extracted stage to code 7. The spreads of the two codes
 differ by 0.008 on the schematic and by 0.004 on the extracted stage, which falls within the trim's tie of
-0.005, so the extracted stage keeps the higher code and a flatter held gm. The rows without a
+0.005, so the extracted stage keeps the higher code. The rows without a
 schematic figure were run only with the extracted input stage. The trim chose code 5 at tt, 7 at slow_cold and
 4 at fast_hot. The drawn input stage measures 61.93 um by 63.34 um (3922 um²) and carries 325 fF of extracted
 wiring. It passes DRC in the kit's KLayout deck and in Magic's full rules, and LVS, and signoff/rutlev_input.toml
