@@ -150,9 +150,10 @@ step, so none was taken to a separate review of the architecture.
      - Minor
      - The tail was not in the signal path. An output step kicked PCASCODE, VCP and VCN by 22 to 44 mV
        through the cascodes' gate capacitance, and their 2.5 uA bias legs restored them slowly. A 0.52 pF MIM
-       on each line cut the tail at 150 ns from 0.20 to 0.22 mV to 0.04 to 0.07 mV (extracted, slow_cold).
-       Start-up rose from 1.4 us to 3.4 us, against 10 us.
-     - settling and startup at every corner.
+       on each line cut the tail at 150 ns from 0.20 to 0.22 mV to 0.04 to 0.07 mV (extracted, slow_cold),
+       and it is 0.11 mV at ff with high passives, the slowest corner. Start-up rose from 1.4 us to 3.4 us,
+       against 10 us.
+     - ``make settle-tail``; settling and startup at every corner.
    * - C6
      - The rows that the specification takes on the extracted layout were judged on the schematic, because
        rutlev_input was not drawn.

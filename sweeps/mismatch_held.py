@@ -111,6 +111,7 @@ def main(argv=None):
     parser.add_argument("--out", default=str(ROOT / "build" / "mismatch_held"))
     args = parser.parse_args(argv)
 
+    print(f"mismatch-held: {kit.VIEW}", flush=True)
     rows = []
     try:
         for corner in args.corner or CORNERS:

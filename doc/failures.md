@@ -139,7 +139,8 @@ cascode moved with them, and the mismatch between the two sides of the summing s
 
 A MIM of 0.52 pF from PCASCODE and VCP to VDD and from VCN to VSS cut the kick to a few millivolts. The error
 of OUT at 150 ns fell to 0.04 mV to 0.07 mV, and to 0.03 mV to 0.05 mV at 200 ns (`make settle-tail`, slow_cold,
-input stage extracted). Caps of 1 pF cut the tail a little more but slowed the start-up from 1.4 us to 5.4 us
+input stage extracted). At ff with high passives, the corner that settles slowest, the error is 0.11 mV at
+150 ns and 0.07 mV at 200 ns (`python3 sweeps/settle_tail.py --corner ff_high_passives`). Caps of 1 pF cut the tail a little more but slowed the start-up from 1.4 us to 5.4 us
 at slow_cold. The 0.52 pF caps give 3.4 us there. A cap on VCP and VCN alone left most of the tail, because
 PCASCODE also feeds the two legs.
 
