@@ -46,11 +46,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        entry = kit.corner(args.corner)
-        passives = entry.get("res", "typical")
-        header = kit.header(entry["process"], passives, passives, entry["temp"], entry["vdd"])
         folder = pathlib.Path(args.workdir) / args.corner
-        deck = kit.bench(ROOT / "benches" / "settle.sp", header, entry.get("params"),
+        deck = kit.bench(ROOT / "benches" / "settle.sp", kit.corner_header(args.corner),
+                         kit.corner(args.corner).get("params"),
                          replace={"../circuits/rutlev.sp": kit.circuit(folder)})
         wave = folder / "wave.txt"
         vectors = " ".join(f"v({name})" for name in ("out",) + LINES)

@@ -38,6 +38,13 @@ def corner(name):
     raise KitError(f"no corner {name!r} in {LIMITS.name} or {CONFIG.name}")
 
 
+def corner_header(name):
+    """Model and condition lines for a named corner of the limits or the configuration."""
+    entry = corner(name)
+    return header(entry["process"], entry.get("res", "typical"), entry.get("cap", "typical"),
+                  entry["temp"], entry["vdd"])
+
+
 def combined_dir():
     root = os.environ.get("PDK_ROOT")
     if not root:

@@ -20,9 +20,7 @@ def run_openloop(folder, patch=None):
         done = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=folder, capture_output=True, text=True)
         assert done.returncode == 0, done.stdout + done.stderr
 
-    tt = kit.corner("tt")
-    header = kit.header(tt["process"], tt.get("res", "typical"), tt.get("cap", "typical"), tt["temp"], tt["vdd"])
-    deck = kit.bench(folder / "benches" / "openloop.sp", header, tt.get("params"),
+    deck = kit.bench(folder / "benches" / "openloop.sp", kit.corner_header("tt"), kit.corner("tt").get("params"),
                      replace={"../circuits/rutlev.sp": kit.circuit(folder)})
     return kit.run(deck, folder / "benches", name="openloop_tt.sp")
 
