@@ -47,8 +47,8 @@ low R and C), plus three crossings kept as corners: ss with low passives, ff wit
 The schematic column is the openloop bench on the same circuits with rutlev_input's estimated wire loads put
 back, which is the last view with wire loads (`signoff sim signoff/rutlev.toml openloop --samples 0` in a
 copy of commit e403169 whose rutlev_input has the wire loads of commit 6556e36 and no layout key). The
-sign-off table labels its rows "schematic" as long as any listed block is, but its decks hold the extracted
-rutlev_input.
+sign-off table labels these rows "schematic", while the decks it ran hold the extracted rutlev_input (each
+run's cells.spice).
 
 | Row | Limit | Schematic | Extracted input stage | Worst corner (extracted) |
 |---|---|---|---|---|
