@@ -154,13 +154,18 @@ def extracted():
     return EXTRACTED
 
 
+def parent():
+    """The rutlev subcircuit that joins the blocks, without the includes of its blocks."""
+    top = (ROOT / "circuits" / "rutlev.sp").read_text().splitlines()
+    return [line for line in top if not line.lower().startswith(".include")]
+
+
 def circuit(folder):
     """The whole buffer with the extracted input stage, written to folder; returns its path."""
     lines = ["* rutlev, " + VIEW]
     lines += [f".include {ROOT / 'circuits' / f'rutlev_{block}.sp'}" for block in ("bias", "sum", "out")]
     lines.append(f".include {extracted()}")
-    top = (ROOT / "circuits" / "rutlev.sp").read_text().splitlines()
-    lines += [line for line in top if not line.lower().startswith(".include")]
+    lines += parent()
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "rutlev_extracted.sp"

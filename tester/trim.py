@@ -121,8 +121,7 @@ def deck(header, netlist):
 
     # a cells-only netlist from sign-off lacks the parent, so take it from the project
     if not re.search(r"^\s*\.subckt\s+rutlev\s", text, re.IGNORECASE | re.MULTILINE):
-        parent = (ROOT / "circuits" / "rutlev.sp").read_text().splitlines()
-        lines += [line for line in parent if not line.lower().startswith(".include")]
+        lines += kit.parent()
     lines += [BENCH, f".include {ROOT / 'benches' / 'trim.inc'}", ".end", ""]
     return "\n".join(lines)
 
