@@ -1,0 +1,295 @@
+#!/usr/bin/env python3
+"""Fit of the Rutlev model from the block sweeps of model/stages.sp and model/pairs.sp."""
+
+import argparse
+import math
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+CODES = 16
+DELTA = 2e-3
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+VALUE_LINE = re.compile(rf"^(\w+) = ({NUMBER})$")
+STEERED_LINE = re.compile(rf"^steered ({NUMBER}) ({NUMBER}) ({NUMBER}) ({NUMBER})$")
+PAIR_COLUMNS = ["v-sweep", "i(vnd1)", "i(vnd2)", "i(vpd1)", "i(vpd2)", "i(vo1)"]
+SCALARS = ["g_p", "c_p", "w_p", "i_p", "i_n", "r0", "cc", "rz", "gm2", "f2", "zeta2",
+           "swing_low", "swing_high", "idd"]
+
+
+class FitError(RuntimeError):
+    pass
+
+
+def read_table(path, columns):
+    """A wrdata table with these column names; a missing, short or garbled file raises."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise FitError(f"no sweep file {path}")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split() != columns:
+        raise FitError(f"{path.name}: header is not {' '.join(columns)}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise FitError(f"{path.name} line {number}: not numbers: {line.strip()!r}") from None
+        if len(row) != len(columns) or not all(math.isfinite(value) for value in row):
+            raise FitError(f"{path.name} line {number}: expected {len(columns)} finite numbers")
+        rows.append(row)
+    if len(rows) < 3:
+        raise FitError(f"{path.name}: only {len(rows)} rows")
+    return np.array(rows)
+
+
+def read_values(text, names):
+    """The `name = number` lines of a log; each name must appear exactly once."""
+    found = {}
+    for line in text.splitlines():
+        match = VALUE_LINE.match(line.strip())
+        if match and match.group(1) in names:
+            if match.group(1) in found:
+                raise FitError(f"{match.group(1)} printed twice")
+            found[match.group(1)] = float(match.group(2))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise FitError(f"log lacks {', '.join(missing)}")
+    return found
+
+
+def logistic(level, gain, centre, width, rising):
+    """Gm of one pair: half of gain at centre, rising with level for the N pair, falling for the P pair."""
+    x = (level - centre) / width if rising else (centre - level) / width
+    return gain / (1.0 + np.exp(-np.clip(x, -60, 60)))
+
+
+def fit_logistic(level, gm, rising, iterations=200):
+    """Least-squares logistic (gain, centre, width) by Levenberg-Marquardt on a curve with one edge."""
+    level = np.asarray(level, float)
+    gm = np.asarray(gm, float)
+    scale = np.max(np.abs(gm))
+    if scale <= 0:
+        raise FitError("a pair has no gm at any level")
+    data = gm / scale
+    gain = np.max(data)
+
+    # start at the half-gm level and a tenth of a volt
+    order = np.argsort(level)
+    above = data[order] >= gain / 2 if rising else data[order] <= gain / 2
+    if not above.any() or above.all():
+        raise FitError("a pair's gm never crosses half its peak")
+    centre = level[order][np.argmax(above)]
+    params = np.array([gain, centre, math.log(0.1)])
+
+    # widths are held between a millivolt and two volts so that a curve with no edge cannot run away
+    def residual(p):
+        return logistic(level, p[0], p[1], math.exp(min(max(p[2], -7.0), 0.7)), rising) - data
+
+    damping = 1e-3
+    error = residual(params)
+    cost = float(error @ error)
+    for _ in range(iterations):
+        jacobian = np.empty((level.size, 3))
+        for k in range(3):
+            step = np.zeros(3)
+            step[k] = 1e-6 * max(1.0, abs(params[k]))
+            jacobian[:, k] = (residual(params + step) - error) / step[k]
+        normal = jacobian.T @ jacobian
+        gradient = jacobian.T @ error
+        trial = params - np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-12), gradient)
+        trial_error = residual(trial)
+        trial_cost = float(trial_error @ trial_error)
+        if trial_cost < cost:
+            converged = cost - trial_cost < 1e-14 * max(cost, 1e-30)
+            params, error, cost = trial, trial_error, trial_cost
+            damping = max(damping / 3, 1e-9)
+            if converged:
+                break
+        else:
+            damping *= 4
+            if damping > 1e8:
+                break
+    width = math.exp(params[2])
+    if not (1.5e-3 < width < 1.5 and level.min() - 1 < params[1] < level.max() + 1 and params[0] > 0):
+        raise FitError(f"no logistic edge in a pair's gm (centre {params[1]:.3g} V, width {width:.3g} V)")
+    return float(params[0] * scale), float(params[1]), float(width)
+
+
+def pair_gm(plus, minus, delta=DELTA):
+    """Level and gm of the N pair, the P pair and the current into O1, from the +delta and -delta sweeps."""
+    if plus.shape != minus.shape or not np.allclose(plus[:, 0], minus[:, 0]):
+        raise FitError("the +delta and -delta sweeps have different levels")
+    span = 2 * delta
+    gm_n = ((plus[:, 1] - plus[:, 2]) - (minus[:, 1] - minus[:, 2])) / span
+    gm_p = -((plus[:, 3] - plus[:, 4]) - (minus[:, 3] - minus[:, 4])) / span
+    gm_o1 = np.abs(plus[:, 5] - minus[:, 5]) / span
+    return plus[:, 0], gm_n, gm_p, gm_o1
+
+
+def fit_transimpedance(freq, z):
+    """R0, Cc, zero time constant, second-order roll-off (f2, zeta2) of O1 to OUT, and the worst misfit.
+
+    Z = -R0 / (1 + s R0 Cc) * (1 + s tz) / (1 + 2 zeta2 s / w2 + s^2 / w2^2). The zero and roll-off are
+    fitted by Levy's linear method between 1 MHz and 150 MHz.
+    """
+    freq = np.asarray(freq, float)
+    z = np.asarray(z, complex)
+    s = 2j * np.pi * freq
+    r0 = float(abs(z[np.argmin(freq)]))
+    band = (freq > 2e5) & (freq < 2e6)
+    if band.sum() < 3 or freq.min() > 10:
+        raise FitError("the transimpedance sweep does not reach from 10 Hz to 2 MHz")
+    cc = float(np.median(1 / (2 * np.pi * freq[band] * np.abs(z[band]))))
+    roll = z / (-r0 / (1 + s * r0 * cc))
+
+    pick = (freq > 1e6) & (freq < 1.5e8)
+    if pick.sum() < 10:
+        raise FitError("the transimpedance sweep does not cover 1 MHz to 150 MHz")
+    reference = 2 * np.pi * 1e8
+    x = s[pick] / reference
+    weight = 1 / np.abs(roll[pick])
+    # roll * (1 + a1 x + a2 x^2) - b1 x = 1
+    columns = np.array([roll[pick] * x, roll[pick] * x ** 2, -x]).T
+    target = 1 - roll[pick]
+    matrix = np.vstack([columns.real * weight[:, None], columns.imag * weight[:, None]])
+    vector = np.concatenate([target.real * weight, target.imag * weight])
+    (a1, a2, b1), *_ = np.linalg.lstsq(matrix, vector, rcond=None)
+    if a2 <= 0 or a1 <= 0:
+        raise FitError(f"the output roll-off fit is not a stable second-order section (a1 {a1:g}, a2 {a2:g})")
+    w2 = reference / math.sqrt(a2)
+    zeta2 = a1 / (2 * math.sqrt(a2))
+    tz = b1 / reference
+
+    model = (1 + s * tz) / (1 + 2 * zeta2 * s / w2 + (s / w2) ** 2)
+    check = (freq > 2e6) & (freq < 6e7)
+    misfit = float(np.max(np.abs(np.abs(model[check] / roll[check]) - 1)))
+    return {"r0": r0, "cc": cc, "tz": float(tz), "f2": float(w2 / (2 * np.pi)), "zeta2": float(zeta2)}, misfit
+
+
+def swing_limits(o1, out, vdd):
+    """Output range where the output stage keeps a tenth of its peak gain; returns (low, VDD - high)."""
+    gain = np.abs(np.gradient(out, o1))
+    keep = gain >= 0.1 * gain.max()
+    if keep.sum() < 3:
+        raise FitError("the output stage has no range of gain")
+    return float(out[keep].min()), float(vdd - out[keep].max())
+
+
+def steered(text, vdd):
+    """Tail currents from the fully steered operating points: (P at 0.5 V, N at VDD - 0.5 V)."""
+    low, high = [], []
+    for line in text.splitlines():
+        match = STEERED_LINE.match(line.strip())
+        if match:
+            level, _, current_n, current_p = (float(value) for value in match.groups())
+            if abs(level - 0.5) < 1e-6:
+                low.append(abs(current_p))
+            elif abs(level - (vdd - 0.5)) < 1e-6:
+                high.append(abs(current_n))
+            else:
+                raise FitError(f"steered point at an unexpected level: {line.strip()!r}")
+    if len(low) != 2 or len(high) != 2:
+        raise FitError(f"expected two steered points at each end, read {len(low)} and {len(high)}")
+    return float(np.mean(low)), float(np.mean(high))
+
+
+def fit_corner(folder):
+    """Every model value from one corner's block runs in folder; returns (values, report lines)."""
+    folder = pathlib.Path(folder)
+    for name in ("stages.log", "pairs.log"):
+        if not (folder / name).is_file():
+            raise FitError(f"no {name} in {folder}")
+    stages = (folder / "stages.log").read_text()
+    pairs_log = (folder / "pairs.log").read_text()
+    scalars = read_values(stages, ["vdd_v", "idd_a"])
+    vdd = scalars["vdd_v"]
+    report = []
+
+    # input pairs: each pair's share of the current into O1, then one logistic per pair and code
+    curves = []
+    for code in range(CODES):
+        plus = read_table(folder / f"pairs_{code}_plus.dat", PAIR_COLUMNS)
+        minus = read_table(folder / f"pairs_{code}_minus.dat", PAIR_COLUMNS)
+        curves.append(pair_gm(plus, minus))
+    level = curves[0][0]
+    stacked_n = np.concatenate([curve[1] for curve in curves])
+    stacked_p = np.concatenate([curve[2] for curve in curves])
+    stacked_o1 = np.concatenate([curve[3] for curve in curves])
+    (share_n, share_p), *_ = np.linalg.lstsq(np.array([stacked_n, stacked_p]).T, stacked_o1, rcond=None)
+    if not (0.5 < share_n <= 1.1 and 0.5 < share_p <= 1.1):
+        raise FitError(f"pair shares of the O1 current out of range: N {share_n:.3f}, P {share_p:.3f}")
+    report.append(f"fold share of each pair's current at O1: N {share_n:.4f}, P {share_p:.4f}")
+
+    values = {}
+    g_p, c_p, w_p = fit_logistic(np.tile(level, CODES), share_p * stacked_p, rising=False)
+    values.update(g_p=g_p, c_p=c_p, w_p=w_p)
+    report.append(f"P pair: gm {g_p * 1e6:.2f} uS, centre {c_p:.4f} V, width {1e3 * w_p:.1f} mV")
+    report.append(f"{'code':>4} {'g_n uS':>8} {'c_n V':>8} {'w_n mV':>7} {'rms %':>6} {'max %':>6}")
+    for code, (_, gm_n, gm_p, gm_o1) in enumerate(curves):
+        g_n, c_n, w_n = fit_logistic(level, share_n * gm_n, rising=True)
+        values[f"g_n_{code}"] = g_n
+        values[f"c_n_{code}"] = c_n
+        values[f"w_n_{code}"] = w_n
+        model = logistic(level, g_p, c_p, w_p, False) + logistic(level, g_n, c_n, w_n, True)
+        error = (model - gm_o1) / gm_o1.max()
+        report.append(f"{code:>4} {g_n * 1e6:>8.2f} {c_n:>8.4f} {w_n * 1e3:>7.1f} "
+                      f"{100 * math.sqrt(np.mean(error ** 2)):>6.2f} {100 * np.max(np.abs(error)):>6.2f}")
+
+    # summing and output stages
+    table = read_table(folder / "transimpedance.dat", ["frequency", "v(out)", "v(out)"])
+    stage, misfit = fit_transimpedance(table[:, 0], table[:, 1] + 1j * table[:, 2])
+    gm_table = read_table(folder / "output_gm.dat", ["frequency", "i(voutb)", "i(voutb)"])
+    gm2 = float(abs(gm_table[0, 1] + 1j * gm_table[0, 2]))
+    rz = stage["tz"] / stage["cc"] + 1 / gm2
+    values.update(r0=stage["r0"], cc=stage["cc"], rz=rz, gm2=gm2, f2=stage["f2"], zeta2=stage["zeta2"])
+    report.append(f"O1 to OUT: R0 {stage['r0']:.4g} ohm, Cc {stage['cc'] * 1e12:.4f} pF, zero "
+                  f"{1e-6 / (2 * math.pi * stage['tz']):.1f} MHz (Rz {rz:.0f} ohm, gm2 {gm2 * 1e3:.3f} mS), "
+                  f"roll-off {stage['f2'] * 1e-6:.1f} MHz, zeta {stage['zeta2']:.3f}, "
+                  f"worst misfit 2-60 MHz {100 * misfit:.2f} %")
+
+    swing = read_table(folder / "swing.dat", ["v-sweep", "v(outs)"])
+    swing_low, swing_high = swing_limits(swing[:, 0], swing[:, 1], vdd)
+    i_p, i_n = steered(pairs_log, vdd)
+    values.update(i_p=share_p * i_p, i_n=share_n * i_n, swing_low=swing_low, swing_high=swing_high,
+                  idd=scalars["idd_a"])
+    report.append(f"tails at O1: P {share_p * i_p * 1e6:.2f} uA, N {share_n * i_n * 1e6:.2f} uA; "
+                  f"swing {swing_low:.3f} V to VDD - {swing_high:.3f} V; supply {scalars['idd_a'] * 1e6:.1f} uA")
+    return values, report
+
+
+def write_fit(values, path):
+    """The model's fit file: one `name value` line each, scalars then the per-code values."""
+    names = SCALARS + [f"{kind}_{code}" for kind in ("g_n", "c_n", "w_n") for code in range(CODES)]
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise FitError(f"fit lacks {', '.join(missing)}")
+    pathlib.Path(path).write_text("".join(f"{name} {values[name]:.10g}\n" for name in names))
+
+
+def model_gm(values, code, level):
+    """The model's input-stage gm at one level and code, as model/rutlev.sv computes it."""
+    return (logistic(level, values["g_p"], values["c_p"], values["w_p"], False)
+            + logistic(level, values[f"g_n_{code}"], values[f"c_n_{code}"], values[f"w_n_{code}"], True))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", help="folder holding the block runs' logs and sweep files")
+    parser.add_argument("--out", help="fit file to write (default FOLDER/rutlev_fit.txt)")
+    args = parser.parse_args(argv)
+    try:
+        values, report = fit_corner(args.folder)
+        write_fit(values, args.out or pathlib.Path(args.folder) / "rutlev_fit.txt")
+    except (FitError, OSError) as error:
+        print(f"fit: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(report))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,143 @@
+// Small-signal measurements on the Rutlev model: open-loop gain near unity gain, closed-loop gain
+// near its -3 dB point, and gm, each at the input levels listed in a file. A sine of a few
+// cycles is correlated after two cycles of settling, so each printed magnitude is one
+// frequency's gain. model/sim.py finds the crossings from the printed points.
+
+`timescale 1ps / 1fs
+
+module rutlev_tb;
+
+  localparam real PI = 3.14159265358979;
+  localparam real STEP = 50.0;
+  localparam int SETTLE_CYCLES = 2;
+  localparam int CYCLES = 4;
+
+  real inp, inm_open, inm, vdd, out;
+  logic [3:0] trim;
+  bit closed;
+
+  assign inm = closed ? out : inm_open;
+
+  rutlev #(.STEP(STEP)) dut (.INP(inp), .INM(inm), .VDD(vdd), .TRIM(trim), .OUT(out));
+
+  // gain at one frequency: drive, settle, then correlate OUT with the drive over whole cycles
+  task automatic gain_at(input real level, input real freq, input real amplitude, output real magnitude);
+    real period, t, phase, sum_out, sum_cos, sum_sin, acc_cos, acc_sin, mean;
+    int samples;
+    period = 1.0e12 / freq;
+    t = 0.0;
+    samples = 0;
+    sum_out = 0.0;
+    sum_cos = 0.0;
+    sum_sin = 0.0;
+    acc_cos = 0.0;
+    acc_sin = 0.0;
+    while (t < (SETTLE_CYCLES + CYCLES) * period) begin
+      inp = level + amplitude * $cos(2.0 * PI * t / period);
+      #(STEP);
+      t = t + STEP;
+      if (t > SETTLE_CYCLES * period) begin
+        phase = 2.0 * PI * t / period;
+        samples = samples + 1;
+        sum_out = sum_out + out;
+        sum_cos = sum_cos + $cos(phase);
+        sum_sin = sum_sin + $sin(phase);
+        acc_cos = acc_cos + out * $cos(phase);
+        acc_sin = acc_sin + out * $sin(phase);
+      end
+    end
+    inp = level;
+
+    // the DC part would leak through the window's fractional cycle, so it is taken out
+    mean = sum_out / samples;
+    acc_cos = acc_cos - mean * sum_cos;
+    acc_sin = acc_sin - mean * sum_sin;
+    magnitude = 2.0 * $sqrt(acc_cos * acc_cos + acc_sin * acc_sin) / samples / amplitude;
+  endtask
+
+  // open loop, INM at the level: walk the frequency to unity gain, then bracket it
+  task automatic unity(input real level);
+    real freq, magnitude;
+    closed = 0;
+    inm_open = level;
+    inp = level;
+    freq = 10.0e6;
+    for (int i = 0; i < 6; i++) begin
+      gain_at(level, freq, 20.0e-6, magnitude);
+      $display("response %.6f %.6e %.8e", level, freq, magnitude);
+      if (magnitude > 0.0) freq = freq * magnitude;
+    end
+    gain_at(level, freq * 1.01, 20.0e-6, magnitude);
+    $display("response %.6f %.6e %.8e", level, freq * 1.01, magnitude);
+    gain_at(level, freq / 1.01, 20.0e-6, magnitude);
+    $display("response %.6f %.6e %.8e", level, freq / 1.01, magnitude);
+  endtask
+
+  // unity-gain follower: walk the frequency to the -3 dB point, then bracket it
+  task automatic bandwidth(input int code, input real level);
+    real freq, magnitude;
+    closed = 1;
+    trim = code[3:0];
+    inp = level;
+    #(400.0e3);
+    freq = 20.0e6;
+    for (int i = 0; i < 6; i++) begin
+      gain_at(level, freq, 1.0e-3, magnitude);
+      $display("closed %0d %.6f %.6e %.8e", code, level, freq, magnitude);
+      if (magnitude > 0.0) freq = freq * (magnitude / 0.70710678) ** 2;
+    end
+    gain_at(level, freq * 1.01, 1.0e-3, magnitude);
+    $display("closed %0d %.6f %.6e %.8e", code, level, freq * 1.01, magnitude);
+    gain_at(level, freq / 1.01, 1.0e-3, magnitude);
+    $display("closed %0d %.6f %.6e %.8e", code, level, freq / 1.01, magnitude);
+  endtask
+
+  initial begin
+    string mode, levels_path;
+    int code, fd, count;
+    real level;
+    real levels [$];
+
+    if (!$value$plusargs("mode=%s", mode)) $fatal(1, "rutlev_tb: no +mode=open|closed|gm");
+    if (!$value$plusargs("levels=%s", levels_path)) $fatal(1, "rutlev_tb: no +levels=FILE");
+    if (!$value$plusargs("vdd=%f", vdd)) $fatal(1, "rutlev_tb: no +vdd=VOLTS");
+    if (!$value$plusargs("code=%d", code)) code = -1;
+
+    fd = $fopen(levels_path, "r");
+    if (fd == 0) $fatal(1, "rutlev_tb: no levels file %s", levels_path);
+    while (!$feof(fd)) begin
+      count = $fscanf(fd, "%f\n", level);
+      if (count == 1) levels.push_back(level);
+      else if (count > 0) $fatal(1, "rutlev_tb: garbled levels file %s", levels_path);
+    end
+    $fclose(fd);
+    if (levels.size() == 0) $fatal(1, "rutlev_tb: %s lists no level", levels_path);
+
+    closed = 0;
+    trim = (code < 0) ? 4'd0 : code[3:0];
+    inp = vdd / 2.0;
+    inm_open = vdd / 2.0;
+
+    // Inputs change half a step away from the model's updates, so the model never reads INP
+    // and INM from two different moments. A level change would otherwise kick the integrator.
+    #(2.5 * STEP);
+
+    if (mode == "open") begin
+      if (code < 0) $fatal(1, "rutlev_tb: open loop needs +code=N");
+      foreach (levels[i]) unity(levels[i]);
+    end else if (mode == "closed") begin
+      for (int k = 0; k < 16; k++) foreach (levels[i]) bandwidth(k, levels[i]);
+    end else if (mode == "gm") begin
+      if (code < 0) $fatal(1, "rutlev_tb: gm needs +code=N");
+      foreach (levels[i]) begin
+        inp = levels[i];
+        inm_open = levels[i];
+        #(2.0 * STEP);
+        $display("gm %.6f %.8e", levels[i], dut.gm);
+      end
+    end else $fatal(1, "rutlev_tb: unknown mode %s", mode);
+    $display("rutlev_tb done");
+    $finish;
+  end
+
+endmodule
