@@ -8,9 +8,9 @@ CONFIG = signoff/rutlev.toml
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PLOT_PYTHON = build/plot/bin/python
 
-.PHONY: all trim function test unit signoff layout layout-picture extract crossover crossings mismatch-held settle-tail clean
+.PHONY: all trim function model-trim test unit model-check signoff layout layout-picture extract crossover crossings mismatch-held settle-tail clean
 
-all: trim function
+all: trim function model-trim
 
 trim: extract
 	$(PYTHON) tester/trim.py --corner tt
@@ -18,10 +18,24 @@ trim: extract
 function: layout
 	$(SIGNOFF) sim $(CONFIG) function --corner tt --samples 0 --out build/function
 
-test: unit signoff
+# the production trim on the model, fitted from the extracted stage at tt
+model-trim: extract
+	$(PYTHON) tester/trim.py --model --corner tt
+
+test: unit model-check signoff
 
 unit: extract
 	$(PYTHON) -m pytest -q tests
+
+# the model builds in both simulators with every warning on; Icarus prints nothing when it is clean
+MODEL_SOURCES = model/rutlev.sv model/rutlev_tb.sv
+model-check:
+	mkdir -p build/model-check
+	iverilog -g2012 -Wall -s rutlev_tb -o build/model-check/rutlev_tb.vvp $(MODEL_SOURCES) > build/model-check/iverilog.log 2>&1; \
+	  status=$$?; cat build/model-check/iverilog.log; test $$status -eq 0 -a ! -s build/model-check/iverilog.log
+	verilator --binary --timing -Wall --top-module rutlev_tb --Mdir build/model-check/verilator -o rutlev_tb $(MODEL_SOURCES) > build/model-check/verilator.log 2>&1 || \
+	  { cat build/model-check/verilator.log; exit 1; }
+	@echo "model-check: Icarus and Verilator build the model with no warning"
 
 # every configuration runs, and a failed one fails the target after the others have run
 signoff: layout

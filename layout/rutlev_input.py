@@ -484,6 +484,9 @@ for name, members in SEGMENTS:
 
 
 os.makedirs("build/gds", exist_ok=True)
-layout.write("build/gds/rutlev_input.gds")
+# no time stamps, so that a redrawn layout is byte for byte the same and a sign-off run stays current
+options = db.SaveLayoutOptions()
+options.gds2_write_timestamps = False
+layout.write("build/gds/rutlev_input.gds", options)
 bbox = top.bbox().to_dtype(layout.dbu)
 print(f"rutlev_input: {bbox.width():.2f} x {bbox.height():.2f} um")

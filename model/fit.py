@@ -15,7 +15,7 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE_LINE = re.compile(rf"^(\w+) = ({NUMBER})$")
 STEERED_LINE = re.compile(rf"^steered ({NUMBER}) ({NUMBER}) ({NUMBER}) ({NUMBER})$")
 PAIR_COLUMNS = ["v-sweep", "i(vnd1)", "i(vnd2)", "i(vpd1)", "i(vpd2)", "i(vo1)"]
-SCALARS = ["g_p", "c_p", "w_p", "i_p", "i_n", "r0", "cc", "rz", "gm2", "f2", "zeta2",
+SCALARS = ["g_p", "c_p", "w_p", "i_p", "i_n", "fold_p", "fold_n", "r0", "cc", "rz", "gm2", "f2", "zeta2",
            "swing_low", "swing_high", "idd"]
 
 
@@ -170,6 +170,23 @@ def fit_transimpedance(freq, z):
     return {"r0": r0, "cc": cc, "tz": float(tz), "f2": float(w2 / (2 * np.pi)), "zeta2": float(zeta2)}, misfit
 
 
+def fold_pole(freq, drain, delivered):
+    """Pole of a pair's fold path, from the phase of delivered over drain current between 2 and 60 MHz."""
+    freq = np.asarray(freq, float)
+    ratio = np.asarray(delivered, complex) / np.asarray(drain, complex)
+    lag = -np.angle(ratio / ratio[np.argmin(freq)])
+    pick = (freq > 2e6) & (freq < 6e7)
+    if pick.sum() < 5 or freq.min() > 1e6:
+        raise FitError("the fold sweep does not cover 1 MHz to 60 MHz")
+    slope = np.tan(lag[pick])
+    if np.any(slope <= 0):
+        raise FitError("a fold path does not lag")
+    # tan(lag) = f / pole, least squares through the origin
+    pole = float(np.sum(freq[pick] ** 2) / np.sum(freq[pick] * slope))
+    misfit = float(np.max(np.abs(np.degrees(np.arctan(freq[pick] / pole) - lag[pick]))))
+    return pole, misfit
+
+
 def swing_limits(o1, out, vdd):
     """Output range where the output stage keeps a tenth of its peak gain; returns (low, VDD - high)."""
     gain = np.abs(np.gradient(out, o1))
@@ -250,6 +267,16 @@ def fit_corner(folder):
                   f"{1e-6 / (2 * math.pi * stage['tz']):.1f} MHz (Rz {rz:.0f} ohm, gm2 {gm2 * 1e3:.3f} mS), "
                   f"roll-off {stage['f2'] * 1e-6:.1f} MHz, zeta {stage['zeta2']:.3f}, "
                   f"worst misfit 2-60 MHz {100 * misfit:.2f} %")
+
+    folds = {}
+    for pair, drains in (("p", ["i(vpd1)", "i(vpd1)", "i(vpd2)", "i(vpd2)"]),
+                         ("n", ["i(vnd1)", "i(vnd1)", "i(vnd2)", "i(vnd2)"])):
+        table = read_table(folder / f"fold_{pair}.dat", ["frequency"] + drains + ["i(vo1)", "i(vo1)"])
+        drain = (table[:, 1] + 1j * table[:, 2]) - (table[:, 3] + 1j * table[:, 4])
+        folds[pair] = fold_pole(table[:, 0], drain, table[:, 5] + 1j * table[:, 6])
+    values.update(fold_p=folds["p"][0], fold_n=folds["n"][0])
+    report.append(f"fold poles: P {folds['p'][0] * 1e-6:.1f} MHz, N {folds['n'][0] * 1e-6:.1f} MHz, "
+                  f"worst phase misfit 2-60 MHz {max(folds['p'][1], folds['n'][1]):.2f} deg")
 
     swing = read_table(folder / "swing.dat", ["v-sweep", "v(outs)"])
     swing_low, swing_high = swing_limits(swing[:, 0], swing[:, 1], vdd)

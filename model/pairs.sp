@@ -16,7 +16,7 @@ VCP vcp 0 dc {bias_vcp}
 VO1 o1 0 dc {bias_o1}
 
 VCM cm 0 dc {vdd/2}
-VDIFF diff 0 dc 0
+VDIFF diff 0 dc 0 ac 1
 EP inp cm diff 0 0.5
 EN inm cm diff 0 -0.5
 XI vdd 0 inp inm vbn vbp trim0 trim1 trim2 trim3 nd1i nd2i pd1i pd2i rutlev_input
@@ -82,6 +82,17 @@ foreach pr_level 0.5 $pr_high
     echo "steered $pr_level $&pr_x $&pr_n $&pr_p"
   end
 end
+
+* fold transfer at the top code: each pair's drain current against what it delivers into O1
+alter vdiff dc = 0
+alter vcm dc = 0.5
+ac dec 20 1e5 1e9
+wrdata fold_p.dat i(vpd1) i(vpd2) i(vo1)
+destroy all
+alter vcm dc = $pr_high
+ac dec 20 1e5 1e9
+wrdata fold_n.dat i(vnd1) i(vnd2) i(vo1)
+destroy all
 echo "pairs done"
 .endc
 .end

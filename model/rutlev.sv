@@ -1,7 +1,8 @@
 // Rutlev real-number model: the buffer's open-loop dynamics around mid-supply, fitted per corner.
 // Each input pair's gm is a logistic of the input level, so the crossover and its trim follow
-// the fitted centres. The first stage feeds a Miller integrator whose output passes through the
-// nulling resistor's zero and the output stage's second-order roll-off, then the output swing.
+// the fitted centres. Each pair's current reaches O1 through the lag of its fold, and feeds a
+// Miller integrator whose output passes through the nulling resistor's zero and the output
+// stage's second-order roll-off, then the output swing.
 // Values come from a fit file written by model/fit.py (plusarg +rutlev_fit=PATH, else FIT).
 
 `timescale 1ps / 1fs
@@ -23,18 +24,19 @@ module rutlev #(
   localparam real VDD_MIN = 2.5;
 
   // fitted values
-  real g_p, c_p, w_p, i_p;
+  real g_p, c_p, w_p, i_p, fold_p;
   real g_n [16];
   real c_n [16];
   real w_n [16];
-  real i_n;
+  real i_n, fold_n;
   real r0, cc, rz, gm2, f2, zeta2;
   real swing_low, swing_high, idd_fit;
 
   // state and observables
   real v_int;       // Miller integrator output, relative to mid-supply
   real y, dy;       // output stage roll-off, relative to mid-supply
-  real gm, i_max, i_1, idd;
+  real gm, i_1, idd;
+  real i_p_fold, i_n_fold;    // each pair's current as it reaches O1
   real s_p, s_n, level, v_d, tz, w2, u, dv, d2y, out_raw;
   int  loaded;
 
@@ -61,6 +63,8 @@ module rutlev #(
     else if (name == "w_p") w_p = value;
     else if (name == "i_p") i_p = value;
     else if (name == "i_n") i_n = value;
+    else if (name == "fold_p") fold_p = value;
+    else if (name == "fold_n") fold_n = value;
     else if (name == "r0") r0 = value;
     else if (name == "cc") cc = value;
     else if (name == "rz") rz = value;
@@ -84,7 +88,7 @@ module rutlev #(
     end
   endtask
 
-  // fit file: one "name value" pair a line, 14 scalars and 48 per-code values
+  // fit file: one "name value" pair a line, 16 scalars and 48 per-code values
   initial begin
     string path, name;
     int fd, count;
@@ -99,15 +103,17 @@ module rutlev #(
       else if (count > 0) $fatal(1, "rutlev: garbled line in %s", path);
     end
     $fclose(fd);
-    if (loaded != 62) $fatal(1, "rutlev: %s holds %0d values, expected 62", path, loaded);
+    if (loaded != 64) $fatal(1, "rutlev: %s holds %0d values, expected 64", path, loaded);
     v_int = 0.0;
+    i_p_fold = 0.0;
+    i_n_fold = 0.0;
     y = 0.0;
     dy = 0.0;
     OUT = 0.0;
   end
 
   always #(STEP) begin
-    if (loaded == 62) begin
+    if (loaded == 64) begin
       level = 0.5 * (INP + INM);
       v_d = INP - INM - VOS;
 
@@ -116,9 +122,10 @@ module rutlev #(
       s_n = logistic((level - c_n[TRIM]) / w_n[TRIM]);
       gm = g_p * s_p + g_n[TRIM] * s_n;
 
-      // the active tails bound the first stage's current, which sets the slew
-      i_max = i_p * s_p + i_n * s_n;
-      i_1 = (i_max > 1.0e-12) ? i_max * $tanh(gm * v_d / i_max) : gm * v_d;
+      // each pair's active tail bounds its current, which sets the slew; then the fold's lag
+      i_p_fold = i_p_fold + (s_p * i_p * $tanh(g_p * v_d / i_p) - i_p_fold) * (1.0 - $exp(-2.0 * PI * fold_p * DT));
+      i_n_fold = i_n_fold + (s_n * i_n * $tanh(g_n[TRIM] * v_d / i_n) - i_n_fold) * (1.0 - $exp(-2.0 * PI * fold_n * DT));
+      i_1 = i_p_fold + i_n_fold;
 
       // Miller integrator with finite DC gain r0 * gm
       dv = (i_1 - v_int / r0) / cc;

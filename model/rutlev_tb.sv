@@ -134,6 +134,7 @@ module rutlev_tb;
         inm_open = levels[i];
         #(2.0 * STEP);
         $display("gm %.6f %.8e", levels[i], dut.gm);
+        $display("idd %.6f %.8e", levels[i], dut.idd);
       end
     end else $fatal(1, "rutlev_tb: unknown mode %s", mode);
     $display("rutlev_tb done");

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Production trim of the Rutlev buffer at one corner, with the choice checked in Python."""
+"""Production trim of the Rutlev buffer at one corner, on the transistors or on the fitted model."""
 
 import argparse
 import math
@@ -8,13 +8,17 @@ import pathlib
 import re
 import sys
 import tempfile
+import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from tester import kit  # noqa: E402
+from model import blocks, fit, sim  # noqa: E402
 
 LEVELS = (1.9, 2.1, 2.3)
+TRIM_VDD = 3.3
+TRIM_TEMP = 27.0
 CODES = 16
 TIE = 0.005
 INVALID = 1e9
@@ -134,9 +138,56 @@ def report(table, code):
     print(f"code = {code}")
 
 
+def gm_limit():
+    """The specification's gm ratio at typical, from the locked limits."""
+    for row in tomllib.loads(kit.LIMITS.read_text()).get("spec", []):
+        if row["name"] == "gm_ratio_typical":
+            return float(row["max"])
+    raise TrimError(f"no gm_ratio_typical row in {kit.LIMITS.name}")
+
+
+def trim_model(header, netlist, workdir):
+    """Fit the model from block sweeps at the trim conditions, then trim it as the transistors are trimmed."""
+    blocks.sweep(header, netlist, workdir)
+    values, report = fit.fit_corner(workdir)
+    fit_file = pathlib.Path(workdir) / "rutlev_fit.txt"
+    fit.write_fit(values, fit_file)
+    print("\n".join(report))
+
+    vvp = sim.compile_model(workdir)
+    lines = sim.run_model(vvp, workdir, fit_file, "closed", LEVELS, TRIM_VDD, name="model_trim")
+    table = sim.closed_bandwidths(lines, LEVELS)
+    code = choose(table)
+    if code < 0:
+        return table, code, values, None
+    levels = [TRIM_VDD * step / 66 for step in range(67)]
+    lines = sim.run_model(vvp, workdir, fit_file, "gm", levels, TRIM_VDD, code=code, name="model_gm")
+    gm = sim.gm_values(lines, levels)
+    if min(gm) <= 0:
+        raise TrimError(f"the model's gm at code {code} is not positive at every level")
+    return table, code, values, max(gm) / min(gm)
+
+
 class Parser(argparse.ArgumentParser):
     def error(self, message):
         self.exit(2, f"trim: {message}\n")
+
+
+def model_main(header, netlist, workdir):
+    """--model: the trim on the model, its gm ratio at the chosen code, and the verdict against the limit."""
+    limit = gm_limit()
+    table, code, values, ratio = trim_model(header, netlist, workdir)
+    report(table, code)
+    if code < 0:
+        raise TrimError("trim failed: no code has three bandwidths on the model")
+    print(f"spread = {100 * spreads(table)[code]:.3f} %")
+    print(f"c_n = {values[f'c_n_{code}']:.4f} V")
+    print(f"gm_ratio = {ratio:.3f}")
+    if ratio <= limit:
+        print(f"verdict: pass, gm ratio {ratio:.3f} at code {code} is within {limit:g}")
+        return 0
+    print(f"verdict: FAIL, gm ratio {ratio:.3f} at code {code} is above {limit:g}")
+    return 1
 
 
 def main(argv=None):
@@ -147,12 +198,21 @@ def main(argv=None):
     parser.add_argument("--temp", type=float, help="corner temperature in C (default 27)")
     parser.add_argument("--vdd", type=float, help="corner supply in V (default 3.3)")
     parser.add_argument("--workdir", help="where the deck and its log go (default $SIGNOFF_DIR or a new temp folder)")
+    parser.add_argument("--model", action="store_true",
+                        help="trim the real-number model, fitted from block sweeps at 27 C and 3.3 V")
     args = parser.parse_args(argv)
 
     try:
         header_file = os.environ.get("SIGNOFF_HEADER")
         corner_given = [args.corner, args.res, args.cap, args.temp, args.vdd] != [None] * 5
-        if header_file:
+        if args.model:
+            if header_file:
+                raise TrimError("--model sweeps the blocks at the trim conditions; give the corner by options")
+            if args.temp is not None or args.vdd is not None:
+                raise TrimError("--model trims at 27 C and 3.3 V; --temp and --vdd do not apply")
+            header = kit.header(args.corner or "tt", args.res or "typical", args.cap or "typical",
+                                TRIM_TEMP, TRIM_VDD)
+        elif header_file:
             if corner_given:
                 raise TrimError("SIGNOFF_HEADER sets the corner; give no corner options with it")
             if not pathlib.Path(header_file).is_file():
@@ -173,6 +233,8 @@ def main(argv=None):
         if not netlist.is_file():
             raise TrimError(f"no netlist file {netlist}")
         print(f"netlist: {view}")
+        if args.model:
+            return model_main(header, netlist, workdir)
         output = kit.run(deck(header, netlist), workdir, name="trim.sp")
         table, code = parse(output)
         expected = choose(table)
@@ -181,7 +243,7 @@ def main(argv=None):
         report(table, code)
         if code < 0:
             raise TrimError("trim failed: no code has three bandwidths")
-    except (TrimError, kit.KitError, OSError) as error:
+    except (TrimError, kit.KitError, fit.FitError, sim.SimError, OSError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
     return 0

@@ -12,6 +12,7 @@ LEVELS = np.linspace(0, 3.3, 67)
 KNOWN = {
     "g_p": 105e-6, "c_p": 2.19, "w_p": 0.075, "share_p": 0.94, "share_n": 0.99,
     "r0": 1.1e9, "cc": 0.76e-12, "tz": 2.3e-9, "f2": 120e6, "zeta2": 0.8, "gm2": 1.3e-3,
+    "fold_p": 200e6, "fold_n": 140e6,
 }
 
 
@@ -50,6 +51,14 @@ def write_corner(folder, swap=False):
     (folder / "transimpedance.dat").write_text("\n".join(rows) + "\n")
     rows = ["frequency i(voutb) i(voutb)"] + [f"{f:.6e} {-KNOWN['gm2']:.10e} 0" for f in (1e3, 3e3, 1e4)]
     (folder / "output_gm.dat").write_text("\n".join(rows) + "\n")
+    fold_freq = np.logspace(5, 9, 81)
+    for pair, names in (("p", "i(vpd1) i(vpd1) i(vpd2) i(vpd2)"), ("n", "i(vnd1) i(vnd1) i(vnd2) i(vnd2)")):
+        delivered = -100e-6 / (1 + 1j * fold_freq / KNOWN[f"fold_{pair}"])
+        rows = [f"frequency {names} i(vo1) i(vo1)"] + [
+            f"{f:.10e} {-5.6e-5:.10e} 0 {5.6e-5:.10e} 0 {d.real:.10e} {d.imag:.10e}"
+            for f, d in zip(fold_freq, delivered)]
+        (folder / f"fold_{pair}.dat").write_text("\n".join(rows) + "\n")
+
     o1 = np.linspace(0, 3.3, 331)
     out = 1.65 - 1.5 * np.tanh((o1 - 0.93) / 0.02)
     rows = ["v-sweep v(outs)"] + [f"{a:.6e} {b:.10e}" for a, b in zip(o1, out)]
@@ -82,6 +91,8 @@ def test_corner_fit_recovers_each_pair_and_the_stages(tmp_path):
     assert values["zeta2"] == pytest.approx(KNOWN["zeta2"], rel=2e-2)
     tz = values["cc"] * (values["rz"] - 1 / values["gm2"])
     assert tz == pytest.approx(KNOWN["tz"], rel=2e-2)
+    assert values["fold_p"] == pytest.approx(KNOWN["fold_p"], rel=1e-2)
+    assert values["fold_n"] == pytest.approx(KNOWN["fold_n"], rel=1e-2)
     assert values["i_p"] == pytest.approx(KNOWN["share_p"] * 20.4e-6, rel=1e-3)
     assert values["i_n"] == pytest.approx(KNOWN["share_n"] * 19.2e-6, rel=1e-3)
     assert 0.1 < values["swing_low"] < 0.3 and 0.1 < values["swing_high"] < 0.3
@@ -123,7 +134,7 @@ def test_fit_file_lists_every_value(tmp_path):
     values, _ = fit.fit_corner(write_corner(tmp_path))
     fit.write_fit(values, tmp_path / "fit.txt")
     names = [line.split()[0] for line in (tmp_path / "fit.txt").read_text().splitlines()]
-    assert len(names) == 62 == len(set(names))
+    assert len(names) == 64 == len(set(names))
     del values["c_n_3"]
     with pytest.raises(fit.FitError):
         fit.write_fit(values, tmp_path / "fit.txt")
@@ -186,12 +197,14 @@ def test_openloop_reader():
 
 def analytic_unity(values, code, level):
     """|A(f)| = 1 of the model's small-signal equations, by bisection on log frequency."""
-    gm = fit.model_gm(values, code, level)
     tz = values["cc"] * (values["rz"] - 1 / values["gm2"])
     w2 = 2 * math.pi * values["f2"]
 
     def gain(freq):
         s = 2j * math.pi * freq
+        gm = (fit.logistic(level, values["g_p"], values["c_p"], values["w_p"], False) / (1 + s / (2 * math.pi * values["fold_p"]))
+              + fit.logistic(level, values[f"g_n_{code}"], values[f"c_n_{code}"], values[f"w_n_{code}"], True)
+              / (1 + s / (2 * math.pi * values["fold_n"])))
         return abs(gm * values["r0"] / (1 + s * values["r0"] * values["cc"]) * (1 + s * tz)
                    / (1 + 2 * values["zeta2"] * s / w2 + (s / w2) ** 2))
 
