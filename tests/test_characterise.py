@@ -1,0 +1,256 @@
+import math
+
+import numpy as np
+import pytest
+
+from sweeps import characterise
+from sweeps.characterise import CharacteriseError
+
+FREQUENCY = np.logspace(1, 6, 101)
+SWITCH = "onoise.m.x1.xin.x61.msky130_fd_pr__nfet_g5v0d10v5"
+PAIR = "onoise.m.x1.xin.x5.msky130_fd_pr__pfet_g5v0d10v5"
+RESISTOR = "onoise_r.x1.xbias.xr1.r0"
+
+
+def write_raw(path, columns):
+    """An ASCII raw file as ngspice writes it, from a dict of name to values."""
+    names = list(columns)
+    points = len(columns[names[0]])
+    lines = ["Title: * test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(points):
+        lines.append(f" {point}\t{columns[names[0]][point]:.10e}")
+        lines += [f"\t{columns[name][point]:.10e}" for name in names[1:]]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def noise_columns(switch_power=-4e-18):
+    """Output densities with known parts: a 1/f pair, a flat resistor and a switch whose channel noise is negative."""
+    pair_flicker = np.sqrt(1e-12 / FREQUENCY)
+    pair_thermal = np.full_like(FREQUENCY, 3e-8)
+    resistor = np.full_like(FREQUENCY, 2e-8)
+    switch_flicker = np.full_like(FREQUENCY, 1e-9)
+    switch_channel = np.full_like(FREQUENCY, switch_power)
+    total = pair_flicker ** 2 + pair_thermal ** 2 + resistor ** 2 + switch_flicker ** 2 + switch_channel
+    with np.errstate(invalid="ignore"):
+        columns = {
+            "frequency": FREQUENCY,
+            "inoise_spectrum": np.sqrt(total),
+            "onoise_spectrum": np.sqrt(total),
+            PAIR: np.sqrt(pair_flicker ** 2 + pair_thermal ** 2),
+            PAIR + ".1overf": pair_flicker,
+            PAIR + ".id": pair_thermal,
+            RESISTOR: resistor,
+            RESISTOR + "_thermal": resistor,
+            SWITCH: np.sqrt(switch_flicker ** 2 + switch_channel),
+            SWITCH + ".1overf": switch_flicker,
+            SWITCH + ".id": np.sqrt(switch_channel),
+        }
+    expected = np.sqrt(pair_flicker ** 2 + pair_thermal ** 2 + resistor ** 2 + switch_flicker ** 2)
+    return columns, expected
+
+
+# figures
+
+def test_figures_are_read():
+    found = characterise.figures("code = 5\nnoise_low_1k_kit_nv = 414.4\nsome text\n")
+    assert found == {"code": 5.0, "noise_low_1k_kit_nv": 414.4}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("swing_out_at_0v = \n", "garbled"),
+    ("swing_out_at_0v = abc\n", "garbled"),
+    ("code = 5\ncode = 6\n", "twice"),
+])
+def test_garbled_figures_fail(text, message):
+    with pytest.raises(CharacteriseError, match=message):
+        characterise.figures(text)
+
+
+def test_missing_and_nan_figures_fail():
+    with pytest.raises(CharacteriseError, match="missing"):
+        characterise.need({"a": 1.0}, ["a", "b"])
+    with pytest.raises(CharacteriseError, match="not finite"):
+        characterise.need({"a": float("nan")}, ["a"])
+    assert math.isnan(characterise.need({"a": float("nan")}, ["a"], finite=False)[0])
+
+
+# noise
+
+def test_flat_density_integrates_to_its_bandwidth():
+    density = np.full_like(FREQUENCY, 10e-9)
+    expected = 10e-9 * math.sqrt(1e6 - 10)
+    assert characterise.integrate(FREQUENCY, density, 10, 1e6) == pytest.approx(expected, rel=2e-3)
+
+
+def test_flicker_density_integrates_to_its_log_span():
+    density = np.sqrt(1e-12 / FREQUENCY)
+    expected = math.sqrt(1e-12 * math.log(1e5))
+    assert characterise.integrate(FREQUENCY, density, 10, 1e6) == pytest.approx(expected, rel=1e-9)
+
+
+def test_integration_band_must_lie_in_the_sweep():
+    with pytest.raises(CharacteriseError, match="does not cover"):
+        characterise.integrate(FREQUENCY, np.ones_like(FREQUENCY), 1, 1e6)
+    with pytest.raises(CharacteriseError, match="not finite"):
+        characterise.integrate(FREQUENCY, np.full_like(FREQUENCY, np.nan), 10, 1e6)
+
+
+def test_spot_interpolates_a_power_law():
+    density = 1e-6 / np.sqrt(FREQUENCY)
+    assert characterise.spot(FREQUENCY, density, 2000.0) == pytest.approx(1e-6 / math.sqrt(2000), rel=1e-9)
+    with pytest.raises(CharacteriseError, match="outside"):
+        characterise.spot(FREQUENCY, density, 5.0)
+
+
+def test_switch_channel_noise_is_taken_as_zero(tmp_path):
+    columns, expected = noise_columns()
+    names, data = characterise.read_raw(write_raw(tmp_path / "noise.raw", columns))
+    frequency, kit_out, kit_in, stated, switch_part = characterise.noise_split(names, data, {"x61"})
+    assert stated == pytest.approx(expected, rel=1e-8)
+    assert switch_part == pytest.approx(np.full_like(FREQUENCY, -4e-18), rel=1e-4, abs=1e-22)
+    assert np.all(kit_out < stated)
+
+
+def test_positive_switch_channel_noise_is_kept(tmp_path):
+    columns, expected = noise_columns(switch_power=4e-18)
+    names, data = characterise.read_raw(write_raw(tmp_path / "noise.raw", columns))
+    stated = characterise.noise_split(names, data, {"x61"})[3]
+    assert stated == pytest.approx(np.sqrt(expected ** 2 + 4e-18), rel=1e-8)
+
+
+def test_nan_outside_the_switches_fails(tmp_path):
+    columns, _ = noise_columns()
+    names, data = characterise.read_raw(write_raw(tmp_path / "noise.raw", columns))
+    with pytest.raises(CharacteriseError, match="no trim switch"):
+        characterise.noise_split(names, data, {"x62"})
+
+
+def test_garbled_raw_files_fail(tmp_path):
+    with pytest.raises(CharacteriseError, match="missing"):
+        characterise.read_raw(tmp_path / "none.raw")
+    columns, _ = noise_columns()
+    path = write_raw(tmp_path / "noise.raw", columns)
+    path.write_text(path.read_text().replace("No. Points: 101", "No. Points: 102"))
+    with pytest.raises(CharacteriseError, match="garbled"):
+        characterise.read_raw(path)
+
+
+def test_switches_are_found_in_the_input_stage():
+    netlist = """.subckt rutlev_input VDD VSS
+X0 t TRIM3 n1 VSS sky130_fd_pr__nfet_g5v0d10v5 ad=1.1 pd=4.55 as=2.2 ps=9.1 w=4 l=0.5
+X1 s INP t VSS sky130_fd_pr__nfet_g5v0d10v5 w=6.5 l=1
+.ends
+.subckt other A
+X2 a b c d sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5
+.ends
+"""
+    assert characterise.switch_names(netlist) == {"x0"}
+    with pytest.raises(CharacteriseError, match="no trim switch"):
+        characterise.switch_names(".subckt rutlev_input A\n.ends\n")
+
+
+# rejection
+
+def test_rejection_is_the_differential_gain_over_the_other():
+    found = {"rejection_low_diff_1hz_db": 100.0, "rejection_low_cm_1hz_db": 4.0,
+             "rejection_low_supply_1hz_db": 10.0, "rejection_low_diff_100k_db": 46.0,
+             "rejection_low_cm_100k_db": -45.0, "rejection_low_supply_100k_db": -40.0}
+    result = characterise.rejection(found, "low")
+    assert result == {"cmrr_1hz_db": 96.0, "psrr_1hz_db": 90.0, "cmrr_100k_db": 91.0, "psrr_100k_db": 86.0}
+    with pytest.raises(CharacteriseError, match="missing"):
+        characterise.rejection(found, "high")
+
+
+# swing
+
+def follower(offset=-0.3e-3):
+    """A follower whose error grows by 20 mV per volt below 0.2 V and above 3.05 V."""
+    vin = np.arange(0, 3.3 + 1e-9, 0.005)
+    error = offset - 0.02 * np.clip(0.2 - vin, 0, None) + 0.02 * np.clip(vin - 3.05, 0, None) * -1
+    return vin, vin + error
+
+
+def test_swing_has_its_known_edges():
+    vin, vout = follower()
+    low, high = characterise.swing(vin, vout, 1.65)
+    # 1 mV of extra error is reached 50 mV inside each knee
+    assert low == pytest.approx(0.15 - 0.3e-3 - 1e-3, abs=1e-6)
+    assert high == pytest.approx(3.10 - 0.3e-3 - 1e-3, abs=1e-6)
+
+
+def test_swing_of_an_ideal_follower_is_the_sweep():
+    vin = np.linspace(0, 3.3, 200)
+    assert characterise.swing(vin, vin + 1e-3, 1.65) == pytest.approx((1e-3, 3.301))
+
+
+def test_garbled_swing_fails():
+    vin, vout = follower()
+    with pytest.raises(CharacteriseError, match="rising"):
+        characterise.swing(vin[::-1], vout[::-1], 1.65)
+    vout[10] = np.nan
+    with pytest.raises(CharacteriseError, match="not finite"):
+        characterise.swing(vin, vout, 1.65)
+
+
+# slew and settling
+
+TIME = np.linspace(0, 4e-6, 40001)
+
+
+def ramp(start, first, final, rate):
+    """A linear ramp at rate V/us from first to final, starting at start."""
+    sign = 1 if final > first else -1
+    return np.clip(first + sign * rate * 1e6 * np.clip(TIME - start, 0, None), min(first, final), max(first, final))
+
+
+def test_slew_of_known_ramps():
+    rise = ramp(1.01e-6, 0.3, 3.0, 30.0)
+    fall = ramp(1.01e-6, 3.0, 0.3, 20.0)
+    assert characterise.slew(TIME, rise, 1e-6, 2e-6, rising=True) == pytest.approx(30.0, rel=1e-3)
+    assert characterise.slew(TIME, fall, 1e-6, 2e-6, rising=False) == pytest.approx(20.0, rel=1e-3)
+
+
+def test_slew_refuses_a_swapped_edge():
+    rise = ramp(1.01e-6, 0.3, 3.0, 30.0)
+    with pytest.raises(CharacteriseError, match="no fall"):
+        characterise.slew(TIME, rise, 1e-6, 2e-6, rising=False)
+    with pytest.raises(CharacteriseError, match="no rise"):
+        characterise.slew(TIME, np.full_like(TIME, 1.0), 1e-6, 2e-6, rising=True)
+
+
+def test_settling_of_an_exponential():
+    tau = 10e-9
+    wave = np.where(TIME < 3e-6, 0.3, 0.8 - 0.5 * np.exp(-(TIME - 3e-6) / tau))
+    expected = 1e9 * tau * math.log(0.5 / 0.5e-3)
+    assert characterise.settling(TIME, wave, 3e-6, 4e-6) == pytest.approx(expected, abs=0.2)
+
+
+def test_settling_needs_a_step_that_settles():
+    with pytest.raises(CharacteriseError, match="never left"):
+        characterise.settling(TIME, np.full_like(TIME, 0.3), 3e-6, 4e-6)
+    with pytest.raises(CharacteriseError, match="never settled"):
+        characterise.settling(TIME, np.where(TIME < 3e-6, 0.3, 0.3 + 1e6 * (TIME - 3e-6)), 3e-6, 4e-6)
+
+
+def test_waveform_files_must_be_whole(tmp_path):
+    with pytest.raises(CharacteriseError, match="missing"):
+        characterise.read_wave(tmp_path / "none.txt", 2)
+    path = tmp_path / "slew.txt"
+    path.write_text("\n".join(f"{t:e} 0.3 {t:e} 0.3" for t in TIME[:200]) + "\n")
+    with pytest.raises(CharacteriseError, match="is not 1 waveforms"):
+        characterise.read_wave(path, 1)
+    path.write_text("0 0.3 0 x\n")
+    with pytest.raises(CharacteriseError, match="garbled"):
+        characterise.read_wave(path, 2)
+
+
+# tester commands
+
+def test_trim_commands_follow_the_corner():
+    assert characterise.trim_command("slow_cold") == [
+        "tester/trim.py", "--corner", "ss", "--res", "high", "--cap", "high", "--temp", "0", "--vdd", "3.27"]
+    assert characterise.trim_command("tt", model=True) == ["tester/trim.py", "--model", "--corner", "tt"]
