@@ -8,7 +8,7 @@ CONFIG = signoff/rutlev.toml
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PLOT_PYTHON = build/plot/bin/python
 
-.PHONY: all trim function test unit signoff layout layout-picture extract crossover crossings mismatch-held settle-tail clean
+.PHONY: all trim function test unit signoff layout layout-picture extract crossover crossings mismatch-held settle-tail datasheet clean
 
 all: trim function
 
@@ -53,6 +53,19 @@ mismatch-held: extract
 
 settle-tail: extract
 	$(PYTHON) sweeps/settle_tail.py --corner slow_cold
+
+# The sign-off run hashes the GDS, and make layout writes it anew with a fresh time stamp, so the datasheet
+# extracts the GDS that sign-off ran on and never redraws it.
+datasheet: $(PLOT_PYTHON) build/plot/klayout.stamp
+	@test -f build/gds/rutlev_input.gds || { echo "datasheet: no build/gds/rutlev_input.gds, run make signoff first" >&2; exit 1; }
+	$(SIGNOFF) extract signoff/rutlev_input.toml rutlev_input
+	$(PLOT_PYTHON) sweeps/characterise.py
+	$(PLOT_PYTHON) doc/datasheet.py
+
+# klayout.db reads the drawn stage's area
+build/plot/klayout.stamp: $(PLOT_PYTHON)
+	$(PLOT_PYTHON) -c "import klayout.db" 2>/dev/null || $(PLOT_PYTHON) -m pip install --quiet klayout
+	touch $@
 
 clean:
 	rm -rf build
