@@ -158,7 +158,8 @@ def row_values(spec, values):
             by_corner.setdefault(corner, []).append((condition, value))
     if not by_corner:
         raise DatasheetError(f"the sign-off run has no value for {spec['name']}")
-    expected = spec.get("corners", list(CORNERS))
+    # sign-off draws the mismatch samples of a row without corners at its first corner
+    expected = spec.get("corners", ["tt"] if "samples" in spec else list(CORNERS))
     missing = [corner for corner in expected if corner not in by_corner]
     if missing:
         raise DatasheetError(f"{spec['name']} has no value at {', '.join(missing)}")
@@ -486,8 +487,6 @@ def gather(run=RUN, characterisation=CHARACTERISATION):
     # codes from the tester, on the transistors and on the model
     if "characterisation" in data:
         trims = data["characterisation"]["trim"]
-        data["trim"] = {}
-        data["model_trim"] = {}
         for corner in CORNERS:
             step(f"trim_{corner}", read_trim, trims["transistors"].get(corner, {"exit": -1, "command": "tester/trim.py",
                                                                                  "stderr": "not run"}), corner)
@@ -527,7 +526,8 @@ def compose(data, names):
     corners = data["corners"]
     signoff_run = (f"sign-off run build/signoff/rutlev (signoff {report['version']}, verdict {report['verdict']}), "
                    f"whose inputs match commit {commit}")
-    char_run = f"`make datasheet` at commit {character['commit']}{' with local changes' if character['dirty'] else ''}"
+    char_run = (f"`make datasheet` at commit {character['commit']}{' with local changes' if character['dirty'] else ''}, "
+                "extracted input stage")
     out = []
     add = out.append
 
@@ -566,7 +566,8 @@ def compose(data, names):
 
     add("## Electrical characteristics")
     add("")
-    add(f"Every row of the Rutlev specification, from the {signoff_run}. The sign-off table labels its rows "
+    add(f"The table gives every row of the Rutlev specification at each corner, from the {signoff_run}. "
+        "The sign-off table labels its rows "
         f"\"schematic\", while its decks held the extracted input stage, so the view given here is {EXTRACTED_VIEW}. "
         "The tt column is the typical value. Mismatch rows give the statistic of 50 fixed-seed samples.")
     add("")
@@ -634,13 +635,26 @@ def compose(data, names):
         "output density is divided by the closed-loop gain, and the integral runs from 10 Hz to 1 MHz "
         f"(benches/noise.sp, {char_run}).")
     add("")
+    results = [decks["noise"][corner][level] for corner in PLOT_CORNERS for level in ("low", "high")]
+    negative = sorted({result["negative_switches"] for result in results})
+    shares = [abs(result[key]) for result in results for key in ("switch_share_1k", "switch_share_1m")]
+    largest = max(shares)
     add("The kit gives a 5 V NMOS that is fully on a negative channel noise. The trim switches in rutlev_input are "
         "such devices, and unit 0's switch is always on, so the kit's sum can read low, or nan where the negative "
         "part wins. We read every device's own contributions from the noise run, take the channel noise of "
         "every switch whose contribution is negative as zero, and keep their other sources. An on switch is a "
         "small triode resistance in series with a diode unit of far higher impedance, so its real channel noise "
-        "is small. The stated figures are those, and the kit's own sums stand beside them. The last column gives "
-        "the change of the output noise power at 1 kHz that the kit's negative switch noise makes.")
+        "is small. The stated figures are those, and the kit's own sums stand beside them.")
+    add("")
+    if math.isfinite(largest):
+        add(f"In these runs {' or '.join(str(count) for count in negative)} switches had a negative channel "
+            "noise (unit 0 and the units of the trimmed code), and the kit's totals stayed finite. Its total "
+            f"output noise power differs from the stated one by at most {largest:.0e} of it at 1 kHz and "
+            "1 MHz, so the two columns agree here. The kit's per-device integrals of those switches still read "
+            "nan.")
+    else:
+        add(f"In these runs {' or '.join(str(count) for count in negative)} switches had a negative channel "
+            "noise, and the kit's total read nan in at least one run.")
     add("")
     rows = []
     for corner in PLOT_CORNERS:
@@ -648,9 +662,9 @@ def compose(data, names):
             result = decks["noise"][corner][level]
             rows.append((corner, label, fmt(result["stated_1k_nv"]), fmt(result["stated_10k_nv"]),
                          fmt(result["stated_total_uv"]), fmt(result["kit_1k_nv"]), fmt(result["kit_10k_nv"]),
-                         fmt(result["kit_total_uv"]), f"{result['switch_share_1k']:.1e}"))
+                         fmt(result["kit_total_uv"])))
     add(table(["Corner", "Input", "1 kHz (nV/√Hz)", "10 kHz (nV/√Hz)", "10 Hz to 1 MHz (µV rms)",
-               "Kit, 1 kHz", "Kit, 10 kHz", "Kit, 10 Hz to 1 MHz", "Switch share"], rows))
+               "Kit, 1 kHz", "Kit, 10 kHz", "Kit, 10 Hz to 1 MHz"], rows))
     add("")
 
     add("## Supply and common-mode rejection")
@@ -687,7 +701,8 @@ def compose(data, names):
     add("The supply current is the largest over ten input levels from 0.3 V to VDD − 0.3 V, in unity gain with "
         "2 pF, from the idd bench after the trim. The corners and the crossings that the supply, temperature and "
         "passive ranges allow (sweeps/crossings.py) each trim at 27 °C and 3.3 V at their own process and passives "
-        f"and then measure at their own conditions (benches/idd.sp, {char_run}).")
+        "and then measure at their own conditions. The crossings that are also corners are listed once, as "
+        f"corners (benches/idd.sp, {char_run}).")
     add("")
     rows = []
     for corner in CORNERS:
@@ -710,8 +725,8 @@ def compose(data, names):
     add("")
     rows = []
     for corner in CORNERS:
-        model = data["model_trim"][corner]
-        rows.append((corner, data[f"openloop_{corner}"][0], data["trim"][corner], model["code"], fmt(model["spread_pct"]),
+        model = data[f"model_trim_{corner}"]
+        rows.append((corner, data[f"openloop_{corner}"][0], data[f"trim_{corner}"], model["code"], fmt(model["spread_pct"]),
                      fmt(model["gm_ratio"], 4), "pass" if model["passed"] else "FAIL"))
     add(table(["Corner", "Sign-off code", "Transistor code", "Model code", "Model spread (%)", "Model gm ratio",
                "Model verdict"], rows))

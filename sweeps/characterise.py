@@ -179,6 +179,16 @@ def noise_split(names, data, switches):
     return frequency, kit_out, columns["inoise_spectrum"], np.sqrt(stated), kit_out ** 2 - stated
 
 
+def negative_switches(names, data, switches):
+    """Trim switches whose channel noise the kit makes negative, which reads nan as a density."""
+    found = []
+    for index, name in enumerate(names):
+        match = re.fullmatch(r"onoise\.m\.x1\.xin\.(\w+)\..*\.id", name)
+        if match and match.group(1) in switches and not np.all(np.isfinite(data[:, index])):
+            found.append(match.group(1))
+    return sorted(found)
+
+
 def spot(frequency, density, at):
     """Density at one frequency, interpolated on log-log axes."""
     frequency = np.asarray(frequency, dtype=float)
@@ -227,6 +237,7 @@ def noise_figures(folder, switches, found):
     for level in LEVELS:
         names, data = read_raw(folder / f"noise_{level}.raw")
         frequency, kit_out, kit_in, stated_out, switch_part = noise_split(names, data, switches)
+        negative = negative_switches(names, data, switches)
         gain_frequency, gain = read_gain(folder / f"gain_{level}.txt")
         if len(gain_frequency) != len(frequency) or not np.allclose(gain_frequency, frequency, rtol=1e-6):
             raise CharacteriseError(f"gain_{level}.txt is not on the noise run's frequencies")
@@ -242,6 +253,7 @@ def noise_figures(folder, switches, found):
             "stated_1k_nv": 1e9 * spot(frequency, stated_in, NOISE_SPOTS[0]),
             "stated_10k_nv": 1e9 * spot(frequency, stated_in, NOISE_SPOTS[1]),
             "stated_total_uv": 1e6 * integrate(frequency, stated_in, *NOISE_BAND),
+            "negative_switches": len(negative),
             # share of the output noise power that the kit's switch channel noise adds, at 1 kHz and 1 MHz
             "switch_share_1k": float(np.interp(3.0, np.log10(frequency), switch_part / stated_out ** 2)),
             "switch_share_1m": float(np.interp(6.0, np.log10(frequency), switch_part / stated_out ** 2)),
@@ -418,6 +430,15 @@ def corner_idd(corner, work):
     return {"code": code, "idd_ua": need(found, ["idd_ua"])[0], "run": str(folder.relative_to(ROOT))}
 
 
+def corner_conditions():
+    """Process, passives, temperature and supply of every corner, in the form of a crossing."""
+    result = []
+    for corner in TRIM_CORNERS:
+        entry = kit.corner(corner)
+        result.append((entry["process"], entry.get("res", "typical"), entry["temp"], entry["vdd"]))
+    return result
+
+
 def run_idd(crossing, work):
     bench, process, passives, temp, vdd, found = crossings.run_one("idd", *crossing, work / "idd")
     if "idd_ua" not in found or "code" not in found:
@@ -464,7 +485,8 @@ def main(argv=None):
         for corner in TRIM_CORNERS:
             jobs[pool.submit(corner_idd, corner, work)] = ("corner_idd", "idd", corner)
         for index, crossing in enumerate(crossings.CROSSINGS):
-            jobs[pool.submit(run_idd, crossing, work)] = ("idd", index, crossing)
+            if crossing not in corner_conditions():
+                jobs[pool.submit(run_idd, crossing, work)] = ("idd", index, crossing)
         for corner in TRIM_CORNERS:
             jobs[pool.submit(run_trim, corner, work)] = ("trim", "transistors", corner)
             jobs[pool.submit(run_trim, corner, work, True)] = ("trim", "model", corner)

@@ -254,3 +254,18 @@ def test_trim_commands_follow_the_corner():
     assert characterise.trim_command("slow_cold") == [
         "tester/trim.py", "--corner", "ss", "--res", "high", "--cap", "high", "--temp", "0", "--vdd", "3.27"]
     assert characterise.trim_command("tt", model=True) == ["tester/trim.py", "--model", "--corner", "tt"]
+
+
+def test_negative_switches_are_counted(tmp_path):
+    columns, _ = noise_columns()
+    names, data = characterise.read_raw(write_raw(tmp_path / "noise.raw", columns))
+    assert characterise.negative_switches(names, data, {"x61", "x62"}) == ["x61"]
+    columns, _ = noise_columns(switch_power=4e-18)
+    names, data = characterise.read_raw(write_raw(tmp_path / "noise.raw", columns))
+    assert characterise.negative_switches(names, data, {"x61"}) == []
+
+
+def test_crossings_that_are_corners_run_once():
+    conditions = characterise.corner_conditions()
+    assert ("ss", "low", 27, 3.3) in conditions and ("ff", "typical", 70, 3.27) in conditions
+    assert ("sf", "typical", 0, 3.3) not in conditions
