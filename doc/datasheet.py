@@ -636,7 +636,8 @@ def compose(data, names):
         f"(benches/noise.sp, {char_run}).")
     add("")
     results = [decks["noise"][corner][level] for corner in PLOT_CORNERS for level in ("low", "high")]
-    negative = sorted({result["negative_switches"] for result in results})
+    counts = sorted({result["negative_switches"] for result in results})
+    negative = f"{counts[0]}" if len(counts) == 1 else f"{counts[0]} to {counts[-1]}"
     shares = [abs(result[key]) for result in results for key in ("switch_share_1k", "switch_share_1m")]
     largest = max(shares)
     add("The kit gives a 5 V NMOS that is fully on a negative channel noise. The trim switches in rutlev_input are "
@@ -647,14 +648,14 @@ def compose(data, names):
         "is small. The stated figures are those, and the kit's own sums stand beside them.")
     add("")
     if math.isfinite(largest):
-        add(f"In these runs {' or '.join(str(count) for count in negative)} switches had a negative channel "
-            "noise (unit 0 and the units of the trimmed code), and the kit's totals stayed finite. Its total "
+        add(f"In these runs {negative} switches had a negative channel noise (unit 0's and those of the units "
+            "that the code switches in), and the kit's totals stayed finite. Its total "
             f"output noise power differs from the stated one by at most {largest:.0e} of it at 1 kHz and "
             "1 MHz, so the two columns agree here. The kit's per-device integrals of those switches still read "
             "nan.")
     else:
-        add(f"In these runs {' or '.join(str(count) for count in negative)} switches had a negative channel "
-            "noise, and the kit's total read nan in at least one run.")
+        add(f"In these runs {negative} switches had a negative channel noise, and the kit's total read nan in at "
+            "least one run.")
     add("")
     rows = []
     for corner in PLOT_CORNERS:
