@@ -170,7 +170,7 @@ def test_rejection_is_the_differential_gain_over_the_other():
 def follower(offset=-0.3e-3):
     """A follower whose error grows by 20 mV per volt below 0.2 V and above 3.05 V."""
     vin = np.arange(0, 3.3 + 1e-9, 0.005)
-    error = offset - 0.02 * np.clip(0.2 - vin, 0, None) + 0.02 * np.clip(vin - 3.05, 0, None) * -1
+    error = offset - 0.02 * np.clip(0.2 - vin, 0, None) - 0.02 * np.clip(vin - 3.05, 0, None)
     return vin, vin + error
 
 
