@@ -68,11 +68,8 @@ mismatch-held: extract
 settle-tail: extract
 	$(PYTHON) sweeps/settle_tail.py --corner slow_cold
 
-# The sign-off run hashes the GDS, and make layout writes it anew with a fresh time stamp, so the datasheet
-# extracts the GDS that sign-off ran on and never redraws it.
-datasheet: $(PLOT_PYTHON) build/plot/klayout.stamp
-	@test -f build/gds/rutlev_input.gds || { echo "datasheet: no build/gds/rutlev_input.gds, run make signoff first" >&2; exit 1; }
-	$(SIGNOFF) extract signoff/rutlev_input.toml rutlev_input
+# the datasheet reads the last `make signoff` and fails when that run is older than the sources
+datasheet: $(PLOT_PYTHON) build/plot/klayout.stamp extract
 	$(PLOT_PYTHON) sweeps/characterise.py
 	$(PLOT_PYTHON) doc/datasheet.py
 

@@ -7,7 +7,9 @@ by running its benches and reading the waveforms, added cases C1 to C6. Each row
 serious it was, what was done, and the run or test that covers it now. Figures of R1 to S1 are from the
 schematic; C1 to C6 say which view each comes from. The fixes of C1 to C6 resize devices, change one
 resistor's material and add bypass capacitors inside the bias. None adds a block, a current branch or a trim
-step, so none was taken to a separate review of the architecture.
+step, so none was taken to a separate review of the architecture. Building the real-number model and its bench
+added cases B1 to B5; their figures come from the model bench in the sign-off run of commit 03c2747, with
+rutlev_input extracted.
 
 .. list-table::
    :header-rows: 1
@@ -28,8 +30,10 @@ step, so none was taken to a separate review of the architecture.
    * - R2
      - The model centred each sigmoid on the full-current edge, halving gm at the edges.
      - Serious
-     - Not built yet. The model will fit each pair's half-gm input and width per code from block sweeps.
-     - model_agreement, pending until the model exists.
+     - Each pair's logistic is centred at its half-gm input, with the centre and width of the N pair fitted
+       per code from DC gm sweeps of rutlev_input at every code. The model bench prints the error within
+       0.1 V of either rail beside the largest: 1.6 % to 4.8 % over the six corners.
+     - model_agreement at every corner; ``tests/test_model.py`` (the fit recovers known centres and widths).
    * - R3
      - Two trim levels outside the transition could not rank codes, and ties leaned to the dead zone.
      - Serious
@@ -161,6 +165,45 @@ step, so none was taken to a separate review of the architecture.
      - rutlev_input is drawn by ``layout/rutlev_input.py`` and passes DRC and LVS. Both configurations
        simulate its extracted netlist. The schematic-against-extracted table is in the README.
      - signoff/rutlev_input.toml (drc, lvs, pex, gm_ratio_held) and every row of signoff/rutlev.toml.
+   * - B1
+     - The model took each pair's gm at its drains. The P pair delivers only 0.88 to 0.96 of its drain current
+       into O1 (the N pair 0.99), and at tt each fold lags by 7° to 10° at the unity-gain frequency. The model read
+       the flats up to 7 % high and, with no lag, gave half the transistors' closed-loop bandwidth at high
+       codes.
+     - Serious
+     - Each pair's share of the current into O1 is fitted against a sweep with O1 held, and each fold's pole
+       (120 MHz to 240 MHz) from an AC run of the pairs into the held O1. At tt the model then trims to the
+       transistors' code, 5.
+     - model_agreement at every corner; ``tests/test_model.py`` (the fit recovers known shares and poles, and
+       the model's UGB matches its own equations within 0.5 %).
+   * - B2
+     - The testbench changed INP and INM at the instants of the model's update. Icarus delivered them apart,
+       a 1.65 V input for one step kicked the integrator by 1.25 mV, and its slow leak then ramped OUT. The
+       measured gain moved by up to 0.3 % with the order of the levels.
+     - Minor
+     - The testbench changes its inputs half a step away from the model's updates.
+     - ``tests/test_model.py`` (the model's UGB against its equations); the same level measured after
+       different histories gives the same UGB to 2e-6.
+   * - B3
+     - The bias block's start-up loop sent every DC sweep point into gmin stepping, so the 32 gm sweeps of a
+       corner took 230 s.
+     - Minor
+     - The pair sweeps run with the bias lines and O1 held at the whole chain's operating point, which
+       model/stages.sp finds first. The block runs of a corner take about 80 s.
+     - The model bench at every corner.
+   * - B4
+     - The N pair turns on faster at its foot and saturates more slowly at its shoulder than a logistic, and
+       the fit leaves up to 9 % of the total gm there. This is most of the remaining UGB error.
+     - Minor
+     - Kept, because the logistic is the model's form. The largest UGB error is 6.4 % to 9.0 % over the six
+       corners, the worst 9.0 % at ss with low passives, at 2.15 V.
+     - model_agreement at every corner, with the per-level table that the bench prints.
+   * - B5
+     - ``make layout`` wrote time stamps into the GDS, so every redraw changed the file that sign-off hashes and
+       the datasheet took the last sign-off run for a stale one.
+     - Minor
+     - The GDS is written without time stamps, so a redraw is the same file.
+     - ``make datasheet``, which checks the sign-off run's input hashes.
 
 Diode arrangement
 -----------------

@@ -420,7 +420,7 @@ def run_trim(corner, work, model=False):
     command = trim_command(corner, model)
     folder = work / ("trim_model" if model else "trim") / corner
     folder.mkdir(parents=True, exist_ok=True)
-    args = command + ([] if model else ["--workdir", str(folder)])
+    args = command + ["--workdir", str(folder)]
     done = subprocess.run([sys.executable] + args, cwd=ROOT, capture_output=True, text=True, timeout=3600)
     return {"command": " ".join(command), "exit": done.returncode, "stdout": done.stdout, "stderr": done.stderr}
 
