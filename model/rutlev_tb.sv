@@ -55,41 +55,61 @@ module rutlev_tb;
     magnitude = 2.0 * $sqrt(acc_cos * acc_cos + acc_sin * acc_sin) / samples / amplitude;
   endtask
 
-  // open loop, INM at the level: walk the frequency to unity gain, then bracket it
+  // one measured point, printed in the form that model/sim.py reads
+  task automatic report(input int code, input real level, input real freq, input real magnitude);
+    if (closed) $display("closed %0d %.6f %.6e %.8e", code, level, freq, magnitude);
+    else $display("response %.6f %.6e %.8e", level, freq, magnitude);
+  endtask
+
+  // Steps of 1.5x from 20 MHz until the gain falls through target, then five bisections on a log
+  // scale. A shallow closed-loop roll-off defeats a walk that assumes a slope, so the crossing is
+  // bracketed first.
+  task automatic search(input int code, input real level, input real target, input real amplitude);
+    real freq, low, high, magnitude;
+    freq = 20.0e6;
+    gain_at(level, freq, amplitude, magnitude);
+    report(code, level, freq, magnitude);
+    if (magnitude > target) begin
+      low = freq;
+      while (magnitude > target && freq < 2.0e9) begin
+        freq = freq * 1.5;
+        gain_at(level, freq, amplitude, magnitude);
+        report(code, level, freq, magnitude);
+      end
+      high = freq;
+    end else begin
+      high = freq;
+      while (magnitude <= target && freq > 1.0e5) begin
+        freq = freq / 1.5;
+        gain_at(level, freq, amplitude, magnitude);
+        report(code, level, freq, magnitude);
+      end
+      low = freq;
+    end
+    for (int i = 0; i < 5; i++) begin
+      freq = $sqrt(low * high);
+      gain_at(level, freq, amplitude, magnitude);
+      report(code, level, freq, magnitude);
+      if (magnitude > target) low = freq;
+      else high = freq;
+    end
+  endtask
+
+  // open loop, INM at the level: unity gain
   task automatic unity(input real level);
-    real freq, magnitude;
     closed = 0;
     inm_open = level;
     inp = level;
-    freq = 10.0e6;
-    for (int i = 0; i < 6; i++) begin
-      gain_at(level, freq, 20.0e-6, magnitude);
-      $display("response %.6f %.6e %.8e", level, freq, magnitude);
-      if (magnitude > 0.0) freq = freq * magnitude;
-    end
-    gain_at(level, freq * 1.01, 20.0e-6, magnitude);
-    $display("response %.6f %.6e %.8e", level, freq * 1.01, magnitude);
-    gain_at(level, freq / 1.01, 20.0e-6, magnitude);
-    $display("response %.6f %.6e %.8e", level, freq / 1.01, magnitude);
+    search(-1, level, 1.0, 20.0e-6);
   endtask
 
-  // unity-gain follower: walk the frequency to the -3 dB point, then bracket it
+  // unity-gain follower: the -3 dB point
   task automatic bandwidth(input int code, input real level);
-    real freq, magnitude;
     closed = 1;
     trim = code[3:0];
     inp = level;
     #(400.0e3);
-    freq = 20.0e6;
-    for (int i = 0; i < 6; i++) begin
-      gain_at(level, freq, 1.0e-3, magnitude);
-      $display("closed %0d %.6f %.6e %.8e", code, level, freq, magnitude);
-      if (magnitude > 0.0) freq = freq * (magnitude / 0.70710678) ** 2;
-    end
-    gain_at(level, freq * 1.01, 1.0e-3, magnitude);
-    $display("closed %0d %.6f %.6e %.8e", code, level, freq * 1.01, magnitude);
-    gain_at(level, freq / 1.01, 1.0e-3, magnitude);
-    $display("closed %0d %.6f %.6e %.8e", code, level, freq / 1.01, magnitude);
+    search(code, level, 0.70710678, 1.0e-3);
   endtask
 
   initial begin

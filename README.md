@@ -37,9 +37,11 @@ TRIM0..3 ->|               (1 to 16 units) over N tail,   |
 
 ## Results
 
-The figures come from two sign-off runs at commit 089d7d3. `signoff run signoff/rutlev.toml` simulates the
+The figures come from two sign-off runs. `signoff run signoff/rutlev.toml` (commit 03c2747) simulates the
 whole circuit with rutlev_input extracted from its layout (Magic, capacitance only) and the other three blocks
-as schematic with estimated wire loads. `signoff run signoff/rutlev_input.toml` checks the drawn stage alone.
+as schematic with estimated wire loads, and compares the real-number model with it. Its transistor figures
+equal those of the run at commit 089d7d3, which the circuits have not changed since.
+`signoff run signoff/rutlev_input.toml` (commit 089d7d3) checks the drawn stage alone.
 The corners are tt (3.3 V, 27 °C), slow_cold (ss, 3.27 V, 0 °C, high R and C) and fast_hot (ff, 3.33 V, 70 °C,
 low R and C), plus three crossings kept as corners: ss with low passives, ff with high passives, and ff at
 70 °C and 3.27 V. Every figure is the worst over those six corners unless the row names one.
@@ -67,7 +69,7 @@ run's cells.spice).
 | Bias start-up after a 1 us or 1 ms ramp | at most 10 us | | 3.38 us | slow_cold, 1 us ramp |
 | gm max/min after trim, tt (stretch) | at most 1.2 | 1.251, missed | 1.257, missed | tt |
 | Input offset sigma at 0.5 V and VDD - 0.5 V (stretch) | at most 3 mV | | 6.87 mV and 6.54 mV, missed | tt |
-| Model against transistors, UGB error | at most 10 % | | not built | |
+| Model against transistors, largest UGB error over input levels | at most 10 % | | 9.0 % (model against extracted) | ss with low passives, 2.15 V |
 
 At slow_cold the schematic trims to code 6 and the extracted stage to code 7. The spreads of the two codes
 differ by 0.008 on the schematic and by 0.004 on the extracted stage, which falls within the trim's tie of
@@ -75,14 +77,51 @@ differ by 0.008 on the schematic and by 0.004 on the extracted stage, which fall
 schematic figure were run only with the extracted input stage. The trim chose code 5 at tt, 7 at slow_cold and
 4 at fast_hot. The drawn input stage measures 61.93 um by 63.34 um (3922 um²) and carries 325 fF of extracted
 wiring. It passes DRC in the kit's KLayout deck and in Magic's full rules, and LVS, and signoff/rutlev_input.toml
-ends SIGNOFF PASS. The model row is open, so signoff/rutlev.toml ends SIGNOFF OPEN with every open item in
-`signoff/pending`. Both stretch rows are printed as missed. The offset attempts, each of which cost phase
+ends SIGNOFF PASS, and so does signoff/rutlev.toml, whose every binding row is met at every corner.
+`signoff/pending` holds one item of the project's own, the crossover's drift against the plan's budget. Both stretch rows are printed as missed. The offset attempts, each of which cost phase
 margin or trim accuracy, are in the failure notes.
 
 Mismatch at the two crossings that strain the held code most, 50 samples each (`make mismatch-held`, commit
 e403169, extracted), kept every sample's held gm ratio within 2.0, the worst being 1.928 at ff, 70 °C and
 3.27 V and 1.680 at slow_cold. All five benches also meet their rows at the eleven crossings of process,
 passives, supply and temperature (`make crossings`, crossings record).
+
+## Model
+
+`model/rutlev.sv` is the real-number SystemVerilog model that the chip's simulations use in place of the
+transistors. Its ports are INP, INM and VDD (real), TRIM[3:0] and OUT (real). Each pair's gm is a logistic of
+the input level, with half its gm at its centre: the P pair falls about c_p with width w_p, and the N pair
+rises about c_n(code) with width w_n(code). Each pair's current, bounded by its tail so that the buffer slews,
+reaches O1 through the pole of its fold. A Miller integrator with finite DC gain follows, then the zero of the
+nulling resistor, at Cc (Rz - 1/gm2), the output stage's second-order roll-off and the output swing. The input
+offset parameter VOS is 0 by default, and the supply current is the signal `idd`. The model integrates at a
+fixed 50 ps step and reads its 64 values from a fit file named by `+rutlev_fit=PATH`. Icarus (`-g2012`) and
+Verilator (`--timing`) build it with every warning on (`make model-check`, run by CI).
+
+Nothing in the fit file is typed in. `model/fit.py` fits it from block runs at the corner being modelled:
+model/stages.sp gives the transimpedance from O1 to OUT (Cc, the DC gain, the zero and the roll-off), the
+output stage's gm and the supply current, and model/pairs.sp gives each pair's gm against input level at every
+code with the summing stage as its load, each pair's share of the current into O1, the tail currents, the
+fold poles and the output swing. The fit prints its residuals.
+
+The `model` bench of signoff/rutlev.toml (`model/bench.py`) runs at each corner on the cells that sign-off
+hands it. It trims the transistors and measures their unity-gain bandwidth at every input level of the
+openloop bench, sweeps the blocks, fits the model, runs it in Icarus at the same code and levels, and prints the
+per-level table, the fitted values and `ugb_err_pct`, the largest error. It also prints the largest error within
+0.1 V of either rail. The figures below are from the sign-off run of commit 03c2747, with rutlev_input extracted.
+
+| Corner | Code | Largest UGB error | At | Within 0.1 V of a rail |
+|---|---|---|---|---|
+| tt | 5 | 6.4 % | 1.90 V | 1.8 % |
+| slow_cold | 7 | 7.8 % | 1.83 V | 4.8 % |
+| fast_hot | 4 | 6.8 % | 2.32 V | 2.2 % |
+| ss, low passives | 11 | 9.0 % | 2.15 V | 2.5 % |
+| ff, high passives | 2 | 6.8 % | 1.95 V | 1.8 % |
+| ff, 70 °C, 3.27 V | 3 | 6.8 % | 2.28 V | 1.6 % |
+
+Most of the error sits in the crossover, where the N pair turns on faster at its foot and saturates more slowly
+at its shoulder than a logistic can follow (design review case B4). Rutlev has no logic: its trim pins are
+static and drive the switches directly, so it has no OpenROAD flow and no logic fault.
 
 ## Pins
 
@@ -105,14 +144,17 @@ procedure on its own instance before it measures (`benches/trim.inc`).
 
 ## Use
 
-The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Magic and Netgen, Python 3.11 with pytest and
-klayout, and `signoff`, the sign-off command installed on the machine. The last line of `signoff run` decides: only SIGNOFF PASS is signed
+The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Magic and Netgen, Icarus Verilog 13 and
+Verilator 5, Python 3.11 with pytest, numpy and klayout, and `signoff`, the sign-off command installed on the machine. The last line of `signoff run` decides: only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failure stands in `signoff/pending`, with its reason.
 
 | Command | What it does |
 |---|---|
-| `make` | the trim and the function bench at tt, with their results |
-| `make test` | the layout, the unit tests, then `signoff run` on every configuration in `signoff/` |
+| `make` | the trim and the function bench at tt, and the trim on the model at tt, with their results |
+| `make test` | the layout, the unit tests, the model's build check, then `signoff run` on every configuration in `signoff/` |
+| `make model-trim` | `tester/trim.py --model --corner tt`: the production trim on the model and its verdict |
+| `make model-check` | builds the model and its testbench in Icarus and Verilator with every warning on |
+| `make datasheet` | characterises the buffer and writes doc/datasheet.md and its plots from the last `make signoff` |
 | `make layout` | draws rutlev_input into build/gds/rutlev_input.gds (klayout.db) |
 | `make layout-picture` | redraws doc/rutlev_input_layout.png from that GDS |
 | `make extract` | writes the extracted input stage that the project's own scripts simulate |
@@ -123,11 +165,13 @@ off. SIGNOFF OPEN means that every failure stands in `signoff/pending`, with its
 
 The project's own scripts (`tester/trim.py` and everything in `sweeps/`) simulate rutlev_input from the
 netlist that `signoff extract` writes, never from its schematic, which carries no wire loads, and print which
-netlist they used. `.ci/run` checks the tools (ngspice, signoff, KLayout, Magic and Netgen), installs pytest,
-numpy and klayout in a venv under `build/`, and runs `make test`.
+netlist they used. `.ci/run` checks the tools (ngspice, signoff, KLayout, Magic, Netgen, Icarus and
+Verilator), installs pytest, numpy and klayout in a venv under `build/`, puts that venv first on the path so
+that sign-off's command benches run with those packages, and runs `make test`.
 
 ## Documents
 
+- `doc/datasheet.md`: the datasheet, generated by `make datasheet`
 - `doc/rutlev_input_layout.md`: floorplan, matching, centroids and pins of the drawn input stage
 - `doc/crossover.md`: edges, best codes and drifts of the crossover, from the DC gm sweep
 - `doc/crossings.md`: every bench at the crossings, and the held gm ratio under mismatch

@@ -159,3 +159,33 @@ lay more than 15 um from a p-tap, which Magic's latch-up rule refuses, so a p-ta
 middle of the diode array between the two islands of every row. Separate 5 V n-wells must stand 2 um apart
 in Magic's rules, so the P pair's well on PS keeps 2 um from the well on VDD of the P tail and the Ik source.
 The layout record gives the floorplan that followed.
+
+## Model read the pairs' drain currents
+
+The first fit took each pair's gm at its drains and let the current reach O1 with no lag. At tt its
+unity-gain bandwidth sat up to 1.6 % high on the P pair's flat, its closed-loop bandwidth at code 15 and
+2.1 V was 43 MHz against the transistors' 88 MHz, and its trim chose code 6 where the transistors chose 5.
+An AC run of the pairs into a held O1 showed why: the P pair delivers only 0.94 of its drain current to O1
+at tt (0.88 at ss with low passives), and each fold lags by 7° to 10° at the unity-gain frequency. The fit
+now takes each pair's share of the current into O1 and one pole per fold, the model trims to code 5 at tt,
+and its largest UGB error there went from 7.3 % to 6.4 %.
+
+## Testbench kicked the model at each new level
+
+The model's testbench changed INP and INM at the same instants as the model's updates. Icarus delivered the
+two changes apart, so for one step the model saw the whole jump between levels as a differential input and its
+integrator took a 1.25 mV offset. The integrator's slow leak then ramped OUT through the measuring window, and
+the measured gain moved by up to 0.3 % with the order in which the levels ran. The testbench now changes its
+inputs half a step away from the model's updates.
+
+## Block sweeps spent their time in gmin stepping
+
+With the bias block in the netlist, every point of a DC sweep of the input stage needed gmin stepping, so the
+32 gm sweeps of one corner took 230 s. The bias lines and O1 are now held by sources at the whole chain's
+operating point, which model/stages.sp finds in a separate run, and a corner's block runs take about 80 s.
+
+## Model fault on a stale extraction
+
+The tester simulates the extracted input stage that `make extract` writes. A fault entry built with
+`make layout` alone would redraw the patched layout and leave the clean copy's extraction in place, so the
+tester would trim the unpatched stage. The model's unit-0 fault builds with `make extract`.
