@@ -8,7 +8,7 @@ serious it was, what was done, and the run or test that covers it now. Figures o
 schematic; C1 to C6 say which view each comes from. The fixes of C1 to C6 resize devices, change one
 resistor's material and add bypass capacitors inside the bias. None adds a block, a current branch or a trim
 step, so none was taken to a separate review of the architecture. Building the real-number model and its bench
-added cases B1 to B5; their figures come from the model bench in the sign-off run of commit 03c2747, with
+added cases B1 to B6; their figures come from the model bench in the sign-off run of commit 2b513c6, with
 rutlev_input extracted.
 
 .. list-table::
@@ -204,6 +204,14 @@ rutlev_input extracted.
      - Minor
      - The GDS is written without time stamps, so a redraw is the same file.
      - ``make datasheet``, which checks the sign-off run's input hashes.
+   * - B6
+     - The model's testbench walked toward each crossing assuming a slope of the gain. Near its -3 dB point
+       the model's closed loop at ff with high passives falls too slowly for that walk, which stopped short,
+       so ``tester/trim.py --model`` failed there with no bracketed bandwidth.
+     - Minor
+     - The testbench steps by 1.5x until the gain falls through its target, then bisects five times on a log
+       scale, for the open loop as well. The open-loop figures moved by less than 0.04 %.
+     - ``make datasheet`` (the tester on the model at all six corners); ``tests/test_model.py``.
 
 Diode arrangement
 -----------------

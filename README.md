@@ -37,7 +37,7 @@ TRIM0..3 ->|               (1 to 16 units) over N tail,   |
 
 ## Results
 
-The figures come from two sign-off runs. `signoff run signoff/rutlev.toml` (commit 03c2747) simulates the
+The figures come from two sign-off runs. `signoff run signoff/rutlev.toml` (commit 2b513c6) simulates the
 whole circuit with rutlev_input extracted from its layout (Magic, capacitance only) and the other three blocks
 as schematic with estimated wire loads, and compares the real-number model with it. Its transistor figures
 equal those of the run at commit 089d7d3, which the circuits have not changed since.
@@ -108,7 +108,7 @@ The `model` bench of signoff/rutlev.toml (`model/bench.py`) runs at each corner 
 hands it. It trims the transistors and measures their unity-gain bandwidth at every input level of the
 openloop bench, sweeps the blocks, fits the model, runs it in Icarus at the same code and levels, and prints the
 per-level table, the fitted values and `ugb_err_pct`, the largest error. It also prints the largest error within
-0.1 V of either rail. The figures below are from the sign-off run of commit 03c2747, with rutlev_input extracted.
+0.1 V of either rail. The figures below are from the sign-off run of commit 2b513c6, with rutlev_input extracted.
 
 | Corner | Code | Largest UGB error | At | Within 0.1 V of a rail |
 |---|---|---|---|---|
@@ -141,6 +141,16 @@ within 0.005 of the least count as a tie, broken toward the higher code because 
 zone. The code is then held over supply and temperature. `tester/trim.py` runs the procedure on the
 transistors at a named corner and prints the 48 bandwidths and the chosen code. Every bench runs the same
 procedure on its own instance before it measures (`benches/trim.inc`).
+
+`tester/trim.py --model` runs the same procedure on the model. It sweeps the blocks of the same circuit (the
+extracted input stage) at 27 °C and 3.3 V at the named process and passives, fits the model, measures the
+model's closed-loop bandwidths in Icarus, and prints the bandwidths, the code, its spread, the fitted c_n at
+that code, and the model's gm ratio at that code with its verdict against the specification's 1.5. It exits
+non-zero when the verdict fails. The second unit-0 fault (`unit0_switch_on_s_model`) runs it at tt: with the
+diode shorted, the fitted c_n at the chosen code falls from 2.20 V (code 5) to 1.15 V (code 15), and the
+model's gm ratio rises from 1.20 to 2.04.
+
+CODES_TABLE
 
 ## Use
 

@@ -189,3 +189,11 @@ operating point, which model/stages.sp finds in a separate run, and a corner's b
 The tester simulates the extracted input stage that `make extract` writes. A fault entry built with
 `make layout` alone would redraw the patched layout and leave the clean copy's extraction in place, so the
 tester would trim the unpatched stage. The model's unit-0 fault builds with `make extract`.
+
+## Model's trim found no bandwidth at ff with high passives
+
+The model's testbench first walked toward the -3 dB point by scaling the frequency with the square of the
+gain's error, which assumes the roll-off of a single pole. At ff with high passives the model's closed loop
+falls more slowly near -3 dB, the walk stopped about 1 % short, and no measured pair of points bracketed the
+crossing, so `tester/trim.py --model` failed there. The testbench now brackets each crossing by steps of 1.5x
+and then bisects it.
