@@ -8,8 +8,8 @@ serious it was, what was done, and the run or test that covers it now. Figures o
 schematic; C1 to C6 say which view each comes from. The fixes of C1 to C6 resize devices, change one
 resistor's material and add bypass capacitors inside the bias. None adds a block, a current branch or a trim
 step, so none was taken to a separate review of the architecture. Building the real-number model and its bench
-added cases B1 to B6; their figures come from the model bench in the sign-off run of commit 2b513c6, with
-rutlev_input extracted.
+added cases B1 to B7; their figures come from the model bench in the sign-off run of commit 2b513c6 and
+from ``make datasheet`` at commit 6307bce, with rutlev_input extracted.
 
 .. list-table::
    :header-rows: 1
@@ -212,6 +212,16 @@ rutlev_input extracted.
      - The testbench steps by 1.5x until the gain falls through its target, then bisects five times on a log
        scale, for the open loop as well. The open-loop figures moved by less than 0.04 %.
      - ``make datasheet`` (the tester on the model at all six corners); ``tests/test_model.py``.
+   * - B7
+     - The model's trim picks the transistors' code at tt, fast_hot and ff at 70 °C and 3.27 V, one code
+       higher at slow_cold and ff with high passives, and three higher at ss with low passives. There the
+       model's spreads at codes 12 to 14 lie within 0.9 % of each other, against the transistors' least at
+       code 10 and tie at 11.
+     - Minor
+     - Kept and printed. The model's gm ratio at its own code passes at every corner (1.16 to 1.33), and the
+       part is trimmed on silicon, not on the model. The cause beyond the logistic's shape (B4) was not
+       looked for.
+     - The transistor and model codes side by side in the README and the datasheet (``make datasheet``).
 
 Diode arrangement
 -----------------

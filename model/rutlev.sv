@@ -21,7 +21,6 @@ module rutlev #(
 
   localparam real PI = 3.14159265358979;
   localparam real DT = STEP * 1.0e-12;
-  localparam real VDD_MIN = 2.5;
 
   // fitted values
   real g_p, c_p, w_p, i_p, fold_p;
@@ -140,9 +139,9 @@ module rutlev #(
       dy = dy + DT * d2y;
       y = y + DT * dy;
 
-      // output swing, and a dead buffer below the bias's working supply
+      // output swing; a supply below the two swing margins leaves the output stage no range
       out_raw = 0.5 * VDD + y;
-      if (VDD < VDD_MIN) begin
+      if (VDD < swing_low + swing_high) begin
         OUT = 0.0;
         idd = 0.0;
       end else begin

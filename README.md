@@ -150,7 +150,20 @@ non-zero when the verdict fails. The second unit-0 fault (`unit0_switch_on_s_mod
 diode shorted, the fitted c_n at the chosen code falls from 2.20 V (code 5) to 1.15 V (code 15), and the
 model's gm ratio rises from 1.20 to 2.04.
 
-CODES_TABLE
+The codes below come from `tester/trim.py` and `tester/trim.py --model` at each corner, run by `make datasheet`
+at commit 6307bce, both on the extracted input stage.
+
+| Corner | Transistors | Model | Model's gm ratio at its code |
+|---|---|---|---|
+| tt | 5 | 5 | 1.202 |
+| slow_cold | 7 | 8 | 1.211 |
+| fast_hot | 4 | 4 | 1.188 |
+| ss, low passives | 11 | 14 | 1.161 |
+| ff, high passives | 2 | 3 | 1.333 |
+| ff, 70 °C, 3.27 V | 3 | 3 | 1.224 |
+
+The model picks the transistors' code at three corners and a higher one at the other three, most at ss with
+low passives, where its spreads at codes 12 to 14 lie within 0.9 % of each other (design review case B7).
 
 ## Use
 
