@@ -8,12 +8,12 @@ import math
 import pathlib
 import re
 import statistics
-import subprocess
 import sys
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+from model import bench  # noqa: E402
 from sweeps import characterise  # noqa: E402
 
 RUN = ROOT / "build" / "signoff" / "rutlev"
@@ -29,7 +29,6 @@ UGB_HEADER = ["level_v", "transistor_ugb_mhz", "model_ugb_mhz"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-OPENLOOP_ROW = re.compile(rf"^openloop ({NUMBER}) ({NUMBER}) ({NUMBER}) ({NUMBER}) ({NUMBER}) ({NUMBER})$")
 MODEL_LINES = {
     "code": re.compile(r"^code = (-?\d+)$"),
     "spread_pct": re.compile(rf"^spread = ({NUMBER}) %$"),
@@ -183,19 +182,10 @@ def extremes(by_corner):
 
 def read_openloop(path):
     """Trim code and openloop rows (level, gm, UGB, PM, gain, offset) of one run.log."""
-    codes = []
-    rows = []
-    for line in read_text(path).splitlines():
-        line = line.strip()
-        if line.startswith("code ="):
-            codes.append(int(number(line.split("=", 1)[1], f"{path} code")))
-        elif line.startswith("openloop: "):
-            raise DatasheetError(f"{path}: {line}")
-        elif line.startswith("openloop ") and not line.startswith("openloop level_v"):
-            match = OPENLOOP_ROW.match(line)
-            if not match:
-                raise DatasheetError(f"{path}: garbled openloop line {line!r}")
-            rows.append(tuple(float(value) for value in match.groups()))
+    try:
+        codes, rows = bench.openloop_rows(read_text(path))
+    except bench.BenchError as error:
+        raise DatasheetError(f"{path}: {error}") from None
     if len(codes) != 1:
         raise DatasheetError(f"{path}: {len(codes)} code lines")
     if len(rows) < 67:
@@ -327,12 +317,9 @@ def layout_size(path=GDS):
 
 def git_commit():
     try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                                text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise DatasheetError(f"git failed: {error}") from None
+        commit, dirty = characterise.git_state()
+    except characterise.CharacteriseError as error:
+        raise DatasheetError(str(error)) from None
     return commit + (" with local changes" if dirty else "")
 
 

@@ -28,25 +28,36 @@ class BenchError(RuntimeError):
     pass
 
 
-def read_openloop(output):
-    """Trimmed code and {level: UGB in Hz} from the openloop bench's printout."""
-    codes = [int(match.group(1)) for match in (CODE_LINE.match(line.strip()) for line in output.splitlines())
-             if match]
-    if len(codes) != 1 or codes[0] < 0:
-        raise BenchError(f"the openloop bench printed codes {codes}, expected one trimmed code")
-    ugb = {}
+def openloop_rows(output):
+    """Every printed code and every row (level, gm, UGB, PM, gain, offset) of the openloop bench's printout."""
+    codes, rows = [], []
     for line in output.splitlines():
         line = line.strip()
-        if line.startswith("openloop:"):
+        if line.startswith("code ="):
+            match = CODE_LINE.match(line)
+            if not match:
+                raise BenchError(f"garbled code line: {line!r}")
+            codes.append(int(match.group(1)))
+        elif line.startswith("openloop:"):
             raise BenchError(f"the openloop bench failed: {line}")
-        if line.startswith("openloop ") and not line.startswith("openloop level_v"):
+        elif line.startswith("openloop ") and not line.startswith("openloop level_v"):
             match = OPENLOOP_LINE.match(line)
             if not match:
                 raise BenchError(f"garbled openloop line: {line!r}")
-            level, ugb_mhz = float(match.group(1)), float(match.group(3))
-            if ugb_mhz <= 0:
-                raise BenchError(f"no unity-gain crossing on the transistors at {level:g} V")
-            ugb[level] = ugb_mhz * 1e6
+            rows.append(tuple(float(value) for value in match.groups()))
+    return codes, rows
+
+
+def read_openloop(output):
+    """Trimmed code and {level: UGB in Hz} from the openloop bench's printout."""
+    codes, rows = openloop_rows(output)
+    if len(codes) != 1 or codes[0] < 0:
+        raise BenchError(f"the openloop bench printed codes {codes}, expected one trimmed code")
+    ugb = {}
+    for level, _, ugb_mhz, *_ in rows:
+        if ugb_mhz <= 0:
+            raise BenchError(f"no unity-gain crossing on the transistors at {level:g} V")
+        ugb[level] = ugb_mhz * 1e6
     if len(ugb) < 20:
         raise BenchError(f"the openloop bench printed {len(ugb)} levels, expected at least 20")
     return codes[0], ugb

@@ -36,7 +36,10 @@ module rutlev #(
   real y, dy;       // output stage roll-off, relative to mid-supply
   real gm, i_1, idd;
   real i_p_fold, i_n_fold;    // each pair's current as it reaches O1
-  real s_p, s_n, level, v_d, tz, w2, u, dv, d2y, out_raw;
+  real s_p, s_n, level, v_d, u, dv, d2y, out_raw;
+
+  // taken once from the fitted values
+  real tz, w2, fold_p_step, fold_n_step;
   int  loaded;
 
   function automatic real logistic(input real x);
@@ -103,6 +106,10 @@ module rutlev #(
     end
     $fclose(fd);
     if (loaded != 64) $fatal(1, "rutlev: %s holds %0d values, expected 64", path, loaded);
+    tz = cc * (rz - 1.0 / gm2);
+    w2 = 2.0 * PI * f2;
+    fold_p_step = 1.0 - $exp(-2.0 * PI * fold_p * DT);
+    fold_n_step = 1.0 - $exp(-2.0 * PI * fold_n * DT);
     v_int = 0.0;
     i_p_fold = 0.0;
     i_n_fold = 0.0;
@@ -122,8 +129,8 @@ module rutlev #(
       gm = g_p * s_p + g_n[TRIM] * s_n;
 
       // each pair's active tail bounds its current, which sets the slew; then the fold's lag
-      i_p_fold = i_p_fold + (s_p * i_p * $tanh(g_p * v_d / i_p) - i_p_fold) * (1.0 - $exp(-2.0 * PI * fold_p * DT));
-      i_n_fold = i_n_fold + (s_n * i_n * $tanh(g_n[TRIM] * v_d / i_n) - i_n_fold) * (1.0 - $exp(-2.0 * PI * fold_n * DT));
+      i_p_fold = i_p_fold + (s_p * i_p * $tanh(g_p * v_d / i_p) - i_p_fold) * fold_p_step;
+      i_n_fold = i_n_fold + (s_n * i_n * $tanh(g_n[TRIM] * v_d / i_n) - i_n_fold) * fold_n_step;
       i_1 = i_p_fold + i_n_fold;
 
       // Miller integrator with finite DC gain r0 * gm
@@ -132,9 +139,7 @@ module rutlev #(
       v_int = clip(v_int, swing_low - 0.5 * VDD, 0.5 * VDD - swing_high);
 
       // nulling resistor's zero, then the output stage's second-order roll-off
-      tz = cc * (rz - 1.0 / gm2);
       u = v_int + tz * dv;
-      w2 = 2.0 * PI * f2;
       d2y = w2 * w2 * (u - y) - 2.0 * zeta2 * w2 * dy;
       dy = dy + DT * d2y;
       y = y + DT * dy;

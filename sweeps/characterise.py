@@ -218,14 +218,19 @@ def integrate(frequency, density, low, high):
     return math.sqrt(float(np.sum(steps * (power[1:] + power[:-1]) / 2)))
 
 
-def read_gain(path):
+def load_table(path, what):
+    """A whitespace table of numbers; a missing or garbled file raises."""
     path = pathlib.Path(path)
     if not path.is_file():
-        raise CharacteriseError(f"missing gain file {path}")
+        raise CharacteriseError(f"missing {what} {path}")
     try:
-        table = np.loadtxt(path, ndmin=2)
+        return np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise CharacteriseError(f"{path}: garbled ({error})") from None
+
+
+def read_gain(path):
+    table = load_table(path, "gain file")
     if table.shape[1] != 2 or table.shape[0] < 10:
         raise CharacteriseError(f"{path}: {table.shape} is not a frequency and a gain")
     return table[:, 0], table[:, 1]
@@ -352,13 +357,7 @@ def settling(time, wave, start, stop, band=SETTLE_BAND):
 
 def read_wave(path, columns):
     """Time and the given number of waveforms from a wrdata file."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise CharacteriseError(f"missing waveform {path}")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise CharacteriseError(f"{path}: garbled ({error})") from None
+    table = load_table(path, "waveform")
     if table.shape[1] != 2 * columns or table.shape[0] < 100:
         raise CharacteriseError(f"{path}: {table.shape} is not {columns} waveforms")
     return table[:, 0], table[:, 1::2]
