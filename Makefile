@@ -8,7 +8,7 @@ CONFIG = signoff/rutlev.toml
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PLOT_PYTHON = build/plot/bin/python
 
-.PHONY: all trim function model-trim test unit model-check signoff layout layout-picture extract crossover crossings mismatch-held settle-tail datasheet clean
+.PHONY: all trim function model-trim test unit model-check signoff layout layout-picture extract crossover crossings mismatch-held settle-tail headroom datasheet clean
 
 all: trim function model-trim
 
@@ -67,6 +67,10 @@ mismatch-held: extract
 
 settle-tail: extract
 	$(PYTHON) sweeps/settle_tail.py --corner slow_cold
+
+# operating point of every device at the headroom cases, written to doc/headroom.md
+headroom: extract
+	$(PYTHON) sweeps/headroom.py
 
 # the datasheet reads the last `make signoff` and fails when that run is older than the sources
 datasheet: $(PLOT_PYTHON) build/plot/klayout.stamp extract
