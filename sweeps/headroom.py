@@ -548,7 +548,8 @@ def document(runs, code_given, state):
     if code_given is None:
         add("Each code is the production trim's choice on the transistors at that corner: tester/trim.py's deck "
             "measures the closed-loop bandwidth at 1.9 V, 2.1 V and 2.3 V for every code at 27 °C and 3.3 V with "
-            "the corner's process and passives, and keeps the code of least spread.")
+            f"the corner's process and passives, and keeps the code of least spread, where spreads within "
+            f"{trim.TIE:g} of the least count as a tie that goes to the higher code.")
         add("")
         add("| Corner | Code | Spread |")
         add("|---|---|---|")
