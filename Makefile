@@ -8,7 +8,7 @@ CONFIG = signoff/rutlev.toml
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PLOT_PYTHON = build/plot/bin/python
 
-.PHONY: all trim function model-trim test unit model-check signoff layout layout-picture extract crossover crossings mismatch-held settle-tail datasheet clean
+.PHONY: all trim function model-trim test unit model-check signoff layout layout-picture extract crossover crossings mismatch-held offset-shares settle-tail datasheet clean
 
 all: trim function model-trim
 
@@ -64,6 +64,10 @@ crossings: extract
 
 mismatch-held: extract
 	$(PYTHON) sweeps/mismatch_held.py
+
+# offset sigma at 0.5 V and VDD - 0.5 V with mismatch on one device group at a time (doc/offset.md)
+offset-shares: extract
+	$(PYTHON) sweeps/offset_shares.py
 
 settle-tail: extract
 	$(PYTHON) sweeps/settle_tail.py --corner slow_cold
