@@ -29,7 +29,7 @@ foreach trim_code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vtrim1 dc = $&trim_b1
   alter vtrim2 dc = $&trim_b2
   alter vtrim3 dc = $&trim_b3
-  foreach trim_level 1.9 2.1 2.3
+  foreach trim_level 1.9 2.3 2.7
     alter vin dc = $trim_level
     * A failed operating point falls back to a transient and leaves OUT far from the input.
     * The 0.1 V bound leaves room for the offset of a mismatch sample.

@@ -20,25 +20,31 @@ XRCB PCASCODE1 PCASCODE2 VSS sky130_fd_pr__res_high_po w=0.69 l=57
 XRCC PCASCODE2 PCASCODE VSS sky130_fd_pr__res_high_po w=0.69 l=57
 
 * VCN leg
-XP3 PLEG VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2.5 uA
+XP3 PLEG VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2.6 uA
 XP3C VCN PCASCODE PLEG VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XN3 VCN VCN NDROP1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half NMOS cascode
-XR2A NDROP1 NDROP2 VSS sky130_fd_pr__res_high_po w=0.69 l=65.5 $ mirror drains near 0.35 V
+XR2A NDROP1 NDROP2 VSS sky130_fd_pr__res_high_po w=0.69 l=65.5 $ mirror drains near 0.52 V
 XR2B NDROP2 NDROP3 VSS sky130_fd_pr__res_high_po w=0.69 l=65.5
 XR2C NDROP3 NDROP4 VSS sky130_fd_pr__res_high_po w=0.69 l=65.5
 XR2D NDROP4 NDROP5 VSS sky130_fd_pr__res_high_po w=0.69 l=65.5
-XR2E NDROP5 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=65.5
+XR2E NDROP5 NDROP6 VSS sky130_fd_pr__res_high_po w=0.69 l=65.5
+XR2F NDROP6 NDROP7 VSS sky130_fd_pr__res_high_po w=0.69 l=65.5
+XR2G NDROP7 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=65.5
 
 * VCP leg
-XN4 NLEG VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 2.5 uA
+XN4 NLEG VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 2.3 uA
 XN4C VCP VCN NLEG VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XP4 VCP VCP PDROP1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half PMOS cascode
-XR3A VDD PDROP6 VSS sky130_fd_pr__res_high_po w=0.69 l=72.5 $ source drains near VDD - 0.4 V
-XR3B PDROP6 PDROP5 VSS sky130_fd_pr__res_high_po w=0.69 l=72.5
-XR3C PDROP5 PDROP4 VSS sky130_fd_pr__res_high_po w=0.69 l=72.5
-XR3D PDROP4 PDROP3 VSS sky130_fd_pr__res_high_po w=0.69 l=72.5
-XR3E PDROP3 PDROP2 VSS sky130_fd_pr__res_high_po w=0.69 l=72.5
-XR3F PDROP2 PDROP1 VSS sky130_fd_pr__res_high_po w=0.69 l=72.5
+XR3A VDD PDROP10 VSS sky130_fd_pr__res_high_po w=0.69 l=72.5 $ source drains near VDD - 0.7 V
+XR3B PDROP10 PDROP9 VSS sky130_fd_pr__res_high_po w=0.69 l=72.5
+XR3C PDROP9 PDROP8 VSS sky130_fd_pr__res_high_po w=0.69 l=72.5
+XR3D PDROP8 PDROP7 VSS sky130_fd_pr__res_high_po w=0.69 l=72.5
+XR3E PDROP7 PDROP6 VSS sky130_fd_pr__res_high_po w=0.69 l=72.5
+XR3F PDROP6 PDROP5 VSS sky130_fd_pr__res_high_po w=0.69 l=72.5
+XR3G PDROP5 PDROP4 VSS sky130_fd_pr__res_high_po w=0.69 l=72.5
+XR3H PDROP4 PDROP3 VSS sky130_fd_pr__res_high_po w=0.69 l=72.5
+XR3I PDROP3 PDROP2 VSS sky130_fd_pr__res_high_po w=0.69 l=72.5
+XR3J PDROP2 PDROP1 VSS sky130_fd_pr__res_high_po w=0.69 l=72.5
 
 * start-up
 XS1 SENSE VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58

@@ -1,15 +1,22 @@
 * Rutlev Miller output stage
 
-.subckt rutlev_out VDD VSS O1 VBP OUT
+.subckt rutlev_out VDD VSS O1 VBN OUT
 
 * driver, low Vdsat for the 0.2 V swing
 XN1 OUT O1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
-* load, 11 VBP units
-XP1 OUT VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=176 l=2 ad=51.04 as=51.04 pd=352.58 ps=352.58
+* load, 11/3 of its gate diode
+* The load has its own gate at about half the VBP overdrive, so that it stays saturated with OUT
+* at VDD - 0.25 V at fast_hot.
+XP1 OUT VBO VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=396 l=1 ad=114.84 as=114.84 pd=792.58 ps=792.58
+XP2 VBO VBO VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=108 l=1 ad=31.32 as=31.32 pd=216.58 ps=216.58
+XN2 VBO VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=18 l=2 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 30 uA
+* OUT reaches VBO through the load's gate-drain capacitance. Three VBN units in the diode and a MIM
+* to VDD hold VBO, so the load stays a current source through the unity-gain frequency.
+XCVBO VBO VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * nulling resistor and Miller capacitor
-* Cc (0.73 pF typical) keeps the lowest UGB above 12 MHz with high passives and phase margin above 70 deg.
+* Cc (0.73 pF typical) keeps the lowest UGB above 15 MHz with high passives and phase margin above 65 deg.
 * Rz (about 4.3 kohm) is well above 1/gm of the driver, so the zero sits below the
 * second pole and makes up the phase that the fold and mirror poles take.
 XR1 O1 ZERO VSS sky130_fd_pr__res_high_po w=1 l=12
@@ -19,5 +26,6 @@ XC1 ZERO OUT sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 Cw_o1 O1 VSS 10f
 Cw_zero ZERO VSS 5f
 Cw_out OUT VSS 20f
+Cw_vbo VBO VSS 10f
 
 .ends rutlev_out

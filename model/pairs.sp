@@ -24,11 +24,11 @@ VND1 nd1 nd1i dc 0
 VND2 nd2 nd2i dc 0
 VPD1 pd1i pd1 dc 0
 VPD2 pd2i pd2 dc 0
-XS vdd 0 nd1 nd2 pd1 pd2 vbp vcp vcn o1 rutlev_sum
+XS vdd 0 nd1 nd2 pd1 pd2 vbn vcp vcn o1 rutlev_sum
 
 * output stage alone, OUT free, for its swing
 VO1S o1s 0 dc 0
-XOS vdd 0 o1s vbp outs rutlev_out
+XOS vdd 0 o1s vbn outs rutlev_out
 CLS outs 0 2p
 
 .control

@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 from tester import kit  # noqa: E402
 from model import blocks, fit, sim  # noqa: E402
 
-LEVELS = (1.9, 2.1, 2.3)
+LEVELS = (1.9, 2.3, 2.7)
 TRIM_VDD = 3.3
 TRIM_TEMP = 27.0
 CODES = 16
