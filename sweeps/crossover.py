@@ -17,8 +17,8 @@ from tester import kit  # noqa: E402
 VDD = 3.3
 STEP = 0.025
 DIFF = 0.001
-ND_LEVEL = VDD - 0.4
-PD_LEVEL = 0.35
+ND_LEVEL = VDD - 0.7
+PD_LEVEL = 0.5
 TEMPS = (0.0, 27.0, 70.0)
 CODES = tuple(range(16))
 SHOWN_CODES = (0, 3, 15)
@@ -34,7 +34,7 @@ FLAT_SPREAD = 0.2
 VBN_RANGE = (0.6, 1.5)
 VSG_RANGE = (0.8, 1.9)
 
-COLUMNS = ("i(VND1)", "i(VND2)", "i(VPD1)", "i(VPD2)", "v(VBN)", "v(VBP)")
+COLUMNS = ("i(VND1)", "i(VND2)", "i(VPD1)", "i(VPD2)", "v(VBN)", "v(VBP)", "v(XIN.S)", "v(XIN.T)")
 EDGES = ("p_full", "p_zero", "n_zero", "n_full")
 EDGE_TITLES = ("P_full", "P_zero", "N_zero", "N_full")
 
@@ -207,6 +207,24 @@ class Sweep:
         low = self.total.min()
         self.ratio = self.total.max() / low if low > 0 else float("inf")
         self.lowest = low / (0.5 * (self.flat_p + self.reference_n))
+        self.source = plus[:, 7]
+        self.tail = plus[:, 8]
+
+    def n_width(self):
+        """N_full - N_zero split into the pair's Vgs step, the diode's Vgs step and the tail's rise, in V.
+
+        The input is the pair's Vgs over S, S is the diode's Vgs over T, and T is the tail's drain, so the
+        three steps add up to the width. None when the N pair does not reach full current.
+        """
+        low, high = self.edges["n_zero"], self.edges["n_full"]
+        if low is None or high is None:
+            return None
+        source = np.interp([low, high], self.v, self.source)
+        tail = np.interp([low, high], self.v, self.tail)
+        width = high - low
+        step_s = source[1] - source[0]
+        step_t = tail[1] - tail[0]
+        return {"width": width, "pair": width - step_s, "diode": step_s - step_t, "tail": step_t}
 
 
 def simulate(case, workdir, codes=CODES, reuse=False):
@@ -295,8 +313,8 @@ def write_doc(results, held, plotted, path):
         "",
         "## Testbench",
         "",
-        "The extracted rutlev_input runs on the real rutlev_bias at VDD = 3.3 V. ND1 and ND2 are held at VDD − 0.4 V and "
-        "PD1 and PD2 at 0.35 V by ideal sources, which are the summing stage's DC levels. The input common "
+        f"The extracted rutlev_input runs on the real rutlev_bias at VDD = 3.3 V. ND1 and ND2 are held at VDD − {VDD - ND_LEVEL:g} V and "
+        f"PD1 and PD2 at {PD_LEVEL:g} V by ideal sources, which are the summing stage's DC levels. The input common "
         f"mode is swept from 0 V to VDD in {STEP * 1000:g} mV steps, once with the differential input at "
         f"+{DIFF * 1000:g} mV and once at −{DIFF * 1000:g} mV. The N pair's gm is the change of "
         "I(ND1) − I(ND2) and the P pair's that of I(PD2) − I(PD1), and the total is their sum because both "
@@ -356,6 +374,33 @@ def write_doc(results, held, plotted, path):
                          str(own), ratio_text(sweeps[own].ratio), f"{sweeps[own].lowest:.2f}"])
     out += [table(["Case", "Temp (°C)", "Best code", "gm ratio", "tt-held gm ratio", "tt-held lowest gm",
                    "Own code", "Own-held gm ratio", "Own-held lowest gm"], rows), ""]
+
+    out += [
+        "## Width of the N transition",
+        "",
+        "Between N_zero and N_full the input rises by the N pair's own Vgs step (weak to strong inversion, with "
+        "its body effect), plus the rise of S, which is the diode's Vgs step (its current grows from I_k to "
+        "I_k + I_tail) plus the rise of T, the tail's drain. T rises because the tail sits in triode until the "
+        "N pair is nearly on, so the N pair's current there is the tail's triode current less I_k. The table "
+        "splits the width into these three steps at 27 °C with each process's own best code, beside the width "
+        "of the P pair's transition (P_zero − P_full).",
+        "",
+    ]
+    rows = []
+    for case in CASES:
+        if 27.0 not in case.temps:
+            continue
+        sweep = results[case.key][27.0][own_code(results, case)]
+        terms = sweep.n_width()
+        p_width = sweep.edges["p_zero"] - sweep.edges["p_full"]
+        if terms is None:
+            rows.append([case.label, code_text(sweep.code), "n/a", "n/a", "n/a", "n/a", f"{p_width * 1000:.0f}"])
+            continue
+        rows.append([case.label, code_text(sweep.code)]
+                    + [f"{terms[name] * 1000:.0f}" for name in ("width", "pair", "diode", "tail")]
+                    + [f"{p_width * 1000:.0f}"])
+    out += [table(["Case", "Code", "N width (mV)", "Pair Vgs step (mV)", "Diode Vgs step (mV)",
+                   "Tail rise (mV)", "P width (mV)"], rows), ""]
 
     out += [
         "## Temperature drift",

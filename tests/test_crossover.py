@@ -25,15 +25,17 @@ def logistic(v, center, width):
     return 1 / (1 + np.exp(-(np.asarray(v) - center) / width))
 
 
-def sweep_data(gm_n, gm_p, vbn=1.0, vsg=1.26):
+def sweep_data(gm_n, gm_p, vbn=1.0, vsg=1.26, source=None, tail=None):
     """The two DC sweeps that rutlev_input would give for these pair gm curves."""
+    source = np.zeros_like(GRID) if source is None else source
+    tail = np.zeros_like(GRID) if tail is None else tail
     data = []
     for sign in (1, -1):
         split = sign * crossover.DIFF / 2
         columns = [GRID,
                    STANDING + gm_n * split, STANDING - gm_n * split,
                    STANDING - gm_p * split, STANDING + gm_p * split,
-                   np.full_like(GRID, vbn), np.full_like(GRID, VDD - vsg)]
+                   np.full_like(GRID, vbn), np.full_like(GRID, VDD - vsg), source, tail]
         data.append(np.column_stack(columns))
     return data
 
@@ -41,6 +43,26 @@ def sweep_data(gm_n, gm_p, vbn=1.0, vsg=1.26):
 def make_sweep(gm_n, gm_p, **bias):
     plus, minus = sweep_data(gm_n, gm_p, **bias)
     return crossover.Sweep("test", 0, plus, minus)
+
+
+def test_n_width_splits_into_pair_diode_and_tail():
+    # N pair from 2.0 V to 2.5 V; S rises 0.3 V across it, of which T takes 0.1 V
+    gm_n = 100e-6 * ramp(GRID, 2.0, 2.5)
+    gm_p = 100e-6 * (1 - ramp(GRID, 2.0, 2.4))
+    source = 0.9 + 0.6 * ramp(GRID, 2.0, 2.5)
+    tail = 0.1 + 0.2 * ramp(GRID, 2.0, 2.5)
+    terms = make_sweep(gm_n, gm_p, source=source, tail=tail).n_width()
+    width = 0.8 * 0.5
+    assert terms["width"] == pytest.approx(width, abs=1e-6)
+    assert terms["tail"] == pytest.approx(0.2 * 0.8, abs=1e-6)
+    assert terms["diode"] == pytest.approx(0.4 * 0.8, abs=1e-6)
+    assert terms["pair"] == pytest.approx(width - 0.6 * 0.8, abs=1e-6)
+    assert sum(terms[name] for name in ("pair", "diode", "tail")) == pytest.approx(width)
+
+
+def test_n_width_of_a_pair_short_of_full_current_is_none():
+    gm_p = 100e-6 * (1 - ramp(GRID, 2.0, 2.4))
+    assert make_sweep(100e-6 * ramp(GRID, 3.0, 4.0), gm_p).n_width() is None
 
 
 # crossing

@@ -227,18 +227,24 @@ def test_pick_tables_have_the_intended_answers():
 
 # trim.inc end to end on a first-order stand-in
 
-STAND_IN = """
-VSUPPLY vdd 0 dc {vdd}
+# the slope per code gives code 10 a spread of 0.33 % and code 11 one of 0.65 % at any level spacing
+MIDDLE = trim.LEVELS[1]
+SPACING = trim.LEVELS[2] - trim.LEVELS[1]
+SLOPE = 0.004 / SPACING
+DEAD_ABOVE = MIDDLE + SPACING / 2
+
+STAND_IN = f"""
+VSUPPLY vdd 0 dc {{vdd}}
 VTRIM0 trim0 0 dc 0
 VTRIM1 trim1 0 dc 0
 VTRIM2 trim2 0 dc 0
 VTRIM3 trim3 0 dc 0
-VIN vin 0 dc {vdd/2} ac 1
+VIN vin 0 dc {{vdd/2}} ac 1
 
 * code from the trim pins, bandwidth in MHz from the code and the input level
 Bcode code 0 V = (v(trim0) + 2 * v(trim1) + 4 * v(trim2) + 8 * v(trim3)) / 3.3
-Bslope slope 0 V = abs(v(code) - 12) < 0.5 ? 0 : 0.02 * (v(code) - 9)
-Bbw bw 0 V = abs(v(code) - 12) < 0.5 && v(vin) > 2.2 ? 0.01 : 10 * (1 + v(slope) * (v(vin) - 2.1))
+Bslope slope 0 V = abs(v(code) - 12) < 0.5 ? 0 : {SLOPE:.6g} * (v(code) - 9)
+Bbw bw 0 V = abs(v(code) - 12) < 0.5 && v(vin) > {DEAD_ABOVE:.6g} ? 0.01 : 10 * (1 + v(slope) * (v(vin) - {MIDDLE:.6g}))
 
 * RC low-pass, G = 2 pi C f3db; at DC OUT equals VIN, so AC sees only G
 Bload vin out I = 2 * pi * 2e-12 * 1e6 * v(bw) * (v(vin) - v(out))
@@ -250,10 +256,10 @@ RSUPPLY vdd 0 16.5k
 
 
 def stand_in_bandwidth(code, level):
-    """Known f3db in Hz. Code 12 is flat but has no -3 dB point above 100 kHz at 2.3 V."""
+    """Known f3db in Hz. Code 12 is flat but has no -3 dB point above 100 kHz at the top level."""
     if code == 12:
-        return 0.0 if level > 2.2 else 10e6
-    return 10e6 * (1 + 0.02 * (code - 9) * (level - 2.1))
+        return 0.0 if level > DEAD_ABOVE else 10e6
+    return 10e6 * (1 + SLOPE * (code - 9) * (level - MIDDLE))
 
 
 @pytest.mark.slow

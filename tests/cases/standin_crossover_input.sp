@@ -2,6 +2,10 @@
 .subckt rutlev_input VDD VSS INP INM VBN VBP TRIM0 TRIM1 TRIM2 TRIM3 ND1 ND2 PD1 PD2
 BCODE CODE VSS V = (v(TRIM0, VSS) + 2 * v(TRIM1, VSS) + 4 * v(TRIM2, VSS) + 8 * v(TRIM3, VSS)) / v(VDD, VSS)
 BCM CM VSS V = (v(INP, VSS) + v(INM, VSS)) / 2
+
+* S and T for the width split, a third and a sixth of the common mode
+BS S VSS V = v(CM) / 3
+BT T VSS V = v(CM) / 6
 BGMN GMN VSS V = {xo_gm_n} / (1 + exp(-(v(CM) - {xo_n_at} - {xo_n_step} * v(CODE)) / {xo_width}))
 BGMP GMP VSS V = {xo_gm_p} / (1 + exp((v(CM) - {xo_p_at}) / {xo_width}))
 
