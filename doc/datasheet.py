@@ -14,6 +14,7 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import bench  # noqa: E402
+from tester import trim  # noqa: E402
 from sweeps import characterise  # noqa: E402
 
 RUN = ROOT / "build" / "signoff" / "rutlev"
@@ -744,7 +745,8 @@ def compose(data, names):
     add("")
     add("1. Set VDD to 3.3 V and hold the part at 27 °C.")
     add("2. For each code from 0 to 15, drive TRIM0 to TRIM3 with its bits and measure the closed-loop -3 dB "
-        "bandwidth with the input at 1.9 V, 2.1 V and 2.3 V, the levels that span the crossover.")
+        f"bandwidth with the input at {trim.LEVELS[0]:g} V, {trim.LEVELS[1]:g} V and {trim.LEVELS[2]:g} V, "
+        "the levels that span the crossover.")
     add("3. Take the spread of each code as the relative standard deviation of its three bandwidths.")
     add("4. Keep the code with the least spread. Spreads within 0.005 of the least count as a tie, which goes "
         "to the higher code because a hump in gm is better than a dead zone.")

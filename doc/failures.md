@@ -197,3 +197,93 @@ gain's error, which assumes the roll-off of a single pole. At ff with high passi
 falls more slowly near -3 dB, the walk stopped about 1 % short, and no measured pair of points bracketed the
 crossing, so `tester/trim.py --model` failed there. The testbench now brackets each crossing by steps of 1.5x
 and then bisects it.
+
+## Summing mirror out of saturation under O1
+
+With the input at 0 V the P pair carries the signal into PD1 and PD2, which sat at VCN minus the cascode's Vgs,
+about 0.31 V. The mirror's margin vds − vdsat was −12 mV at fast_hot, 19 mV at ff_hot_low_supply and 51 mV at
+tt (`make headroom` on commit 264a6e7, input stage extracted). O1 sits one driver Vgs above ground (0.87 V at
+fast_hot), so the mirror, its degeneration and the cascode must all fit under it. The mirror now has four times
+its old W/L at the same gate area (W 24, L 1 in place of W 12, L 2), so its Vdsat falls to about 0.14 V, and
+the cascodes are twice as wide. Two more segments in the VCN leg's resistor string lift the mirror drains to
+about 0.52 V, which leaves room for 0.19 V of degeneration. A first try at the old W/L (17/1.4) left the
+cascode above the mirror 0.05 V short of its bound at fast_hot.
+
+## Degenerated summing sources need their own gate
+
+Every VBP device has the same overdrive, about 0.2 V, so a source on VBP with 0.2 V of degeneration would be
+left with no overdrive at all. The summing sources therefore take their gate from a replica in the summing
+stage, a 2/5 copy of one source with 2.5 times its resistor, fed by one VBN unit. The summing stage's VBP port
+became VBN (rutlev_sum: VDD VSS ND1 ND2 PD1 PD2 VBN VCP VCN O1), and the VCP leg got four more resistor
+segments so that ND1 and ND2 sit near VDD − 0.7 V, below the sources' saturation.
+
+## Output load out of saturation near the top of the swing
+
+With OUT at VDD − 0.25 V at fast_hot the PMOS load on VBP had a margin of −5 mV (`make headroom` on commit
+264a6e7). Its Vdsat is set by the VBP overdrive, so no size on VBP could meet the 0.1 V bound. The load now has
+its own gate VBO from a diode in the output stage at about half the VBP overdrive, W 396, L 1, with a margin of
+0.12 V there. The output stage's VBP port became VBN (rutlev_out: VDD VSS O1 VBN OUT).
+
+The first cut fed the diode from one VBN unit. OUT then reached VBO through the load's 0.1 pF of gate-drain
+capacitance, and the diode held VBO only below about 20 MHz, so the O1-to-OUT transimpedance carried a
+doublet near 10 MHz. The model's second-order roll-off missed it by 4 % to 5 %, and the model bench read a UGB
+error of 12.8 % at tt against the 10 % row (`signoff sim` of the model bench on the design schematic). Three
+VBN units in the diode and a 1 pF MIM from VBO to VDD cut the misfit to 0.73 %, and the largest UGB error came
+back to 6.3 % to 8.7 % over the six corners.
+
+## What sets the N transition's width
+
+The DC gm sweep of the input stage (`make crossover`, now with the split of the N width) at commit 264a6e7
+(input stage extracted, tt, 27 °C, code 5) gave an N transition 552 mV wide against the P pair's 326 mV. Of
+the 552 mV, 233 mV are the N pair's own Vgs step from weak to strong inversion with its body effect, 156 mV the
+diode's Vgs step as its current grows from I_k to I_k + I_tail, and 163 mV the rise of T, because the N tail
+stays in triode until the N pair is nearly on. At ss and ff the split was alike (585 = 248 + 137 + 201 mV and
+552 = 224 + 163 + 165 mV). The P transition is the P tail leaving saturation, which is sharp, so the two edges
+could not be matched by the trim and left a hump near 2.1 V and a dip near 2.35 V (gm ratio 1.257 at tt in
+the sign-off run). The figures of the three attempts below come from scratch DC sweeps and trims of copies of
+the input stage's schematic on the real bias, not kept.
+
+Attempt 1 (dropped) gave the N tail a low overdrive from its own diode, to sharpen its knee. With the P
+transition still narrow, the best code's gm ratio stayed at 1.26 to 1.28.
+
+Attempt 2 (kept, not enough alone) degenerated the P tail by 0.22 V with an n-diffusion resistor and gave it a
+local replica for its gate. The P transition widened to about 460 mV and the best code's DC gm ratio fell to
+1.15. The production trim then chose one code below the flattest one (ratio 1.21 to 1.25), because in the
+crossover, where the pairs steer their tail currents with the common mode, the closed-loop bandwidth
+exaggerates a gm hump about twice and hardly sees a dip.
+
+Attempt 3 (kept) added the low-overdrive N tail of attempt 1, a longer Ik source (L 4) so that Ik falls less as
+S rises, and larger pairs, and moved the trim levels from 1.9, 2.1 and 2.3 V to 1.9, 2.3 and 2.7 V. The levels
+were chosen by running the trim's selection rule on closed-loop bandwidth tables at tt, ss, ff, sf, fs and tt,
+ss and ff with both passive corners, and taking the triple whose chosen codes had the lowest DC gm ratio at
+every one of them. With the old levels the trim chose code 5 at tt (1.246); with the new ones it chooses code
+6, the flattest, at tt and the flattest or next to it everywhere else. The gm ratio at tt after trim is 1.128
+on the design schematic (openloop bench, estimated wire loads, commit 733b302), and the trimmed codes run from
+3 (ff with high passives) to 12 (ss with low passives).
+
+## Offset: degeneration in place of area
+
+The offset shares were measured with `make offset-shares`, which takes 50 fixed seeds at tt with mismatch
+switched on in one group of devices at a time. Before the change (commit 264a6e7, input stage extracted):
+
+| Group | 0.5 V (mV) | VDD − 0.5 V (mV) |
+|---|---|---|
+| Input pairs | 4.80 | 5.35 |
+| Summing mirror | 3.42 | 2.42 |
+| Summing sources | 3.33 | 3.26 |
+| Everything else | 0.54 | 0.12 |
+| Every device | 7.03 | 7.07 |
+
+The pairs now have six times their first gate area at the same W/L. The mirror and the sources keep their gate
+area and are degenerated by about 0.2 V with res_high_po, W 2.85 um, so that each resistor's own mismatch
+(2.06 % over the root of its area in um²) stays near 0.2 %. With narrower resistors (W 1.41 um) the resistors
+alone added 1.3 mV at 0.5 V through the mirror. A mirror of twice the area (W 34, L 1.4) lowered its share
+from 2.5 mV to 1.8 mV, but its gate capacitance moved the trim to code 5 at tt (ratio 1.246) and the lowest UGB
+to 11.5 MHz at ff with high passives, so it was dropped. A 1 pF MIM across each mirror resistor, meant to keep
+the mirror's pole while it was larger, put a doublet at 28 MHz into the mirror's path, which the model's single fold pole
+cannot follow. It raised the model bench's largest UGB error at tt from 10.7 % to 13.1 % (both before the
+output stage's fix), so it was dropped too. The sources' L went from 2 to 4 um at the same W, which halves their
+threshold mismatch without adding drain capacitance on ND1 and ND2.
+
+The shares after the change are in the offset record. On the design schematic the sign-off tool's own 50
+samples gave 2.46 mV at 0.5 V and 2.49 mV at VDD − 0.5 V (commit 733b302).
