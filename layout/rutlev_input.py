@@ -1,18 +1,24 @@
 #!/usr/bin/env python3
-"""Layout of rutlev_input: the two input pairs, the tails, the Ik source and the trimmed native diode."""
+"""Layout of rutlev_input: the two input pairs, the tails and their references, the Ik source, the trimmed
+native diode and the P tail's n-diffusion resistors."""
 
 import os
 
 import klayout.db as db
 
 # device sizes (um); a finger is W / FINGERS wide
-PTAIL_W, PTAIL_L, PTAIL_FINGERS = 32, 2, 4
-IK_W, IK_L, IK_FINGERS = 64, 2, 8
-PPAIR_W, PPAIR_L, PPAIR_FINGERS = 16, 1, 4
-NPAIR_W, NPAIR_L, NPAIR_FINGERS = 6.5, 1, 4
-NTAIL_W, NTAIL_L, NTAIL_FINGERS = 36, 2, 6
-DIODE_W, DIODE_L = 1, 8
+PPAIR_W, PPAIR_L, PPAIR_FINGERS = 39, 2.5, 4
+NPAIR_W, NPAIR_L, NPAIR_FINGERS = 14.2, 2.75, 4
+PTAIL_W, PTAIL_L, PTAIL_FINGERS = 32, 2, 4                      # XMPT
+PTAIL_DIODE_W, PTAIL_DIODE_L, PTAIL_DIODE_FINGERS = 16, 2, 2    # XMPTR
+PTAIL_FEED_W, PTAIL_FEED_L, PTAIL_FEED_FINGERS = 6, 2, 1        # XMPTN
+IK_W, IK_L, IK_FINGERS = 140, 4, 14                             # XMK
+NTAIL_W, NTAIL_L, NTAIL_FINGERS = 288, 2, 12                    # XMNT
+NTAIL_DIODE_W, NTAIL_DIODE_L, NTAIL_DIODE_FINGERS = 48, 2, 8    # XMNTD
+NTAIL_FEED_W, NTAIL_FEED_L, NTAIL_FEED_FINGERS = 16, 2, 2       # XMNTR
+DIODE_W, DIODE_L = 1, 9
 SWITCH_W, SWITCH_L = 4, 0.5
+RES_W, RES_L = 1, 93                                            # XRPT, XRPTA, XRPTB
 
 # diode units in the lower four rows of the array, left to right; the upper rows are their point mirror
 PLACEMENT = [
@@ -24,6 +30,9 @@ PLACEMENT = [
 SEGMENTS = [("unit 0", [0]), ("TRIM0", [1]), ("TRIM1", [2, 3]), ("TRIM2", [4, 5, 6, 7]), ("TRIM3", list(range(8, 16)))]
 SWITCH_GATES = ["VDD", "TRIM0"] + ["TRIM1"] * 2 + ["TRIM2"] * 4 + ["TRIM3"] * 8
 
+# resistor strips from the bottom up, each with its left and right end nets
+RESISTORS = [("XRPT", "VDD", "PTS"), ("XRPTB", "PTRS", "PTRM"), ("XRPTA", "VDD", "PTRM")]
+
 # rules and pitches (um)
 SD = 0.55           # source or drain column beside a gate
 TAP_W = 0.41
@@ -31,11 +40,15 @@ GAP = 0.45          # diffusion to tap where no gate pad lies between
 CLEAR = 1.35        # diffusion to tap across a row of gate pads and a track
 ISLAND_GAP = 0.3
 WELL = 0.6
+WELL_CLEAR = 0.2    # n-well to a p-tap outside it, so that the n-tap sits 0.8 from the p-tap
 ROW_PITCH = DIODE_W + 2.6
 TRACK = 0.45
+RES_PITCH = RES_W + 0.5
+RES_STAGGER = 1.0   # each strip sits this far left of the one below, so no end lies over another
+HVI_CLEAR = 0.4     # HVI edge to the resistors' tap ring
 
 LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "nwell": (64, 20), "diff": (65, 20), "diffres": (65, 13), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "npc": (95, 20), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "nsdm": (93, 44), "psdm": (94, 20),
     "hvi": (75, 20), "lvtn": (125, 44), "pin": (68, 16), "label": (68, 5),
@@ -49,6 +62,12 @@ layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
 
 def snap(value):
     return round(value / 0.005) * 0.005
+
+
+def finger_width(width, count):
+    finger = width / count
+    assert abs(finger - snap(finger)) < 1e-9, f"finger width {finger} is off the 5 nm grid"
+    return snap(finger)
 
 
 def rect(name, x1, y1, x2, y2):
@@ -117,6 +136,20 @@ def contacts(start, end, size, pitch, margin):
     return [first + n * pitch for n in range(count)]
 
 
+def column(x, y, width, low=None, high=None, bare=False):
+    """Licons up a diffusion column, li over them (stretched to low and high), mcons and met1 unless bare."""
+    cuts = contacts(y, y + width, 0.17, 0.34, 0.06)
+    for cut_y in cuts:
+        square("licon", x, cut_y, 0.17)
+    li_low, li_high = cuts[0] - 0.165, cuts[-1] + 0.165
+    rect("li", x - 0.085, min(li_low, low if low is not None else li_low), x + 0.085, max(li_high, high if high is not None else li_high))
+    if not bare:
+        vias = contacts(li_low, li_high, 0.17, 0.36, 0.0)
+        for via_y in vias:
+            square("mcon", x, via_y, 0.17)
+        rect("met1", x - 0.145, vias[0] - 0.145, x + 0.145, vias[-1] + 0.145)
+
+
 class Row:
     pass
 
@@ -133,9 +166,11 @@ def fingers(x, y, kind, width, length, columns, gates, pads, ties=(), reach=None
     reach = reach or {}
     row = Row()
     row.y0, row.y1 = y, y + width
+    row.x0 = x
     row.columns = [snap(x + n * (SD + length) + SD / 2) for n in range(len(columns))]
     row.gates = [snap(x + SD + n * (SD + length) + length / 2) for n in range(len(gates))]
     right = x + len(columns) * SD + len(gates) * length
+    row.x1 = right
 
     rect("diff", x, y, right, y + width)
     # implants reach 0.16 so that islands 0.3 apart share one (nsdm.1 wants 0.38 between two)
@@ -174,24 +209,27 @@ def fingers(x, y, kind, width, length, columns, gates, pads, ties=(), reach=None
             rect("li", low, row.strap[side] - 0.085, high, row.strap[side] + 0.085)
 
     # source and drain columns
-    cuts = contacts(y, y + width, 0.17, 0.34, 0.06)
-    li_low, li_high = cuts[0] - 0.165, cuts[-1] + 0.165
-    vias = contacts(li_low, li_high, 0.17, 0.36, 0.0)
     for n, (column_x, net) in enumerate(zip(row.columns, columns)):
-        for cut_y in cuts:
-            square("licon", column_x, cut_y, 0.17)
-        low, high = li_low, li_high
+        low, high = None, None
         if n in ties:
             side = next(pad for gate, pad in zip(gates, pads) if gate == net and pad)
-            low, high = min(low, row.strap[side]), max(high, row.strap[side])
+            low = high = row.strap[side]
         if n in reach:
-            low, high = min(low, reach[n]), max(high, reach[n])
-        rect("li", column_x - 0.085, low, column_x + 0.085, high)
-        if n not in bare:
-            for via_y in vias:
-                square("mcon", column_x, via_y, 0.17)
-            rect("met1", column_x - 0.145, vias[0] - 0.145, column_x + 0.145, vias[-1] + 0.145)
+            low = reach[n] if low is None else min(low, reach[n])
+            high = reach[n] if high is None else max(high, reach[n])
+        column(column_x, y, width, low, high, bare=n in bare)
     return row
+
+
+def resistor(x, y, nets):
+    """One n-diffusion strip: RES_L under the resistor marker with a contacted end of SD on either side."""
+    right = x + 2 * SD + RES_L
+    rect("diff", x, y, right, y + RES_W)
+    rect("diffres", x + SD, y, x + SD + RES_L, y + RES_W)
+    ends = [snap(x + SD / 2), snap(right - SD / 2)]
+    for end_x in ends:
+        column(end_x, y, RES_W)
+    return list(zip(ends, nets))
 
 
 def tap(x1, y1, x2, y2, kind):
@@ -210,12 +248,27 @@ def tap(x1, y1, x2, y2, kind):
         rect("li", middle - 0.085, y1 - TAP_W / 2 - 0.085, middle + 0.085, y2 + TAP_W / 2 + 0.085)
 
 
-def ring(x1, y1, x2, y2, kind):
-    """Tap ring around the clear box (x1, y1, x2, y2)."""
-    tap(x1 - TAP_W, y1 - TAP_W, x2 + TAP_W, y1, kind)
-    tap(x1 - TAP_W, y2, x2 + TAP_W, y2 + TAP_W, kind)
-    tap(x1 - TAP_W, y1, x1, y2, kind)
+def ring(x1, y1, x2, y2, kind, skip=()):
+    """Tap ring around the clear box (x1, y1, x2, y2), less the sides in skip that a neighbour's ring provides.
+
+    Without its left side, the ring's top and bottom start at x1 and abut the neighbour's tap, whose
+    contacts would otherwise collide with their own.
+    """
+    left = x1 if "left" in skip else x1 - TAP_W
+    for side, low in (("bottom", y1 - TAP_W), ("top", y2)):
+        if side not in skip:
+            tap(left, low, x2 + TAP_W, low + TAP_W, kind)
+            if "left" in skip:
+                middle = snap(low + TAP_W / 2)
+                rect("li", x1 - TAP_W, middle - 0.085, x1, middle + 0.085)
+    if "left" not in skip:
+        tap(x1 - TAP_W, y1, x1, y2, kind)
     tap(x2, y1, x2 + TAP_W, y2, kind)
+
+
+def alternating(count, outer, inner):
+    """Columns of a plain multi-finger device: outer, inner, outer, ... with count gates."""
+    return [outer if n % 2 == 0 else inner for n in range(count + 1)]
 
 
 def pair_nets(count, source, drain_a, drain_b, gate_a, gate_b):
@@ -236,6 +289,10 @@ def pair(x, y, kind, width, length, nets):
     return fingers(x, y, kind, width, length, columns, gates, pads, ties=(0, 1, last - 1, last), bare=(0, last))
 
 
+def row_length(count, length):
+    return (count + 1) * SD + count * length
+
+
 # diode array
 diode_fingers = PLACEMENT + [row[::-1] for row in PLACEMENT[::-1]]
 dummy_length = 2 * SD + DIODE_L
@@ -252,7 +309,8 @@ ring_right = array_right + GAP + TAP_W / 2
 array_bottom = 0.0
 row_y = [array_bottom + n * ROW_PITCH for n in range(len(diode_fingers) + 2)]
 y_ring_top = row_y[-1] + DIODE_W + CLEAR
-y_s = y_ring_top + TAP_W / 2
+# S runs in the gap above the array's top ring, clear of the N pair's drain track below the ring
+y_s = y_ring_top + TAP_W + (WELL_CLEAR + WELL) / 2
 y_ring_bottom = array_bottom - GAP - TAP_W
 
 ring(x_dummy_left - GAP, array_bottom - GAP, array_right + GAP, y_ring_top, "p")
@@ -279,26 +337,29 @@ for n, y in enumerate(row_y):
         island = fingers(x, y, "native", DIODE_W, DIODE_L, [f"U{left}", "S", f"U{right}"], ["S", "S"], ["top"] * 2,
                          ties=(1,))
         s_columns.append(island.columns[1])
-        for k, (unit, column, gate) in enumerate(((left, 0, 0), (right, 2, 1))):
+        for k, (unit, column_index, gate) in enumerate(((left, 0, 0), (right, 2, 1))):
             fingers_drawn.append((unit, island.gates[gate], y + DIODE_W / 2))
             track = snap(y + DIODE_W + 0.9 + TRACK * (2 * half + k))
-            finger_sources.append((unit, island.columns[column], y, track))
+            finger_sources.append((unit, island.columns[column_index], y, track))
             unit_tracks[unit].append(track)
 
-# switches and N tail under the array
-ntail_width = NTAIL_W / NTAIL_FINGERS
+# switches and the N tail's diode under the array
+ntail_diode_width = finger_width(NTAIL_DIODE_W, NTAIL_DIODE_FINGERS)
 y_band_top = y_ring_bottom
-band = max(GAP + ntail_width + CLEAR, CLEAR + SWITCH_W + GAP)
+band = max(GAP + ntail_diode_width + CLEAR, CLEAR + SWITCH_W + GAP)
 y_band_bottom = y_band_top - band
 ring(x_dummy_left - GAP, y_band_bottom, array_right + GAP, y_band_top, "p")
 
-ntail_columns = ["VSS" if n % 2 == 0 else "T" for n in range(NTAIL_FINGERS + 1)]
-ntail = fingers(x_dummy_left, y_band_bottom + GAP, "nfet", ntail_width, NTAIL_L, ntail_columns, ["VBN"] * NTAIL_FINGERS,
-                ["top"] * NTAIL_FINGERS, reach={n: y_band_bottom - TAP_W / 2 for n in range(0, NTAIL_FINGERS + 1, 2)},
-                bare=range(0, NTAIL_FINGERS + 1, 2))
+x_ntail_diode = array_right - row_length(NTAIL_DIODE_FINGERS, NTAIL_DIODE_L)
+ntail_diode_columns = alternating(NTAIL_DIODE_FINGERS, "VSS", "VBNT")
+vss_columns = range(0, NTAIL_DIODE_FINGERS + 1, 2)
+ntail_diode = fingers(x_ntail_diode, y_band_bottom + GAP, "nfet", ntail_diode_width, NTAIL_DIODE_L, ntail_diode_columns,
+                      ["VBNT"] * NTAIL_DIODE_FINGERS, ["top"] * NTAIL_DIODE_FINGERS,
+                      ties=range(1, NTAIL_DIODE_FINGERS, 2), reach={n: y_band_bottom - TAP_W / 2 for n in vss_columns},
+                      bare=range(NTAIL_DIODE_FINGERS + 1))
 
 y_switch = y_band_bottom + CLEAR
-x_switch = x_dummy_left + len(ntail_columns) * SD + NTAIL_FINGERS * NTAIL_L + 1.5
+x_switch = x_dummy_left + 1.0
 switch_pitch = 3 * SD + 2 * SWITCH_L + ISLAND_GAP
 switch_drain = {}
 switch_gate = {}
@@ -319,11 +380,9 @@ for net in ("TRIM2", "TRIM3"):
 # tracks under the band: T, then VDD and the trim gates
 y_track = {net: y_band_bottom - TAP_W - 0.6 - TRACK * n for n, net in enumerate(["T", "VDD", "TRIM0", "TRIM1", "TRIM2", "TRIM3"])}
 x_pin_left = ring_left - TAP_W / 2 - 1.2
-for column_x in ntail.columns[1::2] + t_columns:
-    low = ntail.y0 if column_x in ntail.columns else y_switch
-    m1(column_x, y_track["T"], column_x, low + 0.3)
+for column_x in t_columns:
+    m1(column_x, y_track["T"], column_x, y_switch + 0.3)
     via1(column_x, y_track["T"])
-m2(ntail.columns[1], y_track["T"], t_columns[-1], y_track["T"])
 for n, net in enumerate(("VDD", "TRIM0", "TRIM1", "TRIM2", "TRIM3")):
     drop = switch_gate[net][0]
     mcon(drop, y_switch_strap)
@@ -335,11 +394,6 @@ for n, net in enumerate(("VDD", "TRIM0", "TRIM1", "TRIM2", "TRIM3")):
         m2(x_pin, y_track[net], drop, y_track[net])
         via1(x_pin, y_track[net])
         pin(net, x_pin, y_track[net])
-
-# VBN from the N tail's strap to the left edge
-mcon(ntail.gates[0], ntail.strap["top"])
-m1(x_pin_left, ntail.strap["top"], ntail.gates[0], ntail.strap["top"])
-pin("VBN", x_pin_left, ntail.strap["top"])
 
 # VSS on the band's lower ring
 x_vss = x_switch + 8 * switch_pitch + 2.0
@@ -360,38 +414,48 @@ for unit in range(16):
     m2(x, y_switch_via, x, y_switch_via + 0.5)
     m3(x, y_switch_via + 0.5, x, max(unit_tracks[unit]))
 
-# input pairs over the array, on the right
-npair_width = NPAIR_W / NPAIR_FINGERS
-ppair_width = PPAIR_W / PPAIR_FINGERS
-tail_width = PTAIL_W / PTAIL_FINGERS
-assert IK_W / IK_FINGERS == tail_width and IK_L == PTAIL_L
-tail_columns = ["VDD" if n % 2 == 0 else "S" for n in range(IK_FINGERS)]
-tail_columns += ["VDD" if n % 2 == 0 else "PS" for n in range(PTAIL_FINGERS + 1)]
-tail_length = len(tail_columns) * SD + (len(tail_columns) - 1) * PTAIL_L
-x_pair = x_dummy_left + tail_length + 2 * (GAP + TAP_W + WELL) + 2.0
-
-y_npair = y_ring_top + TAP_W + CLEAR
-y_npair_ring = y_npair + npair_width + CLEAR
-y_ppair_top = max(y_npair_ring + TAP_W + 1.2 + TAP_W + CLEAR + ppair_width,
-                  y_ring_top + TAP_W + 1.0 + WELL + TAP_W + GAP + tail_width)
-y_ppair = y_ppair_top - ppair_width
-y_ppair_ring = y_ppair - CLEAR - TAP_W
+# right of the array, from the top: N pair, P pair in its own n-well, N tail
+# the column's rings share the array's right ring as their left side
+npair_width = finger_width(NPAIR_W, NPAIR_FINGERS)
+ppair_width = finger_width(PPAIR_W, PPAIR_FINGERS)
+ntail_width = finger_width(NTAIL_W, NTAIL_FINGERS)
+x_pair = array_right + GAP + TAP_W + GAP
+x_ring_right_outer = ring_right + TAP_W / 2
 
 npair_nets = pair_nets(NPAIR_FINGERS, "S", "ND1", "ND2", "INP", "INM")
+y_npair = y_ring_top - CLEAR - npair_width
 npair = pair(x_pair, y_npair, "nfet", npair_width, NPAIR_L, npair_nets)
-pair_right = x_pair + len(npair.columns) * SD + len(npair.gates) * NPAIR_L
-tap(x_pair - GAP - TAP_W, y_npair_ring, pair_right + GAP + TAP_W, y_npair_ring + TAP_W, "p")
-tap(x_pair - GAP - TAP_W, y_ring_top + TAP_W, x_pair - GAP, y_npair_ring, "p")
-tap(pair_right + GAP, y_ring_top + TAP_W, pair_right + GAP + TAP_W, y_npair_ring, "p")
+y_npair_ring = y_npair - CLEAR - TAP_W
+ring(x_pair - GAP, y_npair_ring + TAP_W, npair.x1 + GAP, y_ring_top, "p", skip=("left",))
 
+# the P pair's n-tap keeps 0.8 from the p-taps around it on every side
+x_ppair = x_ring_right_outer + WELL_CLEAR + WELL + TAP_W + GAP
 ppair_nets = pair_nets(PPAIR_FINGERS, "PS", "PD1", "PD2", "INP", "INM")
-ppair = pair(x_pair, y_ppair, "pfet", ppair_width, PPAIR_L, ppair_nets)
-y_ps = y_ppair_top + CLEAR + TAP_W / 2
-ring(x_pair - GAP, y_ppair_ring + TAP_W, pair_right + GAP, y_ppair_top + CLEAR, "n")
-rect("nwell", x_pair - GAP - TAP_W - WELL, y_ppair_ring - WELL, pair_right + GAP + TAP_W + WELL, y_ps + TAP_W / 2 + WELL)
+y_ppair_top = y_npair_ring - WELL_CLEAR - WELL - TAP_W - CLEAR
+y_ppair = y_ppair_top - ppair_width
+ppair = pair(x_ppair, y_ppair, "pfet", ppair_width, PPAIR_L, ppair_nets)
+y_ppair_tap = y_ppair_top + CLEAR + TAP_W / 2
+y_ps = y_ppair_top + CLEAR + TAP_W + (WELL + WELL_CLEAR) / 2
+ring(x_ppair - GAP, y_ppair - CLEAR, ppair.x1 + GAP, y_ppair_top + CLEAR, "n")
+rect("nwell", x_ppair - GAP - TAP_W - WELL, y_ppair - CLEAR - TAP_W - WELL, ppair.x1 + GAP + TAP_W + WELL,
+     y_ppair_top + CLEAR + TAP_W + WELL)
+
+y_ntail_ring = y_ppair - CLEAR - TAP_W - WELL - WELL_CLEAR - TAP_W
+y_ntail = y_ntail_ring - CLEAR - ntail_width
+ntail_columns = alternating(NTAIL_FINGERS, "VSS", "T")
+ntail = fingers(x_pair, y_ntail, "nfet", ntail_width, NTAIL_L, ntail_columns, ["VBNT"] * NTAIL_FINGERS, ["top"] * NTAIL_FINGERS,
+                reach={n: y_ntail - GAP - TAP_W / 2 for n in range(0, NTAIL_FINGERS + 1, 2)},
+                bare=range(0, NTAIL_FINGERS + 1, 2))
+ring(x_pair - GAP, y_ntail - GAP, ntail.x1 + GAP, y_ntail_ring, "p", skip=("left",))
+tap(x_pair - GAP - TAP_W, y_ntail - GAP - TAP_W, x_pair - GAP, y_band_bottom - TAP_W, "p")
+
+# T joins the switches to the N tail's drains under the band
+for column_x in ntail.columns[1::2]:
+    via1(column_x, y_track["T"])
+m2(t_columns[0], y_track["T"], ntail.columns[-2], y_track["T"])
 
 # pair drains and sources
-x_pin_right = ring_right + TAP_W / 2 + 1.2
+x_pin_right = npair.x1 + GAP + TAP_W + 1.2
 for row, (columns, _), names, y_source in ((npair, npair_nets, ("ND1", "ND2"), y_s),
                                                (ppair, ppair_nets, ("PD1", "PD2"), y_ps)):
     y_drain = {names[0]: row.y1 + 1.0, names[1]: row.y0 - 1.0}
@@ -404,43 +468,57 @@ for row, (columns, _), names, y_source in ((npair, npair_nets, ("ND1", "ND2"), y
         m2(first, y_drain[name], x_pin_right, y_drain[name])
         via1(x_pin_right, y_drain[name])
         pin(name, x_pin_right, y_drain[name])
+m2(x_ppair - GAP - TAP_W / 2, y_ps, ppair.columns[-2], y_ps)
+mcon(x_ppair - GAP - TAP_W / 2, y_ppair_tap)
+m1(x_ppair - GAP - TAP_W / 2, y_ppair_tap, x_ppair - GAP - TAP_W / 2, y_ps)
+via1(x_ppair - GAP - TAP_W / 2, y_ps)
 
-# pair gates: INP on the top straps, INM on the bottom ones, joined in met3 and pinned above the P pair
-y_top_pin = y_ps + TAP_W / 2 + WELL + 0.6
-for name, gate, side in (("INP", 2, "top"), ("INM", 5, "bottom")):
-    x = npair.gates[gate]
-    stack(x, npair.strap[side])
-    stack(x, ppair.strap[side])
-    m3(x, npair.strap[side], x, y_top_pin)
-    via2(x, y_top_pin)
-    via1(x, y_top_pin)
-    pin(name, x, y_top_pin)
+# top row, in one n-well on VDD: Ik source, the N tail's feed, the P tail's diode and the P tail
+# the rows share their top edge, so that their gate straps line up
+ik_width = finger_width(IK_W, IK_FINGERS)
+ntail_feed_width = finger_width(NTAIL_FEED_W, NTAIL_FEED_FINGERS)
+ptail_diode_width = finger_width(PTAIL_DIODE_W, PTAIL_DIODE_FINGERS)
+ptail_width = finger_width(PTAIL_W, PTAIL_FINGERS)
+y_top_row = y_ring_top + TAP_W + WELL_CLEAR + WELL + TAP_W + GAP
+y_top_row_top = y_top_row + max(ik_width, ntail_feed_width, ptail_diode_width, ptail_width)
+y_vdd_tap = y_top_row - GAP - TAP_W / 2
 
-# P tail and Ik source, gates on VBP
-y_tail = y_ppair_top - tail_width
-tail_gates = len(tail_columns) - 1
-vdd_columns = [n for n, net in enumerate(tail_columns) if net == "VDD"]
-tail = fingers(x_dummy_left, y_tail, "pfet", tail_width, PTAIL_L, tail_columns, ["VBP"] * tail_gates, ["top"] * tail_gates,
-               reach={n: y_tail - GAP - TAP_W / 2 for n in vdd_columns}, bare=vdd_columns)
-ring(x_dummy_left - GAP, y_tail - GAP, x_dummy_left + tail_length + GAP, y_ppair_top + CLEAR, "n")
-rect("nwell", x_dummy_left - GAP - TAP_W - WELL, y_tail - GAP - TAP_W - WELL,
-     x_dummy_left + tail_length + GAP + TAP_W + WELL, y_ps + TAP_W / 2 + WELL)
-for column_x, net in zip(tail.columns, tail_columns):
+ik_columns = alternating(IK_FINGERS, "VDD", "S")
+ik_vdd = range(0, IK_FINGERS + 1, 2)
+ik = fingers(x_dummy_left, y_top_row_top - ik_width, "pfet", ik_width, IK_L, ik_columns, ["VBP"] * IK_FINGERS, ["top"] * IK_FINGERS,
+             reach={n: y_vdd_tap for n in ik_vdd}, bare=ik_vdd)
+
+feed_vdd = range(0, NTAIL_FEED_FINGERS + 1, 2)
+ntail_feed = fingers(ik.x1 + ISLAND_GAP, y_top_row_top - ntail_feed_width, "pfet", ntail_feed_width, NTAIL_FEED_L,
+                     alternating(NTAIL_FEED_FINGERS, "VDD", "VBNT"), ["VBP"] * NTAIL_FEED_FINGERS, ["top"] * NTAIL_FEED_FINGERS,
+                     reach={n: y_vdd_tap for n in feed_vdd}, bare=feed_vdd)
+rect("li", ik.gates[-1], ik.strap["top"] - 0.085, ntail_feed.gates[0], ik.strap["top"] + 0.085)
+
+# the P tail's diode has its drains outside, on its gate strap, and its source in the middle
+diode_drains = range(0, PTAIL_DIODE_FINGERS + 1, 2)
+ptail_diode = fingers(ntail_feed.x1 + ISLAND_GAP, y_top_row_top - ptail_diode_width, "pfet", ptail_diode_width, PTAIL_DIODE_L,
+                      alternating(PTAIL_DIODE_FINGERS, "VBPT", "PTRS"), ["VBPT"] * PTAIL_DIODE_FINGERS,
+                      ["top"] * PTAIL_DIODE_FINGERS, ties=diode_drains, bare=diode_drains)
+ptail_columns = alternating(PTAIL_FINGERS, "PTS", "PS")
+ptail = fingers(ptail_diode.x1 + ISLAND_GAP, y_top_row_top - ptail_width, "pfet", ptail_width, PTAIL_L, ptail_columns,
+                ["VBPT"] * PTAIL_FINGERS, ["top"] * PTAIL_FINGERS)
+rect("li", ptail_diode.gates[-1], ptail.strap["top"] - 0.085, ptail.gates[0], ptail.strap["top"] + 0.085)
+
+x_top_row_right = ptail.x1
+ring(x_dummy_left - GAP, y_top_row - GAP, x_top_row_right + GAP, y_top_row_top + CLEAR, "n")
+y_top_well = y_top_row_top + CLEAR + TAP_W + WELL
+rect("nwell", x_dummy_left - GAP - TAP_W - WELL, y_top_row - GAP - TAP_W - WELL, x_top_row_right + GAP + TAP_W + WELL, y_top_well)
+
+# S: Ik drains, N pair sources and the array's S columns on one met2 track
+for column_x, net in zip(ik.columns, ik_columns):
     if net == "S":
-        m1(column_x, y_s, column_x, tail.y1)
+        m1(column_x, y_s, column_x, ik.y1)
         via1(column_x, y_s)
-    elif net == "PS":
-        m1(column_x, tail.y0, column_x, y_ps)
-        via1(column_x, y_ps)
 s_right = max(npair.columns[n] for n in range(1, len(npair.columns) - 1, 2))
-m2(tail.columns[1], y_s, s_right, y_s)
-m2(tail.columns[tail_columns.index("PS")], y_ps, ppair.columns[-2], y_ps)
-mcon(x_pair - GAP - TAP_W / 2, y_ps)
-via1(x_pair - GAP - TAP_W / 2, y_ps)
+m2(ik.columns[1], y_s, s_right, y_s)
 
-# S columns of the array up to the S track
-# where a tail column lands close by, the column joins its via in met1 instead of taking its own
-s_vias = [x for x, net in zip(tail.columns, tail_columns) if net == "S"]
+# where an Ik drain lands close by, an array column joins its via in met1 instead of taking its own
+s_vias = [x for x, net in zip(ik.columns, ik_columns) if net == "S"]
 for column_x in sorted(set(s_columns)):
     m1(column_x, row_y[1], column_x, y_s)
     near = min(s_vias, key=lambda x: abs(x - column_x))
@@ -449,26 +527,142 @@ for column_x in sorted(set(s_columns)):
     else:
         via1(column_x, y_s)
 
-# VBP and VDD pins above the tail
-mcon(tail.gates[0], tail.strap["top"])
-m1(tail.gates[0], tail.strap["top"], tail.gates[0], y_top_pin)
-pin("VBP", tail.gates[0], y_top_pin)
-x_vdd = tail.columns[2]
-mcon(x_vdd, y_ps)
-m1(x_vdd, y_ps, x_vdd, y_top_pin)
-pin("VDD", x_vdd, y_top_pin)
+# PS: the P tail's drains joined in met2 and dropped in met3 onto the P pair's source track
+y_ptail_middle = snap((ptail.y0 + ptail.y1) / 2)
+ps_columns = [x for x, net in zip(ptail.columns, ptail_columns) if net == "PS"]
+for column_x in ps_columns:
+    via1(column_x, y_ptail_middle)
+m2(ps_columns[0], y_ptail_middle, ps_columns[-1], y_ptail_middle)
+x_ps_drop = ps_columns[-1]
+via2(x_ps_drop, y_ptail_middle)
+m3(x_ps_drop, y_ps, x_ps_drop, y_ptail_middle)
+via2(x_ps_drop, y_ps)
+
+# VBNT: the N tail's feed drains down in met3 to the N tail's gate strap and on to its diode's strap
+y_feed_middle = snap((ntail_feed.y0 + ntail_feed.y1) / 2)
+x_vbnt = ntail_feed.columns[1]
+via1(x_vbnt, y_feed_middle)
+via2(x_vbnt, y_feed_middle)
+y_vbnt_bottom = ntail_diode.strap["top"]
+m3(x_vbnt, y_vbnt_bottom, x_vbnt, y_feed_middle)
+stack(x_vbnt, ntail.strap["top"])
+via2(x_vbnt, y_vbnt_bottom)
+m2(ntail_diode.gates[-1], y_vbnt_bottom, x_vbnt, y_vbnt_bottom)
+mcon(ntail_diode.gates[-1], y_vbnt_bottom)
+via1(ntail_diode.gates[-1], y_vbnt_bottom)
+
+# the P tail's feed, alone in a p-tap ring in the corner right of the top row
+ptail_feed_width = finger_width(PTAIL_FEED_W, PTAIL_FEED_FINGERS)
+x_ptail_feed = x_top_row_right + GAP + TAP_W + WELL + WELL_CLEAR + TAP_W + GAP
+# its drain faces the P tail and its gate strap is on top, so VBN leaves to the right over the source
+y_ptail_feed = y_ring_top + TAP_W + GAP
+feed_columns = alternating(PTAIL_FEED_FINGERS, "VBPT", "VSS")
+feed_vss = range(1, PTAIL_FEED_FINGERS + 1, 2)
+ptail_feed = fingers(x_ptail_feed, y_ptail_feed, "nfet", ptail_feed_width, PTAIL_FEED_L, feed_columns,
+                     ["VBN"] * PTAIL_FEED_FINGERS, ["top"] * PTAIL_FEED_FINGERS,
+                     reach={n: y_ring_top + TAP_W / 2 for n in feed_vss}, bare=feed_vss)
+ring(x_ptail_feed - GAP, y_ring_top + TAP_W, ptail_feed.x1 + GAP, ptail_feed.y1 + CLEAR, "p", skip=("bottom",))
+mcon(ptail_feed.gates[-1], ptail_feed.strap["top"])
+m1(ptail_feed.gates[-1], ptail_feed.strap["top"], x_pin_right, ptail_feed.strap["top"])
+pin("VBN", x_pin_right, ptail_feed.strap["top"])
+
+# VBPT: the P tail's strap to the feed's drain in met2
+x_vbpt = ptail.gates[-1]
+y_vbpt = ptail.strap["top"]
+x_feed_drain = ptail_feed.columns[0]
+mcon(x_vbpt, y_vbpt)
+via1(x_vbpt, y_vbpt)
+m2(x_vbpt, y_vbpt, x_feed_drain, y_vbpt)
+m1(x_feed_drain, ptail_feed.y1 - 0.3, x_feed_drain, y_vbpt)
+via1(x_feed_drain, y_vbpt)
+
+# resistors above the top row, outside HVI, in their own p-tap ring
+y_hvi_top = y_top_well + WELL
+y_resistors = y_hvi_top + HVI_CLEAR + TAP_W + GAP
+x_resistors = x_dummy_left
+strip_ends = []     # (x, y, net)
+for n, (_, left_net, right_net) in enumerate(RESISTORS):
+    x = x_resistors - n * RES_STAGGER
+    y = y_resistors + n * RES_PITCH
+    for end_x, net in resistor(x, y, (left_net, right_net)):
+        strip_ends.append((end_x, y + RES_W / 2, net))
+res_left = x_resistors - (len(RESISTORS) - 1) * RES_STAGGER
+res_right = x_resistors + 2 * SD + RES_L
+res_top = y_resistors + (len(RESISTORS) - 1) * RES_PITCH + RES_W
+ring(res_left - GAP, y_resistors - GAP, res_right + GAP, res_top + GAP, "p")
+# one implant over the strips, because separate ones would stand closer than nsdm.1 allows
+rect("nsdm", res_left - 0.16, y_resistors - 0.16, res_right + 0.16, res_top + 0.16)
+for end_x, end_y, net in strip_ends:
+    if net in ("PTS", "PTRS"):
+        via1(end_x, end_y)
+
+# top pins
+y_top_pin = res_top + GAP + TAP_W + 0.6
+ends = {net: [(x, y) for x, y, name in strip_ends if name == net] for net in ("VDD", "PTS", "PTRS", "PTRM")}
+
+# PTRM joins the two upper strips' right ends
+(x_low, y_low), (x_high, y_high) = sorted(ends["PTRM"], key=lambda item: item[1])
+m1(x_high, y_low, x_high, y_high)
+m1(x_high, y_low, x_low, y_low)
+
+# PTS: the tail's sources on a met2 track over its gate pads, up to the lowest strip's right end
+y_pts = ptail.y1 + 1.0
+pts_columns = [x for x, net in zip(ptail.columns, ptail_columns) if net == "PTS"]
+for column_x in pts_columns:
+    m1(column_x, ptail.y1 - 0.3, column_x, y_pts)
+    via1(column_x, y_pts)
+(x_pts, y_pts_end), = ends["PTS"]
+m2(pts_columns[0], y_pts, x_pts, y_pts)
+m2(x_pts, y_pts, x_pts, y_pts_end)
+
+# PTRS: the diode's source on a met2 track above the top row's tap ring, up to the middle strip's left end
+y_ptrs = y_top_row_top + CLEAR + TAP_W + 0.35
+x_ptrs_column = ptail_diode.columns[1]
+m1(x_ptrs_column, ptail_diode.y1 - 0.3, x_ptrs_column, y_ptrs)
+via1(x_ptrs_column, y_ptrs)
+(x_ptrs, y_ptrs_end), = ends["PTRS"]
+m2(x_ptrs, y_ptrs, x_ptrs_column, y_ptrs)
+m2(x_ptrs, y_ptrs, x_ptrs, y_ptrs_end)
+
+# VDD: the resistors' VDD ends up to the pin; the lowest one also drops to the top row's tap ring
+y_vdd_ring_top = y_top_row_top + CLEAR + TAP_W / 2
+vdd_ends = sorted(ends["VDD"])
+for x, y in vdd_ends:
+    m1(x, y, x, y_top_pin)
+x_ring_vdd, _ = max(vdd_ends)
+m1(x_ring_vdd, y_vdd_ring_top, x_ring_vdd, y_resistors)
+mcon(x_ring_vdd, y_vdd_ring_top)
+m1(vdd_ends[0][0], y_top_pin, vdd_ends[-1][0], y_top_pin)
+pin("VDD", (vdd_ends[0][0] + vdd_ends[-1][0]) / 2, y_top_pin)
+
+# VBP from the Ik source's strap
+mcon(ik.gates[1], ik.strap["top"])
+m1(ik.gates[1], ik.strap["top"], ik.gates[1], y_top_pin)
+pin("VBP", ik.gates[1], y_top_pin)
+
+# pair gates: INP on the top straps, INM on the bottom ones, joined in met3 and pinned above the resistors
+for name, gate, side in (("INP", 2, "top"), ("INM", 5, "bottom")):
+    x = npair.gates[gate]
+    stack(x, npair.strap[side])
+    stack(x, ppair.strap[side])
+    m3(x, ppair.strap[side], x, y_top_pin)
+    via2(x, y_top_pin)
+    via1(x, y_top_pin)
+    pin(name, x, y_top_pin)
 
 # VDD down the left side to the always-on switch gate
 x_vdd_rail = ring_left
-stack(x_vdd_rail, y_tail + tail_width / 2)
-m3(x_vdd_rail, y_track["VDD"], x_vdd_rail, y_tail + tail_width / 2)
+y_vdd_rail = snap((ik.y0 + ik.y1) / 2)
+stack(x_vdd_rail, y_vdd_rail)
+m3(x_vdd_rail, y_track["VDD"], x_vdd_rail, y_vdd_rail)
 via2(x_vdd_rail, y_track["VDD"])
 m2(x_vdd_rail, y_track["VDD"], switch_gate["VDD"][0], y_track["VDD"])
 
-# HVI over everything drawn, then the lower left corner to the origin
+# HVI over everything but the resistors, then the lower left corner to the origin
 bbox = top.bbox().to_dtype(layout.dbu)
-rect("hvi", bbox.left - WELL, bbox.bottom - WELL, bbox.right + WELL, bbox.top + WELL)
-shift_x, shift_y = WELL - bbox.left, WELL - bbox.bottom
+rect("hvi", bbox.left - WELL, bbox.bottom - WELL, bbox.right + WELL, y_hvi_top)
+bbox = top.bbox().to_dtype(layout.dbu)
+shift_x, shift_y = -bbox.left, -bbox.bottom
 top.transform(db.Trans(round(shift_x * 1000), round(shift_y * 1000)))
 
 # centroids from the fingers as drawn
