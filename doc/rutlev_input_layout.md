@@ -1,10 +1,11 @@
 # rutlev_input layout
 
 The input stage is drawn by one klayout.db script, `layout/rutlev_input.py` (`make layout`), which writes
-build/gds/rutlev_input.gds. Every device is a row of fingers drawn by one function, and every strap is placed
-by explicit coordinates in the script. The cell measures 61.93 um by 63.34 um (3922 um², the figure
-rutlev_input.area_um2 of the sign-off run below), with its lower left corner at the origin. All devices are
-5 V parts, so a single HVI shape covers the whole cell.
+build/gds/rutlev_input.gds. Every transistor is a row of fingers drawn by one function, and every strap is
+placed by explicit coordinates in the script. The cell measures 102.79 um by 70.99 um (7297 um², the figure
+rutlev_input.area_um2 of the sign-off run below), with its lower left corner at the origin. Every transistor
+is a 5 V part under HVI. The three tail resistors are the kit's thin-oxide n-diffusion resistor, so HVI stops
+below them.
 
 ![rutlev_input layout](rutlev_input_layout.png)
 
@@ -13,31 +14,85 @@ implants and the cuts hidden.
 
 ## Floorplan
 
-The native diode array fills the middle of the cell. Below it, in one p-tap ring, sit the N tail (left) and the
-16 unit switches (right of it). Above the array, the P tail and the Ik source share one row in an n-well on
-VDD (top left). The two input pairs are stacked on the right, the N pair directly above the array and the
-P pair above it in its own n-well on PS, with an n-tap on PS. The two n-wells are 2 um apart, because Magic
-asks that much between separate HV wells.
+The native diode array sits at the lower left. Below it, in one p-tap ring, are the 16 unit switches (left)
+and the N tail's diode XMNTD (right). A column on the right of the array holds, from the top, the N pair, the
+P pair in its own n-well on PS, and the N tail XMNT. The rings of that column share the array's right ring as
+their left side. Above the array and the N pair runs the top row, one n-well on VDD with the Ik source XMK,
+the N tail's feed XMNTR, the P tail's diode XMPTR and the P tail XMPT, left to right. The P tail's feed XMPTN
+sits alone in a small p-tap ring in the corner right of the top row, next to the two devices it biases. The
+three resistor strips lie across the whole width above the top row, in their own p-tap ring.
+
+Where a p-tap ring faces an n-well, the well edge stands 0.2 um from the p-tap, so the n-tap is 0.8 um from
+it (Magic asks for 0.76 um).
 
 | Device | Drawn as | Finger (W x L, um) |
 |---|---|---|
-| XMK (Ik source) | 8 fingers, one row with XMPT, gates on VBP | 8 x 2 |
-| XMPT (P tail) | 4 fingers, sharing a VDD column with XMK | 8 x 2 |
-| XMP1, XMP2 | 4 fingers each, ABBA, a dummy at each end | 4 x 1 |
-| XMN1, XMN2 | 4 fingers each, ABBA, a dummy at each end | 1.625 x 1 |
-| XMNT (N tail) | 6 fingers | 6 x 2 |
-| XMD0A to XMD15B | 32 native fingers in a 4 x 8 array, 28 dummies around it | 1 x 8 |
+| XMP1, XMP2 | 4 fingers each, ABBA, a dummy at each end | 9.75 x 2.5 |
+| XMN1, XMN2 | 4 fingers each, ABBA, a dummy at each end | 3.55 x 2.75 |
+| XMK (Ik source) | 14 fingers in the top row, gates on VBP | 10 x 4 |
+| XMNTR (N tail feed) | 2 fingers beside XMK, sharing its VBP strap | 8 x 2 |
+| XMPTR (P tail diode) | 2 fingers, drains outside and tied to the VBPT strap, source PTRS in the middle | 8 x 2 |
+| XMPT (P tail) | 4 fingers beside XMPTR, sharing its VBPT strap, sources on PTS | 8 x 2 |
+| XMPTN (P tail feed) | 1 finger in its own p-tap ring | 6 x 2 |
+| XMNT (N tail) | 12 fingers at the bottom of the right column, gates on VBNT | 24 x 2 |
+| XMNTD (N tail diode) | 8 fingers beside the switches, drains tied to the VBNT strap | 6 x 2 |
+| XRPT, XRPTA, XRPTB | one straight strip each | 1 x 93 |
+| XMD0A to XMD15B | 32 native fingers in a 4 x 8 array, 28 dummies around it | 1 x 9 |
 | XMS0 to XMS15 | 8 islands of two switches that share a T column | 4 x 0.5 |
 
-Every size and finger count is a named constant at the top of the script. A finger is W divided by the finger
-count, so a new width is a one-line edit. The pairs need a finger count that is a multiple of 4, and the
-P tail and the Ik source must keep one gate length and one finger width, because they share a row.
+Every size and finger count is a named constant at the top of the script, and the script stops if a
+finger width falls off the 5 nm grid. The pairs need a finger count that is a multiple of 4. The devices of
+the top row share their top edge, so that their gate straps line up.
 
-## Matching
+## Input pairs
 
 Each pair is ABBA in units of two fingers that share a drain, so a row reads S dA S dB S dB S dA S. The row ends
 on the source, which lets the dummy at each end tie its gate and both sides to the source (PS for the P pair,
 S for the N pair). LVS drops these dummies because all their terminals are shorted.
+
+Four fingers a device is the fewest that ABBA with shared drains allows. With shared drains the drain area
+is the same for any even count (W times 0.275 um), but four fingers give each device only two drain columns,
+so the drain's perimeter and its metal are the least. Magic's extraction at commit 7cc7554 gives each
+P device 10.7 um² and 41.2 um of drain, against the schematic's 11.31 um² and 78.58 um. Four fingers also keep
+both rows near 31 um (P pair) and 34 um (N pair) long, so the two pairs stack in one column. The drain tracks
+sit inside the rings, the A drain above its row and the B drain below it. The source tracks run outside the
+rings, in the gap between n-tap and p-tap, which keeps them 0.86 um from the drain tracks.
+
+The drain nets carry this much wiring capacitance in the sign-off run below (Magic, capacitance only,
+extracted layout). Most of it is coupling to the pair's own gate net (1.5 fF to 3.2 fF, INP to the A drain
+and INM to the B drain) and to its source net, which for the P pair includes its n-well.
+
+| Net | Wiring |
+|---|---|
+| ND1 | 5.15 fF |
+| ND2 | 4.13 fF |
+| PD1 | 8.02 fF |
+| PD2 | 6.85 fF |
+
+## Tail resistors
+
+XRPT, XRPTA and XRPTB are sky130_fd_pr__res_generic_nd, the thin-oxide n-diffusion resistor. Magic's
+technology file makes this device's body from the resistor marker DIFFRES (65/13) where NSDM (93/44) covers
+it and HVI (75/20) does not, so the marker must lie exactly over the diffusion. Under HVI the same shapes read
+as the thick-oxide sky130_fd_pr__res_generic_nd__hv, which would fail LVS. KLayout's DRC deck loads 65/13 as
+diff_rs, and its LVS deck takes diffusion under it out of the source and drain regions. Each strip is drawn
+as follows.
+
+| Layer | GDS | Drawn |
+|---|---|---|
+| diff | 65/20 | 94.1 um by 1 um, the body and a 0.55 um contacted end on either side |
+| resistor marker | 65/13 | exactly over the body, 93 um by 1 um |
+| nsdm | 93/44 | one shape over all three strips, 0.16 um past the diffusion |
+| licon, li, mcon, met1 | | one contact column in each end, as a source column |
+| hvi | 75/20 | none, HVI ends 1.26 um below the lowest strip |
+
+Magic extracts each strip as one device, `sky130_fd_pr__res_generic_nd w=1 l=93`, with its body on VSS. Each
+strip sits 1 um left of the one below, so that no strip's end lies over another's. Every end can then leave
+straight up or down in met1 or met2 over the other strips' bodies. XRPTA and XRPTB meet in met1 at their right
+ends (PTRM), and PTS and PTRS drop in met2 onto tracks along the top edge of the top row. The two VDD ends
+rise to the VDD pin, and the lower one also drops onto the top row's n-tap ring.
+
+## Diode array
 
 The diode array has 4 columns of fingers and 8 rows. In each row the fingers come in two islands of two, and
 the fingers of an island share their drain column (S), which is also their gate. The lower four rows are set by
@@ -61,7 +116,8 @@ array, between the two islands of each row. Without it the middle of each island
 from a p-tap, which Magic's latch-up rule refuses.
 
 The script computes each segment's centroid from the gate centres of the fingers it draws and prints it. The
-run of `python3 layout/rutlev_input.py` gave the array's centre at (31.365, 29.420) um and these offsets from it.
+run of `make layout` at commit 7cc7554 gave the array's centre at (34.365, 30.990) um and these offsets from
+it.
 
 | Segment | Units | Fingers | dx (um) | dy (um) |
 |---|---|---|---|---|
@@ -76,13 +132,18 @@ run of `python3 layout/rutlev_input.py` gave the array's centre at (31.365, 29.4
 Each diode finger's source column rises in met1 to its own met2 track in the channel above its row, with four
 tracks for the four fingers of a row. The track runs sideways to a met3 riser, one for each unit, which drops
 straight onto that unit's switch drain below the array. S leaves the array on two met1 columns, one over the
-shared drains of each island column, to a met2 track over the array's top ring. That track also takes the
-Ik source's drains and the N pair's sources. T is a met2 track under the lower ring that joins the switch sources and the N tail's
-drains. The trim gates and the always-on gate of XMS0 run on met2 tracks below it. VDD reaches that gate
-through a met3 riser at the cell's left side.
+shared drains of each island column, to a met2 track in the gap above the array's top ring. That track also
+takes the Ik source's drains and the N pair's sources. T is a met2 track under the band's lower ring that
+joins the switch sources to the N tail's drains in the right column. The trim gates and the always-on gate of
+XMS0 run on met2 tracks below it. VDD reaches that gate through a met3 riser at the cell's left side.
+
+The P tail's two drains are joined in met2 and drop in met3 onto the P pair's source track. VBNT leaves
+XMNTR's drain on a met3 riser in the right column, which lands on the N tail's gate strap and ends on a met2
+track to XMNTD's strap in the band. VBPT joins the P tail's gate strap to XMPTN's drain in met2.
 
 The gates of a pair are strapped in li, the A fingers (INP) above the row and the B fingers (INM) below it.
-Two met3 risers join the N pair's straps to the P pair's and carry on to the pins above the P pair.
+Two met3 risers join the P pair's straps to the N pair's and carry on over the top row and the resistors to
+the pins.
 
 ## Pins
 
@@ -90,28 +151,38 @@ Every port is a met1 pin (68/16) with its label (68/5) in the top cell. VSS is t
 
 | Pin | Edge | Net |
 |---|---|---|
-| VDD, VBP | top, over the P tail | n-well tap ring of the P tail, gate strap of XMPT and XMK |
+| VDD | top left | VDD ends of XRPT and XRPTA, the top row's n-tap ring |
+| VBP | top left | gate strap of XMK and XMNTR |
 | INP, INM | top, over the pairs | gate straps of both pairs |
-| PD1, PD2, ND1, ND2 | right | pair drain tracks |
-| VBN | left | gate strap of XMNT |
+| ND1, ND2, PD1, PD2 | right | pair drain tracks |
+| VBN | right, upper | gate of XMPTN |
 | TRIM0 to TRIM3 | left, bottom corner | switch gate tracks, staggered in two columns |
-| VSS | bottom | lower p-tap ring |
+| VSS | bottom | lower p-tap ring of the band |
 
 ## Checks
 
-`signoff run signoff/rutlev_input.toml` ends in SIGNOFF PASS on the GDS from `make layout`. DRC finds
-nothing in the kit's KLayout deck nor in Magic's full rules. Netgen matches 53 devices and 33 nets on each
-side after the parallel fingers are merged and the shorted dummies dropped. It reports 9 symmetries, because
+`signoff run signoff/rutlev_input.toml` at commit 7cc7554 ends in SIGNOFF PASS on the GDS from `make layout`.
+DRC finds nothing in the kit's KLayout deck nor in Magic's full rules. LVS matches the schematic's 62 devices
+and 14 ports, and Netgen's log counts 59 devices and 37 nets on each side after the parallel fingers and the
+two series strips XRPTA and XRPTB are merged and the shorted dummies dropped. It reports 9 symmetries, because
 the units of one trim segment are wired alike and cannot be told apart by their connections. Magic's
-extraction (capacitance only) puts 325 fF of wiring on the cell.
+extraction (capacitance only) puts 628 fF of wiring on the cell. Because Netgen merges XRPTA and XRPTB before
+it matches, the node between them (PTRM) keeps a layout name in the extracted netlist.
 
 The same run simulates the openloop bench with this cell's extracted netlist and the other blocks as
-schematic. At commit 089d7d3 the held gm ratio came to between 1.257 and 1.334 over the three corners, the
-worst at slow_cold, against the specification's limit of 2.0. Mismatch is not simulated in that run. The
-mismatch runs of the held ratio are in the crossings record.
+schematic. Mismatch is not simulated in that run.
+
+| Corner | Code held | gm max/min |
+|---|---|---|
+| tt | 6 | 1.144 |
+| slow_cold | 8 | 1.307 |
+| fast_hot | 5 | 1.142 |
+
+The worst, 1.307 at slow_cold, is within the specification's limit of 2.0.
 
 Two planted faults cover the drawing. `tests/faults/layout_segment_slip.patch` straps the two fingers of unit 4
 (TRIM2) to unit 8 (TRIM3) in the script, and LVS then fails. It is listed as a fault of
-signoff/rutlev_input.toml. `tests/faults/unit0_switch_on_s.patch` moves XMS0's drain from U0 to S in the
-schematic and in the script alike. After `make layout` on a patched copy, LVS still matches, so the fault
-reaches the extracted netlist.
+signoff/rutlev_input.toml, and the run above caught it. `tests/faults/unit0_switch_on_s.patch` moves XMS0's
+drain from U0 to S in the schematic and in the script alike. After `make layout` on a patched copy of commit
+7cc7554, DRC and LVS pass and the extracted netlist has XMS0 between T and S, so the fault reaches the
+extracted netlist.
