@@ -589,9 +589,11 @@ def compose(data, names):
     add("The input range is the span of input levels at which the open loop keeps at least 8 MHz of unity-gain "
         "bandwidth and 55° of phase margin, read from the sign-off openloop sweep: " + ", ".join(spans) + ".")
     add("")
-    add("The output range is the span of OUT over which the unity-gain buffer with 2 pF tracks its input within "
-        "1 mV of its error at VDD/2, so the offset itself does not count. The input is ramped from 0 V to VDD in "
-        f"1 ms, slowly enough to read as the DC transfer (benches/swing.sp, {char_run}).")
+    add("The output range is the span of OUT over which the open-loop gain at 10 Hz stays at least 65 dB, the "
+        "specification's DC gain. A bench servo holds OUT at each level with the input common mode beside it, "
+        "as in a follower, from 5 mV to VDD − 5 mV in steps of 20 mV or less near the rails, and each edge is "
+        f"interpolated where the gain crosses 65 dB (benches/swing.sp, {char_run}). An edge given as 5 mV "
+        "is the last level run, where the gain still holds.")
     add("")
     rows = []
     for corner in PLOT_CORNERS:

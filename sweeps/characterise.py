@@ -26,8 +26,7 @@ WORK = ROOT / "build" / "datasheet"
 
 NOISE_BAND = (10.0, 1e6)
 NOISE_SPOTS = (1e3, 1e4)
-SWING_ERROR = 1e-3
-SWING_START = 10e-6
+SWING_GAIN_DB = 65.0
 SLEW_EDGES = {"rise": (1e-6, 2e-6), "fall": (2e-6, 3e-6)}
 STEP = (3e-6, 4e-6)
 SETTLE_BAND = 0.5e-3
@@ -281,34 +280,56 @@ def rejection(found, level):
 
 # swing
 
-def _edge(x, deviation, inside, outside, limit):
-    """Where the deviation crosses the limit between an inside and an outside point, linearly."""
-    d_in, d_out = deviation[inside], deviation[outside]
-    if d_out == d_in:
-        return x[inside]
-    return x[inside] + (x[outside] - x[inside]) * (limit - d_in) / (d_out - d_in)
+SWING_LINE = re.compile(r"^swing (\S+) (\S+) (\S+)$")
 
 
-def swing(vin, vout, mid, limit=SWING_ERROR):
-    """Output range around mid over which the follower's error stays within limit of its error at mid."""
-    vin = np.asarray(vin, dtype=float)
-    vout = np.asarray(vout, dtype=float)
-    if len(vin) < 10 or len(vin) != len(vout) or np.any(np.diff(vin) <= 0):
-        raise CharacteriseError("swing sweep is not a rising input with one output a point")
-    if not np.all(np.isfinite(vout)):
-        raise CharacteriseError("swing sweep has an output that is not finite")
-    error = vout - vin
-    centre = int(np.argmin(np.abs(vin - mid)))
-    deviation = np.abs(error - error[centre])
-    low = centre
-    while low > 0 and deviation[low - 1] <= limit:
-        low -= 1
-    high = centre
-    while high < len(vin) - 1 and deviation[high + 1] <= limit:
-        high += 1
-    low_out = vout[low] if low == 0 else _edge(vout, deviation, low, low - 1, limit)
-    high_out = vout[high] if high == len(vin) - 1 else _edge(vout, deviation, high, high + 1, limit)
-    return float(low_out), float(high_out)
+def swing_rows(output):
+    """(level, OUT, gain in dB) for each level that the swing bench printed; a garbled line raises."""
+    rows = []
+    for line in output.splitlines():
+        line = line.strip()
+        if not line.startswith("swing ") or line.startswith("swing level_v"):
+            continue
+        match = SWING_LINE.fullmatch(line)
+        if not match:
+            raise CharacteriseError(f"garbled swing line {line!r}")
+        try:
+            rows.append(tuple(float(value) for value in match.groups()))
+        except ValueError as error:
+            raise CharacteriseError(f"garbled swing line {line!r}") from error
+    return rows
+
+
+def swing(rows, mid, limit=SWING_GAIN_DB):
+    """Lowest and highest OUT around mid over which the open-loop gain stays at least limit dB.
+
+    rows are (level, OUT, gain in dB). Each edge is interpolated on OUT between the last level that holds
+    the gain and the first that does not; an edge that never falls below the limit is the last OUT reached.
+    """
+    rows = sorted(rows, key=lambda row: row[1])
+    if len(rows) < 5:
+        raise CharacteriseError(f"swing has {len(rows)} levels, too few")
+    for level, out, gain in rows:
+        if not all(math.isfinite(value) for value in (level, out, gain)):
+            raise CharacteriseError("swing has a level, OUT or gain that is not finite")
+    out = [row[1] for row in rows]
+    gain = [row[2] for row in rows]
+    centre = min(range(len(rows)), key=lambda i: abs(out[i] - mid))
+    if abs(out[centre] - mid) > 0.05:
+        raise CharacteriseError(f"swing has no level near {mid:g} V")
+    if gain[centre] < limit:
+        raise CharacteriseError(f"swing gain at {out[centre]:g} V is {gain[centre]:g} dB, below {limit:g} dB")
+
+    def edge(step):
+        i = centre
+        while 0 <= i + step < len(rows) and gain[i + step] >= limit:
+            i += step
+        j = i + step
+        if not 0 <= j < len(rows):
+            return out[i]
+        return out[i] + (out[j] - out[i]) * (gain[i] - limit) / (gain[i] - gain[j])
+
+    return edge(-1), edge(1)
 
 
 # slew and settling
@@ -390,9 +411,7 @@ def measure(deck, corner, work, switches):
         result.update({level: rejection(found, level) for level in LEVELS})
     elif deck == "swing":
         vdd = kit.corner(corner)["vdd"]
-        time, waves = read_wave(folder / "swing.txt", 2)
-        ramp = time >= SWING_START
-        low, high = swing(waves[ramp, 0], waves[ramp, 1], vdd / 2)
+        low, high = swing(swing_rows(output), vdd / 2)
         result.update({"out_low_v": low, "out_high_v": high, "vdd": vdd})
     elif deck == "slew":
         time, waves = read_wave(folder / "slew.txt", 2)

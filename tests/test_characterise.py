@@ -167,33 +167,59 @@ def test_rejection_is_the_differential_gain_over_the_other():
 
 # swing
 
-def follower(offset=-0.3e-3):
-    """A follower whose error grows by 20 mV per volt below 0.2 V and above 3.05 V."""
-    vin = np.arange(0, 3.3 + 1e-9, 0.005)
-    error = offset - 0.02 * np.clip(0.2 - vin, 0, None) - 0.02 * np.clip(vin - 3.05, 0, None)
-    return vin, vin + error
+def gain_rows(low_knee=0.2, high_knee=3.05, slope=200.0, flat=110.0):
+    """Levels as the swing bench runs them, with a flat gain that falls by slope dB a volt past each knee."""
+    rows = []
+    levels = [0.005, 0.01] + [0.02 * step for step in range(1, 26)] + [1.65]
+    levels += [3.3 - 0.02 * step for step in range(25, 0, -1)] + [3.29, 3.295]
+    for level in levels:
+        fall = slope * (max(0.0, low_knee - level) + max(0.0, level - high_knee))
+        rows.append((level, level + 1e-5, flat - fall))
+    return rows
 
 
 def test_swing_has_its_known_edges():
-    vin, vout = follower()
-    low, high = characterise.swing(vin, vout, 1.65)
-    # 1 mV of extra error is reached 50 mV inside each knee
-    assert low == pytest.approx(0.15 - 0.3e-3 - 1e-3, abs=1e-6)
-    assert high == pytest.approx(3.10 - 0.3e-3 - 1e-3, abs=1e-6)
+    # 45 dB of fall at 400 dB a volt is 0.1125 V past each knee; OUT sits 10 uV above the level
+    low, high = characterise.swing(gain_rows(slope=400.0), 1.65)
+    assert low == pytest.approx(0.2 - 45 / 400 + 1e-5, abs=1e-6)
+    assert high == pytest.approx(3.05 + 45 / 400 + 1e-5, abs=1e-6)
 
 
-def test_swing_of_an_ideal_follower_is_the_sweep():
-    vin = np.linspace(0, 3.3, 200)
-    assert characterise.swing(vin, vin + 1e-3, 1.65) == pytest.approx((1e-3, 3.301))
+def test_swing_reads_the_same_in_any_order():
+    rows = gain_rows(slope=400.0)
+    assert characterise.swing(rows[::-1], 1.65) == characterise.swing(rows, 1.65)
+
+
+def test_swing_that_never_falls_is_the_last_level():
+    assert characterise.swing(gain_rows(slope=0.0), 1.65) == pytest.approx((0.005 + 1e-5, 3.295 + 1e-5))
+
+
+def test_swing_rows_read_what_the_bench_prints():
+    text = "swing level_v out_v gain_db\nswing 0.02 0.0201 42.5\nswing 1.65 1.65 112.25\ncode = 6\n"
+    assert characterise.swing_rows(text) == [(0.02, 0.0201, 42.5), (1.65, 1.65, 112.25)]
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("swing 0.02 0.0201\n", "garbled"),
+    ("swing 0.02 abc 42\n", "garbled"),
+])
+def test_garbled_swing_line_fails(text, reason):
+    with pytest.raises(CharacteriseError, match=reason):
+        characterise.swing_rows(text)
 
 
 def test_garbled_swing_fails():
-    vin, vout = follower()
-    with pytest.raises(CharacteriseError, match="rising"):
-        characterise.swing(vin[::-1], vout[::-1], 1.65)
-    vout[10] = np.nan
+    rows = gain_rows(slope=400.0)
+    with pytest.raises(CharacteriseError, match="too few"):
+        characterise.swing(rows[:3], 1.65)
+    broken = list(rows)
+    broken[3] = (broken[3][0], broken[3][1], float("nan"))
     with pytest.raises(CharacteriseError, match="not finite"):
-        characterise.swing(vin, vout, 1.65)
+        characterise.swing(broken, 1.65)
+    with pytest.raises(CharacteriseError, match="no level near"):
+        characterise.swing([row for row in rows if abs(row[0] - 1.65) > 0.1], 1.65)
+    with pytest.raises(CharacteriseError, match="below 65"):
+        characterise.swing(gain_rows(flat=60.0, slope=0.0), 1.65)
 
 
 # slew and settling
