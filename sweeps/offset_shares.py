@@ -46,8 +46,9 @@ JOBS = 2
 LEVEL_NAMES = ("low", "high")
 KIT_PREFIX = "sky130_fd_pr__"
 
-# sign-off run of signoff/rutlev.toml at commit 2b513c6, extracted input stage, each sample trimmed on its own
-SIGNOFF_SIGMA_MV = {"low": 6.87, "high": 6.54}
+# sign-off run of signoff/rutlev.toml at commit e0797c6, extracted input stage, each sample trimmed on its own
+SIGNOFF_COMMIT = "e0797c6"
+SIGNOFF_SIGMA_MV = {"low": 2.32, "high": 2.16}
 
 # a wrapped netlist with mismatch off against the plain one, and a seed run twice
 QUIET_TOLERANCE_MV = 1e-3
@@ -519,7 +520,7 @@ def document(context):
         "",
         "## Against sign-off",
         "",
-        "The sign-off run of signoff/rutlev.toml at commit 2b513c6 (input stage extracted, each sample trimmed "
+        f"The sign-off run of signoff/rutlev.toml at commit {SIGNOFF_COMMIT} (input stage extracted, each sample trimmed "
         f"on its own) gave {signoff['low']:.2f} mV at {low} and {signoff['high']:.2f} mV at {high}. The total "
         f"here is {total['low'][1]:.2f} mV and {total['high'][1]:.2f} mV, or "
         f"{100 * total['low'][1] / signoff['low']:.0f} % and {100 * total['high'][1] / signoff['high']:.0f} % "
