@@ -9,7 +9,11 @@ schematic; C1 to C6 say which view each comes from. The fixes of C1 to C6 resize
 resistor's material and add bypass capacitors inside the bias. None adds a block, a current branch or a trim
 step, so none was taken to a separate review of the architecture. Building the real-number model and its bench
 added cases B1 to B7; their figures come from the model bench in the sign-off run of commit 2b513c6 and
-from ``make datasheet`` at commit 6307bce, with rutlev_input extracted.
+from ``make datasheet`` at commit 6307bce, with rutlev_input extracted. A review of the plan for better offset
+and flatness added cases E1 to E3. Their fixes degenerate the summing stage, give the P tail, the N tail and
+the output load their own gate references and move the trim levels, which changes the ports of rutlev_sum
+and rutlev_out, so their figures come from the sign-off run of commit e0797c6 (input stage extracted) unless a
+row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -37,19 +41,22 @@ from ``make datasheet`` at commit 6307bce, with rutlev_input extracted.
    * - R3
      - Two trim levels outside the transition could not rank codes, and ties leaned to the dead zone.
      - Serious
-     - Levels V_x - d, V_x, V_x + d (1.9, 2.1, 2.3 V), relative standard deviation as the spread, ties
-       within 0.005 go to the higher code.
+     - Levels V_x - d, V_x, V_x + d, relative standard deviation as the spread, ties within 0.005 go to the
+       higher code. The levels were 1.9, 2.1 and 2.3 V, and are 1.9, 2.3 and 2.7 V since the wider transitions
+       of case E3.
      - Selection tests in ``tests/test_trim.py`` (both orders, ties inside and outside 0.005), and the trim
        table that every bench prints.
    * - R4
      - UGB budget covered only the flats, so a 25 % dip at slow_cold fell below 8 MHz.
      - Serious
-     - Flats of 17 MHz at tt, output stage gm of 1.3 mS.
+     - Output stage gm of 1.3 mS. The lowest UGB at tt is 19.4 MHz and over the six corners 15.3 MHz (ff with
+       high passives), in the sign-off run of commit e0797c6 (extracted input stage).
      - unity_gain_bandwidth and phase_margin at every corner.
    * - R5
      - Trim range lopsided, so passive crossings ran out of codes.
      - Serious
-     - Units of two 1/8 native fingers, typical code 5, codes 2 to 12 over the passive crossings.
+     - Units of two 1/8 native fingers, typical code 5, codes 2 to 12 over the passive crossings. Since case
+       E3 the fingers are 1/9 and the codes run from 3 to 13.
      - ``make crossings`` (openloop), recorded in the failure notes.
    * - R6
      - Temperature compensation acted on the wrong edge, so N_zero drifted -2.5 to -5 mV/K.
@@ -60,7 +67,9 @@ from ``make datasheet`` at commit 6307bce, with rutlev_input extracted.
      - Start-up figure read 0 for a dead bias whose final value is near 0 V.
      - Serious
      - The figure is 1000 when VBN or VDD - VBP is low at the end, and max(0, t) over the four lines.
-     - startup row, and the planted start-up fault (fails at tt and slow_cold).
+     - startup row, and the planted start-up fault. In the sign-off run of commit e0797c6 it fails the row at
+       all twelve points (six corners, both ramps): ten read 1000 (a dead bias), and fast_hot and
+       ff_hot_low_supply with the 1 ms ramp read 25 us and 68 us.
    * - R8
      - A failed operating point falls back to a transient and prints the figures of a saturated amplifier.
      - Serious
@@ -75,8 +84,10 @@ from ``make datasheet`` at commit 6307bce, with rutlev_input extracted.
    * - M1
      - One VBP line sets the P tail and the output load.
      - Minor
-     - Every VBP device is a multiple of one unit (W = 16, L = 2) at about 0.2 V overdrive.
-     - Output swing from 0.2 V to VDD - 0.25 V in the summing and output stage runs.
+     - Every VBP device is a multiple of one unit (W = 16, L = 2) at about 0.2 V overdrive. Since case E1 the
+       output load has its own gate, VBO, at about half that overdrive.
+     - The output range in the datasheet, where the open-loop gain holds 65 dB (the swing bench), and the
+       output load's margin in the headroom record.
    * - M2
      - A servo that opens above 1 Hz still loops at low frequency.
      - Minor
@@ -106,14 +117,16 @@ from ``make datasheet`` at commit 6307bce, with rutlev_input extracted.
    * - M7
      - P-pair drain headroom at input 0 V is tightest at fast_hot.
      - Minor
-     - Budgeted there. The summing stage keeps its mirror at least 0.12 V above Vdsat with the P pair alone.
-     - openloop at fast_hot, input 0 V.
+     - Budgeted there. Since case E1 the mirror keeps at least 0.16 V above its Vdsat and the P pair at least
+       0.37 V, with the input at 0 V at the three headroom corners.
+     - ``make headroom``, case 1.
    * - S1
      - ss with low passives, trimmed at 27 C and 3.3 V, ran the trim to its last code with the spread still
        falling (code 15 with 1/10 units).
      - Serious
-     - Unit strength raised to 1/8, so that ss with low passives picks code 12 and ff with high passives
-       code 2. The three crossings are kept as corners of the project's configuration.
+     - Unit strength raised to 1/8, so that ss with low passives picked code 12 and ff with high passives
+       code 2. Since case E3 the units are 1/9 and the codes are 13 and 3. The three crossings are kept as
+       corners of the project's configuration.
      - Corners ss_low_passives, ff_high_passives and ff_hot_low_supply in the sign-off configuration.
    * - C1
      - Only openloop had run at the crossings outside the sign-off corners. Settle, idd, startup and
@@ -129,24 +142,26 @@ from ``make datasheet`` at commit 6307bce, with rutlev_input extracted.
      - The beta multiplier's resistor is now n-diffusion (+0.14 %/K) in place of high_po (+0.05 %/K), so
        the overdrives rise less with temperature. The held drift came to +0.35 mV/K at tt, −0.05 at ss and
        +0.70 at ff (schematic), and 50 samples at the hot crossing gave a worst of 1.928 and 50 at
-       slow_cold 1.680, none above 2.0 (extracted). One attempt, recorded in the failure notes.
+       slow_cold 1.680, none above 2.0 (extracted). One attempt, recorded in the failure notes. Since case
+       E3 the drift with each process's own code is +0.11 mV/K at ss, +0.40 at tt and +0.47 at ff, within the
+       0.7 mV/K budget (``make crossover`` at commit 2d77e6d).
      - ``make mismatch-held`` (50 samples at ff_hot_low_supply and slow_cold), recorded in the crossings
        record; gm_ratio_held at every corner.
    * - C4
-     - Offset sigma 6.5 mV at tt against the 3 mV stretch rows.
+     - Offset sigma 6.87 mV at 0.5 V and 6.54 mV at VDD - 0.5 V at tt against the 3 mV stretch rows.
      - Minor (stretch)
      - Shares found from the kit's threshold mismatch: the input pair about 4.3 mV, the summing mirror
        3.5 mV and the summing sources 2.9 mV at 0.5 V. Three attempts (larger mirror and sources, then the
        pairs too, then the sources alone) cut sigma to as little as 3.2 mV but each cost phase margin or
-       moved the trim's choice, so none was kept. The rows stay printed as missed.
+       moved the trim's choice, so none was kept. Case E2 then met both rows by degeneration.
      - offset_sigma_low and offset_sigma_high (stretch, 50 samples); the attempts are in the failure notes.
    * - C2
      - Phase margin 81° to 86° at every corner while the lowest UGB was 9.96 MHz (ff with high passives),
        24 % above the 8 MHz floor.
      - Minor
      - Cc cut from 22 x 22 um (0.98 pF) to 19 x 19 um (0.73 pF) and Rz raised from 3.3 to 4.3 kohm, at the
-       same supply current. Lowest UGB 13.4 MHz and lowest phase margin 74.8° over the sign-off corners
-       (extracted), 76.1° over the other crossings.
+       same supply current. Lowest UGB 13.4 MHz and lowest phase margin 75.0° over the sign-off corners
+       (extracted, sign-off run of commit 2b513c6). After case E2 they are 15.3 MHz and 66.8°.
      - unity_gain_bandwidth and phase_margin at every corner; ``make crossings``.
    * - C5
      - slow_cold settling: a 0.3 mV tail decaying with a 125 ns time constant, inside the 0.5 mV band but
@@ -222,6 +237,43 @@ from ``make datasheet`` at commit 6307bce, with rutlev_input extracted.
        part is trimmed on silicon, not on the model. The cause beyond the logistic's shape (B4) was not
        looked for.
      - The transistor and model codes side by side in the README and the datasheet (``make datasheet``).
+   * - E1
+     - With the input at 0 V the summing mirror sat 12 mV below its Vdsat at fast_hot (19 mV and 51 mV above it
+       at ff_hot_low_supply and tt), and a mirror at a quarter of its W/L for less offset would not fit under
+       O1 (0.87 V at fast_hot) with its cascode.
+     - Serious
+     - The mirror has four times its W/L on twice its area (W 34, L 1.4) and 0.19 V of degeneration, the cascodes
+       are twice as wide, and the VCN leg lifts the mirror drains to about 0.52 V. The output load has its own
+       gate at half the VBP overdrive. Every row of the headroom table holds: the mirror keeps 0.16 V to 0.19 V,
+       the cascode under O1 0.17 V to 0.35 V, the N pair at VDD 0.69 V and the output load at VDD - 0.25 V
+       0.12 V (extracted input stage).
+     - ``make headroom``, the operating point of every device at the headroom cases, in the headroom record.
+   * - E2
+     - Cutting the offset by area and overdrive lowered the mirror's pole and the phase margin, and moved the
+       trim's code at tt.
+     - Serious
+     - The pairs have six times their first area at the same W/L. The mirror and the sources keep their gate
+       area and are degenerated by about 0.2 V with W 2.85 um high_po, the sources from a replica gate on a
+       VBN unit and at L 4 in place of 2. The trim was rerun at all six corners. Cc and Rz were kept, because
+       the lowest UGB is 15.3 MHz and the lowest phase margin 66.8° (over 12 MHz and 60°). Offset sigma is
+       2.32 mV at 0.5 V and 2.16 mV at VDD - 0.5 V, from 6.87 mV and 6.54 mV. A mirror of twice the area and
+       bypass capacitors across its resistors were tried and dropped (failure notes).
+     - offset_sigma_low and offset_sigma_high, phase_margin and unity_gain_bandwidth at every corner;
+       ``make offset-shares`` gives each group's share (offset record).
+   * - E3
+     - The N transition was 552 mV wide against the P transition's 326 mV (tt, code 5), which left a hump
+       and a dip and a gm ratio of 1.257. The pair's body effect was not the cause.
+     - Serious
+     - The DC gm sweep splits the N width into the pair's Vgs step (233 mV), the diode's (156 mV) and the
+       tail's rise (163 mV). The P tail is degenerated by 0.22 V (n-diffusion, with a replica gate), which
+       widens the P transition toward the N one. The N tail runs at a quarter of the VBN overdrive, Ik's
+       source is twice as long, and the trim levels moved to 1.9, 2.3 and 2.7 V, where the trim chooses the
+       flattest code or the next one over process and passives. The gm ratio at tt is 1.144 after trim,
+       and the trimmed codes run from 3 (ff with high passives) to 13 (ss with low passives). At tt the N
+       width is now 539 mV (261, 166 and 112 mV) and the P width 468 mV (``make crossover`` at commit
+       2d77e6d). Three attempts, in the failure notes.
+     - gm_ratio_stretch and gm_ratio_typical at tt, gm_ratio_held at every corner; ``make crossover``
+       (the width split in the crossover record).
 
 Diode arrangement
 -----------------
@@ -262,4 +314,5 @@ an nfet_g5v0d10v5 of W = 8, L = 1 or W = 4, L = 2. These scratch decks are not k
 The thick-oxide diode's threshold dominates its shift, so the code moves N_zero by only 0.2 V to 0.5 V over
 the whole range and the best code sits at its end. Its threshold also drifts against the P side. We keep the
 native diode with a standing current. With the real beta multiplier the native drift changes sign
-(+1.5 mV/K at tt in the crossover record), because the bias lifts the diode's overdrive with temperature.
+(+1.5 mV/K at tt then, +0.40 mV/K with tt's code in the crossover record of commit 2d77e6d), because the bias
+lifts the diode's overdrive with temperature.

@@ -408,7 +408,8 @@ def write_doc(results, held, plotted, path):
         "Drift is the change of each edge from 0 °C to 70 °C over 70 K, in mV/K, with the code held. Each "
         "process shows tt's code and its own best code at 27 °C, which is the one a part of that process "
         "keeps after its trim. "
-        f"The Rutlev architecture (Crossover) allows N_zero − P_full to drift by at most ±{DRIFT_BUDGET:g} mV/K.",
+        f"We budget the drift of N_zero − P_full at ±{DRIFT_BUDGET:g} mV/K, which moves the crossover of a held "
+        f"code by at most {DRIFT_BUDGET * 70:.0f} mV over 0 °C to 70 °C.",
         "",
     ]
     rows = []

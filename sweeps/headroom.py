@@ -546,8 +546,9 @@ def document(runs, code_given, state):
             f"{values['out']:.4f} | {1e6 * values['idd']:.1f} | {offset:.2f} |")
     add("")
     if code_given is None:
+        levels = ", ".join(f"{level:g} V" for level in trim.LEVELS[:-1]) + f" and {trim.LEVELS[-1]:g} V"
         add("Each code is the production trim's choice on the transistors at that corner: tester/trim.py's deck "
-            "measures the closed-loop bandwidth at 1.9 V, 2.1 V and 2.3 V for every code at 27 °C and 3.3 V with "
+            f"measures the closed-loop bandwidth at {levels} for every code at 27 °C and 3.3 V with "
             f"the corner's process and passives, and keeps the code of least spread, where spreads within "
             f"{trim.TIE:g} of the least count as a tie that goes to the higher code.")
         add("")

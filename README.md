@@ -9,7 +9,10 @@ Its main figure is a flat input transconductance across the whole input range. T
 diode-connected native level shift, which raises the input at which the N pair turns on so that it takes over
 where the P pair leaves. A standing current keeps the diode conducting at the N pair's turn-on, so the shift
 exists there and follows the trim. The diode is 16 equal units, of which 1 + code are switched in by four
-static pins. The input stage is drawn (right), and its extracted netlist is what every bench simulates.
+static pins. The two hand-overs are made alike in width: the P tail is degenerated, which stretches the P
+pair's, and the N tail runs at a low overdrive, which shortens the N pair's. The summing stage's mirror and
+sources are degenerated, so their mismatch reaches the input at a third of its old weight. The input stage is
+drawn (right), and its extracted netlist is what every bench simulates.
 
 <table>
 <tr>
@@ -23,8 +26,9 @@ INP, INM ->| rutlev_input  N pair over a trimmed diode    |
 TRIM0..3 ->|               (1 to 16 units) over N tail,   |
            |               P pair over P tail             |
            |               -> ND1 ND2 PD1 PD2             |
-           | rutlev_sum    PMOS sources and cascodes on   |
-           |               ND, NMOS mirror on PD  -> O1   |
+           | rutlev_sum    degenerated PMOS sources and   |
+           |               cascodes on ND, degenerated    |
+           |               NMOS mirror on PD      -> O1   |
            | rutlev_out    NMOS common source, PMOS load, |---> OUT
            |               Cc (MIM) and Rz (poly)         |
            +----------------------------------------------+
@@ -37,54 +41,48 @@ TRIM0..3 ->|               (1 to 16 units) over N tail,   |
 
 ## Results
 
-The figures come from two sign-off runs. `signoff run signoff/rutlev.toml` (commit 2b513c6) simulates the
+The figures come from two sign-off runs at commit e0797c6. `signoff run signoff/rutlev.toml` simulates the
 whole circuit with rutlev_input extracted from its layout (Magic, capacitance only) and the other three blocks
-as schematic with estimated wire loads, and compares the real-number model with it. Its transistor figures
-equal those of the run at commit 089d7d3, which the circuits have not changed since.
-`signoff run signoff/rutlev_input.toml` (commit 089d7d3) checks the drawn stage alone.
-The corners are tt (3.3 V, 27 °C), slow_cold (ss, 3.27 V, 0 °C, high R and C) and fast_hot (ff, 3.33 V, 70 °C,
-low R and C), plus three crossings kept as corners: ss with low passives, ff with high passives, and ff at
-70 °C and 3.27 V. Every figure is the worst over those six corners unless the row names one.
+as schematic with estimated wire loads, and compares the real-number model with it.
+`signoff run signoff/rutlev_input.toml` checks the drawn stage alone. The corners are tt (3.3 V, 27 °C),
+slow_cold (ss, 3.27 V, 0 °C, high R and C) and fast_hot (ff, 3.33 V, 70 °C, low R and C), plus three crossings
+kept as corners: ss with low passives, ff with high passives, and ff at 70 °C and 3.27 V. Every figure is the
+worst over those six corners unless the row names one.
 
-The schematic column is the openloop bench on the same circuits with rutlev_input's estimated wire loads put
-back, which is the last view with wire loads (`signoff sim signoff/rutlev.toml openloop --samples 0` in a
-copy of commit e403169 whose rutlev_input has the wire loads of commit 6556e36 and no layout key). The
-sign-off table labels these rows "schematic", while the decks it ran hold the extracted rutlev_input (each
-run's cells.spice).
+The schematic column comes from `signoff sim` of each bench on the schematic of commit 733b302, before the
+input stage was redrawn, with estimated wire loads on the input stage's nets in place of its layout (a
+design copy of the configuration that is not kept). The sign-off table labels every row "schematic", while
+the decks it ran hold the extracted rutlev_input (each run's cells.spice).
 
 | Row | Limit | Schematic | Extracted input stage | Worst corner (extracted) |
 |---|---|---|---|---|
-| gm max/min after trim, tt | at most 1.5 | 1.251 | 1.257 | tt |
-| gm max/min with the code held | at most 2.0 | 1.526 | 1.334 | slow_cold |
-| gm max/min with the code held, drawn stage alone | at most 2.0 | | 1.334 | slow_cold |
-| Phase margin, 2 pF, every input level | at least 55° | 74.6° | 75.0° | fast_hot |
-| Unity-gain bandwidth, 2 pF, every input level | at least 8 MHz | 13.32 MHz | 13.37 MHz | ff with high passives |
-| DC gain, input 0.1 V to VDD - 0.1 V | at least 65 dB | 91.2 dB | 91.0 dB | fast_hot |
-| Settling of 0.5 V steps to 0.1 % | at most 300 ns | | 104 ns | ff with high passives |
-| Yield of gm max/min at most 1.6, 50 samples at tt | at least 0.96 | | 1.00 | tt |
-| Yield of phase margin at least 50°, 50 samples at 0 °C, 3.27 V | at least 0.96 | | 1.00 | tt, 0 °C, 3.27 V |
-| Supply current, largest over input levels | at most 500 uA | | 237 uA | tt |
-| Tracking error of the whole circuit from power-up, tt | at most 3 mV | | 0.27 mV | tt |
-| Tracking error of the whole circuit from power-up | at most 3 mV | | 0.85 mV | fast_hot |
-| Bias start-up after a 1 us or 1 ms ramp | at most 10 us | | 3.38 us | slow_cold, 1 us ramp |
-| gm max/min after trim, tt (stretch) | at most 1.2 | 1.251, missed | 1.257, missed | tt |
-| Input offset sigma at 0.5 V and VDD - 0.5 V (stretch) | at most 3 mV | | 6.87 mV and 6.54 mV, missed | tt |
-| Model against transistors, largest UGB error over input levels | at most 10 % | | 9.0 % (model against extracted) | ss with low passives, 2.15 V |
+| gm max/min after trim, tt | at most 1.5 | 1.128 | 1.144 | tt |
+| gm max/min with the code held | at most 2.0 | 1.256 | 1.307 | slow_cold |
+| gm max/min with the code held, drawn stage alone | at most 2.0 | | 1.307 | slow_cold |
+| Phase margin, 2 pF, every input level | at least 55° | 66.9° | 66.8° | fast_hot |
+| Unity-gain bandwidth, 2 pF, every input level | at least 8 MHz | 15.25 MHz | 15.26 MHz | ff with high passives |
+| DC gain, input 0.1 V to VDD - 0.1 V | at least 65 dB | 104.4 dB | 104.4 dB | fast_hot |
+| Settling of 0.5 V steps to 0.1 % | at most 300 ns | 108 ns | 114 ns | ff with high passives |
+| Yield of gm max/min at most 1.6, 50 samples at tt | at least 0.96 | 1.00 | 1.00 | tt |
+| Yield of phase margin at least 50°, 50 samples at 0 °C, 3.27 V | at least 0.96 | 1.00 | 1.00 | tt, 0 °C, 3.27 V |
+| Supply current, largest over input levels | at most 500 uA | 310 uA | 310 uA | tt |
+| Tracking error of the whole circuit from power-up, tt | at most 3 mV | 0.047 mV | 0.047 mV | tt |
+| Tracking error of the whole circuit from power-up | at most 3 mV | 0.098 mV | 0.098 mV | fast_hot |
+| Bias start-up after a 1 us or 1 ms ramp | at most 10 us | 3.72 us | 3.75 us | slow_cold, 1 us ramp |
+| gm max/min after trim, tt (stretch) | at most 1.2 | 1.128 | 1.144 | tt |
+| Input offset sigma at 0.5 V (stretch) | at most 3 mV | 2.46 mV | 2.32 mV | tt, 50 samples |
+| Input offset sigma at VDD - 0.5 V (stretch) | at most 3 mV | 2.49 mV | 2.16 mV | tt, 50 samples |
+| Model against transistors, largest UGB error over input levels | at most 10 % | 8.7 % | 8.3 % (model against extracted) | ss with low passives |
 
-At slow_cold the schematic trims to code 6 and the extracted stage to code 7. The spreads of the two codes
-differ by 0.008 on the schematic and by 0.004 on the extracted stage, which falls within the trim's tie of
-0.005, so the extracted stage keeps the higher code. The rows without a
-schematic figure were run only with the extracted input stage. The trim chose code 5 at tt, 7 at slow_cold and
-4 at fast_hot. The drawn input stage measures 61.93 um by 63.34 um (3922 um²) and carries 325 fF of extracted
-wiring. It passes DRC in the kit's KLayout deck and in Magic's full rules, and LVS, and signoff/rutlev_input.toml
-ends SIGNOFF PASS, and so does signoff/rutlev.toml, whose every binding row is met at every corner.
-`signoff/pending` holds one item of the project's own, the crossover's drift against the plan's budget. Both stretch rows are printed as missed. The offset attempts, each of which cost phase
-margin or trim accuracy, are in the failure notes.
+The trim chose code 6 at tt, 8 at slow_cold, 5 at fast_hot, 13 at ss with low passives, 3 at ff with high
+passives and 4 at ff, 70 °C and 3.27 V. The drawn input stage measures 102.79 um by 70.99 um (7297 um²) and
+carries 628 fF of extracted wiring. It passes DRC in the kit's KLayout deck and in Magic's full rules, and
+LVS, and signoff/rutlev_input.toml ends SIGNOFF PASS, and so does signoff/rutlev.toml, whose every binding row
+is met at every corner. Both stretch rows are met. `signoff/pending` holds one item of the project's own, the
+crossover's held drift at ff against its budget.
 
-Mismatch at the two crossings that strain the held code most, 50 samples each (`make mismatch-held`, commit
-e403169, extracted), kept every sample's held gm ratio within 2.0, the worst being 1.928 at ff, 70 °C and
-3.27 V and 1.680 at slow_cold. All five benches also meet their rows at the eleven crossings of process,
-passives, supply and temperature (`make crossings`, crossings record).
+The offset shares of each group of devices, before and after the degeneration, are in the offset record and
+the failure notes, and the operating point of every device at the headroom cases is in the headroom record.
 
 ## Model
 
@@ -108,16 +106,16 @@ The `model` bench of signoff/rutlev.toml (`model/bench.py`) runs at each corner 
 hands it. It trims the transistors and measures their unity-gain bandwidth at every input level of the
 openloop bench, sweeps the blocks, fits the model, runs it in Icarus at the same code and levels, and prints the
 per-level table, the fitted values and `ugb_err_pct`, the largest error. It also prints the largest error within
-0.1 V of either rail. The figures below are from the sign-off run of commit 2b513c6, with rutlev_input extracted.
+0.1 V of either rail. The figures below are from the sign-off run of commit e0797c6, with rutlev_input extracted.
 
 | Corner | Code | Largest UGB error | At | Within 0.1 V of a rail |
 |---|---|---|---|---|
-| tt | 5 | 6.4 % | 1.90 V | 1.8 % |
-| slow_cold | 7 | 7.8 % | 1.83 V | 4.8 % |
-| fast_hot | 4 | 6.8 % | 2.32 V | 2.2 % |
-| ss, low passives | 11 | 9.0 % | 2.15 V | 2.5 % |
-| ff, high passives | 2 | 6.8 % | 1.95 V | 1.8 % |
-| ff, 70 °C, 3.27 V | 3 | 6.8 % | 2.28 V | 1.6 % |
+| tt | 6 | 7.2 % | 2.40 V | 0.8 % |
+| slow_cold | 8 | 8.0 % | 1.78 V | 1.2 % |
+| fast_hot | 5 | 7.3 % | 2.52 V | 2.0 % |
+| ss, low passives | 13 | 8.3 % | 1.75 V | 1.6 % |
+| ff, high passives | 3 | 6.3 % | 2.45 V | 0.6 % |
+| ff, 70 °C, 3.27 V | 4 | 6.7 % | 2.48 V | 1.3 % |
 
 Most of the error sits in the crossover, where the N pair turns on faster at its foot and saturates more slowly
 at its shoulder than a logistic can follow (design review case B4). Rutlev has no logic: its trim pins are
@@ -135,12 +133,19 @@ static and drive the switches directly, so it has no OpenROAD flow and no logic 
 ## Production trim
 
 The trim runs at 27 °C and 3.3 V. For each code, the closed-loop bandwidth of the unity-gain buffer with 2 pF
-is measured at 1.9 V, 2.1 V and 2.3 V, the three levels that span the crossover. The spread of a code is the
+is measured at 1.9 V, 2.3 V and 2.7 V, the three levels that span the crossover. The spread of a code is the
 relative standard deviation of its three bandwidths. The code with the least spread is kept, and spreads
 within 0.005 of the least count as a tie, broken toward the higher code because a hump is better than a dead
 zone. The code is then held over supply and temperature. `tester/trim.py` runs the procedure on the
-transistors at a named corner and prints the 48 bandwidths and the chosen code. Every bench runs the same
-procedure on its own instance before it measures (`benches/trim.inc`).
+transistors at a named process (`--corner tt`, with `--res`, `--cap`, `--temp` and `--vdd` for the rest of a
+corner) and prints the 48 bandwidths and the chosen code. Every bench runs the same procedure on its own
+instance before it measures (`benches/trim.inc`).
+
+The levels were 1.9 V, 2.1 V and 2.3 V until the two hand-overs were made wider (design review case E3). In
+the crossover the pairs steer their tail currents with the common mode, and the closed-loop bandwidth there
+exaggerates a gm hump about twice while it hardly sees a dip, so at the old levels the trim chose one code
+below the flattest. The new levels were chosen by running the selection rule on bandwidth tables at every
+process and passive corner and taking the triple whose chosen codes had the lowest gm ratio at each of them.
 
 `tester/trim.py --model` runs the same procedure on the model. It sweeps the blocks of the same circuit (the
 extracted input stage) at 27 °C and 3.3 V at the named process and passives, fits the model, measures the
@@ -185,6 +190,8 @@ off. SIGNOFF OPEN means that every failure stands in `signoff/pending`, with its
 | `make crossings` | every transistor bench at the crossings outside the three corners |
 | `make mismatch-held` | the held gm ratio of 50 mismatch samples at ff, 70 °C, 3.27 V and at slow_cold |
 | `make settle-tail` | the settling tail of the four steps at slow_cold, and the bias lines behind it |
+| `make headroom` | the operating point of every device at the headroom cases, written to the headroom record |
+| `make offset-shares` | the offset sigma of each group of devices from 50 fixed-seed samples, written to the offset record |
 
 The project's own scripts (`tester/trim.py` and everything in `sweeps/`) simulate rutlev_input from the
 netlist that `signoff extract` writes, never from its schematic, which carries no wire loads, and print which
@@ -198,5 +205,7 @@ that sign-off's command benches run with those packages, and runs `make test`.
 - `doc/rutlev_input_layout.md`: floorplan, matching, centroids and pins of the drawn input stage
 - `doc/crossover.md`: edges, best codes and drifts of the crossover, from the DC gm sweep
 - `doc/crossings.md`: every bench at the crossings, and the held gm ratio under mismatch
+- `doc/headroom.md`: operating point of every device at the headroom cases, generated by `make headroom`
+- `doc/offset.md`: offset sigma by group of devices, generated by `make offset-shares`
 - `doc/design_review.rst`: the review cases of the plan, their fixes and the runs that cover them
 - `doc/failures.md`: design failures met on the way, with cause and fix

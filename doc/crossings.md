@@ -6,7 +6,7 @@ allow. We run each of the five benches once at each remaining crossing with `mak
 measures at its own temperature and supply. The startup bench runs with a 1 µs supply ramp there. The first
 three crossings are also corners of the sign-off configuration, so CI holds them to every row.
 
-The tables below come from one nominal run per crossing and bench, at commit e403169, with rutlev_input
+The tables below come from one nominal run per crossing and bench, at commit 2d77e6d, with rutlev_input
 extracted from its layout and the other blocks as schematic with wire loads. They were read from the output of
 `python3 sweeps/crossings.py --bench openloop --bench settle --bench startup --bench idd --bench function`.
 
@@ -14,44 +14,45 @@ extracted from its layout and the other blocks as schematic with wire loads. The
 
 | Process | Passives | Temp (°C) | VDD (V) | Code | gm ratio | UGB min (MHz) | PM min (°) | Gain min (dB) |
 |---|---|---|---|---|---|---|---|---|
-| ss | low | 27 | 3.3 | 11 | 1.298 | 24.3 | 77.5 | 93.4 |
-| ff | high | 27 | 3.3 | 2 | 1.309 | 13.4 | 84.1 | 101.6 |
-| ff | typical | 70 | 3.27 | 3 | 1.313 | 15.7 | 79.8 | 94.4 |
-| ss | typical | 70 | 3.3 | 8 | 1.323 | 18.3 | 82.3 | 91.9 |
-| ff | typical | 0 | 3.27 | 3 | 1.302 | 18.1 | 80.3 | 102.0 |
-| sf | typical | 0 | 3.3 | 4 | 1.308 | 18.9 | 80.7 | 101.1 |
-| sf | typical | 70 | 3.3 | 4 | 1.268 | 17.0 | 80.3 | 93.0 |
-| fs | typical | 0 | 3.3 | 6 | 1.239 | 21.5 | 82.1 | 105.4 |
-| fs | typical | 70 | 3.3 | 6 | 1.258 | 19.2 | 81.5 | 97.8 |
-| tt | high | 27 | 3.3 | 4 | 1.284 | 16.4 | 85.3 | 103.0 |
-| tt | low | 27 | 3.3 | 6 | 1.294 | 22.9 | 76.1 | 97.1 |
+| ss | low | 27 | 3.3 | 13 | 1.237 | 24.9 | 69.7 | 110.3 |
+| ff | high | 27 | 3.3 | 3 | 1.154 | 15.3 | 76.6 | 115.3 |
+| ff | typical | 70 | 3.27 | 4 | 1.145 | 17.2 | 72.0 | 106.8 |
+| ss | typical | 70 | 3.3 | 10 | 1.170 | 20.8 | 74.3 | 104.0 |
+| ff | typical | 0 | 3.27 | 4 | 1.139 | 18.3 | 72.5 | 116.6 |
+| sf | typical | 0 | 3.3 | 5 | 1.137 | 17.5 | 72.8 | 115.8 |
+| sf | typical | 70 | 3.3 | 5 | 1.149 | 16.9 | 72.5 | 102.5 |
+| fs | typical | 0 | 3.3 | 6 | 1.327 | 19.0 | 75.4 | 116.9 |
+| fs | typical | 70 | 3.3 | 6 | 1.261 | 18.0 | 74.6 | 107.5 |
+| tt | high | 27 | 3.3 | 5 | 1.132 | 16.6 | 78.1 | 115.4 |
+| tt | low | 27 | 3.3 | 8 | 1.140 | 23.6 | 68.6 | 111.1 |
 
 ## Settle, idd, startup and function
 
 | Process | Passives | Temp (°C) | VDD (V) | Settling (ns) | Supply current (µA) | Start-up, 1 µs ramp (µs) | Tracking error (mV) |
 |---|---|---|---|---|---|---|---|
-| ss | low | 27 | 3.3 | 49.7 | 340.1 | 2.54 | 0.390 |
-| ff | high | 27 | 3.3 | 104.2 | 177.8 | 3.04 | 0.229 |
-| ff | typical | 70 | 3.27 | 81.2 | 232.2 | 2.68 | 0.539 |
-| ss | typical | 70 | 3.3 | 65.0 | 315.5 | 2.88 | 0.427 |
-| ff | typical | 0 | 3.27 | 80.6 | 191.5 | 2.70 | 0.225 |
-| sf | typical | 0 | 3.3 | 73.4 | 203.3 | 3.06 | 0.265 |
-| sf | typical | 70 | 3.3 | 70.6 | 249.3 | 3.00 | 0.645 |
-| fs | typical | 0 | 3.3 | 66.9 | 233.9 | 2.52 | 0.143 |
-| fs | typical | 70 | 3.3 | 66.9 | 280.5 | 2.53 | 0.359 |
-| tt | high | 27 | 3.3 | 86.1 | 201.9 | 3.15 | 0.195 |
-| tt | low | 27 | 3.3 | 53.4 | 285.2 | 2.41 | 0.430 |
+| ss | low | 27 | 3.3 | 68.0 | 425.5 | 2.65 | 0.073 |
+| ff | high | 27 | 3.3 | 113.7 | 228.4 | 3.42 | 0.035 |
+| ff | typical | 70 | 3.27 | 99.3 | 299.6 | 2.90 | 0.074 |
+| ss | typical | 70 | 3.3 | 80.9 | 396.2 | 3.09 | 0.097 |
+| ff | typical | 0 | 3.27 | 100.7 | 245.7 | 2.95 | 0.032 |
+| sf | typical | 0 | 3.3 | 96.2 | 258.7 | 3.27 | 0.037 |
+| sf | typical | 70 | 3.3 | 93.3 | 320.1 | 3.19 | 0.104 |
+| fs | typical | 0 | 3.3 | 93.5 | 313.4 | 2.83 | 0.036 |
+| fs | typical | 70 | 3.3 | 94.6 | 374.8 | 2.80 | 0.075 |
+| tt | high | 27 | 3.3 | 103.3 | 263.9 | 3.53 | 0.038 |
+| tt | low | 27 | 3.3 | 78.0 | 373.2 | 2.54 | 0.063 |
 
 Every crossing meets every row that its bench prints: the held gm ratio of 2.0, 8 MHz, 55°, 65 dB, 300 ns,
-500 µA, 10 µs and 3 mV. The chosen codes run from 2 to 11, so the trim keeps codes in hand on both sides. The
-lowest bandwidth and the slowest settling come with ff and high passives, where the beta multiplier's
+500 µA, 10 µs and 3 mV. The chosen codes run from 3 to 13, at least two codes from either end of the range.
+The lowest bandwidth and the slowest settling come with ff and high passives, where the beta multiplier's
 current falls with its resistor and Cc is at its largest. The supply current is highest at ss with low
-passives, for the same reason turned round.
+passives, for the same reason turned round. The largest held gm ratio, 1.327, is at fs and 0 °C.
 
-Before the changes of this record (Cc, the bias resistor and the bias bypass), the same five benches ran at
-every crossing at commit 83de920, on the schematic with wire loads. Every figure met its row there too, with
-a held gm ratio of at most 1.653 (ff, 70 °C, 3.27 V), settling within 126 ns, at most 358 µA, start-up
-within 1.49 µs and tracking within 0.58 mV.
+The same five benches ran at every crossing twice before: at commit 83de920 on the schematic with wire loads,
+and at commit e403169 with the first drawing of the input stage, before its summing stage was degenerated and
+its tails reworked. Every figure met its row both times, with a held gm ratio of at most 1.653 and 1.323,
+settling within 126 ns and 104 ns, at most 358 µA and 340 µA, start-up within 1.49 µs and 3.15 µs and tracking
+within 0.58 mV and 0.65 mV. The chosen codes then ran from 2 to 11.
 
 ## Held gm ratio under mismatch
 

@@ -2,11 +2,11 @@
 
 # Crossover sweep
 
-The input stage hands the signal from the P pair to the N pair as the input rises, and the trim code sets where the N pair takes over. This sweep shows where each pair's edges fall for every code, how flat the total gm stays from 0 V to VDD, and how far the crossover moves with process, passives and temperature. At tt and 27 °C the flattest code is 5 (k = 6), with a gm ratio of 1.285. All figures come from the input stage extracted from its layout (`signoff extract`), on the schematic of the bias, simulated in ngspice by sweeps/crossover.py.
+The input stage hands the signal from the P pair to the N pair as the input rises, and the trim code sets where the N pair takes over. This sweep shows where each pair's edges fall for every code, how flat the total gm stays from 0 V to VDD, and how far the crossover moves with process, passives and temperature. At tt and 27 °C the flattest code is 6 (k = 7), with a gm ratio of 1.145. All figures come from the input stage extracted from its layout (`signoff extract`), on the schematic of the bias, simulated in ngspice by sweeps/crossover.py.
 
 ## Testbench
 
-The extracted rutlev_input runs on the real rutlev_bias at VDD = 3.3 V. ND1 and ND2 are held at VDD − 0.4 V and PD1 and PD2 at 0.35 V by ideal sources, which are the summing stage's DC levels. The input common mode is swept from 0 V to VDD in 25 mV steps, once with the differential input at +1 mV and once at −1 mV. The N pair's gm is the change of I(ND1) − I(ND2) and the P pair's that of I(PD2) − I(PD1), and the total is their sum because both drive the folded cascode with one sign. The gm ratio is the total's maximum over its minimum.
+The extracted rutlev_input runs on the real rutlev_bias at VDD = 3.3 V. ND1 and ND2 are held at VDD − 0.7 V and PD1 and PD2 at 0.5 V by ideal sources, which are the summing stage's DC levels. The input common mode is swept from 0 V to VDD in 25 mV steps, once with the differential input at +1 mV and once at −1 mV. The N pair's gm is the change of I(ND1) − I(ND2) and the P pair's that of I(PD2) − I(PD1), and the total is their sum because both drive the folded cascode with one sign. The gm ratio is the total's maximum over its minimum.
 
 The edges are taken at 10 % and 90 % of each pair's flat gm. The P pair's flat gm is its mean over the lowest third of inputs and the N pair's over the top sixth. P_full and P_zero are where the P pair's gm falls through 90 % and 10 %, and N_zero and N_full where the N pair's rises through 10 % and 90 %. When the N pair's gm still varies by more than 20 % over the top sixth, the pair does not reach full current below VDD. Its edges are then taken against the P pair's flat gm, because both pairs are sized for one gm, and an edge not reached reads "above VDD". A dead zone is counted where the total gm falls below half the mean of the two flat values. Every case runs all 16 codes, with k = 1 + code diode units on.
 
@@ -18,80 +18,95 @@ The edges are taken at 10 % and 90 % of each pair's flat gm. The P pair's flat g
 
 | Case | Temp (°C) | Code | P_full (V) | P_zero (V) | N_zero (V) | N_full (V) | gm ratio |
 |---|---|---|---|---|---|---|---|
-| ss | 0 | 0 (k = 1) | 1.927 | 2.245 | above VDD | above VDD | above 1000 |
-| ss | 0 | 3 (k = 4) | 1.927 | 2.245 | 2.328 | 2.802 | 10.749 |
-| ss | 0 | 9 (k = 10) (best) | 1.927 | 2.245 | 1.926 | 2.512 | 1.276 |
-| ss | 0 | 15 (k = 16) | 1.927 | 2.245 | 1.781 | 2.431 | 1.496 |
-| ss | 27 | 0 (k = 1) | 1.951 | 2.293 | above VDD | above VDD | above 1000 |
-| ss | 27 | 3 (k = 4) | 1.951 | 2.293 | 2.400 | 2.963 | 11.985 |
-| ss | 27 | 9 (k = 10) (best) | 1.951 | 2.293 | 1.947 | 2.533 | 1.257 |
-| ss | 27 | 15 (k = 16) | 1.951 | 2.293 | 1.785 | 2.423 | 1.494 |
-| ss | 70 | 0 (k = 1) | 1.986 | 2.370 | above VDD | above VDD | above 1000 |
-| ss | 70 | 3 (k = 4) | 1.986 | 2.370 | 2.514 | 3.193 | 14.157 |
-| ss | 70 | 9 (k = 10) (best) | 1.986 | 2.370 | 1.982 | 2.588 | 1.267 |
-| ss | 70 | 15 (k = 16) | 1.986 | 2.370 | 1.793 | 2.435 | 1.494 |
+| ss | 0 | 0 (k = 1) | 1.766 | 2.219 | above VDD | above VDD | above 1000 |
+| ss | 0 | 3 (k = 4) | 1.766 | 2.219 | 2.313 | 2.739 | 12.964 |
+| ss | 0 | 11 (k = 12) (best) | 1.766 | 2.219 | 1.796 | 2.310 | 1.239 |
+| ss | 0 | 15 (k = 16) | 1.766 | 2.219 | 1.701 | 2.210 | 1.406 |
+| ss | 27 | 0 (k = 1) | 1.765 | 2.262 | above VDD | above VDD | above 1000 |
+| ss | 27 | 3 (k = 4) | 1.765 | 2.262 | 2.373 | 2.870 | 13.245 |
+| ss | 27 | 11 (k = 12) (best) | 1.765 | 2.262 | 1.797 | 2.350 | 1.203 |
+| ss | 27 | 15 (k = 16) | 1.765 | 2.262 | 1.691 | 2.236 | 1.381 |
+| ss | 70 | 0 (k = 1) | 1.762 | 2.331 | above VDD | above VDD | above 1000 |
+| ss | 70 | 3 (k = 4) | 1.762 | 2.331 | 2.468 | 3.099 | 13.203 |
+| ss | 70 | 11 (k = 12) (best) | 1.762 | 2.331 | 1.800 | 2.421 | 1.171 |
+| ss | 70 | 15 (k = 16) | 1.762 | 2.331 | 1.678 | 2.286 | 1.341 |
 
 ### Typical process
 
 | Case | Temp (°C) | Code | P_full (V) | P_zero (V) | N_zero (V) | N_full (V) | gm ratio |
 |---|---|---|---|---|---|---|---|
-| tt | 0 | 0 (k = 1) | 1.992 | 2.294 | 3.174 | above VDD | above 1000 |
-| tt | 0 | 3 (k = 4) | 1.992 | 2.294 | 2.135 | 2.649 | 2.011 |
-| tt | 0 | 5 (k = 6) (best) | 1.992 | 2.294 | 1.946 | 2.479 | 1.290 |
-| tt | 0 | 15 (k = 16) | 1.992 | 2.294 | 1.624 | 2.202 | 1.753 |
-| tt | 27 | 0 (k = 1) | 2.017 | 2.343 | above VDD | above VDD | above 1000 |
-| tt | 27 | 3 (k = 4) | 2.017 | 2.343 | 2.192 | 2.723 | 2.190 |
-| tt | 27 | 5 (k = 6) (best) | 2.017 | 2.343 | 1.981 | 2.533 | 1.285 |
-| tt | 27 | 15 (k = 16) | 2.017 | 2.343 | 1.620 | 2.201 | 1.755 |
-| tt | 70 | 0 (k = 1) | 2.056 | 2.420 | above VDD | above VDD | above 1000 |
-| tt | 70 | 3 (k = 4) | 2.056 | 2.420 | 2.290 | 2.956 | 2.543 |
-| tt | 70 | 5 (k = 6) (best) | 2.056 | 2.420 | 2.037 | 2.628 | 1.298 |
-| tt | 70 | 15 (k = 16) | 2.056 | 2.420 | 1.615 | 2.219 | 1.758 |
+| tt | 0 | 0 (k = 1) | 1.839 | 2.265 | above VDD | above VDD | above 1000 |
+| tt | 0 | 3 (k = 4) | 1.839 | 2.265 | 2.161 | 2.662 | 2.752 |
+| tt | 0 | 6 (k = 7) (best) | 1.839 | 2.265 | 1.882 | 2.387 | 1.163 |
+| tt | 0 | 15 (k = 16) | 1.839 | 2.265 | 1.593 | 2.101 | 1.659 |
+| tt | 27 | 0 (k = 1) | 1.842 | 2.309 | above VDD | above VDD | above 1000 |
+| tt | 27 | 3 (k = 4) | 1.842 | 2.309 | 2.203 | 2.736 | 2.816 |
+| tt | 27 | 6 (k = 7) (best) | 1.842 | 2.309 | 1.896 | 2.434 | 1.145 |
+| tt | 27 | 15 (k = 16) | 1.842 | 2.309 | 1.576 | 2.105 | 1.636 |
+| tt | 70 | 0 (k = 1) | 1.845 | 2.378 | above VDD | above VDD | above 1000 |
+| tt | 70 | 3 (k = 4) | 1.845 | 2.378 | 2.270 | 2.894 | 2.892 |
+| tt | 70 | 6 (k = 7) (best) | 1.845 | 2.378 | 1.916 | 2.518 | 1.145 |
+| tt | 70 | 15 (k = 16) | 1.845 | 2.378 | 1.549 | 2.123 | 1.597 |
 
 ### Fast process
 
 | Case | Temp (°C) | Code | P_full (V) | P_zero (V) | N_zero (V) | N_full (V) | gm ratio |
 |---|---|---|---|---|---|---|---|
-| ff | 0 | 0 (k = 1) | 2.051 | 2.343 | 2.926 | above VDD | above 1000 |
-| ff | 0 | 3 (k = 4) (best) | 2.051 | 2.343 | 1.974 | 2.515 | 1.371 |
-| ff | 0 | 15 (k = 16) | 2.051 | 2.343 | 1.508 | 2.168 | 1.884 |
-| ff | 27 | 0 (k = 1) | 2.077 | 2.393 | 3.088 | above VDD | above 1000 |
-| ff | 27 | 3 (k = 4) (best) | 2.077 | 2.393 | 2.019 | 2.572 | 1.345 |
-| ff | 27 | 15 (k = 16) | 2.077 | 2.393 | 1.498 | 2.137 | 1.889 |
-| ff | 70 | 0 (k = 1) | 2.119 | 2.471 | above VDD | above VDD | above 1000 |
-| ff | 70 | 3 (k = 4) (best) | 2.119 | 2.471 | 2.094 | 2.674 | 1.345 |
-| ff | 70 | 15 (k = 16) | 2.119 | 2.471 | 1.483 | 2.117 | 1.899 |
+| ff | 0 | 0 (k = 1) | 1.913 | 2.313 | 3.027 | above VDD | above 1000 |
+| ff | 0 | 3 (k = 4) | 1.913 | 2.313 | 1.994 | 2.503 | 1.262 |
+| ff | 0 | 4 (k = 5) (best) | 1.913 | 2.313 | 1.884 | 2.394 | 1.200 |
+| ff | 0 | 15 (k = 16) | 1.913 | 2.313 | 1.481 | 2.006 | 1.883 |
+| ff | 27 | 0 (k = 1) | 1.919 | 2.358 | 3.167 | above VDD | above 1000 |
+| ff | 27 | 3 (k = 4) | 1.919 | 2.358 | 2.023 | 2.569 | 1.304 |
+| ff | 27 | 4 (k = 5) (best) | 1.919 | 2.358 | 1.903 | 2.446 | 1.153 |
+| ff | 27 | 15 (k = 16) | 1.919 | 2.358 | 1.457 | 1.992 | 1.865 |
+| ff | 70 | 0 (k = 1) | 1.927 | 2.427 | above VDD | above VDD | above 1000 |
+| ff | 70 | 3 (k = 4) | 1.927 | 2.427 | 2.068 | 2.678 | 1.367 |
+| ff | 70 | 4 (k = 5) (best) | 1.927 | 2.427 | 1.931 | 2.539 | 1.142 |
+| ff | 70 | 15 (k = 16) | 1.927 | 2.427 | 1.420 | 1.990 | 1.830 |
 
 ### Passive corners
 
 | Case | Temp (°C) | Code | P_full (V) | P_zero (V) | N_zero (V) | N_full (V) | gm ratio |
 |---|---|---|---|---|---|---|---|
-| tt with res and cap high | 27 | 0 (k = 1) | 2.033 | 2.348 | 3.164 | above VDD | above 1000 |
-| tt with res and cap high | 27 | 3 (k = 4) | 2.033 | 2.348 | 2.090 | 2.632 | 1.509 |
-| tt with res and cap high | 27 | 4 (k = 5) (best) | 2.033 | 2.348 | 1.978 | 2.530 | 1.308 |
-| tt with res and cap high | 27 | 15 (k = 16) | 2.033 | 2.348 | 1.564 | 2.166 | 1.814 |
-| tt with res and cap low | 27 | 0 (k = 1) | 1.997 | 2.337 | above VDD | above VDD | above 1000 |
-| tt with res and cap low | 27 | 3 (k = 4) | 1.997 | 2.337 | 2.322 | 2.900 | 4.536 |
-| tt with res and cap low | 27 | 7 (k = 8) (best) | 1.997 | 2.337 | 1.950 | 2.506 | 1.288 |
-| tt with res and cap low | 27 | 15 (k = 16) | 1.997 | 2.337 | 1.690 | 2.259 | 1.646 |
+| tt with res and cap high | 27 | 0 (k = 1) | 1.872 | 2.315 | 3.251 | above VDD | above 1000 |
+| tt with res and cap high | 27 | 3 (k = 4) | 1.872 | 2.315 | 2.092 | 2.633 | 1.742 |
+| tt with res and cap high | 27 | 5 (k = 6) (best) | 1.872 | 2.315 | 1.879 | 2.417 | 1.130 |
+| tt with res and cap high | 27 | 15 (k = 16) | 1.872 | 2.315 | 1.517 | 2.044 | 1.772 |
+| tt with res and cap low | 27 | 0 (k = 1) | 1.805 | 2.303 | above VDD | above VDD | above 1000 |
+| tt with res and cap low | 27 | 3 (k = 4) | 1.805 | 2.303 | 2.340 | 2.884 | 6.769 |
+| tt with res and cap low | 27 | 8 (k = 9) (best) | 1.805 | 2.303 | 1.878 | 2.419 | 1.142 |
+| tt with res and cap low | 27 | 15 (k = 16) | 1.805 | 2.303 | 1.649 | 2.182 | 1.461 |
 
 ## Best code per case
 
-The tt-held columns keep tt's best code at 27 °C, 5 (k = 6), in every case. The own-held columns keep the best code at 27 °C of the same process and passives, which is what a part trimmed at 27 °C does across temperature. The lowest total gm is given as a fraction of the flat value.
+The tt-held columns keep tt's best code at 27 °C, 6 (k = 7), in every case. The own-held columns keep the best code at 27 °C of the same process and passives, which is what a part trimmed at 27 °C does across temperature. The lowest total gm is given as a fraction of the flat value.
 
 | Case | Temp (°C) | Best code | gm ratio | tt-held gm ratio | tt-held lowest gm | Own code | Own-held gm ratio | Own-held lowest gm |
 |---|---|---|---|---|---|---|---|---|
-| ss | 0 | 9 (k = 10) | 1.276 | 2.420 | 0.43 | 9 | 1.276 | 0.82 |
-| ss | 27 | 9 (k = 10) | 1.257 | 2.477 | 0.42 | 9 | 1.257 | 0.82 |
-| ss | 70 | 9 (k = 10) | 1.267 | 2.622 | 0.40 | 9 | 1.267 | 0.82 |
-| tt | 0 | 5 (k = 6) | 1.290 | 1.290 | 0.86 | 5 | 1.290 | 0.86 |
-| tt | 27 | 5 (k = 6) | 1.285 | 1.285 | 0.84 | 5 | 1.285 | 0.84 |
-| tt | 70 | 5 (k = 6) | 1.298 | 1.298 | 0.80 | 5 | 1.298 | 0.80 |
-| ff | 0 | 3 (k = 4) | 1.371 | 1.645 | 0.93 | 3 | 1.371 | 0.86 |
-| ff | 27 | 3 (k = 4) | 1.345 | 1.606 | 0.93 | 3 | 1.345 | 0.84 |
-| ff | 70 | 3 (k = 4) | 1.345 | 1.554 | 0.94 | 3 | 1.345 | 0.79 |
-| tt with res and cap high | 27 | 4 (k = 5) | 1.308 | 1.403 | 0.92 | 4 | 1.308 | 0.85 |
-| tt with res and cap low | 27 | 7 (k = 8) | 1.288 | 1.544 | 0.66 | 7 | 1.288 | 0.86 |
+| ss | 0 | 11 (k = 12) | 1.239 | 1.912 | 0.57 | 11 | 1.239 | 0.89 |
+| ss | 27 | 11 (k = 12) | 1.203 | 1.863 | 0.58 | 11 | 1.203 | 0.90 |
+| ss | 70 | 11 (k = 12) | 1.171 | 1.806 | 0.59 | 11 | 1.171 | 0.92 |
+| tt | 0 | 6 (k = 7) | 1.163 | 1.163 | 0.91 | 6 | 1.163 | 0.91 |
+| tt | 27 | 6 (k = 7) | 1.145 | 1.145 | 0.91 | 6 | 1.145 | 0.91 |
+| tt | 70 | 6 (k = 7) | 1.145 | 1.145 | 0.90 | 6 | 1.145 | 0.90 |
+| ff | 0 | 4 (k = 5) | 1.200 | 1.511 | 0.94 | 4 | 1.200 | 0.94 |
+| ff | 27 | 4 (k = 5) | 1.153 | 1.468 | 0.95 | 4 | 1.153 | 0.95 |
+| ff | 70 | 4 (k = 5) | 1.142 | 1.402 | 0.97 | 4 | 1.142 | 0.93 |
+| tt with res and cap high | 27 | 5 (k = 6) | 1.130 | 1.271 | 0.95 | 5 | 1.130 | 0.94 |
+| tt with res and cap low | 27 | 8 (k = 9) | 1.142 | 1.389 | 0.74 | 8 | 1.142 | 0.91 |
+
+## Width of the N transition
+
+Between N_zero and N_full the input rises by the N pair's own Vgs step (weak to strong inversion, with its body effect), plus the rise of S, which is the diode's Vgs step (its current grows from I_k to I_k + I_tail) plus the rise of T, the tail's drain. T rises because the tail sits in triode until the N pair is nearly on, so the N pair's current there is the tail's triode current less I_k. The table splits the width into these three steps at 27 °C with each process's own best code, beside the width of the P pair's transition (P_zero − P_full).
+
+| Case | Code | N width (mV) | Pair Vgs step (mV) | Diode Vgs step (mV) | Tail rise (mV) | P width (mV) |
+|---|---|---|---|---|---|---|
+| ss | 11 (k = 12) | 553 | 284 | 159 | 110 | 497 |
+| tt | 6 (k = 7) | 539 | 261 | 166 | 112 | 468 |
+| ff | 4 (k = 5) | 543 | 254 | 178 | 112 | 439 |
+| tt with res and cap high | 5 (k = 6) | 538 | 255 | 170 | 113 | 444 |
+| tt with res and cap low | 8 (k = 9) | 541 | 270 | 157 | 113 | 498 |
 
 ## Temperature drift
 
@@ -99,19 +114,20 @@ Drift is the change of each edge from 0 °C to 70 °C over 70 K, in mV/K, with t
 
 | Process | Code | P_full (mV/K) | P_zero (mV/K) | N_zero (mV/K) | N_full (mV/K) | N_zero − P_full (mV/K) |
 |---|---|---|---|---|---|---|
-| ss | 0 (k = 1) | +0.84 | +1.79 | n/a | n/a | n/a |
-| ss | 3 (k = 4) | +0.84 | +1.79 | +2.66 | +5.58 | +1.82 |
-| ss | 5 (k = 6) (tt's) | +0.84 | +1.79 | +1.65 | +2.01 | +0.82 |
-| ss | 9 (k = 10) (own) | +0.84 | +1.79 | +0.80 | +1.08 | -0.03 |
-| ss | 15 (k = 16) | +0.84 | +1.79 | +0.18 | +0.07 | -0.66 |
-| tt | 0 (k = 1) | +0.93 | +1.81 | n/a | n/a | n/a |
-| tt | 3 (k = 4) | +0.93 | +1.81 | +2.21 | +4.38 | +1.29 |
-| tt | 5 (k = 6) (tt's and own) | +0.93 | +1.81 | +1.31 | +2.12 | +0.38 |
-| tt | 15 (k = 16) | +0.93 | +1.81 | -0.13 | +0.25 | -1.06 |
-| ff | 0 (k = 1) | +0.97 | +1.82 | n/a | n/a | n/a |
-| ff | 3 (k = 4) (own) | +0.97 | +1.82 | +1.71 | +2.28 | +0.74 |
-| ff | 5 (k = 6) (tt's) | +0.97 | +1.82 | +0.95 | +1.34 | -0.02 |
-| ff | 15 (k = 16) | +0.97 | +1.82 | -0.35 | -0.72 | -1.33 |
+| ss | 0 (k = 1) | -0.06 | +1.60 | n/a | n/a | n/a |
+| ss | 3 (k = 4) | -0.06 | +1.60 | +2.21 | +5.15 | +2.27 |
+| ss | 6 (k = 7) (tt's) | -0.06 | +1.60 | +0.91 | +2.45 | +0.97 |
+| ss | 11 (k = 12) (own) | -0.06 | +1.60 | +0.05 | +1.59 | +0.11 |
+| ss | 15 (k = 16) | -0.06 | +1.60 | -0.33 | +1.09 | -0.27 |
+| tt | 0 (k = 1) | +0.08 | +1.62 | n/a | n/a | n/a |
+| tt | 3 (k = 4) | +0.08 | +1.62 | +1.56 | +3.32 | +1.48 |
+| tt | 6 (k = 7) (tt's and own) | +0.08 | +1.62 | +0.48 | +1.87 | +0.40 |
+| tt | 15 (k = 16) | +0.08 | +1.62 | -0.63 | +0.32 | -0.71 |
+| ff | 0 (k = 1) | +0.20 | +1.62 | n/a | n/a | n/a |
+| ff | 3 (k = 4) | +0.20 | +1.62 | +1.07 | +2.51 | +0.87 |
+| ff | 4 (k = 5) (own) | +0.20 | +1.62 | +0.66 | +2.07 | +0.47 |
+| ff | 6 (k = 7) (tt's) | +0.20 | +1.62 | +0.13 | +1.33 | -0.07 |
+| ff | 15 (k = 16) | +0.20 | +1.62 | -0.87 | -0.22 | -1.06 |
 
 ## Trim range
 
@@ -119,22 +135,21 @@ The table gives N_zero at 27 °C for codes around tt's best code and at both end
 
 | Code | N_zero ss (V) | N_zero tt (V) | N_zero ff (V) |
 |---|---|---|---|
-| 0 (k = 1) | above VDD | above VDD | 3.088 |
-| 2 (k = 3) | 2.589 | 2.374 | 2.182 |
-| 5 (k = 6) (tt best) | 2.173 | 1.981 | 1.826 |
-| 8 (k = 9) | 1.989 | 1.808 | 1.668 |
-| 15 (k = 16) | 1.785 | 1.620 | 1.498 |
+| 0 (k = 1) | above VDD | above VDD | 3.167 |
+| 3 (k = 4) | 2.373 | 2.203 | 2.023 |
+| 6 (k = 7) (tt best) | 2.043 | 1.896 | 1.744 |
+| 9 (k = 10) | 1.873 | 1.740 | 1.604 |
+| 15 (k = 16) | 1.691 | 1.576 | 1.457 |
 
 ## Findings
 
 - Every case has a code with a gm ratio of 1.5 or less.
 - The best code lies inside the range in every case.
 - At tt and 27 °C, codes 0, 1, 2 and 3 open a dead zone, so the trim must never settle there.
-- With tt's code held, ss at 0 °C has a dead zone. The total gm falls to 0.43 of its flat value.
-- With tt's code held, ff at 70 °C has no dead zone. The total gm falls no lower than 0.94 of its flat value.
-- With tt's code held, ss at 27 °C and ss at 70 °C also have a dead zone.
-- With tt's code held, the gm ratio exceeds the specification's 2.0 at ss at 0 °C (2.420), ss at 27 °C (2.477) and ss at 70 °C (2.622).
+- With tt's code held, ss at 0 °C has no dead zone. The total gm falls no lower than 0.57 of its flat value.
+- With tt's code held, ff at 70 °C has no dead zone. The total gm falls no lower than 0.97 of its flat value.
+- With tt's code held, the gm ratio stays within the specification's 2.0 in every case.
 - With each case's own 27 °C code held, the gm ratio stays within the specification's 2.0 in every case.
 - With each case's own 27 °C code held, no case has a dead zone.
-- With tt's code held, N_zero − P_full drifts by more than ±0.7 mV/K at ss (+0.82 mV/K).
-- With each process's own 27 °C code held, N_zero − P_full drifts ss (-0.03 mV/K with code 9), tt (+0.38 mV/K with code 5) and ff (+0.74 mV/K with code 3).
+- With tt's code held, N_zero − P_full drifts by more than ±0.7 mV/K at ss (+0.97 mV/K).
+- With each process's own 27 °C code held, N_zero − P_full drifts ss (+0.11 mV/K with code 11), tt (+0.40 mV/K with code 6) and ff (+0.47 mV/K with code 4).

@@ -46,9 +46,10 @@ VDD - VCP) and VBN and VCN from ground.
 ## Planted start-up fault does not hold the bias dead everywhere
 
 With the injector's gate tied off, the K = 4 core still pulls itself up through weak inversion and the
-coupling of the supply ramp at some corners. The startup row still fails with the fault (29.9 us at tt with a
-1 us ramp, 1000 at slow_cold), so the fault is caught. The core was not made harder to start to make the
-fault read 1000 everywhere.
+coupling of the supply ramp at some corners. The startup row still fails with the fault at every point, so the
+fault is caught. In the sign-off run of commit e0797c6 ten of the twelve points read 1000 (a dead bias), while
+fast_hot and ff_hot_low_supply with the 1 ms ramp came up late, at 25 us and 68 us. The core was not made harder
+to start to make the fault read 1000 everywhere.
 
 ## Openloop operating points failed on a mismatch sample
 
@@ -85,7 +86,7 @@ as the sign-off tool writes them.
 ## Held crossover drifted twice the budget
 
 With the code trimmed at 27 °C and held, N_zero − P_full drifted +1.49 mV/K at tt, +1.83 at ss and +1.15 at
-ff (crossover sweep, schematic, tt's code 5), against the 0.7 mV/K of the Rutlev architecture (Crossover).
+ff (crossover sweep, schematic, tt's code 5), against our budget of 0.7 mV/K, which lets a held code's crossover move by at most 49 mV over 0 °C to 70 °C.
 At ff, 70 °C and 3.27 V, 24 mismatch samples gave held gm ratios up to 2.06. Almost all of the native diode's
 shift is overdrive, and the beta multiplier made every overdrive rise about 0.5 %/K, because its high_po
 resistor has a temperature coefficient of only +0.05 %/K. So N_zero rose about 2.3 mV/K while P_full, lowered
@@ -100,11 +101,15 @@ and 50 mismatch samples there (`make mismatch-held`, schematic with wire loads, 
 of 1.893, with none above 2.0. On the final circuit, with the input stage extracted, the drift with each
 process's own code held is −0.03 mV/K at ss, +0.38 at tt and +0.74 at ff (crossover record). The ff figure is
 just outside the budget. The held gm ratio and its mismatch samples stay well inside the specification's 2.0
-(crossings record), so we did not make a second attempt.
+(crossings record), so we did not make a second attempt. After the P tail was degenerated and the N tail given
+its own low overdrive (the flatness work below), the drift with each process's own code held is +0.11 mV/K at
+ss (code 11), +0.40 at tt (code 6) and +0.47 at ff (code 4), all within the budget (`make crossover` at commit
+2d77e6d, input stage extracted).
 
 ## Offset sigma twice the stretch row
 
-Offset sigma was 6.5 mV at tt against the 3 mV stretch row. The kit's mismatch is on threshold alone
+Offset sigma was 6.87 mV at 0.5 V and 6.54 mV at VDD − 0.5 V at tt (sign-off run of commit 2b513c6) against
+the 3 mV stretch rows. The kit's mismatch is on threshold alone
 (12 mV um for the 5 V PMOS, 8.2 mV um for the 5 V NMOS), so each matched pair adds its threshold sigma times
 its gm over the input pair's gm. At 0.5 V input the P pair gave 4.24 mV, the summing stage's top sources
 (W 40, L 2) 2.85 mV and its mirror (W 12, L 2) 3.50 mV, 6.2 mV in all. At VDD − 0.5 V the N pair gave 4.55 mV,
@@ -149,8 +154,8 @@ PCASCODE also feeds the two legs.
 Phase margin was 81° to 86° at every corner, while ff with high passives had only 9.96 MHz of UGB. Cc went from
 22 x 22 um (0.98 pF) to 19 x 19 um (0.73 pF). With Rz left at 3.3 kohm, phase margin fell to 70.5° at
 fast_hot. Raising Rz to about 4.3 kohm (L 12 um) moved the zero back under the second pole and gave 74.4°. On
-the final circuit the lowest UGB is 13.4 MHz (ff with high passives) and the lowest phase margin 74.8°
-(fast_hot), both with the input stage extracted.
+that circuit the lowest UGB was 13.4 MHz (ff with high passives) and the lowest phase margin 75.0°
+(fast_hot), both with the input stage extracted (sign-off run of commit 2b513c6).
 
 ## Layout: rules that Magic holds and the first floorplan missed
 
@@ -204,7 +209,7 @@ With the input at 0 V the P pair carries the signal into PD1 and PD2, which sat 
 about 0.31 V. The mirror's margin vds − vdsat was −12 mV at fast_hot, 19 mV at ff_hot_low_supply and 51 mV at
 tt (`make headroom` on commit 264a6e7, input stage extracted). O1 sits one driver Vgs above ground (0.87 V at
 fast_hot), so the mirror, its degeneration and the cascode must all fit under it. The mirror now has four times
-its old W/L at the same gate area (W 24, L 1 in place of W 12, L 2), so its Vdsat falls to about 0.14 V, and
+its old W/L on twice its gate area (W 34, L 1.4 in place of W 12, L 2), so its Vdsat falls to about 0.14 V, and
 the cascodes are twice as wide. Two more segments in the VCN leg's resistor string lift the mirror drains to
 about 0.52 V, which leaves room for 0.19 V of degeneration. A first try at the old W/L (17/1.4) left the
 cascode above the mirror 0.05 V short of its bound at fast_hot.
@@ -278,12 +283,15 @@ The pairs now have six times their first gate area at the same W/L. The mirror a
 area and are degenerated by about 0.2 V with res_high_po, W 2.85 um, so that each resistor's own mismatch
 (2.06 % over the root of its area in um²) stays near 0.2 %. With narrower resistors (W 1.41 um) the resistors
 alone added 1.3 mV at 0.5 V through the mirror. A mirror of twice the area (W 34, L 1.4) lowered its share
-from 2.5 mV to 1.8 mV, but its gate capacitance moved the trim to code 5 at tt (ratio 1.246) and the lowest UGB
-to 11.5 MHz at ff with high passives, so it was dropped. A 1 pF MIM across each mirror resistor, meant to keep
+from 2.5 mV to 1.8 mV. In scratch runs of an earlier state of the circuit, with the trim levels then at 1.9, 2.1
+and 2.3 V, its gate capacitance moved the trim to code 5 at tt (ratio 1.246) and the lowest UGB to 11.5 MHz at
+ff with high passives. The circuit keeps this mirror all the same, because its W/L is what lets it fit under
+O1 (the note on the mirror's saturation above), and with the final trim levels the sign-off run gives code 6 at tt, a gm ratio of
+1.144 and a lowest UGB of 15.26 MHz (commit e0797c6, input stage extracted). A 1 pF MIM across each mirror resistor, meant to keep
 the mirror's pole while it was larger, put a doublet at 28 MHz into the mirror's path, which the model's single fold pole
 cannot follow. It raised the model bench's largest UGB error at tt from 10.7 % to 13.1 % (both before the
-output stage's fix), so it was dropped too. The sources' L went from 2 to 4 um at the same W, which halves their
-threshold mismatch without adding drain capacitance on ND1 and ND2.
+output stage's fix), so it was dropped too. The sources' L went from 2 to 4 um at the same W, which doubles their gate
+area, so their threshold sigma falls to 0.71 of its old value without adding drain capacitance on ND1 and ND2.
 
 The shares after the change are in the offset record. On the design schematic the sign-off tool's own 50
 samples gave 2.46 mV at 0.5 V and 2.49 mV at VDD − 0.5 V (commit 733b302).
