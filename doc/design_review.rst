@@ -12,7 +12,7 @@ added cases B1 to B7; their figures come from the model bench in the sign-off ru
 from ``make datasheet`` at commit 6307bce, with rutlev_input extracted. A review of the plan for better offset
 and flatness added cases E1 to E3. Their fixes degenerate the summing stage, give the P tail, the N tail and
 the output load their own gate references and move the trim levels, which changes the ports of rutlev_sum
-and rutlev_out, so their figures come from the sign-off run of commit e0797c6 (input stage extracted) unless a
+and rutlev_out, so their figures come from the sign-off run of commit e2c4493 (input stage extracted) unless a
 row names another run.
 
 .. list-table::
@@ -50,7 +50,7 @@ row names another run.
      - UGB budget covered only the flats, so a 25 % dip at slow_cold fell below 8 MHz.
      - Serious
      - Output stage gm of 1.3 mS. The lowest UGB at tt is 19.4 MHz and over the six corners 15.3 MHz (ff with
-       high passives), in the sign-off run of commit e0797c6 (extracted input stage).
+       high passives), in the sign-off run of commit e2c4493 (extracted input stage).
      - unity_gain_bandwidth and phase_margin at every corner.
    * - R5
      - Trim range lopsided, so passive crossings ran out of codes.
@@ -67,7 +67,7 @@ row names another run.
      - Start-up figure read 0 for a dead bias whose final value is near 0 V.
      - Serious
      - The figure is 1000 when VBN or VDD - VBP is low at the end, and max(0, t) over the four lines.
-     - startup row, and the planted start-up fault. In the sign-off run of commit e0797c6 it fails the row at
+     - startup row, and the planted start-up fault. In the sign-off run of commit e2c4493 it fails the row at
        all twelve points (six corners, both ramps): ten read 1000 (a dead bias), and fast_hot and
        ff_hot_low_supply with the 1 ms ramp read 25 us and 68 us.
    * - R8

@@ -46,8 +46,8 @@ JOBS = 2
 LEVEL_NAMES = ("low", "high")
 KIT_PREFIX = "sky130_fd_pr__"
 
-# sign-off run of signoff/rutlev.toml at commit e0797c6, extracted input stage, each sample trimmed on its own
-SIGNOFF_COMMIT = "e0797c6"
+# sign-off run of signoff/rutlev.toml at commit e2c4493, extracted input stage, each sample trimmed on its own
+SIGNOFF_COMMIT = "e2c4493"
 SIGNOFF_SIGMA_MV = {"low": 2.32, "high": 2.16}
 
 # a wrapped netlist with mismatch off against the plain one, and a seed run twice

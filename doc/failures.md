@@ -47,7 +47,7 @@ VDD - VCP) and VBN and VCN from ground.
 
 With the injector's gate tied off, the K = 4 core still pulls itself up through weak inversion and the
 coupling of the supply ramp at some corners. The startup row still fails with the fault at every point, so the
-fault is caught. In the sign-off run of commit e0797c6 ten of the twelve points read 1000 (a dead bias), while
+fault is caught. In the sign-off run of commit e2c4493 ten of the twelve points read 1000 (a dead bias), while
 fast_hot and ff_hot_low_supply with the 1 ms ramp came up late, at 25 us and 68 us. The core was not made harder
 to start to make the fault read 1000 everywhere.
 
@@ -287,7 +287,7 @@ from 2.5 mV to 1.8 mV. In scratch runs of an earlier state of the circuit, with 
 and 2.3 V, its gate capacitance moved the trim to code 5 at tt (ratio 1.246) and the lowest UGB to 11.5 MHz at
 ff with high passives. The circuit keeps this mirror all the same, because its W/L is what lets it fit under
 O1 (the note on the mirror's saturation above), and with the final trim levels the sign-off run gives code 6 at tt, a gm ratio of
-1.144 and a lowest UGB of 15.26 MHz (commit e0797c6, input stage extracted). A 1 pF MIM across each mirror resistor, meant to keep
+1.144 and a lowest UGB of 15.26 MHz (commit e2c4493, input stage extracted). A 1 pF MIM across each mirror resistor, meant to keep
 the mirror's pole while it was larger, put a doublet at 28 MHz into the mirror's path, which the model's single fold pole
 cannot follow. It raised the model bench's largest UGB error at tt from 10.7 % to 13.1 % (both before the
 output stage's fix), so it was dropped too. The sources' L went from 2 to 4 um at the same W, which doubles their gate

@@ -4,7 +4,7 @@
 
 The summing stage stacks the NMOS mirror and its cascode under O1, which sits only one driver Vgs above ground, and the P pair's drains PD1 and PD2 sit on the mirror. With the input at 0 V the P pair carries the whole signal, so this is where the stack has the least room. Each row of the summary must keep its devices at least 0.1 V above their Vdsat in its cases. We hold OUT at its target with a bench servo on INM, as the openloop bench does, and read the operating point of every MOS device of the buffer from ngspice.
 
-All figures come from `make headroom` (sweeps/headroom.py) at commit 6258f1b, with rutlev_input extracted from its layout (Magic, capacitance only) and rutlev_bias, rutlev_sum and rutlev_out as schematic with wire loads.
+All figures come from `make headroom` (sweeps/headroom.py) at commit e2c4493, with rutlev_input extracted from its layout (Magic, capacitance only) and rutlev_bias, rutlev_sum and rutlev_out as schematic with wire loads.
 
 ## Cases
 
@@ -19,7 +19,7 @@ Each case runs at its corner's own process, passives, temperature and supply, wi
 | 2 | slow_cold | ss, high passives, 0 °C, 3.27 V | VDD | VDD/2 (1.635 V) | 8 | 1.6350 | 249.1 | 0.00 |
 | 3 | fast_hot | ff, low passives, 70 °C, 3.33 V | VDD/2 | VDD - 0.25 V (3.080 V) | 5 | 3.0800 | 327.4 | -0.11 |
 
-Each code is the production trim's choice on the transistors at that corner: tester/trim.py's deck measures the closed-loop bandwidth at 1.9 V, 2.1 V and 2.3 V for every code at 27 °C and 3.3 V with the corner's process and passives, and keeps the code of least spread, where spreads within 0.005 of the least count as a tie that goes to the higher code.
+Each code is the production trim's choice on the transistors at that corner: tester/trim.py's deck measures the closed-loop bandwidth at 1.9 V, 2.3 V and 2.7 V for every code at 27 °C and 3.3 V with the corner's process and passives, and keeps the code of least spread, where spreads within 0.005 of the least count as a tie that goes to the higher code.
 
 | Corner | Code | Spread |
 |---|---|---|
