@@ -11,7 +11,8 @@ where the P pair leaves. A standing current keeps the diode conducting at the N 
 exists there and follows the trim. The diode is 16 equal units, of which 1 + code are switched in by four
 static pins. The two hand-overs are made alike in width: the P tail is degenerated, which stretches the P
 pair's, and the N tail runs at a low overdrive, which shortens the N pair's. The summing stage's mirror and
-sources are degenerated, so their mismatch reaches the input at a third of its old weight. The input stage is
+sources are degenerated, which cut their shares of the input offset at 0.5 V from 3.4 mV and 3.3 mV to 1.6 mV
+and 0.8 mV (offset record and failure notes). The input stage is
 drawn (right), and its extracted netlist is what every bench simulates.
 
 <table>
@@ -41,7 +42,8 @@ TRIM0..3 ->|               (1 to 16 units) over N tail,   |
 
 ## Results
 
-The figures come from two sign-off runs at commit e0797c6. `signoff run signoff/rutlev.toml` simulates the
+The figures come from `make signoff` at commit e2c4493, which runs both configurations.
+`signoff run signoff/rutlev.toml` simulates the
 whole circuit with rutlev_input extracted from its layout (Magic, capacitance only) and the other three blocks
 as schematic with estimated wire loads, and compares the real-number model with it.
 `signoff run signoff/rutlev_input.toml` checks the drawn stage alone. The corners are tt (3.3 V, 27 °C),
@@ -78,8 +80,11 @@ The trim chose code 6 at tt, 8 at slow_cold, 5 at fast_hot, 13 at ss with low pa
 passives and 4 at ff, 70 °C and 3.27 V. The drawn input stage measures 102.79 um by 70.99 um (7297 um²) and
 carries 628 fF of extracted wiring. It passes DRC in the kit's KLayout deck and in Magic's full rules, and
 LVS, and signoff/rutlev_input.toml ends SIGNOFF PASS, and so does signoff/rutlev.toml, whose every binding row
-is met at every corner. Both stretch rows are met. `signoff/pending` holds one item of the project's own, the
-crossover's held drift at ff against its budget.
+is met at every corner. Both stretch rows are met. `signoff/pending` holds the three blocks that are not drawn
+yet (rutlev_bias, rutlev_sum and rutlev_out), whose locked rows wait for their own configurations. The
+crossover's held drift, listed there before, is now within our budget of 0.7 mV/K: with each process's own
+code it is +0.11 mV/K at ss, +0.40 at tt and +0.47 at ff (`make crossover` at commit e2c4493, crossover
+record).
 
 The offset shares of each group of devices, before and after the degeneration, are in the offset record and
 the failure notes, and the operating point of every device at the headroom cases is in the headroom record.
@@ -106,7 +111,7 @@ The `model` bench of signoff/rutlev.toml (`model/bench.py`) runs at each corner 
 hands it. It trims the transistors and measures their unity-gain bandwidth at every input level of the
 openloop bench, sweeps the blocks, fits the model, runs it in Icarus at the same code and levels, and prints the
 per-level table, the fitted values and `ugb_err_pct`, the largest error. It also prints the largest error within
-0.1 V of either rail. The figures below are from the sign-off run of commit e0797c6, with rutlev_input extracted.
+0.1 V of either rail. The figures below are from the sign-off run of commit e2c4493, with rutlev_input extracted.
 
 | Corner | Code | Largest UGB error | At | Within 0.1 V of a rail |
 |---|---|---|---|---|
@@ -127,7 +132,7 @@ static and drive the switches directly, so it has no OpenROAD flow and no logic 
 |---|---|---|
 | VDD, VSS | supply | analog rail and ground (VSS is the substrate) |
 | INP, INM | input | 0 V to VDD |
-| OUT | output | drives 2 pF, from 0.2 V to VDD - 0.25 V |
+| OUT | output | drives 2 pF, with at least 65 dB of open-loop gain from 98 mV to VDD - 31 mV (datasheet, output range) |
 | TRIM0 to TRIM3 | input | static trim code, 3.3 V CMOS levels, switching 1, 2, 4 and 8 diode units |
 
 ## Production trim
@@ -152,23 +157,26 @@ extracted input stage) at 27 °C and 3.3 V at the named process and passives, fi
 model's closed-loop bandwidths in Icarus, and prints the bandwidths, the code, its spread, the fitted c_n at
 that code, and the model's gm ratio at that code with its verdict against the specification's 1.5. It exits
 non-zero when the verdict fails. The second unit-0 fault (`unit0_switch_on_s_model`) runs it at tt: with the
-diode shorted, the fitted c_n at the chosen code falls from 2.20 V (code 5) to 1.15 V (code 15), and the
-model's gm ratio rises from 1.20 to 2.04.
+diode shorted, the fitted c_n at the chosen code falls from 2.05 V (code 7) to 1.06 V (code 15), and the
+model's gm ratio rises from 1.132 to 2.038 (`make datasheet` at commit 944ee50 and the fault's run in the
+sign-off run of commit e2c4493).
 
 The codes below come from `tester/trim.py` and `tester/trim.py --model` at each corner, run by `make datasheet`
-at commit 6307bce, both on the extracted input stage.
+at commit 944ee50, both on the extracted input stage.
 
 | Corner | Transistors | Model | Model's gm ratio at its code |
 |---|---|---|---|
-| tt | 5 | 5 | 1.202 |
-| slow_cold | 7 | 8 | 1.211 |
-| fast_hot | 4 | 4 | 1.188 |
-| ss, low passives | 11 | 14 | 1.161 |
-| ff, high passives | 2 | 3 | 1.333 |
-| ff, 70 °C, 3.27 V | 3 | 3 | 1.224 |
+| tt | 6 | 7 | 1.132 |
+| slow_cold | 8 | 10 | 1.264 |
+| fast_hot | 5 | 6 | 1.201 |
+| ss, low passives | 13 | 15 | 1.122 |
+| ff, high passives | 3 | 4 | 1.378 |
+| ff, 70 °C, 3.27 V | 4 | 4 | 1.111 |
 
-The model picks the transistors' code at three corners and a higher one at the other three, most at ss with
-low passives, where its spreads at codes 12 to 14 lie within 0.9 % of each other (design review case B7).
+The model picks the transistors' code only at ff, 70 °C and 3.27 V. It picks one code higher at tt, fast_hot
+and ff with high passives, and two higher at slow_cold and at ss with low passives, where it runs to code 15,
+the end of the range, with its spread still falling (design review case B7). Its gm ratio at its own code
+passes at every corner.
 
 ## Use
 

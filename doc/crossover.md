@@ -110,7 +110,7 @@ Between N_zero and N_full the input rises by the N pair's own Vgs step (weak to 
 
 ## Temperature drift
 
-Drift is the change of each edge from 0 °C to 70 °C over 70 K, in mV/K, with the code held. Each process shows tt's code and its own best code at 27 °C, which is the one a part of that process keeps after its trim. The Rutlev architecture (Crossover) allows N_zero − P_full to drift by at most ±0.7 mV/K.
+Drift is the change of each edge from 0 °C to 70 °C over 70 K, in mV/K, with the code held. Each process shows tt's code and its own best code at 27 °C, which is the one a part of that process keeps after its trim. We budget the drift of N_zero − P_full at ±0.7 mV/K, which moves the crossover of a held code by at most 49 mV over 0 °C to 70 °C.
 
 | Process | Code | P_full (mV/K) | P_zero (mV/K) | N_zero (mV/K) | N_full (mV/K) | N_zero − P_full (mV/K) |
 |---|---|---|---|---|---|---|
