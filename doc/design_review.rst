@@ -144,7 +144,8 @@ row names another run.
        +0.70 at ff (schematic), and 50 samples at the hot crossing gave a worst of 1.928 and 50 at
        slow_cold 1.680, none above 2.0 (extracted). One attempt, recorded in the failure notes. Since case
        E3 the drift with each process's own code is +0.11 mV/K at ss, +0.40 at tt and +0.47 at ff, within the
-       0.7 mV/K budget (``make crossover`` at commit e2c4493).
+       0.7 mV/K budget (``make crossover`` at commit e2c4493), and the worst of 50 samples is 1.448 at the hot
+       crossing and 1.451 at slow_cold (``make mismatch-held`` at commit e2c4493).
      - ``make mismatch-held`` (50 samples at ff_hot_low_supply and slow_cold), recorded in the crossings
        record; gm_ratio_held at every corner.
    * - C4

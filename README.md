@@ -88,6 +88,9 @@ record).
 
 The offset shares of each group of devices, before and after the degeneration, are in the offset record and
 the failure notes, and the operating point of every device at the headroom cases is in the headroom record.
+At the two crossings that strain the held code most, 50 mismatch samples each (`make mismatch-held` at commit
+e2c4493, extracted) kept every held gm ratio within 2.0, the worst being 1.448 at ff, 70 °C and 3.27 V and
+1.451 at slow_cold (crossings record).
 
 ## Model
 

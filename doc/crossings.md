@@ -64,14 +64,17 @@ measured at the corner. The script reads every sample's log and fails on a missi
 is that of N_zero − P_full for the nominal stage with its nominal code, from a DC gm sweep between 27 °C and
 the corner's temperature at 3.3 V.
 
-The table is from commit e403169, with rutlev_input extracted from its layout and the other blocks as
-schematic with wire loads.
+The table is from `make mismatch-held` at commit e2c4493, with rutlev_input extracted from its layout and the
+other blocks as schematic with wire loads.
 
 | Corner | Nominal code | Nominal held gm ratio | Worst sample (code) | Worst held gm ratio | Samples above 2.0 | N_zero − P_full drift (mV/K) |
 |---|---|---|---|---|---|---|
-| ff_hot_low_supply | 3 | 1.313 | 12 (2) | 1.928 | 0 of 50 | +0.76 |
-| slow_cold | 7 | 1.334 | 23 (4) | 1.680 | 0 of 50 | −0.10 |
+| ff_hot_low_supply | 4 | 1.145 | 25 (3) | 1.448 | 0 of 50 | +0.46 |
+| slow_cold | 8 | 1.307 | 23 (6) | 1.451 | 0 of 50 | +0.03 |
 
 Every sample keeps its held gm ratio within the specification's 2.0 at both crossings, and the nominal part
-stays within 1.5 there. The worst sample at the hot crossing trims to code 2, one below the nominal code. Before the bias resistor
-became n-diffusion, 24 samples at the hot crossing had given a worst of 2.06, with one above 2.0.
+stays within 1.5 there. The worst sample at the hot crossing trims to code 3, one below the nominal code, and
+the worst at slow_cold to code 6, two below. With the first drawing of the input stage, before its summing
+stage was degenerated and its tails reworked (commit e403169), the worst samples were 1.928 at the hot
+crossing and 1.680 at slow_cold, with drifts of +0.76 and −0.10 mV/K. Before the bias resistor became
+n-diffusion, 24 samples at the hot crossing had given a worst of 2.06, with one above 2.0.
