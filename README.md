@@ -90,7 +90,9 @@ The offset shares of each group of devices, before and after the degeneration, a
 the failure notes, and the operating point of every device at the headroom cases is in the headroom record.
 At the two crossings that strain the held code most, 50 mismatch samples each (`make mismatch-held` at commit
 e2c4493, extracted) kept every held gm ratio within 2.0, the worst being 1.448 at ff, 70 °C and 3.27 V and
-1.451 at slow_cold (crossings record).
+1.451 at slow_cold (crossings record). All five benches also meet their rows at the eleven crossings of
+process, passives, supply and temperature (`make crossings` at commit 2d77e6d, whose circuit differs from
+today's only in comments).
 
 ## Model
 
