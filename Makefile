@@ -8,7 +8,7 @@ CONFIG = signoff/rutlev.toml
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PLOT_PYTHON = build/plot/bin/python
 
-.PHONY: all trim function model-trim test unit model-check signoff layout layout-picture extract crossover crossings mismatch-held offset-shares settle-tail headroom datasheet clean
+.PHONY: all trim function model-trim test unit model-check signoff layout layout-picture extract crossover crossings mismatch-held offset-shares settle-tail headroom tail-knee datasheet clean
 
 all: trim function model-trim
 
@@ -75,6 +75,10 @@ settle-tail: extract
 # operating point of every device at the headroom cases, written to doc/headroom.md
 headroom: extract
 	$(PYTHON) sweeps/headroom.py
+
+# where the P tail leaves saturation against the N pair's turn-on, written to doc/tail_knee.md
+tail-knee: extract
+	$(PYTHON) sweeps/tail_knee.py
 
 # the datasheet reads the last `make signoff` and fails when that run is older than the sources
 datasheet: $(PLOT_PYTHON) build/plot/klayout.stamp extract

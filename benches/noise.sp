@@ -30,11 +30,11 @@ foreach nz_name low high
   else
     alter vin dc = $nz_high
   end
-  ac dec 20 10 1e6
+  ac dec 20 10 1e7
   let nz_gain = mag(v(out)) / mag(v(vin))
   wrdata gain_{$nz_name}.txt nz_gain
   destroy all
-  noise v(out) vin dec 20 10 1e6 1
+  noise v(out) vin dec 20 10 1e7 1
   setplot previous
   write noise_{$nz_name}.raw
   let nz_at = abs(frequency - 1e3) lt 1

@@ -5,14 +5,15 @@
 * driver, low Vdsat for the 0.2 V swing
 XN1 OUT O1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
-* load, 11/3 of its gate diode
+* load, 2.64 times its gate diode, about 90 uA
 * The load has its own gate at about half the VBP overdrive, so that it stays saturated with OUT
-* at VDD - 0.25 V at fast_hot.
+* at VDD - 0.25 V at fast_hot. 90 uA in place of 124 uA costs about 4 deg of phase margin.
 XP1 OUT VBO VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=396 l=1 ad=114.84 as=114.84 pd=792.58 ps=792.58
-XP2 VBO VBO VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=108 l=1 ad=31.32 as=31.32 pd=216.58 ps=216.58
+XP2 VBO VBO VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=150 l=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
 XN2 VBO VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=18 l=2 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 30 uA
 * OUT reaches VBO through the load's gate-drain capacitance. Three VBN units in the diode and a MIM
-* to VDD hold VBO, so the load stays a current source through the unity-gain frequency.
+* to VDD hold VBO, so the load stays a current source through the unity-gain frequency. With one unit
+* the model's largest UGB error rose to 11.5 % at ss_low_passives.
 XCVBO VBO VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * nulling resistor and Miller capacitor

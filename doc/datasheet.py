@@ -622,8 +622,9 @@ def compose(data, names):
     add("")
     add("Input-referred noise of the unity-gain buffer comes from `.noise` at input levels of 0.5 V (PMOS pair "
         "alone) and VDD − 0.5 V (NMOS pair alone), with the bench's source and loop resistors kept silent. The "
-        "output density is divided by the closed-loop gain, and the integral runs from 10 Hz to 1 MHz "
-        f"(benches/noise.sp, {char_run}).")
+        "output density is divided by the closed-loop gain, and the integrals run from 10 Hz to 1 MHz and to "
+        "10 MHz. The closed-loop bandwidth lies near 20 MHz, so the wider band is the one that a sampling "
+        f"capacitor sees (benches/noise.sp, {char_run}).")
     add("")
     results = [decks["noise"][corner][level] for corner in PLOT_CORNERS for level in ("low", "high")]
     counts = sorted({result["negative_switches"] for result in results})
@@ -652,10 +653,10 @@ def compose(data, names):
         for level, label in (("low", "0.5 V"), ("high", "VDD − 0.5 V")):
             result = decks["noise"][corner][level]
             rows.append((corner, label, fmt(result["stated_1k_nv"]), fmt(result["stated_10k_nv"]),
-                         fmt(result["stated_total_uv"]), fmt(result["kit_1k_nv"]), fmt(result["kit_10k_nv"]),
-                         fmt(result["kit_total_uv"])))
+                         fmt(result["stated_total_uv"]), fmt(result["stated_wide_uv"]), fmt(result["kit_1k_nv"]),
+                         fmt(result["kit_10k_nv"]), fmt(result["kit_total_uv"])))
     add(table(["Corner", "Input", "1 kHz (nV/√Hz)", "10 kHz (nV/√Hz)", "10 Hz to 1 MHz (µV rms)",
-               "Kit, 1 kHz", "Kit, 10 kHz", "Kit, 10 Hz to 1 MHz"], rows))
+               "10 Hz to 10 MHz (µV rms)", "Kit, 1 kHz", "Kit, 10 kHz", "Kit, 10 Hz to 10 MHz"], rows))
     add("")
 
     add("## Supply and common-mode rejection")

@@ -25,6 +25,8 @@ LEVELS = ("low", "high")
 WORK = ROOT / "build" / "datasheet"
 
 NOISE_BAND = (10.0, 1e6)
+# the closed-loop bandwidth is near 20 MHz, so the ADC sees noise well past 1 MHz
+NOISE_WIDE_BAND = (10.0, 1e7)
 NOISE_SPOTS = (1e3, 1e4)
 SWING_GAIN_DB = 65.0
 SLEW_EDGES = {"rise": (1e-6, 2e-6), "fall": (2e-6, 3e-6)}
@@ -257,6 +259,7 @@ def noise_figures(folder, switches, found):
             "stated_1k_nv": 1e9 * spot(frequency, stated_in, NOISE_SPOTS[0]),
             "stated_10k_nv": 1e9 * spot(frequency, stated_in, NOISE_SPOTS[1]),
             "stated_total_uv": 1e6 * integrate(frequency, stated_in, *NOISE_BAND),
+            "stated_wide_uv": 1e6 * integrate(frequency, stated_in, *NOISE_WIDE_BAND),
             "negative_switches": len(negative),
             # share of the output noise power that the kit's switch channel noise adds, at 1 kHz and 1 MHz
             "switch_share_1k": float(np.interp(3.0, np.log10(frequency), switch_part / stated_out ** 2)),

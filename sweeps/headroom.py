@@ -66,13 +66,22 @@ ZERO = (0.0, 0.0)
 HALF = (0.5, 0.0)
 FULL = (1.0, 0.0)
 TOP_OF_SWING = (1.0, -0.25)
+BOTTOM_OF_SWING = (0.0, 0.2)
 
-LOW_INPUT_CORNERS = ("fast_hot", "ff_hot_low_supply", "slow_cold", "tt")
+LOW_INPUT_CORNERS = ("fast_hot", "ff_hot_low_supply", "slow_cold", "ss_low_passives", "tt")
+MID_INPUT_CORNERS = ("fast_hot", "ff_high_passives", "ff_hot_low_supply", "slow_cold", "ss_low_passives", "tt")
+BOTTOM_CORNERS = ("fast_hot", "ss_low_passives", "tt")
 CASES = tuple(Case(f"low_{corner}", 1, corner, "0 V", ZERO, "VDD/2", HALF) for corner in LOW_INPUT_CORNERS) + (
     Case("high_slow_cold", 2, "slow_cold", "VDD", FULL, "VDD/2", HALF),
+    Case("high_ss_low_passives", 2, "ss_low_passives", "VDD", FULL, "VDD/2", HALF),
     Case("swing_fast_hot", 3, "fast_hot", "VDD/2", HALF, "VDD - 0.25 V", TOP_OF_SWING),
-)
+) + tuple(Case(f"mid_{corner}", 4, corner, "VDD/2", HALF, "VDD/2", HALF) for corner in MID_INPUT_CORNERS) + tuple(
+    Case(f"bottom_{corner}", 5, corner, "0.2 V", BOTTOM_OF_SWING, "0.2 V", BOTTOM_OF_SWING)
+    for corner in BOTTOM_CORNERS)
 LOW_INPUT = tuple(case.key for case in CASES if case.number == 1)
+HIGH_INPUT = tuple(case.key for case in CASES if case.number == 2)
+MID_INPUT = tuple(case.key for case in CASES if case.number == 4)
+BOTTOM = tuple(case.key for case in CASES if case.number == 5)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -82,12 +91,16 @@ class Select:
     names: tuple = ()
     kind: str = ""
     gates: tuple = ()
+    drains: tuple = ()
 
     def matches(self, device):
         if device.instance[0].lower() != self.block.lower():
             return False
         if self.names:
             return device.instance[-1].lower() in {name.lower() for name in self.names}
+        if self.drains and not {net.lower() for net in (device.nets[0], device.nets[2])} & {
+                drain.lower() for drain in self.drains}:
+            return False
         return device.kind == self.kind and device.nets[1].lower() in {gate.lower() for gate in self.gates}
 
 
@@ -104,9 +117,26 @@ ROWS = (
     Row("PD1, PD2", "summing mirror above saturation", LOW_INPUT, Select("XSUM", names=("XN1", "XN2"))),
     Row("PD1, PD2", "P pair above saturation", LOW_INPUT, Select("XIN", kind="pfet", gates=("INP", "INM"))),
     Row("O1", "NMOS cascode above saturation", LOW_INPUT, Select("XSUM", names=("XN3",))),
-    Row("N pair", "N pair above saturation", ("high_slow_cold",), Select("XIN", kind="nfet", gates=("INP", "INM"))),
+    Row("N pair", "N pair above saturation", HIGH_INPUT, Select("XIN", kind="nfet", gates=("INP", "INM"))),
     Row("Output load", "PMOS load above saturation", ("swing_fast_hot",), Select("XOUT", names=("XP1",))),
+    Row("PS", "P tail above saturation", MID_INPUT, Select("XIN", kind="pfet", gates=("VBPT",), drains=("PS",))),
+    Row("OUT", "output driver above saturation", BOTTOM, Select("XOUT", names=("XN1",))),
 )
+
+
+def by_design(device):
+    """Why a device may sit in triode in normal operation, or None."""
+    if device.block == "rutlev_bias" and device.instance[-1].upper() in ("XS1", "XS3"):
+        return "start-up sense, triode once the bias runs"
+    if device.block != "rutlev_input" or device.kind != "nfet":
+        return None
+    drain, gate, source = (net.upper() for net in device.nets)
+    if gate == "VBNT" and "T" in (drain, source):
+        return "N tail, triode until the N pair is nearly on"
+    if (gate.startswith("TRIM") or gate == "VDD") and "T" in (drain, source):
+        return "trim switch, triode when on"
+    return None
+
 
 PARAMETERS = ("id", "vgs", "vds", "vdsat", "vth")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -517,7 +547,9 @@ def document(runs, code_given, state):
     add = lines.append
     add("The summing stage stacks the NMOS mirror and its cascode under O1, which sits only one driver Vgs "
         "above ground, and the P pair's drains PD1 and PD2 sit on the mirror. With the input at 0 V the P pair "
-        "carries the whole signal, so this is where the stack has the least room. Each row of the summary must "
+        "carries the whole signal, so this is where the stack has the least room. With the input at VDD/2 the P "
+        "tail has the least room that it has while the P pair alone carries the signal, and with OUT at 0.2 V the "
+        "output driver has the least room inside the output range. Each row of the summary must "
         f"keep its devices at least {BOUND:g} V above their Vdsat in its cases. We hold OUT at its target with a "
         "bench servo on INM, as the openloop bench does, and read the operating point of every MOS device of "
         "the buffer from ngspice.")
@@ -581,6 +613,12 @@ def document(runs, code_given, state):
     else:
         add(f"All {len(verdicts)} lines meet the bound.")
     add("")
+    add("The P tail is degenerated, and it leaves saturation as the input rises toward the crossover. That knee "
+        "starts the P pair's hand-over, so the P tail cannot stay saturated up to the N pair's turn-on. Where "
+        "the knee falls against the N pair's turn-on at every corner, and what it costs in flatness, is in the "
+        "tail knee record (`make tail-knee`). The output driver's row marks where it leaves saturation at the "
+        "bottom of the output range, which the datasheet sets by the open-loop gain.")
+    add("")
 
     add("## Reading the tables")
     add("")
@@ -590,7 +628,9 @@ def document(runs, code_given, state):
         "order, so where the current flows the other way (marked with *) the two nets are swapped in the "
         "table and vgs and vds are taken from the terminal that acts as the source. W and L are in um, per "
         "device as the netlist gives them. A device that carries no current, such as a trim unit that is "
-        "switched out, shows whatever margin its floating nets give it.")
+        "switched out, shows whatever margin its floating nets give it. The note column names the devices "
+        "that sit in triode by design: the N tail below the crossover, the trim switches that are on and the "
+        "start-up sense devices.")
     add("")
     dummies = runs[0]["dummies"]
     if dummies:
@@ -608,8 +648,8 @@ def document(runs, code_given, state):
         add(f"### {case_title(case)}")
         add("")
         add("| Device | Model | W | L | Drain | Gate | Source | id (uA) | vgs (V) | vth (V) | vds (V) | vdsat (V) "
-            "| Margin (V) |")
-        add("|---|---|---|---|---|---|---|---|---|---|---|---|---|")
+            "| Margin (V) | Note |")
+        add("|---|---|---|---|---|---|---|---|---|---|---|---|---|---|")
         for entry in results[case.key]["points"]:
             device = entry.device
             drain, gate, source = device.nets
@@ -617,7 +657,7 @@ def document(runs, code_given, state):
                 drain, source = f"{source} *", f"{drain} *"
             add(f"| {device.name} | {device.kind} | {device.width} | {device.length} | {drain} | {gate} | "
                 f"{source} | {1e6 * entry.current:.3f} | {volts(entry.vgs)} | {volts(entry.vth)} | "
-                f"{volts(entry.vds)} | {volts(entry.vdsat)} | {volts(entry.margin)} |")
+                f"{volts(entry.vds)} | {volts(entry.vdsat)} | {volts(entry.margin)} | {by_design(device) or ''} |")
     return "\n".join(lines) + "\n"
 
 

@@ -74,6 +74,29 @@ def test_selection_by_kind_and_gate():
     assert not select.matches(device("X13", NFET, "XIN", "INM"))
 
 
+def input_device(name, model, nets):
+    return headroom.Device(("XIN", name), "rutlev_input", model, "8", "2", nets, ("x1.d", "x1.g", "x1.s"))
+
+
+def test_selection_by_drain_keeps_the_tail_and_drops_its_replica():
+    select = headroom.Select("XIN", kind="pfet", gates=("VBPT",), drains=("PS",))
+    assert select.matches(input_device("X7", PFET, ("ps", "vbpt", "pts")))
+    assert select.matches(input_device("X8", PFET, ("pts", "vbpt", "ps")))
+    assert not select.matches(input_device("X9", PFET, ("vbpt", "vbpt", "ptrs")))
+
+
+def test_devices_in_triode_by_design_are_named():
+    assert "N tail" in headroom.by_design(input_device("X25", NFET, ("t", "vbnt", "VSS")))
+    assert "trim switch" in headroom.by_design(input_device("X27", NFET, ("u4", "TRIM2", "t")))
+    assert "trim switch" in headroom.by_design(input_device("X103", NFET, ("t", "VDD", "u0")))
+    startup = headroom.Device(("XBIAS", "XS1"), "rutlev_bias", NFET, "3", "2", ("SENSE", "VBN", "VSS"),
+                              ("x1.d", "x1.g", "x1.s"))
+    assert "start-up" in headroom.by_design(startup)
+    assert headroom.by_design(input_device("X36", NFET, ("vbnt", "vbnt", "VSS"))) is None
+    assert headroom.by_design(input_device("X35", NFET, ("ND1", "INP", "s"))) is None
+    assert headroom.by_design(device("XN1")) is None
+
+
 def test_a_row_without_devices_fails():
     with pytest.raises(headroom.HeadroomError, match="no device"):
         headroom.worst(points([("XN1", 0.2)]), headroom.Select("XOUT", names=("XP1",)))
