@@ -2,6 +2,7 @@
 """Layout of rutlev_input: the two input pairs, the tails and their references, the Ik source, the trimmed
 native diode and the P tail's n-diffusion resistors."""
 
+import itertools
 import os
 
 import klayout.db as db
@@ -9,16 +10,21 @@ import klayout.db as db
 # device sizes (um); a finger is W / FINGERS wide
 PPAIR_W, PPAIR_L, PPAIR_FINGERS = 39, 2.5, 4
 NPAIR_W, NPAIR_L, NPAIR_FINGERS = 14.2, 2.75, 4
-PTAIL_W, PTAIL_L, PTAIL_FINGERS = 32, 2, 4                      # XMPT
+PTAIL_W, PTAIL_L, PTAIL_FINGERS = 64, 2, 8                      # XMPT
 PTAIL_DIODE_W, PTAIL_DIODE_L, PTAIL_DIODE_FINGERS = 16, 2, 2    # XMPTR
-PTAIL_FEED_W, PTAIL_FEED_L, PTAIL_FEED_FINGERS = 6, 2, 1        # XMPTN
+PTAIL_FEED_W, PTAIL_FEED_L, PTAIL_FEED_FINGERS = 3, 2, 1        # XMPTN
 IK_W, IK_L, IK_FINGERS = 140, 4, 14                             # XMK
 NTAIL_W, NTAIL_L, NTAIL_FINGERS = 288, 2, 12                    # XMNT
-NTAIL_DIODE_W, NTAIL_DIODE_L, NTAIL_DIODE_FINGERS = 48, 2, 8    # XMNTD
-NTAIL_FEED_W, NTAIL_FEED_L, NTAIL_FEED_FINGERS = 16, 2, 2       # XMNTR
+NTAIL_DIODE_W, NTAIL_DIODE_L, NTAIL_DIODE_FINGERS = 24, 2, 1    # XMNTD
+NTAIL_FEED_W, NTAIL_FEED_L, NTAIL_FEED_FINGERS = 8, 2, 1        # XMNTR
 DIODE_W, DIODE_L = 1, 9
 SWITCH_W, SWITCH_L = 4, 0.5
-RES_W, RES_L = 1, 93                                            # XRPT, XRPTA, XRPTB
+RES_W, RES_L = 1, 93                                            # XRPT, XRPTA to XRPTD
+
+# tail rows from the left, with T for a tail finger and R for a reference finger
+# each row reads the same from either end, so the reference shares the tail's centroid
+PTAIL_ORDER = "TTTTRRTTTT"
+NTAIL_ORDER = "TTTTTTRTTTTTT"
 
 # diode units in the lower four rows of the array, left to right; the upper rows are their point mirror
 PLACEMENT = [
@@ -31,7 +37,9 @@ SEGMENTS = [("unit 0", [0]), ("TRIM0", [1]), ("TRIM1", [2, 3]), ("TRIM2", [4, 5,
 SWITCH_GATES = ["VDD", "TRIM0"] + ["TRIM1"] * 2 + ["TRIM2"] * 4 + ["TRIM3"] * 8
 
 # resistor strips from the bottom up, each with its left and right end nets
-RESISTORS = [("XRPT", "VDD", "PTS"), ("XRPTB", "PTRS", "PTRM"), ("XRPTA", "VDD", "PTRM")]
+# XRPT sits in the middle of the four replica strips, on their centroid
+RESISTORS = [("dummy", "VSS", "VSS"), ("XRPTA", "VDD", "PTR1"), ("XRPTB", "PTR2", "PTR1"), ("XRPT", "VDD", "PTS"),
+             ("XRPTC", "PTR2", "PTR3"), ("XRPTD", "PTRS", "PTR3"), ("dummy", "VSS", "VSS")]
 
 # rules and pitches (um)
 SD = 0.55           # source or drain column beside a gate
@@ -43,6 +51,8 @@ WELL = 0.6
 WELL_CLEAR = 0.2    # n-well to a p-tap outside it, so that the n-tap sits 0.8 from the p-tap
 ROW_PITCH = DIODE_W + 2.6
 TRACK = 0.45
+WIDE = 1.0          # tracks for Ik or a tail's current
+RAIL = 2.0          # supply rails along the sources
 RES_PITCH = RES_W + 0.5
 RES_STAGGER = 1.0   # each strip sits this far left of the one below, so no end lies over another
 HVI_CLEAR = 0.4     # HVI edge to the resistors' tap ring
@@ -62,6 +72,10 @@ layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
 
 def snap(value):
     return round(value / 0.005) * 0.005
+
+
+def mean(values):
+    return sum(values) / len(values)
 
 
 def finger_width(width, count):
@@ -96,6 +110,12 @@ def via2(x, y):
     square("via2", x, y, 0.2)
     square("met2", x, y, 0.37, 0.3)
     square("met3", x, y, 0.33)
+
+
+def via1_rail(x, y, width):
+    """via1s up a met1 column where a met2 rail of the given width crosses it."""
+    for via_y in contacts(y - width / 2, y + width / 2, 0.32, 0.5, 0.0):
+        via1(x, via_y)
 
 
 def stack(x, y):
@@ -154,16 +174,14 @@ class Row:
     pass
 
 
-def fingers(x, y, kind, width, length, columns, gates, pads, ties=(), reach=None, bare=()):
+def fingers(x, y, kind, width, length, columns, gates, pads, ties=(), bare=()):
     """A row of gates over one diffusion strip whose lower left corner is (x, y).
 
     columns and gates name the net of each source/drain column and gate; pads gives each gate's
-    contact side ("top" or "bottom"). Gates of one net on one side share an li strap; a column in
-    ties runs its li into the strap of its own net, and reach runs a column's li to a given y.
-    Columns in bare get no mcon or met1.
+    contact side ("top" or "bottom"). Gates of one net on one side share an li strap, and a column in
+    ties runs its li into the strap of its own net. Columns in bare get no mcon or met1.
     """
     assert len(columns) == len(gates) + 1
-    reach = reach or {}
     row = Row()
     row.y0, row.y1 = y, y + width
     row.x0 = x
@@ -214,21 +232,21 @@ def fingers(x, y, kind, width, length, columns, gates, pads, ties=(), reach=None
         if n in ties:
             side = next(pad for gate, pad in zip(gates, pads) if gate == net and pad)
             low = high = row.strap[side]
-        if n in reach:
-            low = reach[n] if low is None else min(low, reach[n])
-            high = reach[n] if high is None else max(high, reach[n])
         column(column_x, y, width, low, high, bare=n in bare)
     return row
 
 
-def resistor(x, y, nets):
-    """One n-diffusion strip: RES_L under the resistor marker with a contacted end of SD on either side."""
+def resistor(x, y, nets, reach=None):
+    """One n-diffusion strip: RES_L under the resistor marker with a contacted end of SD on either side.
+
+    With reach, both ends run their li to that y and get no met1.
+    """
     right = x + 2 * SD + RES_L
     rect("diff", x, y, right, y + RES_W)
     rect("diffres", x + SD, y, x + SD + RES_L, y + RES_W)
     ends = [snap(x + SD / 2), snap(right - SD / 2)]
     for end_x in ends:
-        column(end_x, y, RES_W)
+        column(end_x, y, RES_W, reach, reach, bare=reach is not None)
     return list(zip(ends, nets))
 
 
@@ -289,8 +307,63 @@ def pair(x, y, kind, width, length, nets):
     return fingers(x, y, kind, width, length, columns, gates, pads, ties=(0, 1, last - 1, last), bare=(0, last))
 
 
-def row_length(count, length):
-    return (count + 1) * SD + count * length
+def tail_row(x, y, kind, width, length, order, nets, gate):
+    """A tail and its reference in one row of fingers, in order, with dummies.
+
+    nets gives each letter of order its two column nets, the first one outermost. The two devices have no
+    net in common, so each run of one letter is an island of its own, ISLAND_GAP from the next, and the right
+    half mirrors the left. A dummy stands at each end of the row and on either side of every reference
+    island, tied to the column beside it. Columns on the gate net are tied to the gate strap, which runs in
+    li along the top and in met1 over any other net's pad. Of those, only the reference's drains get mcons
+    and met1, where its feed lands, so that no current runs along the strap.
+    """
+    assert order == order[::-1]
+    runs = [(letter, len(list(group))) for letter, group in itertools.groupby(order)]
+    plans = []
+    for n, (letter, count) in enumerate(runs):
+        mirror = len(runs) - 1 - n
+        columns = plans[mirror][1][::-1] if mirror < n else alternating(count, *nets[letter])
+        plans.append([[letter] * count, columns, [gate] * count])
+    for n, (letters, columns, gates) in enumerate(plans):
+        if n == 0 or letters[0] == "R":
+            letters, columns, gates = [None] + letters, columns[:1] + columns, columns[:1] + gates
+        if n == len(plans) - 1 or letters[-1] == "R":
+            letters, columns, gates = letters + [None], columns + columns[-1:], gates + columns[-1:]
+        plans[n] = letters, columns, gates
+
+    row = Row()
+    row.x0, row.y0, row.y1 = x, y, y + width
+    row.columns, row.fingers, pads = [], [], []
+    for n, (letters, columns, gates) in enumerate(plans):
+        last = len(columns) - 1
+        dummies = [k for k, letter in enumerate(letters) if letter is None]
+        outer = {k for k in dummies if k == 0} | {k + 1 for k in dummies if k + 1 == last}
+        ties = {k for k, net in enumerate(columns) if net == gate} | {k + step for k in dummies for step in (0, 1)}
+        drains = {k for k, net in enumerate(columns) if net == gate and "R" in letters[max(k - 1, 0):k + 1]}
+        contactless = {k for k, net in enumerate(columns) if net == gate or k in outer} - drains
+        island = fingers(x, y, kind, width, length, columns, gates, ["top"] * len(gates), ties=sorted(ties),
+                         bare=contactless)
+        row.columns += [(column_x, net) for k, (column_x, net) in enumerate(zip(island.columns, columns)) if k not in contactless]
+        row.fingers += [(gate_x, letter) for gate_x, letter in zip(island.gates, letters) if letter]
+        pads += list(zip(island.gates, gates))
+        x = island.x1 + ISLAND_GAP
+    row.x1 = island.x1
+    row.strap = island.strap
+
+    # gate strap
+    strap = row.strap["top"]
+    spans = []
+    for on_gate, group in itertools.groupby(sorted(pads), key=lambda pad: pad[1] == gate):
+        group = list(group)
+        if on_gate:
+            spans.append((group[0][0], group[-1][0]))
+    for low, high in spans:
+        rect("li", low - 0.165, strap - 0.085, high + 0.165, strap + 0.085)
+    for (_, high), (low, _) in zip(spans, spans[1:]):
+        mcon(high, strap)
+        mcon(low, strap)
+        m1(high, strap, low, strap)
+    return row
 
 
 # diode array
@@ -343,20 +416,10 @@ for n, y in enumerate(row_y):
             finger_sources.append((unit, island.columns[column_index], y, track))
             unit_tracks[unit].append(track)
 
-# switches and the N tail's diode under the array
-ntail_diode_width = finger_width(NTAIL_DIODE_W, NTAIL_DIODE_FINGERS)
+# switches under the array
 y_band_top = y_ring_bottom
-band = max(GAP + ntail_diode_width + CLEAR, CLEAR + SWITCH_W + GAP)
-y_band_bottom = y_band_top - band
+y_band_bottom = y_band_top - (CLEAR + SWITCH_W + GAP)
 ring(x_dummy_left - GAP, y_band_bottom, array_right + GAP, y_band_top, "p")
-
-x_ntail_diode = array_right - row_length(NTAIL_DIODE_FINGERS, NTAIL_DIODE_L)
-ntail_diode_columns = alternating(NTAIL_DIODE_FINGERS, "VSS", "VBNT")
-vss_columns = range(0, NTAIL_DIODE_FINGERS + 1, 2)
-ntail_diode = fingers(x_ntail_diode, y_band_bottom + GAP, "nfet", ntail_diode_width, NTAIL_DIODE_L, ntail_diode_columns,
-                      ["VBNT"] * NTAIL_DIODE_FINGERS, ["top"] * NTAIL_DIODE_FINGERS,
-                      ties=range(1, NTAIL_DIODE_FINGERS, 2), reach={n: y_band_bottom - TAP_W / 2 for n in vss_columns},
-                      bare=range(NTAIL_DIODE_FINGERS + 1))
 
 y_switch = y_band_bottom + CLEAR
 x_switch = x_dummy_left + 1.0
@@ -377,8 +440,10 @@ y_switch_strap = row.strap["bottom"]
 for net in ("TRIM2", "TRIM3"):
     rect("li", switch_gate[net][0], y_switch_strap - 0.085, switch_gate[net][-1], y_switch_strap + 0.085)
 
-# tracks under the band: T, then VDD and the trim gates
-y_track = {net: y_band_bottom - TAP_W - 0.6 - TRACK * n for n, net in enumerate(["T", "VDD", "TRIM0", "TRIM1", "TRIM2", "TRIM3"])}
+# tracks under the band: T, wide for the N tail's current, then VDD and the trim gates
+y_track = {"T": y_band_bottom - TAP_W - 0.6 - WIDE / 2}
+for n, net in enumerate(["VDD", "TRIM0", "TRIM1", "TRIM2", "TRIM3"]):
+    y_track[net] = y_track["T"] - WIDE / 2 - 0.3 - TRACK * n
 x_pin_left = ring_left - TAP_W / 2 - 1.2
 for column_x in t_columns:
     m1(column_x, y_track["T"], column_x, y_switch + 0.3)
@@ -394,11 +459,6 @@ for n, net in enumerate(("VDD", "TRIM0", "TRIM1", "TRIM2", "TRIM3")):
         m2(x_pin, y_track[net], drop, y_track[net])
         via1(x_pin, y_track[net])
         pin(net, x_pin, y_track[net])
-
-# VSS on the band's lower ring
-x_vss = x_switch + 8 * switch_pitch + 2.0
-mcon(x_vss, y_band_bottom - TAP_W / 2)
-pin("VSS", x_vss, y_band_bottom - TAP_W / 2)
 
 # unit nets: met1 up from each finger's source, met2 across, met3 down to its switch
 for unit, column_x, y, track in finger_sources:
@@ -440,22 +500,42 @@ ring(x_ppair - GAP, y_ppair - CLEAR, ppair.x1 + GAP, y_ppair_top + CLEAR, "n")
 rect("nwell", x_ppair - GAP - TAP_W - WELL, y_ppair - CLEAR - TAP_W - WELL, ppair.x1 + GAP + TAP_W + WELL,
      y_ppair_top + CLEAR + TAP_W + WELL)
 
+# N tail and its diode in one row
+assert NTAIL_ORDER.count("T") == NTAIL_FINGERS and NTAIL_ORDER.count("R") == NTAIL_DIODE_FINGERS
+assert ntail_width == finger_width(NTAIL_DIODE_W, NTAIL_DIODE_FINGERS) and NTAIL_L == NTAIL_DIODE_L
 y_ntail_ring = y_ppair - CLEAR - TAP_W - WELL - WELL_CLEAR - TAP_W
 y_ntail = y_ntail_ring - CLEAR - ntail_width
-ntail_columns = alternating(NTAIL_FINGERS, "VSS", "T")
-ntail = fingers(x_pair, y_ntail, "nfet", ntail_width, NTAIL_L, ntail_columns, ["VBNT"] * NTAIL_FINGERS, ["top"] * NTAIL_FINGERS,
-                reach={n: y_ntail - GAP - TAP_W / 2 for n in range(0, NTAIL_FINGERS + 1, 2)},
-                bare=range(0, NTAIL_FINGERS + 1, 2))
+ntail = tail_row(x_pair, y_ntail, "nfet", ntail_width, NTAIL_L, NTAIL_ORDER, {"T": ("VSS", "T"), "R": ("VSS", "VBNT")},
+                 "VBNT")
 ring(x_pair - GAP, y_ntail - GAP, ntail.x1 + GAP, y_ntail_ring, "p", skip=("left",))
 tap(x_pair - GAP - TAP_W, y_ntail - GAP - TAP_W, x_pair - GAP, y_band_bottom - TAP_W, "p")
 
 # T joins the switches to the N tail's drains under the band
-for column_x in ntail.columns[1::2]:
-    via1(column_x, y_track["T"])
-m2(t_columns[0], y_track["T"], ntail.columns[-2], y_track["T"])
+t_drains = [column_x for column_x, net in ntail.columns if net == "T"]
+for column_x in t_drains:
+    via1_rail(column_x, y_track["T"], WIDE)
+wire("met2", t_columns[0], y_track["T"], t_drains[-1], y_track["T"], WIDE)
+
+# VSS: the N tail's and its diode's sources on one rail below T, which drops to the pin from its middle
+# Every finger then sees the same metal to the pin, which the tail's 12 to 1 ratio needs at its low overdrive.
+y_vss_rail = snap((y_ntail + y_track["T"] - WIDE / 2) / 2)
+vss_sources = [column_x for column_x, net in ntail.columns if net == "VSS"]
+for column_x in vss_sources:
+    via1_rail(column_x, y_vss_rail, RAIL)
+wire("met2", vss_sources[0], y_vss_rail, vss_sources[-1], y_vss_rail, RAIL)
+x_vss = snap((ntail.x0 + ntail.x1) / 2)
+assert abs(vss_sources[0] + vss_sources[-1] - 2 * x_vss) < 1e-6
+y_vss_pin = y_ntail - GAP - TAP_W / 2
+wire("met2", x_vss, y_vss_pin, x_vss, y_vss_rail, RAIL)
+vss_vias = contacts(x_vss - RAIL / 2, x_vss + RAIL / 2, 0.32, 0.5, 0.0)
+for via_x in vss_vias:
+    mcon(via_x, y_vss_pin)
+    via1(via_x, y_vss_pin)
+m1(vss_vias[0], y_vss_pin, vss_vias[-1], y_vss_pin)
+pin("VSS", x_vss, y_vss_pin)
 
 # pair drains and sources
-x_pin_right = npair.x1 + GAP + TAP_W + 1.2
+x_pin_right = ntail.x1 + GAP + TAP_W + 1.2
 for row, (columns, _), names, y_source in ((npair, npair_nets, ("ND1", "ND2"), y_s),
                                                (ppair, ppair_nets, ("PD1", "PD2"), y_ps)):
     y_drain = {names[0]: row.y1 + 1.0, names[1]: row.y0 - 1.0}
@@ -473,36 +553,27 @@ mcon(x_ppair - GAP - TAP_W / 2, y_ppair_tap)
 m1(x_ppair - GAP - TAP_W / 2, y_ppair_tap, x_ppair - GAP - TAP_W / 2, y_ps)
 via1(x_ppair - GAP - TAP_W / 2, y_ps)
 
-# top row, in one n-well on VDD: Ik source, the N tail's feed, the P tail's diode and the P tail
+# top row, in one n-well on VDD: Ik source, the N tail's feed, and the P tail with its diode
 # the rows share their top edge, so that their gate straps line up
 ik_width = finger_width(IK_W, IK_FINGERS)
 ntail_feed_width = finger_width(NTAIL_FEED_W, NTAIL_FEED_FINGERS)
-ptail_diode_width = finger_width(PTAIL_DIODE_W, PTAIL_DIODE_FINGERS)
 ptail_width = finger_width(PTAIL_W, PTAIL_FINGERS)
 y_top_row = y_ring_top + TAP_W + WELL_CLEAR + WELL + TAP_W + GAP
-y_top_row_top = y_top_row + max(ik_width, ntail_feed_width, ptail_diode_width, ptail_width)
-y_vdd_tap = y_top_row - GAP - TAP_W / 2
+y_top_row_top = y_top_row + max(ik_width, ntail_feed_width, ptail_width)
 
 ik_columns = alternating(IK_FINGERS, "VDD", "S")
-ik_vdd = range(0, IK_FINGERS + 1, 2)
-ik = fingers(x_dummy_left, y_top_row_top - ik_width, "pfet", ik_width, IK_L, ik_columns, ["VBP"] * IK_FINGERS, ["top"] * IK_FINGERS,
-             reach={n: y_vdd_tap for n in ik_vdd}, bare=ik_vdd)
+ik = fingers(x_dummy_left, y_top_row_top - ik_width, "pfet", ik_width, IK_L, ik_columns, ["VBP"] * IK_FINGERS, ["top"] * IK_FINGERS)
 
-feed_vdd = range(0, NTAIL_FEED_FINGERS + 1, 2)
+ntail_feed_columns = alternating(NTAIL_FEED_FINGERS, "VDD", "VBNT")
 ntail_feed = fingers(ik.x1 + ISLAND_GAP, y_top_row_top - ntail_feed_width, "pfet", ntail_feed_width, NTAIL_FEED_L,
-                     alternating(NTAIL_FEED_FINGERS, "VDD", "VBNT"), ["VBP"] * NTAIL_FEED_FINGERS, ["top"] * NTAIL_FEED_FINGERS,
-                     reach={n: y_vdd_tap for n in feed_vdd}, bare=feed_vdd)
+                     ntail_feed_columns, ["VBP"] * NTAIL_FEED_FINGERS, ["top"] * NTAIL_FEED_FINGERS)
+vdd_sources = [column_x for column_x, net in zip(ik.columns + ntail_feed.columns, ik_columns + ntail_feed_columns) if net == "VDD"]
 rect("li", ik.gates[-1], ik.strap["top"] - 0.085, ntail_feed.gates[0], ik.strap["top"] + 0.085)
 
-# the P tail's diode has its drains outside, on its gate strap, and its source in the middle
-diode_drains = range(0, PTAIL_DIODE_FINGERS + 1, 2)
-ptail_diode = fingers(ntail_feed.x1 + ISLAND_GAP, y_top_row_top - ptail_diode_width, "pfet", ptail_diode_width, PTAIL_DIODE_L,
-                      alternating(PTAIL_DIODE_FINGERS, "VBPT", "PTRS"), ["VBPT"] * PTAIL_DIODE_FINGERS,
-                      ["top"] * PTAIL_DIODE_FINGERS, ties=diode_drains, bare=diode_drains)
-ptail_columns = alternating(PTAIL_FINGERS, "PTS", "PS")
-ptail = fingers(ptail_diode.x1 + ISLAND_GAP, y_top_row_top - ptail_width, "pfet", ptail_width, PTAIL_L, ptail_columns,
-                ["VBPT"] * PTAIL_FINGERS, ["top"] * PTAIL_FINGERS)
-rect("li", ptail_diode.gates[-1], ptail.strap["top"] - 0.085, ptail.gates[0], ptail.strap["top"] + 0.085)
+assert PTAIL_ORDER.count("T") == PTAIL_FINGERS and PTAIL_ORDER.count("R") == PTAIL_DIODE_FINGERS
+assert ptail_width == finger_width(PTAIL_DIODE_W, PTAIL_DIODE_FINGERS) and PTAIL_L == PTAIL_DIODE_L
+ptail = tail_row(ntail_feed.x1 + ISLAND_GAP, y_top_row_top - ptail_width, "pfet", ptail_width, PTAIL_L, PTAIL_ORDER,
+                 {"T": ("PTS", "PS"), "R": ("VBPT", "PTRS")}, "VBPT")
 
 x_top_row_right = ptail.x1
 ring(x_dummy_left - GAP, y_top_row - GAP, x_top_row_right + GAP, y_top_row_top + CLEAR, "n")
@@ -515,7 +586,7 @@ for column_x, net in zip(ik.columns, ik_columns):
         m1(column_x, y_s, column_x, ik.y1)
         via1(column_x, y_s)
 s_right = max(npair.columns[n] for n in range(1, len(npair.columns) - 1, 2))
-m2(ik.columns[1], y_s, s_right, y_s)
+wire("met2", ik.columns[1], y_s, s_right, y_s, WIDE)
 
 # where an Ik drain lands close by, an array column joins its via in met1 instead of taking its own
 s_vias = [x for x, net in zip(ik.columns, ik_columns) if net == "S"]
@@ -528,65 +599,86 @@ for column_x in sorted(set(s_columns)):
         via1(column_x, y_s)
 
 # PS: the P tail's drains joined in met2 and dropped in met3 onto the P pair's source track
+# the drop takes the drain nearest the middle of the P pair that keeps clear of the other risers
 y_ptail_middle = snap((ptail.y0 + ptail.y1) / 2)
-ps_columns = [x for x, net in zip(ptail.columns, ptail_columns) if net == "PS"]
+ps_columns = [x for x, net in ptail.columns if net == "PS"]
 for column_x in ps_columns:
     via1(column_x, y_ptail_middle)
 m2(ps_columns[0], y_ptail_middle, ps_columns[-1], y_ptail_middle)
-x_ps_drop = ps_columns[-1]
+risers = [npair.gates[2], npair.gates[5], ntail_feed.columns[1]]
+x_ps_drop = min((x for x in ps_columns if x < ppair.columns[-2] and min(abs(x - riser) for riser in risers) > 1.0),
+                key=lambda x: abs(x - (ppair.x0 + ppair.x1) / 2))
 via2(x_ps_drop, y_ptail_middle)
 m3(x_ps_drop, y_ps, x_ps_drop, y_ptail_middle)
 via2(x_ps_drop, y_ps)
 
-# VBNT: the N tail's feed drains down in met3 to the N tail's gate strap and on to its diode's strap
+# VBNT: the N tail's feed drain down in met3 into the N tail's row and across in met2 to its diode's drain
+# The feed current must not run along the li gate strap, whose drop would lift the tail's gates above the diode's.
 y_feed_middle = snap((ntail_feed.y0 + ntail_feed.y1) / 2)
 x_vbnt = ntail_feed.columns[1]
+y_vbnt = ntail.y1 - 1.0
+x_ntail_diode, = [column_x for column_x, net in ntail.columns if net == "VBNT"]
 via1(x_vbnt, y_feed_middle)
 via2(x_vbnt, y_feed_middle)
-y_vbnt_bottom = ntail_diode.strap["top"]
-m3(x_vbnt, y_vbnt_bottom, x_vbnt, y_feed_middle)
-stack(x_vbnt, ntail.strap["top"])
-via2(x_vbnt, y_vbnt_bottom)
-m2(ntail_diode.gates[-1], y_vbnt_bottom, x_vbnt, y_vbnt_bottom)
-mcon(ntail_diode.gates[-1], y_vbnt_bottom)
-via1(ntail_diode.gates[-1], y_vbnt_bottom)
+m3(x_vbnt, y_vbnt, x_vbnt, y_feed_middle)
+via2(x_vbnt, y_vbnt)
+m2(x_vbnt, y_vbnt, x_ntail_diode, y_vbnt)
+via1(x_ntail_diode, y_vbnt)
 
-# the P tail's feed, alone in a p-tap ring in the corner right of the top row
+# the P tail's feed, in a p-tap ring that stands on the N tail's ring, right of the P pair's n-well
+# its drain column lies under a gate of the P tail, so VBPT rises straight into the P tail's row in met3
 ptail_feed_width = finger_width(PTAIL_FEED_W, PTAIL_FEED_FINGERS)
-x_ptail_feed = x_top_row_right + GAP + TAP_W + WELL + WELL_CLEAR + TAP_W + GAP
-# its drain faces the P tail and its gate strap is on top, so VBN leaves to the right over the source
-y_ptail_feed = y_ring_top + TAP_W + GAP
+x_ppair_well = ppair.x1 + GAP + TAP_W + WELL
+x_vbpt = min(x for x, _ in ptail.fingers if x >= x_ppair_well + WELL_CLEAR + TAP_W + GAP + SD / 2)
+x_ptail_feed = x_vbpt - SD / 2
+y_ptail_feed = y_ntail_ring + TAP_W + GAP
 feed_columns = alternating(PTAIL_FEED_FINGERS, "VBPT", "VSS")
-feed_vss = range(1, PTAIL_FEED_FINGERS + 1, 2)
 ptail_feed = fingers(x_ptail_feed, y_ptail_feed, "nfet", ptail_feed_width, PTAIL_FEED_L, feed_columns,
-                     ["VBN"] * PTAIL_FEED_FINGERS, ["top"] * PTAIL_FEED_FINGERS,
-                     reach={n: y_ring_top + TAP_W / 2 for n in feed_vss}, bare=feed_vss)
-ring(x_ptail_feed - GAP, y_ring_top + TAP_W, ptail_feed.x1 + GAP, ptail_feed.y1 + CLEAR, "p", skip=("bottom",))
+                     ["VBN"] * PTAIL_FEED_FINGERS, ["top"] * PTAIL_FEED_FINGERS)
+assert ptail_feed.x1 <= ntail.x1
+ring(x_ptail_feed - GAP, y_ntail_ring + TAP_W, ptail_feed.x1 + GAP, ptail_feed.y1 + CLEAR, "p", skip=("bottom",))
 mcon(ptail_feed.gates[-1], ptail_feed.strap["top"])
 m1(ptail_feed.gates[-1], ptail_feed.strap["top"], x_pin_right, ptail_feed.strap["top"])
 pin("VBN", x_pin_right, ptail_feed.strap["top"])
 
-# VBPT: the P tail's strap to the feed's drain in met2
-x_vbpt = ptail.gates[-1]
-y_vbpt = ptail.strap["top"]
-x_feed_drain = ptail_feed.columns[0]
-mcon(x_vbpt, y_vbpt)
-via1(x_vbpt, y_vbpt)
-m2(x_vbpt, y_vbpt, x_feed_drain, y_vbpt)
-m1(x_feed_drain, ptail_feed.y1 - 0.3, x_feed_drain, y_vbpt)
-via1(x_feed_drain, y_vbpt)
+# XMPTN's source down in met3 to the N tail's VSS rail, from below the PD2 track
+y_feed_source = ptail_feed.y0 + 0.3
+for column_x, net in zip(ptail_feed.columns, feed_columns):
+    if net == "VSS":
+        via1(column_x, y_feed_source)
+        via2(column_x, y_feed_source)
+        m3(column_x, y_vss_rail, column_x, y_feed_source)
+        via2(column_x, y_vss_rail)
+
+# VBPT up into the P tail's row and across in met2 to its diode's drains, clear of the PS track
+y_feed_drain = ptail_feed.y1 - 0.3
+y_vbpt = ptail.y1 - 1.0
+ptail_diode = [column_x for column_x, net in ptail.columns if net == "VBPT"]
+via1(x_vbpt, y_feed_drain)
+via2(x_vbpt, y_feed_drain)
+m3(x_vbpt, y_feed_drain, x_vbpt, y_vbpt)
+via2(x_vbpt, y_vbpt)
+for column_x in ptail_diode:
+    via1(column_x, y_vbpt)
+m2(min(ptail_diode), y_vbpt, max(ptail_diode + [x_vbpt]), y_vbpt)
 
 # resistors above the top row, outside HVI, in their own p-tap ring
+# the dummies tie both ends to the ring in li, which lvs then drops as a shorted device
 y_hvi_top = y_top_well + WELL
 y_resistors = y_hvi_top + HVI_CLEAR + TAP_W + GAP
-x_resistors = x_dummy_left
+res_left = x_dummy_left - 2.0
+x_resistors = res_left + (len(RESISTORS) - 1) * RES_STAGGER
 strip_ends = []     # (x, y, net)
-for n, (_, left_net, right_net) in enumerate(RESISTORS):
+strips = []         # (name, x, y)
+for n, (name, left_net, right_net) in enumerate(RESISTORS):
     x = x_resistors - n * RES_STAGGER
     y = y_resistors + n * RES_PITCH
-    for end_x, net in resistor(x, y, (left_net, right_net)):
+    reach = None
+    if name == "dummy":
+        reach = y_resistors - GAP - TAP_W / 2 if n == 0 else y + RES_W + GAP + TAP_W / 2
+    for end_x, net in resistor(x, y, (left_net, right_net), reach):
         strip_ends.append((end_x, y + RES_W / 2, net))
-res_left = x_resistors - (len(RESISTORS) - 1) * RES_STAGGER
+    strips.append((name, x + SD + RES_L / 2, y + RES_W / 2))
 res_right = x_resistors + 2 * SD + RES_L
 res_top = y_resistors + (len(RESISTORS) - 1) * RES_PITCH + RES_W
 ring(res_left - GAP, y_resistors - GAP, res_right + GAP, res_top + GAP, "p")
@@ -598,42 +690,53 @@ for end_x, end_y, net in strip_ends:
 
 # top pins
 y_top_pin = res_top + GAP + TAP_W + 0.6
-ends = {net: [(x, y) for x, y, name in strip_ends if name == net] for net in ("VDD", "PTS", "PTRS", "PTRM")}
+ends = {}
+for x, y, net in strip_ends:
+    ends.setdefault(net, []).append((x, y))
 
-# PTRM joins the two upper strips' right ends
-(x_low, y_low), (x_high, y_high) = sorted(ends["PTRM"], key=lambda item: item[1])
-m1(x_high, y_low, x_high, y_high)
-m1(x_high, y_low, x_low, y_low)
+# PTR1 and PTR3 join right ends in met1 over the lower strip; PTR2 joins left ends over XRPT
+for net in ("PTR1", "PTR3"):
+    (x_low, y_low), (x_high, y_high) = sorted(ends[net], key=lambda item: item[1])
+    m1(x_high, y_low, x_high, y_high)
+    m1(x_high, y_low, x_low, y_low)
+(x_low, y_low), (x_high, y_high) = sorted(ends["PTR2"], key=lambda item: item[1])
+m1(x_low, y_low, x_low, y_high)
+m1(x_high, y_high, x_low, y_high)
 
-# PTS: the tail's sources on a met2 track over its gate pads, up to the lowest strip's right end
+# PTS: the tail's sources on a met2 track over its gate pads, up to XRPT's right end
 y_pts = ptail.y1 + 1.0
-pts_columns = [x for x, net in zip(ptail.columns, ptail_columns) if net == "PTS"]
+pts_columns = [x for x, net in ptail.columns if net == "PTS"]
 for column_x in pts_columns:
     m1(column_x, ptail.y1 - 0.3, column_x, y_pts)
     via1(column_x, y_pts)
 (x_pts, y_pts_end), = ends["PTS"]
-m2(pts_columns[0], y_pts, x_pts, y_pts)
+m2(min(pts_columns), y_pts, max(pts_columns + [x_pts]), y_pts)
 m2(x_pts, y_pts, x_pts, y_pts_end)
 
-# PTRS: the diode's source on a met2 track above the top row's tap ring, up to the middle strip's left end
+# PTRS: the diode's sources on a met2 track above the top row's tap ring, up to XRPTD's left end
 y_ptrs = y_top_row_top + CLEAR + TAP_W + 0.35
-x_ptrs_column = ptail_diode.columns[1]
-m1(x_ptrs_column, ptail_diode.y1 - 0.3, x_ptrs_column, y_ptrs)
-via1(x_ptrs_column, y_ptrs)
+ptrs_columns = [x for x, net in ptail.columns if net == "PTRS"]
+for column_x in ptrs_columns:
+    m1(column_x, ptail.y1 - 0.3, column_x, y_ptrs)
+    via1(column_x, y_ptrs)
 (x_ptrs, y_ptrs_end), = ends["PTRS"]
-m2(x_ptrs, y_ptrs, x_ptrs_column, y_ptrs)
+m2(x_ptrs, y_ptrs, max(ptrs_columns), y_ptrs)
 m2(x_ptrs, y_ptrs, x_ptrs, y_ptrs_end)
 
-# VDD: the resistors' VDD ends up to the pin; the lowest one also drops to the top row's tap ring
+# VDD: the sources of XMK and XMNTR on a met2 rail along the middle of their row, rising in met1 to the pin
+# past XRPTA's end, with XRPT's end joined to the riser on the top row's tap ring
 y_vdd_ring_top = y_top_row_top + CLEAR + TAP_W / 2
-vdd_ends = sorted(ends["VDD"])
-for x, y in vdd_ends:
-    m1(x, y, x, y_top_pin)
-x_ring_vdd, _ = max(vdd_ends)
-m1(x_ring_vdd, y_vdd_ring_top, x_ring_vdd, y_resistors)
+(x_ring_vdd, y_rpt_vdd), (x_vdd, y_vdd) = sorted(ends["VDD"])
+y_vdd_rail = snap((ik.y0 + ik.y1) / 2)
+for column_x in vdd_sources + [x_vdd]:
+    via1_rail(column_x, y_vdd_rail, RAIL)
+wire("met2", ring_left, y_vdd_rail, vdd_sources[-1], y_vdd_rail, RAIL)
+wire("met1", x_vdd, y_vdd_rail - RAIL / 2, x_vdd, y_top_pin, WIDE)
+m1(x_ring_vdd, y_vdd_ring_top, x_ring_vdd, y_rpt_vdd)
+m1(x_ring_vdd, y_vdd_ring_top, x_vdd, y_vdd_ring_top)
 mcon(x_ring_vdd, y_vdd_ring_top)
-m1(vdd_ends[0][0], y_top_pin, vdd_ends[-1][0], y_top_pin)
-pin("VDD", (vdd_ends[0][0] + vdd_ends[-1][0]) / 2, y_top_pin)
+mcon(x_vdd, y_vdd_ring_top)
+pin("VDD", x_vdd, y_top_pin)
 
 # VBP from the Ik source's strap
 mcon(ik.gates[1], ik.strap["top"])
@@ -650,13 +753,11 @@ for name, gate, side in (("INP", 2, "top"), ("INM", 5, "bottom")):
     via1(x, y_top_pin)
     pin(name, x, y_top_pin)
 
-# VDD down the left side to the always-on switch gate
-x_vdd_rail = ring_left
-y_vdd_rail = snap((ik.y0 + ik.y1) / 2)
-stack(x_vdd_rail, y_vdd_rail)
-m3(x_vdd_rail, y_track["VDD"], x_vdd_rail, y_vdd_rail)
-via2(x_vdd_rail, y_track["VDD"])
-m2(x_vdd_rail, y_track["VDD"], switch_gate["VDD"][0], y_track["VDD"])
+# VDD from the rail's left end down the left side to the always-on switch gate
+stack(ring_left, y_vdd_rail)
+m3(ring_left, y_track["VDD"], ring_left, y_vdd_rail)
+via2(ring_left, y_track["VDD"])
+m2(ring_left, y_track["VDD"], switch_gate["VDD"][0], y_track["VDD"])
 
 # HVI over everything but the resistors, then the lower left corner to the origin
 bbox = top.bbox().to_dtype(layout.dbu)
@@ -676,6 +777,20 @@ for name, members in SEGMENTS:
     dy = round(sum(f[2] for f in placed) / len(placed) - centre_y, 3) + 0.0
     print(f"{name:8} {len(members):5} {len(placed):7} {dx:7.3f} {dy:7.3f}")
 
+
+# the tails' references and the replica string, each against the device it copies
+groups = []
+for name, row in (("XMNTD against XMNT", ntail), ("XMPTR against XMPT", ptail)):
+    middle = (row.y0 + row.y1) / 2
+    reference = [(x, middle) for x, letter in row.fingers if letter == "R"]
+    groups.append((name, reference, [(x, middle) for x, letter in row.fingers if letter == "T"]))
+reference = [(x, y) for name, x, y in strips if name in ("XRPTA", "XRPTB", "XRPTC", "XRPTD")]
+groups.append(("XRPTA-D against XRPT", reference, [(x, y) for name, x, y in strips if name == "XRPT"]))
+print(f"{'reference':22} {'dx um':>7} {'dy um':>7}")
+for name, reference, device in groups:
+    dx = round(mean([x for x, _ in reference]) - mean([x for x, _ in device]), 3) + 0.0
+    dy = round(mean([y for _, y in reference]) - mean([y for _, y in device]), 3) + 0.0
+    print(f"{name:22} {dx:7.3f} {dy:7.3f}")
 
 os.makedirs("build/gds", exist_ok=True)
 # no time stamps, so that a redrawn layout is byte for byte the same and a sign-off run stays current

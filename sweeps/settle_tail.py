@@ -14,7 +14,9 @@ from tester import kit  # noqa: E402
 STEPS = (1e-6, 2e-6, 4e-6, 5e-6)
 FINAL_AFTER = 0.98e-6
 ERROR_AT_NS = (100, 150, 200, 300, 400, 600, 800)
-LINES = ("x1.xbias.pcascode", "x1.vcp", "x1.vcn", "x1.vbp")
+# the bias lines, then the gate lines that the replicas and the VBO diode hold
+LINES = ("x1.xbias.pcascode", "x1.vcp", "x1.vcn", "x1.vbp", "x1.xsum.vbs", "x1.xin.vbpt", "x1.xin.vbnt",
+         "x1.xout.vbo")
 LINE_AT_NS = (20, 100, 200, 300, 500)
 
 
@@ -66,10 +68,12 @@ def main(argv=None):
     for start in STEPS:
         print(f"  step at {start * 1e6:g} us: " + " ".join(f"{value:+.3f}" for value in
                                                          errors(time, waves[:, 0], start, ERROR_AT_NS)))
-    print("bias lines in mV after the step at 1 us, " + ", ".join(f"{ns} ns" for ns in LINE_AT_NS))
-    for index, name in enumerate(LINES, start=1):
-        print(f"  {name}: " + " ".join(f"{value:+.2f}" for value in errors(time, waves[:, index], STEPS[0],
-                                                                         LINE_AT_NS)))
+    for start in STEPS:
+        print(f"bias and gate lines in mV after the step at {start * 1e6:g} us, "
+              + ", ".join(f"{ns} ns" for ns in LINE_AT_NS))
+        for index, name in enumerate(LINES, start=1):
+            print(f"  {name}: " + " ".join(f"{value:+.2f}" for value in errors(time, waves[:, index], start,
+                                                                             LINE_AT_NS)))
     return 0
 
 
