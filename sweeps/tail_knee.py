@@ -195,8 +195,9 @@ def document(results, state):
         "the degeneration away, and with it the P pair's wide hand-over that the trim matches to the N pair's.")
     if inside:
         add("")
-        add("The lowest total gm lies between the knee and the turn-on at " + ", ".join(inside) + ", so there "
-            "the early knee sets the gm ratio.")
+        names = inside[0] if len(inside) == 1 else ", ".join(inside[:-1]) + " and " + inside[-1]
+        add(f"The lowest total gm lies between the knee and the turn-on at {names}, so there the early knee sets "
+            "the gm ratio.")
     add("")
     return "\n".join(lines)
 
