@@ -297,3 +297,52 @@ sources' L went from 2 to 4 um at the same W, which doubles their gate area, so 
 
 The shares after the change are in the offset record. On the design schematic the sign-off tool's own 50
 samples gave 2.46 mV at 0.5 V and 2.49 mV at VDD − 0.5 V (commit 733b302).
+
+## Supply current after the offset work
+
+The offset and flatness work gave the P tail, the N tail and the summing sources gate references of their own,
+each fed by a whole VBN unit (10 uA), and the output load a diode of three units (30 uA) at 11/3 of its size.
+The supply current rose from 237 uA to 310 uA at tt and reached 425 uA at ss with low passives (sign-off run of
+commit e2c4493). Those gates drive only static gates, so each reference now runs at about 5 uA: the P tail's
+replica is a quarter of the tail on four resistor segments, the summing sources' replica a fifth of a source on
+five times its resistor, and the N tail's diode one finger of the tail. The output load runs at 2.64 times its
+diode, about 90 uA in place of 124 uA.
+
+A first try kept the load near 112 uA and fed its diode from one VBN unit. It gave 262 uA at tt, but the model
+bench's largest UGB error rose to 10.7 % at fast_hot and 11.5 % at ss with low passives, against 7.0 % to
+7.9 % before. With a third of its gm the diode no longer holds VBO near the unity-gain frequency against OUT's
+swing through the load's gate-drain capacitance (the note on the output load above), and the model's roll-off
+cannot follow the doublet. A diode of two units brought the error back to 7.3 % and 8.9 % at tt and ss with
+low passives, but at fast_hot the fit returned a roll-off of 1.35 GHz with a damping of 4.2, and the model's
+fixed 50 ps steps went unstable on it (its response read nan). The diode therefore keeps its three units, and
+the load's own ratio carries the saving. These figures come from `signoff sim --schematic` of design copies
+that are not kept. On the final circuit the fits stay at or below 506 MHz and a damping of 1.27, where the
+steps are stable, but the model's integration has no guard against a stiffer fit.
+
+On the schematic of commit 59d5aa5 the supply current is 261 uA at tt and 357 uA at ss with low passives, the
+lowest phase margin 62.4° (fast_hot, 66.8° before) and the lowest UGB 15.3 MHz (`signoff sim` of every bench
+with `--schematic`). The extracted figures are in the README.
+
+## P tail knee ahead of the N pair's turn-on
+
+With the input at VDD/2 the P tail sat below 0.1 V of saturation at every corner, and at ss with low passives
+its current fell from 27.1 uA to 24.5 uA between 0.3 V and 1.65 V, before the N pair turns on. The tail is
+degenerated, so it leaves saturation gradually, and that knee is the P pair's hand-over itself. Keeping it
+saturated up to the N pair's turn-on would take 0.1 V to 0.4 V more than the tail has, and the degeneration
+with it. Scratch DC sweeps of the schematic (not kept) showed that the knee does cost flatness at ss and
+slow_cold: the lowest total gm sat between the knee and the turn-on there. A tail of twice the width (W 64)
+lowers its Vdsat and moves the knee up by 50 mV to 70 mV, which took the DC gm ratio at the trimmed code from
+1.256 to 1.208 at slow_cold and from 1.252 to 1.200 at ss with low passives, with tt unchanged at 1.13. The
+circuit keeps W 64. The knee still sets the lowest gm at those two corners, and the tail knee record gives
+where it falls at every corner against the N pair's turn-on.
+
+## Source currents through li
+
+The first drawing of the matched tails fed Ik (40 uA) from VDD and the N tail (60 uA) to VSS through li on the
+tap rings, with their source columns left without met1. li is about 12.5 ohm per square, so a 0.17 um run of
+tens of microns is kilohms: tens of millivolts off Ik's overdrive, and unequal source drops between the N
+tail's fingers and its diode, which the 12:1 ratio cannot stand at 55 mV of overdrive. The diode feeds also
+landed on the tails' gate straps far from the diodes' drains. The capacitance-only extraction cannot see any of
+this. Every source column that carries current now has met1, the sources meet 2 um met2 rails that reach their
+pins (the N tail's from the middle of its row, where its diode sits), and the feeds run in metal onto the
+diodes' drains. By hand the drops left are under 0.3 mV, alike for every tail finger within tens of microvolts.
