@@ -15,8 +15,8 @@ PTAIL_DIODE_W, PTAIL_DIODE_L, PTAIL_DIODE_FINGERS = 16, 2, 2    # XMPTR
 PTAIL_FEED_W, PTAIL_FEED_L, PTAIL_FEED_FINGERS = 3, 2, 1        # XMPTN
 IK_W, IK_L, IK_FINGERS = 140, 4, 14                             # XMK
 NTAIL_W, NTAIL_L, NTAIL_FINGERS = 288, 2, 12                    # XMNT
-NTAIL_DIODE_W, NTAIL_DIODE_L, NTAIL_DIODE_FINGERS = 24, 2, 1    # XMNTD
-NTAIL_FEED_W, NTAIL_FEED_L, NTAIL_FEED_FINGERS = 8, 2, 1        # XMNTR
+NTAIL_DIODE_W, NTAIL_DIODE_L, NTAIL_DIODE_FINGERS = 48, 2, 2    # XMNTD
+NTAIL_FEED_W, NTAIL_FEED_L, NTAIL_FEED_FINGERS = 16, 2, 2       # XMNTR
 DIODE_W, DIODE_L = 1, 9
 SWITCH_W, SWITCH_L = 4, 0.5
 RES_W, RES_L = 1, 93                                            # XRPT, XRPTA to XRPTD
@@ -24,7 +24,7 @@ RES_W, RES_L = 1, 93                                            # XRPT, XRPTA to
 # tail rows from the left, with T for a tail finger and R for a reference finger
 # each row reads the same from either end, so the reference shares the tail's centroid
 PTAIL_ORDER = "TTTTRRTTTT"
-NTAIL_ORDER = "TTTTTTRTTTTTT"
+NTAIL_ORDER = "TTTRTTTTTTRTTT"
 
 # diode units in the lower four rows of the array, left to right; the upper rows are their point mirror
 PLACEMENT = [
@@ -614,16 +614,18 @@ via2(x_ps_drop, y_ps)
 
 # VBNT: the N tail's feed drain down in met3 into the N tail's row and across in met2 to its diode's drain
 # The feed current must not run along the li gate strap, whose drop would lift the tail's gates above the diode's.
-y_feed_middle = snap((ntail_feed.y0 + ntail_feed.y1) / 2)
+# the feed's drain lies between its two sources, so its via sits above the VDD rail that joins them
+y_feed_via = snap(ntail_feed.y1 - 0.5)
 x_vbnt = ntail_feed.columns[1]
 y_vbnt = ntail.y1 - 1.0
-x_ntail_diode, = [column_x for column_x, net in ntail.columns if net == "VBNT"]
-via1(x_vbnt, y_feed_middle)
-via2(x_vbnt, y_feed_middle)
-m3(x_vbnt, y_vbnt, x_vbnt, y_feed_middle)
+ntail_diode_drains = [column_x for column_x, net in ntail.columns if net == "VBNT"]
+via1(x_vbnt, y_feed_via)
+via2(x_vbnt, y_feed_via)
+m3(x_vbnt, y_vbnt, x_vbnt, y_feed_via)
 via2(x_vbnt, y_vbnt)
-m2(x_vbnt, y_vbnt, x_ntail_diode, y_vbnt)
-via1(x_ntail_diode, y_vbnt)
+m2(min(x_vbnt, *ntail_diode_drains), y_vbnt, max(x_vbnt, *ntail_diode_drains), y_vbnt)
+for column_x in ntail_diode_drains:
+    via1(column_x, y_vbnt)
 
 # the P tail's feed, in a p-tap ring that stands on the N tail's ring, right of the P pair's n-well
 # its drain column lies under a gate of the P tail, so VBPT rises straight into the P tail's row in met3
