@@ -2,7 +2,7 @@
 
 # Crossover sweep
 
-The input stage hands the signal from the P pair to the N pair as the input rises, and the trim code sets where the N pair takes over. This sweep shows where each pair's edges fall for every code, how flat the total gm stays from 0 V to VDD, and how far the crossover moves with process, passives and temperature. At tt and 27 °C the flattest code is 6 (k = 7), with a gm ratio of 1.145. All figures come from the input stage extracted from its layout (`signoff extract`), on the schematic of the bias, simulated in ngspice by sweeps/crossover.py.
+The input stage hands the signal from the P pair to the N pair as the input rises, and the trim code sets where the N pair takes over. This sweep shows where each pair's edges fall for every code, how flat the total gm stays from 0 V to VDD, and how far the crossover moves with process, passives and temperature. At tt and 27 °C the flattest code is 6 (k = 7), with a gm ratio of 1.131. All figures come from the input stage extracted from its layout (`signoff extract`), on the schematic of the bias, simulated in ngspice by sweeps/crossover.py.
 
 ## Testbench
 
@@ -18,65 +18,65 @@ The edges are taken at 10 % and 90 % of each pair's flat gm. The P pair's flat g
 
 | Case | Temp (°C) | Code | P_full (V) | P_zero (V) | N_zero (V) | N_full (V) | gm ratio |
 |---|---|---|---|---|---|---|---|
-| ss | 0 | 0 (k = 1) | 1.766 | 2.219 | above VDD | above VDD | above 1000 |
-| ss | 0 | 3 (k = 4) | 1.766 | 2.219 | 2.313 | 2.739 | 12.964 |
-| ss | 0 | 11 (k = 12) (best) | 1.766 | 2.219 | 1.796 | 2.310 | 1.239 |
-| ss | 0 | 15 (k = 16) | 1.766 | 2.219 | 1.701 | 2.210 | 1.406 |
-| ss | 27 | 0 (k = 1) | 1.765 | 2.262 | above VDD | above VDD | above 1000 |
-| ss | 27 | 3 (k = 4) | 1.765 | 2.262 | 2.373 | 2.870 | 13.245 |
-| ss | 27 | 11 (k = 12) (best) | 1.765 | 2.262 | 1.797 | 2.350 | 1.203 |
-| ss | 27 | 15 (k = 16) | 1.765 | 2.262 | 1.691 | 2.236 | 1.381 |
-| ss | 70 | 0 (k = 1) | 1.762 | 2.331 | above VDD | above VDD | above 1000 |
-| ss | 70 | 3 (k = 4) | 1.762 | 2.331 | 2.468 | 3.099 | 13.203 |
-| ss | 70 | 11 (k = 12) (best) | 1.762 | 2.331 | 1.800 | 2.421 | 1.171 |
-| ss | 70 | 15 (k = 16) | 1.762 | 2.331 | 1.678 | 2.286 | 1.341 |
+| ss | 0 | 0 (k = 1) | 1.803 | 2.220 | above VDD | above VDD | above 1000 |
+| ss | 0 | 3 (k = 4) | 1.803 | 2.220 | 2.321 | 2.809 | 12.854 |
+| ss | 0 | 10 (k = 11) (best) | 1.803 | 2.220 | 1.829 | 2.336 | 1.181 |
+| ss | 0 | 15 (k = 16) | 1.803 | 2.220 | 1.702 | 2.205 | 1.414 |
+| ss | 27 | 0 (k = 1) | 1.806 | 2.264 | above VDD | above VDD | above 1000 |
+| ss | 27 | 3 (k = 4) | 1.806 | 2.264 | 2.376 | 2.885 | 13.127 |
+| ss | 27 | 10 (k = 11) (best) | 1.806 | 2.264 | 1.833 | 2.378 | 1.154 |
+| ss | 27 | 15 (k = 16) | 1.806 | 2.264 | 1.692 | 2.228 | 1.396 |
+| ss | 70 | 0 (k = 1) | 1.809 | 2.333 | above VDD | above VDD | above 1000 |
+| ss | 70 | 3 (k = 4) | 1.809 | 2.333 | 2.470 | 3.112 | 13.177 |
+| ss | 70 | 10 (k = 11) (best) | 1.809 | 2.333 | 1.840 | 2.454 | 1.122 |
+| ss | 70 | 15 (k = 16) | 1.809 | 2.333 | 1.678 | 2.276 | 1.363 |
 
 ### Typical process
 
 | Case | Temp (°C) | Code | P_full (V) | P_zero (V) | N_zero (V) | N_full (V) | gm ratio |
 |---|---|---|---|---|---|---|---|
-| tt | 0 | 0 (k = 1) | 1.839 | 2.265 | above VDD | above VDD | above 1000 |
-| tt | 0 | 3 (k = 4) | 1.839 | 2.265 | 2.161 | 2.662 | 2.752 |
-| tt | 0 | 6 (k = 7) (best) | 1.839 | 2.265 | 1.882 | 2.387 | 1.163 |
-| tt | 0 | 15 (k = 16) | 1.839 | 2.265 | 1.593 | 2.101 | 1.659 |
-| tt | 27 | 0 (k = 1) | 1.842 | 2.309 | above VDD | above VDD | above 1000 |
-| tt | 27 | 3 (k = 4) | 1.842 | 2.309 | 2.203 | 2.736 | 2.816 |
-| tt | 27 | 6 (k = 7) (best) | 1.842 | 2.309 | 1.896 | 2.434 | 1.145 |
-| tt | 27 | 15 (k = 16) | 1.842 | 2.309 | 1.576 | 2.105 | 1.636 |
-| tt | 70 | 0 (k = 1) | 1.845 | 2.378 | above VDD | above VDD | above 1000 |
-| tt | 70 | 3 (k = 4) | 1.845 | 2.378 | 2.270 | 2.894 | 2.892 |
-| tt | 70 | 6 (k = 7) (best) | 1.845 | 2.378 | 1.916 | 2.518 | 1.145 |
-| tt | 70 | 15 (k = 16) | 1.845 | 2.378 | 1.549 | 2.123 | 1.597 |
+| tt | 0 | 0 (k = 1) | 1.870 | 2.266 | above VDD | above VDD | above 1000 |
+| tt | 0 | 3 (k = 4) | 1.870 | 2.266 | 2.161 | 2.658 | 2.685 |
+| tt | 0 | 6 (k = 7) (best) | 1.870 | 2.266 | 1.883 | 2.386 | 1.130 |
+| tt | 0 | 15 (k = 16) | 1.870 | 2.266 | 1.593 | 2.103 | 1.676 |
+| tt | 27 | 0 (k = 1) | 1.876 | 2.310 | above VDD | above VDD | above 1000 |
+| tt | 27 | 3 (k = 4) | 1.876 | 2.310 | 2.203 | 2.732 | 2.759 |
+| tt | 27 | 6 (k = 7) (best) | 1.876 | 2.310 | 1.896 | 2.432 | 1.131 |
+| tt | 27 | 15 (k = 16) | 1.876 | 2.310 | 1.576 | 2.104 | 1.657 |
+| tt | 70 | 0 (k = 1) | 1.884 | 2.380 | above VDD | above VDD | above 1000 |
+| tt | 70 | 3 (k = 4) | 1.884 | 2.380 | 2.271 | 2.907 | 2.844 |
+| tt | 70 | 6 (k = 7) (best) | 1.884 | 2.380 | 1.916 | 2.516 | 1.140 |
+| tt | 70 | 15 (k = 16) | 1.884 | 2.380 | 1.549 | 2.122 | 1.623 |
 
 ### Fast process
 
 | Case | Temp (°C) | Code | P_full (V) | P_zero (V) | N_zero (V) | N_full (V) | gm ratio |
 |---|---|---|---|---|---|---|---|
-| ff | 0 | 0 (k = 1) | 1.913 | 2.313 | 3.027 | above VDD | above 1000 |
-| ff | 0 | 3 (k = 4) | 1.913 | 2.313 | 1.994 | 2.503 | 1.262 |
-| ff | 0 | 4 (k = 5) (best) | 1.913 | 2.313 | 1.884 | 2.394 | 1.200 |
-| ff | 0 | 15 (k = 16) | 1.913 | 2.313 | 1.481 | 2.006 | 1.883 |
-| ff | 27 | 0 (k = 1) | 1.919 | 2.358 | 3.167 | above VDD | above 1000 |
-| ff | 27 | 3 (k = 4) | 1.919 | 2.358 | 2.023 | 2.569 | 1.304 |
-| ff | 27 | 4 (k = 5) (best) | 1.919 | 2.358 | 1.903 | 2.446 | 1.153 |
-| ff | 27 | 15 (k = 16) | 1.919 | 2.358 | 1.457 | 1.992 | 1.865 |
-| ff | 70 | 0 (k = 1) | 1.927 | 2.427 | above VDD | above VDD | above 1000 |
-| ff | 70 | 3 (k = 4) | 1.927 | 2.427 | 2.068 | 2.678 | 1.367 |
-| ff | 70 | 4 (k = 5) (best) | 1.927 | 2.427 | 1.931 | 2.539 | 1.142 |
-| ff | 70 | 15 (k = 16) | 1.927 | 2.427 | 1.420 | 1.990 | 1.830 |
+| ff | 0 | 0 (k = 1) | 1.937 | 2.313 | 3.027 | above VDD | above 1000 |
+| ff | 0 | 3 (k = 4) | 1.937 | 2.313 | 1.993 | 2.507 | 1.272 |
+| ff | 0 | 4 (k = 5) (best) | 1.937 | 2.313 | 1.884 | 2.397 | 1.217 |
+| ff | 0 | 15 (k = 16) | 1.937 | 2.313 | 1.480 | 2.001 | 1.908 |
+| ff | 27 | 0 (k = 1) | 1.946 | 2.358 | 3.167 | above VDD | above 1000 |
+| ff | 27 | 3 (k = 4) | 1.946 | 2.358 | 2.023 | 2.576 | 1.316 |
+| ff | 27 | 4 (k = 5) (best) | 1.946 | 2.358 | 1.902 | 2.452 | 1.170 |
+| ff | 27 | 15 (k = 16) | 1.946 | 2.358 | 1.456 | 1.991 | 1.892 |
+| ff | 70 | 0 (k = 1) | 1.958 | 2.427 | above VDD | above VDD | above 1000 |
+| ff | 70 | 3 (k = 4) | 1.958 | 2.427 | 2.068 | 2.687 | 1.381 |
+| ff | 70 | 4 (k = 5) (best) | 1.958 | 2.427 | 1.930 | 2.547 | 1.167 |
+| ff | 70 | 15 (k = 16) | 1.958 | 2.427 | 1.419 | 1.993 | 1.859 |
 
 ### Passive corners
 
 | Case | Temp (°C) | Code | P_full (V) | P_zero (V) | N_zero (V) | N_full (V) | gm ratio |
 |---|---|---|---|---|---|---|---|
-| tt with res and cap high | 27 | 0 (k = 1) | 1.872 | 2.315 | 3.251 | above VDD | above 1000 |
-| tt with res and cap high | 27 | 3 (k = 4) | 1.872 | 2.315 | 2.092 | 2.633 | 1.742 |
-| tt with res and cap high | 27 | 5 (k = 6) (best) | 1.872 | 2.315 | 1.879 | 2.417 | 1.130 |
-| tt with res and cap high | 27 | 15 (k = 16) | 1.872 | 2.315 | 1.517 | 2.044 | 1.772 |
-| tt with res and cap low | 27 | 0 (k = 1) | 1.805 | 2.303 | above VDD | above VDD | above 1000 |
-| tt with res and cap low | 27 | 3 (k = 4) | 1.805 | 2.303 | 2.340 | 2.884 | 6.769 |
-| tt with res and cap low | 27 | 8 (k = 9) (best) | 1.805 | 2.303 | 1.878 | 2.419 | 1.142 |
-| tt with res and cap low | 27 | 15 (k = 16) | 1.805 | 2.303 | 1.649 | 2.182 | 1.461 |
+| tt with res and cap high | 27 | 0 (k = 1) | 1.903 | 2.316 | 3.252 | above VDD | above 1000 |
+| tt with res and cap high | 27 | 3 (k = 4) | 1.903 | 2.316 | 2.092 | 2.630 | 1.711 |
+| tt with res and cap high | 27 | 5 (k = 6) (best) | 1.903 | 2.316 | 1.880 | 2.415 | 1.153 |
+| tt with res and cap high | 27 | 15 (k = 16) | 1.903 | 2.316 | 1.517 | 2.045 | 1.791 |
+| tt with res and cap low | 27 | 0 (k = 1) | 1.841 | 2.303 | above VDD | above VDD | above 1000 |
+| tt with res and cap low | 27 | 3 (k = 4) | 1.841 | 2.303 | 2.341 | 2.902 | 6.705 |
+| tt with res and cap low | 27 | 8 (k = 9) (best) | 1.841 | 2.303 | 1.879 | 2.417 | 1.130 |
+| tt with res and cap low | 27 | 15 (k = 16) | 1.841 | 2.303 | 1.649 | 2.181 | 1.487 |
 
 ## Best code per case
 
@@ -84,17 +84,17 @@ The tt-held columns keep tt's best code at 27 °C, 6 (k = 7), in every case. The
 
 | Case | Temp (°C) | Best code | gm ratio | tt-held gm ratio | tt-held lowest gm | Own code | Own-held gm ratio | Own-held lowest gm |
 |---|---|---|---|---|---|---|---|---|
-| ss | 0 | 11 (k = 12) | 1.239 | 1.912 | 0.57 | 11 | 1.239 | 0.89 |
-| ss | 27 | 11 (k = 12) | 1.203 | 1.863 | 0.58 | 11 | 1.203 | 0.90 |
-| ss | 70 | 11 (k = 12) | 1.171 | 1.806 | 0.59 | 11 | 1.171 | 0.92 |
-| tt | 0 | 6 (k = 7) | 1.163 | 1.163 | 0.91 | 6 | 1.163 | 0.91 |
-| tt | 27 | 6 (k = 7) | 1.145 | 1.145 | 0.91 | 6 | 1.145 | 0.91 |
-| tt | 70 | 6 (k = 7) | 1.145 | 1.145 | 0.90 | 6 | 1.145 | 0.90 |
-| ff | 0 | 4 (k = 5) | 1.200 | 1.511 | 0.94 | 4 | 1.200 | 0.94 |
-| ff | 27 | 4 (k = 5) | 1.153 | 1.468 | 0.95 | 4 | 1.153 | 0.95 |
-| ff | 70 | 4 (k = 5) | 1.142 | 1.402 | 0.97 | 4 | 1.142 | 0.93 |
-| tt with res and cap high | 27 | 5 (k = 6) | 1.130 | 1.271 | 0.95 | 5 | 1.130 | 0.94 |
-| tt with res and cap low | 27 | 8 (k = 9) | 1.142 | 1.389 | 0.74 | 8 | 1.142 | 0.91 |
+| ss | 0 | 10 (k = 11) | 1.181 | 1.805 | 0.60 | 10 | 1.181 | 0.91 |
+| ss | 27 | 10 (k = 11) | 1.154 | 1.773 | 0.60 | 10 | 1.154 | 0.92 |
+| ss | 70 | 10 (k = 11) | 1.122 | 1.752 | 0.60 | 10 | 1.122 | 0.93 |
+| tt | 0 | 6 (k = 7) | 1.130 | 1.130 | 0.93 | 6 | 1.130 | 0.93 |
+| tt | 27 | 6 (k = 7) | 1.131 | 1.131 | 0.92 | 6 | 1.131 | 0.92 |
+| tt | 70 | 6 (k = 7) | 1.140 | 1.140 | 0.90 | 6 | 1.140 | 0.90 |
+| ff | 0 | 4 (k = 5) | 1.217 | 1.535 | 0.94 | 4 | 1.217 | 0.94 |
+| ff | 27 | 4 (k = 5) | 1.170 | 1.490 | 0.95 | 4 | 1.170 | 0.95 |
+| ff | 70 | 4 (k = 5) | 1.167 | 1.424 | 0.97 | 4 | 1.167 | 0.92 |
+| tt with res and cap high | 27 | 5 (k = 6) | 1.153 | 1.289 | 0.96 | 5 | 1.153 | 0.95 |
+| tt with res and cap low | 27 | 8 (k = 9) | 1.130 | 1.355 | 0.76 | 8 | 1.130 | 0.92 |
 
 ## Width of the N transition
 
@@ -102,11 +102,11 @@ Between N_zero and N_full the input rises by the N pair's own Vgs step (weak to 
 
 | Case | Code | N width (mV) | Pair Vgs step (mV) | Diode Vgs step (mV) | Tail rise (mV) | P width (mV) |
 |---|---|---|---|---|---|---|
-| ss | 11 (k = 12) | 553 | 284 | 159 | 110 | 497 |
-| tt | 6 (k = 7) | 539 | 261 | 166 | 112 | 468 |
-| ff | 4 (k = 5) | 543 | 254 | 178 | 112 | 439 |
-| tt with res and cap high | 5 (k = 6) | 538 | 255 | 170 | 113 | 444 |
-| tt with res and cap low | 8 (k = 9) | 541 | 270 | 157 | 113 | 498 |
+| ss | 10 (k = 11) | 545 | 277 | 157 | 111 | 458 |
+| tt | 6 (k = 7) | 536 | 259 | 164 | 113 | 435 |
+| ff | 4 (k = 5) | 549 | 257 | 184 | 109 | 412 |
+| tt with res and cap high | 5 (k = 6) | 535 | 253 | 168 | 114 | 413 |
+| tt with res and cap low | 8 (k = 9) | 538 | 269 | 155 | 114 | 462 |
 
 ## Temperature drift
 
@@ -114,20 +114,20 @@ Drift is the change of each edge from 0 °C to 70 °C over 70 K, in mV/K, with t
 
 | Process | Code | P_full (mV/K) | P_zero (mV/K) | N_zero (mV/K) | N_full (mV/K) | N_zero − P_full (mV/K) |
 |---|---|---|---|---|---|---|
-| ss | 0 (k = 1) | -0.06 | +1.60 | n/a | n/a | n/a |
-| ss | 3 (k = 4) | -0.06 | +1.60 | +2.21 | +5.15 | +2.27 |
-| ss | 6 (k = 7) (tt's) | -0.06 | +1.60 | +0.91 | +2.45 | +0.97 |
-| ss | 11 (k = 12) (own) | -0.06 | +1.60 | +0.05 | +1.59 | +0.11 |
-| ss | 15 (k = 16) | -0.06 | +1.60 | -0.33 | +1.09 | -0.27 |
-| tt | 0 (k = 1) | +0.08 | +1.62 | n/a | n/a | n/a |
-| tt | 3 (k = 4) | +0.08 | +1.62 | +1.56 | +3.32 | +1.48 |
-| tt | 6 (k = 7) (tt's and own) | +0.08 | +1.62 | +0.48 | +1.87 | +0.40 |
-| tt | 15 (k = 16) | +0.08 | +1.62 | -0.63 | +0.32 | -0.71 |
-| ff | 0 (k = 1) | +0.20 | +1.62 | n/a | n/a | n/a |
-| ff | 3 (k = 4) | +0.20 | +1.62 | +1.07 | +2.51 | +0.87 |
-| ff | 4 (k = 5) (own) | +0.20 | +1.62 | +0.66 | +2.07 | +0.47 |
-| ff | 6 (k = 7) (tt's) | +0.20 | +1.62 | +0.13 | +1.33 | -0.07 |
-| ff | 15 (k = 16) | +0.20 | +1.62 | -0.87 | -0.22 | -1.06 |
+| ss | 0 (k = 1) | +0.08 | +1.61 | n/a | n/a | n/a |
+| ss | 3 (k = 4) | +0.08 | +1.61 | +2.13 | +4.33 | +2.06 |
+| ss | 6 (k = 7) (tt's) | +0.08 | +1.61 | +0.90 | +2.44 | +0.83 |
+| ss | 10 (k = 11) (own) | +0.08 | +1.61 | +0.16 | +1.68 | +0.08 |
+| ss | 15 (k = 16) | +0.08 | +1.61 | -0.34 | +1.01 | -0.42 |
+| tt | 0 (k = 1) | +0.20 | +1.62 | n/a | n/a | n/a |
+| tt | 3 (k = 4) | +0.20 | +1.62 | +1.57 | +3.56 | +1.37 |
+| tt | 6 (k = 7) (tt's and own) | +0.20 | +1.62 | +0.47 | +1.86 | +0.27 |
+| tt | 15 (k = 16) | +0.20 | +1.62 | -0.63 | +0.28 | -0.83 |
+| ff | 0 (k = 1) | +0.30 | +1.63 | n/a | n/a | n/a |
+| ff | 3 (k = 4) | +0.30 | +1.63 | +1.07 | +2.56 | +0.77 |
+| ff | 4 (k = 5) (own) | +0.30 | +1.63 | +0.67 | +2.15 | +0.37 |
+| ff | 6 (k = 7) (tt's) | +0.30 | +1.63 | +0.13 | +1.41 | -0.17 |
+| ff | 15 (k = 16) | +0.30 | +1.63 | -0.86 | -0.12 | -1.16 |
 
 ## Trim range
 
@@ -136,20 +136,20 @@ The table gives N_zero at 27 °C for codes around tt's best code and at both end
 | Code | N_zero ss (V) | N_zero tt (V) | N_zero ff (V) |
 |---|---|---|---|
 | 0 (k = 1) | above VDD | above VDD | 3.167 |
-| 3 (k = 4) | 2.373 | 2.203 | 2.023 |
-| 6 (k = 7) (tt best) | 2.043 | 1.896 | 1.744 |
-| 9 (k = 10) | 1.873 | 1.740 | 1.604 |
-| 15 (k = 16) | 1.691 | 1.576 | 1.457 |
+| 3 (k = 4) | 2.376 | 2.203 | 2.023 |
+| 6 (k = 7) (tt best) | 2.044 | 1.896 | 1.744 |
+| 9 (k = 10) | 1.874 | 1.740 | 1.603 |
+| 15 (k = 16) | 1.692 | 1.576 | 1.456 |
 
 ## Findings
 
 - Every case has a code with a gm ratio of 1.5 or less.
 - The best code lies inside the range in every case.
 - At tt and 27 °C, codes 0, 1, 2 and 3 open a dead zone, so the trim must never settle there.
-- With tt's code held, ss at 0 °C has no dead zone. The total gm falls no lower than 0.57 of its flat value.
+- With tt's code held, ss at 0 °C has no dead zone. The total gm falls no lower than 0.60 of its flat value.
 - With tt's code held, ff at 70 °C has no dead zone. The total gm falls no lower than 0.97 of its flat value.
 - With tt's code held, the gm ratio stays within the specification's 2.0 in every case.
 - With each case's own 27 °C code held, the gm ratio stays within the specification's 2.0 in every case.
 - With each case's own 27 °C code held, no case has a dead zone.
-- With tt's code held, N_zero − P_full drifts by more than ±0.7 mV/K at ss (+0.97 mV/K).
-- With each process's own 27 °C code held, N_zero − P_full drifts ss (+0.11 mV/K with code 11), tt (+0.40 mV/K with code 6) and ff (+0.47 mV/K with code 4).
+- With tt's code held, N_zero − P_full drifts by more than ±0.7 mV/K at ss (+0.83 mV/K).
+- With each process's own 27 °C code held, N_zero − P_full drifts ss (+0.08 mV/K with code 10), tt (+0.27 mV/K with code 6) and ff (+0.37 mV/K with code 4).
