@@ -13,7 +13,10 @@ from ``make datasheet`` at commit 6307bce, with rutlev_input extracted. A review
 and flatness added cases E1 to E3. Their fixes degenerate the summing stage, give the P tail, the N tail and
 the output load their own gate references and move the trim levels, which changes the ports of rutlev_sum
 and rutlev_out, so their figures come from the sign-off run of commit e2c4493 (input stage extracted) unless a
-row names another run.
+row names another run. A review of that circuit, by operating points at five corners, waveforms and a reading
+of every comment, added cases G1 to G5. Their fixes shrink the gate references, lower the output load's
+current, widen the P tail and redraw the input stage's tails, and their figures come from the sign-off run of
+commit a8237ca (input stage extracted) unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -213,7 +216,8 @@ row names another run.
      - Minor
      - Kept, because the logistic is the model's form. The largest UGB error is 6.4 % to 9.0 % over the six
        corners, the worst 9.0 % at ss with low passives, at 2.15 V. After case E3 it is 6.3 % to 8.3 %, the
-       worst at ss with low passives, at 1.75 V (sign-off run of commit e2c4493).
+       worst at ss with low passives, at 1.75 V (sign-off run of commit e2c4493). After cases G1 to G3 it is
+       5.8 % to 8.0 %, the worst at ss with low passives, at 1.80 V (sign-off run of commit a8237ca).
      - model_agreement at every corner, with the per-level table that the bench prints.
    * - B5
      - ``make layout`` wrote time stamps into the GDS, so every redraw changed the file that sign-off hashes and
@@ -240,7 +244,10 @@ row names another run.
        looked for. After case E3 (``make datasheet`` at commit 944ee50) the model picks the transistors' code
        only at ff at 70 °C and 3.27 V, one higher at tt, fast_hot and ff with high passives, and two higher at
        slow_cold and at ss with low passives, where it runs to code 15 with its spread still falling. Its gm
-       ratio at its own code still passes everywhere (1.11 to 1.38).
+       ratio at its own code still passes everywhere (1.11 to 1.38). After cases G1 to G3 (``make datasheet``
+       at commit 3f207e5) it picks the transistors' code at fast_hot, ff with high passives and ff at 70 °C
+       and 3.27 V, one higher at tt and slow_cold, and three higher at ss with low passives (15 against 12),
+       with its gm ratio at its own code 1.06 to 1.20.
      - The transistor and model codes side by side in the README and the datasheet (``make datasheet``).
    * - E1
      - With the input at 0 V the summing mirror sat 12 mV below its Vdsat at fast_hot (19 mV and 51 mV above it
@@ -280,6 +287,67 @@ row names another run.
        e2c4493). Three attempts, in the failure notes.
      - gm_ratio_stretch and gm_ratio_typical at tt, gm_ratio_held at every corner; ``make crossover``
        (the width split in the crossover record).
+   * - G1
+     - The supply current rose from 237 uA to 310 uA at tt and reached 425 uA at ss with low passives. Each
+       new gate reference took a whole VBN unit or three, and the output load 124 uA.
+     - Serious
+     - The P tail's replica, the summing sources' replica and their feeds run at 5 uA, the output load at
+       about 90 uA from the same three-unit diode. The N tail's diode stays at 10.4 uA on two tail fingers,
+       because at 5.2 uA a kick on VBNT lingered and the steps near VDD settled in 148 ns. A one-unit VBO
+       diode was dropped for the model's sake (failure notes). The supply current is 267 uA at tt and
+       365 uA at worst (ss with low passives), the lowest UGB 15.28 MHz and the lowest phase margin
+       62.0° (fast_hot), the settling 109 ns at worst.
+     - supply_current_budget (at most 270 uA at tt) and supply_current_corners (at most 400 uA at every
+       corner) on the idd bench; settling and function_corners at every corner; ``make settle-tail`` prints
+       the replicas' gate lines after each step.
+   * - G2
+     - With the input at VDD/2 the P tail sat under 0.1 V of saturation at every corner, and below it at ss
+       with low passives, where its current fell before the N pair turned on. The headroom record had no
+       case at VDD/2, none with OUT at 0.2 V and no ss with low passives.
+     - Moderate
+     - The P tail's knee is the P pair's hand-over, so it cannot stay saturated to the N pair's turn-on: the
+       knee falls 216 mV to 425 mV below it. The DC sweep shows that the knee does cost flatness at
+       slow_cold and at ss with low passives, where the lowest gm lies between knee and turn-on. The tail
+       is twice as wide (W 64), which moved the knee up 50 mV to 70 mV and, in scratch DC sweeps of the
+       schematic, took the gm ratio there from 1.256 and 1.252 to 1.208 and 1.200 with tt unchanged (1.210
+       and 1.200 extracted, in the tail knee record). The headroom record has the new cases and corner, and
+       names the devices in triode by design. At VDD/2 the P tail keeps 83 mV, 50 mV and -47 mV at tt,
+       slow_cold and ss with low passives, under the 0.1 V bound, and the output driver at OUT = 0.2 V keeps
+       44 mV to 70 mV, inside the output range that the open-loop gain sets.
+     - ``make headroom`` (cases 4 and 5, the headroom record) and ``make tail-knee`` (the tail knee record),
+       at commits a8237ca and 3f207e5; gm_ratio_held at every corner.
+   * - G3
+     - The N tail and its diode sat 27 um apart in different rings at 55 mV of overdrive, the P tail's
+       replica 8.5 um from it, and the replica resistor string's centroid 1.5 um and 2.25 um off the tail
+       resistor's.
+     - Serious
+     - Each tail shares one row with its reference at the same finger size, with a common centroid (offsets
+       0.000 um as drawn), and the five resistor strips read XRPTA XRPTB XRPT XRPTC XRPTD. Redrawing found
+       the N tail, its diode and Ik fed through li on the tap rings; every source current now runs on met2
+       rails (failure notes). The held gm ratio under 50 mismatch samples is 1.357 at worst (slow_cold),
+       from 1.451.
+     - signoff/rutlev_input.toml (drc, lvs, pex and its row at three corners); ``make mismatch-held``
+       (crossings record); the layout note.
+   * - G4
+     - Comments and failure notes that the circuit contradicted: the mirror's area, the sources' gm, the
+       pairs' share of the offset, the code range, the drift, the bias legs' currents and cascode sizes, and
+       the dropped mirror.
+     - Minor
+     - Each comment now states the circuit's own figure (the VCN and VCP legs at 2.6 uA and 2.3 uA, the
+       mirror at four times the W/L on twice the area, the sources at about half the gm, 1/sqrt(6) = 0.41 of
+       the pairs' offset, codes 3 to 13, the VCN and VCP diodes), and the failure notes say that the W 34,
+       L 1.4 mirror is the one in the circuit and that twice the area gives 0.71 of the sigma.
+     - Read against the circuit, comment by comment; the headroom record gives each device's current.
+   * - G5
+     - ngspice gives a fully-on 5 V NMOS a negative channel noise, so every trim switch that is on reads nan
+       and drops out of a .noise total.
+     - Minor
+     - The datasheet's noise section says so, states figures with those switches' channel noise taken as
+       zero beside the kit's own sums, and now integrates to 10 MHz as well as 1 MHz, because the
+       closed-loop bandwidth lies near 20 MHz. At tt the input noise from 10 Hz to 10 MHz is 97.0 uV rms at
+       0.5 V and 108 uV rms at VDD - 0.5 V (36.7 and 44.6 uV rms to 1 MHz).
+     - ``make datasheet`` at commit 3f207e5 (noise section); ``tests/test_characterise.py`` (the
+       switches' channel noise taken as zero, a positive one kept).
 
 Diode arrangement
 -----------------

@@ -11,7 +11,7 @@ where the P pair leaves. A standing current keeps the diode conducting at the N 
 exists there and follows the trim. The diode is 16 equal units, of which 1 + code are switched in by four
 static pins. The two hand-overs are made alike in width: the P tail is degenerated, which stretches the P
 pair's, and the N tail runs at a low overdrive, which shortens the N pair's. The summing stage's mirror and
-sources are degenerated, which cut their shares of the input offset at 0.5 V from 3.4 mV and 3.3 mV to 1.6 mV
+sources are degenerated, which cut their shares of the input offset at 0.5 V from 3.4 mV and 3.3 mV to 1.7 mV
 and 0.8 mV (offset record and failure notes). The input stage is
 drawn (right), and its extracted netlist is what every bench simulates.
 
@@ -42,7 +42,7 @@ TRIM0..3 ->|               (1 to 16 units) over N tail,   |
 
 ## Results
 
-The figures come from `make signoff` at commit e2c4493, which runs both configurations.
+The figures come from `make signoff` at commit a8237ca, which runs both configurations.
 `signoff run signoff/rutlev.toml` simulates the
 whole circuit with rutlev_input extracted from its layout (Magic, capacitance only) and the other three blocks
 as schematic with estimated wire loads, and compares the real-number model with it.
@@ -51,48 +51,59 @@ slow_cold (ss, 3.27 V, 0 °C, high R and C) and fast_hot (ff, 3.33 V, 70 °C, lo
 kept as corners: ss with low passives, ff with high passives, and ff at 70 °C and 3.27 V. Every figure is the
 worst over those six corners unless the row names one.
 
-The schematic column comes from `signoff sim` of each bench on the schematic of commit 733b302, before the
-input stage was redrawn, with estimated wire loads on the input stage's nets in place of its layout (a
-design copy of the configuration that is not kept). The sign-off table labels every row "schematic", while
-the decks it ran hold the extracted rutlev_input (each run's cells.spice).
+The schematic column comes from `signoff sim signoff/rutlev.toml` of every bench with `--schematic` at commit
+3f207e5, whose circuits are those of a8237ca, with rutlev_input's bare schematic in place of its layout. The
+sign-off table labels every row "schematic", while the decks it ran hold the extracted rutlev_input (each run's
+cells.spice).
 
 | Row | Limit | Schematic | Extracted input stage | Worst corner (extracted) |
 |---|---|---|---|---|
-| gm max/min after trim, tt | at most 1.5 | 1.128 | 1.144 | tt |
-| gm max/min with the code held | at most 2.0 | 1.256 | 1.307 | slow_cold |
-| gm max/min with the code held, drawn stage alone | at most 2.0 | | 1.307 | slow_cold |
-| Phase margin, 2 pF, every input level | at least 55° | 66.9° | 66.8° | fast_hot |
-| Unity-gain bandwidth, 2 pF, every input level | at least 8 MHz | 15.25 MHz | 15.26 MHz | ff with high passives |
-| DC gain, input 0.1 V to VDD - 0.1 V | at least 65 dB | 104.4 dB | 104.4 dB | fast_hot |
-| Settling of 0.5 V steps to 0.1 % | at most 300 ns | 108 ns | 114 ns | ff with high passives |
+| gm max/min after trim, tt | at most 1.5 | 1.131 | 1.129 | tt |
+| gm max/min with the code held | at most 2.0 | 1.211 | 1.209 | slow_cold |
+| gm max/min with the code held, drawn stage alone | at most 2.0 | | 1.209 | slow_cold |
+| Phase margin, 2 pF, every input level | at least 55° | 62.4° | 62.0° | fast_hot |
+| Unity-gain bandwidth, 2 pF, every input level | at least 8 MHz | 15.27 MHz | 15.28 MHz | ff with high passives |
+| DC gain, input 0.1 V to VDD - 0.1 V | at least 65 dB | 102.5 dB | 102.5 dB | fast_hot |
+| Settling of 0.5 V steps to 0.1 % | at most 300 ns | 95 ns | 109 ns | ff, 70 °C, 3.27 V |
 | Yield of gm max/min at most 1.6, 50 samples at tt | at least 0.96 | 1.00 | 1.00 | tt |
 | Yield of phase margin at least 50°, 50 samples at 0 °C, 3.27 V | at least 0.96 | 1.00 | 1.00 | tt, 0 °C, 3.27 V |
-| Supply current, largest over input levels | at most 500 uA | 310 uA | 310 uA | tt |
-| Tracking error of the whole circuit from power-up, tt | at most 3 mV | 0.047 mV | 0.047 mV | tt |
-| Tracking error of the whole circuit from power-up | at most 3 mV | 0.098 mV | 0.098 mV | fast_hot |
-| Bias start-up after a 1 us or 1 ms ramp | at most 10 us | 3.72 us | 3.75 us | slow_cold, 1 us ramp |
-| gm max/min after trim, tt (stretch) | at most 1.2 | 1.128 | 1.144 | tt |
-| Input offset sigma at 0.5 V (stretch) | at most 3 mV | 2.46 mV | 2.32 mV | tt, 50 samples |
-| Input offset sigma at VDD - 0.5 V (stretch) | at most 3 mV | 2.49 mV | 2.16 mV | tt, 50 samples |
-| Model against transistors, largest UGB error over input levels | at most 10 % | 8.7 % | 8.3 % (model against extracted) | ss with low passives |
+| Supply current, largest over input levels | at most 500 uA | 266 uA | 267 uA | tt |
+| Supply current at tt (our budget) | at most 270 uA | 266 uA | 267 uA | tt |
+| Supply current at every corner (our own row) | at most 400 uA | 364 uA | 365 uA | ss with low passives |
+| Tracking error of the whole circuit from power-up, tt | at most 3 mV | 0.055 mV | 0.055 mV | tt |
+| Tracking error of the whole circuit from power-up | at most 3 mV | 0.129 mV | 0.129 mV | fast_hot |
+| Bias start-up after a 1 us or 1 ms ramp | at most 10 us | 3.74 us | 3.78 us | slow_cold, 1 us ramp |
+| gm max/min after trim, tt (stretch) | at most 1.2 | 1.131 | 1.129 | tt |
+| Input offset sigma at 0.5 V (stretch) | at most 3 mV | 3.11 mV (missed) | 2.73 mV | tt, 50 samples |
+| Input offset sigma at VDD - 0.5 V (stretch) | at most 3 mV | 2.70 mV | 2.50 mV | tt, 50 samples |
+| Model against transistors, largest UGB error over input levels | at most 10 % | 7.9 % | 8.0 % (model against extracted) | ss with low passives |
 
-The trim chose code 6 at tt, 8 at slow_cold, 5 at fast_hot, 13 at ss with low passives, 3 at ff with high
-passives and 4 at ff, 70 °C and 3.27 V. The drawn input stage measures 102.79 um by 70.99 um (7297 um²) and
-carries 628 fF of extracted wiring. It passes DRC in the kit's KLayout deck and in Magic's full rules, and
+The trim chose code 6 at tt, 8 at slow_cold, 5 at fast_hot, 12 at ss with low passives, 3 at ff with high
+passives and 4 at ff, 70 °C and 3.27 V. The drawn input stage measures 124.19 um by 76.99 um (9561 um²) and
+carries 740 fF of extracted wiring. Each tail shares a row with its reference, and the P tail's resistor string
+is common-centroid (layout note). It passes DRC in the kit's KLayout deck and in Magic's full rules, and
 LVS, and signoff/rutlev_input.toml ends SIGNOFF PASS, and so does signoff/rutlev.toml, whose every binding row
-is met at every corner. Both stretch rows are met. `signoff/pending` holds the three blocks that are not drawn
-yet (rutlev_bias, rutlev_sum and rutlev_out), whose locked rows wait for their own configurations. The
-crossover's held drift, listed there before, is now within our budget of 0.7 mV/K: with each process's own
-code it is +0.11 mV/K at ss, +0.40 at tt and +0.47 at ff (`make crossover` at commit e2c4493, crossover
-record).
+is met at every corner. Every stretch row is met in the sign-off run. On the bare schematic the offset sigma at
+0.5 V reads 3.11 mV, over the stretch row's 3 mV: the schematic and the extracted netlist hand the kit's random
+numbers to the devices in another order, so their 50 samples are different draws, and a sigma from 50 samples
+carries about 10 % of its own spread. The offset record's sum of the groups' shares is 2.51 mV there.
+`signoff/pending` holds the three blocks that are not drawn yet (rutlev_bias, rutlev_sum and rutlev_out),
+whose locked rows wait for their own configurations.
+
+The supply current is 267 uA at tt, against 310 uA before the gate references were cut and the output load
+lowered (design review case G1), so the lowest UGB times 2 pF over the current at tt is 114 MHz·pF/mA, from
+98. The crossover's held drift is within our budget of 0.7 mV/K: with each process's own code it is
++0.08 mV/K at ss, +0.27 at tt and +0.37 at ff (`make crossover` at commit a8237ca, crossover record; the ss and
+tt decks hit the script's 30 minute time-out while the machine ran other sweeps, so they were run again from
+the same decks and read with `--reuse`).
 
 The offset shares of each group of devices, before and after the degeneration, are in the offset record and
-the failure notes, and the operating point of every device at the headroom cases is in the headroom record.
-At the two crossings that strain the held code most, 50 mismatch samples each (`make mismatch-held` at commit
-e2c4493, extracted) kept every held gm ratio within 2.0, the worst being 1.448 at ff, 70 °C and 3.27 V and
-1.451 at slow_cold (crossings record). All five benches also meet their rows at the eleven crossings of
-process, passives, supply and temperature (`make crossings` at commit 2d77e6d, whose circuit differs from
-today's only in comments).
+the failure notes, and the operating point of every device at the headroom cases is in the headroom record,
+with the P tail's knee in the tail knee record. At the two crossings that strain the held code most, 50
+mismatch samples each (`make mismatch-held` at commit a8237ca, extracted) kept every held gm ratio within 2.0,
+the worst being 1.339 at ff, 70 °C and 3.27 V and 1.357 at slow_cold (crossings record). All five benches
+also meet their rows at the eleven crossings of process, passives, supply and temperature (`make crossings` at
+commit 3f207e5, whose circuits are those of a8237ca).
 
 ## Model
 
@@ -116,16 +127,16 @@ The `model` bench of signoff/rutlev.toml (`model/bench.py`) runs at each corner 
 hands it. It trims the transistors and measures their unity-gain bandwidth at every input level of the
 openloop bench, sweeps the blocks, fits the model, runs it in Icarus at the same code and levels, and prints the
 per-level table, the fitted values and `ugb_err_pct`, the largest error. It also prints the largest error within
-0.1 V of either rail. The figures below are from the sign-off run of commit e2c4493, with rutlev_input extracted.
+0.1 V of either rail. The figures below are from the sign-off run of commit a8237ca, with rutlev_input extracted.
 
 | Corner | Code | Largest UGB error | At | Within 0.1 V of a rail |
 |---|---|---|---|---|
-| tt | 6 | 7.2 % | 2.40 V | 0.8 % |
-| slow_cold | 8 | 8.0 % | 1.78 V | 1.2 % |
-| fast_hot | 5 | 7.3 % | 2.52 V | 2.0 % |
-| ss, low passives | 13 | 8.3 % | 1.75 V | 1.6 % |
-| ff, high passives | 3 | 6.3 % | 2.45 V | 0.6 % |
-| ff, 70 °C, 3.27 V | 4 | 6.7 % | 2.48 V | 1.3 % |
+| tt | 6 | 6.7 % | 2.40 V | 0.9 % |
+| slow_cold | 8 | 6.6 % | 2.28 V | 1.2 % |
+| fast_hot | 5 | 7.1 % | 2.52 V | 2.4 % |
+| ss, low passives | 12 | 8.0 % | 1.80 V | 1.7 % |
+| ff, high passives | 3 | 5.8 % | 2.45 V | 0.8 % |
+| ff, 70 °C, 3.27 V | 4 | 6.7 % | 2.48 V | 1.9 % |
 
 Most of the error sits in the crossover, where the N pair turns on faster at its foot and saturates more slowly
 at its shoulder than a logistic can follow (design review case B4). Rutlev has no logic: its trim pins are
@@ -137,7 +148,7 @@ static and drive the switches directly, so it has no OpenROAD flow and no logic 
 |---|---|---|
 | VDD, VSS | supply | analog rail and ground (VSS is the substrate) |
 | INP, INM | input | 0 V to VDD |
-| OUT | output | drives 2 pF, with at least 65 dB of open-loop gain from 98 mV to VDD - 31 mV (datasheet, output range) |
+| OUT | output | drives 2 pF, with at least 65 dB of open-loop gain from 97 mV to VDD - 33 mV (datasheet, output range) |
 | TRIM0 to TRIM3 | input | static trim code, 3.3 V CMOS levels, switching 1, 2, 4 and 8 diode units |
 
 ## Production trim
@@ -163,25 +174,24 @@ model's closed-loop bandwidths in Icarus, and prints the bandwidths, the code, i
 that code, and the model's gm ratio at that code with its verdict against the specification's 1.5. It exits
 non-zero when the verdict fails. The second unit-0 fault (`unit0_switch_on_s_model`) runs it at tt: with the
 diode shorted, the fitted c_n at the chosen code falls from 2.05 V (code 7) to 1.06 V (code 15), and the
-model's gm ratio rises from 1.132 to 2.038 (`make datasheet` at commit 944ee50 and the fault's run in the
-sign-off run of commit e2c4493).
+model's gm ratio rises from 1.158 to 2.021 (`make datasheet` at commit 3f207e5 and the fault's run in the
+sign-off run of commit a8237ca).
 
 The codes below come from `tester/trim.py` and `tester/trim.py --model` at each corner, run by `make datasheet`
-at commit 944ee50, both on the extracted input stage.
+at commit 3f207e5, both on the extracted input stage.
 
 | Corner | Transistors | Model | Model's gm ratio at its code |
 |---|---|---|---|
-| tt | 6 | 7 | 1.132 |
-| slow_cold | 8 | 10 | 1.264 |
-| fast_hot | 5 | 6 | 1.201 |
-| ss, low passives | 13 | 15 | 1.122 |
-| ff, high passives | 3 | 4 | 1.378 |
-| ff, 70 °C, 3.27 V | 4 | 4 | 1.111 |
+| tt | 6 | 7 | 1.158 |
+| slow_cold | 8 | 9 | 1.195 |
+| fast_hot | 5 | 5 | 1.062 |
+| ss, low passives | 12 | 15 | 1.135 |
+| ff, high passives | 3 | 3 | 1.136 |
+| ff, 70 °C, 3.27 V | 4 | 4 | 1.137 |
 
-The model picks the transistors' code only at ff, 70 °C and 3.27 V. It picks one code higher at tt, fast_hot
-and ff with high passives, and two higher at slow_cold and at ss with low passives, where it runs to code 15,
-the end of the range, with its spread still falling (design review case B7). Its gm ratio at its own code
-passes at every corner.
+The model picks the transistors' code at fast_hot, at ff with high passives and at ff, 70 °C and 3.27 V. It
+picks one code higher at tt and slow_cold, and three higher at ss with low passives, where it runs to code 15,
+the end of the range (design review case B7). Its gm ratio at its own code passes at every corner.
 
 ## Use
 
@@ -202,8 +212,9 @@ off. SIGNOFF OPEN means that every failure stands in `signoff/pending`, with its
 | `make crossover` | the DC gm sweep of the input stage over process, passives and temperature (`doc/crossover.md`) |
 | `make crossings` | every transistor bench at the crossings outside the three corners |
 | `make mismatch-held` | the held gm ratio of 50 mismatch samples at ff, 70 °C, 3.27 V and at slow_cold |
-| `make settle-tail` | the settling tail of the four steps at slow_cold, and the bias lines behind it |
+| `make settle-tail` | the settling tail of the four steps at slow_cold, and the bias and gate lines behind it |
 | `make headroom` | the operating point of every device at the headroom cases, written to the headroom record |
+| `make tail-knee` | where the P tail leaves saturation against the N pair's turn-on at every corner, written to the tail knee record |
 | `make offset-shares` | the offset sigma of each group of devices from 50 fixed-seed samples, written to the offset record |
 
 The project's own scripts (`tester/trim.py` and everything in `sweeps/`) simulate rutlev_input from the
@@ -219,6 +230,7 @@ that sign-off's command benches run with those packages, and runs `make test`.
 - `doc/crossover.md`: edges, best codes and drifts of the crossover, from the DC gm sweep
 - `doc/crossings.md`: every bench at the crossings, and the held gm ratio under mismatch
 - `doc/headroom.md`: operating point of every device at the headroom cases, generated by `make headroom`
+- `doc/tail_knee.md`: the P tail's knee against the N pair's turn-on, generated by `make tail-knee`
 - `doc/offset.md`: offset sigma by group of devices, generated by `make offset-shares`
 - `doc/design_review.rst`: the review cases of the plan, their fixes and the runs that cover them
 - `doc/failures.md`: design failures met on the way, with cause and fix

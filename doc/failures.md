@@ -303,10 +303,17 @@ samples gave 2.46 mV at 0.5 V and 2.49 mV at VDD − 0.5 V (commit 733b302).
 The offset and flatness work gave the P tail, the N tail and the summing sources gate references of their own,
 each fed by a whole VBN unit (10 uA), and the output load a diode of three units (30 uA) at 11/3 of its size.
 The supply current rose from 237 uA to 310 uA at tt and reached 425 uA at ss with low passives (sign-off run of
-commit e2c4493). Those gates drive only static gates, so each reference now runs at about 5 uA: the P tail's
-replica is a quarter of the tail on four resistor segments, the summing sources' replica a fifth of a source on
-five times its resistor, and the N tail's diode one finger of the tail. The output load runs at 2.64 times its
-diode, about 90 uA in place of 124 uA.
+commit e2c4493). Those gates drive only static gates, so two references now run at 5 uA: the P tail's replica is a
+quarter of the tail on four resistor segments, and the summing sources' replica a fifth of a source on five
+times its resistor. The output load runs at 2.64 times its diode, about 90 uA in place of 124 uA.
+
+The N tail's diode went to one tail finger at 5.2 uA as well, and then came back to two fingers at 10.4 uA.
+T swings with the input near VDD and kicks VBNT through the tail's gate-drain capacitance, and the smaller
+diode took twice as long to restore it. The steps between VDD - 0.8 V and VDD - 0.3 V then settled in 148 ns
+at ff with high passives in place of 114 ns (sign-off run of commit 1a05e02, whose faults and drawn-stage run
+were stopped once this was seen), and `sweeps/settle_tail.py` showed VBNT still 3.6 mV off 100 ns after the
+step, against 0.4 mV with the earlier drawing's 10 uA diode. On the schematic the two-finger diode brought that corner back to
+95 ns for 5 uA more supply current.
 
 A first try kept the load near 112 uA and fed its diode from one VBN unit. It gave 262 uA at tt, but the model
 bench's largest UGB error rose to 10.7 % at fast_hot and 11.5 % at ss with low passives, against 7.0 % to
@@ -319,9 +326,9 @@ the load's own ratio carries the saving. These figures come from `signoff sim --
 that are not kept. On the final circuit the fits stay at or below 506 MHz and a damping of 1.27, where the
 steps are stable, but the model's integration has no guard against a stiffer fit.
 
-On the schematic of commit 59d5aa5 the supply current is 261 uA at tt and 357 uA at ss with low passives, the
-lowest phase margin 62.4° (fast_hot, 66.8° before) and the lowest UGB 15.3 MHz (`signoff sim` of every bench
-with `--schematic`). The extracted figures are in the README.
+In the sign-off run of commit a8237ca (input stage extracted) the supply current is 267 uA at tt and 365 uA at
+ss with low passives, the lowest phase margin 62.0° (fast_hot, 66.8° before), the lowest UGB 15.28 MHz and the
+slowest settling 109 ns.
 
 ## P tail knee ahead of the N pair's turn-on
 

@@ -4,7 +4,7 @@
 
 The summing stage stacks the NMOS mirror and its cascode under O1, which sits only one driver Vgs above ground, and the P pair's drains PD1 and PD2 sit on the mirror. With the input at 0 V the P pair carries the whole signal, so this is where the stack has the least room. With the input at VDD/2 the P tail has the least room that it has while the P pair alone carries the signal, and with OUT at 0.2 V the output driver has the least room inside the output range. Each row of the summary must keep its devices at least 0.1 V above their Vdsat in its cases. We hold OUT at its target with a bench servo on INM, as the openloop bench does, and read the operating point of every MOS device of the buffer from ngspice.
 
-All figures come from `make headroom` (sweeps/headroom.py) at commit 1a05e02, with rutlev_input extracted from its layout (Magic, capacitance only) and rutlev_bias, rutlev_sum and rutlev_out as schematic with wire loads.
+All figures come from `make headroom` (sweeps/headroom.py) at commit a8237ca, with rutlev_input extracted from its layout (Magic, capacitance only) and rutlev_bias, rutlev_sum and rutlev_out as schematic with wire loads.
 
 ## Cases
 
@@ -12,34 +12,34 @@ Each case runs at its corner's own process, passives, temperature and supply, wi
 
 | Case | Corner | Conditions | Input | OUT target | Code | OUT (V) | Supply current (uA) | INM - INP (mV) |
 |---|---|---|---|---|---|---|---|---|
-| 1 | fast_hot | ff, low passives, 70 °C, 3.33 V | 0 V | VDD/2 (1.665 V) | 5 | 1.6650 | 297.7 | -0.14 |
-| 1 | ff_hot_low_supply | ff, typical passives, 70 °C, 3.27 V | 0 V | VDD/2 (1.635 V) | 4 | 1.6350 | 246.8 | -0.10 |
-| 1 | slow_cold | ss, high passives, 0 °C, 3.27 V | 0 V | VDD/2 (1.635 V) | 8 | 1.6350 | 225.3 | -0.04 |
-| 1 | ss_low_passives | ss, low passives, 27 °C, 3.3 V | 0 V | VDD/2 (1.650 V) | 12 | 1.6500 | 348.7 | -0.09 |
-| 1 | tt | tt, typical passives, 27 °C, 3.3 V | 0 V | VDD/2 (1.650 V) | 6 | 1.6500 | 254.9 | -0.06 |
-| 2 | slow_cold | ss, high passives, 0 °C, 3.27 V | VDD | VDD/2 (1.635 V) | 8 | 1.6350 | 206.8 | 0.00 |
-| 2 | ss_low_passives | ss, low passives, 27 °C, 3.3 V | VDD | VDD/2 (1.650 V) | 12 | 1.6500 | 320.2 | -0.01 |
-| 3 | fast_hot | ff, low passives, 70 °C, 3.33 V | VDD/2 | VDD - 0.25 V (3.080 V) | 5 | 3.0800 | 280.9 | -0.14 |
-| 4 | fast_hot | ff, low passives, 70 °C, 3.33 V | VDD/2 | VDD/2 (1.665 V) | 5 | 1.6650 | 297.1 | -0.13 |
-| 4 | ff_high_passives | ff, high passives, 27 °C, 3.3 V | VDD/2 | VDD/2 (1.650 V) | 3 | 1.6500 | 187.7 | -0.04 |
-| 4 | ff_hot_low_supply | ff, typical passives, 70 °C, 3.27 V | VDD/2 | VDD/2 (1.635 V) | 4 | 1.6350 | 246.3 | -0.10 |
-| 4 | slow_cold | ss, high passives, 0 °C, 3.27 V | VDD/2 | VDD/2 (1.635 V) | 8 | 1.6350 | 224.2 | -0.03 |
-| 4 | ss_low_passives | ss, low passives, 27 °C, 3.3 V | VDD/2 | VDD/2 (1.650 V) | 12 | 1.6500 | 346.6 | -0.08 |
-| 4 | tt | tt, typical passives, 27 °C, 3.3 V | VDD/2 | VDD/2 (1.650 V) | 6 | 1.6500 | 254.3 | -0.05 |
-| 5 | fast_hot | ff, low passives, 70 °C, 3.33 V | 0.2 V | 0.2 V (0.200 V) | 5 | 0.2000 | 306.1 | -0.12 |
-| 5 | ss_low_passives | ss, low passives, 27 °C, 3.3 V | 0.2 V | 0.2 V (0.200 V) | 12 | 0.2000 | 357.9 | -0.08 |
-| 5 | tt | tt, typical passives, 27 °C, 3.3 V | 0.2 V | 0.2 V (0.200 V) | 6 | 0.2000 | 262.3 | -0.05 |
+| 1 | fast_hot | ff, low passives, 70 °C, 3.33 V | 0 V | VDD/2 (1.665 V) | 5 | 1.6650 | 303.8 | -0.14 |
+| 1 | ff_hot_low_supply | ff, typical passives, 70 °C, 3.27 V | 0 V | VDD/2 (1.635 V) | 4 | 1.6350 | 251.9 | -0.10 |
+| 1 | slow_cold | ss, high passives, 0 °C, 3.27 V | 0 V | VDD/2 (1.635 V) | 8 | 1.6350 | 230.1 | -0.04 |
+| 1 | ss_low_passives | ss, low passives, 27 °C, 3.3 V | 0 V | VDD/2 (1.650 V) | 12 | 1.6500 | 356.1 | -0.09 |
+| 1 | tt | tt, typical passives, 27 °C, 3.3 V | 0 V | VDD/2 (1.650 V) | 6 | 1.6500 | 260.1 | -0.06 |
+| 2 | slow_cold | ss, high passives, 0 °C, 3.27 V | VDD | VDD/2 (1.635 V) | 8 | 1.6350 | 211.5 | 0.00 |
+| 2 | ss_low_passives | ss, low passives, 27 °C, 3.3 V | VDD | VDD/2 (1.650 V) | 12 | 1.6500 | 327.5 | -0.01 |
+| 3 | fast_hot | ff, low passives, 70 °C, 3.33 V | VDD/2 | VDD - 0.25 V (3.080 V) | 5 | 3.0800 | 287.0 | -0.14 |
+| 4 | fast_hot | ff, low passives, 70 °C, 3.33 V | VDD/2 | VDD/2 (1.665 V) | 5 | 1.6650 | 303.2 | -0.13 |
+| 4 | ff_high_passives | ff, high passives, 27 °C, 3.3 V | VDD/2 | VDD/2 (1.650 V) | 3 | 1.6500 | 191.6 | -0.04 |
+| 4 | ff_hot_low_supply | ff, typical passives, 70 °C, 3.27 V | VDD/2 | VDD/2 (1.635 V) | 4 | 1.6350 | 251.4 | -0.10 |
+| 4 | slow_cold | ss, high passives, 0 °C, 3.27 V | VDD/2 | VDD/2 (1.635 V) | 8 | 1.6350 | 229.0 | -0.03 |
+| 4 | ss_low_passives | ss, low passives, 27 °C, 3.3 V | VDD/2 | VDD/2 (1.650 V) | 12 | 1.6500 | 353.9 | -0.08 |
+| 4 | tt | tt, typical passives, 27 °C, 3.3 V | VDD/2 | VDD/2 (1.650 V) | 6 | 1.6500 | 259.5 | -0.05 |
+| 5 | fast_hot | ff, low passives, 70 °C, 3.33 V | 0.2 V | 0.2 V (0.200 V) | 5 | 0.2000 | 312.3 | -0.12 |
+| 5 | ss_low_passives | ss, low passives, 27 °C, 3.3 V | 0.2 V | 0.2 V (0.200 V) | 12 | 0.2000 | 365.3 | -0.08 |
+| 5 | tt | tt, typical passives, 27 °C, 3.3 V | 0.2 V | 0.2 V (0.200 V) | 6 | 0.2000 | 267.5 | -0.05 |
 
 Each code is the production trim's choice on the transistors at that corner: tester/trim.py's deck measures the closed-loop bandwidth at 1.9 V, 2.3 V and 2.7 V for every code at 27 °C and 3.3 V with the corner's process and passives, and keeps the code of least spread, where spreads within 0.005 of the least count as a tie that goes to the higher code.
 
 | Corner | Code | Spread |
 |---|---|---|
-| fast_hot | 5 | 2.158 % |
-| ff_hot_low_supply | 4 | 3.254 % |
-| slow_cold | 8 | 2.896 % |
-| ss_low_passives | 12 | 1.867 % |
-| tt | 6 | 2.591 % |
-| ff_high_passives | 3 | 2.269 % |
+| fast_hot | 5 | 2.147 % |
+| ff_hot_low_supply | 4 | 3.275 % |
+| slow_cold | 8 | 3.032 % |
+| ss_low_passives | 12 | 1.892 % |
+| tt | 6 | 2.628 % |
+| ff_high_passives | 3 | 2.298 % |
 
 ## Summary
 
@@ -62,15 +62,15 @@ Each row takes its device with the smallest margin. Devices of the drawn input s
 | O1 | NMOS cascode above saturation | 1 at slow_cold | XSUM.XN3 | 0.3233 | 0.1 | met |
 | O1 | NMOS cascode above saturation | 1 at ss_low_passives | XSUM.XN3 | 0.2211 | 0.1 | met |
 | O1 | NMOS cascode above saturation | 1 at tt | XSUM.XN3 | 0.2415 | 0.1 | met |
-| N pair | N pair above saturation | 2 at slow_cold | XIN.X36 (ND1, INP, s) | 0.6965 | 0.1 | met |
-| N pair | N pair above saturation | 2 at ss_low_passives | XIN.X36 (ND1, INP, s) | 0.5346 | 0.1 | met |
+| N pair | N pair above saturation | 2 at slow_cold | XIN.X34 (ND1, INP, s) | 0.6965 | 0.1 | met |
+| N pair | N pair above saturation | 2 at ss_low_passives | XIN.X34 (ND1, INP, s) | 0.5346 | 0.1 | met |
 | Output load | PMOS load above saturation | 3 at fast_hot | XOUT.XP1 | 0.1361 | 0.1 | met |
-| PS | P tail above saturation | 4 at fast_hot | XIN.X14 (pts, vbpt, ps) | 0.1131 | 0.1 | met |
-| PS | P tail above saturation | 4 at ff_high_passives | XIN.X14 (pts, vbpt, ps) | 0.2063 | 0.1 | met |
-| PS | P tail above saturation | 4 at ff_hot_low_supply | XIN.X14 (pts, vbpt, ps) | 0.1392 | 0.1 | met |
-| PS | P tail above saturation | 4 at slow_cold | XIN.X14 (pts, vbpt, ps) | 0.0500 | 0.1 | missed |
-| PS | P tail above saturation | 4 at ss_low_passives | XIN.X14 (pts, vbpt, ps) | -0.0473 | 0.1 | missed |
-| PS | P tail above saturation | 4 at tt | XIN.X14 (pts, vbpt, ps) | 0.0834 | 0.1 | missed |
+| PS | P tail above saturation | 4 at fast_hot | XIN.X14 (ps, vbpt, pts) | 0.1131 | 0.1 | met |
+| PS | P tail above saturation | 4 at ff_high_passives | XIN.X14 (ps, vbpt, pts) | 0.2063 | 0.1 | met |
+| PS | P tail above saturation | 4 at ff_hot_low_supply | XIN.X14 (ps, vbpt, pts) | 0.1392 | 0.1 | met |
+| PS | P tail above saturation | 4 at slow_cold | XIN.X14 (ps, vbpt, pts) | 0.0500 | 0.1 | missed |
+| PS | P tail above saturation | 4 at ss_low_passives | XIN.X14 (ps, vbpt, pts) | -0.0473 | 0.1 | missed |
+| PS | P tail above saturation | 4 at tt | XIN.X14 (ps, vbpt, pts) | 0.0834 | 0.1 | missed |
 | OUT | output driver above saturation | 5 at fast_hot | XOUT.XN1 | 0.0439 | 0.1 | missed |
 | OUT | output driver above saturation | 5 at ss_low_passives | XOUT.XN1 | 0.0507 | 0.1 | missed |
 | OUT | output driver above saturation | 5 at tt | XOUT.XN1 | 0.0698 | 0.1 | missed |
@@ -83,7 +83,7 @@ The P tail is degenerated, and it leaves saturation as the input rises toward th
 
 The margin is |vds| - |vdsat|, so it is positive in saturation for both polarities. Currents and voltages carry the device's own sign, negative for a PMOS. vgs and vds are the model's intrinsic values, checked against the node voltages. Magic writes a device's drain and source in either order, so where the current flows the other way (marked with *) the two nets are swapped in the table and vgs and vds are taken from the terminal that acts as the source. W and L are in um, per device as the netlist gives them. A device that carries no current, such as a trim unit that is switched out, shows whatever margin its floating nets give it. The note column names the devices that sit in triode by design: the N tail below the crossover, the trim switches that are on and the start-up sense devices.
 
-The dummies, whose drain, gate and source share one net, carry no current and are left out: 2 pfet on vbpt in rutlev_input, 28 native on VSS in rutlev_input, 1 nfet on vbnt in rutlev_input, 2 pfet on pts in rutlev_input, 2 nfet on s in rutlev_input, 3 nfet on VSS in rutlev_input, 2 pfet on ps in rutlev_input.
+The dummies, whose drain, gate and source share one net, carry no current and are left out: 28 native on VSS in rutlev_input, 4 nfet on VSS in rutlev_input, 2 pfet on vbpt in rutlev_input, 2 nfet on vbnt in rutlev_input, 2 nfet on s in rutlev_input, 2 pfet on ps in rutlev_input, 2 pfet on pts in rutlev_input.
 
 ## Operating points
 
@@ -111,54 +111,53 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X2 | native | 1 | 9 | s | s | net_14_06_21_49 | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
 | XIN.X3 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -3.025 | -1.1037 | -0.8968 | -0.5762 | -0.1993 | 0.3769 |  |
 | XIN.X4 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4139 | -0.2569 | 2.1570 |  |
+| XIN.X5 | pfet | 8 | 2 | vbpt | vbpt | ptrs | -2.999 | -1.1724 | -0.9871 | -1.1723 | -0.1951 | 0.9772 |  |
 | XIN.X8 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -3.028 | -1.1038 | -0.8968 | -0.5725 | -0.1994 | 0.3731 |  |
 | XIN.X9 | native | 1 | 9 | s * | s | u0 * | 3.838 | 0.8540 | 0.0024 | 0.8537 | 0.8513 | 0.0024 |  |
 | XIN.X10 | native | 1 | 9 | s * | s | net_14_06_39_49 * | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
 | XIN.X11 | native | 1 | 9 | s | s | net_14_06_25_09 | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
 | XIN.X12 | nfet | 4 | 0.5 | net_14_06_35_89 | TRIM3 | t | 0.000 | -0.0572 | 0.7503 | 0.8479 | 0.0485 | 0.7994 | trim switch, triode when on |
 | XIN.X13 | native | 1 | 9 | s | s | net_14_06_39_49 | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
-| XIN.X14 | pfet | 8 | 2 | ps * | vbpt | pts * | -3.026 | -1.1700 | -0.9878 | -1.9603 | -0.1928 | 1.7675 |  |
+| XIN.X14 | pfet | 8 | 2 | ps | vbpt | pts | -3.026 | -1.1700 | -0.9878 | -1.9603 | -0.1928 | 1.7675 |  |
 | XIN.X16 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4139 | -0.2569 | 2.1570 |  |
-| XIN.X18 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.838 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
-| XIN.X20 | nfet | 24 | 2 | vbnt | vbnt | VSS | 6.126 | 0.7918 | 0.7201 | 0.7917 | 0.1006 | 0.6911 |  |
-| XIN.X21 | native | 1 | 9 | s * | s | net_14_06_35_89 * | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
-| XIN.X22 | native | 1 | 9 | s | s | net_14_06_43_09 | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
-| XIN.X23 | native | 1 | 9 | s * | s | net_14_06_21_49 * | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
-| XIN.X24 | native | 1 | 9 | s | s | net_13_51_8_98 | 3.838 | 0.8540 | 0.0024 | 0.8537 | 0.8513 | 0.0024 |  |
-| XIN.X27 | native | 1 | 9 | s * | s | net_14_06_17_89 * | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
-| XIN.X28 | nfet | 3 | 2 | vbpt * | VBN | VSS * | 5.998 | 1.0134 | 0.7222 | 1.8939 | 0.2402 | 1.6537 |  |
-| XIN.X29 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.838 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
-| XIN.X30 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4139 | -0.2569 | 2.1570 |  |
-| XIN.X32 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -3.025 | -1.1037 | -0.8968 | -0.5762 | -0.1993 | 0.3769 |  |
-| XIN.X36 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.000 | -0.9160 | 1.0403 | 1.6749 | 0.0477 | 1.6272 |  |
-| XIN.X38 | nfet | 4 | 0.5 | net_14_06_32_29 | TRIM3 | t | 0.000 | -0.0572 | 0.7503 | 0.8479 | 0.0485 | 0.7994 | trim switch, triode when on |
-| XIN.X41 | native | 1 | 9 | s | s | net_14_06_28_69 | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
-| XIN.X43 | native | 1 | 9 | s | s | net_12_66_8_98 | 3.838 | 0.8540 | 0.0024 | 0.8537 | 0.8513 | 0.0024 |  |
-| XIN.X45 | pfet | 8 | 2 | ps | vbpt | pts | -3.026 | -1.1700 | -0.9878 | -1.9603 | -0.1928 | 1.7675 |  |
-| XIN.X46 | native | 1 | 9 | s * | s | net_14_06_32_29 * | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
-| XIN.X47 | native | 1 | 9 | s * | s | u1 * | 3.838 | 0.8540 | 0.0024 | 0.8537 | 0.8513 | 0.0024 |  |
-| XIN.X48 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4139 | -0.2569 | 2.1570 |  |
-| XIN.X49 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.838 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
-| XIN.X50 | native | 1 | 9 | s | s | net_15_61_8_98 | 3.838 | 0.8540 | 0.0024 | 0.8537 | 0.8513 | 0.0024 |  |
-| XIN.X51 | native | 1 | 9 | s | s | net_10_56_8_98 | 3.838 | 0.8540 | 0.0024 | 0.8537 | 0.8513 | 0.0024 |  |
-| XIN.X52 | nfet | 24 | 2 | t | vbnt | VSS | 3.838 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
-| XIN.X53 | nfet | 4 | 0.5 | net_7_61_8_98 * | TRIM1 | t * | 0.000 | -0.0572 | 0.7503 | 0.8479 | 0.0485 | 0.7994 | trim switch, triode when on |
-| XIN.X55 | native | 1 | 9 | s | s | net_7_61_8_98 | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
-| XIN.X56 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4139 | -0.2569 | 2.1570 |  |
+| XIN.X18 | native | 1 | 9 | s * | s | net_14_06_35_89 * | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
+| XIN.X19 | native | 1 | 9 | s | s | net_14_06_43_09 | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
+| XIN.X20 | native | 1 | 9 | s * | s | net_14_06_21_49 * | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
+| XIN.X21 | native | 1 | 9 | s | s | net_13_51_8_98 | 3.838 | 0.8540 | 0.0024 | 0.8537 | 0.8513 | 0.0024 |  |
+| XIN.X24 | native | 1 | 9 | s * | s | net_14_06_17_89 * | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
+| XIN.X26 | nfet | 3 | 2 | vbpt * | VBN | VSS * | 5.998 | 1.0134 | 0.7222 | 1.8939 | 0.2402 | 1.6537 |  |
+| XIN.X27 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.838 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
+| XIN.X28 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4139 | -0.2569 | 2.1570 |  |
+| XIN.X31 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -3.025 | -1.1037 | -0.8968 | -0.5762 | -0.1993 | 0.3769 |  |
+| XIN.X34 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.000 | -0.9160 | 1.0403 | 1.6749 | 0.0477 | 1.6272 |  |
+| XIN.X36 | nfet | 4 | 0.5 | net_14_06_32_29 | TRIM3 | t | 0.000 | -0.0572 | 0.7503 | 0.8479 | 0.0485 | 0.7994 | trim switch, triode when on |
+| XIN.X38 | nfet | 24 | 2 | vbnt * | vbnt | VSS * | 6.126 | 0.7918 | 0.7201 | 0.7917 | 0.1006 | 0.6911 |  |
+| XIN.X41 | nfet | 24 | 2 | t | vbnt | VSS | 3.838 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
+| XIN.X42 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.838 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
+| XIN.X43 | native | 1 | 9 | s | s | net_14_06_28_69 | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
+| XIN.X45 | native | 1 | 9 | s | s | net_12_66_8_98 | 3.838 | 0.8540 | 0.0024 | 0.8537 | 0.8513 | 0.0024 |  |
+| XIN.X47 | pfet | 8 | 2 | ps * | vbpt | pts * | -3.026 | -1.1700 | -0.9878 | -1.9603 | -0.1928 | 1.7675 |  |
+| XIN.X48 | native | 1 | 9 | s * | s | net_14_06_32_29 * | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
+| XIN.X49 | native | 1 | 9 | s * | s | u1 * | 3.838 | 0.8540 | 0.0024 | 0.8537 | 0.8513 | 0.0024 |  |
+| XIN.X50 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4139 | -0.2569 | 2.1570 |  |
+| XIN.X51 | native | 1 | 9 | s | s | net_15_61_8_98 | 3.838 | 0.8540 | 0.0024 | 0.8537 | 0.8513 | 0.0024 |  |
+| XIN.X52 | native | 1 | 9 | s | s | net_10_56_8_98 | 3.838 | 0.8540 | 0.0024 | 0.8537 | 0.8513 | 0.0024 |  |
+| XIN.X54 | nfet | 4 | 0.5 | net_7_61_8_98 * | TRIM1 | t * | 0.000 | -0.0572 | 0.7503 | 0.8479 | 0.0485 | 0.7994 | trim switch, triode when on |
+| XIN.X56 | native | 1 | 9 | s | s | net_7_61_8_98 | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
 | XIN.X57 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4139 | -0.2569 | 2.1570 |  |
-| XIN.X58 | nfet | 4 | 0.5 | net_13_51_8_98 * | TRIM2 | t * | 7.677 | 3.2727 | 0.7515 | 0.0043 | 0.9661 | -0.9618 | trim switch, triode when on |
-| XIN.X60 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.000 | -0.9161 | 1.0403 | 1.6775 | 0.0477 | 1.6297 |  |
-| XIN.X61 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.000 | -0.9160 | 1.0403 | 1.6749 | 0.0477 | 1.6272 |  |
-| XIN.X63 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.838 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
+| XIN.X58 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4139 | -0.2569 | 2.1570 |  |
+| XIN.X59 | nfet | 4 | 0.5 | net_13_51_8_98 * | TRIM2 | t * | 7.677 | 3.2727 | 0.7515 | 0.0043 | 0.9661 | -0.9618 | trim switch, triode when on |
+| XIN.X61 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.000 | -0.9161 | 1.0403 | 1.6775 | 0.0477 | 1.6297 |  |
+| XIN.X62 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.000 | -0.9160 | 1.0403 | 1.6749 | 0.0477 | 1.6272 |  |
 | XIN.X64 | nfet | 24 | 2 | t | vbnt | VSS | 3.838 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
 | XIN.X65 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -3.028 | -1.1038 | -0.8968 | -0.5725 | -0.1994 | 0.3731 |  |
 | XIN.X66 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -3.025 | -1.1037 | -0.8968 | -0.5762 | -0.1993 | 0.3769 |  |
-| XIN.X72 | pfet | 8 | 2 | ps * | vbpt | pts * | -3.026 | -1.1700 | -0.9878 | -1.9603 | -0.1928 | 1.7675 |  |
-| XIN.X73 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.838 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
+| XIN.X72 | pfet | 8 | 2 | ps | vbpt | pts | -3.026 | -1.1700 | -0.9878 | -1.9603 | -0.1928 | 1.7675 |  |
 | XIN.X74 | nfet | 24 | 2 | t | vbnt | VSS | 3.838 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
-| XIN.X76 | native | 1 | 9 | s * | s | net_7_61_8_98 * | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
+| XIN.X75 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.838 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
+| XIN.X77 | native | 1 | 9 | s * | s | net_7_61_8_98 * | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
+| XIN.X78 | pfet | 8 | 2 | ps * | vbpt | pts * | -3.026 | -1.1700 | -0.9878 | -1.9603 | -0.1928 | 1.7675 |  |
 | XIN.X79 | nfet | 4 | 0.5 | u0 * | VDD | t * | 7.677 | 3.2727 | 0.7515 | 0.0043 | 0.9661 | -0.9618 | trim switch, triode when on |
-| XIN.X80 | pfet | 8 | 2 | vbpt * | vbpt | ptrs * | -2.999 | -1.1724 | -0.9871 | -1.1723 | -0.1951 | 0.9772 |  |
 | XIN.X81 | nfet | 4 | 0.5 | net_10_56_8_98 * | TRIM2 | t * | 7.677 | 3.2727 | 0.7515 | 0.0043 | 0.9661 | -0.9618 | trim switch, triode when on |
 | XIN.X82 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4139 | -0.2569 | 2.1570 |  |
 | XIN.X83 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4139 | -0.2569 | 2.1570 |  |
@@ -166,49 +165,52 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X85 | native | 1 | 9 | s | s | u1 | 3.838 | 0.8540 | 0.0024 | 0.8537 | 0.8513 | 0.0024 |  |
 | XIN.X86 | native | 1 | 9 | s | s | net_14_06_32_29 | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
 | XIN.X89 | nfet | 4 | 0.5 | net_14_06_17_89 * | TRIM3 | t * | 0.000 | -0.0572 | 0.7503 | 0.8479 | 0.0485 | 0.7994 | trim switch, triode when on |
-| XIN.X92 | nfet | 4 | 0.5 | net_9_71_8_98 | TRIM1 | t | 0.000 | -0.0572 | 0.7503 | 0.8479 | 0.0485 | 0.7994 | trim switch, triode when on |
-| XIN.X93 | native | 1 | 9 | s * | s | net_14_06_28_69 * | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
-| XIN.X94 | native | 1 | 9 | s * | s | net_15_61_8_98 * | 3.838 | 0.8540 | 0.0024 | 0.8537 | 0.8513 | 0.0024 |  |
+| XIN.X91 | nfet | 4 | 0.5 | net_9_71_8_98 | TRIM1 | t | 0.000 | -0.0572 | 0.7503 | 0.8479 | 0.0485 | 0.7994 | trim switch, triode when on |
+| XIN.X92 | native | 1 | 9 | s * | s | net_14_06_28_69 * | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
+| XIN.X93 | native | 1 | 9 | s * | s | net_15_61_8_98 * | 3.838 | 0.8540 | 0.0024 | 0.8537 | 0.8513 | 0.0024 |  |
+| XIN.X94 | nfet | 24 | 2 | vbnt | vbnt | VSS | 6.126 | 0.7918 | 0.7201 | 0.7917 | 0.1006 | 0.6911 |  |
 | XIN.X96 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -3.028 | -1.1038 | -0.8968 | -0.5725 | -0.1994 | 0.3731 |  |
 | XIN.X97 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4139 | -0.2569 | 2.1570 |  |
 | XIN.X101 | nfet | 4 | 0.5 | net_14_06_21_49 * | TRIM3 | t * | 0.000 | -0.0572 | 0.7503 | 0.8479 | 0.0485 | 0.7994 | trim switch, triode when on |
 | XIN.X102 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.838 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
-| XIN.X103 | pfet | 8 | 2 | ps | vbpt | pts | -3.026 | -1.1700 | -0.9878 | -1.9603 | -0.1928 | 1.7675 |  |
-| XIN.X104 | nfet | 24 | 2 | t | vbnt | VSS | 3.838 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
-| XIN.X106 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -3.025 | -1.1037 | -0.8968 | -0.5762 | -0.1993 | 0.3769 |  |
-| XIN.X107 | pfet | 8 | 2 | vbpt | vbpt | ptrs | -2.999 | -1.1724 | -0.9871 | -1.1723 | -0.1951 | 0.9772 |  |
-| XIN.X108 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4139 | -0.2569 | 2.1570 |  |
-| XIN.X109 | nfet | 4 | 0.5 | u1 | TRIM0 | t | 7.677 | 3.2727 | 0.7515 | 0.0043 | 0.9661 | -0.9618 | trim switch, triode when on |
-| XIN.X111 | native | 1 | 9 | s | s | net_14_06_17_89 | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
+| XIN.X103 | pfet | 8 | 2 | ps * | vbpt | pts * | -3.026 | -1.1700 | -0.9878 | -1.9603 | -0.1928 | 1.7675 |  |
+| XIN.X105 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -3.025 | -1.1037 | -0.8968 | -0.5762 | -0.1993 | 0.3769 |  |
+| XIN.X106 | pfet | 8 | 2 | vbpt * | vbpt | ptrs * | -2.999 | -1.1724 | -0.9871 | -1.1723 | -0.1951 | 0.9772 |  |
+| XIN.X107 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4139 | -0.2569 | 2.1570 |  |
+| XIN.X108 | nfet | 4 | 0.5 | u1 | TRIM0 | t | 7.677 | 3.2727 | 0.7515 | 0.0043 | 0.9661 | -0.9618 | trim switch, triode when on |
+| XIN.X110 | native | 1 | 9 | s | s | net_14_06_17_89 | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
+| XIN.X114 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.838 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
 | XIN.X115 | nfet | 24 | 2 | t | vbnt | VSS | 3.838 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
-| XIN.X116 | pfet | 8 | 2 | ps | vbpt | pts | -3.026 | -1.1700 | -0.9878 | -1.9603 | -0.1928 | 1.7675 |  |
-| XIN.X117 | nfet | 4 | 0.5 | net_12_66_8_98 | TRIM2 | t | 7.677 | 3.2727 | 0.7515 | 0.0043 | 0.9661 | -0.9618 | trim switch, triode when on |
-| XIN.X119 | pfet | 8 | 2 | vbnt | VBP | VDD | -6.126 | -1.1787 | -0.9022 | -2.5379 | -0.2567 | 2.2812 |  |
-| XIN.X120 | native | 1 | 9 | s * | s | net_14_06_43_09 * | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
-| XIN.X121 | native | 1 | 9 | s * | s | net_10_56_8_98 * | 3.838 | 0.8540 | 0.0024 | 0.8537 | 0.8513 | 0.0024 |  |
-| XIN.X122 | nfet | 4 | 0.5 | net_14_06_43_09 | TRIM3 | t | 0.000 | -0.0572 | 0.7503 | 0.8479 | 0.0485 | 0.7994 | trim switch, triode when on |
+| XIN.X116 | nfet | 4 | 0.5 | net_12_66_8_98 | TRIM2 | t | 7.677 | 3.2727 | 0.7515 | 0.0043 | 0.9661 | -0.9618 | trim switch, triode when on |
+| XIN.X118 | pfet | 8 | 2 | vbnt | VBP | VDD | -6.126 | -1.1787 | -0.9022 | -2.5379 | -0.2567 | 2.2812 |  |
+| XIN.X119 | native | 1 | 9 | s * | s | net_14_06_43_09 * | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
+| XIN.X120 | native | 1 | 9 | s * | s | net_10_56_8_98 * | 3.838 | 0.8540 | 0.0024 | 0.8537 | 0.8513 | 0.0024 |  |
+| XIN.X121 | nfet | 4 | 0.5 | net_14_06_43_09 | TRIM3 | t | 0.000 | -0.0572 | 0.7503 | 0.8479 | 0.0485 | 0.7994 | trim switch, triode when on |
+| XIN.X122 | pfet | 8 | 2 | ps * | vbpt | pts * | -3.026 | -1.1700 | -0.9878 | -1.9603 | -0.1928 | 1.7675 |  |
 | XIN.X123 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4139 | -0.2569 | 2.1570 |  |
-| XIN.X124 | pfet | 8 | 2 | ps | vbpt | pts | -3.026 | -1.1700 | -0.9878 | -1.9603 | -0.1928 | 1.7675 |  |
-| XIN.X125 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.000 | -0.9161 | 1.0403 | 1.6775 | 0.0477 | 1.6297 |  |
-| XIN.X126 | native | 1 | 9 | s * | s | net_13_51_8_98 * | 3.838 | 0.8540 | 0.0024 | 0.8537 | 0.8513 | 0.0024 |  |
-| XIN.X127 | native | 1 | 9 | s * | s | net_12_66_8_98 * | 3.838 | 0.8540 | 0.0024 | 0.8537 | 0.8513 | 0.0024 |  |
-| XIN.X129 | native | 1 | 9 | s | s | u0 | 3.838 | 0.8540 | 0.0024 | 0.8537 | 0.8513 | 0.0024 |  |
-| XIN.X130 | native | 1 | 9 | s | s | net_14_06_35_89 | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
-| XIN.X131 | nfet | 4 | 0.5 | net_14_06_25_09 * | TRIM3 | t * | 0.000 | -0.0572 | 0.7503 | 0.8479 | 0.0485 | 0.7994 | trim switch, triode when on |
-| XIN.X133 | native | 1 | 9 | s * | s | net_9_71_8_98 * | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
-| XIN.X135 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -3.028 | -1.1038 | -0.8968 | -0.5725 | -0.1994 | 0.3731 |  |
-| XIN.X136 | native | 1 | 9 | s * | s | net_14_06_25_09 * | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
-| XIN.X137 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.000 | -0.9160 | 1.0403 | 1.6749 | 0.0477 | 1.6272 |  |
-| XIN.X138 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4139 | -0.2569 | 2.1570 |  |
-| XIN.X139 | nfet | 24 | 2 | t | vbnt | VSS | 3.838 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
-| XIN.X141 | nfet | 4 | 0.5 | net_15_61_8_98 | TRIM2 | t | 7.677 | 3.2727 | 0.7515 | 0.0043 | 0.9661 | -0.9618 | trim switch, triode when on |
-| XIN.X142 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4139 | -0.2569 | 2.1570 |  |
-| XIN.X143 | nfet | 4 | 0.5 | net_14_06_39_49 | TRIM3 | t | 0.000 | -0.0572 | 0.7503 | 0.8479 | 0.0485 | 0.7994 | trim switch, triode when on |
-| XIN.X145 | nfet | 3.55 | 2.75 | ND2 | INM | s | 0.000 | -0.9161 | 1.0403 | 1.6775 | 0.0477 | 1.6297 |  |
-| XIN.X146 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.000 | -0.9160 | 1.0403 | 1.6749 | 0.0477 | 1.6272 |  |
-| XIN.X147 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4139 | -0.2569 | 2.1570 |  |
-| XIN.X148 | pfet | 8 | 2 | ps * | vbpt | pts * | -3.026 | -1.1700 | -0.9878 | -1.9603 | -0.1928 | 1.7675 |  |
-| XIN.X149 | pfet | 8 | 2 | ps * | vbpt | pts * | -3.026 | -1.1700 | -0.9878 | -1.9603 | -0.1928 | 1.7675 |  |
+| XIN.X126 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.000 | -0.9161 | 1.0403 | 1.6775 | 0.0477 | 1.6297 |  |
+| XIN.X128 | native | 1 | 9 | s * | s | net_13_51_8_98 * | 3.838 | 0.8540 | 0.0024 | 0.8537 | 0.8513 | 0.0024 |  |
+| XIN.X129 | native | 1 | 9 | s * | s | net_12_66_8_98 * | 3.838 | 0.8540 | 0.0024 | 0.8537 | 0.8513 | 0.0024 |  |
+| XIN.X130 | native | 1 | 9 | s | s | u0 | 3.838 | 0.8540 | 0.0024 | 0.8537 | 0.8513 | 0.0024 |  |
+| XIN.X131 | native | 1 | 9 | s | s | net_14_06_35_89 | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
+| XIN.X132 | nfet | 4 | 0.5 | net_14_06_25_09 * | TRIM3 | t * | 0.000 | -0.0572 | 0.7503 | 0.8479 | 0.0485 | 0.7994 | trim switch, triode when on |
+| XIN.X134 | native | 1 | 9 | s * | s | net_9_71_8_98 * | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
+| XIN.X136 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -3.028 | -1.1038 | -0.8968 | -0.5725 | -0.1994 | 0.3731 |  |
+| XIN.X137 | native | 1 | 9 | s * | s | net_14_06_25_09 * | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
+| XIN.X138 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.000 | -0.9160 | 1.0403 | 1.6749 | 0.0477 | 1.6272 |  |
+| XIN.X139 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4139 | -0.2569 | 2.1570 |  |
+| XIN.X140 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.838 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
+| XIN.X141 | nfet | 24 | 2 | t | vbnt | VSS | 3.838 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
+| XIN.X142 | nfet | 24 | 2 | t | vbnt | VSS | 3.838 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
+| XIN.X144 | nfet | 4 | 0.5 | net_15_61_8_98 | TRIM2 | t | 7.677 | 3.2727 | 0.7515 | 0.0043 | 0.9661 | -0.9618 | trim switch, triode when on |
+| XIN.X145 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4139 | -0.2569 | 2.1570 |  |
+| XIN.X146 | pfet | 8 | 2 | vbnt * | VBP | VDD * | -6.126 | -1.1787 | -0.9022 | -2.5379 | -0.2567 | 2.2812 |  |
+| XIN.X147 | nfet | 4 | 0.5 | net_14_06_39_49 | TRIM3 | t | 0.000 | -0.0572 | 0.7503 | 0.8479 | 0.0485 | 0.7994 | trim switch, triode when on |
+| XIN.X149 | nfet | 3.55 | 2.75 | ND2 | INM | s | 0.000 | -0.9161 | 1.0403 | 1.6775 | 0.0477 | 1.6297 |  |
+| XIN.X150 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.000 | -0.9160 | 1.0403 | 1.6749 | 0.0477 | 1.6272 |  |
+| XIN.X151 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4139 | -0.2569 | 2.1570 |  |
+| XIN.X152 | pfet | 8 | 2 | ps | vbpt | pts | -3.026 | -1.1700 | -0.9878 | -1.9603 | -0.1928 | 1.7675 |  |
+| XIN.X153 | pfet | 8 | 2 | ps | vbpt | pts | -3.026 | -1.1700 | -0.9878 | -1.9603 | -0.1928 | 1.7675 |  |
 | XSUM.XP1 | pfet | 40 | 4 | ND1 | VBS | SRC1 | -29.679 | -1.4016 | -0.9566 | -0.5396 | -0.3949 | 0.1446 |  |
 | XSUM.XP2 | pfet | 40 | 4 | ND2 | VBS | SRC2 | -29.676 | -1.4016 | -0.9566 | -0.5370 | -0.3950 | 0.1421 |  |
 | XSUM.XNR | nfet | 3 | 2 | VBS | VBN | VSS | 5.979 | 1.0134 | 0.7222 | 1.7288 | 0.2402 | 1.4886 |  |
@@ -248,54 +250,53 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X2 | native | 1 | 9 | s | s | net_14_06_21_49 | 0.000 | 0.0108 | 0.1759 | 0.0108 | 0.0573 | -0.0466 |  |
 | XIN.X3 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -2.514 | -1.0831 | -0.8968 | -0.5609 | -0.1837 | 0.3772 |  |
 | XIN.X4 | pfet | 10 | 4 | s * | VBP | VDD * | -2.690 | -1.1513 | -0.8882 | -2.3677 | -0.2342 | 2.1335 |  |
+| XIN.X5 | pfet | 8 | 2 | vbpt | vbpt | ptrs | -2.490 | -1.1459 | -0.9809 | -1.1458 | -0.1795 | 0.9663 |  |
 | XIN.X8 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -2.516 | -1.0832 | -0.8968 | -0.5575 | -0.1838 | 0.3738 |  |
 | XIN.X9 | native | 1 | 9 | s * | s | u0 * | 3.766 | 0.8444 | 0.0014 | 0.8441 | 0.8432 | 0.0009 |  |
 | XIN.X10 | native | 1 | 9 | s * | s | net_14_06_39_49 * | 0.000 | 0.0108 | 0.1759 | 0.0108 | 0.0573 | -0.0466 |  |
 | XIN.X11 | native | 1 | 9 | s | s | net_14_06_25_09 | 0.000 | 0.0108 | 0.1759 | 0.0108 | 0.0573 | -0.0466 |  |
 | XIN.X12 | nfet | 4 | 0.5 | net_14_06_35_89 | TRIM3 | t | 0.000 | -0.0530 | 0.7492 | 0.8384 | 0.0485 | 0.7899 | trim switch, triode when on |
 | XIN.X13 | native | 1 | 9 | s | s | net_14_06_39_49 | 0.000 | 0.0108 | 0.1759 | 0.0108 | 0.0573 | -0.0466 |  |
-| XIN.X14 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.515 | -1.1435 | -0.9816 | -1.9413 | -0.1773 | 1.7641 |  |
+| XIN.X14 | pfet | 8 | 2 | ps | vbpt | pts | -2.515 | -1.1435 | -0.9816 | -1.9413 | -0.1773 | 1.7641 |  |
 | XIN.X16 | pfet | 10 | 4 | s * | VBP | VDD * | -2.690 | -1.1513 | -0.8882 | -2.3677 | -0.2342 | 2.1335 |  |
-| XIN.X18 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.138 | 0.7781 | 0.7201 | 0.0530 | 0.0940 | -0.0410 | N tail, triode until the N pair is nearly on |
-| XIN.X20 | nfet | 24 | 2 | vbnt | vbnt | VSS | 5.098 | 0.7781 | 0.7201 | 0.7781 | 0.0940 | 0.6841 |  |
-| XIN.X21 | native | 1 | 9 | s * | s | net_14_06_35_89 * | 0.000 | 0.0108 | 0.1759 | 0.0108 | 0.0573 | -0.0466 |  |
-| XIN.X22 | native | 1 | 9 | s | s | net_14_06_43_09 | 0.000 | 0.0108 | 0.1759 | 0.0108 | 0.0573 | -0.0466 |  |
-| XIN.X23 | native | 1 | 9 | s * | s | net_14_06_21_49 * | 0.000 | 0.0108 | 0.1759 | 0.0108 | 0.0573 | -0.0466 |  |
-| XIN.X24 | native | 1 | 9 | s | s | net_13_51_8_98 | 3.766 | 0.8444 | 0.0014 | 0.8441 | 0.8432 | 0.0009 |  |
-| XIN.X27 | native | 1 | 9 | s * | s | net_14_06_17_89 * | 0.000 | 0.0108 | 0.1759 | 0.0108 | 0.0573 | -0.0466 |  |
-| XIN.X28 | nfet | 3 | 2 | vbpt * | VBN | VSS * | 4.981 | 0.9842 | 0.7222 | 1.8808 | 0.2209 | 1.6599 |  |
-| XIN.X29 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.138 | 0.7781 | 0.7201 | 0.0530 | 0.0940 | -0.0410 | N tail, triode until the N pair is nearly on |
-| XIN.X30 | pfet | 10 | 4 | s | VBP | VDD | -2.690 | -1.1513 | -0.8882 | -2.3677 | -0.2342 | 2.1335 |  |
-| XIN.X32 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -2.514 | -1.0831 | -0.8968 | -0.5609 | -0.1837 | 0.3772 |  |
-| XIN.X36 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.000 | -0.9022 | 1.0363 | 1.6401 | 0.0477 | 1.5924 |  |
-| XIN.X38 | nfet | 4 | 0.5 | net_14_06_32_29 | TRIM3 | t | 0.000 | -0.0530 | 0.7492 | 0.8384 | 0.0485 | 0.7899 | trim switch, triode when on |
-| XIN.X41 | native | 1 | 9 | s | s | net_14_06_28_69 | 0.000 | 0.0108 | 0.1759 | 0.0108 | 0.0573 | -0.0466 |  |
-| XIN.X43 | native | 1 | 9 | s | s | net_12_66_8_98 | 3.766 | 0.8444 | 0.0014 | 0.8441 | 0.8432 | 0.0009 |  |
-| XIN.X45 | pfet | 8 | 2 | ps | vbpt | pts | -2.515 | -1.1435 | -0.9816 | -1.9413 | -0.1773 | 1.7641 |  |
-| XIN.X46 | native | 1 | 9 | s * | s | net_14_06_32_29 * | 0.000 | 0.0108 | 0.1759 | 0.0108 | 0.0573 | -0.0466 |  |
-| XIN.X47 | native | 1 | 9 | s * | s | u1 * | 0.000 | 0.0108 | 0.1759 | 0.0108 | 0.0573 | -0.0466 |  |
-| XIN.X48 | pfet | 10 | 4 | s | VBP | VDD | -2.690 | -1.1513 | -0.8882 | -2.3677 | -0.2342 | 2.1335 |  |
-| XIN.X49 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.138 | 0.7781 | 0.7201 | 0.0530 | 0.0940 | -0.0410 | N tail, triode until the N pair is nearly on |
-| XIN.X50 | native | 1 | 9 | s | s | net_15_61_8_98 | 3.766 | 0.8444 | 0.0014 | 0.8441 | 0.8432 | 0.0009 |  |
-| XIN.X51 | native | 1 | 9 | s | s | net_10_56_8_98 | 3.766 | 0.8444 | 0.0014 | 0.8441 | 0.8432 | 0.0009 |  |
-| XIN.X52 | nfet | 24 | 2 | t | vbnt | VSS | 3.138 | 0.7781 | 0.7201 | 0.0530 | 0.0940 | -0.0410 | N tail, triode until the N pair is nearly on |
-| XIN.X53 | nfet | 4 | 0.5 | net_7_61_8_98 * | TRIM1 | t * | 0.000 | -0.0530 | 0.7492 | 0.8384 | 0.0485 | 0.7899 | trim switch, triode when on |
-| XIN.X55 | native | 1 | 9 | s | s | net_7_61_8_98 | 0.000 | 0.0108 | 0.1759 | 0.0108 | 0.0573 | -0.0466 |  |
-| XIN.X56 | pfet | 10 | 4 | s * | VBP | VDD * | -2.690 | -1.1513 | -0.8882 | -2.3677 | -0.2342 | 2.1335 |  |
+| XIN.X18 | native | 1 | 9 | s * | s | net_14_06_35_89 * | 0.000 | 0.0108 | 0.1759 | 0.0108 | 0.0573 | -0.0466 |  |
+| XIN.X19 | native | 1 | 9 | s | s | net_14_06_43_09 | 0.000 | 0.0108 | 0.1759 | 0.0108 | 0.0573 | -0.0466 |  |
+| XIN.X20 | native | 1 | 9 | s * | s | net_14_06_21_49 * | 0.000 | 0.0108 | 0.1759 | 0.0108 | 0.0573 | -0.0466 |  |
+| XIN.X21 | native | 1 | 9 | s | s | net_13_51_8_98 | 3.766 | 0.8444 | 0.0014 | 0.8441 | 0.8432 | 0.0009 |  |
+| XIN.X24 | native | 1 | 9 | s * | s | net_14_06_17_89 * | 0.000 | 0.0108 | 0.1759 | 0.0108 | 0.0573 | -0.0466 |  |
+| XIN.X26 | nfet | 3 | 2 | vbpt * | VBN | VSS * | 4.981 | 0.9842 | 0.7222 | 1.8808 | 0.2209 | 1.6599 |  |
+| XIN.X27 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.138 | 0.7781 | 0.7201 | 0.0530 | 0.0940 | -0.0410 | N tail, triode until the N pair is nearly on |
+| XIN.X28 | pfet | 10 | 4 | s | VBP | VDD | -2.690 | -1.1513 | -0.8882 | -2.3677 | -0.2342 | 2.1335 |  |
+| XIN.X31 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -2.514 | -1.0831 | -0.8968 | -0.5609 | -0.1837 | 0.3772 |  |
+| XIN.X34 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.000 | -0.9022 | 1.0363 | 1.6401 | 0.0477 | 1.5924 |  |
+| XIN.X36 | nfet | 4 | 0.5 | net_14_06_32_29 | TRIM3 | t | 0.000 | -0.0530 | 0.7492 | 0.8384 | 0.0485 | 0.7899 | trim switch, triode when on |
+| XIN.X38 | nfet | 24 | 2 | vbnt * | vbnt | VSS * | 5.098 | 0.7781 | 0.7201 | 0.7781 | 0.0940 | 0.6841 |  |
+| XIN.X41 | nfet | 24 | 2 | t | vbnt | VSS | 3.138 | 0.7781 | 0.7201 | 0.0530 | 0.0940 | -0.0410 | N tail, triode until the N pair is nearly on |
+| XIN.X42 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.138 | 0.7781 | 0.7201 | 0.0530 | 0.0940 | -0.0410 | N tail, triode until the N pair is nearly on |
+| XIN.X43 | native | 1 | 9 | s | s | net_14_06_28_69 | 0.000 | 0.0108 | 0.1759 | 0.0108 | 0.0573 | -0.0466 |  |
+| XIN.X45 | native | 1 | 9 | s | s | net_12_66_8_98 | 3.766 | 0.8444 | 0.0014 | 0.8441 | 0.8432 | 0.0009 |  |
+| XIN.X47 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.515 | -1.1435 | -0.9816 | -1.9413 | -0.1773 | 1.7641 |  |
+| XIN.X48 | native | 1 | 9 | s * | s | net_14_06_32_29 * | 0.000 | 0.0108 | 0.1759 | 0.0108 | 0.0573 | -0.0466 |  |
+| XIN.X49 | native | 1 | 9 | s * | s | u1 * | 0.000 | 0.0108 | 0.1759 | 0.0108 | 0.0573 | -0.0466 |  |
+| XIN.X50 | pfet | 10 | 4 | s | VBP | VDD | -2.690 | -1.1513 | -0.8882 | -2.3677 | -0.2342 | 2.1335 |  |
+| XIN.X51 | native | 1 | 9 | s | s | net_15_61_8_98 | 3.766 | 0.8444 | 0.0014 | 0.8441 | 0.8432 | 0.0009 |  |
+| XIN.X52 | native | 1 | 9 | s | s | net_10_56_8_98 | 3.766 | 0.8444 | 0.0014 | 0.8441 | 0.8432 | 0.0009 |  |
+| XIN.X54 | nfet | 4 | 0.5 | net_7_61_8_98 * | TRIM1 | t * | 0.000 | -0.0530 | 0.7492 | 0.8384 | 0.0485 | 0.7899 | trim switch, triode when on |
+| XIN.X56 | native | 1 | 9 | s | s | net_7_61_8_98 | 0.000 | 0.0108 | 0.1759 | 0.0108 | 0.0573 | -0.0466 |  |
 | XIN.X57 | pfet | 10 | 4 | s * | VBP | VDD * | -2.690 | -1.1513 | -0.8882 | -2.3677 | -0.2342 | 2.1335 |  |
-| XIN.X58 | nfet | 4 | 0.5 | net_13_51_8_98 * | TRIM2 | t * | 7.532 | 3.2169 | 0.7504 | 0.0043 | 0.9516 | -0.9474 | trim switch, triode when on |
-| XIN.X60 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.000 | -0.9023 | 1.0363 | 1.6424 | 0.0477 | 1.5947 |  |
-| XIN.X61 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.000 | -0.9022 | 1.0363 | 1.6401 | 0.0477 | 1.5924 |  |
-| XIN.X63 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.138 | 0.7781 | 0.7201 | 0.0530 | 0.0940 | -0.0410 | N tail, triode until the N pair is nearly on |
+| XIN.X58 | pfet | 10 | 4 | s * | VBP | VDD * | -2.690 | -1.1513 | -0.8882 | -2.3677 | -0.2342 | 2.1335 |  |
+| XIN.X59 | nfet | 4 | 0.5 | net_13_51_8_98 * | TRIM2 | t * | 7.532 | 3.2169 | 0.7504 | 0.0043 | 0.9516 | -0.9474 | trim switch, triode when on |
+| XIN.X61 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.000 | -0.9023 | 1.0363 | 1.6424 | 0.0477 | 1.5947 |  |
+| XIN.X62 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.000 | -0.9022 | 1.0363 | 1.6401 | 0.0477 | 1.5924 |  |
 | XIN.X64 | nfet | 24 | 2 | t | vbnt | VSS | 3.138 | 0.7781 | 0.7201 | 0.0530 | 0.0940 | -0.0410 | N tail, triode until the N pair is nearly on |
 | XIN.X65 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -2.516 | -1.0832 | -0.8968 | -0.5575 | -0.1838 | 0.3738 |  |
 | XIN.X66 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -2.514 | -1.0831 | -0.8968 | -0.5609 | -0.1837 | 0.3772 |  |
-| XIN.X72 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.515 | -1.1435 | -0.9816 | -1.9413 | -0.1773 | 1.7641 |  |
-| XIN.X73 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.138 | 0.7781 | 0.7201 | 0.0530 | 0.0940 | -0.0410 | N tail, triode until the N pair is nearly on |
+| XIN.X72 | pfet | 8 | 2 | ps | vbpt | pts | -2.515 | -1.1435 | -0.9816 | -1.9413 | -0.1773 | 1.7641 |  |
 | XIN.X74 | nfet | 24 | 2 | t | vbnt | VSS | 3.138 | 0.7781 | 0.7201 | 0.0530 | 0.0940 | -0.0410 | N tail, triode until the N pair is nearly on |
-| XIN.X76 | native | 1 | 9 | s * | s | net_7_61_8_98 * | 0.000 | 0.0108 | 0.1759 | 0.0108 | 0.0573 | -0.0466 |  |
+| XIN.X75 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.138 | 0.7781 | 0.7201 | 0.0530 | 0.0940 | -0.0410 | N tail, triode until the N pair is nearly on |
+| XIN.X77 | native | 1 | 9 | s * | s | net_7_61_8_98 * | 0.000 | 0.0108 | 0.1759 | 0.0108 | 0.0573 | -0.0466 |  |
+| XIN.X78 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.515 | -1.1435 | -0.9816 | -1.9413 | -0.1773 | 1.7641 |  |
 | XIN.X79 | nfet | 4 | 0.5 | u0 * | VDD | t * | 7.532 | 3.2169 | 0.7504 | 0.0043 | 0.9516 | -0.9474 | trim switch, triode when on |
-| XIN.X80 | pfet | 8 | 2 | vbpt * | vbpt | ptrs * | -2.490 | -1.1459 | -0.9809 | -1.1458 | -0.1795 | 0.9663 |  |
 | XIN.X81 | nfet | 4 | 0.5 | net_10_56_8_98 * | TRIM2 | t * | 7.532 | 3.2169 | 0.7504 | 0.0043 | 0.9516 | -0.9474 | trim switch, triode when on |
 | XIN.X82 | pfet | 10 | 4 | s | VBP | VDD | -2.690 | -1.1513 | -0.8882 | -2.3677 | -0.2342 | 2.1335 |  |
 | XIN.X83 | pfet | 10 | 4 | s | VBP | VDD | -2.690 | -1.1513 | -0.8882 | -2.3677 | -0.2342 | 2.1335 |  |
@@ -303,49 +304,52 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X85 | native | 1 | 9 | s | s | u1 | 0.000 | 0.0108 | 0.1759 | 0.0108 | 0.0573 | -0.0466 |  |
 | XIN.X86 | native | 1 | 9 | s | s | net_14_06_32_29 | 0.000 | 0.0108 | 0.1759 | 0.0108 | 0.0573 | -0.0466 |  |
 | XIN.X89 | nfet | 4 | 0.5 | net_14_06_17_89 * | TRIM3 | t * | 0.000 | -0.0530 | 0.7492 | 0.8384 | 0.0485 | 0.7899 | trim switch, triode when on |
-| XIN.X92 | nfet | 4 | 0.5 | net_9_71_8_98 | TRIM1 | t | 0.000 | -0.0530 | 0.7492 | 0.8384 | 0.0485 | 0.7899 | trim switch, triode when on |
-| XIN.X93 | native | 1 | 9 | s * | s | net_14_06_28_69 * | 0.000 | 0.0108 | 0.1759 | 0.0108 | 0.0573 | -0.0466 |  |
-| XIN.X94 | native | 1 | 9 | s * | s | net_15_61_8_98 * | 3.766 | 0.8444 | 0.0014 | 0.8441 | 0.8432 | 0.0009 |  |
+| XIN.X91 | nfet | 4 | 0.5 | net_9_71_8_98 | TRIM1 | t | 0.000 | -0.0530 | 0.7492 | 0.8384 | 0.0485 | 0.7899 | trim switch, triode when on |
+| XIN.X92 | native | 1 | 9 | s * | s | net_14_06_28_69 * | 0.000 | 0.0108 | 0.1759 | 0.0108 | 0.0573 | -0.0466 |  |
+| XIN.X93 | native | 1 | 9 | s * | s | net_15_61_8_98 * | 3.766 | 0.8444 | 0.0014 | 0.8441 | 0.8432 | 0.0009 |  |
+| XIN.X94 | nfet | 24 | 2 | vbnt | vbnt | VSS | 5.098 | 0.7781 | 0.7201 | 0.7781 | 0.0940 | 0.6841 |  |
 | XIN.X96 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -2.516 | -1.0832 | -0.8968 | -0.5575 | -0.1838 | 0.3738 |  |
 | XIN.X97 | pfet | 10 | 4 | s * | VBP | VDD * | -2.690 | -1.1513 | -0.8882 | -2.3677 | -0.2342 | 2.1335 |  |
 | XIN.X101 | nfet | 4 | 0.5 | net_14_06_21_49 * | TRIM3 | t * | 0.000 | -0.0530 | 0.7492 | 0.8384 | 0.0485 | 0.7899 | trim switch, triode when on |
 | XIN.X102 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.138 | 0.7781 | 0.7201 | 0.0530 | 0.0940 | -0.0410 | N tail, triode until the N pair is nearly on |
-| XIN.X103 | pfet | 8 | 2 | ps | vbpt | pts | -2.515 | -1.1435 | -0.9816 | -1.9413 | -0.1773 | 1.7641 |  |
-| XIN.X104 | nfet | 24 | 2 | t | vbnt | VSS | 3.138 | 0.7781 | 0.7201 | 0.0530 | 0.0940 | -0.0410 | N tail, triode until the N pair is nearly on |
-| XIN.X106 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -2.514 | -1.0831 | -0.8968 | -0.5609 | -0.1837 | 0.3772 |  |
-| XIN.X107 | pfet | 8 | 2 | vbpt | vbpt | ptrs | -2.490 | -1.1459 | -0.9809 | -1.1458 | -0.1795 | 0.9663 |  |
-| XIN.X108 | pfet | 10 | 4 | s * | VBP | VDD * | -2.690 | -1.1513 | -0.8882 | -2.3677 | -0.2342 | 2.1335 |  |
-| XIN.X109 | nfet | 4 | 0.5 | u1 | TRIM0 | t | 0.000 | -0.0530 | 0.7492 | 0.8384 | 0.0485 | 0.7899 | trim switch, triode when on |
-| XIN.X111 | native | 1 | 9 | s | s | net_14_06_17_89 | 0.000 | 0.0108 | 0.1759 | 0.0108 | 0.0573 | -0.0466 |  |
+| XIN.X103 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.515 | -1.1435 | -0.9816 | -1.9413 | -0.1773 | 1.7641 |  |
+| XIN.X105 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -2.514 | -1.0831 | -0.8968 | -0.5609 | -0.1837 | 0.3772 |  |
+| XIN.X106 | pfet | 8 | 2 | vbpt * | vbpt | ptrs * | -2.490 | -1.1459 | -0.9809 | -1.1458 | -0.1795 | 0.9663 |  |
+| XIN.X107 | pfet | 10 | 4 | s * | VBP | VDD * | -2.690 | -1.1513 | -0.8882 | -2.3677 | -0.2342 | 2.1335 |  |
+| XIN.X108 | nfet | 4 | 0.5 | u1 | TRIM0 | t | 0.000 | -0.0530 | 0.7492 | 0.8384 | 0.0485 | 0.7899 | trim switch, triode when on |
+| XIN.X110 | native | 1 | 9 | s | s | net_14_06_17_89 | 0.000 | 0.0108 | 0.1759 | 0.0108 | 0.0573 | -0.0466 |  |
+| XIN.X114 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.138 | 0.7781 | 0.7201 | 0.0530 | 0.0940 | -0.0410 | N tail, triode until the N pair is nearly on |
 | XIN.X115 | nfet | 24 | 2 | t | vbnt | VSS | 3.138 | 0.7781 | 0.7201 | 0.0530 | 0.0940 | -0.0410 | N tail, triode until the N pair is nearly on |
-| XIN.X116 | pfet | 8 | 2 | ps | vbpt | pts | -2.515 | -1.1435 | -0.9816 | -1.9413 | -0.1773 | 1.7641 |  |
-| XIN.X117 | nfet | 4 | 0.5 | net_12_66_8_98 | TRIM2 | t | 7.532 | 3.2169 | 0.7504 | 0.0043 | 0.9516 | -0.9474 | trim switch, triode when on |
-| XIN.X119 | pfet | 8 | 2 | vbnt | VBP | VDD | -5.098 | -1.1512 | -0.9022 | -2.4916 | -0.2357 | 2.2559 |  |
-| XIN.X120 | native | 1 | 9 | s * | s | net_14_06_43_09 * | 0.000 | 0.0108 | 0.1759 | 0.0108 | 0.0573 | -0.0466 |  |
-| XIN.X121 | native | 1 | 9 | s * | s | net_10_56_8_98 * | 3.766 | 0.8444 | 0.0014 | 0.8441 | 0.8432 | 0.0009 |  |
-| XIN.X122 | nfet | 4 | 0.5 | net_14_06_43_09 | TRIM3 | t | 0.000 | -0.0530 | 0.7492 | 0.8384 | 0.0485 | 0.7899 | trim switch, triode when on |
+| XIN.X116 | nfet | 4 | 0.5 | net_12_66_8_98 | TRIM2 | t | 7.532 | 3.2169 | 0.7504 | 0.0043 | 0.9516 | -0.9474 | trim switch, triode when on |
+| XIN.X118 | pfet | 8 | 2 | vbnt | VBP | VDD | -5.098 | -1.1512 | -0.9022 | -2.4916 | -0.2357 | 2.2559 |  |
+| XIN.X119 | native | 1 | 9 | s * | s | net_14_06_43_09 * | 0.000 | 0.0108 | 0.1759 | 0.0108 | 0.0573 | -0.0466 |  |
+| XIN.X120 | native | 1 | 9 | s * | s | net_10_56_8_98 * | 3.766 | 0.8444 | 0.0014 | 0.8441 | 0.8432 | 0.0009 |  |
+| XIN.X121 | nfet | 4 | 0.5 | net_14_06_43_09 | TRIM3 | t | 0.000 | -0.0530 | 0.7492 | 0.8384 | 0.0485 | 0.7899 | trim switch, triode when on |
+| XIN.X122 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.515 | -1.1435 | -0.9816 | -1.9413 | -0.1773 | 1.7641 |  |
 | XIN.X123 | pfet | 10 | 4 | s | VBP | VDD | -2.690 | -1.1513 | -0.8882 | -2.3677 | -0.2342 | 2.1335 |  |
-| XIN.X124 | pfet | 8 | 2 | ps | vbpt | pts | -2.515 | -1.1435 | -0.9816 | -1.9413 | -0.1773 | 1.7641 |  |
-| XIN.X125 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.000 | -0.9023 | 1.0363 | 1.6424 | 0.0477 | 1.5947 |  |
-| XIN.X126 | native | 1 | 9 | s * | s | net_13_51_8_98 * | 3.766 | 0.8444 | 0.0014 | 0.8441 | 0.8432 | 0.0009 |  |
-| XIN.X127 | native | 1 | 9 | s * | s | net_12_66_8_98 * | 3.766 | 0.8444 | 0.0014 | 0.8441 | 0.8432 | 0.0009 |  |
-| XIN.X129 | native | 1 | 9 | s | s | u0 | 3.766 | 0.8444 | 0.0014 | 0.8441 | 0.8432 | 0.0009 |  |
-| XIN.X130 | native | 1 | 9 | s | s | net_14_06_35_89 | 0.000 | 0.0108 | 0.1759 | 0.0108 | 0.0573 | -0.0466 |  |
-| XIN.X131 | nfet | 4 | 0.5 | net_14_06_25_09 * | TRIM3 | t * | 0.000 | -0.0530 | 0.7492 | 0.8384 | 0.0485 | 0.7899 | trim switch, triode when on |
-| XIN.X133 | native | 1 | 9 | s * | s | net_9_71_8_98 * | 0.000 | 0.0108 | 0.1759 | 0.0108 | 0.0573 | -0.0466 |  |
-| XIN.X135 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -2.516 | -1.0832 | -0.8968 | -0.5575 | -0.1838 | 0.3738 |  |
-| XIN.X136 | native | 1 | 9 | s * | s | net_14_06_25_09 * | 0.000 | 0.0108 | 0.1759 | 0.0108 | 0.0573 | -0.0466 |  |
-| XIN.X137 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.000 | -0.9022 | 1.0363 | 1.6401 | 0.0477 | 1.5924 |  |
-| XIN.X138 | pfet | 10 | 4 | s | VBP | VDD | -2.690 | -1.1513 | -0.8882 | -2.3677 | -0.2342 | 2.1335 |  |
-| XIN.X139 | nfet | 24 | 2 | t | vbnt | VSS | 3.138 | 0.7781 | 0.7201 | 0.0530 | 0.0940 | -0.0410 | N tail, triode until the N pair is nearly on |
-| XIN.X141 | nfet | 4 | 0.5 | net_15_61_8_98 | TRIM2 | t | 7.532 | 3.2169 | 0.7504 | 0.0043 | 0.9516 | -0.9474 | trim switch, triode when on |
-| XIN.X142 | pfet | 10 | 4 | s | VBP | VDD | -2.690 | -1.1513 | -0.8882 | -2.3677 | -0.2342 | 2.1335 |  |
-| XIN.X143 | nfet | 4 | 0.5 | net_14_06_39_49 | TRIM3 | t | 0.000 | -0.0530 | 0.7492 | 0.8384 | 0.0485 | 0.7899 | trim switch, triode when on |
-| XIN.X145 | nfet | 3.55 | 2.75 | ND2 | INM | s | 0.000 | -0.9023 | 1.0363 | 1.6424 | 0.0477 | 1.5947 |  |
-| XIN.X146 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.000 | -0.9022 | 1.0363 | 1.6401 | 0.0477 | 1.5924 |  |
-| XIN.X147 | pfet | 10 | 4 | s * | VBP | VDD * | -2.690 | -1.1513 | -0.8882 | -2.3677 | -0.2342 | 2.1335 |  |
-| XIN.X148 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.515 | -1.1435 | -0.9816 | -1.9413 | -0.1773 | 1.7641 |  |
-| XIN.X149 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.515 | -1.1435 | -0.9816 | -1.9413 | -0.1773 | 1.7641 |  |
+| XIN.X126 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.000 | -0.9023 | 1.0363 | 1.6424 | 0.0477 | 1.5947 |  |
+| XIN.X128 | native | 1 | 9 | s * | s | net_13_51_8_98 * | 3.766 | 0.8444 | 0.0014 | 0.8441 | 0.8432 | 0.0009 |  |
+| XIN.X129 | native | 1 | 9 | s * | s | net_12_66_8_98 * | 3.766 | 0.8444 | 0.0014 | 0.8441 | 0.8432 | 0.0009 |  |
+| XIN.X130 | native | 1 | 9 | s | s | u0 | 3.766 | 0.8444 | 0.0014 | 0.8441 | 0.8432 | 0.0009 |  |
+| XIN.X131 | native | 1 | 9 | s | s | net_14_06_35_89 | 0.000 | 0.0108 | 0.1759 | 0.0108 | 0.0573 | -0.0466 |  |
+| XIN.X132 | nfet | 4 | 0.5 | net_14_06_25_09 * | TRIM3 | t * | 0.000 | -0.0530 | 0.7492 | 0.8384 | 0.0485 | 0.7899 | trim switch, triode when on |
+| XIN.X134 | native | 1 | 9 | s * | s | net_9_71_8_98 * | 0.000 | 0.0108 | 0.1759 | 0.0108 | 0.0573 | -0.0466 |  |
+| XIN.X136 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -2.516 | -1.0832 | -0.8968 | -0.5575 | -0.1838 | 0.3738 |  |
+| XIN.X137 | native | 1 | 9 | s * | s | net_14_06_25_09 * | 0.000 | 0.0108 | 0.1759 | 0.0108 | 0.0573 | -0.0466 |  |
+| XIN.X138 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.000 | -0.9022 | 1.0363 | 1.6401 | 0.0477 | 1.5924 |  |
+| XIN.X139 | pfet | 10 | 4 | s | VBP | VDD | -2.690 | -1.1513 | -0.8882 | -2.3677 | -0.2342 | 2.1335 |  |
+| XIN.X140 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.138 | 0.7781 | 0.7201 | 0.0530 | 0.0940 | -0.0410 | N tail, triode until the N pair is nearly on |
+| XIN.X141 | nfet | 24 | 2 | t | vbnt | VSS | 3.138 | 0.7781 | 0.7201 | 0.0530 | 0.0940 | -0.0410 | N tail, triode until the N pair is nearly on |
+| XIN.X142 | nfet | 24 | 2 | t | vbnt | VSS | 3.138 | 0.7781 | 0.7201 | 0.0530 | 0.0940 | -0.0410 | N tail, triode until the N pair is nearly on |
+| XIN.X144 | nfet | 4 | 0.5 | net_15_61_8_98 | TRIM2 | t | 7.532 | 3.2169 | 0.7504 | 0.0043 | 0.9516 | -0.9474 | trim switch, triode when on |
+| XIN.X145 | pfet | 10 | 4 | s | VBP | VDD | -2.690 | -1.1513 | -0.8882 | -2.3677 | -0.2342 | 2.1335 |  |
+| XIN.X146 | pfet | 8 | 2 | vbnt * | VBP | VDD * | -5.098 | -1.1512 | -0.9022 | -2.4916 | -0.2357 | 2.2559 |  |
+| XIN.X147 | nfet | 4 | 0.5 | net_14_06_39_49 | TRIM3 | t | 0.000 | -0.0530 | 0.7492 | 0.8384 | 0.0485 | 0.7899 | trim switch, triode when on |
+| XIN.X149 | nfet | 3.55 | 2.75 | ND2 | INM | s | 0.000 | -0.9023 | 1.0363 | 1.6424 | 0.0477 | 1.5947 |  |
+| XIN.X150 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.000 | -0.9022 | 1.0363 | 1.6401 | 0.0477 | 1.5924 |  |
+| XIN.X151 | pfet | 10 | 4 | s * | VBP | VDD * | -2.690 | -1.1513 | -0.8882 | -2.3677 | -0.2342 | 2.1335 |  |
+| XIN.X152 | pfet | 8 | 2 | ps | vbpt | pts | -2.515 | -1.1435 | -0.9816 | -1.9413 | -0.1773 | 1.7641 |  |
+| XIN.X153 | pfet | 8 | 2 | ps | vbpt | pts | -2.515 | -1.1435 | -0.9816 | -1.9413 | -0.1773 | 1.7641 |  |
 | XSUM.XP1 | pfet | 40 | 4 | ND1 | VBS | SRC1 | -24.675 | -1.3589 | -0.9550 | -0.5332 | -0.3609 | 0.1723 |  |
 | XSUM.XP2 | pfet | 40 | 4 | ND2 | VBS | SRC2 | -24.674 | -1.3589 | -0.9550 | -0.5310 | -0.3609 | 0.1701 |  |
 | XSUM.XNR | nfet | 3 | 2 | VBS | VBN | VSS | 4.965 | 0.9842 | 0.7222 | 1.7165 | 0.2209 | 1.4956 |  |
@@ -385,54 +389,53 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X2 | native | 1 | 9 | s | s | net_14_06_21_49 | 2.062 | 0.6728 | 0.1261 | 0.6727 | 0.5520 | 0.1206 |  |
 | XIN.X3 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -2.242 | -1.2583 | -1.1096 | -0.7510 | -0.1520 | 0.5990 |  |
 | XIN.X4 | pfet | 10 | 4 | s * | VBP | VDD * | -2.651 | -1.3218 | -1.1002 | -2.5445 | -0.2020 | 2.3424 |  |
+| XIN.X5 | pfet | 8 | 2 | vbpt | vbpt | ptrs | -2.163 | -1.3105 | -1.1779 | -1.3104 | -0.1467 | 1.1637 |  |
 | XIN.X8 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -2.243 | -1.2584 | -1.1096 | -0.7497 | -0.1520 | 0.5977 |  |
 | XIN.X9 | native | 1 | 9 | s * | s | u0 * | 2.062 | 0.6728 | 0.1261 | 0.6727 | 0.5520 | 0.1206 |  |
 | XIN.X10 | native | 1 | 9 | s * | s | net_14_06_39_49 * | 2.062 | 0.6728 | 0.1261 | 0.6727 | 0.5520 | 0.1206 |  |
 | XIN.X11 | native | 1 | 9 | s | s | net_14_06_25_09 | 2.062 | 0.6728 | 0.1261 | 0.6727 | 0.5520 | 0.1206 |  |
 | XIN.X12 | nfet | 4 | 0.5 | net_14_06_35_89 | TRIM3 | t | 4.123 | 3.2197 | 0.9325 | 0.0020 | 0.8378 | -0.8358 | trim switch, triode when on |
 | XIN.X13 | native | 1 | 9 | s | s | net_14_06_39_49 | 2.062 | 0.6728 | 0.1261 | 0.6727 | 0.5520 | 0.1206 |  |
-| XIN.X14 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.179 | -1.3091 | -1.1783 | -1.8177 | -0.1454 | 1.6723 |  |
+| XIN.X14 | pfet | 8 | 2 | ps | vbpt | pts | -2.179 | -1.3091 | -1.1783 | -1.8177 | -0.1454 | 1.6723 |  |
 | XIN.X16 | pfet | 10 | 4 | s * | VBP | VDD * | -2.651 | -1.3218 | -1.1002 | -2.5445 | -0.2020 | 2.3424 |  |
-| XIN.X18 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.093 | 0.9047 | 0.8565 | 0.0503 | 0.0757 | -0.0255 | N tail, triode until the N pair is nearly on |
-| XIN.X20 | nfet | 24 | 2 | vbnt | vbnt | VSS | 4.777 | 0.9047 | 0.8565 | 0.9047 | 0.0757 | 0.8289 |  |
-| XIN.X21 | native | 1 | 9 | s * | s | net_14_06_35_89 * | 2.062 | 0.6728 | 0.1261 | 0.6727 | 0.5520 | 0.1206 |  |
-| XIN.X22 | native | 1 | 9 | s | s | net_14_06_43_09 | 2.062 | 0.6728 | 0.1261 | 0.6727 | 0.5520 | 0.1206 |  |
-| XIN.X23 | native | 1 | 9 | s * | s | net_14_06_21_49 * | 2.062 | 0.6728 | 0.1261 | 0.6727 | 0.5520 | 0.1206 |  |
-| XIN.X24 | native | 1 | 9 | s | s | net_13_51_8_98 | 0.000 | 0.0379 | 0.2617 | 0.0379 | 0.0452 | -0.0073 |  |
-| XIN.X27 | native | 1 | 9 | s * | s | net_14_06_17_89 * | 2.062 | 0.6728 | 0.1261 | 0.6727 | 0.5520 | 0.1206 |  |
-| XIN.X28 | nfet | 3 | 2 | vbpt * | VBN | VSS * | 4.363 | 1.0703 | 0.8631 | 1.7668 | 0.1740 | 1.5929 |  |
-| XIN.X29 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.093 | 0.9047 | 0.8565 | 0.0503 | 0.0757 | -0.0255 | N tail, triode until the N pair is nearly on |
-| XIN.X30 | pfet | 10 | 4 | s | VBP | VDD | -2.651 | -1.3218 | -1.1002 | -2.5445 | -0.2020 | 2.3424 |  |
-| XIN.X32 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -2.242 | -1.2583 | -1.1096 | -0.7510 | -0.1520 | 0.5990 |  |
-| XIN.X36 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.000 | -0.7254 | 1.1187 | 1.9299 | 0.0373 | 1.8927 |  |
-| XIN.X38 | nfet | 4 | 0.5 | net_14_06_32_29 | TRIM3 | t | 4.123 | 3.2197 | 0.9325 | 0.0020 | 0.8378 | -0.8358 | trim switch, triode when on |
-| XIN.X41 | native | 1 | 9 | s | s | net_14_06_28_69 | 2.062 | 0.6728 | 0.1261 | 0.6727 | 0.5520 | 0.1206 |  |
-| XIN.X43 | native | 1 | 9 | s | s | net_12_66_8_98 | 0.000 | 0.0379 | 0.2617 | 0.0379 | 0.0452 | -0.0073 |  |
-| XIN.X45 | pfet | 8 | 2 | ps | vbpt | pts | -2.179 | -1.3091 | -1.1783 | -1.8177 | -0.1454 | 1.6723 |  |
-| XIN.X46 | native | 1 | 9 | s * | s | net_14_06_32_29 * | 2.062 | 0.6728 | 0.1261 | 0.6727 | 0.5520 | 0.1206 |  |
-| XIN.X47 | native | 1 | 9 | s * | s | u1 * | 0.000 | 0.0379 | 0.2617 | 0.0379 | 0.0452 | -0.0073 |  |
-| XIN.X48 | pfet | 10 | 4 | s | VBP | VDD | -2.651 | -1.3218 | -1.1002 | -2.5445 | -0.2020 | 2.3424 |  |
-| XIN.X49 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.093 | 0.9047 | 0.8565 | 0.0503 | 0.0757 | -0.0255 | N tail, triode until the N pair is nearly on |
-| XIN.X50 | native | 1 | 9 | s | s | net_15_61_8_98 | 0.000 | 0.0379 | 0.2617 | 0.0379 | 0.0452 | -0.0073 |  |
-| XIN.X51 | native | 1 | 9 | s | s | net_10_56_8_98 | 0.000 | 0.0379 | 0.2617 | 0.0379 | 0.0452 | -0.0073 |  |
-| XIN.X52 | nfet | 24 | 2 | t | vbnt | VSS | 3.093 | 0.9047 | 0.8565 | 0.0503 | 0.0757 | -0.0255 | N tail, triode until the N pair is nearly on |
-| XIN.X53 | nfet | 4 | 0.5 | net_7_61_8_98 * | TRIM1 | t * | 0.000 | -0.0503 | 0.9317 | 0.6372 | 0.0382 | 0.5991 | trim switch, triode when on |
-| XIN.X55 | native | 1 | 9 | s | s | net_7_61_8_98 | 0.000 | 0.0379 | 0.2617 | 0.0379 | 0.0452 | -0.0073 |  |
-| XIN.X56 | pfet | 10 | 4 | s * | VBP | VDD * | -2.651 | -1.3218 | -1.1002 | -2.5445 | -0.2020 | 2.3424 |  |
+| XIN.X18 | native | 1 | 9 | s * | s | net_14_06_35_89 * | 2.062 | 0.6728 | 0.1261 | 0.6727 | 0.5520 | 0.1206 |  |
+| XIN.X19 | native | 1 | 9 | s | s | net_14_06_43_09 | 2.062 | 0.6728 | 0.1261 | 0.6727 | 0.5520 | 0.1206 |  |
+| XIN.X20 | native | 1 | 9 | s * | s | net_14_06_21_49 * | 2.062 | 0.6728 | 0.1261 | 0.6727 | 0.5520 | 0.1206 |  |
+| XIN.X21 | native | 1 | 9 | s | s | net_13_51_8_98 | 0.000 | 0.0379 | 0.2617 | 0.0379 | 0.0452 | -0.0073 |  |
+| XIN.X24 | native | 1 | 9 | s * | s | net_14_06_17_89 * | 2.062 | 0.6728 | 0.1261 | 0.6727 | 0.5520 | 0.1206 |  |
+| XIN.X26 | nfet | 3 | 2 | vbpt * | VBN | VSS * | 4.363 | 1.0703 | 0.8631 | 1.7668 | 0.1740 | 1.5929 |  |
+| XIN.X27 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.093 | 0.9047 | 0.8565 | 0.0503 | 0.0757 | -0.0255 | N tail, triode until the N pair is nearly on |
+| XIN.X28 | pfet | 10 | 4 | s | VBP | VDD | -2.651 | -1.3218 | -1.1002 | -2.5445 | -0.2020 | 2.3424 |  |
+| XIN.X31 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -2.242 | -1.2583 | -1.1096 | -0.7510 | -0.1520 | 0.5990 |  |
+| XIN.X34 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.000 | -0.7254 | 1.1187 | 1.9299 | 0.0373 | 1.8927 |  |
+| XIN.X36 | nfet | 4 | 0.5 | net_14_06_32_29 | TRIM3 | t | 4.123 | 3.2197 | 0.9325 | 0.0020 | 0.8378 | -0.8358 | trim switch, triode when on |
+| XIN.X38 | nfet | 24 | 2 | vbnt * | vbnt | VSS * | 4.777 | 0.9047 | 0.8565 | 0.9047 | 0.0757 | 0.8289 |  |
+| XIN.X41 | nfet | 24 | 2 | t | vbnt | VSS | 3.093 | 0.9047 | 0.8565 | 0.0503 | 0.0757 | -0.0255 | N tail, triode until the N pair is nearly on |
+| XIN.X42 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.093 | 0.9047 | 0.8565 | 0.0503 | 0.0757 | -0.0255 | N tail, triode until the N pair is nearly on |
+| XIN.X43 | native | 1 | 9 | s | s | net_14_06_28_69 | 2.062 | 0.6728 | 0.1261 | 0.6727 | 0.5520 | 0.1206 |  |
+| XIN.X45 | native | 1 | 9 | s | s | net_12_66_8_98 | 0.000 | 0.0379 | 0.2617 | 0.0379 | 0.0452 | -0.0073 |  |
+| XIN.X47 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.179 | -1.3091 | -1.1783 | -1.8177 | -0.1454 | 1.6723 |  |
+| XIN.X48 | native | 1 | 9 | s * | s | net_14_06_32_29 * | 2.062 | 0.6728 | 0.1261 | 0.6727 | 0.5520 | 0.1206 |  |
+| XIN.X49 | native | 1 | 9 | s * | s | u1 * | 0.000 | 0.0379 | 0.2617 | 0.0379 | 0.0452 | -0.0073 |  |
+| XIN.X50 | pfet | 10 | 4 | s | VBP | VDD | -2.651 | -1.3218 | -1.1002 | -2.5445 | -0.2020 | 2.3424 |  |
+| XIN.X51 | native | 1 | 9 | s | s | net_15_61_8_98 | 0.000 | 0.0379 | 0.2617 | 0.0379 | 0.0452 | -0.0073 |  |
+| XIN.X52 | native | 1 | 9 | s | s | net_10_56_8_98 | 0.000 | 0.0379 | 0.2617 | 0.0379 | 0.0452 | -0.0073 |  |
+| XIN.X54 | nfet | 4 | 0.5 | net_7_61_8_98 * | TRIM1 | t * | 0.000 | -0.0503 | 0.9317 | 0.6372 | 0.0382 | 0.5991 | trim switch, triode when on |
+| XIN.X56 | native | 1 | 9 | s | s | net_7_61_8_98 | 0.000 | 0.0379 | 0.2617 | 0.0379 | 0.0452 | -0.0073 |  |
 | XIN.X57 | pfet | 10 | 4 | s * | VBP | VDD * | -2.651 | -1.3218 | -1.1002 | -2.5445 | -0.2020 | 2.3424 |  |
-| XIN.X58 | nfet | 4 | 0.5 | net_13_51_8_98 * | TRIM2 | t * | 0.000 | -0.0503 | 0.9317 | 0.6372 | 0.0382 | 0.5991 | trim switch, triode when on |
-| XIN.X60 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.000 | -0.7255 | 1.1187 | 1.9316 | 0.0373 | 1.8943 |  |
-| XIN.X61 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.000 | -0.7254 | 1.1187 | 1.9299 | 0.0373 | 1.8927 |  |
-| XIN.X63 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.093 | 0.9047 | 0.8565 | 0.0503 | 0.0757 | -0.0255 | N tail, triode until the N pair is nearly on |
+| XIN.X58 | pfet | 10 | 4 | s * | VBP | VDD * | -2.651 | -1.3218 | -1.1002 | -2.5445 | -0.2020 | 2.3424 |  |
+| XIN.X59 | nfet | 4 | 0.5 | net_13_51_8_98 * | TRIM2 | t * | 0.000 | -0.0503 | 0.9317 | 0.6372 | 0.0382 | 0.5991 | trim switch, triode when on |
+| XIN.X61 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.000 | -0.7255 | 1.1187 | 1.9316 | 0.0373 | 1.8943 |  |
+| XIN.X62 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.000 | -0.7254 | 1.1187 | 1.9299 | 0.0373 | 1.8927 |  |
 | XIN.X64 | nfet | 24 | 2 | t | vbnt | VSS | 3.093 | 0.9047 | 0.8565 | 0.0503 | 0.0757 | -0.0255 | N tail, triode until the N pair is nearly on |
 | XIN.X65 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -2.243 | -1.2584 | -1.1096 | -0.7497 | -0.1520 | 0.5977 |  |
 | XIN.X66 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -2.242 | -1.2583 | -1.1096 | -0.7510 | -0.1520 | 0.5990 |  |
-| XIN.X72 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.179 | -1.3091 | -1.1783 | -1.8177 | -0.1454 | 1.6723 |  |
-| XIN.X73 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.093 | 0.9047 | 0.8565 | 0.0503 | 0.0757 | -0.0255 | N tail, triode until the N pair is nearly on |
+| XIN.X72 | pfet | 8 | 2 | ps | vbpt | pts | -2.179 | -1.3091 | -1.1783 | -1.8177 | -0.1454 | 1.6723 |  |
 | XIN.X74 | nfet | 24 | 2 | t | vbnt | VSS | 3.093 | 0.9047 | 0.8565 | 0.0503 | 0.0757 | -0.0255 | N tail, triode until the N pair is nearly on |
-| XIN.X76 | native | 1 | 9 | s * | s | net_7_61_8_98 * | 0.000 | 0.0379 | 0.2617 | 0.0379 | 0.0452 | -0.0073 |  |
+| XIN.X75 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.093 | 0.9047 | 0.8565 | 0.0503 | 0.0757 | -0.0255 | N tail, triode until the N pair is nearly on |
+| XIN.X77 | native | 1 | 9 | s * | s | net_7_61_8_98 * | 0.000 | 0.0379 | 0.2617 | 0.0379 | 0.0452 | -0.0073 |  |
+| XIN.X78 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.179 | -1.3091 | -1.1783 | -1.8177 | -0.1454 | 1.6723 |  |
 | XIN.X79 | nfet | 4 | 0.5 | u0 * | VDD | t * | 4.123 | 3.2197 | 0.9325 | 0.0020 | 0.8378 | -0.8358 | trim switch, triode when on |
-| XIN.X80 | pfet | 8 | 2 | vbpt * | vbpt | ptrs * | -2.163 | -1.3105 | -1.1779 | -1.3104 | -0.1467 | 1.1637 |  |
 | XIN.X81 | nfet | 4 | 0.5 | net_10_56_8_98 * | TRIM2 | t * | 0.000 | -0.0503 | 0.9317 | 0.6372 | 0.0382 | 0.5991 | trim switch, triode when on |
 | XIN.X82 | pfet | 10 | 4 | s | VBP | VDD | -2.651 | -1.3218 | -1.1002 | -2.5445 | -0.2020 | 2.3424 |  |
 | XIN.X83 | pfet | 10 | 4 | s | VBP | VDD | -2.651 | -1.3218 | -1.1002 | -2.5445 | -0.2020 | 2.3424 |  |
@@ -440,49 +443,52 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X85 | native | 1 | 9 | s | s | u1 | 0.000 | 0.0379 | 0.2617 | 0.0379 | 0.0452 | -0.0073 |  |
 | XIN.X86 | native | 1 | 9 | s | s | net_14_06_32_29 | 2.062 | 0.6728 | 0.1261 | 0.6727 | 0.5520 | 0.1206 |  |
 | XIN.X89 | nfet | 4 | 0.5 | net_14_06_17_89 * | TRIM3 | t * | 4.123 | 3.2197 | 0.9325 | 0.0020 | 0.8378 | -0.8358 | trim switch, triode when on |
-| XIN.X92 | nfet | 4 | 0.5 | net_9_71_8_98 | TRIM1 | t | 0.000 | -0.0503 | 0.9317 | 0.6372 | 0.0382 | 0.5991 | trim switch, triode when on |
-| XIN.X93 | native | 1 | 9 | s * | s | net_14_06_28_69 * | 2.062 | 0.6728 | 0.1261 | 0.6727 | 0.5520 | 0.1206 |  |
-| XIN.X94 | native | 1 | 9 | s * | s | net_15_61_8_98 * | 0.000 | 0.0379 | 0.2617 | 0.0379 | 0.0452 | -0.0073 |  |
+| XIN.X91 | nfet | 4 | 0.5 | net_9_71_8_98 | TRIM1 | t | 0.000 | -0.0503 | 0.9317 | 0.6372 | 0.0382 | 0.5991 | trim switch, triode when on |
+| XIN.X92 | native | 1 | 9 | s * | s | net_14_06_28_69 * | 2.062 | 0.6728 | 0.1261 | 0.6727 | 0.5520 | 0.1206 |  |
+| XIN.X93 | native | 1 | 9 | s * | s | net_15_61_8_98 * | 0.000 | 0.0379 | 0.2617 | 0.0379 | 0.0452 | -0.0073 |  |
+| XIN.X94 | nfet | 24 | 2 | vbnt | vbnt | VSS | 4.777 | 0.9047 | 0.8565 | 0.9047 | 0.0757 | 0.8289 |  |
 | XIN.X96 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -2.243 | -1.2584 | -1.1096 | -0.7497 | -0.1520 | 0.5977 |  |
 | XIN.X97 | pfet | 10 | 4 | s * | VBP | VDD * | -2.651 | -1.3218 | -1.1002 | -2.5445 | -0.2020 | 2.3424 |  |
 | XIN.X101 | nfet | 4 | 0.5 | net_14_06_21_49 * | TRIM3 | t * | 4.123 | 3.2197 | 0.9325 | 0.0020 | 0.8378 | -0.8358 | trim switch, triode when on |
 | XIN.X102 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.093 | 0.9047 | 0.8565 | 0.0503 | 0.0757 | -0.0255 | N tail, triode until the N pair is nearly on |
-| XIN.X103 | pfet | 8 | 2 | ps | vbpt | pts | -2.179 | -1.3091 | -1.1783 | -1.8177 | -0.1454 | 1.6723 |  |
-| XIN.X104 | nfet | 24 | 2 | t | vbnt | VSS | 3.093 | 0.9047 | 0.8565 | 0.0503 | 0.0757 | -0.0255 | N tail, triode until the N pair is nearly on |
-| XIN.X106 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -2.242 | -1.2583 | -1.1096 | -0.7510 | -0.1520 | 0.5990 |  |
-| XIN.X107 | pfet | 8 | 2 | vbpt | vbpt | ptrs | -2.163 | -1.3105 | -1.1779 | -1.3104 | -0.1467 | 1.1637 |  |
-| XIN.X108 | pfet | 10 | 4 | s * | VBP | VDD * | -2.651 | -1.3218 | -1.1002 | -2.5445 | -0.2020 | 2.3424 |  |
-| XIN.X109 | nfet | 4 | 0.5 | u1 | TRIM0 | t | 0.000 | -0.0503 | 0.9317 | 0.6372 | 0.0382 | 0.5991 | trim switch, triode when on |
-| XIN.X111 | native | 1 | 9 | s | s | net_14_06_17_89 | 2.062 | 0.6728 | 0.1261 | 0.6727 | 0.5520 | 0.1206 |  |
+| XIN.X103 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.179 | -1.3091 | -1.1783 | -1.8177 | -0.1454 | 1.6723 |  |
+| XIN.X105 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -2.242 | -1.2583 | -1.1096 | -0.7510 | -0.1520 | 0.5990 |  |
+| XIN.X106 | pfet | 8 | 2 | vbpt * | vbpt | ptrs * | -2.163 | -1.3105 | -1.1779 | -1.3104 | -0.1467 | 1.1637 |  |
+| XIN.X107 | pfet | 10 | 4 | s * | VBP | VDD * | -2.651 | -1.3218 | -1.1002 | -2.5445 | -0.2020 | 2.3424 |  |
+| XIN.X108 | nfet | 4 | 0.5 | u1 | TRIM0 | t | 0.000 | -0.0503 | 0.9317 | 0.6372 | 0.0382 | 0.5991 | trim switch, triode when on |
+| XIN.X110 | native | 1 | 9 | s | s | net_14_06_17_89 | 2.062 | 0.6728 | 0.1261 | 0.6727 | 0.5520 | 0.1206 |  |
+| XIN.X114 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.093 | 0.9047 | 0.8565 | 0.0503 | 0.0757 | -0.0255 | N tail, triode until the N pair is nearly on |
 | XIN.X115 | nfet | 24 | 2 | t | vbnt | VSS | 3.093 | 0.9047 | 0.8565 | 0.0503 | 0.0757 | -0.0255 | N tail, triode until the N pair is nearly on |
-| XIN.X116 | pfet | 8 | 2 | ps | vbpt | pts | -2.179 | -1.3091 | -1.1783 | -1.8177 | -0.1454 | 1.6723 |  |
-| XIN.X117 | nfet | 4 | 0.5 | net_12_66_8_98 | TRIM2 | t | 0.000 | -0.0503 | 0.9317 | 0.6372 | 0.0382 | 0.5991 | trim switch, triode when on |
-| XIN.X119 | pfet | 8 | 2 | vbnt | VBP | VDD | -4.507 | -1.3217 | -1.1156 | -2.3651 | -0.1964 | 2.1687 |  |
-| XIN.X120 | native | 1 | 9 | s * | s | net_14_06_43_09 * | 2.062 | 0.6728 | 0.1261 | 0.6727 | 0.5520 | 0.1206 |  |
-| XIN.X121 | native | 1 | 9 | s * | s | net_10_56_8_98 * | 0.000 | 0.0379 | 0.2617 | 0.0379 | 0.0452 | -0.0073 |  |
-| XIN.X122 | nfet | 4 | 0.5 | net_14_06_43_09 | TRIM3 | t | 4.123 | 3.2197 | 0.9325 | 0.0020 | 0.8378 | -0.8358 | trim switch, triode when on |
+| XIN.X116 | nfet | 4 | 0.5 | net_12_66_8_98 | TRIM2 | t | 0.000 | -0.0503 | 0.9317 | 0.6372 | 0.0382 | 0.5991 | trim switch, triode when on |
+| XIN.X118 | pfet | 8 | 2 | vbnt | VBP | VDD | -4.507 | -1.3217 | -1.1156 | -2.3651 | -0.1964 | 2.1687 |  |
+| XIN.X119 | native | 1 | 9 | s * | s | net_14_06_43_09 * | 2.062 | 0.6728 | 0.1261 | 0.6727 | 0.5520 | 0.1206 |  |
+| XIN.X120 | native | 1 | 9 | s * | s | net_10_56_8_98 * | 0.000 | 0.0379 | 0.2617 | 0.0379 | 0.0452 | -0.0073 |  |
+| XIN.X121 | nfet | 4 | 0.5 | net_14_06_43_09 | TRIM3 | t | 4.123 | 3.2197 | 0.9325 | 0.0020 | 0.8378 | -0.8358 | trim switch, triode when on |
+| XIN.X122 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.179 | -1.3091 | -1.1783 | -1.8177 | -0.1454 | 1.6723 |  |
 | XIN.X123 | pfet | 10 | 4 | s | VBP | VDD | -2.651 | -1.3218 | -1.1002 | -2.5445 | -0.2020 | 2.3424 |  |
-| XIN.X124 | pfet | 8 | 2 | ps | vbpt | pts | -2.179 | -1.3091 | -1.1783 | -1.8177 | -0.1454 | 1.6723 |  |
-| XIN.X125 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.000 | -0.7255 | 1.1187 | 1.9316 | 0.0373 | 1.8943 |  |
-| XIN.X126 | native | 1 | 9 | s * | s | net_13_51_8_98 * | 0.000 | 0.0379 | 0.2617 | 0.0379 | 0.0452 | -0.0073 |  |
-| XIN.X127 | native | 1 | 9 | s * | s | net_12_66_8_98 * | 0.000 | 0.0379 | 0.2617 | 0.0379 | 0.0452 | -0.0073 |  |
-| XIN.X129 | native | 1 | 9 | s | s | u0 | 2.062 | 0.6728 | 0.1261 | 0.6727 | 0.5520 | 0.1206 |  |
-| XIN.X130 | native | 1 | 9 | s | s | net_14_06_35_89 | 2.062 | 0.6728 | 0.1261 | 0.6727 | 0.5520 | 0.1206 |  |
-| XIN.X131 | nfet | 4 | 0.5 | net_14_06_25_09 * | TRIM3 | t * | 4.123 | 3.2197 | 0.9325 | 0.0020 | 0.8378 | -0.8358 | trim switch, triode when on |
-| XIN.X133 | native | 1 | 9 | s * | s | net_9_71_8_98 * | 0.000 | 0.0379 | 0.2617 | 0.0379 | 0.0452 | -0.0073 |  |
-| XIN.X135 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -2.243 | -1.2584 | -1.1096 | -0.7497 | -0.1520 | 0.5977 |  |
-| XIN.X136 | native | 1 | 9 | s * | s | net_14_06_25_09 * | 2.062 | 0.6728 | 0.1261 | 0.6727 | 0.5520 | 0.1206 |  |
-| XIN.X137 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.000 | -0.7254 | 1.1187 | 1.9299 | 0.0373 | 1.8927 |  |
-| XIN.X138 | pfet | 10 | 4 | s | VBP | VDD | -2.651 | -1.3218 | -1.1002 | -2.5445 | -0.2020 | 2.3424 |  |
-| XIN.X139 | nfet | 24 | 2 | t | vbnt | VSS | 3.093 | 0.9047 | 0.8565 | 0.0503 | 0.0757 | -0.0255 | N tail, triode until the N pair is nearly on |
-| XIN.X141 | nfet | 4 | 0.5 | net_15_61_8_98 | TRIM2 | t | 0.000 | -0.0503 | 0.9317 | 0.6372 | 0.0382 | 0.5991 | trim switch, triode when on |
-| XIN.X142 | pfet | 10 | 4 | s | VBP | VDD | -2.651 | -1.3218 | -1.1002 | -2.5445 | -0.2020 | 2.3424 |  |
-| XIN.X143 | nfet | 4 | 0.5 | net_14_06_39_49 | TRIM3 | t | 4.123 | 3.2197 | 0.9325 | 0.0020 | 0.8378 | -0.8358 | trim switch, triode when on |
-| XIN.X145 | nfet | 3.55 | 2.75 | ND2 | INM | s | 0.000 | -0.7255 | 1.1187 | 1.9316 | 0.0373 | 1.8943 |  |
-| XIN.X146 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.000 | -0.7254 | 1.1187 | 1.9299 | 0.0373 | 1.8927 |  |
-| XIN.X147 | pfet | 10 | 4 | s * | VBP | VDD * | -2.651 | -1.3218 | -1.1002 | -2.5445 | -0.2020 | 2.3424 |  |
-| XIN.X148 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.179 | -1.3091 | -1.1783 | -1.8177 | -0.1454 | 1.6723 |  |
-| XIN.X149 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.179 | -1.3091 | -1.1783 | -1.8177 | -0.1454 | 1.6723 |  |
+| XIN.X126 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.000 | -0.7255 | 1.1187 | 1.9316 | 0.0373 | 1.8943 |  |
+| XIN.X128 | native | 1 | 9 | s * | s | net_13_51_8_98 * | 0.000 | 0.0379 | 0.2617 | 0.0379 | 0.0452 | -0.0073 |  |
+| XIN.X129 | native | 1 | 9 | s * | s | net_12_66_8_98 * | 0.000 | 0.0379 | 0.2617 | 0.0379 | 0.0452 | -0.0073 |  |
+| XIN.X130 | native | 1 | 9 | s | s | u0 | 2.062 | 0.6728 | 0.1261 | 0.6727 | 0.5520 | 0.1206 |  |
+| XIN.X131 | native | 1 | 9 | s | s | net_14_06_35_89 | 2.062 | 0.6728 | 0.1261 | 0.6727 | 0.5520 | 0.1206 |  |
+| XIN.X132 | nfet | 4 | 0.5 | net_14_06_25_09 * | TRIM3 | t * | 4.123 | 3.2197 | 0.9325 | 0.0020 | 0.8378 | -0.8358 | trim switch, triode when on |
+| XIN.X134 | native | 1 | 9 | s * | s | net_9_71_8_98 * | 0.000 | 0.0379 | 0.2617 | 0.0379 | 0.0452 | -0.0073 |  |
+| XIN.X136 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -2.243 | -1.2584 | -1.1096 | -0.7497 | -0.1520 | 0.5977 |  |
+| XIN.X137 | native | 1 | 9 | s * | s | net_14_06_25_09 * | 2.062 | 0.6728 | 0.1261 | 0.6727 | 0.5520 | 0.1206 |  |
+| XIN.X138 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.000 | -0.7254 | 1.1187 | 1.9299 | 0.0373 | 1.8927 |  |
+| XIN.X139 | pfet | 10 | 4 | s | VBP | VDD | -2.651 | -1.3218 | -1.1002 | -2.5445 | -0.2020 | 2.3424 |  |
+| XIN.X140 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.093 | 0.9047 | 0.8565 | 0.0503 | 0.0757 | -0.0255 | N tail, triode until the N pair is nearly on |
+| XIN.X141 | nfet | 24 | 2 | t | vbnt | VSS | 3.093 | 0.9047 | 0.8565 | 0.0503 | 0.0757 | -0.0255 | N tail, triode until the N pair is nearly on |
+| XIN.X142 | nfet | 24 | 2 | t | vbnt | VSS | 3.093 | 0.9047 | 0.8565 | 0.0503 | 0.0757 | -0.0255 | N tail, triode until the N pair is nearly on |
+| XIN.X144 | nfet | 4 | 0.5 | net_15_61_8_98 | TRIM2 | t | 0.000 | -0.0503 | 0.9317 | 0.6372 | 0.0382 | 0.5991 | trim switch, triode when on |
+| XIN.X145 | pfet | 10 | 4 | s | VBP | VDD | -2.651 | -1.3218 | -1.1002 | -2.5445 | -0.2020 | 2.3424 |  |
+| XIN.X146 | pfet | 8 | 2 | vbnt * | VBP | VDD * | -4.507 | -1.3217 | -1.1156 | -2.3651 | -0.1964 | 2.1687 |  |
+| XIN.X147 | nfet | 4 | 0.5 | net_14_06_39_49 | TRIM3 | t | 4.123 | 3.2197 | 0.9325 | 0.0020 | 0.8378 | -0.8358 | trim switch, triode when on |
+| XIN.X149 | nfet | 3.55 | 2.75 | ND2 | INM | s | 0.000 | -0.7255 | 1.1187 | 1.9316 | 0.0373 | 1.8943 |  |
+| XIN.X150 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.000 | -0.7254 | 1.1187 | 1.9299 | 0.0373 | 1.8927 |  |
+| XIN.X151 | pfet | 10 | 4 | s * | VBP | VDD * | -2.651 | -1.3218 | -1.1002 | -2.5445 | -0.2020 | 2.3424 |  |
+| XIN.X152 | pfet | 8 | 2 | ps | vbpt | pts | -2.179 | -1.3091 | -1.1783 | -1.8177 | -0.1454 | 1.6723 |  |
+| XIN.X153 | pfet | 8 | 2 | ps | vbpt | pts | -2.179 | -1.3091 | -1.1783 | -1.8177 | -0.1454 | 1.6723 |  |
 | XSUM.XP1 | pfet | 40 | 4 | ND1 | VBS | SRC1 | -21.628 | -1.4919 | -1.1636 | -0.4289 | -0.2951 | 0.1338 |  |
 | XSUM.XP2 | pfet | 40 | 4 | ND2 | VBS | SRC2 | -21.627 | -1.4919 | -1.1636 | -0.4273 | -0.2951 | 0.1322 |  |
 | XSUM.XNR | nfet | 3 | 2 | VBS | VBN | VSS | 4.346 | 1.0703 | 0.8631 | 1.5923 | 0.1740 | 1.4183 |  |
@@ -522,54 +528,53 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X2 | native | 1 | 9 | s | s | net_14_06_21_49 | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
 | XIN.X3 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -3.477 | -1.2664 | -1.0593 | -0.6906 | -0.1975 | 0.4931 |  |
 | XIN.X4 | pfet | 10 | 4 | s * | VBP | VDD * | -4.047 | -1.3466 | -1.0498 | -2.5390 | -0.2632 | 2.2758 |  |
+| XIN.X5 | pfet | 8 | 2 | vbpt | vbpt | ptrs | -3.376 | -1.3347 | -1.1472 | -1.3346 | -0.1920 | 1.1426 |  |
 | XIN.X8 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -3.479 | -1.2665 | -1.0593 | -0.6882 | -0.1976 | 0.4906 |  |
 | XIN.X9 | native | 1 | 9 | s * | s | u0 * | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
 | XIN.X10 | native | 1 | 9 | s * | s | net_14_06_39_49 * | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
 | XIN.X11 | native | 1 | 9 | s | s | net_14_06_25_09 | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
 | XIN.X12 | nfet | 4 | 0.5 | net_14_06_35_89 | TRIM3 | t | 4.358 | 3.2415 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
 | XIN.X13 | native | 1 | 9 | s | s | net_14_06_39_49 | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
-| XIN.X14 | pfet | 8 | 2 | ps * | vbpt | pts * | -3.394 | -1.3333 | -1.1476 | -1.7766 | -0.1907 | 1.5859 |  |
+| XIN.X14 | pfet | 8 | 2 | ps | vbpt | pts | -3.394 | -1.3333 | -1.1476 | -1.7766 | -0.1907 | 1.5859 |  |
 | XIN.X16 | pfet | 10 | 4 | s * | VBP | VDD * | -4.047 | -1.3466 | -1.0498 | -2.5390 | -0.2632 | 2.2758 |  |
-| XIN.X18 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.721 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0384 | N tail, triode until the N pair is nearly on |
-| XIN.X20 | nfet | 24 | 2 | vbnt | vbnt | VSS | 7.340 | 0.9029 | 0.8233 | 0.9029 | 0.0968 | 0.8061 |  |
-| XIN.X21 | native | 1 | 9 | s * | s | net_14_06_35_89 * | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
-| XIN.X22 | native | 1 | 9 | s | s | net_14_06_43_09 | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
-| XIN.X23 | native | 1 | 9 | s * | s | net_14_06_21_49 * | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
-| XIN.X24 | native | 1 | 9 | s | s | net_13_51_8_98 | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
-| XIN.X27 | native | 1 | 9 | s * | s | net_14_06_17_89 * | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
-| XIN.X28 | nfet | 3 | 2 | vbpt * | VBN | VSS * | 6.806 | 1.1180 | 0.8299 | 1.7095 | 0.2313 | 1.4782 |  |
-| XIN.X29 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.721 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0384 | N tail, triode until the N pair is nearly on |
-| XIN.X30 | pfet | 10 | 4 | s | VBP | VDD | -4.047 | -1.3466 | -1.0498 | -2.5390 | -0.2632 | 2.2758 |  |
-| XIN.X32 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -3.477 | -1.2664 | -1.0593 | -0.6906 | -0.1975 | 0.4931 |  |
-| XIN.X36 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.000 | -0.7609 | 1.0965 | 1.8037 | 0.0411 | 1.7626 |  |
-| XIN.X38 | nfet | 4 | 0.5 | net_14_06_32_29 | TRIM3 | t | 4.358 | 3.2415 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
-| XIN.X41 | native | 1 | 9 | s | s | net_14_06_28_69 | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
-| XIN.X43 | native | 1 | 9 | s | s | net_12_66_8_98 | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
-| XIN.X45 | pfet | 8 | 2 | ps | vbpt | pts | -3.394 | -1.3333 | -1.1476 | -1.7766 | -0.1907 | 1.5859 |  |
-| XIN.X46 | native | 1 | 9 | s * | s | net_14_06_32_29 * | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
-| XIN.X47 | native | 1 | 9 | s * | s | u1 * | 0.000 | 0.0164 | 0.2415 | 0.0164 | 0.0498 | -0.0333 |  |
-| XIN.X48 | pfet | 10 | 4 | s | VBP | VDD | -4.047 | -1.3466 | -1.0498 | -2.5390 | -0.2632 | 2.2758 |  |
-| XIN.X49 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.721 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0384 | N tail, triode until the N pair is nearly on |
-| XIN.X50 | native | 1 | 9 | s | s | net_15_61_8_98 | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
-| XIN.X51 | native | 1 | 9 | s | s | net_10_56_8_98 | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
-| XIN.X52 | nfet | 24 | 2 | t | vbnt | VSS | 4.721 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0384 | N tail, triode until the N pair is nearly on |
-| XIN.X53 | nfet | 4 | 0.5 | net_7_61_8_98 * | TRIM1 | t * | 0.000 | -0.0584 | 0.9026 | 0.6860 | 0.0420 | 0.6440 | trim switch, triode when on |
-| XIN.X55 | native | 1 | 9 | s | s | net_7_61_8_98 | 0.000 | 0.0164 | 0.2415 | 0.0164 | 0.0498 | -0.0333 |  |
-| XIN.X56 | pfet | 10 | 4 | s * | VBP | VDD * | -4.047 | -1.3466 | -1.0498 | -2.5390 | -0.2632 | 2.2758 |  |
+| XIN.X18 | native | 1 | 9 | s * | s | net_14_06_35_89 * | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
+| XIN.X19 | native | 1 | 9 | s | s | net_14_06_43_09 | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
+| XIN.X20 | native | 1 | 9 | s * | s | net_14_06_21_49 * | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
+| XIN.X21 | native | 1 | 9 | s | s | net_13_51_8_98 | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
+| XIN.X24 | native | 1 | 9 | s * | s | net_14_06_17_89 * | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
+| XIN.X26 | nfet | 3 | 2 | vbpt * | VBN | VSS * | 6.806 | 1.1180 | 0.8299 | 1.7095 | 0.2313 | 1.4782 |  |
+| XIN.X27 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.721 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0384 | N tail, triode until the N pair is nearly on |
+| XIN.X28 | pfet | 10 | 4 | s | VBP | VDD | -4.047 | -1.3466 | -1.0498 | -2.5390 | -0.2632 | 2.2758 |  |
+| XIN.X31 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -3.477 | -1.2664 | -1.0593 | -0.6906 | -0.1975 | 0.4931 |  |
+| XIN.X34 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.000 | -0.7609 | 1.0965 | 1.8037 | 0.0411 | 1.7626 |  |
+| XIN.X36 | nfet | 4 | 0.5 | net_14_06_32_29 | TRIM3 | t | 4.358 | 3.2415 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
+| XIN.X38 | nfet | 24 | 2 | vbnt * | vbnt | VSS * | 7.340 | 0.9029 | 0.8233 | 0.9029 | 0.0968 | 0.8061 |  |
+| XIN.X41 | nfet | 24 | 2 | t | vbnt | VSS | 4.721 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0384 | N tail, triode until the N pair is nearly on |
+| XIN.X42 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.721 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0384 | N tail, triode until the N pair is nearly on |
+| XIN.X43 | native | 1 | 9 | s | s | net_14_06_28_69 | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
+| XIN.X45 | native | 1 | 9 | s | s | net_12_66_8_98 | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
+| XIN.X47 | pfet | 8 | 2 | ps * | vbpt | pts * | -3.394 | -1.3333 | -1.1476 | -1.7766 | -0.1907 | 1.5859 |  |
+| XIN.X48 | native | 1 | 9 | s * | s | net_14_06_32_29 * | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
+| XIN.X49 | native | 1 | 9 | s * | s | u1 * | 0.000 | 0.0164 | 0.2415 | 0.0164 | 0.0498 | -0.0333 |  |
+| XIN.X50 | pfet | 10 | 4 | s | VBP | VDD | -4.047 | -1.3466 | -1.0498 | -2.5390 | -0.2632 | 2.2758 |  |
+| XIN.X51 | native | 1 | 9 | s | s | net_15_61_8_98 | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
+| XIN.X52 | native | 1 | 9 | s | s | net_10_56_8_98 | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
+| XIN.X54 | nfet | 4 | 0.5 | net_7_61_8_98 * | TRIM1 | t * | 0.000 | -0.0584 | 0.9026 | 0.6860 | 0.0420 | 0.6440 | trim switch, triode when on |
+| XIN.X56 | native | 1 | 9 | s | s | net_7_61_8_98 | 0.000 | 0.0164 | 0.2415 | 0.0164 | 0.0498 | -0.0333 |  |
 | XIN.X57 | pfet | 10 | 4 | s * | VBP | VDD * | -4.047 | -1.3466 | -1.0498 | -2.5390 | -0.2632 | 2.2758 |  |
-| XIN.X58 | nfet | 4 | 0.5 | net_13_51_8_98 * | TRIM2 | t * | 4.358 | 3.2415 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
-| XIN.X60 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.000 | -0.7609 | 1.0965 | 1.8066 | 0.0411 | 1.7655 |  |
-| XIN.X61 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.000 | -0.7609 | 1.0965 | 1.8037 | 0.0411 | 1.7626 |  |
-| XIN.X63 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.721 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0384 | N tail, triode until the N pair is nearly on |
+| XIN.X58 | pfet | 10 | 4 | s * | VBP | VDD * | -4.047 | -1.3466 | -1.0498 | -2.5390 | -0.2632 | 2.2758 |  |
+| XIN.X59 | nfet | 4 | 0.5 | net_13_51_8_98 * | TRIM2 | t * | 4.358 | 3.2415 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
+| XIN.X61 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.000 | -0.7609 | 1.0965 | 1.8066 | 0.0411 | 1.7655 |  |
+| XIN.X62 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.000 | -0.7609 | 1.0965 | 1.8037 | 0.0411 | 1.7626 |  |
 | XIN.X64 | nfet | 24 | 2 | t | vbnt | VSS | 4.721 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0384 | N tail, triode until the N pair is nearly on |
 | XIN.X65 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -3.479 | -1.2665 | -1.0593 | -0.6882 | -0.1976 | 0.4906 |  |
 | XIN.X66 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -3.477 | -1.2664 | -1.0593 | -0.6906 | -0.1975 | 0.4931 |  |
-| XIN.X72 | pfet | 8 | 2 | ps * | vbpt | pts * | -3.394 | -1.3333 | -1.1476 | -1.7766 | -0.1907 | 1.5859 |  |
-| XIN.X73 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.721 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0384 | N tail, triode until the N pair is nearly on |
+| XIN.X72 | pfet | 8 | 2 | ps | vbpt | pts | -3.394 | -1.3333 | -1.1476 | -1.7766 | -0.1907 | 1.5859 |  |
 | XIN.X74 | nfet | 24 | 2 | t | vbnt | VSS | 4.721 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0384 | N tail, triode until the N pair is nearly on |
-| XIN.X76 | native | 1 | 9 | s * | s | net_7_61_8_98 * | 0.000 | 0.0164 | 0.2415 | 0.0164 | 0.0498 | -0.0333 |  |
+| XIN.X75 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.721 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0384 | N tail, triode until the N pair is nearly on |
+| XIN.X77 | native | 1 | 9 | s * | s | net_7_61_8_98 * | 0.000 | 0.0164 | 0.2415 | 0.0164 | 0.0498 | -0.0333 |  |
+| XIN.X78 | pfet | 8 | 2 | ps * | vbpt | pts * | -3.394 | -1.3333 | -1.1476 | -1.7766 | -0.1907 | 1.5859 |  |
 | XIN.X79 | nfet | 4 | 0.5 | u0 * | VDD | t * | 4.358 | 3.2415 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
-| XIN.X80 | pfet | 8 | 2 | vbpt * | vbpt | ptrs * | -3.376 | -1.3347 | -1.1472 | -1.3346 | -0.1920 | 1.1426 |  |
 | XIN.X81 | nfet | 4 | 0.5 | net_10_56_8_98 * | TRIM2 | t * | 4.358 | 3.2415 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
 | XIN.X82 | pfet | 10 | 4 | s | VBP | VDD | -4.047 | -1.3466 | -1.0498 | -2.5390 | -0.2632 | 2.2758 |  |
 | XIN.X83 | pfet | 10 | 4 | s | VBP | VDD | -4.047 | -1.3466 | -1.0498 | -2.5390 | -0.2632 | 2.2758 |  |
@@ -577,49 +582,52 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X85 | native | 1 | 9 | s | s | u1 | 0.000 | 0.0164 | 0.2415 | 0.0164 | 0.0498 | -0.0333 |  |
 | XIN.X86 | native | 1 | 9 | s | s | net_14_06_32_29 | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
 | XIN.X89 | nfet | 4 | 0.5 | net_14_06_17_89 * | TRIM3 | t * | 4.358 | 3.2415 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
-| XIN.X92 | nfet | 4 | 0.5 | net_9_71_8_98 | TRIM1 | t | 0.000 | -0.0584 | 0.9026 | 0.6860 | 0.0420 | 0.6440 | trim switch, triode when on |
-| XIN.X93 | native | 1 | 9 | s * | s | net_14_06_28_69 * | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
-| XIN.X94 | native | 1 | 9 | s * | s | net_15_61_8_98 * | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
+| XIN.X91 | nfet | 4 | 0.5 | net_9_71_8_98 | TRIM1 | t | 0.000 | -0.0584 | 0.9026 | 0.6860 | 0.0420 | 0.6440 | trim switch, triode when on |
+| XIN.X92 | native | 1 | 9 | s * | s | net_14_06_28_69 * | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
+| XIN.X93 | native | 1 | 9 | s * | s | net_15_61_8_98 * | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
+| XIN.X94 | nfet | 24 | 2 | vbnt | vbnt | VSS | 7.340 | 0.9029 | 0.8233 | 0.9029 | 0.0968 | 0.8061 |  |
 | XIN.X96 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -3.479 | -1.2665 | -1.0593 | -0.6882 | -0.1976 | 0.4906 |  |
 | XIN.X97 | pfet | 10 | 4 | s * | VBP | VDD * | -4.047 | -1.3466 | -1.0498 | -2.5390 | -0.2632 | 2.2758 |  |
 | XIN.X101 | nfet | 4 | 0.5 | net_14_06_21_49 * | TRIM3 | t * | 4.358 | 3.2415 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
 | XIN.X102 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.721 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0384 | N tail, triode until the N pair is nearly on |
-| XIN.X103 | pfet | 8 | 2 | ps | vbpt | pts | -3.394 | -1.3333 | -1.1476 | -1.7766 | -0.1907 | 1.5859 |  |
-| XIN.X104 | nfet | 24 | 2 | t | vbnt | VSS | 4.721 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0384 | N tail, triode until the N pair is nearly on |
-| XIN.X106 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -3.477 | -1.2664 | -1.0593 | -0.6906 | -0.1975 | 0.4931 |  |
-| XIN.X107 | pfet | 8 | 2 | vbpt | vbpt | ptrs | -3.376 | -1.3347 | -1.1472 | -1.3346 | -0.1920 | 1.1426 |  |
-| XIN.X108 | pfet | 10 | 4 | s * | VBP | VDD * | -4.047 | -1.3466 | -1.0498 | -2.5390 | -0.2632 | 2.2758 |  |
-| XIN.X109 | nfet | 4 | 0.5 | u1 | TRIM0 | t | 0.000 | -0.0584 | 0.9026 | 0.6860 | 0.0420 | 0.6440 | trim switch, triode when on |
-| XIN.X111 | native | 1 | 9 | s | s | net_14_06_17_89 | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
+| XIN.X103 | pfet | 8 | 2 | ps * | vbpt | pts * | -3.394 | -1.3333 | -1.1476 | -1.7766 | -0.1907 | 1.5859 |  |
+| XIN.X105 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -3.477 | -1.2664 | -1.0593 | -0.6906 | -0.1975 | 0.4931 |  |
+| XIN.X106 | pfet | 8 | 2 | vbpt * | vbpt | ptrs * | -3.376 | -1.3347 | -1.1472 | -1.3346 | -0.1920 | 1.1426 |  |
+| XIN.X107 | pfet | 10 | 4 | s * | VBP | VDD * | -4.047 | -1.3466 | -1.0498 | -2.5390 | -0.2632 | 2.2758 |  |
+| XIN.X108 | nfet | 4 | 0.5 | u1 | TRIM0 | t | 0.000 | -0.0584 | 0.9026 | 0.6860 | 0.0420 | 0.6440 | trim switch, triode when on |
+| XIN.X110 | native | 1 | 9 | s | s | net_14_06_17_89 | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
+| XIN.X114 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.721 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0384 | N tail, triode until the N pair is nearly on |
 | XIN.X115 | nfet | 24 | 2 | t | vbnt | VSS | 4.721 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0384 | N tail, triode until the N pair is nearly on |
-| XIN.X116 | pfet | 8 | 2 | ps | vbpt | pts | -3.394 | -1.3333 | -1.1476 | -1.7766 | -0.1907 | 1.5859 |  |
-| XIN.X117 | nfet | 4 | 0.5 | net_12_66_8_98 | TRIM2 | t | 4.358 | 3.2415 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
-| XIN.X119 | pfet | 8 | 2 | vbnt | VBP | VDD | -6.938 | -1.3465 | -1.0653 | -2.3967 | -0.2565 | 2.1402 |  |
-| XIN.X120 | native | 1 | 9 | s * | s | net_14_06_43_09 * | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
-| XIN.X121 | native | 1 | 9 | s * | s | net_10_56_8_98 * | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
-| XIN.X122 | nfet | 4 | 0.5 | net_14_06_43_09 | TRIM3 | t | 4.358 | 3.2415 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
+| XIN.X116 | nfet | 4 | 0.5 | net_12_66_8_98 | TRIM2 | t | 4.358 | 3.2415 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
+| XIN.X118 | pfet | 8 | 2 | vbnt | VBP | VDD | -6.938 | -1.3465 | -1.0653 | -2.3967 | -0.2565 | 2.1402 |  |
+| XIN.X119 | native | 1 | 9 | s * | s | net_14_06_43_09 * | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
+| XIN.X120 | native | 1 | 9 | s * | s | net_10_56_8_98 * | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
+| XIN.X121 | nfet | 4 | 0.5 | net_14_06_43_09 | TRIM3 | t | 4.358 | 3.2415 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
+| XIN.X122 | pfet | 8 | 2 | ps * | vbpt | pts * | -3.394 | -1.3333 | -1.1476 | -1.7766 | -0.1907 | 1.5859 |  |
 | XIN.X123 | pfet | 10 | 4 | s | VBP | VDD | -4.047 | -1.3466 | -1.0498 | -2.5390 | -0.2632 | 2.2758 |  |
-| XIN.X124 | pfet | 8 | 2 | ps | vbpt | pts | -3.394 | -1.3333 | -1.1476 | -1.7766 | -0.1907 | 1.5859 |  |
-| XIN.X125 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.000 | -0.7609 | 1.0965 | 1.8066 | 0.0411 | 1.7655 |  |
-| XIN.X126 | native | 1 | 9 | s * | s | net_13_51_8_98 * | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
-| XIN.X127 | native | 1 | 9 | s * | s | net_12_66_8_98 * | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
-| XIN.X129 | native | 1 | 9 | s | s | u0 | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
-| XIN.X130 | native | 1 | 9 | s | s | net_14_06_35_89 | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
-| XIN.X131 | nfet | 4 | 0.5 | net_14_06_25_09 * | TRIM3 | t * | 4.358 | 3.2415 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
-| XIN.X133 | native | 1 | 9 | s * | s | net_9_71_8_98 * | 0.000 | 0.0164 | 0.2415 | 0.0164 | 0.0498 | -0.0333 |  |
-| XIN.X135 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -3.479 | -1.2665 | -1.0593 | -0.6882 | -0.1976 | 0.4906 |  |
-| XIN.X136 | native | 1 | 9 | s * | s | net_14_06_25_09 * | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
-| XIN.X137 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.000 | -0.7609 | 1.0965 | 1.8037 | 0.0411 | 1.7626 |  |
-| XIN.X138 | pfet | 10 | 4 | s | VBP | VDD | -4.047 | -1.3466 | -1.0498 | -2.5390 | -0.2632 | 2.2758 |  |
-| XIN.X139 | nfet | 24 | 2 | t | vbnt | VSS | 4.721 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0384 | N tail, triode until the N pair is nearly on |
-| XIN.X141 | nfet | 4 | 0.5 | net_15_61_8_98 | TRIM2 | t | 4.358 | 3.2415 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
-| XIN.X142 | pfet | 10 | 4 | s | VBP | VDD | -4.047 | -1.3466 | -1.0498 | -2.5390 | -0.2632 | 2.2758 |  |
-| XIN.X143 | nfet | 4 | 0.5 | net_14_06_39_49 | TRIM3 | t | 4.358 | 3.2415 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
-| XIN.X145 | nfet | 3.55 | 2.75 | ND2 | INM | s | 0.000 | -0.7609 | 1.0965 | 1.8066 | 0.0411 | 1.7655 |  |
-| XIN.X146 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.000 | -0.7609 | 1.0965 | 1.8037 | 0.0411 | 1.7626 |  |
-| XIN.X147 | pfet | 10 | 4 | s * | VBP | VDD * | -4.047 | -1.3466 | -1.0498 | -2.5390 | -0.2632 | 2.2758 |  |
-| XIN.X148 | pfet | 8 | 2 | ps * | vbpt | pts * | -3.394 | -1.3333 | -1.1476 | -1.7766 | -0.1907 | 1.5859 |  |
-| XIN.X149 | pfet | 8 | 2 | ps * | vbpt | pts * | -3.394 | -1.3333 | -1.1476 | -1.7766 | -0.1907 | 1.5859 |  |
+| XIN.X126 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.000 | -0.7609 | 1.0965 | 1.8066 | 0.0411 | 1.7655 |  |
+| XIN.X128 | native | 1 | 9 | s * | s | net_13_51_8_98 * | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
+| XIN.X129 | native | 1 | 9 | s * | s | net_12_66_8_98 * | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
+| XIN.X130 | native | 1 | 9 | s | s | u0 | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
+| XIN.X131 | native | 1 | 9 | s | s | net_14_06_35_89 | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
+| XIN.X132 | nfet | 4 | 0.5 | net_14_06_25_09 * | TRIM3 | t * | 4.358 | 3.2415 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
+| XIN.X134 | native | 1 | 9 | s * | s | net_9_71_8_98 * | 0.000 | 0.0164 | 0.2415 | 0.0164 | 0.0498 | -0.0333 |  |
+| XIN.X136 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -3.479 | -1.2665 | -1.0593 | -0.6882 | -0.1976 | 0.4906 |  |
+| XIN.X137 | native | 1 | 9 | s * | s | net_14_06_25_09 * | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
+| XIN.X138 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.000 | -0.7609 | 1.0965 | 1.8037 | 0.0411 | 1.7626 |  |
+| XIN.X139 | pfet | 10 | 4 | s | VBP | VDD | -4.047 | -1.3466 | -1.0498 | -2.5390 | -0.2632 | 2.2758 |  |
+| XIN.X140 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.721 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0384 | N tail, triode until the N pair is nearly on |
+| XIN.X141 | nfet | 24 | 2 | t | vbnt | VSS | 4.721 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0384 | N tail, triode until the N pair is nearly on |
+| XIN.X142 | nfet | 24 | 2 | t | vbnt | VSS | 4.721 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0384 | N tail, triode until the N pair is nearly on |
+| XIN.X144 | nfet | 4 | 0.5 | net_15_61_8_98 | TRIM2 | t | 4.358 | 3.2415 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
+| XIN.X145 | pfet | 10 | 4 | s | VBP | VDD | -4.047 | -1.3466 | -1.0498 | -2.5390 | -0.2632 | 2.2758 |  |
+| XIN.X146 | pfet | 8 | 2 | vbnt * | VBP | VDD * | -6.938 | -1.3465 | -1.0653 | -2.3967 | -0.2565 | 2.1402 |  |
+| XIN.X147 | nfet | 4 | 0.5 | net_14_06_39_49 | TRIM3 | t | 4.358 | 3.2415 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
+| XIN.X149 | nfet | 3.55 | 2.75 | ND2 | INM | s | 0.000 | -0.7609 | 1.0965 | 1.8066 | 0.0411 | 1.7655 |  |
+| XIN.X150 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.000 | -0.7609 | 1.0965 | 1.8037 | 0.0411 | 1.7626 |  |
+| XIN.X151 | pfet | 10 | 4 | s * | VBP | VDD * | -4.047 | -1.3466 | -1.0498 | -2.5390 | -0.2632 | 2.2758 |  |
+| XIN.X152 | pfet | 8 | 2 | ps | vbpt | pts | -3.394 | -1.3333 | -1.1476 | -1.7766 | -0.1907 | 1.5859 |  |
+| XIN.X153 | pfet | 8 | 2 | ps | vbpt | pts | -3.394 | -1.3333 | -1.1476 | -1.7766 | -0.1907 | 1.5859 |  |
 | XSUM.XP1 | pfet | 40 | 4 | ND1 | VBS | SRC1 | -33.737 | -1.5671 | -1.1243 | -0.5156 | -0.3916 | 0.1240 |  |
 | XSUM.XP2 | pfet | 40 | 4 | ND2 | VBS | SRC2 | -33.734 | -1.5672 | -1.1243 | -0.5127 | -0.3916 | 0.1211 |  |
 | XSUM.XNR | nfet | 3 | 2 | VBS | VBN | VSS | 6.775 | 1.1180 | 0.8299 | 1.5129 | 0.2313 | 1.2816 |  |
@@ -659,54 +667,53 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X2 | native | 1 | 9 | s | s | net_14_06_21_49 | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
 | XIN.X3 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -2.544 | -1.1886 | -1.0181 | -0.6710 | -0.1700 | 0.5010 |  |
 | XIN.X4 | pfet | 10 | 4 | s * | VBP | VDD * | -2.926 | -1.2579 | -1.0091 | -2.4819 | -0.2240 | 2.2579 |  |
+| XIN.X5 | pfet | 8 | 2 | vbpt | vbpt | ptrs | -2.523 | -1.2493 | -1.0953 | -1.2492 | -0.1663 | 1.0830 |  |
 | XIN.X8 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -2.545 | -1.1887 | -1.0181 | -0.6691 | -0.1700 | 0.4991 |  |
 | XIN.X9 | native | 1 | 9 | s * | s | u0 * | 2.926 | 0.7593 | 0.0740 | 0.7591 | 0.6868 | 0.0722 |  |
 | XIN.X10 | native | 1 | 9 | s * | s | net_14_06_39_49 * | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
 | XIN.X11 | native | 1 | 9 | s | s | net_14_06_25_09 | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
 | XIN.X12 | nfet | 4 | 0.5 | net_14_06_35_89 | TRIM3 | t | 0.000 | -0.0553 | 0.8505 | 0.7485 | 0.0422 | 0.7063 | trim switch, triode when on |
 | XIN.X13 | native | 1 | 9 | s | s | net_14_06_39_49 | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
-| XIN.X14 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.544 | -1.2475 | -1.0959 | -1.8878 | -0.1645 | 1.7233 |  |
+| XIN.X14 | pfet | 8 | 2 | ps | vbpt | pts | -2.544 | -1.2475 | -1.0959 | -1.8878 | -0.1645 | 1.7233 |  |
 | XIN.X16 | pfet | 10 | 4 | s * | VBP | VDD * | -2.926 | -1.2579 | -1.0091 | -2.4819 | -0.2240 | 2.2579 |  |
-| XIN.X18 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.414 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
-| XIN.X20 | nfet | 24 | 2 | vbnt | vbnt | VSS | 5.187 | 0.8537 | 0.7981 | 0.8536 | 0.0845 | 0.7692 |  |
-| XIN.X21 | native | 1 | 9 | s * | s | net_14_06_35_89 * | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
-| XIN.X22 | native | 1 | 9 | s | s | net_14_06_43_09 | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
-| XIN.X23 | native | 1 | 9 | s * | s | net_14_06_21_49 * | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
-| XIN.X24 | native | 1 | 9 | s | s | net_13_51_8_98 | 2.926 | 0.7593 | 0.0740 | 0.7591 | 0.6868 | 0.0722 |  |
-| XIN.X27 | native | 1 | 9 | s * | s | net_14_06_17_89 * | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
-| XIN.X28 | nfet | 3 | 2 | vbpt * | VBN | VSS * | 5.047 | 1.0424 | 0.8024 | 1.8289 | 0.1996 | 1.6293 |  |
-| XIN.X29 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.414 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
-| XIN.X30 | pfet | 10 | 4 | s | VBP | VDD | -2.926 | -1.2579 | -1.0091 | -2.4819 | -0.2240 | 2.2579 |  |
-| XIN.X32 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -2.544 | -1.1886 | -1.0181 | -0.6710 | -0.1700 | 0.5010 |  |
-| XIN.X36 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.000 | -0.8180 | 1.0886 | 1.8067 | 0.0414 | 1.7653 |  |
-| XIN.X38 | nfet | 4 | 0.5 | net_14_06_32_29 | TRIM3 | t | 0.000 | -0.0553 | 0.8505 | 0.7485 | 0.0422 | 0.7063 | trim switch, triode when on |
-| XIN.X41 | native | 1 | 9 | s | s | net_14_06_28_69 | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
-| XIN.X43 | native | 1 | 9 | s | s | net_12_66_8_98 | 2.926 | 0.7593 | 0.0740 | 0.7591 | 0.6868 | 0.0722 |  |
-| XIN.X45 | pfet | 8 | 2 | ps | vbpt | pts | -2.544 | -1.2475 | -1.0959 | -1.8878 | -0.1645 | 1.7233 |  |
-| XIN.X46 | native | 1 | 9 | s * | s | net_14_06_32_29 * | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
-| XIN.X47 | native | 1 | 9 | s * | s | u1 * | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
-| XIN.X48 | pfet | 10 | 4 | s | VBP | VDD | -2.926 | -1.2579 | -1.0091 | -2.4819 | -0.2240 | 2.2579 |  |
-| XIN.X49 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.414 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
-| XIN.X50 | native | 1 | 9 | s | s | net_15_61_8_98 | 2.926 | 0.7593 | 0.0740 | 0.7591 | 0.6868 | 0.0722 |  |
-| XIN.X51 | native | 1 | 9 | s | s | net_10_56_8_98 | 2.926 | 0.7593 | 0.0740 | 0.7591 | 0.6868 | 0.0722 |  |
-| XIN.X52 | nfet | 24 | 2 | t | vbnt | VSS | 3.414 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
-| XIN.X53 | nfet | 4 | 0.5 | net_7_61_8_98 * | TRIM1 | t * | 5.852 | 3.2446 | 0.8515 | 0.0030 | 0.8912 | -0.8882 | trim switch, triode when on |
-| XIN.X55 | native | 1 | 9 | s | s | net_7_61_8_98 | 2.926 | 0.7593 | 0.0740 | 0.7591 | 0.6868 | 0.0722 |  |
-| XIN.X56 | pfet | 10 | 4 | s * | VBP | VDD * | -2.926 | -1.2579 | -1.0091 | -2.4819 | -0.2240 | 2.2579 |  |
+| XIN.X18 | native | 1 | 9 | s * | s | net_14_06_35_89 * | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
+| XIN.X19 | native | 1 | 9 | s | s | net_14_06_43_09 | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
+| XIN.X20 | native | 1 | 9 | s * | s | net_14_06_21_49 * | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
+| XIN.X21 | native | 1 | 9 | s | s | net_13_51_8_98 | 2.926 | 0.7593 | 0.0740 | 0.7591 | 0.6868 | 0.0722 |  |
+| XIN.X24 | native | 1 | 9 | s * | s | net_14_06_17_89 * | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
+| XIN.X26 | nfet | 3 | 2 | vbpt * | VBN | VSS * | 5.047 | 1.0424 | 0.8024 | 1.8289 | 0.1996 | 1.6293 |  |
+| XIN.X27 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.414 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
+| XIN.X28 | pfet | 10 | 4 | s | VBP | VDD | -2.926 | -1.2579 | -1.0091 | -2.4819 | -0.2240 | 2.2579 |  |
+| XIN.X31 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -2.544 | -1.1886 | -1.0181 | -0.6710 | -0.1700 | 0.5010 |  |
+| XIN.X34 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.000 | -0.8180 | 1.0886 | 1.8067 | 0.0414 | 1.7653 |  |
+| XIN.X36 | nfet | 4 | 0.5 | net_14_06_32_29 | TRIM3 | t | 0.000 | -0.0553 | 0.8505 | 0.7485 | 0.0422 | 0.7063 | trim switch, triode when on |
+| XIN.X38 | nfet | 24 | 2 | vbnt * | vbnt | VSS * | 5.187 | 0.8537 | 0.7981 | 0.8536 | 0.0845 | 0.7692 |  |
+| XIN.X41 | nfet | 24 | 2 | t | vbnt | VSS | 3.414 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
+| XIN.X42 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.414 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
+| XIN.X43 | native | 1 | 9 | s | s | net_14_06_28_69 | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
+| XIN.X45 | native | 1 | 9 | s | s | net_12_66_8_98 | 2.926 | 0.7593 | 0.0740 | 0.7591 | 0.6868 | 0.0722 |  |
+| XIN.X47 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.544 | -1.2475 | -1.0959 | -1.8878 | -0.1645 | 1.7233 |  |
+| XIN.X48 | native | 1 | 9 | s * | s | net_14_06_32_29 * | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
+| XIN.X49 | native | 1 | 9 | s * | s | u1 * | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
+| XIN.X50 | pfet | 10 | 4 | s | VBP | VDD | -2.926 | -1.2579 | -1.0091 | -2.4819 | -0.2240 | 2.2579 |  |
+| XIN.X51 | native | 1 | 9 | s | s | net_15_61_8_98 | 2.926 | 0.7593 | 0.0740 | 0.7591 | 0.6868 | 0.0722 |  |
+| XIN.X52 | native | 1 | 9 | s | s | net_10_56_8_98 | 2.926 | 0.7593 | 0.0740 | 0.7591 | 0.6868 | 0.0722 |  |
+| XIN.X54 | nfet | 4 | 0.5 | net_7_61_8_98 * | TRIM1 | t * | 5.852 | 3.2446 | 0.8515 | 0.0030 | 0.8912 | -0.8882 | trim switch, triode when on |
+| XIN.X56 | native | 1 | 9 | s | s | net_7_61_8_98 | 2.926 | 0.7593 | 0.0740 | 0.7591 | 0.6868 | 0.0722 |  |
 | XIN.X57 | pfet | 10 | 4 | s * | VBP | VDD * | -2.926 | -1.2579 | -1.0091 | -2.4819 | -0.2240 | 2.2579 |  |
-| XIN.X58 | nfet | 4 | 0.5 | net_13_51_8_98 * | TRIM2 | t * | 5.852 | 3.2446 | 0.8515 | 0.0030 | 0.8912 | -0.8882 | trim switch, triode when on |
-| XIN.X60 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.000 | -0.8180 | 1.0886 | 1.8087 | 0.0414 | 1.7673 |  |
-| XIN.X61 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.000 | -0.8180 | 1.0886 | 1.8067 | 0.0414 | 1.7653 |  |
-| XIN.X63 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.414 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
+| XIN.X58 | pfet | 10 | 4 | s * | VBP | VDD * | -2.926 | -1.2579 | -1.0091 | -2.4819 | -0.2240 | 2.2579 |  |
+| XIN.X59 | nfet | 4 | 0.5 | net_13_51_8_98 * | TRIM2 | t * | 5.852 | 3.2446 | 0.8515 | 0.0030 | 0.8912 | -0.8882 | trim switch, triode when on |
+| XIN.X61 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.000 | -0.8180 | 1.0886 | 1.8087 | 0.0414 | 1.7673 |  |
+| XIN.X62 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.000 | -0.8180 | 1.0886 | 1.8067 | 0.0414 | 1.7653 |  |
 | XIN.X64 | nfet | 24 | 2 | t | vbnt | VSS | 3.414 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
 | XIN.X65 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -2.545 | -1.1887 | -1.0181 | -0.6691 | -0.1700 | 0.4991 |  |
 | XIN.X66 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -2.544 | -1.1886 | -1.0181 | -0.6710 | -0.1700 | 0.5010 |  |
-| XIN.X72 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.544 | -1.2475 | -1.0959 | -1.8878 | -0.1645 | 1.7233 |  |
-| XIN.X73 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.414 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
+| XIN.X72 | pfet | 8 | 2 | ps | vbpt | pts | -2.544 | -1.2475 | -1.0959 | -1.8878 | -0.1645 | 1.7233 |  |
 | XIN.X74 | nfet | 24 | 2 | t | vbnt | VSS | 3.414 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
-| XIN.X76 | native | 1 | 9 | s * | s | net_7_61_8_98 * | 2.926 | 0.7593 | 0.0740 | 0.7591 | 0.6868 | 0.0722 |  |
+| XIN.X75 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.414 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
+| XIN.X77 | native | 1 | 9 | s * | s | net_7_61_8_98 * | 2.926 | 0.7593 | 0.0740 | 0.7591 | 0.6868 | 0.0722 |  |
+| XIN.X78 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.544 | -1.2475 | -1.0959 | -1.8878 | -0.1645 | 1.7233 |  |
 | XIN.X79 | nfet | 4 | 0.5 | u0 * | VDD | t * | 5.852 | 3.2446 | 0.8515 | 0.0030 | 0.8912 | -0.8882 | trim switch, triode when on |
-| XIN.X80 | pfet | 8 | 2 | vbpt * | vbpt | ptrs * | -2.523 | -1.2493 | -1.0953 | -1.2492 | -0.1663 | 1.0830 |  |
 | XIN.X81 | nfet | 4 | 0.5 | net_10_56_8_98 * | TRIM2 | t * | 5.852 | 3.2446 | 0.8515 | 0.0030 | 0.8912 | -0.8882 | trim switch, triode when on |
 | XIN.X82 | pfet | 10 | 4 | s | VBP | VDD | -2.926 | -1.2579 | -1.0091 | -2.4819 | -0.2240 | 2.2579 |  |
 | XIN.X83 | pfet | 10 | 4 | s | VBP | VDD | -2.926 | -1.2579 | -1.0091 | -2.4819 | -0.2240 | 2.2579 |  |
@@ -714,49 +721,52 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X85 | native | 1 | 9 | s | s | u1 | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
 | XIN.X86 | native | 1 | 9 | s | s | net_14_06_32_29 | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
 | XIN.X89 | nfet | 4 | 0.5 | net_14_06_17_89 * | TRIM3 | t * | 0.000 | -0.0553 | 0.8505 | 0.7485 | 0.0422 | 0.7063 | trim switch, triode when on |
-| XIN.X92 | nfet | 4 | 0.5 | net_9_71_8_98 | TRIM1 | t | 5.852 | 3.2446 | 0.8515 | 0.0030 | 0.8912 | -0.8882 | trim switch, triode when on |
-| XIN.X93 | native | 1 | 9 | s * | s | net_14_06_28_69 * | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
-| XIN.X94 | native | 1 | 9 | s * | s | net_15_61_8_98 * | 2.926 | 0.7593 | 0.0740 | 0.7591 | 0.6868 | 0.0722 |  |
+| XIN.X91 | nfet | 4 | 0.5 | net_9_71_8_98 | TRIM1 | t | 5.852 | 3.2446 | 0.8515 | 0.0030 | 0.8912 | -0.8882 | trim switch, triode when on |
+| XIN.X92 | native | 1 | 9 | s * | s | net_14_06_28_69 * | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
+| XIN.X93 | native | 1 | 9 | s * | s | net_15_61_8_98 * | 2.926 | 0.7593 | 0.0740 | 0.7591 | 0.6868 | 0.0722 |  |
+| XIN.X94 | nfet | 24 | 2 | vbnt | vbnt | VSS | 5.187 | 0.8537 | 0.7981 | 0.8536 | 0.0845 | 0.7692 |  |
 | XIN.X96 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -2.545 | -1.1887 | -1.0181 | -0.6691 | -0.1700 | 0.4991 |  |
 | XIN.X97 | pfet | 10 | 4 | s * | VBP | VDD * | -2.926 | -1.2579 | -1.0091 | -2.4819 | -0.2240 | 2.2579 |  |
 | XIN.X101 | nfet | 4 | 0.5 | net_14_06_21_49 * | TRIM3 | t * | 0.000 | -0.0553 | 0.8505 | 0.7485 | 0.0422 | 0.7063 | trim switch, triode when on |
 | XIN.X102 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.414 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
-| XIN.X103 | pfet | 8 | 2 | ps | vbpt | pts | -2.544 | -1.2475 | -1.0959 | -1.8878 | -0.1645 | 1.7233 |  |
-| XIN.X104 | nfet | 24 | 2 | t | vbnt | VSS | 3.414 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
-| XIN.X106 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -2.544 | -1.1886 | -1.0181 | -0.6710 | -0.1700 | 0.5010 |  |
-| XIN.X107 | pfet | 8 | 2 | vbpt | vbpt | ptrs | -2.523 | -1.2493 | -1.0953 | -1.2492 | -0.1663 | 1.0830 |  |
-| XIN.X108 | pfet | 10 | 4 | s * | VBP | VDD * | -2.926 | -1.2579 | -1.0091 | -2.4819 | -0.2240 | 2.2579 |  |
-| XIN.X109 | nfet | 4 | 0.5 | u1 | TRIM0 | t | 0.000 | -0.0553 | 0.8505 | 0.7485 | 0.0422 | 0.7063 | trim switch, triode when on |
-| XIN.X111 | native | 1 | 9 | s | s | net_14_06_17_89 | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
+| XIN.X103 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.544 | -1.2475 | -1.0959 | -1.8878 | -0.1645 | 1.7233 |  |
+| XIN.X105 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -2.544 | -1.1886 | -1.0181 | -0.6710 | -0.1700 | 0.5010 |  |
+| XIN.X106 | pfet | 8 | 2 | vbpt * | vbpt | ptrs * | -2.523 | -1.2493 | -1.0953 | -1.2492 | -0.1663 | 1.0830 |  |
+| XIN.X107 | pfet | 10 | 4 | s * | VBP | VDD * | -2.926 | -1.2579 | -1.0091 | -2.4819 | -0.2240 | 2.2579 |  |
+| XIN.X108 | nfet | 4 | 0.5 | u1 | TRIM0 | t | 0.000 | -0.0553 | 0.8505 | 0.7485 | 0.0422 | 0.7063 | trim switch, triode when on |
+| XIN.X110 | native | 1 | 9 | s | s | net_14_06_17_89 | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
+| XIN.X114 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.414 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
 | XIN.X115 | nfet | 24 | 2 | t | vbnt | VSS | 3.414 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
-| XIN.X116 | pfet | 8 | 2 | ps | vbpt | pts | -2.544 | -1.2475 | -1.0959 | -1.8878 | -0.1645 | 1.7233 |  |
-| XIN.X117 | nfet | 4 | 0.5 | net_12_66_8_98 | TRIM2 | t | 5.852 | 3.2446 | 0.8515 | 0.0030 | 0.8912 | -0.8882 | trim switch, triode when on |
-| XIN.X119 | pfet | 8 | 2 | vbnt | VBP | VDD | -5.187 | -1.2578 | -1.0238 | -2.4461 | -0.2204 | 2.2256 |  |
-| XIN.X120 | native | 1 | 9 | s * | s | net_14_06_43_09 * | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
-| XIN.X121 | native | 1 | 9 | s * | s | net_10_56_8_98 * | 2.926 | 0.7593 | 0.0740 | 0.7591 | 0.6868 | 0.0722 |  |
-| XIN.X122 | nfet | 4 | 0.5 | net_14_06_43_09 | TRIM3 | t | 0.000 | -0.0553 | 0.8505 | 0.7485 | 0.0422 | 0.7063 | trim switch, triode when on |
+| XIN.X116 | nfet | 4 | 0.5 | net_12_66_8_98 | TRIM2 | t | 5.852 | 3.2446 | 0.8515 | 0.0030 | 0.8912 | -0.8882 | trim switch, triode when on |
+| XIN.X118 | pfet | 8 | 2 | vbnt | VBP | VDD | -5.187 | -1.2578 | -1.0238 | -2.4461 | -0.2204 | 2.2256 |  |
+| XIN.X119 | native | 1 | 9 | s * | s | net_14_06_43_09 * | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
+| XIN.X120 | native | 1 | 9 | s * | s | net_10_56_8_98 * | 2.926 | 0.7593 | 0.0740 | 0.7591 | 0.6868 | 0.0722 |  |
+| XIN.X121 | nfet | 4 | 0.5 | net_14_06_43_09 | TRIM3 | t | 0.000 | -0.0553 | 0.8505 | 0.7485 | 0.0422 | 0.7063 | trim switch, triode when on |
+| XIN.X122 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.544 | -1.2475 | -1.0959 | -1.8878 | -0.1645 | 1.7233 |  |
 | XIN.X123 | pfet | 10 | 4 | s | VBP | VDD | -2.926 | -1.2579 | -1.0091 | -2.4819 | -0.2240 | 2.2579 |  |
-| XIN.X124 | pfet | 8 | 2 | ps | vbpt | pts | -2.544 | -1.2475 | -1.0959 | -1.8878 | -0.1645 | 1.7233 |  |
-| XIN.X125 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.000 | -0.8180 | 1.0886 | 1.8087 | 0.0414 | 1.7673 |  |
-| XIN.X126 | native | 1 | 9 | s * | s | net_13_51_8_98 * | 2.926 | 0.7593 | 0.0740 | 0.7591 | 0.6868 | 0.0722 |  |
-| XIN.X127 | native | 1 | 9 | s * | s | net_12_66_8_98 * | 2.926 | 0.7593 | 0.0740 | 0.7591 | 0.6868 | 0.0722 |  |
-| XIN.X129 | native | 1 | 9 | s | s | u0 | 2.926 | 0.7593 | 0.0740 | 0.7591 | 0.6868 | 0.0722 |  |
-| XIN.X130 | native | 1 | 9 | s | s | net_14_06_35_89 | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
-| XIN.X131 | nfet | 4 | 0.5 | net_14_06_25_09 * | TRIM3 | t * | 0.000 | -0.0553 | 0.8505 | 0.7485 | 0.0422 | 0.7063 | trim switch, triode when on |
-| XIN.X133 | native | 1 | 9 | s * | s | net_9_71_8_98 * | 2.926 | 0.7593 | 0.0740 | 0.7591 | 0.6868 | 0.0722 |  |
-| XIN.X135 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -2.545 | -1.1887 | -1.0181 | -0.6691 | -0.1700 | 0.4991 |  |
-| XIN.X136 | native | 1 | 9 | s * | s | net_14_06_25_09 * | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
-| XIN.X137 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.000 | -0.8180 | 1.0886 | 1.8067 | 0.0414 | 1.7653 |  |
-| XIN.X138 | pfet | 10 | 4 | s | VBP | VDD | -2.926 | -1.2579 | -1.0091 | -2.4819 | -0.2240 | 2.2579 |  |
-| XIN.X139 | nfet | 24 | 2 | t | vbnt | VSS | 3.414 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
-| XIN.X141 | nfet | 4 | 0.5 | net_15_61_8_98 | TRIM2 | t | 5.852 | 3.2446 | 0.8515 | 0.0030 | 0.8912 | -0.8882 | trim switch, triode when on |
-| XIN.X142 | pfet | 10 | 4 | s | VBP | VDD | -2.926 | -1.2579 | -1.0091 | -2.4819 | -0.2240 | 2.2579 |  |
-| XIN.X143 | nfet | 4 | 0.5 | net_14_06_39_49 | TRIM3 | t | 0.000 | -0.0553 | 0.8505 | 0.7485 | 0.0422 | 0.7063 | trim switch, triode when on |
-| XIN.X145 | nfet | 3.55 | 2.75 | ND2 | INM | s | 0.000 | -0.8180 | 1.0886 | 1.8087 | 0.0414 | 1.7673 |  |
-| XIN.X146 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.000 | -0.8180 | 1.0886 | 1.8067 | 0.0414 | 1.7653 |  |
-| XIN.X147 | pfet | 10 | 4 | s * | VBP | VDD * | -2.926 | -1.2579 | -1.0091 | -2.4819 | -0.2240 | 2.2579 |  |
-| XIN.X148 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.544 | -1.2475 | -1.0959 | -1.8878 | -0.1645 | 1.7233 |  |
-| XIN.X149 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.544 | -1.2475 | -1.0959 | -1.8878 | -0.1645 | 1.7233 |  |
+| XIN.X126 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.000 | -0.8180 | 1.0886 | 1.8087 | 0.0414 | 1.7673 |  |
+| XIN.X128 | native | 1 | 9 | s * | s | net_13_51_8_98 * | 2.926 | 0.7593 | 0.0740 | 0.7591 | 0.6868 | 0.0722 |  |
+| XIN.X129 | native | 1 | 9 | s * | s | net_12_66_8_98 * | 2.926 | 0.7593 | 0.0740 | 0.7591 | 0.6868 | 0.0722 |  |
+| XIN.X130 | native | 1 | 9 | s | s | u0 | 2.926 | 0.7593 | 0.0740 | 0.7591 | 0.6868 | 0.0722 |  |
+| XIN.X131 | native | 1 | 9 | s | s | net_14_06_35_89 | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
+| XIN.X132 | nfet | 4 | 0.5 | net_14_06_25_09 * | TRIM3 | t * | 0.000 | -0.0553 | 0.8505 | 0.7485 | 0.0422 | 0.7063 | trim switch, triode when on |
+| XIN.X134 | native | 1 | 9 | s * | s | net_9_71_8_98 * | 2.926 | 0.7593 | 0.0740 | 0.7591 | 0.6868 | 0.0722 |  |
+| XIN.X136 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -2.545 | -1.1887 | -1.0181 | -0.6691 | -0.1700 | 0.4991 |  |
+| XIN.X137 | native | 1 | 9 | s * | s | net_14_06_25_09 * | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
+| XIN.X138 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.000 | -0.8180 | 1.0886 | 1.8067 | 0.0414 | 1.7653 |  |
+| XIN.X139 | pfet | 10 | 4 | s | VBP | VDD | -2.926 | -1.2579 | -1.0091 | -2.4819 | -0.2240 | 2.2579 |  |
+| XIN.X140 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.414 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
+| XIN.X141 | nfet | 24 | 2 | t | vbnt | VSS | 3.414 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
+| XIN.X142 | nfet | 24 | 2 | t | vbnt | VSS | 3.414 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
+| XIN.X144 | nfet | 4 | 0.5 | net_15_61_8_98 | TRIM2 | t | 5.852 | 3.2446 | 0.8515 | 0.0030 | 0.8912 | -0.8882 | trim switch, triode when on |
+| XIN.X145 | pfet | 10 | 4 | s | VBP | VDD | -2.926 | -1.2579 | -1.0091 | -2.4819 | -0.2240 | 2.2579 |  |
+| XIN.X146 | pfet | 8 | 2 | vbnt * | VBP | VDD * | -5.187 | -1.2578 | -1.0238 | -2.4461 | -0.2204 | 2.2256 |  |
+| XIN.X147 | nfet | 4 | 0.5 | net_14_06_39_49 | TRIM3 | t | 0.000 | -0.0553 | 0.8505 | 0.7485 | 0.0422 | 0.7063 | trim switch, triode when on |
+| XIN.X149 | nfet | 3.55 | 2.75 | ND2 | INM | s | 0.000 | -0.8180 | 1.0886 | 1.8087 | 0.0414 | 1.7673 |  |
+| XIN.X150 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.000 | -0.8180 | 1.0886 | 1.8067 | 0.0414 | 1.7653 |  |
+| XIN.X151 | pfet | 10 | 4 | s * | VBP | VDD * | -2.926 | -1.2579 | -1.0091 | -2.4819 | -0.2240 | 2.2579 |  |
+| XIN.X152 | pfet | 8 | 2 | ps | vbpt | pts | -2.544 | -1.2475 | -1.0959 | -1.8878 | -0.1645 | 1.7233 |  |
+| XIN.X153 | pfet | 8 | 2 | ps | vbpt | pts | -2.544 | -1.2475 | -1.0959 | -1.8878 | -0.1645 | 1.7233 |  |
 | XSUM.XP1 | pfet | 40 | 4 | ND1 | VBS | SRC1 | -25.010 | -1.4492 | -1.0747 | -0.4835 | -0.3348 | 0.1486 |  |
 | XSUM.XP2 | pfet | 40 | 4 | ND2 | VBS | SRC2 | -25.008 | -1.4492 | -1.0747 | -0.4815 | -0.3348 | 0.1466 |  |
 | XSUM.XNR | nfet | 3 | 2 | VBS | VBN | VSS | 5.029 | 1.0424 | 0.8024 | 1.6588 | 0.1996 | 1.4592 |  |
@@ -792,108 +802,110 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XBIAS.XS3 | pfet | 0.42 | 20 | PULLUP | VBN | VDD | -0.225 | -2.1994 | -1.0086 | -0.2907 | -0.9712 | -0.6805 | start-up sense, triode once the bias runs |
 | XBIAS.XSU | nfet | 1 | 1 | VBP | SENSE | VBN | 0.000 | -1.0646 | 1.2209 | 0.8778 | 0.0384 | 0.8394 |  |
 | XIN.X0 | nfet | 4 | 0.5 | net_14_06_28_69 * | TRIM3 | t * | 6.354 | 2.5041 | 1.0884 | 0.0042 | 0.6350 | -0.6307 | trim switch, triode when on |
-| XIN.X1 | native | 1 | 9 | s | s | net_9_71_8_98 | 0.000 | 0.2115 | 0.4097 | 0.2115 | 0.0463 | 0.1652 |  |
+| XIN.X1 | native | 1 | 9 | s | s | net_9_71_8_98 | 0.000 | 0.2116 | 0.4097 | 0.2116 | 0.0463 | 0.1653 |  |
 | XIN.X2 | native | 1 | 9 | s | s | net_14_06_21_49 | 3.177 | 0.9636 | 0.2776 | 0.9634 | 0.6977 | 0.2657 |  |
 | XIN.X3 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -0.000 | -0.0000 | -1.1096 | -2.7291 | -0.0365 | 2.6926 |  |
 | XIN.X4 | pfet | 10 | 4 | s * | VBP | VDD * | -2.603 | -1.3218 | -1.1002 | -1.5358 | -0.2020 | 1.3338 |  |
+| XIN.X5 | pfet | 8 | 2 | vbpt | vbpt | ptrs | -2.163 | -1.3105 | -1.1779 | -1.3104 | -0.1467 | 1.1637 |  |
 | XIN.X8 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -0.000 | -0.0000 | -1.1096 | -2.7288 | -0.0365 | 2.6923 |  |
 | XIN.X9 | native | 1 | 9 | s * | s | u0 * | 3.177 | 0.9636 | 0.2776 | 0.9634 | 0.6977 | 0.2657 |  |
 | XIN.X10 | native | 1 | 9 | s * | s | net_14_06_39_49 * | 3.177 | 0.9636 | 0.2776 | 0.9634 | 0.6977 | 0.2657 |  |
 | XIN.X11 | native | 1 | 9 | s | s | net_14_06_25_09 | 3.177 | 0.9636 | 0.2776 | 0.9634 | 0.6977 | 0.2657 |  |
 | XIN.X12 | nfet | 4 | 0.5 | net_14_06_35_89 | TRIM3 | t | 6.354 | 2.5041 | 1.0884 | 0.0042 | 0.6350 | -0.6307 | trim switch, triode when on |
 | XIN.X13 | native | 1 | 9 | s | s | net_14_06_39_49 | 3.177 | 0.9636 | 0.2776 | 0.9634 | 0.6977 | 0.2657 |  |
-| XIN.X14 | pfet | 8 | 2 | ps * | vbpt | pts * | -0.000 | -1.5030 | -1.1156 | -0.0000 | -0.3349 | -0.3349 |  |
+| XIN.X14 | pfet | 8 | 2 | ps | vbpt | pts | -0.000 | -1.5030 | -1.1156 | -0.0000 | -0.3349 | -0.3349 |  |
 | XIN.X16 | pfet | 10 | 4 | s * | VBP | VDD * | -2.603 | -1.3218 | -1.1002 | -1.5358 | -0.2020 | 1.3338 |  |
-| XIN.X18 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.765 | 0.9047 | 0.8565 | 0.7658 | 0.0757 | 0.6900 | N tail, triode until the N pair is nearly on |
-| XIN.X20 | nfet | 24 | 2 | vbnt | vbnt | VSS | 4.777 | 0.9047 | 0.8565 | 0.9047 | 0.0757 | 0.8289 |  |
-| XIN.X21 | native | 1 | 9 | s * | s | net_14_06_35_89 * | 3.177 | 0.9636 | 0.2776 | 0.9634 | 0.6977 | 0.2657 |  |
-| XIN.X22 | native | 1 | 9 | s | s | net_14_06_43_09 | 3.177 | 0.9636 | 0.2776 | 0.9634 | 0.6977 | 0.2657 |  |
-| XIN.X23 | native | 1 | 9 | s * | s | net_14_06_21_49 * | 3.177 | 0.9636 | 0.2776 | 0.9634 | 0.6977 | 0.2657 |  |
-| XIN.X24 | native | 1 | 9 | s | s | net_13_51_8_98 | 0.000 | 0.2115 | 0.4097 | 0.2115 | 0.0463 | 0.1652 |  |
-| XIN.X27 | native | 1 | 9 | s * | s | net_14_06_17_89 * | 3.177 | 0.9636 | 0.2776 | 0.9634 | 0.6977 | 0.2657 |  |
-| XIN.X28 | nfet | 3 | 2 | vbpt * | VBN | VSS * | 4.363 | 1.0703 | 0.8631 | 1.7668 | 0.1740 | 1.5929 |  |
-| XIN.X29 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.765 | 0.9047 | 0.8565 | 0.7658 | 0.0757 | 0.6900 | N tail, triode until the N pair is nearly on |
-| XIN.X30 | pfet | 10 | 4 | s | VBP | VDD | -2.603 | -1.3218 | -1.1002 | -1.5358 | -0.2020 | 1.3338 |  |
-| XIN.X32 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -0.000 | 0.0000 | -1.1096 | -2.7291 | -0.0365 | 2.6926 |  |
-| XIN.X36 | nfet | 3.55 | 2.75 | ND1 | INP | s | 2.593 | 1.5359 | 1.3802 | 0.8695 | 0.1730 | 0.6965 |  |
-| XIN.X38 | nfet | 4 | 0.5 | net_14_06_32_29 | TRIM3 | t | 6.354 | 2.5041 | 1.0884 | 0.0042 | 0.6350 | -0.6307 | trim switch, triode when on |
-| XIN.X41 | native | 1 | 9 | s | s | net_14_06_28_69 | 3.177 | 0.9636 | 0.2776 | 0.9634 | 0.6977 | 0.2657 |  |
-| XIN.X43 | native | 1 | 9 | s | s | net_12_66_8_98 | 0.000 | 0.2115 | 0.4097 | 0.2115 | 0.0463 | 0.1652 |  |
-| XIN.X45 | pfet | 8 | 2 | ps | vbpt | pts | -0.000 | -1.5030 | -1.1156 | -0.0000 | -0.3349 | -0.3349 |  |
-| XIN.X46 | native | 1 | 9 | s * | s | net_14_06_32_29 * | 3.177 | 0.9636 | 0.2776 | 0.9634 | 0.6977 | 0.2657 |  |
-| XIN.X47 | native | 1 | 9 | s * | s | u1 * | 0.000 | 0.2115 | 0.4097 | 0.2115 | 0.0463 | 0.1652 |  |
-| XIN.X48 | pfet | 10 | 4 | s | VBP | VDD | -2.603 | -1.3218 | -1.1002 | -1.5358 | -0.2020 | 1.3338 |  |
-| XIN.X49 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.765 | 0.9047 | 0.8565 | 0.7658 | 0.0757 | 0.6900 | N tail, triode until the N pair is nearly on |
-| XIN.X50 | native | 1 | 9 | s | s | net_15_61_8_98 | 0.000 | 0.2115 | 0.4097 | 0.2115 | 0.0463 | 0.1652 |  |
-| XIN.X51 | native | 1 | 9 | s | s | net_10_56_8_98 | 0.000 | 0.2115 | 0.4097 | 0.2115 | 0.0463 | 0.1652 |  |
-| XIN.X52 | nfet | 24 | 2 | t | vbnt | VSS | 4.765 | 0.9047 | 0.8565 | 0.7658 | 0.0757 | 0.6900 | N tail, triode until the N pair is nearly on |
-| XIN.X53 | nfet | 4 | 0.5 | net_7_61_8_98 * | TRIM1 | t * | 0.000 | -0.7658 | 1.0872 | 0.7567 | 0.0405 | 0.7163 | trim switch, triode when on |
-| XIN.X55 | native | 1 | 9 | s | s | net_7_61_8_98 | 0.000 | 0.2115 | 0.4097 | 0.2115 | 0.0463 | 0.1652 |  |
-| XIN.X56 | pfet | 10 | 4 | s * | VBP | VDD * | -2.603 | -1.3218 | -1.1002 | -1.5358 | -0.2020 | 1.3338 |  |
+| XIN.X18 | native | 1 | 9 | s * | s | net_14_06_35_89 * | 3.177 | 0.9636 | 0.2776 | 0.9634 | 0.6977 | 0.2657 |  |
+| XIN.X19 | native | 1 | 9 | s | s | net_14_06_43_09 | 3.177 | 0.9636 | 0.2776 | 0.9634 | 0.6977 | 0.2657 |  |
+| XIN.X20 | native | 1 | 9 | s * | s | net_14_06_21_49 * | 3.177 | 0.9636 | 0.2776 | 0.9634 | 0.6977 | 0.2657 |  |
+| XIN.X21 | native | 1 | 9 | s | s | net_13_51_8_98 | 0.000 | 0.2116 | 0.4097 | 0.2116 | 0.0463 | 0.1653 |  |
+| XIN.X24 | native | 1 | 9 | s * | s | net_14_06_17_89 * | 3.177 | 0.9636 | 0.2776 | 0.9634 | 0.6977 | 0.2657 |  |
+| XIN.X26 | nfet | 3 | 2 | vbpt * | VBN | VSS * | 4.363 | 1.0703 | 0.8631 | 1.7668 | 0.1740 | 1.5929 |  |
+| XIN.X27 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.765 | 0.9047 | 0.8565 | 0.7658 | 0.0757 | 0.6900 | N tail, triode until the N pair is nearly on |
+| XIN.X28 | pfet | 10 | 4 | s | VBP | VDD | -2.603 | -1.3218 | -1.1002 | -1.5358 | -0.2020 | 1.3338 |  |
+| XIN.X31 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -0.000 | 0.0000 | -1.1096 | -2.7291 | -0.0365 | 2.6926 |  |
+| XIN.X34 | nfet | 3.55 | 2.75 | ND1 | INP | s | 2.593 | 1.5359 | 1.3802 | 0.8695 | 0.1730 | 0.6965 |  |
+| XIN.X36 | nfet | 4 | 0.5 | net_14_06_32_29 | TRIM3 | t | 6.354 | 2.5041 | 1.0884 | 0.0042 | 0.6350 | -0.6307 | trim switch, triode when on |
+| XIN.X38 | nfet | 24 | 2 | vbnt * | vbnt | VSS * | 4.777 | 0.9047 | 0.8565 | 0.9047 | 0.0757 | 0.8289 |  |
+| XIN.X41 | nfet | 24 | 2 | t | vbnt | VSS | 4.765 | 0.9047 | 0.8565 | 0.7658 | 0.0757 | 0.6900 | N tail, triode until the N pair is nearly on |
+| XIN.X42 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.765 | 0.9047 | 0.8565 | 0.7658 | 0.0757 | 0.6900 | N tail, triode until the N pair is nearly on |
+| XIN.X43 | native | 1 | 9 | s | s | net_14_06_28_69 | 3.177 | 0.9636 | 0.2776 | 0.9634 | 0.6977 | 0.2657 |  |
+| XIN.X45 | native | 1 | 9 | s | s | net_12_66_8_98 | 0.000 | 0.2116 | 0.4097 | 0.2116 | 0.0463 | 0.1653 |  |
+| XIN.X47 | pfet | 8 | 2 | ps * | vbpt | pts * | -0.000 | -1.5030 | -1.1156 | -0.0000 | -0.3349 | -0.3349 |  |
+| XIN.X48 | native | 1 | 9 | s * | s | net_14_06_32_29 * | 3.177 | 0.9636 | 0.2776 | 0.9634 | 0.6977 | 0.2657 |  |
+| XIN.X49 | native | 1 | 9 | s * | s | u1 * | 0.000 | 0.2116 | 0.4097 | 0.2116 | 0.0463 | 0.1653 |  |
+| XIN.X50 | pfet | 10 | 4 | s | VBP | VDD | -2.603 | -1.3218 | -1.1002 | -1.5358 | -0.2020 | 1.3338 |  |
+| XIN.X51 | native | 1 | 9 | s | s | net_15_61_8_98 | 0.000 | 0.2116 | 0.4097 | 0.2116 | 0.0463 | 0.1653 |  |
+| XIN.X52 | native | 1 | 9 | s | s | net_10_56_8_98 | 0.000 | 0.2116 | 0.4097 | 0.2116 | 0.0463 | 0.1653 |  |
+| XIN.X54 | nfet | 4 | 0.5 | net_7_61_8_98 * | TRIM1 | t * | 0.000 | -0.7658 | 1.0872 | 0.7567 | 0.0405 | 0.7162 | trim switch, triode when on |
+| XIN.X56 | native | 1 | 9 | s | s | net_7_61_8_98 | 0.000 | 0.2116 | 0.4097 | 0.2116 | 0.0463 | 0.1653 |  |
 | XIN.X57 | pfet | 10 | 4 | s * | VBP | VDD * | -2.603 | -1.3218 | -1.1002 | -1.5358 | -0.2020 | 1.3338 |  |
-| XIN.X58 | nfet | 4 | 0.5 | net_13_51_8_98 * | TRIM2 | t * | 0.000 | -0.7658 | 1.0872 | 0.7567 | 0.0405 | 0.7163 | trim switch, triode when on |
-| XIN.X60 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 2.593 | 1.5359 | 1.3802 | 0.8698 | 0.1730 | 0.6968 |  |
-| XIN.X61 | nfet | 3.55 | 2.75 | ND1 | INP | s | 2.593 | 1.5359 | 1.3802 | 0.8695 | 0.1730 | 0.6965 |  |
-| XIN.X63 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.765 | 0.9047 | 0.8565 | 0.7658 | 0.0757 | 0.6900 | N tail, triode until the N pair is nearly on |
+| XIN.X58 | pfet | 10 | 4 | s * | VBP | VDD * | -2.603 | -1.3218 | -1.1002 | -1.5358 | -0.2020 | 1.3338 |  |
+| XIN.X59 | nfet | 4 | 0.5 | net_13_51_8_98 * | TRIM2 | t * | 0.000 | -0.7658 | 1.0872 | 0.7567 | 0.0405 | 0.7162 | trim switch, triode when on |
+| XIN.X61 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 2.593 | 1.5359 | 1.3802 | 0.8698 | 0.1730 | 0.6968 |  |
+| XIN.X62 | nfet | 3.55 | 2.75 | ND1 | INP | s | 2.593 | 1.5359 | 1.3802 | 0.8695 | 0.1730 | 0.6965 |  |
 | XIN.X64 | nfet | 24 | 2 | t | vbnt | VSS | 4.765 | 0.9047 | 0.8565 | 0.7658 | 0.0757 | 0.6900 | N tail, triode until the N pair is nearly on |
 | XIN.X65 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -0.000 | -0.0000 | -1.1096 | -2.7288 | -0.0365 | 2.6923 |  |
 | XIN.X66 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -0.000 | -0.0000 | -1.1096 | -2.7291 | -0.0365 | 2.6926 |  |
-| XIN.X72 | pfet | 8 | 2 | ps * | vbpt | pts * | -0.000 | -1.5030 | -1.1156 | -0.0000 | -0.3349 | -0.3349 |  |
-| XIN.X73 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.765 | 0.9047 | 0.8565 | 0.7658 | 0.0757 | 0.6900 | N tail, triode until the N pair is nearly on |
+| XIN.X72 | pfet | 8 | 2 | ps | vbpt | pts | -0.000 | -1.5030 | -1.1156 | -0.0000 | -0.3349 | -0.3349 |  |
 | XIN.X74 | nfet | 24 | 2 | t | vbnt | VSS | 4.765 | 0.9047 | 0.8565 | 0.7658 | 0.0757 | 0.6900 | N tail, triode until the N pair is nearly on |
-| XIN.X76 | native | 1 | 9 | s * | s | net_7_61_8_98 * | 0.000 | 0.2115 | 0.4097 | 0.2115 | 0.0463 | 0.1652 |  |
+| XIN.X75 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.765 | 0.9047 | 0.8565 | 0.7658 | 0.0757 | 0.6900 | N tail, triode until the N pair is nearly on |
+| XIN.X77 | native | 1 | 9 | s * | s | net_7_61_8_98 * | 0.000 | 0.2116 | 0.4097 | 0.2116 | 0.0463 | 0.1653 |  |
+| XIN.X78 | pfet | 8 | 2 | ps * | vbpt | pts * | -0.000 | -1.5030 | -1.1156 | -0.0000 | -0.3349 | -0.3349 |  |
 | XIN.X79 | nfet | 4 | 0.5 | u0 * | VDD | t * | 6.354 | 2.5041 | 1.0884 | 0.0042 | 0.6350 | -0.6307 | trim switch, triode when on |
-| XIN.X80 | pfet | 8 | 2 | vbpt * | vbpt | ptrs * | -2.163 | -1.3105 | -1.1779 | -1.3104 | -0.1467 | 1.1637 |  |
-| XIN.X81 | nfet | 4 | 0.5 | net_10_56_8_98 * | TRIM2 | t * | 0.000 | -0.7658 | 1.0872 | 0.7567 | 0.0405 | 0.7163 | trim switch, triode when on |
+| XIN.X81 | nfet | 4 | 0.5 | net_10_56_8_98 * | TRIM2 | t * | 0.000 | -0.7658 | 1.0872 | 0.7567 | 0.0405 | 0.7162 | trim switch, triode when on |
 | XIN.X82 | pfet | 10 | 4 | s | VBP | VDD | -2.603 | -1.3218 | -1.1002 | -1.5358 | -0.2020 | 1.3338 |  |
 | XIN.X83 | pfet | 10 | 4 | s | VBP | VDD | -2.603 | -1.3218 | -1.1002 | -1.5358 | -0.2020 | 1.3338 |  |
 | XIN.X84 | nfet | 3.55 | 2.75 | ND2 | INM | s | 2.593 | 1.5359 | 1.3802 | 0.8698 | 0.1730 | 0.6968 |  |
-| XIN.X85 | native | 1 | 9 | s | s | u1 | 0.000 | 0.2115 | 0.4097 | 0.2115 | 0.0463 | 0.1652 |  |
+| XIN.X85 | native | 1 | 9 | s | s | u1 | 0.000 | 0.2116 | 0.4097 | 0.2116 | 0.0463 | 0.1653 |  |
 | XIN.X86 | native | 1 | 9 | s | s | net_14_06_32_29 | 3.177 | 0.9636 | 0.2776 | 0.9634 | 0.6977 | 0.2657 |  |
 | XIN.X89 | nfet | 4 | 0.5 | net_14_06_17_89 * | TRIM3 | t * | 6.354 | 2.5041 | 1.0884 | 0.0042 | 0.6350 | -0.6307 | trim switch, triode when on |
-| XIN.X92 | nfet | 4 | 0.5 | net_9_71_8_98 | TRIM1 | t | 0.000 | -0.7658 | 1.0872 | 0.7567 | 0.0405 | 0.7163 | trim switch, triode when on |
-| XIN.X93 | native | 1 | 9 | s * | s | net_14_06_28_69 * | 3.177 | 0.9636 | 0.2776 | 0.9634 | 0.6977 | 0.2657 |  |
-| XIN.X94 | native | 1 | 9 | s * | s | net_15_61_8_98 * | 0.000 | 0.2115 | 0.4097 | 0.2115 | 0.0463 | 0.1652 |  |
+| XIN.X91 | nfet | 4 | 0.5 | net_9_71_8_98 | TRIM1 | t | 0.000 | -0.7658 | 1.0872 | 0.7567 | 0.0405 | 0.7162 | trim switch, triode when on |
+| XIN.X92 | native | 1 | 9 | s * | s | net_14_06_28_69 * | 3.177 | 0.9636 | 0.2776 | 0.9634 | 0.6977 | 0.2657 |  |
+| XIN.X93 | native | 1 | 9 | s * | s | net_15_61_8_98 * | 0.000 | 0.2116 | 0.4097 | 0.2116 | 0.0463 | 0.1653 |  |
+| XIN.X94 | nfet | 24 | 2 | vbnt | vbnt | VSS | 4.777 | 0.9047 | 0.8565 | 0.9047 | 0.0757 | 0.8289 |  |
 | XIN.X96 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -0.000 | -0.0000 | -1.1096 | -2.7288 | -0.0365 | 2.6923 |  |
 | XIN.X97 | pfet | 10 | 4 | s * | VBP | VDD * | -2.603 | -1.3218 | -1.1002 | -1.5358 | -0.2020 | 1.3338 |  |
 | XIN.X101 | nfet | 4 | 0.5 | net_14_06_21_49 * | TRIM3 | t * | 6.354 | 2.5041 | 1.0884 | 0.0042 | 0.6350 | -0.6307 | trim switch, triode when on |
 | XIN.X102 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.765 | 0.9047 | 0.8565 | 0.7658 | 0.0757 | 0.6900 | N tail, triode until the N pair is nearly on |
-| XIN.X103 | pfet | 8 | 2 | ps | vbpt | pts | -0.000 | -1.5030 | -1.1156 | -0.0000 | -0.3349 | -0.3349 |  |
-| XIN.X104 | nfet | 24 | 2 | t | vbnt | VSS | 4.765 | 0.9047 | 0.8565 | 0.7658 | 0.0757 | 0.6900 | N tail, triode until the N pair is nearly on |
-| XIN.X106 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -0.000 | 0.0000 | -1.1096 | -2.7291 | -0.0365 | 2.6926 |  |
-| XIN.X107 | pfet | 8 | 2 | vbpt | vbpt | ptrs | -2.163 | -1.3105 | -1.1779 | -1.3104 | -0.1467 | 1.1637 |  |
-| XIN.X108 | pfet | 10 | 4 | s * | VBP | VDD * | -2.603 | -1.3218 | -1.1002 | -1.5358 | -0.2020 | 1.3338 |  |
-| XIN.X109 | nfet | 4 | 0.5 | u1 | TRIM0 | t | 0.000 | -0.7658 | 1.0872 | 0.7567 | 0.0405 | 0.7163 | trim switch, triode when on |
-| XIN.X111 | native | 1 | 9 | s | s | net_14_06_17_89 | 3.177 | 0.9636 | 0.2776 | 0.9634 | 0.6977 | 0.2657 |  |
+| XIN.X103 | pfet | 8 | 2 | ps * | vbpt | pts * | -0.000 | -1.5030 | -1.1156 | -0.0000 | -0.3349 | -0.3349 |  |
+| XIN.X105 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -0.000 | 0.0000 | -1.1096 | -2.7291 | -0.0365 | 2.6926 |  |
+| XIN.X106 | pfet | 8 | 2 | vbpt * | vbpt | ptrs * | -2.163 | -1.3105 | -1.1779 | -1.3104 | -0.1467 | 1.1637 |  |
+| XIN.X107 | pfet | 10 | 4 | s * | VBP | VDD * | -2.603 | -1.3218 | -1.1002 | -1.5358 | -0.2020 | 1.3338 |  |
+| XIN.X108 | nfet | 4 | 0.5 | u1 | TRIM0 | t | 0.000 | -0.7658 | 1.0872 | 0.7567 | 0.0405 | 0.7162 | trim switch, triode when on |
+| XIN.X110 | native | 1 | 9 | s | s | net_14_06_17_89 | 3.177 | 0.9636 | 0.2776 | 0.9634 | 0.6977 | 0.2657 |  |
+| XIN.X114 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.765 | 0.9047 | 0.8565 | 0.7658 | 0.0757 | 0.6900 | N tail, triode until the N pair is nearly on |
 | XIN.X115 | nfet | 24 | 2 | t | vbnt | VSS | 4.765 | 0.9047 | 0.8565 | 0.7658 | 0.0757 | 0.6900 | N tail, triode until the N pair is nearly on |
-| XIN.X116 | pfet | 8 | 2 | ps | vbpt | pts | -0.000 | -1.5030 | -1.1156 | -0.0000 | -0.3349 | -0.3349 |  |
-| XIN.X117 | nfet | 4 | 0.5 | net_12_66_8_98 | TRIM2 | t | 0.000 | -0.7658 | 1.0872 | 0.7567 | 0.0405 | 0.7163 | trim switch, triode when on |
-| XIN.X119 | pfet | 8 | 2 | vbnt | VBP | VDD | -4.507 | -1.3217 | -1.1156 | -2.3651 | -0.1964 | 2.1687 |  |
-| XIN.X120 | native | 1 | 9 | s * | s | net_14_06_43_09 * | 3.177 | 0.9636 | 0.2776 | 0.9634 | 0.6977 | 0.2657 |  |
-| XIN.X121 | native | 1 | 9 | s * | s | net_10_56_8_98 * | 0.000 | 0.2115 | 0.4097 | 0.2115 | 0.0463 | 0.1652 |  |
-| XIN.X122 | nfet | 4 | 0.5 | net_14_06_43_09 | TRIM3 | t | 6.354 | 2.5041 | 1.0884 | 0.0042 | 0.6350 | -0.6307 | trim switch, triode when on |
+| XIN.X116 | nfet | 4 | 0.5 | net_12_66_8_98 | TRIM2 | t | 0.000 | -0.7658 | 1.0872 | 0.7567 | 0.0405 | 0.7162 | trim switch, triode when on |
+| XIN.X118 | pfet | 8 | 2 | vbnt | VBP | VDD | -4.507 | -1.3217 | -1.1156 | -2.3651 | -0.1964 | 2.1687 |  |
+| XIN.X119 | native | 1 | 9 | s * | s | net_14_06_43_09 * | 3.177 | 0.9636 | 0.2776 | 0.9634 | 0.6977 | 0.2657 |  |
+| XIN.X120 | native | 1 | 9 | s * | s | net_10_56_8_98 * | 0.000 | 0.2116 | 0.4097 | 0.2116 | 0.0463 | 0.1653 |  |
+| XIN.X121 | nfet | 4 | 0.5 | net_14_06_43_09 | TRIM3 | t | 6.354 | 2.5041 | 1.0884 | 0.0042 | 0.6350 | -0.6307 | trim switch, triode when on |
+| XIN.X122 | pfet | 8 | 2 | ps * | vbpt | pts * | -0.000 | -1.5030 | -1.1156 | -0.0000 | -0.3349 | -0.3349 |  |
 | XIN.X123 | pfet | 10 | 4 | s | VBP | VDD | -2.603 | -1.3218 | -1.1002 | -1.5358 | -0.2020 | 1.3338 |  |
-| XIN.X124 | pfet | 8 | 2 | ps | vbpt | pts | -0.000 | -1.5030 | -1.1156 | -0.0000 | -0.3349 | -0.3349 |  |
-| XIN.X125 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 2.593 | 1.5359 | 1.3802 | 0.8698 | 0.1730 | 0.6968 |  |
-| XIN.X126 | native | 1 | 9 | s * | s | net_13_51_8_98 * | 0.000 | 0.2115 | 0.4097 | 0.2115 | 0.0463 | 0.1652 |  |
-| XIN.X127 | native | 1 | 9 | s * | s | net_12_66_8_98 * | 0.000 | 0.2115 | 0.4097 | 0.2115 | 0.0463 | 0.1652 |  |
-| XIN.X129 | native | 1 | 9 | s | s | u0 | 3.177 | 0.9636 | 0.2776 | 0.9634 | 0.6977 | 0.2657 |  |
-| XIN.X130 | native | 1 | 9 | s | s | net_14_06_35_89 | 3.177 | 0.9636 | 0.2776 | 0.9634 | 0.6977 | 0.2657 |  |
-| XIN.X131 | nfet | 4 | 0.5 | net_14_06_25_09 * | TRIM3 | t * | 6.354 | 2.5041 | 1.0884 | 0.0042 | 0.6350 | -0.6307 | trim switch, triode when on |
-| XIN.X133 | native | 1 | 9 | s * | s | net_9_71_8_98 * | 0.000 | 0.2115 | 0.4097 | 0.2115 | 0.0463 | 0.1652 |  |
-| XIN.X135 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -0.000 | -0.0000 | -1.1096 | -2.7288 | -0.0365 | 2.6923 |  |
-| XIN.X136 | native | 1 | 9 | s * | s | net_14_06_25_09 * | 3.177 | 0.9636 | 0.2776 | 0.9634 | 0.6977 | 0.2657 |  |
-| XIN.X137 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 2.593 | 1.5359 | 1.3802 | 0.8695 | 0.1730 | 0.6965 |  |
-| XIN.X138 | pfet | 10 | 4 | s | VBP | VDD | -2.603 | -1.3218 | -1.1002 | -1.5358 | -0.2020 | 1.3338 |  |
-| XIN.X139 | nfet | 24 | 2 | t | vbnt | VSS | 4.765 | 0.9047 | 0.8565 | 0.7658 | 0.0757 | 0.6900 | N tail, triode until the N pair is nearly on |
-| XIN.X141 | nfet | 4 | 0.5 | net_15_61_8_98 | TRIM2 | t | 0.000 | -0.7658 | 1.0872 | 0.7567 | 0.0405 | 0.7163 | trim switch, triode when on |
-| XIN.X142 | pfet | 10 | 4 | s | VBP | VDD | -2.603 | -1.3218 | -1.1002 | -1.5358 | -0.2020 | 1.3338 |  |
-| XIN.X143 | nfet | 4 | 0.5 | net_14_06_39_49 | TRIM3 | t | 6.354 | 2.5041 | 1.0884 | 0.0042 | 0.6350 | -0.6307 | trim switch, triode when on |
-| XIN.X145 | nfet | 3.55 | 2.75 | ND2 | INM | s | 2.593 | 1.5359 | 1.3802 | 0.8698 | 0.1730 | 0.6968 |  |
-| XIN.X146 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 2.593 | 1.5359 | 1.3802 | 0.8695 | 0.1730 | 0.6965 |  |
-| XIN.X147 | pfet | 10 | 4 | s * | VBP | VDD * | -2.603 | -1.3218 | -1.1002 | -1.5358 | -0.2020 | 1.3338 |  |
-| XIN.X148 | pfet | 8 | 2 | ps * | vbpt | pts * | -0.000 | -1.5030 | -1.1156 | -0.0000 | -0.3349 | -0.3349 |  |
-| XIN.X149 | pfet | 8 | 2 | ps * | vbpt | pts * | -0.000 | -1.5030 | -1.1156 | -0.0000 | -0.3349 | -0.3349 |  |
+| XIN.X126 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 2.593 | 1.5359 | 1.3802 | 0.8698 | 0.1730 | 0.6968 |  |
+| XIN.X128 | native | 1 | 9 | s * | s | net_13_51_8_98 * | 0.000 | 0.2116 | 0.4097 | 0.2116 | 0.0463 | 0.1653 |  |
+| XIN.X129 | native | 1 | 9 | s * | s | net_12_66_8_98 * | 0.000 | 0.2116 | 0.4097 | 0.2116 | 0.0463 | 0.1653 |  |
+| XIN.X130 | native | 1 | 9 | s | s | u0 | 3.177 | 0.9636 | 0.2776 | 0.9634 | 0.6977 | 0.2657 |  |
+| XIN.X131 | native | 1 | 9 | s | s | net_14_06_35_89 | 3.177 | 0.9636 | 0.2776 | 0.9634 | 0.6977 | 0.2657 |  |
+| XIN.X132 | nfet | 4 | 0.5 | net_14_06_25_09 * | TRIM3 | t * | 6.354 | 2.5041 | 1.0884 | 0.0042 | 0.6350 | -0.6307 | trim switch, triode when on |
+| XIN.X134 | native | 1 | 9 | s * | s | net_9_71_8_98 * | 0.000 | 0.2116 | 0.4097 | 0.2116 | 0.0463 | 0.1653 |  |
+| XIN.X136 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -0.000 | -0.0000 | -1.1096 | -2.7288 | -0.0365 | 2.6923 |  |
+| XIN.X137 | native | 1 | 9 | s * | s | net_14_06_25_09 * | 3.177 | 0.9636 | 0.2776 | 0.9634 | 0.6977 | 0.2657 |  |
+| XIN.X138 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 2.593 | 1.5359 | 1.3802 | 0.8695 | 0.1730 | 0.6965 |  |
+| XIN.X139 | pfet | 10 | 4 | s | VBP | VDD | -2.603 | -1.3218 | -1.1002 | -1.5358 | -0.2020 | 1.3338 |  |
+| XIN.X140 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.765 | 0.9047 | 0.8565 | 0.7658 | 0.0757 | 0.6900 | N tail, triode until the N pair is nearly on |
+| XIN.X141 | nfet | 24 | 2 | t | vbnt | VSS | 4.765 | 0.9047 | 0.8565 | 0.7658 | 0.0757 | 0.6900 | N tail, triode until the N pair is nearly on |
+| XIN.X142 | nfet | 24 | 2 | t | vbnt | VSS | 4.765 | 0.9047 | 0.8565 | 0.7658 | 0.0757 | 0.6900 | N tail, triode until the N pair is nearly on |
+| XIN.X144 | nfet | 4 | 0.5 | net_15_61_8_98 | TRIM2 | t | 0.000 | -0.7658 | 1.0872 | 0.7567 | 0.0405 | 0.7162 | trim switch, triode when on |
+| XIN.X145 | pfet | 10 | 4 | s | VBP | VDD | -2.603 | -1.3218 | -1.1002 | -1.5358 | -0.2020 | 1.3338 |  |
+| XIN.X146 | pfet | 8 | 2 | vbnt * | VBP | VDD * | -4.507 | -1.3217 | -1.1156 | -2.3651 | -0.1964 | 2.1687 |  |
+| XIN.X147 | nfet | 4 | 0.5 | net_14_06_39_49 | TRIM3 | t | 6.354 | 2.5041 | 1.0884 | 0.0042 | 0.6350 | -0.6307 | trim switch, triode when on |
+| XIN.X149 | nfet | 3.55 | 2.75 | ND2 | INM | s | 2.593 | 1.5359 | 1.3802 | 0.8698 | 0.1730 | 0.6968 |  |
+| XIN.X150 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 2.593 | 1.5359 | 1.3802 | 0.8695 | 0.1730 | 0.6965 |  |
+| XIN.X151 | pfet | 10 | 4 | s * | VBP | VDD * | -2.603 | -1.3218 | -1.1002 | -1.5358 | -0.2020 | 1.3338 |  |
+| XIN.X152 | pfet | 8 | 2 | ps | vbpt | pts | -0.000 | -1.5030 | -1.1156 | -0.0000 | -0.3349 | -0.3349 |  |
+| XIN.X153 | pfet | 8 | 2 | ps | vbpt | pts | -0.000 | -1.5030 | -1.1156 | -0.0000 | -0.3349 | -0.3349 |  |
 | XSUM.XP1 | pfet | 40 | 4 | ND1 | VBS | SRC1 | -21.661 | -1.4916 | -1.1637 | -0.4803 | -0.2948 | 0.1855 |  |
 | XSUM.XP2 | pfet | 40 | 4 | ND2 | VBS | SRC2 | -21.661 | -1.4916 | -1.1637 | -0.4801 | -0.2948 | 0.1853 |  |
 | XSUM.XNR | nfet | 3 | 2 | VBS | VBN | VSS | 4.346 | 1.0703 | 0.8631 | 1.5923 | 0.1740 | 1.4183 |  |
@@ -933,54 +945,53 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X2 | native | 1 | 9 | s | s | net_14_06_21_49 | 3.377 | 0.9999 | 0.2394 | 0.9997 | 0.7733 | 0.2263 |  |
 | XIN.X3 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -0.000 | -0.0000 | -1.0592 | -2.6813 | -0.0401 | 2.6412 |  |
 | XIN.X4 | pfet | 10 | 4 | s * | VBP | VDD * | -3.984 | -1.3467 | -1.0498 | -1.5668 | -0.2632 | 1.3036 |  |
+| XIN.X5 | pfet | 8 | 2 | vbpt | vbpt | ptrs | -3.376 | -1.3347 | -1.1472 | -1.3346 | -0.1920 | 1.1426 |  |
 | XIN.X8 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -0.000 | -0.0000 | -1.0592 | -2.6807 | -0.0401 | 2.6407 |  |
 | XIN.X9 | native | 1 | 9 | s * | s | u0 * | 3.377 | 0.9999 | 0.2394 | 0.9997 | 0.7733 | 0.2263 |  |
 | XIN.X10 | native | 1 | 9 | s * | s | net_14_06_39_49 * | 3.377 | 0.9999 | 0.2394 | 0.9997 | 0.7733 | 0.2263 |  |
 | XIN.X11 | native | 1 | 9 | s | s | net_14_06_25_09 | 3.377 | 0.9999 | 0.2394 | 0.9997 | 0.7733 | 0.2263 |  |
 | XIN.X12 | nfet | 4 | 0.5 | net_14_06_35_89 | TRIM3 | t | 6.754 | 2.5721 | 1.0513 | 0.0048 | 0.6955 | -0.6907 | trim switch, triode when on |
 | XIN.X13 | native | 1 | 9 | s | s | net_14_06_39_49 | 3.377 | 0.9999 | 0.2394 | 0.9997 | 0.7733 | 0.2263 |  |
-| XIN.X14 | pfet | 8 | 2 | ps * | vbpt | pts * | -0.000 | -1.5902 | -1.0653 | -0.0000 | -0.4439 | -0.4439 |  |
+| XIN.X14 | pfet | 8 | 2 | ps | vbpt | pts | -0.000 | -1.5902 | -1.0653 | -0.0000 | -0.4439 | -0.4439 |  |
 | XIN.X16 | pfet | 10 | 4 | s * | VBP | VDD * | -3.984 | -1.3467 | -1.0498 | -1.5668 | -0.2632 | 1.3036 |  |
-| XIN.X18 | nfet | 24 | 2 | t * | vbnt | VSS * | 7.317 | 0.9029 | 0.8233 | 0.7278 | 0.0968 | 0.6310 | N tail, triode until the N pair is nearly on |
-| XIN.X20 | nfet | 24 | 2 | vbnt | vbnt | VSS | 7.340 | 0.9029 | 0.8233 | 0.9029 | 0.0968 | 0.8061 |  |
-| XIN.X21 | native | 1 | 9 | s * | s | net_14_06_35_89 * | 3.377 | 0.9999 | 0.2394 | 0.9997 | 0.7733 | 0.2263 |  |
-| XIN.X22 | native | 1 | 9 | s | s | net_14_06_43_09 | 3.377 | 0.9999 | 0.2394 | 0.9997 | 0.7733 | 0.2263 |  |
-| XIN.X23 | native | 1 | 9 | s * | s | net_14_06_21_49 * | 3.377 | 0.9999 | 0.2394 | 0.9997 | 0.7733 | 0.2263 |  |
-| XIN.X24 | native | 1 | 9 | s | s | net_13_51_8_98 | 3.377 | 0.9999 | 0.2394 | 0.9997 | 0.7733 | 0.2263 |  |
-| XIN.X27 | native | 1 | 9 | s * | s | net_14_06_17_89 * | 3.377 | 0.9999 | 0.2394 | 0.9997 | 0.7733 | 0.2263 |  |
-| XIN.X28 | nfet | 3 | 2 | vbpt * | VBN | VSS * | 6.806 | 1.1180 | 0.8299 | 1.7095 | 0.2313 | 1.4782 |  |
-| XIN.X29 | nfet | 24 | 2 | t * | vbnt | VSS * | 7.317 | 0.9029 | 0.8233 | 0.7278 | 0.0968 | 0.6310 | N tail, triode until the N pair is nearly on |
-| XIN.X30 | pfet | 10 | 4 | s | VBP | VDD | -3.984 | -1.3466 | -1.0498 | -1.5668 | -0.2632 | 1.3036 |  |
-| XIN.X32 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -0.000 | 0.0000 | -1.0592 | -2.6813 | -0.0401 | 2.6412 |  |
-| XIN.X36 | nfet | 3.55 | 2.75 | ND1 | INP | s | 4.003 | 1.5669 | 1.3489 | 0.7631 | 0.2285 | 0.5346 |  |
-| XIN.X38 | nfet | 4 | 0.5 | net_14_06_32_29 | TRIM3 | t | 6.754 | 2.5721 | 1.0513 | 0.0048 | 0.6955 | -0.6907 | trim switch, triode when on |
-| XIN.X41 | native | 1 | 9 | s | s | net_14_06_28_69 | 3.377 | 0.9999 | 0.2394 | 0.9997 | 0.7733 | 0.2263 |  |
-| XIN.X43 | native | 1 | 9 | s | s | net_12_66_8_98 | 3.377 | 0.9999 | 0.2394 | 0.9997 | 0.7733 | 0.2263 |  |
-| XIN.X45 | pfet | 8 | 2 | ps | vbpt | pts | -0.000 | -1.5902 | -1.0653 | -0.0000 | -0.4439 | -0.4439 |  |
-| XIN.X46 | native | 1 | 9 | s * | s | net_14_06_32_29 * | 3.377 | 0.9999 | 0.2394 | 0.9997 | 0.7733 | 0.2263 |  |
-| XIN.X47 | native | 1 | 9 | s * | s | u1 * | 0.000 | 0.1681 | 0.3864 | 0.1681 | 0.0509 | 0.1172 |  |
-| XIN.X48 | pfet | 10 | 4 | s | VBP | VDD | -3.984 | -1.3466 | -1.0498 | -1.5668 | -0.2632 | 1.3036 |  |
-| XIN.X49 | nfet | 24 | 2 | t * | vbnt | VSS * | 7.317 | 0.9029 | 0.8233 | 0.7278 | 0.0968 | 0.6310 | N tail, triode until the N pair is nearly on |
-| XIN.X50 | native | 1 | 9 | s | s | net_15_61_8_98 | 3.377 | 0.9999 | 0.2394 | 0.9997 | 0.7733 | 0.2263 |  |
-| XIN.X51 | native | 1 | 9 | s | s | net_10_56_8_98 | 3.377 | 0.9999 | 0.2394 | 0.9997 | 0.7733 | 0.2263 |  |
-| XIN.X52 | nfet | 24 | 2 | t | vbnt | VSS | 7.317 | 0.9029 | 0.8233 | 0.7278 | 0.0968 | 0.6310 | N tail, triode until the N pair is nearly on |
-| XIN.X53 | nfet | 4 | 0.5 | net_7_61_8_98 * | TRIM1 | t * | 0.000 | -0.7278 | 1.0499 | 0.8371 | 0.0444 | 0.7927 | trim switch, triode when on |
-| XIN.X55 | native | 1 | 9 | s | s | net_7_61_8_98 | 0.000 | 0.1681 | 0.3864 | 0.1681 | 0.0509 | 0.1172 |  |
-| XIN.X56 | pfet | 10 | 4 | s * | VBP | VDD * | -3.984 | -1.3467 | -1.0498 | -1.5668 | -0.2632 | 1.3036 |  |
+| XIN.X18 | native | 1 | 9 | s * | s | net_14_06_35_89 * | 3.377 | 0.9999 | 0.2394 | 0.9997 | 0.7733 | 0.2263 |  |
+| XIN.X19 | native | 1 | 9 | s | s | net_14_06_43_09 | 3.377 | 0.9999 | 0.2394 | 0.9997 | 0.7733 | 0.2263 |  |
+| XIN.X20 | native | 1 | 9 | s * | s | net_14_06_21_49 * | 3.377 | 0.9999 | 0.2394 | 0.9997 | 0.7733 | 0.2263 |  |
+| XIN.X21 | native | 1 | 9 | s | s | net_13_51_8_98 | 3.377 | 0.9999 | 0.2394 | 0.9997 | 0.7733 | 0.2263 |  |
+| XIN.X24 | native | 1 | 9 | s * | s | net_14_06_17_89 * | 3.377 | 0.9999 | 0.2394 | 0.9997 | 0.7733 | 0.2263 |  |
+| XIN.X26 | nfet | 3 | 2 | vbpt * | VBN | VSS * | 6.806 | 1.1180 | 0.8299 | 1.7095 | 0.2313 | 1.4782 |  |
+| XIN.X27 | nfet | 24 | 2 | t * | vbnt | VSS * | 7.317 | 0.9029 | 0.8233 | 0.7278 | 0.0968 | 0.6310 | N tail, triode until the N pair is nearly on |
+| XIN.X28 | pfet | 10 | 4 | s | VBP | VDD | -3.984 | -1.3466 | -1.0498 | -1.5668 | -0.2632 | 1.3036 |  |
+| XIN.X31 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -0.000 | 0.0000 | -1.0592 | -2.6813 | -0.0401 | 2.6412 |  |
+| XIN.X34 | nfet | 3.55 | 2.75 | ND1 | INP | s | 4.003 | 1.5669 | 1.3489 | 0.7631 | 0.2285 | 0.5346 |  |
+| XIN.X36 | nfet | 4 | 0.5 | net_14_06_32_29 | TRIM3 | t | 6.754 | 2.5721 | 1.0513 | 0.0048 | 0.6955 | -0.6907 | trim switch, triode when on |
+| XIN.X38 | nfet | 24 | 2 | vbnt * | vbnt | VSS * | 7.340 | 0.9029 | 0.8233 | 0.9029 | 0.0968 | 0.8061 |  |
+| XIN.X41 | nfet | 24 | 2 | t | vbnt | VSS | 7.317 | 0.9029 | 0.8233 | 0.7278 | 0.0968 | 0.6310 | N tail, triode until the N pair is nearly on |
+| XIN.X42 | nfet | 24 | 2 | t * | vbnt | VSS * | 7.317 | 0.9029 | 0.8233 | 0.7278 | 0.0968 | 0.6310 | N tail, triode until the N pair is nearly on |
+| XIN.X43 | native | 1 | 9 | s | s | net_14_06_28_69 | 3.377 | 0.9999 | 0.2394 | 0.9997 | 0.7733 | 0.2263 |  |
+| XIN.X45 | native | 1 | 9 | s | s | net_12_66_8_98 | 3.377 | 0.9999 | 0.2394 | 0.9997 | 0.7733 | 0.2263 |  |
+| XIN.X47 | pfet | 8 | 2 | ps * | vbpt | pts * | -0.000 | -1.5902 | -1.0653 | -0.0000 | -0.4439 | -0.4439 |  |
+| XIN.X48 | native | 1 | 9 | s * | s | net_14_06_32_29 * | 3.377 | 0.9999 | 0.2394 | 0.9997 | 0.7733 | 0.2263 |  |
+| XIN.X49 | native | 1 | 9 | s * | s | u1 * | 0.000 | 0.1681 | 0.3864 | 0.1681 | 0.0509 | 0.1172 |  |
+| XIN.X50 | pfet | 10 | 4 | s | VBP | VDD | -3.984 | -1.3466 | -1.0498 | -1.5668 | -0.2632 | 1.3036 |  |
+| XIN.X51 | native | 1 | 9 | s | s | net_15_61_8_98 | 3.377 | 0.9999 | 0.2394 | 0.9997 | 0.7733 | 0.2263 |  |
+| XIN.X52 | native | 1 | 9 | s | s | net_10_56_8_98 | 3.377 | 0.9999 | 0.2394 | 0.9997 | 0.7733 | 0.2263 |  |
+| XIN.X54 | nfet | 4 | 0.5 | net_7_61_8_98 * | TRIM1 | t * | 0.000 | -0.7278 | 1.0499 | 0.8371 | 0.0444 | 0.7927 | trim switch, triode when on |
+| XIN.X56 | native | 1 | 9 | s | s | net_7_61_8_98 | 0.000 | 0.1681 | 0.3864 | 0.1681 | 0.0509 | 0.1172 |  |
 | XIN.X57 | pfet | 10 | 4 | s * | VBP | VDD * | -3.984 | -1.3467 | -1.0498 | -1.5668 | -0.2632 | 1.3036 |  |
-| XIN.X58 | nfet | 4 | 0.5 | net_13_51_8_98 * | TRIM2 | t * | 6.754 | 2.5721 | 1.0513 | 0.0048 | 0.6955 | -0.6907 | trim switch, triode when on |
-| XIN.X60 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 4.003 | 1.5669 | 1.3489 | 0.7635 | 0.2285 | 0.5350 |  |
-| XIN.X61 | nfet | 3.55 | 2.75 | ND1 | INP | s | 4.003 | 1.5669 | 1.3489 | 0.7631 | 0.2285 | 0.5346 |  |
-| XIN.X63 | nfet | 24 | 2 | t * | vbnt | VSS * | 7.317 | 0.9029 | 0.8233 | 0.7278 | 0.0968 | 0.6310 | N tail, triode until the N pair is nearly on |
+| XIN.X58 | pfet | 10 | 4 | s * | VBP | VDD * | -3.984 | -1.3467 | -1.0498 | -1.5668 | -0.2632 | 1.3036 |  |
+| XIN.X59 | nfet | 4 | 0.5 | net_13_51_8_98 * | TRIM2 | t * | 6.754 | 2.5721 | 1.0513 | 0.0048 | 0.6955 | -0.6907 | trim switch, triode when on |
+| XIN.X61 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 4.003 | 1.5669 | 1.3489 | 0.7635 | 0.2285 | 0.5350 |  |
+| XIN.X62 | nfet | 3.55 | 2.75 | ND1 | INP | s | 4.003 | 1.5669 | 1.3489 | 0.7631 | 0.2285 | 0.5346 |  |
 | XIN.X64 | nfet | 24 | 2 | t | vbnt | VSS | 7.317 | 0.9029 | 0.8233 | 0.7278 | 0.0968 | 0.6310 | N tail, triode until the N pair is nearly on |
 | XIN.X65 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -0.000 | -0.0000 | -1.0592 | -2.6807 | -0.0401 | 2.6407 |  |
 | XIN.X66 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -0.000 | -0.0000 | -1.0592 | -2.6813 | -0.0401 | 2.6412 |  |
-| XIN.X72 | pfet | 8 | 2 | ps * | vbpt | pts * | -0.000 | -1.5902 | -1.0653 | -0.0000 | -0.4439 | -0.4439 |  |
-| XIN.X73 | nfet | 24 | 2 | t * | vbnt | VSS * | 7.317 | 0.9029 | 0.8233 | 0.7278 | 0.0968 | 0.6310 | N tail, triode until the N pair is nearly on |
+| XIN.X72 | pfet | 8 | 2 | ps | vbpt | pts | -0.000 | -1.5902 | -1.0653 | -0.0000 | -0.4439 | -0.4439 |  |
 | XIN.X74 | nfet | 24 | 2 | t | vbnt | VSS | 7.317 | 0.9029 | 0.8233 | 0.7278 | 0.0968 | 0.6310 | N tail, triode until the N pair is nearly on |
-| XIN.X76 | native | 1 | 9 | s * | s | net_7_61_8_98 * | 0.000 | 0.1681 | 0.3864 | 0.1681 | 0.0509 | 0.1172 |  |
+| XIN.X75 | nfet | 24 | 2 | t * | vbnt | VSS * | 7.317 | 0.9029 | 0.8233 | 0.7278 | 0.0968 | 0.6310 | N tail, triode until the N pair is nearly on |
+| XIN.X77 | native | 1 | 9 | s * | s | net_7_61_8_98 * | 0.000 | 0.1681 | 0.3864 | 0.1681 | 0.0509 | 0.1172 |  |
+| XIN.X78 | pfet | 8 | 2 | ps * | vbpt | pts * | -0.000 | -1.5902 | -1.0653 | -0.0000 | -0.4439 | -0.4439 |  |
 | XIN.X79 | nfet | 4 | 0.5 | u0 * | VDD | t * | 6.754 | 2.5721 | 1.0513 | 0.0048 | 0.6955 | -0.6907 | trim switch, triode when on |
-| XIN.X80 | pfet | 8 | 2 | vbpt * | vbpt | ptrs * | -3.376 | -1.3347 | -1.1472 | -1.3346 | -0.1920 | 1.1426 |  |
 | XIN.X81 | nfet | 4 | 0.5 | net_10_56_8_98 * | TRIM2 | t * | 6.754 | 2.5721 | 1.0513 | 0.0048 | 0.6955 | -0.6907 | trim switch, triode when on |
 | XIN.X82 | pfet | 10 | 4 | s | VBP | VDD | -3.984 | -1.3466 | -1.0498 | -1.5668 | -0.2632 | 1.3036 |  |
 | XIN.X83 | pfet | 10 | 4 | s | VBP | VDD | -3.984 | -1.3466 | -1.0498 | -1.5668 | -0.2632 | 1.3036 |  |
@@ -988,49 +999,52 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X85 | native | 1 | 9 | s | s | u1 | 0.000 | 0.1681 | 0.3864 | 0.1681 | 0.0509 | 0.1172 |  |
 | XIN.X86 | native | 1 | 9 | s | s | net_14_06_32_29 | 3.377 | 0.9999 | 0.2394 | 0.9997 | 0.7733 | 0.2263 |  |
 | XIN.X89 | nfet | 4 | 0.5 | net_14_06_17_89 * | TRIM3 | t * | 6.754 | 2.5721 | 1.0513 | 0.0048 | 0.6955 | -0.6907 | trim switch, triode when on |
-| XIN.X92 | nfet | 4 | 0.5 | net_9_71_8_98 | TRIM1 | t | 0.000 | -0.7278 | 1.0499 | 0.8371 | 0.0444 | 0.7927 | trim switch, triode when on |
-| XIN.X93 | native | 1 | 9 | s * | s | net_14_06_28_69 * | 3.377 | 0.9999 | 0.2394 | 0.9997 | 0.7733 | 0.2263 |  |
-| XIN.X94 | native | 1 | 9 | s * | s | net_15_61_8_98 * | 3.377 | 0.9999 | 0.2394 | 0.9997 | 0.7733 | 0.2263 |  |
+| XIN.X91 | nfet | 4 | 0.5 | net_9_71_8_98 | TRIM1 | t | 0.000 | -0.7278 | 1.0499 | 0.8371 | 0.0444 | 0.7927 | trim switch, triode when on |
+| XIN.X92 | native | 1 | 9 | s * | s | net_14_06_28_69 * | 3.377 | 0.9999 | 0.2394 | 0.9997 | 0.7733 | 0.2263 |  |
+| XIN.X93 | native | 1 | 9 | s * | s | net_15_61_8_98 * | 3.377 | 0.9999 | 0.2394 | 0.9997 | 0.7733 | 0.2263 |  |
+| XIN.X94 | nfet | 24 | 2 | vbnt | vbnt | VSS | 7.340 | 0.9029 | 0.8233 | 0.9029 | 0.0968 | 0.8061 |  |
 | XIN.X96 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -0.000 | -0.0000 | -1.0592 | -2.6807 | -0.0401 | 2.6407 |  |
 | XIN.X97 | pfet | 10 | 4 | s * | VBP | VDD * | -3.984 | -1.3467 | -1.0498 | -1.5668 | -0.2632 | 1.3036 |  |
 | XIN.X101 | nfet | 4 | 0.5 | net_14_06_21_49 * | TRIM3 | t * | 6.754 | 2.5721 | 1.0513 | 0.0048 | 0.6955 | -0.6907 | trim switch, triode when on |
 | XIN.X102 | nfet | 24 | 2 | t * | vbnt | VSS * | 7.317 | 0.9029 | 0.8233 | 0.7278 | 0.0968 | 0.6310 | N tail, triode until the N pair is nearly on |
-| XIN.X103 | pfet | 8 | 2 | ps | vbpt | pts | -0.000 | -1.5902 | -1.0653 | -0.0000 | -0.4439 | -0.4439 |  |
-| XIN.X104 | nfet | 24 | 2 | t | vbnt | VSS | 7.317 | 0.9029 | 0.8233 | 0.7278 | 0.0968 | 0.6310 | N tail, triode until the N pair is nearly on |
-| XIN.X106 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -0.000 | 0.0000 | -1.0592 | -2.6813 | -0.0401 | 2.6412 |  |
-| XIN.X107 | pfet | 8 | 2 | vbpt | vbpt | ptrs | -3.376 | -1.3347 | -1.1472 | -1.3346 | -0.1920 | 1.1426 |  |
-| XIN.X108 | pfet | 10 | 4 | s * | VBP | VDD * | -3.984 | -1.3467 | -1.0498 | -1.5668 | -0.2632 | 1.3036 |  |
-| XIN.X109 | nfet | 4 | 0.5 | u1 | TRIM0 | t | 0.000 | -0.7278 | 1.0499 | 0.8371 | 0.0444 | 0.7927 | trim switch, triode when on |
-| XIN.X111 | native | 1 | 9 | s | s | net_14_06_17_89 | 3.377 | 0.9999 | 0.2394 | 0.9997 | 0.7733 | 0.2263 |  |
+| XIN.X103 | pfet | 8 | 2 | ps * | vbpt | pts * | -0.000 | -1.5902 | -1.0653 | -0.0000 | -0.4439 | -0.4439 |  |
+| XIN.X105 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -0.000 | 0.0000 | -1.0592 | -2.6813 | -0.0401 | 2.6412 |  |
+| XIN.X106 | pfet | 8 | 2 | vbpt * | vbpt | ptrs * | -3.376 | -1.3347 | -1.1472 | -1.3346 | -0.1920 | 1.1426 |  |
+| XIN.X107 | pfet | 10 | 4 | s * | VBP | VDD * | -3.984 | -1.3467 | -1.0498 | -1.5668 | -0.2632 | 1.3036 |  |
+| XIN.X108 | nfet | 4 | 0.5 | u1 | TRIM0 | t | 0.000 | -0.7278 | 1.0499 | 0.8371 | 0.0444 | 0.7927 | trim switch, triode when on |
+| XIN.X110 | native | 1 | 9 | s | s | net_14_06_17_89 | 3.377 | 0.9999 | 0.2394 | 0.9997 | 0.7733 | 0.2263 |  |
+| XIN.X114 | nfet | 24 | 2 | t * | vbnt | VSS * | 7.317 | 0.9029 | 0.8233 | 0.7278 | 0.0968 | 0.6310 | N tail, triode until the N pair is nearly on |
 | XIN.X115 | nfet | 24 | 2 | t | vbnt | VSS | 7.317 | 0.9029 | 0.8233 | 0.7278 | 0.0968 | 0.6310 | N tail, triode until the N pair is nearly on |
-| XIN.X116 | pfet | 8 | 2 | ps | vbpt | pts | -0.000 | -1.5902 | -1.0653 | -0.0000 | -0.4439 | -0.4439 |  |
-| XIN.X117 | nfet | 4 | 0.5 | net_12_66_8_98 | TRIM2 | t | 6.754 | 2.5721 | 1.0513 | 0.0048 | 0.6955 | -0.6907 | trim switch, triode when on |
-| XIN.X119 | pfet | 8 | 2 | vbnt | VBP | VDD | -6.938 | -1.3465 | -1.0653 | -2.3967 | -0.2565 | 2.1402 |  |
-| XIN.X120 | native | 1 | 9 | s * | s | net_14_06_43_09 * | 3.377 | 0.9999 | 0.2394 | 0.9997 | 0.7733 | 0.2263 |  |
-| XIN.X121 | native | 1 | 9 | s * | s | net_10_56_8_98 * | 3.377 | 0.9999 | 0.2394 | 0.9997 | 0.7733 | 0.2263 |  |
-| XIN.X122 | nfet | 4 | 0.5 | net_14_06_43_09 | TRIM3 | t | 6.754 | 2.5721 | 1.0513 | 0.0048 | 0.6955 | -0.6907 | trim switch, triode when on |
+| XIN.X116 | nfet | 4 | 0.5 | net_12_66_8_98 | TRIM2 | t | 6.754 | 2.5721 | 1.0513 | 0.0048 | 0.6955 | -0.6907 | trim switch, triode when on |
+| XIN.X118 | pfet | 8 | 2 | vbnt | VBP | VDD | -6.938 | -1.3465 | -1.0653 | -2.3967 | -0.2565 | 2.1402 |  |
+| XIN.X119 | native | 1 | 9 | s * | s | net_14_06_43_09 * | 3.377 | 0.9999 | 0.2394 | 0.9997 | 0.7733 | 0.2263 |  |
+| XIN.X120 | native | 1 | 9 | s * | s | net_10_56_8_98 * | 3.377 | 0.9999 | 0.2394 | 0.9997 | 0.7733 | 0.2263 |  |
+| XIN.X121 | nfet | 4 | 0.5 | net_14_06_43_09 | TRIM3 | t | 6.754 | 2.5721 | 1.0513 | 0.0048 | 0.6955 | -0.6907 | trim switch, triode when on |
+| XIN.X122 | pfet | 8 | 2 | ps * | vbpt | pts * | -0.000 | -1.5902 | -1.0653 | -0.0000 | -0.4439 | -0.4439 |  |
 | XIN.X123 | pfet | 10 | 4 | s | VBP | VDD | -3.984 | -1.3466 | -1.0498 | -1.5668 | -0.2632 | 1.3036 |  |
-| XIN.X124 | pfet | 8 | 2 | ps | vbpt | pts | -0.000 | -1.5902 | -1.0653 | -0.0000 | -0.4439 | -0.4439 |  |
-| XIN.X125 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 4.003 | 1.5669 | 1.3489 | 0.7635 | 0.2285 | 0.5350 |  |
-| XIN.X126 | native | 1 | 9 | s * | s | net_13_51_8_98 * | 3.377 | 0.9999 | 0.2394 | 0.9997 | 0.7733 | 0.2263 |  |
-| XIN.X127 | native | 1 | 9 | s * | s | net_12_66_8_98 * | 3.377 | 0.9999 | 0.2394 | 0.9997 | 0.7733 | 0.2263 |  |
-| XIN.X129 | native | 1 | 9 | s | s | u0 | 3.377 | 0.9999 | 0.2394 | 0.9997 | 0.7733 | 0.2263 |  |
-| XIN.X130 | native | 1 | 9 | s | s | net_14_06_35_89 | 3.377 | 0.9999 | 0.2394 | 0.9997 | 0.7733 | 0.2263 |  |
-| XIN.X131 | nfet | 4 | 0.5 | net_14_06_25_09 * | TRIM3 | t * | 6.754 | 2.5721 | 1.0513 | 0.0048 | 0.6955 | -0.6907 | trim switch, triode when on |
-| XIN.X133 | native | 1 | 9 | s * | s | net_9_71_8_98 * | 0.000 | 0.1681 | 0.3864 | 0.1681 | 0.0509 | 0.1172 |  |
-| XIN.X135 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -0.000 | -0.0000 | -1.0592 | -2.6807 | -0.0401 | 2.6407 |  |
-| XIN.X136 | native | 1 | 9 | s * | s | net_14_06_25_09 * | 3.377 | 0.9999 | 0.2394 | 0.9997 | 0.7733 | 0.2263 |  |
-| XIN.X137 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 4.003 | 1.5669 | 1.3489 | 0.7631 | 0.2285 | 0.5346 |  |
-| XIN.X138 | pfet | 10 | 4 | s | VBP | VDD | -3.984 | -1.3466 | -1.0498 | -1.5668 | -0.2632 | 1.3036 |  |
-| XIN.X139 | nfet | 24 | 2 | t | vbnt | VSS | 7.317 | 0.9029 | 0.8233 | 0.7278 | 0.0968 | 0.6310 | N tail, triode until the N pair is nearly on |
-| XIN.X141 | nfet | 4 | 0.5 | net_15_61_8_98 | TRIM2 | t | 6.754 | 2.5721 | 1.0513 | 0.0048 | 0.6955 | -0.6907 | trim switch, triode when on |
-| XIN.X142 | pfet | 10 | 4 | s | VBP | VDD | -3.984 | -1.3466 | -1.0498 | -1.5668 | -0.2632 | 1.3036 |  |
-| XIN.X143 | nfet | 4 | 0.5 | net_14_06_39_49 | TRIM3 | t | 6.754 | 2.5721 | 1.0513 | 0.0048 | 0.6955 | -0.6907 | trim switch, triode when on |
-| XIN.X145 | nfet | 3.55 | 2.75 | ND2 | INM | s | 4.003 | 1.5669 | 1.3489 | 0.7635 | 0.2285 | 0.5350 |  |
-| XIN.X146 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 4.003 | 1.5669 | 1.3489 | 0.7631 | 0.2285 | 0.5346 |  |
-| XIN.X147 | pfet | 10 | 4 | s * | VBP | VDD * | -3.984 | -1.3467 | -1.0498 | -1.5668 | -0.2632 | 1.3036 |  |
-| XIN.X148 | pfet | 8 | 2 | ps * | vbpt | pts * | -0.000 | -1.5902 | -1.0653 | -0.0000 | -0.4439 | -0.4439 |  |
-| XIN.X149 | pfet | 8 | 2 | ps * | vbpt | pts * | -0.000 | -1.5902 | -1.0653 | -0.0000 | -0.4439 | -0.4439 |  |
+| XIN.X126 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 4.003 | 1.5669 | 1.3489 | 0.7635 | 0.2285 | 0.5350 |  |
+| XIN.X128 | native | 1 | 9 | s * | s | net_13_51_8_98 * | 3.377 | 0.9999 | 0.2394 | 0.9997 | 0.7733 | 0.2263 |  |
+| XIN.X129 | native | 1 | 9 | s * | s | net_12_66_8_98 * | 3.377 | 0.9999 | 0.2394 | 0.9997 | 0.7733 | 0.2263 |  |
+| XIN.X130 | native | 1 | 9 | s | s | u0 | 3.377 | 0.9999 | 0.2394 | 0.9997 | 0.7733 | 0.2263 |  |
+| XIN.X131 | native | 1 | 9 | s | s | net_14_06_35_89 | 3.377 | 0.9999 | 0.2394 | 0.9997 | 0.7733 | 0.2263 |  |
+| XIN.X132 | nfet | 4 | 0.5 | net_14_06_25_09 * | TRIM3 | t * | 6.754 | 2.5721 | 1.0513 | 0.0048 | 0.6955 | -0.6907 | trim switch, triode when on |
+| XIN.X134 | native | 1 | 9 | s * | s | net_9_71_8_98 * | 0.000 | 0.1681 | 0.3864 | 0.1681 | 0.0509 | 0.1172 |  |
+| XIN.X136 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -0.000 | -0.0000 | -1.0592 | -2.6807 | -0.0401 | 2.6407 |  |
+| XIN.X137 | native | 1 | 9 | s * | s | net_14_06_25_09 * | 3.377 | 0.9999 | 0.2394 | 0.9997 | 0.7733 | 0.2263 |  |
+| XIN.X138 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 4.003 | 1.5669 | 1.3489 | 0.7631 | 0.2285 | 0.5346 |  |
+| XIN.X139 | pfet | 10 | 4 | s | VBP | VDD | -3.984 | -1.3466 | -1.0498 | -1.5668 | -0.2632 | 1.3036 |  |
+| XIN.X140 | nfet | 24 | 2 | t * | vbnt | VSS * | 7.317 | 0.9029 | 0.8233 | 0.7278 | 0.0968 | 0.6310 | N tail, triode until the N pair is nearly on |
+| XIN.X141 | nfet | 24 | 2 | t | vbnt | VSS | 7.317 | 0.9029 | 0.8233 | 0.7278 | 0.0968 | 0.6310 | N tail, triode until the N pair is nearly on |
+| XIN.X142 | nfet | 24 | 2 | t | vbnt | VSS | 7.317 | 0.9029 | 0.8233 | 0.7278 | 0.0968 | 0.6310 | N tail, triode until the N pair is nearly on |
+| XIN.X144 | nfet | 4 | 0.5 | net_15_61_8_98 | TRIM2 | t | 6.754 | 2.5721 | 1.0513 | 0.0048 | 0.6955 | -0.6907 | trim switch, triode when on |
+| XIN.X145 | pfet | 10 | 4 | s | VBP | VDD | -3.984 | -1.3466 | -1.0498 | -1.5668 | -0.2632 | 1.3036 |  |
+| XIN.X146 | pfet | 8 | 2 | vbnt * | VBP | VDD * | -6.938 | -1.3465 | -1.0653 | -2.3967 | -0.2565 | 2.1402 |  |
+| XIN.X147 | nfet | 4 | 0.5 | net_14_06_39_49 | TRIM3 | t | 6.754 | 2.5721 | 1.0513 | 0.0048 | 0.6955 | -0.6907 | trim switch, triode when on |
+| XIN.X149 | nfet | 3.55 | 2.75 | ND2 | INM | s | 4.003 | 1.5669 | 1.3489 | 0.7635 | 0.2285 | 0.5350 |  |
+| XIN.X150 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 4.003 | 1.5669 | 1.3489 | 0.7631 | 0.2285 | 0.5346 |  |
+| XIN.X151 | pfet | 10 | 4 | s * | VBP | VDD * | -3.984 | -1.3467 | -1.0498 | -1.5668 | -0.2632 | 1.3036 |  |
+| XIN.X152 | pfet | 8 | 2 | ps | vbpt | pts | -0.000 | -1.5902 | -1.0653 | -0.0000 | -0.4439 | -0.4439 |  |
+| XIN.X153 | pfet | 8 | 2 | ps | vbpt | pts | -0.000 | -1.5902 | -1.0653 | -0.0000 | -0.4439 | -0.4439 |  |
 | XSUM.XP1 | pfet | 40 | 4 | ND1 | VBS | SRC1 | -33.807 | -1.5667 | -1.1245 | -0.5834 | -0.3911 | 0.1923 |  |
 | XSUM.XP2 | pfet | 40 | 4 | ND2 | VBS | SRC2 | -33.807 | -1.5667 | -1.1245 | -0.5830 | -0.3911 | 0.1919 |  |
 | XSUM.XNR | nfet | 3 | 2 | VBS | VBN | VSS | 6.775 | 1.1180 | 0.8299 | 1.5129 | 0.2313 | 1.2816 |  |
@@ -1070,54 +1084,53 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X2 | native | 1 | 9 | s | s | net_14_06_21_49 | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
 | XIN.X3 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -2.944 | -1.0933 | -0.8968 | -2.2313 | -0.1914 | 2.0399 |  |
 | XIN.X4 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
+| XIN.X5 | pfet | 8 | 2 | vbpt | vbpt | ptrs | -2.999 | -1.1724 | -0.9871 | -1.1723 | -0.1951 | 0.9772 |  |
 | XIN.X8 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -2.947 | -1.0934 | -0.8968 | -2.2271 | -0.1915 | 2.0356 |  |
 | XIN.X9 | native | 1 | 9 | s * | s | u0 * | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
 | XIN.X10 | native | 1 | 9 | s * | s | net_14_06_39_49 * | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
 | XIN.X11 | native | 1 | 9 | s | s | net_14_06_25_09 | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
 | XIN.X12 | nfet | 4 | 0.5 | net_14_06_35_89 | TRIM3 | t | 0.000 | -0.0572 | 0.7503 | 0.8481 | 0.0485 | 0.7996 | trim switch, triode when on |
 | XIN.X13 | native | 1 | 9 | s | s | net_14_06_39_49 | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
-| XIN.X14 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.952 | -1.1765 | -0.9858 | -0.3122 | -0.1991 | 0.1131 |  |
+| XIN.X14 | pfet | 8 | 2 | ps | vbpt | pts | -2.952 | -1.1765 | -0.9858 | -0.3122 | -0.1991 | 0.1131 |  |
 | XIN.X16 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
-| XIN.X18 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
-| XIN.X20 | nfet | 24 | 2 | vbnt | vbnt | VSS | 6.126 | 0.7918 | 0.7201 | 0.7917 | 0.1006 | 0.6911 |  |
-| XIN.X21 | native | 1 | 9 | s * | s | net_14_06_35_89 * | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
-| XIN.X22 | native | 1 | 9 | s | s | net_14_06_43_09 | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
-| XIN.X23 | native | 1 | 9 | s * | s | net_14_06_21_49 * | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
-| XIN.X24 | native | 1 | 9 | s | s | net_13_51_8_98 | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
-| XIN.X27 | native | 1 | 9 | s * | s | net_14_06_17_89 * | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
-| XIN.X28 | nfet | 3 | 2 | vbpt * | VBN | VSS * | 5.998 | 1.0134 | 0.7222 | 1.8939 | 0.2402 | 1.6537 |  |
-| XIN.X29 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
-| XIN.X30 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
-| XIN.X32 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -2.944 | -1.0933 | -0.8968 | -2.2313 | -0.1914 | 2.0399 |  |
-| XIN.X36 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.002 | 0.7489 | 1.0403 | 1.6746 | 0.0481 | 1.6265 |  |
-| XIN.X38 | nfet | 4 | 0.5 | net_14_06_32_29 | TRIM3 | t | 0.000 | -0.0572 | 0.7503 | 0.8481 | 0.0485 | 0.7996 | trim switch, triode when on |
-| XIN.X41 | native | 1 | 9 | s | s | net_14_06_28_69 | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
-| XIN.X43 | native | 1 | 9 | s | s | net_12_66_8_98 | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
-| XIN.X45 | pfet | 8 | 2 | ps | vbpt | pts | -2.952 | -1.1765 | -0.9858 | -0.3122 | -0.1991 | 0.1131 |  |
-| XIN.X46 | native | 1 | 9 | s * | s | net_14_06_32_29 * | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
-| XIN.X47 | native | 1 | 9 | s * | s | u1 * | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
-| XIN.X48 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
-| XIN.X49 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
-| XIN.X50 | native | 1 | 9 | s | s | net_15_61_8_98 | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
-| XIN.X51 | native | 1 | 9 | s | s | net_10_56_8_98 | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
-| XIN.X52 | nfet | 24 | 2 | t | vbnt | VSS | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
-| XIN.X53 | nfet | 4 | 0.5 | net_7_61_8_98 * | TRIM1 | t * | 0.000 | -0.0572 | 0.7503 | 0.8481 | 0.0485 | 0.7996 | trim switch, triode when on |
-| XIN.X55 | native | 1 | 9 | s | s | net_7_61_8_98 | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
-| XIN.X56 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
+| XIN.X18 | native | 1 | 9 | s * | s | net_14_06_35_89 * | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
+| XIN.X19 | native | 1 | 9 | s | s | net_14_06_43_09 | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
+| XIN.X20 | native | 1 | 9 | s * | s | net_14_06_21_49 * | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
+| XIN.X21 | native | 1 | 9 | s | s | net_13_51_8_98 | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
+| XIN.X24 | native | 1 | 9 | s * | s | net_14_06_17_89 * | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
+| XIN.X26 | nfet | 3 | 2 | vbpt * | VBN | VSS * | 5.998 | 1.0134 | 0.7222 | 1.8939 | 0.2402 | 1.6537 |  |
+| XIN.X27 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
+| XIN.X28 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
+| XIN.X31 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -2.944 | -1.0933 | -0.8968 | -2.2313 | -0.1914 | 2.0399 |  |
+| XIN.X34 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.002 | 0.7489 | 1.0403 | 1.6746 | 0.0481 | 1.6265 |  |
+| XIN.X36 | nfet | 4 | 0.5 | net_14_06_32_29 | TRIM3 | t | 0.000 | -0.0572 | 0.7503 | 0.8481 | 0.0485 | 0.7996 | trim switch, triode when on |
+| XIN.X38 | nfet | 24 | 2 | vbnt * | vbnt | VSS * | 6.126 | 0.7918 | 0.7201 | 0.7917 | 0.1006 | 0.6911 |  |
+| XIN.X41 | nfet | 24 | 2 | t | vbnt | VSS | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
+| XIN.X42 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
+| XIN.X43 | native | 1 | 9 | s | s | net_14_06_28_69 | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
+| XIN.X45 | native | 1 | 9 | s | s | net_12_66_8_98 | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
+| XIN.X47 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.952 | -1.1765 | -0.9858 | -0.3122 | -0.1991 | 0.1131 |  |
+| XIN.X48 | native | 1 | 9 | s * | s | net_14_06_32_29 * | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
+| XIN.X49 | native | 1 | 9 | s * | s | u1 * | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
+| XIN.X50 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
+| XIN.X51 | native | 1 | 9 | s | s | net_15_61_8_98 | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
+| XIN.X52 | native | 1 | 9 | s | s | net_10_56_8_98 | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
+| XIN.X54 | nfet | 4 | 0.5 | net_7_61_8_98 * | TRIM1 | t * | 0.000 | -0.0572 | 0.7503 | 0.8481 | 0.0485 | 0.7996 | trim switch, triode when on |
+| XIN.X56 | native | 1 | 9 | s | s | net_7_61_8_98 | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
 | XIN.X57 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
-| XIN.X58 | nfet | 4 | 0.5 | net_13_51_8_98 * | TRIM2 | t * | 7.679 | 3.2727 | 0.7515 | 0.0043 | 0.9661 | -0.9618 | trim switch, triode when on |
-| XIN.X60 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.001 | 0.7487 | 1.0403 | 1.6773 | 0.0481 | 1.6292 |  |
-| XIN.X61 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.002 | 0.7489 | 1.0403 | 1.6746 | 0.0481 | 1.6265 |  |
-| XIN.X63 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
+| XIN.X58 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
+| XIN.X59 | nfet | 4 | 0.5 | net_13_51_8_98 * | TRIM2 | t * | 7.679 | 3.2727 | 0.7515 | 0.0043 | 0.9661 | -0.9618 | trim switch, triode when on |
+| XIN.X61 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.001 | 0.7487 | 1.0403 | 1.6773 | 0.0481 | 1.6292 |  |
+| XIN.X62 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.002 | 0.7489 | 1.0403 | 1.6746 | 0.0481 | 1.6265 |  |
 | XIN.X64 | nfet | 24 | 2 | t | vbnt | VSS | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
 | XIN.X65 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -2.947 | -1.0934 | -0.8968 | -2.2271 | -0.1915 | 2.0356 |  |
 | XIN.X66 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -2.944 | -1.0933 | -0.8968 | -2.2313 | -0.1914 | 2.0399 |  |
-| XIN.X72 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.952 | -1.1765 | -0.9858 | -0.3122 | -0.1991 | 0.1131 |  |
-| XIN.X73 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
+| XIN.X72 | pfet | 8 | 2 | ps | vbpt | pts | -2.952 | -1.1765 | -0.9858 | -0.3122 | -0.1991 | 0.1131 |  |
 | XIN.X74 | nfet | 24 | 2 | t | vbnt | VSS | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
-| XIN.X76 | native | 1 | 9 | s * | s | net_7_61_8_98 * | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
+| XIN.X75 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
+| XIN.X77 | native | 1 | 9 | s * | s | net_7_61_8_98 * | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
+| XIN.X78 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.952 | -1.1765 | -0.9858 | -0.3122 | -0.1991 | 0.1131 |  |
 | XIN.X79 | nfet | 4 | 0.5 | u0 * | VDD | t * | 7.679 | 3.2727 | 0.7515 | 0.0043 | 0.9661 | -0.9618 | trim switch, triode when on |
-| XIN.X80 | pfet | 8 | 2 | vbpt * | vbpt | ptrs * | -2.999 | -1.1724 | -0.9871 | -1.1723 | -0.1951 | 0.9772 |  |
 | XIN.X81 | nfet | 4 | 0.5 | net_10_56_8_98 * | TRIM2 | t * | 7.679 | 3.2727 | 0.7515 | 0.0043 | 0.9661 | -0.9618 | trim switch, triode when on |
 | XIN.X82 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
 | XIN.X83 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
@@ -1125,49 +1138,52 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X85 | native | 1 | 9 | s | s | u1 | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
 | XIN.X86 | native | 1 | 9 | s | s | net_14_06_32_29 | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
 | XIN.X89 | nfet | 4 | 0.5 | net_14_06_17_89 * | TRIM3 | t * | 0.000 | -0.0572 | 0.7503 | 0.8481 | 0.0485 | 0.7996 | trim switch, triode when on |
-| XIN.X92 | nfet | 4 | 0.5 | net_9_71_8_98 | TRIM1 | t | 0.000 | -0.0572 | 0.7503 | 0.8481 | 0.0485 | 0.7996 | trim switch, triode when on |
-| XIN.X93 | native | 1 | 9 | s * | s | net_14_06_28_69 * | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
-| XIN.X94 | native | 1 | 9 | s * | s | net_15_61_8_98 * | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
+| XIN.X91 | nfet | 4 | 0.5 | net_9_71_8_98 | TRIM1 | t | 0.000 | -0.0572 | 0.7503 | 0.8481 | 0.0485 | 0.7996 | trim switch, triode when on |
+| XIN.X92 | native | 1 | 9 | s * | s | net_14_06_28_69 * | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
+| XIN.X93 | native | 1 | 9 | s * | s | net_15_61_8_98 * | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
+| XIN.X94 | nfet | 24 | 2 | vbnt | vbnt | VSS | 6.126 | 0.7918 | 0.7201 | 0.7917 | 0.1006 | 0.6911 |  |
 | XIN.X96 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -2.947 | -1.0934 | -0.8968 | -2.2271 | -0.1915 | 2.0356 |  |
 | XIN.X97 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
 | XIN.X101 | nfet | 4 | 0.5 | net_14_06_21_49 * | TRIM3 | t * | 0.000 | -0.0572 | 0.7503 | 0.8481 | 0.0485 | 0.7996 | trim switch, triode when on |
 | XIN.X102 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
-| XIN.X103 | pfet | 8 | 2 | ps | vbpt | pts | -2.952 | -1.1765 | -0.9858 | -0.3122 | -0.1991 | 0.1131 |  |
-| XIN.X104 | nfet | 24 | 2 | t | vbnt | VSS | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
-| XIN.X106 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -2.944 | -1.0933 | -0.8968 | -2.2313 | -0.1914 | 2.0399 |  |
-| XIN.X107 | pfet | 8 | 2 | vbpt | vbpt | ptrs | -2.999 | -1.1724 | -0.9871 | -1.1723 | -0.1951 | 0.9772 |  |
-| XIN.X108 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
-| XIN.X109 | nfet | 4 | 0.5 | u1 | TRIM0 | t | 7.679 | 3.2727 | 0.7515 | 0.0043 | 0.9661 | -0.9618 | trim switch, triode when on |
-| XIN.X111 | native | 1 | 9 | s | s | net_14_06_17_89 | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
+| XIN.X103 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.952 | -1.1765 | -0.9858 | -0.3122 | -0.1991 | 0.1131 |  |
+| XIN.X105 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -2.944 | -1.0933 | -0.8968 | -2.2313 | -0.1914 | 2.0399 |  |
+| XIN.X106 | pfet | 8 | 2 | vbpt * | vbpt | ptrs * | -2.999 | -1.1724 | -0.9871 | -1.1723 | -0.1951 | 0.9772 |  |
+| XIN.X107 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
+| XIN.X108 | nfet | 4 | 0.5 | u1 | TRIM0 | t | 7.679 | 3.2727 | 0.7515 | 0.0043 | 0.9661 | -0.9618 | trim switch, triode when on |
+| XIN.X110 | native | 1 | 9 | s | s | net_14_06_17_89 | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
+| XIN.X114 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
 | XIN.X115 | nfet | 24 | 2 | t | vbnt | VSS | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
-| XIN.X116 | pfet | 8 | 2 | ps | vbpt | pts | -2.952 | -1.1765 | -0.9858 | -0.3122 | -0.1991 | 0.1131 |  |
-| XIN.X117 | nfet | 4 | 0.5 | net_12_66_8_98 | TRIM2 | t | 7.679 | 3.2727 | 0.7515 | 0.0043 | 0.9661 | -0.9618 | trim switch, triode when on |
-| XIN.X119 | pfet | 8 | 2 | vbnt | VBP | VDD | -6.126 | -1.1787 | -0.9022 | -2.5379 | -0.2567 | 2.2812 |  |
-| XIN.X120 | native | 1 | 9 | s * | s | net_14_06_43_09 * | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
-| XIN.X121 | native | 1 | 9 | s * | s | net_10_56_8_98 * | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
-| XIN.X122 | nfet | 4 | 0.5 | net_14_06_43_09 | TRIM3 | t | 0.000 | -0.0572 | 0.7503 | 0.8481 | 0.0485 | 0.7996 | trim switch, triode when on |
+| XIN.X116 | nfet | 4 | 0.5 | net_12_66_8_98 | TRIM2 | t | 7.679 | 3.2727 | 0.7515 | 0.0043 | 0.9661 | -0.9618 | trim switch, triode when on |
+| XIN.X118 | pfet | 8 | 2 | vbnt | VBP | VDD | -6.126 | -1.1787 | -0.9022 | -2.5379 | -0.2567 | 2.2812 |  |
+| XIN.X119 | native | 1 | 9 | s * | s | net_14_06_43_09 * | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
+| XIN.X120 | native | 1 | 9 | s * | s | net_10_56_8_98 * | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
+| XIN.X121 | nfet | 4 | 0.5 | net_14_06_43_09 | TRIM3 | t | 0.000 | -0.0572 | 0.7503 | 0.8481 | 0.0485 | 0.7996 | trim switch, triode when on |
+| XIN.X122 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.952 | -1.1765 | -0.9858 | -0.3122 | -0.1991 | 0.1131 |  |
 | XIN.X123 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
-| XIN.X124 | pfet | 8 | 2 | ps | vbpt | pts | -2.952 | -1.1765 | -0.9858 | -0.3122 | -0.1991 | 0.1131 |  |
-| XIN.X125 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.001 | 0.7487 | 1.0403 | 1.6773 | 0.0481 | 1.6292 |  |
-| XIN.X126 | native | 1 | 9 | s * | s | net_13_51_8_98 * | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
-| XIN.X127 | native | 1 | 9 | s * | s | net_12_66_8_98 * | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
-| XIN.X129 | native | 1 | 9 | s | s | u0 | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
-| XIN.X130 | native | 1 | 9 | s | s | net_14_06_35_89 | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
-| XIN.X131 | nfet | 4 | 0.5 | net_14_06_25_09 * | TRIM3 | t * | 0.000 | -0.0572 | 0.7503 | 0.8481 | 0.0485 | 0.7996 | trim switch, triode when on |
-| XIN.X133 | native | 1 | 9 | s * | s | net_9_71_8_98 * | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
-| XIN.X135 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -2.947 | -1.0934 | -0.8968 | -2.2271 | -0.1915 | 2.0356 |  |
-| XIN.X136 | native | 1 | 9 | s * | s | net_14_06_25_09 * | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
-| XIN.X137 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.002 | 0.7489 | 1.0403 | 1.6746 | 0.0481 | 1.6265 |  |
-| XIN.X138 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
-| XIN.X139 | nfet | 24 | 2 | t | vbnt | VSS | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
-| XIN.X141 | nfet | 4 | 0.5 | net_15_61_8_98 | TRIM2 | t | 7.679 | 3.2727 | 0.7515 | 0.0043 | 0.9661 | -0.9618 | trim switch, triode when on |
-| XIN.X142 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
-| XIN.X143 | nfet | 4 | 0.5 | net_14_06_39_49 | TRIM3 | t | 0.000 | -0.0572 | 0.7503 | 0.8481 | 0.0485 | 0.7996 | trim switch, triode when on |
-| XIN.X145 | nfet | 3.55 | 2.75 | ND2 | INM | s | 0.001 | 0.7487 | 1.0403 | 1.6773 | 0.0481 | 1.6292 |  |
-| XIN.X146 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.002 | 0.7489 | 1.0403 | 1.6746 | 0.0481 | 1.6265 |  |
-| XIN.X147 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
-| XIN.X148 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.952 | -1.1765 | -0.9858 | -0.3122 | -0.1991 | 0.1131 |  |
-| XIN.X149 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.952 | -1.1765 | -0.9858 | -0.3122 | -0.1991 | 0.1131 |  |
+| XIN.X126 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.001 | 0.7487 | 1.0403 | 1.6773 | 0.0481 | 1.6292 |  |
+| XIN.X128 | native | 1 | 9 | s * | s | net_13_51_8_98 * | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
+| XIN.X129 | native | 1 | 9 | s * | s | net_12_66_8_98 * | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
+| XIN.X130 | native | 1 | 9 | s | s | u0 | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
+| XIN.X131 | native | 1 | 9 | s | s | net_14_06_35_89 | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
+| XIN.X132 | nfet | 4 | 0.5 | net_14_06_25_09 * | TRIM3 | t * | 0.000 | -0.0572 | 0.7503 | 0.8481 | 0.0485 | 0.7996 | trim switch, triode when on |
+| XIN.X134 | native | 1 | 9 | s * | s | net_9_71_8_98 * | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
+| XIN.X136 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -2.947 | -1.0934 | -0.8968 | -2.2271 | -0.1915 | 2.0356 |  |
+| XIN.X137 | native | 1 | 9 | s * | s | net_14_06_25_09 * | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
+| XIN.X138 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.002 | 0.7489 | 1.0403 | 1.6746 | 0.0481 | 1.6265 |  |
+| XIN.X139 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
+| XIN.X140 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
+| XIN.X141 | nfet | 24 | 2 | t | vbnt | VSS | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
+| XIN.X142 | nfet | 24 | 2 | t | vbnt | VSS | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
+| XIN.X144 | nfet | 4 | 0.5 | net_15_61_8_98 | TRIM2 | t | 7.679 | 3.2727 | 0.7515 | 0.0043 | 0.9661 | -0.9618 | trim switch, triode when on |
+| XIN.X145 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
+| XIN.X146 | pfet | 8 | 2 | vbnt * | VBP | VDD * | -6.126 | -1.1787 | -0.9022 | -2.5379 | -0.2567 | 2.2812 |  |
+| XIN.X147 | nfet | 4 | 0.5 | net_14_06_39_49 | TRIM3 | t | 0.000 | -0.0572 | 0.7503 | 0.8481 | 0.0485 | 0.7996 | trim switch, triode when on |
+| XIN.X149 | nfet | 3.55 | 2.75 | ND2 | INM | s | 0.001 | 0.7487 | 1.0403 | 1.6773 | 0.0481 | 1.6292 |  |
+| XIN.X150 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.002 | 0.7489 | 1.0403 | 1.6746 | 0.0481 | 1.6265 |  |
+| XIN.X151 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
+| XIN.X152 | pfet | 8 | 2 | ps | vbpt | pts | -2.952 | -1.1765 | -0.9858 | -0.3122 | -0.1991 | 0.1131 |  |
+| XIN.X153 | pfet | 8 | 2 | ps | vbpt | pts | -2.952 | -1.1765 | -0.9858 | -0.3122 | -0.1991 | 0.1131 |  |
 | XSUM.XP1 | pfet | 40 | 4 | ND1 | VBS | SRC1 | -29.679 | -1.4016 | -0.9566 | -0.5397 | -0.3949 | 0.1448 |  |
 | XSUM.XP2 | pfet | 40 | 4 | ND2 | VBS | SRC2 | -29.676 | -1.4016 | -0.9566 | -0.5371 | -0.3950 | 0.1421 |  |
 | XSUM.XNR | nfet | 3 | 2 | VBS | VBN | VSS | 5.979 | 1.0134 | 0.7222 | 1.7288 | 0.2402 | 1.4886 |  |
@@ -1207,54 +1223,53 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X2 | native | 1 | 9 | s | s | net_14_06_21_49 | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
 | XIN.X3 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -2.944 | -1.0933 | -0.8968 | -2.2308 | -0.1914 | 2.0394 |  |
 | XIN.X4 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
+| XIN.X5 | pfet | 8 | 2 | vbpt | vbpt | ptrs | -2.999 | -1.1724 | -0.9871 | -1.1723 | -0.1951 | 0.9772 |  |
 | XIN.X8 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -2.947 | -1.0934 | -0.8968 | -2.2271 | -0.1915 | 2.0356 |  |
 | XIN.X9 | native | 1 | 9 | s * | s | u0 * | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
 | XIN.X10 | native | 1 | 9 | s * | s | net_14_06_39_49 * | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
 | XIN.X11 | native | 1 | 9 | s | s | net_14_06_25_09 | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
 | XIN.X12 | nfet | 4 | 0.5 | net_14_06_35_89 | TRIM3 | t | 0.000 | -0.0572 | 0.7503 | 0.8481 | 0.0485 | 0.7996 | trim switch, triode when on |
 | XIN.X13 | native | 1 | 9 | s | s | net_14_06_39_49 | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
-| XIN.X14 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.952 | -1.1765 | -0.9858 | -0.3122 | -0.1991 | 0.1131 |  |
+| XIN.X14 | pfet | 8 | 2 | ps | vbpt | pts | -2.952 | -1.1765 | -0.9858 | -0.3122 | -0.1991 | 0.1131 |  |
 | XIN.X16 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
-| XIN.X18 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
-| XIN.X20 | nfet | 24 | 2 | vbnt | vbnt | VSS | 6.126 | 0.7918 | 0.7201 | 0.7917 | 0.1006 | 0.6911 |  |
-| XIN.X21 | native | 1 | 9 | s * | s | net_14_06_35_89 * | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
-| XIN.X22 | native | 1 | 9 | s | s | net_14_06_43_09 | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
-| XIN.X23 | native | 1 | 9 | s * | s | net_14_06_21_49 * | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
-| XIN.X24 | native | 1 | 9 | s | s | net_13_51_8_98 | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
-| XIN.X27 | native | 1 | 9 | s * | s | net_14_06_17_89 * | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
-| XIN.X28 | nfet | 3 | 2 | vbpt * | VBN | VSS * | 5.998 | 1.0134 | 0.7222 | 1.8939 | 0.2402 | 1.6537 |  |
-| XIN.X29 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
-| XIN.X30 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
-| XIN.X32 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -2.944 | -1.0933 | -0.8968 | -2.2308 | -0.1914 | 2.0394 |  |
-| XIN.X36 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.002 | 0.7489 | 1.0403 | 1.6747 | 0.0481 | 1.6266 |  |
-| XIN.X38 | nfet | 4 | 0.5 | net_14_06_32_29 | TRIM3 | t | 0.000 | -0.0572 | 0.7503 | 0.8481 | 0.0485 | 0.7996 | trim switch, triode when on |
-| XIN.X41 | native | 1 | 9 | s | s | net_14_06_28_69 | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
-| XIN.X43 | native | 1 | 9 | s | s | net_12_66_8_98 | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
-| XIN.X45 | pfet | 8 | 2 | ps | vbpt | pts | -2.952 | -1.1765 | -0.9858 | -0.3122 | -0.1991 | 0.1131 |  |
-| XIN.X46 | native | 1 | 9 | s * | s | net_14_06_32_29 * | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
-| XIN.X47 | native | 1 | 9 | s * | s | u1 * | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
-| XIN.X48 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
-| XIN.X49 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
-| XIN.X50 | native | 1 | 9 | s | s | net_15_61_8_98 | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
-| XIN.X51 | native | 1 | 9 | s | s | net_10_56_8_98 | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
-| XIN.X52 | nfet | 24 | 2 | t | vbnt | VSS | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
-| XIN.X53 | nfet | 4 | 0.5 | net_7_61_8_98 * | TRIM1 | t * | 0.000 | -0.0572 | 0.7503 | 0.8481 | 0.0485 | 0.7996 | trim switch, triode when on |
-| XIN.X55 | native | 1 | 9 | s | s | net_7_61_8_98 | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
-| XIN.X56 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
+| XIN.X18 | native | 1 | 9 | s * | s | net_14_06_35_89 * | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
+| XIN.X19 | native | 1 | 9 | s | s | net_14_06_43_09 | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
+| XIN.X20 | native | 1 | 9 | s * | s | net_14_06_21_49 * | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
+| XIN.X21 | native | 1 | 9 | s | s | net_13_51_8_98 | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
+| XIN.X24 | native | 1 | 9 | s * | s | net_14_06_17_89 * | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
+| XIN.X26 | nfet | 3 | 2 | vbpt * | VBN | VSS * | 5.998 | 1.0134 | 0.7222 | 1.8939 | 0.2402 | 1.6537 |  |
+| XIN.X27 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
+| XIN.X28 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
+| XIN.X31 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -2.944 | -1.0933 | -0.8968 | -2.2308 | -0.1914 | 2.0394 |  |
+| XIN.X34 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.002 | 0.7489 | 1.0403 | 1.6747 | 0.0481 | 1.6266 |  |
+| XIN.X36 | nfet | 4 | 0.5 | net_14_06_32_29 | TRIM3 | t | 0.000 | -0.0572 | 0.7503 | 0.8481 | 0.0485 | 0.7996 | trim switch, triode when on |
+| XIN.X38 | nfet | 24 | 2 | vbnt * | vbnt | VSS * | 6.126 | 0.7918 | 0.7201 | 0.7917 | 0.1006 | 0.6911 |  |
+| XIN.X41 | nfet | 24 | 2 | t | vbnt | VSS | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
+| XIN.X42 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
+| XIN.X43 | native | 1 | 9 | s | s | net_14_06_28_69 | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
+| XIN.X45 | native | 1 | 9 | s | s | net_12_66_8_98 | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
+| XIN.X47 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.952 | -1.1765 | -0.9858 | -0.3122 | -0.1991 | 0.1131 |  |
+| XIN.X48 | native | 1 | 9 | s * | s | net_14_06_32_29 * | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
+| XIN.X49 | native | 1 | 9 | s * | s | u1 * | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
+| XIN.X50 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
+| XIN.X51 | native | 1 | 9 | s | s | net_15_61_8_98 | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
+| XIN.X52 | native | 1 | 9 | s | s | net_10_56_8_98 | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
+| XIN.X54 | nfet | 4 | 0.5 | net_7_61_8_98 * | TRIM1 | t * | 0.000 | -0.0572 | 0.7503 | 0.8481 | 0.0485 | 0.7996 | trim switch, triode when on |
+| XIN.X56 | native | 1 | 9 | s | s | net_7_61_8_98 | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
 | XIN.X57 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
-| XIN.X58 | nfet | 4 | 0.5 | net_13_51_8_98 * | TRIM2 | t * | 7.679 | 3.2727 | 0.7515 | 0.0043 | 0.9661 | -0.9618 | trim switch, triode when on |
-| XIN.X60 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.001 | 0.7487 | 1.0403 | 1.6773 | 0.0481 | 1.6292 |  |
-| XIN.X61 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.002 | 0.7489 | 1.0403 | 1.6747 | 0.0481 | 1.6266 |  |
-| XIN.X63 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
+| XIN.X58 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
+| XIN.X59 | nfet | 4 | 0.5 | net_13_51_8_98 * | TRIM2 | t * | 7.679 | 3.2727 | 0.7515 | 0.0043 | 0.9661 | -0.9618 | trim switch, triode when on |
+| XIN.X61 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.001 | 0.7487 | 1.0403 | 1.6773 | 0.0481 | 1.6292 |  |
+| XIN.X62 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.002 | 0.7489 | 1.0403 | 1.6747 | 0.0481 | 1.6266 |  |
 | XIN.X64 | nfet | 24 | 2 | t | vbnt | VSS | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
 | XIN.X65 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -2.947 | -1.0934 | -0.8968 | -2.2271 | -0.1915 | 2.0356 |  |
 | XIN.X66 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -2.944 | -1.0933 | -0.8968 | -2.2308 | -0.1914 | 2.0394 |  |
-| XIN.X72 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.952 | -1.1765 | -0.9858 | -0.3122 | -0.1991 | 0.1131 |  |
-| XIN.X73 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
+| XIN.X72 | pfet | 8 | 2 | ps | vbpt | pts | -2.952 | -1.1765 | -0.9858 | -0.3122 | -0.1991 | 0.1131 |  |
 | XIN.X74 | nfet | 24 | 2 | t | vbnt | VSS | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
-| XIN.X76 | native | 1 | 9 | s * | s | net_7_61_8_98 * | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
+| XIN.X75 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
+| XIN.X77 | native | 1 | 9 | s * | s | net_7_61_8_98 * | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
+| XIN.X78 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.952 | -1.1765 | -0.9858 | -0.3122 | -0.1991 | 0.1131 |  |
 | XIN.X79 | nfet | 4 | 0.5 | u0 * | VDD | t * | 7.679 | 3.2727 | 0.7515 | 0.0043 | 0.9661 | -0.9618 | trim switch, triode when on |
-| XIN.X80 | pfet | 8 | 2 | vbpt * | vbpt | ptrs * | -2.999 | -1.1724 | -0.9871 | -1.1723 | -0.1951 | 0.9772 |  |
 | XIN.X81 | nfet | 4 | 0.5 | net_10_56_8_98 * | TRIM2 | t * | 7.679 | 3.2727 | 0.7515 | 0.0043 | 0.9661 | -0.9618 | trim switch, triode when on |
 | XIN.X82 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
 | XIN.X83 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
@@ -1262,49 +1277,52 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X85 | native | 1 | 9 | s | s | u1 | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
 | XIN.X86 | native | 1 | 9 | s | s | net_14_06_32_29 | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
 | XIN.X89 | nfet | 4 | 0.5 | net_14_06_17_89 * | TRIM3 | t * | 0.000 | -0.0572 | 0.7503 | 0.8481 | 0.0485 | 0.7996 | trim switch, triode when on |
-| XIN.X92 | nfet | 4 | 0.5 | net_9_71_8_98 | TRIM1 | t | 0.000 | -0.0572 | 0.7503 | 0.8481 | 0.0485 | 0.7996 | trim switch, triode when on |
-| XIN.X93 | native | 1 | 9 | s * | s | net_14_06_28_69 * | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
-| XIN.X94 | native | 1 | 9 | s * | s | net_15_61_8_98 * | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
+| XIN.X91 | nfet | 4 | 0.5 | net_9_71_8_98 | TRIM1 | t | 0.000 | -0.0572 | 0.7503 | 0.8481 | 0.0485 | 0.7996 | trim switch, triode when on |
+| XIN.X92 | native | 1 | 9 | s * | s | net_14_06_28_69 * | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
+| XIN.X93 | native | 1 | 9 | s * | s | net_15_61_8_98 * | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
+| XIN.X94 | nfet | 24 | 2 | vbnt | vbnt | VSS | 6.126 | 0.7918 | 0.7201 | 0.7917 | 0.1006 | 0.6911 |  |
 | XIN.X96 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -2.947 | -1.0934 | -0.8968 | -2.2271 | -0.1915 | 2.0356 |  |
 | XIN.X97 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
 | XIN.X101 | nfet | 4 | 0.5 | net_14_06_21_49 * | TRIM3 | t * | 0.000 | -0.0572 | 0.7503 | 0.8481 | 0.0485 | 0.7996 | trim switch, triode when on |
 | XIN.X102 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
-| XIN.X103 | pfet | 8 | 2 | ps | vbpt | pts | -2.952 | -1.1765 | -0.9858 | -0.3122 | -0.1991 | 0.1131 |  |
-| XIN.X104 | nfet | 24 | 2 | t | vbnt | VSS | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
-| XIN.X106 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -2.944 | -1.0933 | -0.8968 | -2.2308 | -0.1914 | 2.0394 |  |
-| XIN.X107 | pfet | 8 | 2 | vbpt | vbpt | ptrs | -2.999 | -1.1724 | -0.9871 | -1.1723 | -0.1951 | 0.9772 |  |
-| XIN.X108 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
-| XIN.X109 | nfet | 4 | 0.5 | u1 | TRIM0 | t | 7.679 | 3.2727 | 0.7515 | 0.0043 | 0.9661 | -0.9618 | trim switch, triode when on |
-| XIN.X111 | native | 1 | 9 | s | s | net_14_06_17_89 | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
+| XIN.X103 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.952 | -1.1765 | -0.9858 | -0.3122 | -0.1991 | 0.1131 |  |
+| XIN.X105 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -2.944 | -1.0933 | -0.8968 | -2.2308 | -0.1914 | 2.0394 |  |
+| XIN.X106 | pfet | 8 | 2 | vbpt * | vbpt | ptrs * | -2.999 | -1.1724 | -0.9871 | -1.1723 | -0.1951 | 0.9772 |  |
+| XIN.X107 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
+| XIN.X108 | nfet | 4 | 0.5 | u1 | TRIM0 | t | 7.679 | 3.2727 | 0.7515 | 0.0043 | 0.9661 | -0.9618 | trim switch, triode when on |
+| XIN.X110 | native | 1 | 9 | s | s | net_14_06_17_89 | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
+| XIN.X114 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
 | XIN.X115 | nfet | 24 | 2 | t | vbnt | VSS | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
-| XIN.X116 | pfet | 8 | 2 | ps | vbpt | pts | -2.952 | -1.1765 | -0.9858 | -0.3122 | -0.1991 | 0.1131 |  |
-| XIN.X117 | nfet | 4 | 0.5 | net_12_66_8_98 | TRIM2 | t | 7.679 | 3.2727 | 0.7515 | 0.0043 | 0.9661 | -0.9618 | trim switch, triode when on |
-| XIN.X119 | pfet | 8 | 2 | vbnt | VBP | VDD | -6.126 | -1.1787 | -0.9022 | -2.5379 | -0.2567 | 2.2812 |  |
-| XIN.X120 | native | 1 | 9 | s * | s | net_14_06_43_09 * | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
-| XIN.X121 | native | 1 | 9 | s * | s | net_10_56_8_98 * | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
-| XIN.X122 | nfet | 4 | 0.5 | net_14_06_43_09 | TRIM3 | t | 0.000 | -0.0572 | 0.7503 | 0.8481 | 0.0485 | 0.7996 | trim switch, triode when on |
+| XIN.X116 | nfet | 4 | 0.5 | net_12_66_8_98 | TRIM2 | t | 7.679 | 3.2727 | 0.7515 | 0.0043 | 0.9661 | -0.9618 | trim switch, triode when on |
+| XIN.X118 | pfet | 8 | 2 | vbnt | VBP | VDD | -6.126 | -1.1787 | -0.9022 | -2.5379 | -0.2567 | 2.2812 |  |
+| XIN.X119 | native | 1 | 9 | s * | s | net_14_06_43_09 * | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
+| XIN.X120 | native | 1 | 9 | s * | s | net_10_56_8_98 * | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
+| XIN.X121 | nfet | 4 | 0.5 | net_14_06_43_09 | TRIM3 | t | 0.000 | -0.0572 | 0.7503 | 0.8481 | 0.0485 | 0.7996 | trim switch, triode when on |
+| XIN.X122 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.952 | -1.1765 | -0.9858 | -0.3122 | -0.1991 | 0.1131 |  |
 | XIN.X123 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
-| XIN.X124 | pfet | 8 | 2 | ps | vbpt | pts | -2.952 | -1.1765 | -0.9858 | -0.3122 | -0.1991 | 0.1131 |  |
-| XIN.X125 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.001 | 0.7487 | 1.0403 | 1.6773 | 0.0481 | 1.6292 |  |
-| XIN.X126 | native | 1 | 9 | s * | s | net_13_51_8_98 * | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
-| XIN.X127 | native | 1 | 9 | s * | s | net_12_66_8_98 * | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
-| XIN.X129 | native | 1 | 9 | s | s | u0 | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
-| XIN.X130 | native | 1 | 9 | s | s | net_14_06_35_89 | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
-| XIN.X131 | nfet | 4 | 0.5 | net_14_06_25_09 * | TRIM3 | t * | 0.000 | -0.0572 | 0.7503 | 0.8481 | 0.0485 | 0.7996 | trim switch, triode when on |
-| XIN.X133 | native | 1 | 9 | s * | s | net_9_71_8_98 * | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
-| XIN.X135 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -2.947 | -1.0934 | -0.8968 | -2.2271 | -0.1915 | 2.0356 |  |
-| XIN.X136 | native | 1 | 9 | s * | s | net_14_06_25_09 * | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
-| XIN.X137 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.002 | 0.7489 | 1.0403 | 1.6747 | 0.0481 | 1.6266 |  |
-| XIN.X138 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
-| XIN.X139 | nfet | 24 | 2 | t | vbnt | VSS | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
-| XIN.X141 | nfet | 4 | 0.5 | net_15_61_8_98 | TRIM2 | t | 7.679 | 3.2727 | 0.7515 | 0.0043 | 0.9661 | -0.9618 | trim switch, triode when on |
-| XIN.X142 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
-| XIN.X143 | nfet | 4 | 0.5 | net_14_06_39_49 | TRIM3 | t | 0.000 | -0.0572 | 0.7503 | 0.8481 | 0.0485 | 0.7996 | trim switch, triode when on |
-| XIN.X145 | nfet | 3.55 | 2.75 | ND2 | INM | s | 0.001 | 0.7487 | 1.0403 | 1.6773 | 0.0481 | 1.6292 |  |
-| XIN.X146 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.002 | 0.7489 | 1.0403 | 1.6747 | 0.0481 | 1.6266 |  |
-| XIN.X147 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
-| XIN.X148 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.952 | -1.1765 | -0.9858 | -0.3122 | -0.1991 | 0.1131 |  |
-| XIN.X149 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.952 | -1.1765 | -0.9858 | -0.3122 | -0.1991 | 0.1131 |  |
+| XIN.X126 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.001 | 0.7487 | 1.0403 | 1.6773 | 0.0481 | 1.6292 |  |
+| XIN.X128 | native | 1 | 9 | s * | s | net_13_51_8_98 * | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
+| XIN.X129 | native | 1 | 9 | s * | s | net_12_66_8_98 * | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
+| XIN.X130 | native | 1 | 9 | s | s | u0 | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
+| XIN.X131 | native | 1 | 9 | s | s | net_14_06_35_89 | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
+| XIN.X132 | nfet | 4 | 0.5 | net_14_06_25_09 * | TRIM3 | t * | 0.000 | -0.0572 | 0.7503 | 0.8481 | 0.0485 | 0.7996 | trim switch, triode when on |
+| XIN.X134 | native | 1 | 9 | s * | s | net_9_71_8_98 * | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
+| XIN.X136 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -2.947 | -1.0934 | -0.8968 | -2.2271 | -0.1915 | 2.0356 |  |
+| XIN.X137 | native | 1 | 9 | s * | s | net_14_06_25_09 * | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
+| XIN.X138 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.002 | 0.7489 | 1.0403 | 1.6747 | 0.0481 | 1.6266 |  |
+| XIN.X139 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
+| XIN.X140 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
+| XIN.X141 | nfet | 24 | 2 | t | vbnt | VSS | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
+| XIN.X142 | nfet | 24 | 2 | t | vbnt | VSS | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
+| XIN.X144 | nfet | 4 | 0.5 | net_15_61_8_98 | TRIM2 | t | 7.679 | 3.2727 | 0.7515 | 0.0043 | 0.9661 | -0.9618 | trim switch, triode when on |
+| XIN.X145 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
+| XIN.X146 | pfet | 8 | 2 | vbnt * | VBP | VDD * | -6.126 | -1.1787 | -0.9022 | -2.5379 | -0.2567 | 2.2812 |  |
+| XIN.X147 | nfet | 4 | 0.5 | net_14_06_39_49 | TRIM3 | t | 0.000 | -0.0572 | 0.7503 | 0.8481 | 0.0485 | 0.7996 | trim switch, triode when on |
+| XIN.X149 | nfet | 3.55 | 2.75 | ND2 | INM | s | 0.001 | 0.7487 | 1.0403 | 1.6773 | 0.0481 | 1.6292 |  |
+| XIN.X150 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.002 | 0.7489 | 1.0403 | 1.6747 | 0.0481 | 1.6266 |  |
+| XIN.X151 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
+| XIN.X152 | pfet | 8 | 2 | ps | vbpt | pts | -2.952 | -1.1765 | -0.9858 | -0.3122 | -0.1991 | 0.1131 |  |
+| XIN.X153 | pfet | 8 | 2 | ps | vbpt | pts | -2.952 | -1.1765 | -0.9858 | -0.3122 | -0.1991 | 0.1131 |  |
 | XSUM.XP1 | pfet | 40 | 4 | ND1 | VBS | SRC1 | -29.679 | -1.4016 | -0.9566 | -0.5396 | -0.3949 | 0.1446 |  |
 | XSUM.XP2 | pfet | 40 | 4 | ND2 | VBS | SRC2 | -29.676 | -1.4016 | -0.9566 | -0.5371 | -0.3950 | 0.1421 |  |
 | XSUM.XNR | nfet | 3 | 2 | VBS | VBN | VSS | 5.979 | 1.0134 | 0.7222 | 1.7288 | 0.2402 | 1.4886 |  |
@@ -1344,54 +1362,53 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X2 | native | 1 | 9 | s | s | net_14_06_21_49 | 0.000 | 0.0128 | 0.2169 | 0.0128 | 0.0500 | -0.0372 |  |
 | XIN.X3 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -1.850 | -1.1086 | -0.9770 | -2.3046 | -0.1420 | 2.1626 |  |
 | XIN.X4 | pfet | 10 | 4 | s * | VBP | VDD * | -2.122 | -1.1769 | -0.9685 | -2.4403 | -0.1914 | 2.2488 |  |
+| XIN.X5 | pfet | 8 | 2 | vbpt | vbpt | ptrs | -1.887 | -1.1687 | -1.0443 | -1.1687 | -0.1446 | 1.0241 |  |
 | XIN.X8 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -1.851 | -1.1086 | -0.9770 | -2.3032 | -0.1420 | 2.1611 |  |
 | XIN.X9 | native | 1 | 9 | s * | s | u0 * | 3.714 | 0.8074 | 0.0507 | 0.8071 | 0.7534 | 0.0537 |  |
 | XIN.X10 | native | 1 | 9 | s * | s | net_14_06_39_49 * | 0.000 | 0.0128 | 0.2169 | 0.0128 | 0.0500 | -0.0372 |  |
 | XIN.X11 | native | 1 | 9 | s | s | net_14_06_25_09 | 0.000 | 0.0128 | 0.2169 | 0.0128 | 0.0500 | -0.0372 |  |
 | XIN.X12 | nfet | 4 | 0.5 | net_14_06_35_89 | TRIM3 | t | 0.000 | -0.0481 | 0.7975 | 0.7987 | 0.0424 | 0.7564 | trim switch, triode when on |
 | XIN.X13 | native | 1 | 9 | s | s | net_14_06_39_49 | 0.000 | 0.0128 | 0.2169 | 0.0128 | 0.0500 | -0.0372 |  |
-| XIN.X14 | pfet | 8 | 2 | ps * | vbpt | pts * | -1.857 | -1.1718 | -1.0433 | -0.3537 | -0.1473 | 0.2063 |  |
+| XIN.X14 | pfet | 8 | 2 | ps | vbpt | pts | -1.857 | -1.1718 | -1.0433 | -0.3537 | -0.1473 | 0.2063 |  |
 | XIN.X16 | pfet | 10 | 4 | s * | VBP | VDD * | -2.122 | -1.1769 | -0.9685 | -2.4403 | -0.1914 | 2.2488 |  |
-| XIN.X18 | nfet | 24 | 2 | t * | vbnt | VSS * | 2.476 | 0.8103 | 0.7729 | 0.0481 | 0.0760 | -0.0279 | N tail, triode until the N pair is nearly on |
-| XIN.X20 | nfet | 24 | 2 | vbnt | vbnt | VSS | 3.919 | 0.8103 | 0.7729 | 0.8103 | 0.0760 | 0.7343 |  |
-| XIN.X21 | native | 1 | 9 | s * | s | net_14_06_35_89 * | 0.000 | 0.0128 | 0.2169 | 0.0128 | 0.0500 | -0.0372 |  |
-| XIN.X22 | native | 1 | 9 | s | s | net_14_06_43_09 | 0.000 | 0.0128 | 0.2169 | 0.0128 | 0.0500 | -0.0372 |  |
-| XIN.X23 | native | 1 | 9 | s * | s | net_14_06_21_49 * | 0.000 | 0.0128 | 0.2169 | 0.0128 | 0.0500 | -0.0372 |  |
-| XIN.X24 | native | 1 | 9 | s | s | net_13_51_8_98 | 0.000 | 0.0128 | 0.2169 | 0.0128 | 0.0500 | -0.0372 |  |
-| XIN.X27 | native | 1 | 9 | s * | s | net_14_06_17_89 * | 0.000 | 0.0128 | 0.2169 | 0.0128 | 0.0500 | -0.0372 |  |
-| XIN.X28 | nfet | 3 | 2 | vbpt * | VBN | VSS * | 3.774 | 0.9749 | 0.7750 | 1.9404 | 0.1734 | 1.7670 |  |
-| XIN.X29 | nfet | 24 | 2 | t * | vbnt | VSS * | 2.476 | 0.8103 | 0.7729 | 0.0481 | 0.0760 | -0.0279 | N tail, triode until the N pair is nearly on |
-| XIN.X30 | pfet | 10 | 4 | s | VBP | VDD | -2.122 | -1.1769 | -0.9685 | -2.4403 | -0.1914 | 2.2488 |  |
-| XIN.X32 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -1.850 | -1.1086 | -0.9770 | -2.3046 | -0.1420 | 2.1626 |  |
-| XIN.X36 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.001 | 0.7904 | 1.0759 | 1.8349 | 0.0417 | 1.7932 |  |
-| XIN.X38 | nfet | 4 | 0.5 | net_14_06_32_29 | TRIM3 | t | 0.000 | -0.0481 | 0.7975 | 0.7987 | 0.0424 | 0.7564 | trim switch, triode when on |
-| XIN.X41 | native | 1 | 9 | s | s | net_14_06_28_69 | 0.000 | 0.0128 | 0.2169 | 0.0128 | 0.0500 | -0.0372 |  |
-| XIN.X43 | native | 1 | 9 | s | s | net_12_66_8_98 | 0.000 | 0.0128 | 0.2169 | 0.0128 | 0.0500 | -0.0372 |  |
-| XIN.X45 | pfet | 8 | 2 | ps | vbpt | pts | -1.857 | -1.1718 | -1.0433 | -0.3537 | -0.1473 | 0.2063 |  |
-| XIN.X46 | native | 1 | 9 | s * | s | net_14_06_32_29 * | 0.000 | 0.0128 | 0.2169 | 0.0128 | 0.0500 | -0.0372 |  |
-| XIN.X47 | native | 1 | 9 | s * | s | u1 * | 3.714 | 0.8074 | 0.0507 | 0.8071 | 0.7534 | 0.0537 |  |
-| XIN.X48 | pfet | 10 | 4 | s | VBP | VDD | -2.122 | -1.1769 | -0.9685 | -2.4403 | -0.1914 | 2.2488 |  |
-| XIN.X49 | nfet | 24 | 2 | t * | vbnt | VSS * | 2.476 | 0.8103 | 0.7729 | 0.0481 | 0.0760 | -0.0279 | N tail, triode until the N pair is nearly on |
-| XIN.X50 | native | 1 | 9 | s | s | net_15_61_8_98 | 0.000 | 0.0128 | 0.2169 | 0.0128 | 0.0500 | -0.0372 |  |
-| XIN.X51 | native | 1 | 9 | s | s | net_10_56_8_98 | 0.000 | 0.0128 | 0.2169 | 0.0128 | 0.0500 | -0.0372 |  |
-| XIN.X52 | nfet | 24 | 2 | t | vbnt | VSS | 2.476 | 0.8103 | 0.7729 | 0.0481 | 0.0760 | -0.0279 | N tail, triode until the N pair is nearly on |
-| XIN.X53 | nfet | 4 | 0.5 | net_7_61_8_98 * | TRIM1 | t * | 7.429 | 3.2517 | 0.7987 | 0.0036 | 0.8938 | -0.8902 | trim switch, triode when on |
-| XIN.X55 | native | 1 | 9 | s | s | net_7_61_8_98 | 3.714 | 0.8074 | 0.0507 | 0.8071 | 0.7534 | 0.0537 |  |
-| XIN.X56 | pfet | 10 | 4 | s * | VBP | VDD * | -2.122 | -1.1769 | -0.9685 | -2.4403 | -0.1914 | 2.2488 |  |
+| XIN.X18 | native | 1 | 9 | s * | s | net_14_06_35_89 * | 0.000 | 0.0128 | 0.2169 | 0.0128 | 0.0500 | -0.0372 |  |
+| XIN.X19 | native | 1 | 9 | s | s | net_14_06_43_09 | 0.000 | 0.0128 | 0.2169 | 0.0128 | 0.0500 | -0.0372 |  |
+| XIN.X20 | native | 1 | 9 | s * | s | net_14_06_21_49 * | 0.000 | 0.0128 | 0.2169 | 0.0128 | 0.0500 | -0.0372 |  |
+| XIN.X21 | native | 1 | 9 | s | s | net_13_51_8_98 | 0.000 | 0.0128 | 0.2169 | 0.0128 | 0.0500 | -0.0372 |  |
+| XIN.X24 | native | 1 | 9 | s * | s | net_14_06_17_89 * | 0.000 | 0.0128 | 0.2169 | 0.0128 | 0.0500 | -0.0372 |  |
+| XIN.X26 | nfet | 3 | 2 | vbpt * | VBN | VSS * | 3.774 | 0.9749 | 0.7750 | 1.9404 | 0.1734 | 1.7670 |  |
+| XIN.X27 | nfet | 24 | 2 | t * | vbnt | VSS * | 2.476 | 0.8103 | 0.7729 | 0.0481 | 0.0760 | -0.0279 | N tail, triode until the N pair is nearly on |
+| XIN.X28 | pfet | 10 | 4 | s | VBP | VDD | -2.122 | -1.1769 | -0.9685 | -2.4403 | -0.1914 | 2.2488 |  |
+| XIN.X31 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -1.850 | -1.1086 | -0.9770 | -2.3046 | -0.1420 | 2.1626 |  |
+| XIN.X34 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.001 | 0.7904 | 1.0759 | 1.8349 | 0.0417 | 1.7932 |  |
+| XIN.X36 | nfet | 4 | 0.5 | net_14_06_32_29 | TRIM3 | t | 0.000 | -0.0481 | 0.7975 | 0.7987 | 0.0424 | 0.7564 | trim switch, triode when on |
+| XIN.X38 | nfet | 24 | 2 | vbnt * | vbnt | VSS * | 3.919 | 0.8103 | 0.7729 | 0.8103 | 0.0760 | 0.7343 |  |
+| XIN.X41 | nfet | 24 | 2 | t | vbnt | VSS | 2.476 | 0.8103 | 0.7729 | 0.0481 | 0.0760 | -0.0279 | N tail, triode until the N pair is nearly on |
+| XIN.X42 | nfet | 24 | 2 | t * | vbnt | VSS * | 2.476 | 0.8103 | 0.7729 | 0.0481 | 0.0760 | -0.0279 | N tail, triode until the N pair is nearly on |
+| XIN.X43 | native | 1 | 9 | s | s | net_14_06_28_69 | 0.000 | 0.0128 | 0.2169 | 0.0128 | 0.0500 | -0.0372 |  |
+| XIN.X45 | native | 1 | 9 | s | s | net_12_66_8_98 | 0.000 | 0.0128 | 0.2169 | 0.0128 | 0.0500 | -0.0372 |  |
+| XIN.X47 | pfet | 8 | 2 | ps * | vbpt | pts * | -1.857 | -1.1718 | -1.0433 | -0.3537 | -0.1473 | 0.2063 |  |
+| XIN.X48 | native | 1 | 9 | s * | s | net_14_06_32_29 * | 0.000 | 0.0128 | 0.2169 | 0.0128 | 0.0500 | -0.0372 |  |
+| XIN.X49 | native | 1 | 9 | s * | s | u1 * | 3.714 | 0.8074 | 0.0507 | 0.8071 | 0.7534 | 0.0537 |  |
+| XIN.X50 | pfet | 10 | 4 | s | VBP | VDD | -2.122 | -1.1769 | -0.9685 | -2.4403 | -0.1914 | 2.2488 |  |
+| XIN.X51 | native | 1 | 9 | s | s | net_15_61_8_98 | 0.000 | 0.0128 | 0.2169 | 0.0128 | 0.0500 | -0.0372 |  |
+| XIN.X52 | native | 1 | 9 | s | s | net_10_56_8_98 | 0.000 | 0.0128 | 0.2169 | 0.0128 | 0.0500 | -0.0372 |  |
+| XIN.X54 | nfet | 4 | 0.5 | net_7_61_8_98 * | TRIM1 | t * | 7.429 | 3.2517 | 0.7987 | 0.0036 | 0.8938 | -0.8902 | trim switch, triode when on |
+| XIN.X56 | native | 1 | 9 | s | s | net_7_61_8_98 | 3.714 | 0.8074 | 0.0507 | 0.8071 | 0.7534 | 0.0537 |  |
 | XIN.X57 | pfet | 10 | 4 | s * | VBP | VDD * | -2.122 | -1.1769 | -0.9685 | -2.4403 | -0.1914 | 2.2488 |  |
-| XIN.X58 | nfet | 4 | 0.5 | net_13_51_8_98 * | TRIM2 | t * | 0.000 | -0.0481 | 0.7975 | 0.7987 | 0.0424 | 0.7564 | trim switch, triode when on |
-| XIN.X60 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.001 | 0.7903 | 1.0759 | 1.8363 | 0.0417 | 1.7946 |  |
-| XIN.X61 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.001 | 0.7904 | 1.0759 | 1.8349 | 0.0417 | 1.7932 |  |
-| XIN.X63 | nfet | 24 | 2 | t * | vbnt | VSS * | 2.476 | 0.8103 | 0.7729 | 0.0481 | 0.0760 | -0.0279 | N tail, triode until the N pair is nearly on |
+| XIN.X58 | pfet | 10 | 4 | s * | VBP | VDD * | -2.122 | -1.1769 | -0.9685 | -2.4403 | -0.1914 | 2.2488 |  |
+| XIN.X59 | nfet | 4 | 0.5 | net_13_51_8_98 * | TRIM2 | t * | 0.000 | -0.0481 | 0.7975 | 0.7987 | 0.0424 | 0.7564 | trim switch, triode when on |
+| XIN.X61 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.001 | 0.7903 | 1.0759 | 1.8363 | 0.0417 | 1.7946 |  |
+| XIN.X62 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.001 | 0.7904 | 1.0759 | 1.8349 | 0.0417 | 1.7932 |  |
 | XIN.X64 | nfet | 24 | 2 | t | vbnt | VSS | 2.476 | 0.8103 | 0.7729 | 0.0481 | 0.0760 | -0.0279 | N tail, triode until the N pair is nearly on |
 | XIN.X65 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -1.851 | -1.1086 | -0.9770 | -2.3032 | -0.1420 | 2.1611 |  |
 | XIN.X66 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -1.850 | -1.1086 | -0.9770 | -2.3046 | -0.1420 | 2.1626 |  |
-| XIN.X72 | pfet | 8 | 2 | ps * | vbpt | pts * | -1.857 | -1.1718 | -1.0433 | -0.3537 | -0.1473 | 0.2063 |  |
-| XIN.X73 | nfet | 24 | 2 | t * | vbnt | VSS * | 2.476 | 0.8103 | 0.7729 | 0.0481 | 0.0760 | -0.0279 | N tail, triode until the N pair is nearly on |
+| XIN.X72 | pfet | 8 | 2 | ps | vbpt | pts | -1.857 | -1.1718 | -1.0433 | -0.3537 | -0.1473 | 0.2063 |  |
 | XIN.X74 | nfet | 24 | 2 | t | vbnt | VSS | 2.476 | 0.8103 | 0.7729 | 0.0481 | 0.0760 | -0.0279 | N tail, triode until the N pair is nearly on |
-| XIN.X76 | native | 1 | 9 | s * | s | net_7_61_8_98 * | 3.714 | 0.8074 | 0.0507 | 0.8071 | 0.7534 | 0.0537 |  |
+| XIN.X75 | nfet | 24 | 2 | t * | vbnt | VSS * | 2.476 | 0.8103 | 0.7729 | 0.0481 | 0.0760 | -0.0279 | N tail, triode until the N pair is nearly on |
+| XIN.X77 | native | 1 | 9 | s * | s | net_7_61_8_98 * | 3.714 | 0.8074 | 0.0507 | 0.8071 | 0.7534 | 0.0537 |  |
+| XIN.X78 | pfet | 8 | 2 | ps * | vbpt | pts * | -1.857 | -1.1718 | -1.0433 | -0.3537 | -0.1473 | 0.2063 |  |
 | XIN.X79 | nfet | 4 | 0.5 | u0 * | VDD | t * | 7.429 | 3.2517 | 0.7987 | 0.0036 | 0.8938 | -0.8902 | trim switch, triode when on |
-| XIN.X80 | pfet | 8 | 2 | vbpt * | vbpt | ptrs * | -1.887 | -1.1687 | -1.0443 | -1.1687 | -0.1446 | 1.0241 |  |
 | XIN.X81 | nfet | 4 | 0.5 | net_10_56_8_98 * | TRIM2 | t * | 0.000 | -0.0481 | 0.7975 | 0.7987 | 0.0424 | 0.7564 | trim switch, triode when on |
 | XIN.X82 | pfet | 10 | 4 | s | VBP | VDD | -2.122 | -1.1769 | -0.9685 | -2.4403 | -0.1914 | 2.2488 |  |
 | XIN.X83 | pfet | 10 | 4 | s | VBP | VDD | -2.122 | -1.1769 | -0.9685 | -2.4403 | -0.1914 | 2.2488 |  |
@@ -1399,49 +1416,52 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X85 | native | 1 | 9 | s | s | u1 | 3.714 | 0.8074 | 0.0507 | 0.8071 | 0.7534 | 0.0537 |  |
 | XIN.X86 | native | 1 | 9 | s | s | net_14_06_32_29 | 0.000 | 0.0128 | 0.2169 | 0.0128 | 0.0500 | -0.0372 |  |
 | XIN.X89 | nfet | 4 | 0.5 | net_14_06_17_89 * | TRIM3 | t * | 0.000 | -0.0481 | 0.7975 | 0.7987 | 0.0424 | 0.7564 | trim switch, triode when on |
-| XIN.X92 | nfet | 4 | 0.5 | net_9_71_8_98 | TRIM1 | t | 7.429 | 3.2517 | 0.7987 | 0.0036 | 0.8938 | -0.8902 | trim switch, triode when on |
-| XIN.X93 | native | 1 | 9 | s * | s | net_14_06_28_69 * | 0.000 | 0.0128 | 0.2169 | 0.0128 | 0.0500 | -0.0372 |  |
-| XIN.X94 | native | 1 | 9 | s * | s | net_15_61_8_98 * | 0.000 | 0.0128 | 0.2169 | 0.0128 | 0.0500 | -0.0372 |  |
+| XIN.X91 | nfet | 4 | 0.5 | net_9_71_8_98 | TRIM1 | t | 7.429 | 3.2517 | 0.7987 | 0.0036 | 0.8938 | -0.8902 | trim switch, triode when on |
+| XIN.X92 | native | 1 | 9 | s * | s | net_14_06_28_69 * | 0.000 | 0.0128 | 0.2169 | 0.0128 | 0.0500 | -0.0372 |  |
+| XIN.X93 | native | 1 | 9 | s * | s | net_15_61_8_98 * | 0.000 | 0.0128 | 0.2169 | 0.0128 | 0.0500 | -0.0372 |  |
+| XIN.X94 | nfet | 24 | 2 | vbnt | vbnt | VSS | 3.919 | 0.8103 | 0.7729 | 0.8103 | 0.0760 | 0.7343 |  |
 | XIN.X96 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -1.851 | -1.1086 | -0.9770 | -2.3032 | -0.1420 | 2.1611 |  |
 | XIN.X97 | pfet | 10 | 4 | s * | VBP | VDD * | -2.122 | -1.1769 | -0.9685 | -2.4403 | -0.1914 | 2.2488 |  |
 | XIN.X101 | nfet | 4 | 0.5 | net_14_06_21_49 * | TRIM3 | t * | 0.000 | -0.0481 | 0.7975 | 0.7987 | 0.0424 | 0.7564 | trim switch, triode when on |
 | XIN.X102 | nfet | 24 | 2 | t * | vbnt | VSS * | 2.476 | 0.8103 | 0.7729 | 0.0481 | 0.0760 | -0.0279 | N tail, triode until the N pair is nearly on |
-| XIN.X103 | pfet | 8 | 2 | ps | vbpt | pts | -1.857 | -1.1718 | -1.0433 | -0.3537 | -0.1473 | 0.2063 |  |
-| XIN.X104 | nfet | 24 | 2 | t | vbnt | VSS | 2.476 | 0.8103 | 0.7729 | 0.0481 | 0.0760 | -0.0279 | N tail, triode until the N pair is nearly on |
-| XIN.X106 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -1.850 | -1.1086 | -0.9770 | -2.3046 | -0.1420 | 2.1626 |  |
-| XIN.X107 | pfet | 8 | 2 | vbpt | vbpt | ptrs | -1.887 | -1.1687 | -1.0443 | -1.1687 | -0.1446 | 1.0241 |  |
-| XIN.X108 | pfet | 10 | 4 | s * | VBP | VDD * | -2.122 | -1.1769 | -0.9685 | -2.4403 | -0.1914 | 2.2488 |  |
-| XIN.X109 | nfet | 4 | 0.5 | u1 | TRIM0 | t | 7.429 | 3.2517 | 0.7987 | 0.0036 | 0.8938 | -0.8902 | trim switch, triode when on |
-| XIN.X111 | native | 1 | 9 | s | s | net_14_06_17_89 | 0.000 | 0.0128 | 0.2169 | 0.0128 | 0.0500 | -0.0372 |  |
+| XIN.X103 | pfet | 8 | 2 | ps * | vbpt | pts * | -1.857 | -1.1718 | -1.0433 | -0.3537 | -0.1473 | 0.2063 |  |
+| XIN.X105 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -1.850 | -1.1086 | -0.9770 | -2.3046 | -0.1420 | 2.1626 |  |
+| XIN.X106 | pfet | 8 | 2 | vbpt * | vbpt | ptrs * | -1.887 | -1.1687 | -1.0443 | -1.1687 | -0.1446 | 1.0241 |  |
+| XIN.X107 | pfet | 10 | 4 | s * | VBP | VDD * | -2.122 | -1.1769 | -0.9685 | -2.4403 | -0.1914 | 2.2488 |  |
+| XIN.X108 | nfet | 4 | 0.5 | u1 | TRIM0 | t | 7.429 | 3.2517 | 0.7987 | 0.0036 | 0.8938 | -0.8902 | trim switch, triode when on |
+| XIN.X110 | native | 1 | 9 | s | s | net_14_06_17_89 | 0.000 | 0.0128 | 0.2169 | 0.0128 | 0.0500 | -0.0372 |  |
+| XIN.X114 | nfet | 24 | 2 | t * | vbnt | VSS * | 2.476 | 0.8103 | 0.7729 | 0.0481 | 0.0760 | -0.0279 | N tail, triode until the N pair is nearly on |
 | XIN.X115 | nfet | 24 | 2 | t | vbnt | VSS | 2.476 | 0.8103 | 0.7729 | 0.0481 | 0.0760 | -0.0279 | N tail, triode until the N pair is nearly on |
-| XIN.X116 | pfet | 8 | 2 | ps | vbpt | pts | -1.857 | -1.1718 | -1.0433 | -0.3537 | -0.1473 | 0.2063 |  |
-| XIN.X117 | nfet | 4 | 0.5 | net_12_66_8_98 | TRIM2 | t | 0.000 | -0.0481 | 0.7975 | 0.7987 | 0.0424 | 0.7564 | trim switch, triode when on |
-| XIN.X119 | pfet | 8 | 2 | vbnt | VBP | VDD | -3.919 | -1.1769 | -0.9823 | -2.4894 | -0.1909 | 2.2986 |  |
-| XIN.X120 | native | 1 | 9 | s * | s | net_14_06_43_09 * | 0.000 | 0.0128 | 0.2169 | 0.0128 | 0.0500 | -0.0372 |  |
-| XIN.X121 | native | 1 | 9 | s * | s | net_10_56_8_98 * | 0.000 | 0.0128 | 0.2169 | 0.0128 | 0.0500 | -0.0372 |  |
-| XIN.X122 | nfet | 4 | 0.5 | net_14_06_43_09 | TRIM3 | t | 0.000 | -0.0481 | 0.7975 | 0.7987 | 0.0424 | 0.7564 | trim switch, triode when on |
+| XIN.X116 | nfet | 4 | 0.5 | net_12_66_8_98 | TRIM2 | t | 0.000 | -0.0481 | 0.7975 | 0.7987 | 0.0424 | 0.7564 | trim switch, triode when on |
+| XIN.X118 | pfet | 8 | 2 | vbnt | VBP | VDD | -3.919 | -1.1769 | -0.9823 | -2.4894 | -0.1909 | 2.2986 |  |
+| XIN.X119 | native | 1 | 9 | s * | s | net_14_06_43_09 * | 0.000 | 0.0128 | 0.2169 | 0.0128 | 0.0500 | -0.0372 |  |
+| XIN.X120 | native | 1 | 9 | s * | s | net_10_56_8_98 * | 0.000 | 0.0128 | 0.2169 | 0.0128 | 0.0500 | -0.0372 |  |
+| XIN.X121 | nfet | 4 | 0.5 | net_14_06_43_09 | TRIM3 | t | 0.000 | -0.0481 | 0.7975 | 0.7987 | 0.0424 | 0.7564 | trim switch, triode when on |
+| XIN.X122 | pfet | 8 | 2 | ps * | vbpt | pts * | -1.857 | -1.1718 | -1.0433 | -0.3537 | -0.1473 | 0.2063 |  |
 | XIN.X123 | pfet | 10 | 4 | s | VBP | VDD | -2.122 | -1.1769 | -0.9685 | -2.4403 | -0.1914 | 2.2488 |  |
-| XIN.X124 | pfet | 8 | 2 | ps | vbpt | pts | -1.857 | -1.1718 | -1.0433 | -0.3537 | -0.1473 | 0.2063 |  |
-| XIN.X125 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.001 | 0.7903 | 1.0759 | 1.8363 | 0.0417 | 1.7946 |  |
-| XIN.X126 | native | 1 | 9 | s * | s | net_13_51_8_98 * | 0.000 | 0.0128 | 0.2169 | 0.0128 | 0.0500 | -0.0372 |  |
-| XIN.X127 | native | 1 | 9 | s * | s | net_12_66_8_98 * | 0.000 | 0.0128 | 0.2169 | 0.0128 | 0.0500 | -0.0372 |  |
-| XIN.X129 | native | 1 | 9 | s | s | u0 | 3.714 | 0.8074 | 0.0507 | 0.8071 | 0.7534 | 0.0537 |  |
-| XIN.X130 | native | 1 | 9 | s | s | net_14_06_35_89 | 0.000 | 0.0128 | 0.2169 | 0.0128 | 0.0500 | -0.0372 |  |
-| XIN.X131 | nfet | 4 | 0.5 | net_14_06_25_09 * | TRIM3 | t * | 0.000 | -0.0481 | 0.7975 | 0.7987 | 0.0424 | 0.7564 | trim switch, triode when on |
-| XIN.X133 | native | 1 | 9 | s * | s | net_9_71_8_98 * | 3.714 | 0.8074 | 0.0507 | 0.8071 | 0.7534 | 0.0537 |  |
-| XIN.X135 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -1.851 | -1.1086 | -0.9770 | -2.3032 | -0.1420 | 2.1611 |  |
-| XIN.X136 | native | 1 | 9 | s * | s | net_14_06_25_09 * | 0.000 | 0.0128 | 0.2169 | 0.0128 | 0.0500 | -0.0372 |  |
-| XIN.X137 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.001 | 0.7904 | 1.0759 | 1.8349 | 0.0417 | 1.7932 |  |
-| XIN.X138 | pfet | 10 | 4 | s | VBP | VDD | -2.122 | -1.1769 | -0.9685 | -2.4403 | -0.1914 | 2.2488 |  |
-| XIN.X139 | nfet | 24 | 2 | t | vbnt | VSS | 2.476 | 0.8103 | 0.7729 | 0.0481 | 0.0760 | -0.0279 | N tail, triode until the N pair is nearly on |
-| XIN.X141 | nfet | 4 | 0.5 | net_15_61_8_98 | TRIM2 | t | 0.000 | -0.0481 | 0.7975 | 0.7987 | 0.0424 | 0.7564 | trim switch, triode when on |
-| XIN.X142 | pfet | 10 | 4 | s | VBP | VDD | -2.122 | -1.1769 | -0.9685 | -2.4403 | -0.1914 | 2.2488 |  |
-| XIN.X143 | nfet | 4 | 0.5 | net_14_06_39_49 | TRIM3 | t | 0.000 | -0.0481 | 0.7975 | 0.7987 | 0.0424 | 0.7564 | trim switch, triode when on |
-| XIN.X145 | nfet | 3.55 | 2.75 | ND2 | INM | s | 0.001 | 0.7903 | 1.0759 | 1.8363 | 0.0417 | 1.7946 |  |
-| XIN.X146 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.001 | 0.7904 | 1.0759 | 1.8349 | 0.0417 | 1.7932 |  |
-| XIN.X147 | pfet | 10 | 4 | s * | VBP | VDD * | -2.122 | -1.1769 | -0.9685 | -2.4403 | -0.1914 | 2.2488 |  |
-| XIN.X148 | pfet | 8 | 2 | ps * | vbpt | pts * | -1.857 | -1.1718 | -1.0433 | -0.3537 | -0.1473 | 0.2063 |  |
-| XIN.X149 | pfet | 8 | 2 | ps * | vbpt | pts * | -1.857 | -1.1718 | -1.0433 | -0.3537 | -0.1473 | 0.2063 |  |
+| XIN.X126 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.001 | 0.7903 | 1.0759 | 1.8363 | 0.0417 | 1.7946 |  |
+| XIN.X128 | native | 1 | 9 | s * | s | net_13_51_8_98 * | 0.000 | 0.0128 | 0.2169 | 0.0128 | 0.0500 | -0.0372 |  |
+| XIN.X129 | native | 1 | 9 | s * | s | net_12_66_8_98 * | 0.000 | 0.0128 | 0.2169 | 0.0128 | 0.0500 | -0.0372 |  |
+| XIN.X130 | native | 1 | 9 | s | s | u0 | 3.714 | 0.8074 | 0.0507 | 0.8071 | 0.7534 | 0.0537 |  |
+| XIN.X131 | native | 1 | 9 | s | s | net_14_06_35_89 | 0.000 | 0.0128 | 0.2169 | 0.0128 | 0.0500 | -0.0372 |  |
+| XIN.X132 | nfet | 4 | 0.5 | net_14_06_25_09 * | TRIM3 | t * | 0.000 | -0.0481 | 0.7975 | 0.7987 | 0.0424 | 0.7564 | trim switch, triode when on |
+| XIN.X134 | native | 1 | 9 | s * | s | net_9_71_8_98 * | 3.714 | 0.8074 | 0.0507 | 0.8071 | 0.7534 | 0.0537 |  |
+| XIN.X136 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -1.851 | -1.1086 | -0.9770 | -2.3032 | -0.1420 | 2.1611 |  |
+| XIN.X137 | native | 1 | 9 | s * | s | net_14_06_25_09 * | 0.000 | 0.0128 | 0.2169 | 0.0128 | 0.0500 | -0.0372 |  |
+| XIN.X138 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.001 | 0.7904 | 1.0759 | 1.8349 | 0.0417 | 1.7932 |  |
+| XIN.X139 | pfet | 10 | 4 | s | VBP | VDD | -2.122 | -1.1769 | -0.9685 | -2.4403 | -0.1914 | 2.2488 |  |
+| XIN.X140 | nfet | 24 | 2 | t * | vbnt | VSS * | 2.476 | 0.8103 | 0.7729 | 0.0481 | 0.0760 | -0.0279 | N tail, triode until the N pair is nearly on |
+| XIN.X141 | nfet | 24 | 2 | t | vbnt | VSS | 2.476 | 0.8103 | 0.7729 | 0.0481 | 0.0760 | -0.0279 | N tail, triode until the N pair is nearly on |
+| XIN.X142 | nfet | 24 | 2 | t | vbnt | VSS | 2.476 | 0.8103 | 0.7729 | 0.0481 | 0.0760 | -0.0279 | N tail, triode until the N pair is nearly on |
+| XIN.X144 | nfet | 4 | 0.5 | net_15_61_8_98 | TRIM2 | t | 0.000 | -0.0481 | 0.7975 | 0.7987 | 0.0424 | 0.7564 | trim switch, triode when on |
+| XIN.X145 | pfet | 10 | 4 | s | VBP | VDD | -2.122 | -1.1769 | -0.9685 | -2.4403 | -0.1914 | 2.2488 |  |
+| XIN.X146 | pfet | 8 | 2 | vbnt * | VBP | VDD * | -3.919 | -1.1769 | -0.9823 | -2.4894 | -0.1909 | 2.2986 |  |
+| XIN.X147 | nfet | 4 | 0.5 | net_14_06_39_49 | TRIM3 | t | 0.000 | -0.0481 | 0.7975 | 0.7987 | 0.0424 | 0.7564 | trim switch, triode when on |
+| XIN.X149 | nfet | 3.55 | 2.75 | ND2 | INM | s | 0.001 | 0.7903 | 1.0759 | 1.8363 | 0.0417 | 1.7946 |  |
+| XIN.X150 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.001 | 0.7904 | 1.0759 | 1.8349 | 0.0417 | 1.7932 |  |
+| XIN.X151 | pfet | 10 | 4 | s * | VBP | VDD * | -2.122 | -1.1769 | -0.9685 | -2.4403 | -0.1914 | 2.2488 |  |
+| XIN.X152 | pfet | 8 | 2 | ps | vbpt | pts | -1.857 | -1.1718 | -1.0433 | -0.3537 | -0.1473 | 0.2063 |  |
+| XIN.X153 | pfet | 8 | 2 | ps | vbpt | pts | -1.857 | -1.1718 | -1.0433 | -0.3537 | -0.1473 | 0.2063 |  |
 | XSUM.XP1 | pfet | 40 | 4 | ND1 | VBS | SRC1 | -18.678 | -1.3438 | -1.0249 | -0.4418 | -0.2881 | 0.1536 |  |
 | XSUM.XP2 | pfet | 40 | 4 | ND2 | VBS | SRC2 | -18.678 | -1.3438 | -1.0249 | -0.4404 | -0.2881 | 0.1522 |  |
 | XSUM.XNR | nfet | 3 | 2 | VBS | VBN | VSS | 3.764 | 0.9749 | 0.7750 | 1.7925 | 0.1734 | 1.6191 |  |
@@ -1481,54 +1501,53 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X2 | native | 1 | 9 | s | s | net_14_06_21_49 | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0465 |  |
 | XIN.X3 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -2.447 | -1.0733 | -0.8968 | -2.1861 | -0.1764 | 2.0097 |  |
 | XIN.X4 | pfet | 10 | 4 | s * | VBP | VDD * | -2.690 | -1.1513 | -0.8882 | -2.3676 | -0.2342 | 2.1334 |  |
+| XIN.X5 | pfet | 8 | 2 | vbpt | vbpt | ptrs | -2.490 | -1.1459 | -0.9809 | -1.1458 | -0.1795 | 0.9663 |  |
 | XIN.X8 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -2.449 | -1.0734 | -0.8968 | -2.1827 | -0.1765 | 2.0063 |  |
 | XIN.X9 | native | 1 | 9 | s * | s | u0 * | 3.767 | 0.8445 | 0.0014 | 0.8442 | 0.8433 | 0.0009 |  |
 | XIN.X10 | native | 1 | 9 | s * | s | net_14_06_39_49 * | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0465 |  |
 | XIN.X11 | native | 1 | 9 | s | s | net_14_06_25_09 | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0465 |  |
 | XIN.X12 | nfet | 4 | 0.5 | net_14_06_35_89 | TRIM3 | t | 0.000 | -0.0530 | 0.7492 | 0.8385 | 0.0485 | 0.7900 | trim switch, triode when on |
 | XIN.X13 | native | 1 | 9 | s | s | net_14_06_39_49 | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0465 |  |
-| XIN.X14 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.453 | -1.1496 | -0.9798 | -0.3222 | -0.1830 | 0.1392 |  |
+| XIN.X14 | pfet | 8 | 2 | ps | vbpt | pts | -2.453 | -1.1496 | -0.9798 | -0.3222 | -0.1830 | 0.1392 |  |
 | XIN.X16 | pfet | 10 | 4 | s * | VBP | VDD * | -2.690 | -1.1513 | -0.8882 | -2.3676 | -0.2342 | 2.1334 |  |
-| XIN.X18 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.139 | 0.7781 | 0.7201 | 0.0530 | 0.0940 | -0.0410 | N tail, triode until the N pair is nearly on |
-| XIN.X20 | nfet | 24 | 2 | vbnt | vbnt | VSS | 5.098 | 0.7781 | 0.7201 | 0.7781 | 0.0940 | 0.6841 |  |
-| XIN.X21 | native | 1 | 9 | s * | s | net_14_06_35_89 * | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0465 |  |
-| XIN.X22 | native | 1 | 9 | s | s | net_14_06_43_09 | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0465 |  |
-| XIN.X23 | native | 1 | 9 | s * | s | net_14_06_21_49 * | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0465 |  |
-| XIN.X24 | native | 1 | 9 | s | s | net_13_51_8_98 | 3.767 | 0.8445 | 0.0014 | 0.8442 | 0.8433 | 0.0009 |  |
-| XIN.X27 | native | 1 | 9 | s * | s | net_14_06_17_89 * | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0465 |  |
-| XIN.X28 | nfet | 3 | 2 | vbpt * | VBN | VSS * | 4.981 | 0.9842 | 0.7222 | 1.8808 | 0.2209 | 1.6599 |  |
-| XIN.X29 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.139 | 0.7781 | 0.7201 | 0.0530 | 0.0940 | -0.0410 | N tail, triode until the N pair is nearly on |
-| XIN.X30 | pfet | 10 | 4 | s | VBP | VDD | -2.690 | -1.1513 | -0.8882 | -2.3676 | -0.2342 | 2.1334 |  |
-| XIN.X32 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -2.447 | -1.0733 | -0.8968 | -2.1861 | -0.1764 | 2.0097 |  |
-| XIN.X36 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.001 | 0.7327 | 1.0364 | 1.6399 | 0.0480 | 1.5920 |  |
-| XIN.X38 | nfet | 4 | 0.5 | net_14_06_32_29 | TRIM3 | t | 0.000 | -0.0530 | 0.7492 | 0.8385 | 0.0485 | 0.7900 | trim switch, triode when on |
-| XIN.X41 | native | 1 | 9 | s | s | net_14_06_28_69 | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0465 |  |
-| XIN.X43 | native | 1 | 9 | s | s | net_12_66_8_98 | 3.767 | 0.8445 | 0.0014 | 0.8442 | 0.8433 | 0.0009 |  |
-| XIN.X45 | pfet | 8 | 2 | ps | vbpt | pts | -2.453 | -1.1496 | -0.9798 | -0.3222 | -0.1830 | 0.1392 |  |
-| XIN.X46 | native | 1 | 9 | s * | s | net_14_06_32_29 * | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0465 |  |
-| XIN.X47 | native | 1 | 9 | s * | s | u1 * | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0465 |  |
-| XIN.X48 | pfet | 10 | 4 | s | VBP | VDD | -2.690 | -1.1513 | -0.8882 | -2.3676 | -0.2342 | 2.1334 |  |
-| XIN.X49 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.139 | 0.7781 | 0.7201 | 0.0530 | 0.0940 | -0.0410 | N tail, triode until the N pair is nearly on |
-| XIN.X50 | native | 1 | 9 | s | s | net_15_61_8_98 | 3.767 | 0.8445 | 0.0014 | 0.8442 | 0.8433 | 0.0009 |  |
-| XIN.X51 | native | 1 | 9 | s | s | net_10_56_8_98 | 3.767 | 0.8445 | 0.0014 | 0.8442 | 0.8433 | 0.0009 |  |
-| XIN.X52 | nfet | 24 | 2 | t | vbnt | VSS | 3.139 | 0.7781 | 0.7201 | 0.0530 | 0.0940 | -0.0410 | N tail, triode until the N pair is nearly on |
-| XIN.X53 | nfet | 4 | 0.5 | net_7_61_8_98 * | TRIM1 | t * | 0.000 | -0.0530 | 0.7492 | 0.8385 | 0.0485 | 0.7900 | trim switch, triode when on |
-| XIN.X55 | native | 1 | 9 | s | s | net_7_61_8_98 | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0465 |  |
-| XIN.X56 | pfet | 10 | 4 | s * | VBP | VDD * | -2.690 | -1.1513 | -0.8882 | -2.3676 | -0.2342 | 2.1334 |  |
+| XIN.X18 | native | 1 | 9 | s * | s | net_14_06_35_89 * | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0465 |  |
+| XIN.X19 | native | 1 | 9 | s | s | net_14_06_43_09 | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0465 |  |
+| XIN.X20 | native | 1 | 9 | s * | s | net_14_06_21_49 * | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0465 |  |
+| XIN.X21 | native | 1 | 9 | s | s | net_13_51_8_98 | 3.767 | 0.8445 | 0.0014 | 0.8442 | 0.8433 | 0.0009 |  |
+| XIN.X24 | native | 1 | 9 | s * | s | net_14_06_17_89 * | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0465 |  |
+| XIN.X26 | nfet | 3 | 2 | vbpt * | VBN | VSS * | 4.981 | 0.9842 | 0.7222 | 1.8808 | 0.2209 | 1.6599 |  |
+| XIN.X27 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.139 | 0.7781 | 0.7201 | 0.0530 | 0.0940 | -0.0410 | N tail, triode until the N pair is nearly on |
+| XIN.X28 | pfet | 10 | 4 | s | VBP | VDD | -2.690 | -1.1513 | -0.8882 | -2.3676 | -0.2342 | 2.1334 |  |
+| XIN.X31 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -2.447 | -1.0733 | -0.8968 | -2.1861 | -0.1764 | 2.0097 |  |
+| XIN.X34 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.001 | 0.7327 | 1.0364 | 1.6399 | 0.0480 | 1.5920 |  |
+| XIN.X36 | nfet | 4 | 0.5 | net_14_06_32_29 | TRIM3 | t | 0.000 | -0.0530 | 0.7492 | 0.8385 | 0.0485 | 0.7900 | trim switch, triode when on |
+| XIN.X38 | nfet | 24 | 2 | vbnt * | vbnt | VSS * | 5.098 | 0.7781 | 0.7201 | 0.7781 | 0.0940 | 0.6841 |  |
+| XIN.X41 | nfet | 24 | 2 | t | vbnt | VSS | 3.139 | 0.7781 | 0.7201 | 0.0530 | 0.0940 | -0.0410 | N tail, triode until the N pair is nearly on |
+| XIN.X42 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.139 | 0.7781 | 0.7201 | 0.0530 | 0.0940 | -0.0410 | N tail, triode until the N pair is nearly on |
+| XIN.X43 | native | 1 | 9 | s | s | net_14_06_28_69 | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0465 |  |
+| XIN.X45 | native | 1 | 9 | s | s | net_12_66_8_98 | 3.767 | 0.8445 | 0.0014 | 0.8442 | 0.8433 | 0.0009 |  |
+| XIN.X47 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.453 | -1.1496 | -0.9798 | -0.3222 | -0.1830 | 0.1392 |  |
+| XIN.X48 | native | 1 | 9 | s * | s | net_14_06_32_29 * | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0465 |  |
+| XIN.X49 | native | 1 | 9 | s * | s | u1 * | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0465 |  |
+| XIN.X50 | pfet | 10 | 4 | s | VBP | VDD | -2.690 | -1.1513 | -0.8882 | -2.3676 | -0.2342 | 2.1334 |  |
+| XIN.X51 | native | 1 | 9 | s | s | net_15_61_8_98 | 3.767 | 0.8445 | 0.0014 | 0.8442 | 0.8433 | 0.0009 |  |
+| XIN.X52 | native | 1 | 9 | s | s | net_10_56_8_98 | 3.767 | 0.8445 | 0.0014 | 0.8442 | 0.8433 | 0.0009 |  |
+| XIN.X54 | nfet | 4 | 0.5 | net_7_61_8_98 * | TRIM1 | t * | 0.000 | -0.0530 | 0.7492 | 0.8385 | 0.0485 | 0.7900 | trim switch, triode when on |
+| XIN.X56 | native | 1 | 9 | s | s | net_7_61_8_98 | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0465 |  |
 | XIN.X57 | pfet | 10 | 4 | s * | VBP | VDD * | -2.690 | -1.1513 | -0.8882 | -2.3676 | -0.2342 | 2.1334 |  |
-| XIN.X58 | nfet | 4 | 0.5 | net_13_51_8_98 * | TRIM2 | t * | 7.534 | 3.2169 | 0.7504 | 0.0043 | 0.9516 | -0.9474 | trim switch, triode when on |
-| XIN.X60 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.001 | 0.7326 | 1.0364 | 1.6422 | 0.0480 | 1.5942 |  |
-| XIN.X61 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.001 | 0.7327 | 1.0364 | 1.6399 | 0.0480 | 1.5920 |  |
-| XIN.X63 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.139 | 0.7781 | 0.7201 | 0.0530 | 0.0940 | -0.0410 | N tail, triode until the N pair is nearly on |
+| XIN.X58 | pfet | 10 | 4 | s * | VBP | VDD * | -2.690 | -1.1513 | -0.8882 | -2.3676 | -0.2342 | 2.1334 |  |
+| XIN.X59 | nfet | 4 | 0.5 | net_13_51_8_98 * | TRIM2 | t * | 7.534 | 3.2169 | 0.7504 | 0.0043 | 0.9516 | -0.9474 | trim switch, triode when on |
+| XIN.X61 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.001 | 0.7326 | 1.0364 | 1.6422 | 0.0480 | 1.5942 |  |
+| XIN.X62 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.001 | 0.7327 | 1.0364 | 1.6399 | 0.0480 | 1.5920 |  |
 | XIN.X64 | nfet | 24 | 2 | t | vbnt | VSS | 3.139 | 0.7781 | 0.7201 | 0.0530 | 0.0940 | -0.0410 | N tail, triode until the N pair is nearly on |
 | XIN.X65 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -2.449 | -1.0734 | -0.8968 | -2.1827 | -0.1765 | 2.0063 |  |
 | XIN.X66 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -2.447 | -1.0733 | -0.8968 | -2.1861 | -0.1764 | 2.0097 |  |
-| XIN.X72 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.453 | -1.1496 | -0.9798 | -0.3222 | -0.1830 | 0.1392 |  |
-| XIN.X73 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.139 | 0.7781 | 0.7201 | 0.0530 | 0.0940 | -0.0410 | N tail, triode until the N pair is nearly on |
+| XIN.X72 | pfet | 8 | 2 | ps | vbpt | pts | -2.453 | -1.1496 | -0.9798 | -0.3222 | -0.1830 | 0.1392 |  |
 | XIN.X74 | nfet | 24 | 2 | t | vbnt | VSS | 3.139 | 0.7781 | 0.7201 | 0.0530 | 0.0940 | -0.0410 | N tail, triode until the N pair is nearly on |
-| XIN.X76 | native | 1 | 9 | s * | s | net_7_61_8_98 * | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0465 |  |
+| XIN.X75 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.139 | 0.7781 | 0.7201 | 0.0530 | 0.0940 | -0.0410 | N tail, triode until the N pair is nearly on |
+| XIN.X77 | native | 1 | 9 | s * | s | net_7_61_8_98 * | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0465 |  |
+| XIN.X78 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.453 | -1.1496 | -0.9798 | -0.3222 | -0.1830 | 0.1392 |  |
 | XIN.X79 | nfet | 4 | 0.5 | u0 * | VDD | t * | 7.534 | 3.2169 | 0.7504 | 0.0043 | 0.9516 | -0.9474 | trim switch, triode when on |
-| XIN.X80 | pfet | 8 | 2 | vbpt * | vbpt | ptrs * | -2.490 | -1.1459 | -0.9809 | -1.1458 | -0.1795 | 0.9663 |  |
 | XIN.X81 | nfet | 4 | 0.5 | net_10_56_8_98 * | TRIM2 | t * | 7.534 | 3.2169 | 0.7504 | 0.0043 | 0.9516 | -0.9474 | trim switch, triode when on |
 | XIN.X82 | pfet | 10 | 4 | s | VBP | VDD | -2.690 | -1.1513 | -0.8882 | -2.3676 | -0.2342 | 2.1334 |  |
 | XIN.X83 | pfet | 10 | 4 | s | VBP | VDD | -2.690 | -1.1513 | -0.8882 | -2.3676 | -0.2342 | 2.1334 |  |
@@ -1536,49 +1555,52 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X85 | native | 1 | 9 | s | s | u1 | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0465 |  |
 | XIN.X86 | native | 1 | 9 | s | s | net_14_06_32_29 | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0465 |  |
 | XIN.X89 | nfet | 4 | 0.5 | net_14_06_17_89 * | TRIM3 | t * | 0.000 | -0.0530 | 0.7492 | 0.8385 | 0.0485 | 0.7900 | trim switch, triode when on |
-| XIN.X92 | nfet | 4 | 0.5 | net_9_71_8_98 | TRIM1 | t | 0.000 | -0.0530 | 0.7492 | 0.8385 | 0.0485 | 0.7900 | trim switch, triode when on |
-| XIN.X93 | native | 1 | 9 | s * | s | net_14_06_28_69 * | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0465 |  |
-| XIN.X94 | native | 1 | 9 | s * | s | net_15_61_8_98 * | 3.767 | 0.8445 | 0.0014 | 0.8442 | 0.8433 | 0.0009 |  |
+| XIN.X91 | nfet | 4 | 0.5 | net_9_71_8_98 | TRIM1 | t | 0.000 | -0.0530 | 0.7492 | 0.8385 | 0.0485 | 0.7900 | trim switch, triode when on |
+| XIN.X92 | native | 1 | 9 | s * | s | net_14_06_28_69 * | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0465 |  |
+| XIN.X93 | native | 1 | 9 | s * | s | net_15_61_8_98 * | 3.767 | 0.8445 | 0.0014 | 0.8442 | 0.8433 | 0.0009 |  |
+| XIN.X94 | nfet | 24 | 2 | vbnt | vbnt | VSS | 5.098 | 0.7781 | 0.7201 | 0.7781 | 0.0940 | 0.6841 |  |
 | XIN.X96 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -2.449 | -1.0734 | -0.8968 | -2.1827 | -0.1765 | 2.0063 |  |
 | XIN.X97 | pfet | 10 | 4 | s * | VBP | VDD * | -2.690 | -1.1513 | -0.8882 | -2.3676 | -0.2342 | 2.1334 |  |
 | XIN.X101 | nfet | 4 | 0.5 | net_14_06_21_49 * | TRIM3 | t * | 0.000 | -0.0530 | 0.7492 | 0.8385 | 0.0485 | 0.7900 | trim switch, triode when on |
 | XIN.X102 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.139 | 0.7781 | 0.7201 | 0.0530 | 0.0940 | -0.0410 | N tail, triode until the N pair is nearly on |
-| XIN.X103 | pfet | 8 | 2 | ps | vbpt | pts | -2.453 | -1.1496 | -0.9798 | -0.3222 | -0.1830 | 0.1392 |  |
-| XIN.X104 | nfet | 24 | 2 | t | vbnt | VSS | 3.139 | 0.7781 | 0.7201 | 0.0530 | 0.0940 | -0.0410 | N tail, triode until the N pair is nearly on |
-| XIN.X106 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -2.447 | -1.0733 | -0.8968 | -2.1861 | -0.1764 | 2.0097 |  |
-| XIN.X107 | pfet | 8 | 2 | vbpt | vbpt | ptrs | -2.490 | -1.1459 | -0.9809 | -1.1458 | -0.1795 | 0.9663 |  |
-| XIN.X108 | pfet | 10 | 4 | s * | VBP | VDD * | -2.690 | -1.1513 | -0.8882 | -2.3676 | -0.2342 | 2.1334 |  |
-| XIN.X109 | nfet | 4 | 0.5 | u1 | TRIM0 | t | 0.000 | -0.0530 | 0.7492 | 0.8385 | 0.0485 | 0.7900 | trim switch, triode when on |
-| XIN.X111 | native | 1 | 9 | s | s | net_14_06_17_89 | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0465 |  |
+| XIN.X103 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.453 | -1.1496 | -0.9798 | -0.3222 | -0.1830 | 0.1392 |  |
+| XIN.X105 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -2.447 | -1.0733 | -0.8968 | -2.1861 | -0.1764 | 2.0097 |  |
+| XIN.X106 | pfet | 8 | 2 | vbpt * | vbpt | ptrs * | -2.490 | -1.1459 | -0.9809 | -1.1458 | -0.1795 | 0.9663 |  |
+| XIN.X107 | pfet | 10 | 4 | s * | VBP | VDD * | -2.690 | -1.1513 | -0.8882 | -2.3676 | -0.2342 | 2.1334 |  |
+| XIN.X108 | nfet | 4 | 0.5 | u1 | TRIM0 | t | 0.000 | -0.0530 | 0.7492 | 0.8385 | 0.0485 | 0.7900 | trim switch, triode when on |
+| XIN.X110 | native | 1 | 9 | s | s | net_14_06_17_89 | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0465 |  |
+| XIN.X114 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.139 | 0.7781 | 0.7201 | 0.0530 | 0.0940 | -0.0410 | N tail, triode until the N pair is nearly on |
 | XIN.X115 | nfet | 24 | 2 | t | vbnt | VSS | 3.139 | 0.7781 | 0.7201 | 0.0530 | 0.0940 | -0.0410 | N tail, triode until the N pair is nearly on |
-| XIN.X116 | pfet | 8 | 2 | ps | vbpt | pts | -2.453 | -1.1496 | -0.9798 | -0.3222 | -0.1830 | 0.1392 |  |
-| XIN.X117 | nfet | 4 | 0.5 | net_12_66_8_98 | TRIM2 | t | 7.534 | 3.2169 | 0.7504 | 0.0043 | 0.9516 | -0.9474 | trim switch, triode when on |
-| XIN.X119 | pfet | 8 | 2 | vbnt | VBP | VDD | -5.098 | -1.1512 | -0.9022 | -2.4916 | -0.2357 | 2.2559 |  |
-| XIN.X120 | native | 1 | 9 | s * | s | net_14_06_43_09 * | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0465 |  |
-| XIN.X121 | native | 1 | 9 | s * | s | net_10_56_8_98 * | 3.767 | 0.8445 | 0.0014 | 0.8442 | 0.8433 | 0.0009 |  |
-| XIN.X122 | nfet | 4 | 0.5 | net_14_06_43_09 | TRIM3 | t | 0.000 | -0.0530 | 0.7492 | 0.8385 | 0.0485 | 0.7900 | trim switch, triode when on |
+| XIN.X116 | nfet | 4 | 0.5 | net_12_66_8_98 | TRIM2 | t | 7.534 | 3.2169 | 0.7504 | 0.0043 | 0.9516 | -0.9474 | trim switch, triode when on |
+| XIN.X118 | pfet | 8 | 2 | vbnt | VBP | VDD | -5.098 | -1.1512 | -0.9022 | -2.4916 | -0.2357 | 2.2559 |  |
+| XIN.X119 | native | 1 | 9 | s * | s | net_14_06_43_09 * | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0465 |  |
+| XIN.X120 | native | 1 | 9 | s * | s | net_10_56_8_98 * | 3.767 | 0.8445 | 0.0014 | 0.8442 | 0.8433 | 0.0009 |  |
+| XIN.X121 | nfet | 4 | 0.5 | net_14_06_43_09 | TRIM3 | t | 0.000 | -0.0530 | 0.7492 | 0.8385 | 0.0485 | 0.7900 | trim switch, triode when on |
+| XIN.X122 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.453 | -1.1496 | -0.9798 | -0.3222 | -0.1830 | 0.1392 |  |
 | XIN.X123 | pfet | 10 | 4 | s | VBP | VDD | -2.690 | -1.1513 | -0.8882 | -2.3676 | -0.2342 | 2.1334 |  |
-| XIN.X124 | pfet | 8 | 2 | ps | vbpt | pts | -2.453 | -1.1496 | -0.9798 | -0.3222 | -0.1830 | 0.1392 |  |
-| XIN.X125 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.001 | 0.7326 | 1.0364 | 1.6422 | 0.0480 | 1.5942 |  |
-| XIN.X126 | native | 1 | 9 | s * | s | net_13_51_8_98 * | 3.767 | 0.8445 | 0.0014 | 0.8442 | 0.8433 | 0.0009 |  |
-| XIN.X127 | native | 1 | 9 | s * | s | net_12_66_8_98 * | 3.767 | 0.8445 | 0.0014 | 0.8442 | 0.8433 | 0.0009 |  |
-| XIN.X129 | native | 1 | 9 | s | s | u0 | 3.767 | 0.8445 | 0.0014 | 0.8442 | 0.8433 | 0.0009 |  |
-| XIN.X130 | native | 1 | 9 | s | s | net_14_06_35_89 | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0465 |  |
-| XIN.X131 | nfet | 4 | 0.5 | net_14_06_25_09 * | TRIM3 | t * | 0.000 | -0.0530 | 0.7492 | 0.8385 | 0.0485 | 0.7900 | trim switch, triode when on |
-| XIN.X133 | native | 1 | 9 | s * | s | net_9_71_8_98 * | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0465 |  |
-| XIN.X135 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -2.449 | -1.0734 | -0.8968 | -2.1827 | -0.1765 | 2.0063 |  |
-| XIN.X136 | native | 1 | 9 | s * | s | net_14_06_25_09 * | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0465 |  |
-| XIN.X137 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.001 | 0.7327 | 1.0364 | 1.6399 | 0.0480 | 1.5920 |  |
-| XIN.X138 | pfet | 10 | 4 | s | VBP | VDD | -2.690 | -1.1513 | -0.8882 | -2.3676 | -0.2342 | 2.1334 |  |
-| XIN.X139 | nfet | 24 | 2 | t | vbnt | VSS | 3.139 | 0.7781 | 0.7201 | 0.0530 | 0.0940 | -0.0410 | N tail, triode until the N pair is nearly on |
-| XIN.X141 | nfet | 4 | 0.5 | net_15_61_8_98 | TRIM2 | t | 7.534 | 3.2169 | 0.7504 | 0.0043 | 0.9516 | -0.9474 | trim switch, triode when on |
-| XIN.X142 | pfet | 10 | 4 | s | VBP | VDD | -2.690 | -1.1513 | -0.8882 | -2.3676 | -0.2342 | 2.1334 |  |
-| XIN.X143 | nfet | 4 | 0.5 | net_14_06_39_49 | TRIM3 | t | 0.000 | -0.0530 | 0.7492 | 0.8385 | 0.0485 | 0.7900 | trim switch, triode when on |
-| XIN.X145 | nfet | 3.55 | 2.75 | ND2 | INM | s | 0.001 | 0.7326 | 1.0364 | 1.6422 | 0.0480 | 1.5942 |  |
-| XIN.X146 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.001 | 0.7327 | 1.0364 | 1.6399 | 0.0480 | 1.5920 |  |
-| XIN.X147 | pfet | 10 | 4 | s * | VBP | VDD * | -2.690 | -1.1513 | -0.8882 | -2.3676 | -0.2342 | 2.1334 |  |
-| XIN.X148 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.453 | -1.1496 | -0.9798 | -0.3222 | -0.1830 | 0.1392 |  |
-| XIN.X149 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.453 | -1.1496 | -0.9798 | -0.3222 | -0.1830 | 0.1392 |  |
+| XIN.X126 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.001 | 0.7326 | 1.0364 | 1.6422 | 0.0480 | 1.5942 |  |
+| XIN.X128 | native | 1 | 9 | s * | s | net_13_51_8_98 * | 3.767 | 0.8445 | 0.0014 | 0.8442 | 0.8433 | 0.0009 |  |
+| XIN.X129 | native | 1 | 9 | s * | s | net_12_66_8_98 * | 3.767 | 0.8445 | 0.0014 | 0.8442 | 0.8433 | 0.0009 |  |
+| XIN.X130 | native | 1 | 9 | s | s | u0 | 3.767 | 0.8445 | 0.0014 | 0.8442 | 0.8433 | 0.0009 |  |
+| XIN.X131 | native | 1 | 9 | s | s | net_14_06_35_89 | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0465 |  |
+| XIN.X132 | nfet | 4 | 0.5 | net_14_06_25_09 * | TRIM3 | t * | 0.000 | -0.0530 | 0.7492 | 0.8385 | 0.0485 | 0.7900 | trim switch, triode when on |
+| XIN.X134 | native | 1 | 9 | s * | s | net_9_71_8_98 * | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0465 |  |
+| XIN.X136 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -2.449 | -1.0734 | -0.8968 | -2.1827 | -0.1765 | 2.0063 |  |
+| XIN.X137 | native | 1 | 9 | s * | s | net_14_06_25_09 * | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0465 |  |
+| XIN.X138 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.001 | 0.7327 | 1.0364 | 1.6399 | 0.0480 | 1.5920 |  |
+| XIN.X139 | pfet | 10 | 4 | s | VBP | VDD | -2.690 | -1.1513 | -0.8882 | -2.3676 | -0.2342 | 2.1334 |  |
+| XIN.X140 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.139 | 0.7781 | 0.7201 | 0.0530 | 0.0940 | -0.0410 | N tail, triode until the N pair is nearly on |
+| XIN.X141 | nfet | 24 | 2 | t | vbnt | VSS | 3.139 | 0.7781 | 0.7201 | 0.0530 | 0.0940 | -0.0410 | N tail, triode until the N pair is nearly on |
+| XIN.X142 | nfet | 24 | 2 | t | vbnt | VSS | 3.139 | 0.7781 | 0.7201 | 0.0530 | 0.0940 | -0.0410 | N tail, triode until the N pair is nearly on |
+| XIN.X144 | nfet | 4 | 0.5 | net_15_61_8_98 | TRIM2 | t | 7.534 | 3.2169 | 0.7504 | 0.0043 | 0.9516 | -0.9474 | trim switch, triode when on |
+| XIN.X145 | pfet | 10 | 4 | s | VBP | VDD | -2.690 | -1.1513 | -0.8882 | -2.3676 | -0.2342 | 2.1334 |  |
+| XIN.X146 | pfet | 8 | 2 | vbnt * | VBP | VDD * | -5.098 | -1.1512 | -0.9022 | -2.4916 | -0.2357 | 2.2559 |  |
+| XIN.X147 | nfet | 4 | 0.5 | net_14_06_39_49 | TRIM3 | t | 0.000 | -0.0530 | 0.7492 | 0.8385 | 0.0485 | 0.7900 | trim switch, triode when on |
+| XIN.X149 | nfet | 3.55 | 2.75 | ND2 | INM | s | 0.001 | 0.7326 | 1.0364 | 1.6422 | 0.0480 | 1.5942 |  |
+| XIN.X150 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.001 | 0.7327 | 1.0364 | 1.6399 | 0.0480 | 1.5920 |  |
+| XIN.X151 | pfet | 10 | 4 | s * | VBP | VDD * | -2.690 | -1.1513 | -0.8882 | -2.3676 | -0.2342 | 2.1334 |  |
+| XIN.X152 | pfet | 8 | 2 | ps | vbpt | pts | -2.453 | -1.1496 | -0.9798 | -0.3222 | -0.1830 | 0.1392 |  |
+| XIN.X153 | pfet | 8 | 2 | ps | vbpt | pts | -2.453 | -1.1496 | -0.9798 | -0.3222 | -0.1830 | 0.1392 |  |
 | XSUM.XP1 | pfet | 40 | 4 | ND1 | VBS | SRC1 | -24.675 | -1.3589 | -0.9550 | -0.5332 | -0.3609 | 0.1724 |  |
 | XSUM.XP2 | pfet | 40 | 4 | ND2 | VBS | SRC2 | -24.674 | -1.3589 | -0.9550 | -0.5310 | -0.3609 | 0.1701 |  |
 | XSUM.XNR | nfet | 3 | 2 | VBS | VBN | VSS | 4.965 | 0.9842 | 0.7222 | 1.7165 | 0.2209 | 1.4956 |  |
@@ -1618,54 +1640,53 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X2 | native | 1 | 9 | s | s | net_14_06_21_49 | 2.063 | 0.6730 | 0.1261 | 0.6728 | 0.5522 | 0.1207 |  |
 | XIN.X3 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -2.098 | -1.2461 | -1.1096 | -2.3738 | -0.1432 | 2.2306 |  |
 | XIN.X4 | pfet | 10 | 4 | s * | VBP | VDD * | -2.651 | -1.3218 | -1.1002 | -2.5443 | -0.2020 | 2.3422 |  |
+| XIN.X5 | pfet | 8 | 2 | vbpt | vbpt | ptrs | -2.163 | -1.3105 | -1.1779 | -1.3104 | -0.1467 | 1.1637 |  |
 | XIN.X8 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -2.099 | -1.2462 | -1.1096 | -2.3726 | -0.1433 | 2.2293 |  |
 | XIN.X9 | native | 1 | 9 | s * | s | u0 * | 2.063 | 0.6730 | 0.1261 | 0.6728 | 0.5522 | 0.1207 |  |
 | XIN.X10 | native | 1 | 9 | s * | s | net_14_06_39_49 * | 2.063 | 0.6730 | 0.1261 | 0.6728 | 0.5522 | 0.1207 |  |
 | XIN.X11 | native | 1 | 9 | s | s | net_14_06_25_09 | 2.063 | 0.6730 | 0.1261 | 0.6728 | 0.5522 | 0.1207 |  |
 | XIN.X12 | nfet | 4 | 0.5 | net_14_06_35_89 | TRIM3 | t | 4.126 | 3.2196 | 0.9325 | 0.0020 | 0.8378 | -0.8358 | trim switch, triode when on |
 | XIN.X13 | native | 1 | 9 | s | s | net_14_06_39_49 | 2.063 | 0.6730 | 0.1261 | 0.6728 | 0.5522 | 0.1207 |  |
-| XIN.X14 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.107 | -1.3155 | -1.1764 | -0.2012 | -0.1513 | 0.0500 |  |
+| XIN.X14 | pfet | 8 | 2 | ps | vbpt | pts | -2.107 | -1.3155 | -1.1764 | -0.2012 | -0.1513 | 0.0500 |  |
 | XIN.X16 | pfet | 10 | 4 | s * | VBP | VDD * | -2.651 | -1.3218 | -1.1002 | -2.5443 | -0.2020 | 2.3422 |  |
-| XIN.X18 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.094 | 0.9047 | 0.8565 | 0.0503 | 0.0757 | -0.0254 | N tail, triode until the N pair is nearly on |
-| XIN.X20 | nfet | 24 | 2 | vbnt | vbnt | VSS | 4.777 | 0.9047 | 0.8565 | 0.9047 | 0.0757 | 0.8289 |  |
-| XIN.X21 | native | 1 | 9 | s * | s | net_14_06_35_89 * | 2.063 | 0.6730 | 0.1261 | 0.6728 | 0.5522 | 0.1207 |  |
-| XIN.X22 | native | 1 | 9 | s | s | net_14_06_43_09 | 2.063 | 0.6730 | 0.1261 | 0.6728 | 0.5522 | 0.1207 |  |
-| XIN.X23 | native | 1 | 9 | s * | s | net_14_06_21_49 * | 2.063 | 0.6730 | 0.1261 | 0.6728 | 0.5522 | 0.1207 |  |
-| XIN.X24 | native | 1 | 9 | s | s | net_13_51_8_98 | 0.000 | 0.0379 | 0.2617 | 0.0379 | 0.0452 | -0.0073 |  |
-| XIN.X27 | native | 1 | 9 | s * | s | net_14_06_17_89 * | 2.063 | 0.6730 | 0.1261 | 0.6728 | 0.5522 | 0.1207 |  |
-| XIN.X28 | nfet | 3 | 2 | vbpt * | VBN | VSS * | 4.363 | 1.0703 | 0.8631 | 1.7668 | 0.1740 | 1.5929 |  |
-| XIN.X29 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.094 | 0.9047 | 0.8565 | 0.0503 | 0.0757 | -0.0254 | N tail, triode until the N pair is nearly on |
-| XIN.X30 | pfet | 10 | 4 | s | VBP | VDD | -2.651 | -1.3218 | -1.1002 | -2.5443 | -0.2020 | 2.3422 |  |
-| XIN.X32 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -2.098 | -1.2462 | -1.1096 | -2.3738 | -0.1432 | 2.2306 |  |
-| XIN.X36 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.002 | 0.9094 | 1.1187 | 1.9297 | 0.0378 | 1.8919 |  |
-| XIN.X38 | nfet | 4 | 0.5 | net_14_06_32_29 | TRIM3 | t | 4.126 | 3.2196 | 0.9325 | 0.0020 | 0.8378 | -0.8358 | trim switch, triode when on |
-| XIN.X41 | native | 1 | 9 | s | s | net_14_06_28_69 | 2.063 | 0.6730 | 0.1261 | 0.6728 | 0.5522 | 0.1207 |  |
-| XIN.X43 | native | 1 | 9 | s | s | net_12_66_8_98 | 0.000 | 0.0379 | 0.2617 | 0.0379 | 0.0452 | -0.0073 |  |
-| XIN.X45 | pfet | 8 | 2 | ps | vbpt | pts | -2.107 | -1.3155 | -1.1764 | -0.2012 | -0.1513 | 0.0500 |  |
-| XIN.X46 | native | 1 | 9 | s * | s | net_14_06_32_29 * | 2.063 | 0.6730 | 0.1261 | 0.6728 | 0.5522 | 0.1207 |  |
-| XIN.X47 | native | 1 | 9 | s * | s | u1 * | 0.000 | 0.0379 | 0.2617 | 0.0379 | 0.0452 | -0.0073 |  |
-| XIN.X48 | pfet | 10 | 4 | s | VBP | VDD | -2.651 | -1.3218 | -1.1002 | -2.5443 | -0.2020 | 2.3422 |  |
-| XIN.X49 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.094 | 0.9047 | 0.8565 | 0.0503 | 0.0757 | -0.0254 | N tail, triode until the N pair is nearly on |
-| XIN.X50 | native | 1 | 9 | s | s | net_15_61_8_98 | 0.000 | 0.0379 | 0.2617 | 0.0379 | 0.0452 | -0.0073 |  |
-| XIN.X51 | native | 1 | 9 | s | s | net_10_56_8_98 | 0.000 | 0.0379 | 0.2617 | 0.0379 | 0.0452 | -0.0073 |  |
-| XIN.X52 | nfet | 24 | 2 | t | vbnt | VSS | 3.094 | 0.9047 | 0.8565 | 0.0503 | 0.0757 | -0.0254 | N tail, triode until the N pair is nearly on |
-| XIN.X53 | nfet | 4 | 0.5 | net_7_61_8_98 * | TRIM1 | t * | 0.000 | -0.0503 | 0.9318 | 0.6374 | 0.0382 | 0.5992 | trim switch, triode when on |
-| XIN.X55 | native | 1 | 9 | s | s | net_7_61_8_98 | 0.000 | 0.0379 | 0.2617 | 0.0379 | 0.0452 | -0.0073 |  |
-| XIN.X56 | pfet | 10 | 4 | s * | VBP | VDD * | -2.651 | -1.3218 | -1.1002 | -2.5443 | -0.2020 | 2.3422 |  |
+| XIN.X18 | native | 1 | 9 | s * | s | net_14_06_35_89 * | 2.063 | 0.6730 | 0.1261 | 0.6728 | 0.5522 | 0.1207 |  |
+| XIN.X19 | native | 1 | 9 | s | s | net_14_06_43_09 | 2.063 | 0.6730 | 0.1261 | 0.6728 | 0.5522 | 0.1207 |  |
+| XIN.X20 | native | 1 | 9 | s * | s | net_14_06_21_49 * | 2.063 | 0.6730 | 0.1261 | 0.6728 | 0.5522 | 0.1207 |  |
+| XIN.X21 | native | 1 | 9 | s | s | net_13_51_8_98 | 0.000 | 0.0379 | 0.2617 | 0.0379 | 0.0452 | -0.0073 |  |
+| XIN.X24 | native | 1 | 9 | s * | s | net_14_06_17_89 * | 2.063 | 0.6730 | 0.1261 | 0.6728 | 0.5522 | 0.1207 |  |
+| XIN.X26 | nfet | 3 | 2 | vbpt * | VBN | VSS * | 4.363 | 1.0703 | 0.8631 | 1.7668 | 0.1740 | 1.5929 |  |
+| XIN.X27 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.094 | 0.9047 | 0.8565 | 0.0503 | 0.0757 | -0.0254 | N tail, triode until the N pair is nearly on |
+| XIN.X28 | pfet | 10 | 4 | s | VBP | VDD | -2.651 | -1.3218 | -1.1002 | -2.5443 | -0.2020 | 2.3422 |  |
+| XIN.X31 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -2.098 | -1.2462 | -1.1096 | -2.3738 | -0.1432 | 2.2306 |  |
+| XIN.X34 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.002 | 0.9094 | 1.1187 | 1.9297 | 0.0378 | 1.8919 |  |
+| XIN.X36 | nfet | 4 | 0.5 | net_14_06_32_29 | TRIM3 | t | 4.126 | 3.2196 | 0.9325 | 0.0020 | 0.8378 | -0.8358 | trim switch, triode when on |
+| XIN.X38 | nfet | 24 | 2 | vbnt * | vbnt | VSS * | 4.777 | 0.9047 | 0.8565 | 0.9047 | 0.0757 | 0.8289 |  |
+| XIN.X41 | nfet | 24 | 2 | t | vbnt | VSS | 3.094 | 0.9047 | 0.8565 | 0.0503 | 0.0757 | -0.0254 | N tail, triode until the N pair is nearly on |
+| XIN.X42 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.094 | 0.9047 | 0.8565 | 0.0503 | 0.0757 | -0.0254 | N tail, triode until the N pair is nearly on |
+| XIN.X43 | native | 1 | 9 | s | s | net_14_06_28_69 | 2.063 | 0.6730 | 0.1261 | 0.6728 | 0.5522 | 0.1207 |  |
+| XIN.X45 | native | 1 | 9 | s | s | net_12_66_8_98 | 0.000 | 0.0379 | 0.2617 | 0.0379 | 0.0452 | -0.0073 |  |
+| XIN.X47 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.107 | -1.3155 | -1.1764 | -0.2012 | -0.1513 | 0.0500 |  |
+| XIN.X48 | native | 1 | 9 | s * | s | net_14_06_32_29 * | 2.063 | 0.6730 | 0.1261 | 0.6728 | 0.5522 | 0.1207 |  |
+| XIN.X49 | native | 1 | 9 | s * | s | u1 * | 0.000 | 0.0379 | 0.2617 | 0.0379 | 0.0452 | -0.0073 |  |
+| XIN.X50 | pfet | 10 | 4 | s | VBP | VDD | -2.651 | -1.3218 | -1.1002 | -2.5443 | -0.2020 | 2.3422 |  |
+| XIN.X51 | native | 1 | 9 | s | s | net_15_61_8_98 | 0.000 | 0.0379 | 0.2617 | 0.0379 | 0.0452 | -0.0073 |  |
+| XIN.X52 | native | 1 | 9 | s | s | net_10_56_8_98 | 0.000 | 0.0379 | 0.2617 | 0.0379 | 0.0452 | -0.0073 |  |
+| XIN.X54 | nfet | 4 | 0.5 | net_7_61_8_98 * | TRIM1 | t * | 0.000 | -0.0503 | 0.9318 | 0.6374 | 0.0382 | 0.5992 | trim switch, triode when on |
+| XIN.X56 | native | 1 | 9 | s | s | net_7_61_8_98 | 0.000 | 0.0379 | 0.2617 | 0.0379 | 0.0452 | -0.0073 |  |
 | XIN.X57 | pfet | 10 | 4 | s * | VBP | VDD * | -2.651 | -1.3218 | -1.1002 | -2.5443 | -0.2020 | 2.3422 |  |
-| XIN.X58 | nfet | 4 | 0.5 | net_13_51_8_98 * | TRIM2 | t * | 0.000 | -0.0503 | 0.9318 | 0.6374 | 0.0382 | 0.5992 | trim switch, triode when on |
-| XIN.X60 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.002 | 0.9093 | 1.1187 | 1.9313 | 0.0378 | 1.8936 |  |
-| XIN.X61 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.002 | 0.9094 | 1.1187 | 1.9297 | 0.0378 | 1.8919 |  |
-| XIN.X63 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.094 | 0.9047 | 0.8565 | 0.0503 | 0.0757 | -0.0254 | N tail, triode until the N pair is nearly on |
+| XIN.X58 | pfet | 10 | 4 | s * | VBP | VDD * | -2.651 | -1.3218 | -1.1002 | -2.5443 | -0.2020 | 2.3422 |  |
+| XIN.X59 | nfet | 4 | 0.5 | net_13_51_8_98 * | TRIM2 | t * | 0.000 | -0.0503 | 0.9318 | 0.6374 | 0.0382 | 0.5992 | trim switch, triode when on |
+| XIN.X61 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.002 | 0.9093 | 1.1187 | 1.9313 | 0.0378 | 1.8936 |  |
+| XIN.X62 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.002 | 0.9094 | 1.1187 | 1.9297 | 0.0378 | 1.8919 |  |
 | XIN.X64 | nfet | 24 | 2 | t | vbnt | VSS | 3.094 | 0.9047 | 0.8565 | 0.0503 | 0.0757 | -0.0254 | N tail, triode until the N pair is nearly on |
 | XIN.X65 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -2.099 | -1.2462 | -1.1096 | -2.3726 | -0.1433 | 2.2293 |  |
 | XIN.X66 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -2.098 | -1.2461 | -1.1096 | -2.3738 | -0.1432 | 2.2306 |  |
-| XIN.X72 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.107 | -1.3155 | -1.1764 | -0.2012 | -0.1513 | 0.0500 |  |
-| XIN.X73 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.094 | 0.9047 | 0.8565 | 0.0503 | 0.0757 | -0.0254 | N tail, triode until the N pair is nearly on |
+| XIN.X72 | pfet | 8 | 2 | ps | vbpt | pts | -2.107 | -1.3155 | -1.1764 | -0.2012 | -0.1513 | 0.0500 |  |
 | XIN.X74 | nfet | 24 | 2 | t | vbnt | VSS | 3.094 | 0.9047 | 0.8565 | 0.0503 | 0.0757 | -0.0254 | N tail, triode until the N pair is nearly on |
-| XIN.X76 | native | 1 | 9 | s * | s | net_7_61_8_98 * | 0.000 | 0.0379 | 0.2617 | 0.0379 | 0.0452 | -0.0073 |  |
+| XIN.X75 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.094 | 0.9047 | 0.8565 | 0.0503 | 0.0757 | -0.0254 | N tail, triode until the N pair is nearly on |
+| XIN.X77 | native | 1 | 9 | s * | s | net_7_61_8_98 * | 0.000 | 0.0379 | 0.2617 | 0.0379 | 0.0452 | -0.0073 |  |
+| XIN.X78 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.107 | -1.3155 | -1.1764 | -0.2012 | -0.1513 | 0.0500 |  |
 | XIN.X79 | nfet | 4 | 0.5 | u0 * | VDD | t * | 4.126 | 3.2196 | 0.9325 | 0.0020 | 0.8378 | -0.8358 | trim switch, triode when on |
-| XIN.X80 | pfet | 8 | 2 | vbpt * | vbpt | ptrs * | -2.163 | -1.3105 | -1.1779 | -1.3104 | -0.1467 | 1.1637 |  |
 | XIN.X81 | nfet | 4 | 0.5 | net_10_56_8_98 * | TRIM2 | t * | 0.000 | -0.0503 | 0.9318 | 0.6374 | 0.0382 | 0.5992 | trim switch, triode when on |
 | XIN.X82 | pfet | 10 | 4 | s | VBP | VDD | -2.651 | -1.3218 | -1.1002 | -2.5443 | -0.2020 | 2.3422 |  |
 | XIN.X83 | pfet | 10 | 4 | s | VBP | VDD | -2.651 | -1.3218 | -1.1002 | -2.5443 | -0.2020 | 2.3422 |  |
@@ -1673,49 +1694,52 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X85 | native | 1 | 9 | s | s | u1 | 0.000 | 0.0379 | 0.2617 | 0.0379 | 0.0452 | -0.0073 |  |
 | XIN.X86 | native | 1 | 9 | s | s | net_14_06_32_29 | 2.063 | 0.6730 | 0.1261 | 0.6728 | 0.5522 | 0.1207 |  |
 | XIN.X89 | nfet | 4 | 0.5 | net_14_06_17_89 * | TRIM3 | t * | 4.126 | 3.2196 | 0.9325 | 0.0020 | 0.8378 | -0.8358 | trim switch, triode when on |
-| XIN.X92 | nfet | 4 | 0.5 | net_9_71_8_98 | TRIM1 | t | 0.000 | -0.0503 | 0.9318 | 0.6374 | 0.0382 | 0.5992 | trim switch, triode when on |
-| XIN.X93 | native | 1 | 9 | s * | s | net_14_06_28_69 * | 2.063 | 0.6730 | 0.1261 | 0.6728 | 0.5522 | 0.1207 |  |
-| XIN.X94 | native | 1 | 9 | s * | s | net_15_61_8_98 * | 0.000 | 0.0379 | 0.2617 | 0.0379 | 0.0452 | -0.0073 |  |
+| XIN.X91 | nfet | 4 | 0.5 | net_9_71_8_98 | TRIM1 | t | 0.000 | -0.0503 | 0.9318 | 0.6374 | 0.0382 | 0.5992 | trim switch, triode when on |
+| XIN.X92 | native | 1 | 9 | s * | s | net_14_06_28_69 * | 2.063 | 0.6730 | 0.1261 | 0.6728 | 0.5522 | 0.1207 |  |
+| XIN.X93 | native | 1 | 9 | s * | s | net_15_61_8_98 * | 0.000 | 0.0379 | 0.2617 | 0.0379 | 0.0452 | -0.0073 |  |
+| XIN.X94 | nfet | 24 | 2 | vbnt | vbnt | VSS | 4.777 | 0.9047 | 0.8565 | 0.9047 | 0.0757 | 0.8289 |  |
 | XIN.X96 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -2.099 | -1.2462 | -1.1096 | -2.3726 | -0.1433 | 2.2293 |  |
 | XIN.X97 | pfet | 10 | 4 | s * | VBP | VDD * | -2.651 | -1.3218 | -1.1002 | -2.5443 | -0.2020 | 2.3422 |  |
 | XIN.X101 | nfet | 4 | 0.5 | net_14_06_21_49 * | TRIM3 | t * | 4.126 | 3.2196 | 0.9325 | 0.0020 | 0.8378 | -0.8358 | trim switch, triode when on |
 | XIN.X102 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.094 | 0.9047 | 0.8565 | 0.0503 | 0.0757 | -0.0254 | N tail, triode until the N pair is nearly on |
-| XIN.X103 | pfet | 8 | 2 | ps | vbpt | pts | -2.107 | -1.3155 | -1.1764 | -0.2012 | -0.1513 | 0.0500 |  |
-| XIN.X104 | nfet | 24 | 2 | t | vbnt | VSS | 3.094 | 0.9047 | 0.8565 | 0.0503 | 0.0757 | -0.0254 | N tail, triode until the N pair is nearly on |
-| XIN.X106 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -2.098 | -1.2462 | -1.1096 | -2.3738 | -0.1432 | 2.2306 |  |
-| XIN.X107 | pfet | 8 | 2 | vbpt | vbpt | ptrs | -2.163 | -1.3105 | -1.1779 | -1.3104 | -0.1467 | 1.1637 |  |
-| XIN.X108 | pfet | 10 | 4 | s * | VBP | VDD * | -2.651 | -1.3218 | -1.1002 | -2.5443 | -0.2020 | 2.3422 |  |
-| XIN.X109 | nfet | 4 | 0.5 | u1 | TRIM0 | t | 0.000 | -0.0503 | 0.9318 | 0.6374 | 0.0382 | 0.5992 | trim switch, triode when on |
-| XIN.X111 | native | 1 | 9 | s | s | net_14_06_17_89 | 2.063 | 0.6730 | 0.1261 | 0.6728 | 0.5522 | 0.1207 |  |
+| XIN.X103 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.107 | -1.3155 | -1.1764 | -0.2012 | -0.1513 | 0.0500 |  |
+| XIN.X105 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -2.098 | -1.2462 | -1.1096 | -2.3738 | -0.1432 | 2.2306 |  |
+| XIN.X106 | pfet | 8 | 2 | vbpt * | vbpt | ptrs * | -2.163 | -1.3105 | -1.1779 | -1.3104 | -0.1467 | 1.1637 |  |
+| XIN.X107 | pfet | 10 | 4 | s * | VBP | VDD * | -2.651 | -1.3218 | -1.1002 | -2.5443 | -0.2020 | 2.3422 |  |
+| XIN.X108 | nfet | 4 | 0.5 | u1 | TRIM0 | t | 0.000 | -0.0503 | 0.9318 | 0.6374 | 0.0382 | 0.5992 | trim switch, triode when on |
+| XIN.X110 | native | 1 | 9 | s | s | net_14_06_17_89 | 2.063 | 0.6730 | 0.1261 | 0.6728 | 0.5522 | 0.1207 |  |
+| XIN.X114 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.094 | 0.9047 | 0.8565 | 0.0503 | 0.0757 | -0.0254 | N tail, triode until the N pair is nearly on |
 | XIN.X115 | nfet | 24 | 2 | t | vbnt | VSS | 3.094 | 0.9047 | 0.8565 | 0.0503 | 0.0757 | -0.0254 | N tail, triode until the N pair is nearly on |
-| XIN.X116 | pfet | 8 | 2 | ps | vbpt | pts | -2.107 | -1.3155 | -1.1764 | -0.2012 | -0.1513 | 0.0500 |  |
-| XIN.X117 | nfet | 4 | 0.5 | net_12_66_8_98 | TRIM2 | t | 0.000 | -0.0503 | 0.9318 | 0.6374 | 0.0382 | 0.5992 | trim switch, triode when on |
-| XIN.X119 | pfet | 8 | 2 | vbnt | VBP | VDD | -4.507 | -1.3217 | -1.1156 | -2.3651 | -0.1964 | 2.1687 |  |
-| XIN.X120 | native | 1 | 9 | s * | s | net_14_06_43_09 * | 2.063 | 0.6730 | 0.1261 | 0.6728 | 0.5522 | 0.1207 |  |
-| XIN.X121 | native | 1 | 9 | s * | s | net_10_56_8_98 * | 0.000 | 0.0379 | 0.2617 | 0.0379 | 0.0452 | -0.0073 |  |
-| XIN.X122 | nfet | 4 | 0.5 | net_14_06_43_09 | TRIM3 | t | 4.126 | 3.2196 | 0.9325 | 0.0020 | 0.8378 | -0.8358 | trim switch, triode when on |
+| XIN.X116 | nfet | 4 | 0.5 | net_12_66_8_98 | TRIM2 | t | 0.000 | -0.0503 | 0.9318 | 0.6374 | 0.0382 | 0.5992 | trim switch, triode when on |
+| XIN.X118 | pfet | 8 | 2 | vbnt | VBP | VDD | -4.507 | -1.3217 | -1.1156 | -2.3651 | -0.1964 | 2.1687 |  |
+| XIN.X119 | native | 1 | 9 | s * | s | net_14_06_43_09 * | 2.063 | 0.6730 | 0.1261 | 0.6728 | 0.5522 | 0.1207 |  |
+| XIN.X120 | native | 1 | 9 | s * | s | net_10_56_8_98 * | 0.000 | 0.0379 | 0.2617 | 0.0379 | 0.0452 | -0.0073 |  |
+| XIN.X121 | nfet | 4 | 0.5 | net_14_06_43_09 | TRIM3 | t | 4.126 | 3.2196 | 0.9325 | 0.0020 | 0.8378 | -0.8358 | trim switch, triode when on |
+| XIN.X122 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.107 | -1.3155 | -1.1764 | -0.2012 | -0.1513 | 0.0500 |  |
 | XIN.X123 | pfet | 10 | 4 | s | VBP | VDD | -2.651 | -1.3218 | -1.1002 | -2.5443 | -0.2020 | 2.3422 |  |
-| XIN.X124 | pfet | 8 | 2 | ps | vbpt | pts | -2.107 | -1.3155 | -1.1764 | -0.2012 | -0.1513 | 0.0500 |  |
-| XIN.X125 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.002 | 0.9093 | 1.1187 | 1.9313 | 0.0378 | 1.8936 |  |
-| XIN.X126 | native | 1 | 9 | s * | s | net_13_51_8_98 * | 0.000 | 0.0379 | 0.2617 | 0.0379 | 0.0452 | -0.0073 |  |
-| XIN.X127 | native | 1 | 9 | s * | s | net_12_66_8_98 * | 0.000 | 0.0379 | 0.2617 | 0.0379 | 0.0452 | -0.0073 |  |
-| XIN.X129 | native | 1 | 9 | s | s | u0 | 2.063 | 0.6730 | 0.1261 | 0.6728 | 0.5522 | 0.1207 |  |
-| XIN.X130 | native | 1 | 9 | s | s | net_14_06_35_89 | 2.063 | 0.6730 | 0.1261 | 0.6728 | 0.5522 | 0.1207 |  |
-| XIN.X131 | nfet | 4 | 0.5 | net_14_06_25_09 * | TRIM3 | t * | 4.126 | 3.2196 | 0.9325 | 0.0020 | 0.8378 | -0.8358 | trim switch, triode when on |
-| XIN.X133 | native | 1 | 9 | s * | s | net_9_71_8_98 * | 0.000 | 0.0379 | 0.2617 | 0.0379 | 0.0452 | -0.0073 |  |
-| XIN.X135 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -2.099 | -1.2462 | -1.1096 | -2.3726 | -0.1433 | 2.2293 |  |
-| XIN.X136 | native | 1 | 9 | s * | s | net_14_06_25_09 * | 2.063 | 0.6730 | 0.1261 | 0.6728 | 0.5522 | 0.1207 |  |
-| XIN.X137 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.002 | 0.9094 | 1.1187 | 1.9297 | 0.0378 | 1.8919 |  |
-| XIN.X138 | pfet | 10 | 4 | s | VBP | VDD | -2.651 | -1.3218 | -1.1002 | -2.5443 | -0.2020 | 2.3422 |  |
-| XIN.X139 | nfet | 24 | 2 | t | vbnt | VSS | 3.094 | 0.9047 | 0.8565 | 0.0503 | 0.0757 | -0.0254 | N tail, triode until the N pair is nearly on |
-| XIN.X141 | nfet | 4 | 0.5 | net_15_61_8_98 | TRIM2 | t | 0.000 | -0.0503 | 0.9318 | 0.6374 | 0.0382 | 0.5992 | trim switch, triode when on |
-| XIN.X142 | pfet | 10 | 4 | s | VBP | VDD | -2.651 | -1.3218 | -1.1002 | -2.5443 | -0.2020 | 2.3422 |  |
-| XIN.X143 | nfet | 4 | 0.5 | net_14_06_39_49 | TRIM3 | t | 4.126 | 3.2196 | 0.9325 | 0.0020 | 0.8378 | -0.8358 | trim switch, triode when on |
-| XIN.X145 | nfet | 3.55 | 2.75 | ND2 | INM | s | 0.002 | 0.9093 | 1.1187 | 1.9313 | 0.0378 | 1.8936 |  |
-| XIN.X146 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.002 | 0.9094 | 1.1187 | 1.9297 | 0.0378 | 1.8919 |  |
-| XIN.X147 | pfet | 10 | 4 | s * | VBP | VDD * | -2.651 | -1.3218 | -1.1002 | -2.5443 | -0.2020 | 2.3422 |  |
-| XIN.X148 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.107 | -1.3155 | -1.1764 | -0.2012 | -0.1513 | 0.0500 |  |
-| XIN.X149 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.107 | -1.3155 | -1.1764 | -0.2012 | -0.1513 | 0.0500 |  |
+| XIN.X126 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.002 | 0.9093 | 1.1187 | 1.9313 | 0.0378 | 1.8936 |  |
+| XIN.X128 | native | 1 | 9 | s * | s | net_13_51_8_98 * | 0.000 | 0.0379 | 0.2617 | 0.0379 | 0.0452 | -0.0073 |  |
+| XIN.X129 | native | 1 | 9 | s * | s | net_12_66_8_98 * | 0.000 | 0.0379 | 0.2617 | 0.0379 | 0.0452 | -0.0073 |  |
+| XIN.X130 | native | 1 | 9 | s | s | u0 | 2.063 | 0.6730 | 0.1261 | 0.6728 | 0.5522 | 0.1207 |  |
+| XIN.X131 | native | 1 | 9 | s | s | net_14_06_35_89 | 2.063 | 0.6730 | 0.1261 | 0.6728 | 0.5522 | 0.1207 |  |
+| XIN.X132 | nfet | 4 | 0.5 | net_14_06_25_09 * | TRIM3 | t * | 4.126 | 3.2196 | 0.9325 | 0.0020 | 0.8378 | -0.8358 | trim switch, triode when on |
+| XIN.X134 | native | 1 | 9 | s * | s | net_9_71_8_98 * | 0.000 | 0.0379 | 0.2617 | 0.0379 | 0.0452 | -0.0073 |  |
+| XIN.X136 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -2.099 | -1.2462 | -1.1096 | -2.3726 | -0.1433 | 2.2293 |  |
+| XIN.X137 | native | 1 | 9 | s * | s | net_14_06_25_09 * | 2.063 | 0.6730 | 0.1261 | 0.6728 | 0.5522 | 0.1207 |  |
+| XIN.X138 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.002 | 0.9094 | 1.1187 | 1.9297 | 0.0378 | 1.8919 |  |
+| XIN.X139 | pfet | 10 | 4 | s | VBP | VDD | -2.651 | -1.3218 | -1.1002 | -2.5443 | -0.2020 | 2.3422 |  |
+| XIN.X140 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.094 | 0.9047 | 0.8565 | 0.0503 | 0.0757 | -0.0254 | N tail, triode until the N pair is nearly on |
+| XIN.X141 | nfet | 24 | 2 | t | vbnt | VSS | 3.094 | 0.9047 | 0.8565 | 0.0503 | 0.0757 | -0.0254 | N tail, triode until the N pair is nearly on |
+| XIN.X142 | nfet | 24 | 2 | t | vbnt | VSS | 3.094 | 0.9047 | 0.8565 | 0.0503 | 0.0757 | -0.0254 | N tail, triode until the N pair is nearly on |
+| XIN.X144 | nfet | 4 | 0.5 | net_15_61_8_98 | TRIM2 | t | 0.000 | -0.0503 | 0.9318 | 0.6374 | 0.0382 | 0.5992 | trim switch, triode when on |
+| XIN.X145 | pfet | 10 | 4 | s | VBP | VDD | -2.651 | -1.3218 | -1.1002 | -2.5443 | -0.2020 | 2.3422 |  |
+| XIN.X146 | pfet | 8 | 2 | vbnt * | VBP | VDD * | -4.507 | -1.3217 | -1.1156 | -2.3651 | -0.1964 | 2.1687 |  |
+| XIN.X147 | nfet | 4 | 0.5 | net_14_06_39_49 | TRIM3 | t | 4.126 | 3.2196 | 0.9325 | 0.0020 | 0.8378 | -0.8358 | trim switch, triode when on |
+| XIN.X149 | nfet | 3.55 | 2.75 | ND2 | INM | s | 0.002 | 0.9093 | 1.1187 | 1.9313 | 0.0378 | 1.8936 |  |
+| XIN.X150 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.002 | 0.9094 | 1.1187 | 1.9297 | 0.0378 | 1.8919 |  |
+| XIN.X151 | pfet | 10 | 4 | s * | VBP | VDD * | -2.651 | -1.3218 | -1.1002 | -2.5443 | -0.2020 | 2.3422 |  |
+| XIN.X152 | pfet | 8 | 2 | ps | vbpt | pts | -2.107 | -1.3155 | -1.1764 | -0.2012 | -0.1513 | 0.0500 |  |
+| XIN.X153 | pfet | 8 | 2 | ps | vbpt | pts | -2.107 | -1.3155 | -1.1764 | -0.2012 | -0.1513 | 0.0500 |  |
 | XSUM.XP1 | pfet | 40 | 4 | ND1 | VBS | SRC1 | -21.628 | -1.4919 | -1.1636 | -0.4290 | -0.2951 | 0.1339 |  |
 | XSUM.XP2 | pfet | 40 | 4 | ND2 | VBS | SRC2 | -21.627 | -1.4919 | -1.1636 | -0.4273 | -0.2951 | 0.1322 |  |
 | XSUM.XNR | nfet | 3 | 2 | VBS | VBN | VSS | 4.346 | 1.0703 | 0.8631 | 1.5923 | 0.1740 | 1.4183 |  |
@@ -1755,54 +1779,53 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X2 | native | 1 | 9 | s | s | net_14_06_21_49 | 2.180 | 0.7000 | 0.0963 | 0.6998 | 0.6103 | 0.0895 |  |
 | XIN.X3 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -3.197 | -1.2499 | -1.0593 | -2.3242 | -0.1850 | 2.1391 |  |
 | XIN.X4 | pfet | 10 | 4 | s * | VBP | VDD * | -4.047 | -1.3467 | -1.0498 | -2.5387 | -0.2632 | 2.2756 |  |
+| XIN.X5 | pfet | 8 | 2 | vbpt | vbpt | ptrs | -3.376 | -1.3347 | -1.1472 | -1.3346 | -0.1920 | 1.1426 |  |
 | XIN.X8 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -3.199 | -1.2500 | -1.0593 | -2.3217 | -0.1851 | 2.1366 |  |
 | XIN.X9 | native | 1 | 9 | s * | s | u0 * | 2.180 | 0.7000 | 0.0963 | 0.6998 | 0.6103 | 0.0895 |  |
 | XIN.X10 | native | 1 | 9 | s * | s | net_14_06_39_49 * | 2.180 | 0.7000 | 0.0963 | 0.6998 | 0.6103 | 0.0895 |  |
 | XIN.X11 | native | 1 | 9 | s | s | net_14_06_25_09 | 2.180 | 0.7000 | 0.0963 | 0.6998 | 0.6103 | 0.0895 |  |
 | XIN.X12 | nfet | 4 | 0.5 | net_14_06_35_89 | TRIM3 | t | 4.360 | 3.2414 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
 | XIN.X13 | native | 1 | 9 | s | s | net_14_06_39_49 | 2.180 | 0.7000 | 0.0963 | 0.6998 | 0.6103 | 0.0895 |  |
-| XIN.X14 | pfet | 8 | 2 | ps * | vbpt | pts * | -3.206 | -1.3475 | -1.1433 | -0.1572 | -0.2045 | -0.0473 |  |
+| XIN.X14 | pfet | 8 | 2 | ps | vbpt | pts | -3.206 | -1.3475 | -1.1433 | -0.1572 | -0.2045 | -0.0473 |  |
 | XIN.X16 | pfet | 10 | 4 | s * | VBP | VDD * | -4.047 | -1.3467 | -1.0498 | -2.5387 | -0.2632 | 2.2756 |  |
-| XIN.X18 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.724 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0383 | N tail, triode until the N pair is nearly on |
-| XIN.X20 | nfet | 24 | 2 | vbnt | vbnt | VSS | 7.340 | 0.9029 | 0.8233 | 0.9029 | 0.0968 | 0.8061 |  |
-| XIN.X21 | native | 1 | 9 | s * | s | net_14_06_35_89 * | 2.180 | 0.7000 | 0.0963 | 0.6998 | 0.6103 | 0.0895 |  |
-| XIN.X22 | native | 1 | 9 | s | s | net_14_06_43_09 | 2.180 | 0.7000 | 0.0963 | 0.6998 | 0.6103 | 0.0895 |  |
-| XIN.X23 | native | 1 | 9 | s * | s | net_14_06_21_49 * | 2.180 | 0.7000 | 0.0963 | 0.6998 | 0.6103 | 0.0895 |  |
-| XIN.X24 | native | 1 | 9 | s | s | net_13_51_8_98 | 2.180 | 0.7000 | 0.0963 | 0.6998 | 0.6103 | 0.0895 |  |
-| XIN.X27 | native | 1 | 9 | s * | s | net_14_06_17_89 * | 2.180 | 0.7000 | 0.0963 | 0.6998 | 0.6103 | 0.0895 |  |
-| XIN.X28 | nfet | 3 | 2 | vbpt * | VBN | VSS * | 6.806 | 1.1180 | 0.8299 | 1.7095 | 0.2313 | 1.4782 |  |
-| XIN.X29 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.724 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0383 | N tail, triode until the N pair is nearly on |
-| XIN.X30 | pfet | 10 | 4 | s | VBP | VDD | -4.047 | -1.3466 | -1.0498 | -2.5387 | -0.2632 | 2.2756 |  |
-| XIN.X32 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -3.197 | -1.2499 | -1.0593 | -2.3242 | -0.1850 | 2.1391 |  |
-| XIN.X36 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.004 | 0.8889 | 1.0966 | 1.8034 | 0.0419 | 1.7615 |  |
-| XIN.X38 | nfet | 4 | 0.5 | net_14_06_32_29 | TRIM3 | t | 4.360 | 3.2414 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
-| XIN.X41 | native | 1 | 9 | s | s | net_14_06_28_69 | 2.180 | 0.7000 | 0.0963 | 0.6998 | 0.6103 | 0.0895 |  |
-| XIN.X43 | native | 1 | 9 | s | s | net_12_66_8_98 | 2.180 | 0.7000 | 0.0963 | 0.6998 | 0.6103 | 0.0895 |  |
-| XIN.X45 | pfet | 8 | 2 | ps | vbpt | pts | -3.206 | -1.3475 | -1.1433 | -0.1572 | -0.2045 | -0.0473 |  |
-| XIN.X46 | native | 1 | 9 | s * | s | net_14_06_32_29 * | 2.180 | 0.7000 | 0.0963 | 0.6998 | 0.6103 | 0.0895 |  |
-| XIN.X47 | native | 1 | 9 | s * | s | u1 * | 0.000 | 0.0165 | 0.2416 | 0.0165 | 0.0498 | -0.0333 |  |
-| XIN.X48 | pfet | 10 | 4 | s | VBP | VDD | -4.047 | -1.3466 | -1.0498 | -2.5387 | -0.2632 | 2.2756 |  |
-| XIN.X49 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.724 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0383 | N tail, triode until the N pair is nearly on |
-| XIN.X50 | native | 1 | 9 | s | s | net_15_61_8_98 | 2.180 | 0.7000 | 0.0963 | 0.6998 | 0.6103 | 0.0895 |  |
-| XIN.X51 | native | 1 | 9 | s | s | net_10_56_8_98 | 2.180 | 0.7000 | 0.0963 | 0.6998 | 0.6103 | 0.0895 |  |
-| XIN.X52 | nfet | 24 | 2 | t | vbnt | VSS | 4.724 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0383 | N tail, triode until the N pair is nearly on |
-| XIN.X53 | nfet | 4 | 0.5 | net_7_61_8_98 * | TRIM1 | t * | 0.000 | -0.0585 | 0.9026 | 0.6861 | 0.0420 | 0.6441 | trim switch, triode when on |
-| XIN.X55 | native | 1 | 9 | s | s | net_7_61_8_98 | 0.000 | 0.0165 | 0.2416 | 0.0165 | 0.0498 | -0.0333 |  |
-| XIN.X56 | pfet | 10 | 4 | s * | VBP | VDD * | -4.047 | -1.3467 | -1.0498 | -2.5387 | -0.2632 | 2.2756 |  |
+| XIN.X18 | native | 1 | 9 | s * | s | net_14_06_35_89 * | 2.180 | 0.7000 | 0.0963 | 0.6998 | 0.6103 | 0.0895 |  |
+| XIN.X19 | native | 1 | 9 | s | s | net_14_06_43_09 | 2.180 | 0.7000 | 0.0963 | 0.6998 | 0.6103 | 0.0895 |  |
+| XIN.X20 | native | 1 | 9 | s * | s | net_14_06_21_49 * | 2.180 | 0.7000 | 0.0963 | 0.6998 | 0.6103 | 0.0895 |  |
+| XIN.X21 | native | 1 | 9 | s | s | net_13_51_8_98 | 2.180 | 0.7000 | 0.0963 | 0.6998 | 0.6103 | 0.0895 |  |
+| XIN.X24 | native | 1 | 9 | s * | s | net_14_06_17_89 * | 2.180 | 0.7000 | 0.0963 | 0.6998 | 0.6103 | 0.0895 |  |
+| XIN.X26 | nfet | 3 | 2 | vbpt * | VBN | VSS * | 6.806 | 1.1180 | 0.8299 | 1.7095 | 0.2313 | 1.4782 |  |
+| XIN.X27 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.724 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0383 | N tail, triode until the N pair is nearly on |
+| XIN.X28 | pfet | 10 | 4 | s | VBP | VDD | -4.047 | -1.3466 | -1.0498 | -2.5387 | -0.2632 | 2.2756 |  |
+| XIN.X31 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -3.197 | -1.2499 | -1.0593 | -2.3242 | -0.1850 | 2.1391 |  |
+| XIN.X34 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.004 | 0.8889 | 1.0966 | 1.8034 | 0.0419 | 1.7615 |  |
+| XIN.X36 | nfet | 4 | 0.5 | net_14_06_32_29 | TRIM3 | t | 4.360 | 3.2414 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
+| XIN.X38 | nfet | 24 | 2 | vbnt * | vbnt | VSS * | 7.340 | 0.9029 | 0.8233 | 0.9029 | 0.0968 | 0.8061 |  |
+| XIN.X41 | nfet | 24 | 2 | t | vbnt | VSS | 4.724 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0383 | N tail, triode until the N pair is nearly on |
+| XIN.X42 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.724 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0383 | N tail, triode until the N pair is nearly on |
+| XIN.X43 | native | 1 | 9 | s | s | net_14_06_28_69 | 2.180 | 0.7000 | 0.0963 | 0.6998 | 0.6103 | 0.0895 |  |
+| XIN.X45 | native | 1 | 9 | s | s | net_12_66_8_98 | 2.180 | 0.7000 | 0.0963 | 0.6998 | 0.6103 | 0.0895 |  |
+| XIN.X47 | pfet | 8 | 2 | ps * | vbpt | pts * | -3.206 | -1.3475 | -1.1433 | -0.1572 | -0.2045 | -0.0473 |  |
+| XIN.X48 | native | 1 | 9 | s * | s | net_14_06_32_29 * | 2.180 | 0.7000 | 0.0963 | 0.6998 | 0.6103 | 0.0895 |  |
+| XIN.X49 | native | 1 | 9 | s * | s | u1 * | 0.000 | 0.0165 | 0.2416 | 0.0165 | 0.0498 | -0.0333 |  |
+| XIN.X50 | pfet | 10 | 4 | s | VBP | VDD | -4.047 | -1.3466 | -1.0498 | -2.5387 | -0.2632 | 2.2756 |  |
+| XIN.X51 | native | 1 | 9 | s | s | net_15_61_8_98 | 2.180 | 0.7000 | 0.0963 | 0.6998 | 0.6103 | 0.0895 |  |
+| XIN.X52 | native | 1 | 9 | s | s | net_10_56_8_98 | 2.180 | 0.7000 | 0.0963 | 0.6998 | 0.6103 | 0.0895 |  |
+| XIN.X54 | nfet | 4 | 0.5 | net_7_61_8_98 * | TRIM1 | t * | 0.000 | -0.0585 | 0.9026 | 0.6861 | 0.0420 | 0.6441 | trim switch, triode when on |
+| XIN.X56 | native | 1 | 9 | s | s | net_7_61_8_98 | 0.000 | 0.0165 | 0.2416 | 0.0165 | 0.0498 | -0.0333 |  |
 | XIN.X57 | pfet | 10 | 4 | s * | VBP | VDD * | -4.047 | -1.3467 | -1.0498 | -2.5387 | -0.2632 | 2.2756 |  |
-| XIN.X58 | nfet | 4 | 0.5 | net_13_51_8_98 * | TRIM2 | t * | 4.360 | 3.2415 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
-| XIN.X60 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.004 | 0.8888 | 1.0966 | 1.8062 | 0.0419 | 1.7643 |  |
-| XIN.X61 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.004 | 0.8889 | 1.0966 | 1.8034 | 0.0419 | 1.7615 |  |
-| XIN.X63 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.724 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0383 | N tail, triode until the N pair is nearly on |
+| XIN.X58 | pfet | 10 | 4 | s * | VBP | VDD * | -4.047 | -1.3467 | -1.0498 | -2.5387 | -0.2632 | 2.2756 |  |
+| XIN.X59 | nfet | 4 | 0.5 | net_13_51_8_98 * | TRIM2 | t * | 4.360 | 3.2415 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
+| XIN.X61 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.004 | 0.8888 | 1.0966 | 1.8062 | 0.0419 | 1.7643 |  |
+| XIN.X62 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.004 | 0.8889 | 1.0966 | 1.8034 | 0.0419 | 1.7615 |  |
 | XIN.X64 | nfet | 24 | 2 | t | vbnt | VSS | 4.724 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0383 | N tail, triode until the N pair is nearly on |
 | XIN.X65 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -3.199 | -1.2500 | -1.0593 | -2.3217 | -0.1851 | 2.1366 |  |
 | XIN.X66 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -3.197 | -1.2499 | -1.0593 | -2.3242 | -0.1850 | 2.1391 |  |
-| XIN.X72 | pfet | 8 | 2 | ps * | vbpt | pts * | -3.206 | -1.3475 | -1.1433 | -0.1572 | -0.2045 | -0.0473 |  |
-| XIN.X73 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.724 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0383 | N tail, triode until the N pair is nearly on |
+| XIN.X72 | pfet | 8 | 2 | ps | vbpt | pts | -3.206 | -1.3475 | -1.1433 | -0.1572 | -0.2045 | -0.0473 |  |
 | XIN.X74 | nfet | 24 | 2 | t | vbnt | VSS | 4.724 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0383 | N tail, triode until the N pair is nearly on |
-| XIN.X76 | native | 1 | 9 | s * | s | net_7_61_8_98 * | 0.000 | 0.0165 | 0.2416 | 0.0165 | 0.0498 | -0.0333 |  |
+| XIN.X75 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.724 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0383 | N tail, triode until the N pair is nearly on |
+| XIN.X77 | native | 1 | 9 | s * | s | net_7_61_8_98 * | 0.000 | 0.0165 | 0.2416 | 0.0165 | 0.0498 | -0.0333 |  |
+| XIN.X78 | pfet | 8 | 2 | ps * | vbpt | pts * | -3.206 | -1.3475 | -1.1433 | -0.1572 | -0.2045 | -0.0473 |  |
 | XIN.X79 | nfet | 4 | 0.5 | u0 * | VDD | t * | 4.360 | 3.2415 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
-| XIN.X80 | pfet | 8 | 2 | vbpt * | vbpt | ptrs * | -3.376 | -1.3347 | -1.1472 | -1.3346 | -0.1920 | 1.1426 |  |
 | XIN.X81 | nfet | 4 | 0.5 | net_10_56_8_98 * | TRIM2 | t * | 4.360 | 3.2415 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
 | XIN.X82 | pfet | 10 | 4 | s | VBP | VDD | -4.047 | -1.3466 | -1.0498 | -2.5387 | -0.2632 | 2.2756 |  |
 | XIN.X83 | pfet | 10 | 4 | s | VBP | VDD | -4.047 | -1.3466 | -1.0498 | -2.5387 | -0.2632 | 2.2756 |  |
@@ -1810,49 +1833,52 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X85 | native | 1 | 9 | s | s | u1 | 0.000 | 0.0165 | 0.2416 | 0.0165 | 0.0498 | -0.0333 |  |
 | XIN.X86 | native | 1 | 9 | s | s | net_14_06_32_29 | 2.180 | 0.7000 | 0.0963 | 0.6998 | 0.6103 | 0.0895 |  |
 | XIN.X89 | nfet | 4 | 0.5 | net_14_06_17_89 * | TRIM3 | t * | 4.360 | 3.2415 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
-| XIN.X92 | nfet | 4 | 0.5 | net_9_71_8_98 | TRIM1 | t | 0.000 | -0.0585 | 0.9026 | 0.6861 | 0.0420 | 0.6441 | trim switch, triode when on |
-| XIN.X93 | native | 1 | 9 | s * | s | net_14_06_28_69 * | 2.180 | 0.7000 | 0.0963 | 0.6998 | 0.6103 | 0.0895 |  |
-| XIN.X94 | native | 1 | 9 | s * | s | net_15_61_8_98 * | 2.180 | 0.7000 | 0.0963 | 0.6998 | 0.6103 | 0.0895 |  |
+| XIN.X91 | nfet | 4 | 0.5 | net_9_71_8_98 | TRIM1 | t | 0.000 | -0.0585 | 0.9026 | 0.6861 | 0.0420 | 0.6441 | trim switch, triode when on |
+| XIN.X92 | native | 1 | 9 | s * | s | net_14_06_28_69 * | 2.180 | 0.7000 | 0.0963 | 0.6998 | 0.6103 | 0.0895 |  |
+| XIN.X93 | native | 1 | 9 | s * | s | net_15_61_8_98 * | 2.180 | 0.7000 | 0.0963 | 0.6998 | 0.6103 | 0.0895 |  |
+| XIN.X94 | nfet | 24 | 2 | vbnt | vbnt | VSS | 7.340 | 0.9029 | 0.8233 | 0.9029 | 0.0968 | 0.8061 |  |
 | XIN.X96 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -3.199 | -1.2500 | -1.0593 | -2.3217 | -0.1851 | 2.1366 |  |
 | XIN.X97 | pfet | 10 | 4 | s * | VBP | VDD * | -4.047 | -1.3467 | -1.0498 | -2.5387 | -0.2632 | 2.2756 |  |
 | XIN.X101 | nfet | 4 | 0.5 | net_14_06_21_49 * | TRIM3 | t * | 4.360 | 3.2415 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
 | XIN.X102 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.724 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0383 | N tail, triode until the N pair is nearly on |
-| XIN.X103 | pfet | 8 | 2 | ps | vbpt | pts | -3.206 | -1.3475 | -1.1433 | -0.1572 | -0.2045 | -0.0473 |  |
-| XIN.X104 | nfet | 24 | 2 | t | vbnt | VSS | 4.724 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0383 | N tail, triode until the N pair is nearly on |
-| XIN.X106 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -3.197 | -1.2499 | -1.0593 | -2.3242 | -0.1850 | 2.1391 |  |
-| XIN.X107 | pfet | 8 | 2 | vbpt | vbpt | ptrs | -3.376 | -1.3347 | -1.1472 | -1.3346 | -0.1920 | 1.1426 |  |
-| XIN.X108 | pfet | 10 | 4 | s * | VBP | VDD * | -4.047 | -1.3467 | -1.0498 | -2.5387 | -0.2632 | 2.2756 |  |
-| XIN.X109 | nfet | 4 | 0.5 | u1 | TRIM0 | t | 0.000 | -0.0585 | 0.9026 | 0.6861 | 0.0420 | 0.6441 | trim switch, triode when on |
-| XIN.X111 | native | 1 | 9 | s | s | net_14_06_17_89 | 2.180 | 0.7000 | 0.0963 | 0.6998 | 0.6103 | 0.0895 |  |
+| XIN.X103 | pfet | 8 | 2 | ps * | vbpt | pts * | -3.206 | -1.3475 | -1.1433 | -0.1572 | -0.2045 | -0.0473 |  |
+| XIN.X105 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -3.197 | -1.2499 | -1.0593 | -2.3242 | -0.1850 | 2.1391 |  |
+| XIN.X106 | pfet | 8 | 2 | vbpt * | vbpt | ptrs * | -3.376 | -1.3347 | -1.1472 | -1.3346 | -0.1920 | 1.1426 |  |
+| XIN.X107 | pfet | 10 | 4 | s * | VBP | VDD * | -4.047 | -1.3467 | -1.0498 | -2.5387 | -0.2632 | 2.2756 |  |
+| XIN.X108 | nfet | 4 | 0.5 | u1 | TRIM0 | t | 0.000 | -0.0585 | 0.9026 | 0.6861 | 0.0420 | 0.6441 | trim switch, triode when on |
+| XIN.X110 | native | 1 | 9 | s | s | net_14_06_17_89 | 2.180 | 0.7000 | 0.0963 | 0.6998 | 0.6103 | 0.0895 |  |
+| XIN.X114 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.724 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0383 | N tail, triode until the N pair is nearly on |
 | XIN.X115 | nfet | 24 | 2 | t | vbnt | VSS | 4.724 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0383 | N tail, triode until the N pair is nearly on |
-| XIN.X116 | pfet | 8 | 2 | ps | vbpt | pts | -3.206 | -1.3475 | -1.1433 | -0.1572 | -0.2045 | -0.0473 |  |
-| XIN.X117 | nfet | 4 | 0.5 | net_12_66_8_98 | TRIM2 | t | 4.360 | 3.2414 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
-| XIN.X119 | pfet | 8 | 2 | vbnt | VBP | VDD | -6.938 | -1.3465 | -1.0653 | -2.3967 | -0.2565 | 2.1402 |  |
-| XIN.X120 | native | 1 | 9 | s * | s | net_14_06_43_09 * | 2.180 | 0.7000 | 0.0963 | 0.6998 | 0.6103 | 0.0895 |  |
-| XIN.X121 | native | 1 | 9 | s * | s | net_10_56_8_98 * | 2.180 | 0.7000 | 0.0963 | 0.6998 | 0.6103 | 0.0895 |  |
-| XIN.X122 | nfet | 4 | 0.5 | net_14_06_43_09 | TRIM3 | t | 4.360 | 3.2414 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
+| XIN.X116 | nfet | 4 | 0.5 | net_12_66_8_98 | TRIM2 | t | 4.360 | 3.2414 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
+| XIN.X118 | pfet | 8 | 2 | vbnt | VBP | VDD | -6.938 | -1.3465 | -1.0653 | -2.3967 | -0.2565 | 2.1402 |  |
+| XIN.X119 | native | 1 | 9 | s * | s | net_14_06_43_09 * | 2.180 | 0.7000 | 0.0963 | 0.6998 | 0.6103 | 0.0895 |  |
+| XIN.X120 | native | 1 | 9 | s * | s | net_10_56_8_98 * | 2.180 | 0.7000 | 0.0963 | 0.6998 | 0.6103 | 0.0895 |  |
+| XIN.X121 | nfet | 4 | 0.5 | net_14_06_43_09 | TRIM3 | t | 4.360 | 3.2414 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
+| XIN.X122 | pfet | 8 | 2 | ps * | vbpt | pts * | -3.206 | -1.3475 | -1.1433 | -0.1572 | -0.2045 | -0.0473 |  |
 | XIN.X123 | pfet | 10 | 4 | s | VBP | VDD | -4.047 | -1.3466 | -1.0498 | -2.5387 | -0.2632 | 2.2756 |  |
-| XIN.X124 | pfet | 8 | 2 | ps | vbpt | pts | -3.206 | -1.3475 | -1.1433 | -0.1572 | -0.2045 | -0.0473 |  |
-| XIN.X125 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.004 | 0.8888 | 1.0966 | 1.8062 | 0.0419 | 1.7643 |  |
-| XIN.X126 | native | 1 | 9 | s * | s | net_13_51_8_98 * | 2.180 | 0.7000 | 0.0963 | 0.6998 | 0.6103 | 0.0895 |  |
-| XIN.X127 | native | 1 | 9 | s * | s | net_12_66_8_98 * | 2.180 | 0.7000 | 0.0963 | 0.6998 | 0.6103 | 0.0895 |  |
-| XIN.X129 | native | 1 | 9 | s | s | u0 | 2.180 | 0.7000 | 0.0963 | 0.6998 | 0.6103 | 0.0895 |  |
-| XIN.X130 | native | 1 | 9 | s | s | net_14_06_35_89 | 2.180 | 0.7000 | 0.0963 | 0.6998 | 0.6103 | 0.0895 |  |
-| XIN.X131 | nfet | 4 | 0.5 | net_14_06_25_09 * | TRIM3 | t * | 4.360 | 3.2415 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
-| XIN.X133 | native | 1 | 9 | s * | s | net_9_71_8_98 * | 0.000 | 0.0165 | 0.2416 | 0.0165 | 0.0498 | -0.0333 |  |
-| XIN.X135 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -3.199 | -1.2500 | -1.0593 | -2.3217 | -0.1851 | 2.1366 |  |
-| XIN.X136 | native | 1 | 9 | s * | s | net_14_06_25_09 * | 2.180 | 0.7000 | 0.0963 | 0.6998 | 0.6103 | 0.0895 |  |
-| XIN.X137 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.004 | 0.8889 | 1.0966 | 1.8034 | 0.0419 | 1.7615 |  |
-| XIN.X138 | pfet | 10 | 4 | s | VBP | VDD | -4.047 | -1.3466 | -1.0498 | -2.5387 | -0.2632 | 2.2756 |  |
-| XIN.X139 | nfet | 24 | 2 | t | vbnt | VSS | 4.724 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0383 | N tail, triode until the N pair is nearly on |
-| XIN.X141 | nfet | 4 | 0.5 | net_15_61_8_98 | TRIM2 | t | 4.360 | 3.2414 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
-| XIN.X142 | pfet | 10 | 4 | s | VBP | VDD | -4.047 | -1.3466 | -1.0498 | -2.5387 | -0.2632 | 2.2756 |  |
-| XIN.X143 | nfet | 4 | 0.5 | net_14_06_39_49 | TRIM3 | t | 4.360 | 3.2414 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
-| XIN.X145 | nfet | 3.55 | 2.75 | ND2 | INM | s | 0.004 | 0.8888 | 1.0966 | 1.8062 | 0.0419 | 1.7643 |  |
-| XIN.X146 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.004 | 0.8889 | 1.0966 | 1.8034 | 0.0419 | 1.7615 |  |
-| XIN.X147 | pfet | 10 | 4 | s * | VBP | VDD * | -4.047 | -1.3467 | -1.0498 | -2.5387 | -0.2632 | 2.2756 |  |
-| XIN.X148 | pfet | 8 | 2 | ps * | vbpt | pts * | -3.206 | -1.3475 | -1.1433 | -0.1572 | -0.2045 | -0.0473 |  |
-| XIN.X149 | pfet | 8 | 2 | ps * | vbpt | pts * | -3.206 | -1.3475 | -1.1433 | -0.1572 | -0.2045 | -0.0473 |  |
+| XIN.X126 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.004 | 0.8888 | 1.0966 | 1.8062 | 0.0419 | 1.7643 |  |
+| XIN.X128 | native | 1 | 9 | s * | s | net_13_51_8_98 * | 2.180 | 0.7000 | 0.0963 | 0.6998 | 0.6103 | 0.0895 |  |
+| XIN.X129 | native | 1 | 9 | s * | s | net_12_66_8_98 * | 2.180 | 0.7000 | 0.0963 | 0.6998 | 0.6103 | 0.0895 |  |
+| XIN.X130 | native | 1 | 9 | s | s | u0 | 2.180 | 0.7000 | 0.0963 | 0.6998 | 0.6103 | 0.0895 |  |
+| XIN.X131 | native | 1 | 9 | s | s | net_14_06_35_89 | 2.180 | 0.7000 | 0.0963 | 0.6998 | 0.6103 | 0.0895 |  |
+| XIN.X132 | nfet | 4 | 0.5 | net_14_06_25_09 * | TRIM3 | t * | 4.360 | 3.2415 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
+| XIN.X134 | native | 1 | 9 | s * | s | net_9_71_8_98 * | 0.000 | 0.0165 | 0.2416 | 0.0165 | 0.0498 | -0.0333 |  |
+| XIN.X136 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -3.199 | -1.2500 | -1.0593 | -2.3217 | -0.1851 | 2.1366 |  |
+| XIN.X137 | native | 1 | 9 | s * | s | net_14_06_25_09 * | 2.180 | 0.7000 | 0.0963 | 0.6998 | 0.6103 | 0.0895 |  |
+| XIN.X138 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.004 | 0.8889 | 1.0966 | 1.8034 | 0.0419 | 1.7615 |  |
+| XIN.X139 | pfet | 10 | 4 | s | VBP | VDD | -4.047 | -1.3466 | -1.0498 | -2.5387 | -0.2632 | 2.2756 |  |
+| XIN.X140 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.724 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0383 | N tail, triode until the N pair is nearly on |
+| XIN.X141 | nfet | 24 | 2 | t | vbnt | VSS | 4.724 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0383 | N tail, triode until the N pair is nearly on |
+| XIN.X142 | nfet | 24 | 2 | t | vbnt | VSS | 4.724 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0383 | N tail, triode until the N pair is nearly on |
+| XIN.X144 | nfet | 4 | 0.5 | net_15_61_8_98 | TRIM2 | t | 4.360 | 3.2414 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
+| XIN.X145 | pfet | 10 | 4 | s | VBP | VDD | -4.047 | -1.3466 | -1.0498 | -2.5387 | -0.2632 | 2.2756 |  |
+| XIN.X146 | pfet | 8 | 2 | vbnt * | VBP | VDD * | -6.938 | -1.3465 | -1.0653 | -2.3967 | -0.2565 | 2.1402 |  |
+| XIN.X147 | nfet | 4 | 0.5 | net_14_06_39_49 | TRIM3 | t | 4.360 | 3.2414 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
+| XIN.X149 | nfet | 3.55 | 2.75 | ND2 | INM | s | 0.004 | 0.8888 | 1.0966 | 1.8062 | 0.0419 | 1.7643 |  |
+| XIN.X150 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.004 | 0.8889 | 1.0966 | 1.8034 | 0.0419 | 1.7615 |  |
+| XIN.X151 | pfet | 10 | 4 | s * | VBP | VDD * | -4.047 | -1.3467 | -1.0498 | -2.5387 | -0.2632 | 2.2756 |  |
+| XIN.X152 | pfet | 8 | 2 | ps | vbpt | pts | -3.206 | -1.3475 | -1.1433 | -0.1572 | -0.2045 | -0.0473 |  |
+| XIN.X153 | pfet | 8 | 2 | ps | vbpt | pts | -3.206 | -1.3475 | -1.1433 | -0.1572 | -0.2045 | -0.0473 |  |
 | XSUM.XP1 | pfet | 40 | 4 | ND1 | VBS | SRC1 | -33.737 | -1.5671 | -1.1243 | -0.5156 | -0.3916 | 0.1241 |  |
 | XSUM.XP2 | pfet | 40 | 4 | ND2 | VBS | SRC2 | -33.734 | -1.5672 | -1.1243 | -0.5128 | -0.3916 | 0.1213 |  |
 | XSUM.XNR | nfet | 3 | 2 | VBS | VBN | VSS | 6.775 | 1.1180 | 0.8299 | 1.5129 | 0.2313 | 1.2816 |  |
@@ -1892,54 +1918,53 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X2 | native | 1 | 9 | s | s | net_14_06_21_49 | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
 | XIN.X3 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -2.464 | -1.1789 | -1.0181 | -2.3113 | -0.1628 | 2.1484 |  |
 | XIN.X4 | pfet | 10 | 4 | s * | VBP | VDD * | -2.926 | -1.2579 | -1.0091 | -2.4817 | -0.2240 | 2.2578 |  |
+| XIN.X5 | pfet | 8 | 2 | vbpt | vbpt | ptrs | -2.523 | -1.2493 | -1.0953 | -1.2492 | -0.1663 | 1.0830 |  |
 | XIN.X8 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -2.466 | -1.1790 | -1.0181 | -2.3093 | -0.1629 | 2.1465 |  |
 | XIN.X9 | native | 1 | 9 | s * | s | u0 * | 2.927 | 0.7594 | 0.0740 | 0.7592 | 0.6869 | 0.0722 |  |
 | XIN.X10 | native | 1 | 9 | s * | s | net_14_06_39_49 * | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
 | XIN.X11 | native | 1 | 9 | s | s | net_14_06_25_09 | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
 | XIN.X12 | nfet | 4 | 0.5 | net_14_06_35_89 | TRIM3 | t | 0.000 | -0.0553 | 0.8505 | 0.7486 | 0.0422 | 0.7064 | trim switch, triode when on |
 | XIN.X13 | native | 1 | 9 | s | s | net_14_06_39_49 | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
-| XIN.X14 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.472 | -1.2538 | -1.0940 | -0.2539 | -0.1704 | 0.0834 |  |
+| XIN.X14 | pfet | 8 | 2 | ps | vbpt | pts | -2.472 | -1.2538 | -1.0940 | -0.2539 | -0.1704 | 0.0834 |  |
 | XIN.X16 | pfet | 10 | 4 | s * | VBP | VDD * | -2.926 | -1.2579 | -1.0091 | -2.4817 | -0.2240 | 2.2578 |  |
-| XIN.X18 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.415 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
-| XIN.X20 | nfet | 24 | 2 | vbnt | vbnt | VSS | 5.187 | 0.8537 | 0.7981 | 0.8536 | 0.0845 | 0.7692 |  |
-| XIN.X21 | native | 1 | 9 | s * | s | net_14_06_35_89 * | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
-| XIN.X22 | native | 1 | 9 | s | s | net_14_06_43_09 | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
-| XIN.X23 | native | 1 | 9 | s * | s | net_14_06_21_49 * | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
-| XIN.X24 | native | 1 | 9 | s | s | net_13_51_8_98 | 2.927 | 0.7594 | 0.0740 | 0.7592 | 0.6869 | 0.0722 |  |
-| XIN.X27 | native | 1 | 9 | s * | s | net_14_06_17_89 * | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
-| XIN.X28 | nfet | 3 | 2 | vbpt * | VBN | VSS * | 5.047 | 1.0424 | 0.8024 | 1.8289 | 0.1996 | 1.6293 |  |
-| XIN.X29 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.415 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
-| XIN.X30 | pfet | 10 | 4 | s | VBP | VDD | -2.926 | -1.2579 | -1.0091 | -2.4817 | -0.2240 | 2.2578 |  |
-| XIN.X32 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -2.464 | -1.1789 | -1.0181 | -2.3113 | -0.1628 | 2.1484 |  |
-| XIN.X36 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.001 | 0.8319 | 1.0886 | 1.8066 | 0.0417 | 1.7649 |  |
-| XIN.X38 | nfet | 4 | 0.5 | net_14_06_32_29 | TRIM3 | t | 0.000 | -0.0553 | 0.8505 | 0.7486 | 0.0422 | 0.7064 | trim switch, triode when on |
-| XIN.X41 | native | 1 | 9 | s | s | net_14_06_28_69 | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
-| XIN.X43 | native | 1 | 9 | s | s | net_12_66_8_98 | 2.927 | 0.7594 | 0.0740 | 0.7592 | 0.6869 | 0.0722 |  |
-| XIN.X45 | pfet | 8 | 2 | ps | vbpt | pts | -2.472 | -1.2538 | -1.0940 | -0.2539 | -0.1704 | 0.0834 |  |
-| XIN.X46 | native | 1 | 9 | s * | s | net_14_06_32_29 * | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
-| XIN.X47 | native | 1 | 9 | s * | s | u1 * | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
-| XIN.X48 | pfet | 10 | 4 | s | VBP | VDD | -2.926 | -1.2579 | -1.0091 | -2.4817 | -0.2240 | 2.2578 |  |
-| XIN.X49 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.415 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
-| XIN.X50 | native | 1 | 9 | s | s | net_15_61_8_98 | 2.927 | 0.7594 | 0.0740 | 0.7592 | 0.6869 | 0.0722 |  |
-| XIN.X51 | native | 1 | 9 | s | s | net_10_56_8_98 | 2.927 | 0.7594 | 0.0740 | 0.7592 | 0.6869 | 0.0722 |  |
-| XIN.X52 | nfet | 24 | 2 | t | vbnt | VSS | 3.415 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
-| XIN.X53 | nfet | 4 | 0.5 | net_7_61_8_98 * | TRIM1 | t * | 5.854 | 3.2446 | 0.8515 | 0.0030 | 0.8912 | -0.8882 | trim switch, triode when on |
-| XIN.X55 | native | 1 | 9 | s | s | net_7_61_8_98 | 2.927 | 0.7594 | 0.0740 | 0.7592 | 0.6869 | 0.0722 |  |
-| XIN.X56 | pfet | 10 | 4 | s * | VBP | VDD * | -2.926 | -1.2579 | -1.0091 | -2.4817 | -0.2240 | 2.2578 |  |
+| XIN.X18 | native | 1 | 9 | s * | s | net_14_06_35_89 * | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
+| XIN.X19 | native | 1 | 9 | s | s | net_14_06_43_09 | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
+| XIN.X20 | native | 1 | 9 | s * | s | net_14_06_21_49 * | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
+| XIN.X21 | native | 1 | 9 | s | s | net_13_51_8_98 | 2.927 | 0.7594 | 0.0740 | 0.7592 | 0.6869 | 0.0722 |  |
+| XIN.X24 | native | 1 | 9 | s * | s | net_14_06_17_89 * | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
+| XIN.X26 | nfet | 3 | 2 | vbpt * | VBN | VSS * | 5.047 | 1.0424 | 0.8024 | 1.8289 | 0.1996 | 1.6293 |  |
+| XIN.X27 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.415 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
+| XIN.X28 | pfet | 10 | 4 | s | VBP | VDD | -2.926 | -1.2579 | -1.0091 | -2.4817 | -0.2240 | 2.2578 |  |
+| XIN.X31 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -2.464 | -1.1789 | -1.0181 | -2.3113 | -0.1628 | 2.1484 |  |
+| XIN.X34 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.001 | 0.8319 | 1.0886 | 1.8066 | 0.0417 | 1.7649 |  |
+| XIN.X36 | nfet | 4 | 0.5 | net_14_06_32_29 | TRIM3 | t | 0.000 | -0.0553 | 0.8505 | 0.7486 | 0.0422 | 0.7064 | trim switch, triode when on |
+| XIN.X38 | nfet | 24 | 2 | vbnt * | vbnt | VSS * | 5.187 | 0.8537 | 0.7981 | 0.8536 | 0.0845 | 0.7692 |  |
+| XIN.X41 | nfet | 24 | 2 | t | vbnt | VSS | 3.415 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
+| XIN.X42 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.415 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
+| XIN.X43 | native | 1 | 9 | s | s | net_14_06_28_69 | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
+| XIN.X45 | native | 1 | 9 | s | s | net_12_66_8_98 | 2.927 | 0.7594 | 0.0740 | 0.7592 | 0.6869 | 0.0722 |  |
+| XIN.X47 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.472 | -1.2538 | -1.0940 | -0.2539 | -0.1704 | 0.0834 |  |
+| XIN.X48 | native | 1 | 9 | s * | s | net_14_06_32_29 * | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
+| XIN.X49 | native | 1 | 9 | s * | s | u1 * | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
+| XIN.X50 | pfet | 10 | 4 | s | VBP | VDD | -2.926 | -1.2579 | -1.0091 | -2.4817 | -0.2240 | 2.2578 |  |
+| XIN.X51 | native | 1 | 9 | s | s | net_15_61_8_98 | 2.927 | 0.7594 | 0.0740 | 0.7592 | 0.6869 | 0.0722 |  |
+| XIN.X52 | native | 1 | 9 | s | s | net_10_56_8_98 | 2.927 | 0.7594 | 0.0740 | 0.7592 | 0.6869 | 0.0722 |  |
+| XIN.X54 | nfet | 4 | 0.5 | net_7_61_8_98 * | TRIM1 | t * | 5.854 | 3.2446 | 0.8515 | 0.0030 | 0.8912 | -0.8882 | trim switch, triode when on |
+| XIN.X56 | native | 1 | 9 | s | s | net_7_61_8_98 | 2.927 | 0.7594 | 0.0740 | 0.7592 | 0.6869 | 0.0722 |  |
 | XIN.X57 | pfet | 10 | 4 | s * | VBP | VDD * | -2.926 | -1.2579 | -1.0091 | -2.4817 | -0.2240 | 2.2578 |  |
-| XIN.X58 | nfet | 4 | 0.5 | net_13_51_8_98 * | TRIM2 | t * | 5.854 | 3.2446 | 0.8515 | 0.0030 | 0.8912 | -0.8882 | trim switch, triode when on |
-| XIN.X60 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.001 | 0.8318 | 1.0886 | 1.8085 | 0.0417 | 1.7668 |  |
-| XIN.X61 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.001 | 0.8319 | 1.0886 | 1.8066 | 0.0417 | 1.7649 |  |
-| XIN.X63 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.415 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
+| XIN.X58 | pfet | 10 | 4 | s * | VBP | VDD * | -2.926 | -1.2579 | -1.0091 | -2.4817 | -0.2240 | 2.2578 |  |
+| XIN.X59 | nfet | 4 | 0.5 | net_13_51_8_98 * | TRIM2 | t * | 5.854 | 3.2446 | 0.8515 | 0.0030 | 0.8912 | -0.8882 | trim switch, triode when on |
+| XIN.X61 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.001 | 0.8318 | 1.0886 | 1.8085 | 0.0417 | 1.7668 |  |
+| XIN.X62 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.001 | 0.8319 | 1.0886 | 1.8066 | 0.0417 | 1.7649 |  |
 | XIN.X64 | nfet | 24 | 2 | t | vbnt | VSS | 3.415 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
 | XIN.X65 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -2.466 | -1.1789 | -1.0181 | -2.3093 | -0.1629 | 2.1465 |  |
 | XIN.X66 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -2.464 | -1.1789 | -1.0181 | -2.3113 | -0.1628 | 2.1484 |  |
-| XIN.X72 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.472 | -1.2538 | -1.0940 | -0.2539 | -0.1704 | 0.0834 |  |
-| XIN.X73 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.415 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
+| XIN.X72 | pfet | 8 | 2 | ps | vbpt | pts | -2.472 | -1.2538 | -1.0940 | -0.2539 | -0.1704 | 0.0834 |  |
 | XIN.X74 | nfet | 24 | 2 | t | vbnt | VSS | 3.415 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
-| XIN.X76 | native | 1 | 9 | s * | s | net_7_61_8_98 * | 2.927 | 0.7594 | 0.0740 | 0.7592 | 0.6869 | 0.0722 |  |
+| XIN.X75 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.415 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
+| XIN.X77 | native | 1 | 9 | s * | s | net_7_61_8_98 * | 2.927 | 0.7594 | 0.0740 | 0.7592 | 0.6869 | 0.0722 |  |
+| XIN.X78 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.472 | -1.2538 | -1.0940 | -0.2539 | -0.1704 | 0.0834 |  |
 | XIN.X79 | nfet | 4 | 0.5 | u0 * | VDD | t * | 5.854 | 3.2446 | 0.8515 | 0.0030 | 0.8912 | -0.8882 | trim switch, triode when on |
-| XIN.X80 | pfet | 8 | 2 | vbpt * | vbpt | ptrs * | -2.523 | -1.2493 | -1.0953 | -1.2492 | -0.1663 | 1.0830 |  |
 | XIN.X81 | nfet | 4 | 0.5 | net_10_56_8_98 * | TRIM2 | t * | 5.854 | 3.2446 | 0.8515 | 0.0030 | 0.8912 | -0.8882 | trim switch, triode when on |
 | XIN.X82 | pfet | 10 | 4 | s | VBP | VDD | -2.926 | -1.2579 | -1.0091 | -2.4817 | -0.2240 | 2.2578 |  |
 | XIN.X83 | pfet | 10 | 4 | s | VBP | VDD | -2.926 | -1.2579 | -1.0091 | -2.4817 | -0.2240 | 2.2578 |  |
@@ -1947,49 +1972,52 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X85 | native | 1 | 9 | s | s | u1 | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
 | XIN.X86 | native | 1 | 9 | s | s | net_14_06_32_29 | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
 | XIN.X89 | nfet | 4 | 0.5 | net_14_06_17_89 * | TRIM3 | t * | 0.000 | -0.0553 | 0.8505 | 0.7486 | 0.0422 | 0.7064 | trim switch, triode when on |
-| XIN.X92 | nfet | 4 | 0.5 | net_9_71_8_98 | TRIM1 | t | 5.854 | 3.2446 | 0.8515 | 0.0030 | 0.8912 | -0.8882 | trim switch, triode when on |
-| XIN.X93 | native | 1 | 9 | s * | s | net_14_06_28_69 * | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
-| XIN.X94 | native | 1 | 9 | s * | s | net_15_61_8_98 * | 2.927 | 0.7594 | 0.0740 | 0.7592 | 0.6869 | 0.0722 |  |
+| XIN.X91 | nfet | 4 | 0.5 | net_9_71_8_98 | TRIM1 | t | 5.854 | 3.2446 | 0.8515 | 0.0030 | 0.8912 | -0.8882 | trim switch, triode when on |
+| XIN.X92 | native | 1 | 9 | s * | s | net_14_06_28_69 * | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
+| XIN.X93 | native | 1 | 9 | s * | s | net_15_61_8_98 * | 2.927 | 0.7594 | 0.0740 | 0.7592 | 0.6869 | 0.0722 |  |
+| XIN.X94 | nfet | 24 | 2 | vbnt | vbnt | VSS | 5.187 | 0.8537 | 0.7981 | 0.8536 | 0.0845 | 0.7692 |  |
 | XIN.X96 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -2.466 | -1.1789 | -1.0181 | -2.3093 | -0.1629 | 2.1465 |  |
 | XIN.X97 | pfet | 10 | 4 | s * | VBP | VDD * | -2.926 | -1.2579 | -1.0091 | -2.4817 | -0.2240 | 2.2578 |  |
 | XIN.X101 | nfet | 4 | 0.5 | net_14_06_21_49 * | TRIM3 | t * | 0.000 | -0.0553 | 0.8505 | 0.7486 | 0.0422 | 0.7064 | trim switch, triode when on |
 | XIN.X102 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.415 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
-| XIN.X103 | pfet | 8 | 2 | ps | vbpt | pts | -2.472 | -1.2538 | -1.0940 | -0.2539 | -0.1704 | 0.0834 |  |
-| XIN.X104 | nfet | 24 | 2 | t | vbnt | VSS | 3.415 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
-| XIN.X106 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -2.464 | -1.1789 | -1.0181 | -2.3113 | -0.1628 | 2.1484 |  |
-| XIN.X107 | pfet | 8 | 2 | vbpt | vbpt | ptrs | -2.523 | -1.2493 | -1.0953 | -1.2492 | -0.1663 | 1.0830 |  |
-| XIN.X108 | pfet | 10 | 4 | s * | VBP | VDD * | -2.926 | -1.2579 | -1.0091 | -2.4817 | -0.2240 | 2.2578 |  |
-| XIN.X109 | nfet | 4 | 0.5 | u1 | TRIM0 | t | 0.000 | -0.0553 | 0.8505 | 0.7486 | 0.0422 | 0.7064 | trim switch, triode when on |
-| XIN.X111 | native | 1 | 9 | s | s | net_14_06_17_89 | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
+| XIN.X103 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.472 | -1.2538 | -1.0940 | -0.2539 | -0.1704 | 0.0834 |  |
+| XIN.X105 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -2.464 | -1.1789 | -1.0181 | -2.3113 | -0.1628 | 2.1484 |  |
+| XIN.X106 | pfet | 8 | 2 | vbpt * | vbpt | ptrs * | -2.523 | -1.2493 | -1.0953 | -1.2492 | -0.1663 | 1.0830 |  |
+| XIN.X107 | pfet | 10 | 4 | s * | VBP | VDD * | -2.926 | -1.2579 | -1.0091 | -2.4817 | -0.2240 | 2.2578 |  |
+| XIN.X108 | nfet | 4 | 0.5 | u1 | TRIM0 | t | 0.000 | -0.0553 | 0.8505 | 0.7486 | 0.0422 | 0.7064 | trim switch, triode when on |
+| XIN.X110 | native | 1 | 9 | s | s | net_14_06_17_89 | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
+| XIN.X114 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.415 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
 | XIN.X115 | nfet | 24 | 2 | t | vbnt | VSS | 3.415 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
-| XIN.X116 | pfet | 8 | 2 | ps | vbpt | pts | -2.472 | -1.2538 | -1.0940 | -0.2539 | -0.1704 | 0.0834 |  |
-| XIN.X117 | nfet | 4 | 0.5 | net_12_66_8_98 | TRIM2 | t | 5.854 | 3.2446 | 0.8515 | 0.0030 | 0.8912 | -0.8882 | trim switch, triode when on |
-| XIN.X119 | pfet | 8 | 2 | vbnt | VBP | VDD | -5.187 | -1.2578 | -1.0238 | -2.4461 | -0.2204 | 2.2256 |  |
-| XIN.X120 | native | 1 | 9 | s * | s | net_14_06_43_09 * | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
-| XIN.X121 | native | 1 | 9 | s * | s | net_10_56_8_98 * | 2.927 | 0.7594 | 0.0740 | 0.7592 | 0.6869 | 0.0722 |  |
-| XIN.X122 | nfet | 4 | 0.5 | net_14_06_43_09 | TRIM3 | t | 0.000 | -0.0553 | 0.8505 | 0.7486 | 0.0422 | 0.7064 | trim switch, triode when on |
+| XIN.X116 | nfet | 4 | 0.5 | net_12_66_8_98 | TRIM2 | t | 5.854 | 3.2446 | 0.8515 | 0.0030 | 0.8912 | -0.8882 | trim switch, triode when on |
+| XIN.X118 | pfet | 8 | 2 | vbnt | VBP | VDD | -5.187 | -1.2578 | -1.0238 | -2.4461 | -0.2204 | 2.2256 |  |
+| XIN.X119 | native | 1 | 9 | s * | s | net_14_06_43_09 * | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
+| XIN.X120 | native | 1 | 9 | s * | s | net_10_56_8_98 * | 2.927 | 0.7594 | 0.0740 | 0.7592 | 0.6869 | 0.0722 |  |
+| XIN.X121 | nfet | 4 | 0.5 | net_14_06_43_09 | TRIM3 | t | 0.000 | -0.0553 | 0.8505 | 0.7486 | 0.0422 | 0.7064 | trim switch, triode when on |
+| XIN.X122 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.472 | -1.2538 | -1.0940 | -0.2539 | -0.1704 | 0.0834 |  |
 | XIN.X123 | pfet | 10 | 4 | s | VBP | VDD | -2.926 | -1.2579 | -1.0091 | -2.4817 | -0.2240 | 2.2578 |  |
-| XIN.X124 | pfet | 8 | 2 | ps | vbpt | pts | -2.472 | -1.2538 | -1.0940 | -0.2539 | -0.1704 | 0.0834 |  |
-| XIN.X125 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.001 | 0.8318 | 1.0886 | 1.8085 | 0.0417 | 1.7668 |  |
-| XIN.X126 | native | 1 | 9 | s * | s | net_13_51_8_98 * | 2.927 | 0.7594 | 0.0740 | 0.7592 | 0.6869 | 0.0722 |  |
-| XIN.X127 | native | 1 | 9 | s * | s | net_12_66_8_98 * | 2.927 | 0.7594 | 0.0740 | 0.7592 | 0.6869 | 0.0722 |  |
-| XIN.X129 | native | 1 | 9 | s | s | u0 | 2.927 | 0.7594 | 0.0740 | 0.7592 | 0.6869 | 0.0722 |  |
-| XIN.X130 | native | 1 | 9 | s | s | net_14_06_35_89 | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
-| XIN.X131 | nfet | 4 | 0.5 | net_14_06_25_09 * | TRIM3 | t * | 0.000 | -0.0553 | 0.8505 | 0.7486 | 0.0422 | 0.7064 | trim switch, triode when on |
-| XIN.X133 | native | 1 | 9 | s * | s | net_9_71_8_98 * | 2.927 | 0.7594 | 0.0740 | 0.7592 | 0.6869 | 0.0722 |  |
-| XIN.X135 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -2.466 | -1.1790 | -1.0181 | -2.3093 | -0.1629 | 2.1465 |  |
-| XIN.X136 | native | 1 | 9 | s * | s | net_14_06_25_09 * | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
-| XIN.X137 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.001 | 0.8319 | 1.0886 | 1.8066 | 0.0417 | 1.7649 |  |
-| XIN.X138 | pfet | 10 | 4 | s | VBP | VDD | -2.926 | -1.2579 | -1.0091 | -2.4817 | -0.2240 | 2.2578 |  |
-| XIN.X139 | nfet | 24 | 2 | t | vbnt | VSS | 3.415 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
-| XIN.X141 | nfet | 4 | 0.5 | net_15_61_8_98 | TRIM2 | t | 5.854 | 3.2446 | 0.8515 | 0.0030 | 0.8912 | -0.8882 | trim switch, triode when on |
-| XIN.X142 | pfet | 10 | 4 | s | VBP | VDD | -2.926 | -1.2579 | -1.0091 | -2.4817 | -0.2240 | 2.2578 |  |
-| XIN.X143 | nfet | 4 | 0.5 | net_14_06_39_49 | TRIM3 | t | 0.000 | -0.0553 | 0.8505 | 0.7486 | 0.0422 | 0.7064 | trim switch, triode when on |
-| XIN.X145 | nfet | 3.55 | 2.75 | ND2 | INM | s | 0.001 | 0.8318 | 1.0886 | 1.8085 | 0.0417 | 1.7668 |  |
-| XIN.X146 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.001 | 0.8319 | 1.0886 | 1.8066 | 0.0417 | 1.7649 |  |
-| XIN.X147 | pfet | 10 | 4 | s * | VBP | VDD * | -2.926 | -1.2579 | -1.0091 | -2.4817 | -0.2240 | 2.2578 |  |
-| XIN.X148 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.472 | -1.2538 | -1.0940 | -0.2539 | -0.1704 | 0.0834 |  |
-| XIN.X149 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.472 | -1.2538 | -1.0940 | -0.2539 | -0.1704 | 0.0834 |  |
+| XIN.X126 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.001 | 0.8318 | 1.0886 | 1.8085 | 0.0417 | 1.7668 |  |
+| XIN.X128 | native | 1 | 9 | s * | s | net_13_51_8_98 * | 2.927 | 0.7594 | 0.0740 | 0.7592 | 0.6869 | 0.0722 |  |
+| XIN.X129 | native | 1 | 9 | s * | s | net_12_66_8_98 * | 2.927 | 0.7594 | 0.0740 | 0.7592 | 0.6869 | 0.0722 |  |
+| XIN.X130 | native | 1 | 9 | s | s | u0 | 2.927 | 0.7594 | 0.0740 | 0.7592 | 0.6869 | 0.0722 |  |
+| XIN.X131 | native | 1 | 9 | s | s | net_14_06_35_89 | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
+| XIN.X132 | nfet | 4 | 0.5 | net_14_06_25_09 * | TRIM3 | t * | 0.000 | -0.0553 | 0.8505 | 0.7486 | 0.0422 | 0.7064 | trim switch, triode when on |
+| XIN.X134 | native | 1 | 9 | s * | s | net_9_71_8_98 * | 2.927 | 0.7594 | 0.0740 | 0.7592 | 0.6869 | 0.0722 |  |
+| XIN.X136 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -2.466 | -1.1790 | -1.0181 | -2.3093 | -0.1629 | 2.1465 |  |
+| XIN.X137 | native | 1 | 9 | s * | s | net_14_06_25_09 * | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
+| XIN.X138 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.001 | 0.8319 | 1.0886 | 1.8066 | 0.0417 | 1.7649 |  |
+| XIN.X139 | pfet | 10 | 4 | s | VBP | VDD | -2.926 | -1.2579 | -1.0091 | -2.4817 | -0.2240 | 2.2578 |  |
+| XIN.X140 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.415 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
+| XIN.X141 | nfet | 24 | 2 | t | vbnt | VSS | 3.415 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
+| XIN.X142 | nfet | 24 | 2 | t | vbnt | VSS | 3.415 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
+| XIN.X144 | nfet | 4 | 0.5 | net_15_61_8_98 | TRIM2 | t | 5.854 | 3.2446 | 0.8515 | 0.0030 | 0.8912 | -0.8882 | trim switch, triode when on |
+| XIN.X145 | pfet | 10 | 4 | s | VBP | VDD | -2.926 | -1.2579 | -1.0091 | -2.4817 | -0.2240 | 2.2578 |  |
+| XIN.X146 | pfet | 8 | 2 | vbnt * | VBP | VDD * | -5.187 | -1.2578 | -1.0238 | -2.4461 | -0.2204 | 2.2256 |  |
+| XIN.X147 | nfet | 4 | 0.5 | net_14_06_39_49 | TRIM3 | t | 0.000 | -0.0553 | 0.8505 | 0.7486 | 0.0422 | 0.7064 | trim switch, triode when on |
+| XIN.X149 | nfet | 3.55 | 2.75 | ND2 | INM | s | 0.001 | 0.8318 | 1.0886 | 1.8085 | 0.0417 | 1.7668 |  |
+| XIN.X150 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.001 | 0.8319 | 1.0886 | 1.8066 | 0.0417 | 1.7649 |  |
+| XIN.X151 | pfet | 10 | 4 | s * | VBP | VDD * | -2.926 | -1.2579 | -1.0091 | -2.4817 | -0.2240 | 2.2578 |  |
+| XIN.X152 | pfet | 8 | 2 | ps | vbpt | pts | -2.472 | -1.2538 | -1.0940 | -0.2539 | -0.1704 | 0.0834 |  |
+| XIN.X153 | pfet | 8 | 2 | ps | vbpt | pts | -2.472 | -1.2538 | -1.0940 | -0.2539 | -0.1704 | 0.0834 |  |
 | XSUM.XP1 | pfet | 40 | 4 | ND1 | VBS | SRC1 | -25.010 | -1.4492 | -1.0747 | -0.4835 | -0.3348 | 0.1486 |  |
 | XSUM.XP2 | pfet | 40 | 4 | ND2 | VBS | SRC2 | -25.008 | -1.4492 | -1.0747 | -0.4815 | -0.3348 | 0.1467 |  |
 | XSUM.XNR | nfet | 3 | 2 | VBS | VBN | VSS | 5.029 | 1.0424 | 0.8024 | 1.6588 | 0.1996 | 1.4592 |  |
@@ -2029,54 +2057,53 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X2 | native | 1 | 9 | s | s | net_14_06_21_49 | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
 | XIN.X3 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -3.019 | -1.1022 | -0.8968 | -0.7742 | -0.1982 | 0.5761 |  |
 | XIN.X4 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4139 | -0.2569 | 2.1570 |  |
+| XIN.X5 | pfet | 8 | 2 | vbpt | vbpt | ptrs | -2.999 | -1.1724 | -0.9871 | -1.1723 | -0.1951 | 0.9772 |  |
 | XIN.X8 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -3.021 | -1.1023 | -0.8968 | -0.7710 | -0.1982 | 0.5728 |  |
 | XIN.X9 | native | 1 | 9 | s * | s | u0 * | 3.838 | 0.8540 | 0.0024 | 0.8537 | 0.8513 | 0.0024 |  |
 | XIN.X10 | native | 1 | 9 | s * | s | net_14_06_39_49 * | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
 | XIN.X11 | native | 1 | 9 | s | s | net_14_06_25_09 | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
 | XIN.X12 | nfet | 4 | 0.5 | net_14_06_35_89 | TRIM3 | t | 0.000 | -0.0572 | 0.7503 | 0.8480 | 0.0485 | 0.7995 | trim switch, triode when on |
 | XIN.X13 | native | 1 | 9 | s | s | net_14_06_39_49 | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
-| XIN.X14 | pfet | 8 | 2 | ps * | vbpt | pts * | -3.020 | -1.1705 | -0.9876 | -1.7624 | -0.1934 | 1.5690 |  |
+| XIN.X14 | pfet | 8 | 2 | ps | vbpt | pts | -3.020 | -1.1705 | -0.9876 | -1.7624 | -0.1934 | 1.5690 |  |
 | XIN.X16 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4139 | -0.2569 | 2.1570 |  |
-| XIN.X18 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.838 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
-| XIN.X20 | nfet | 24 | 2 | vbnt | vbnt | VSS | 6.126 | 0.7918 | 0.7201 | 0.7917 | 0.1006 | 0.6911 |  |
-| XIN.X21 | native | 1 | 9 | s * | s | net_14_06_35_89 * | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
-| XIN.X22 | native | 1 | 9 | s | s | net_14_06_43_09 | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
-| XIN.X23 | native | 1 | 9 | s * | s | net_14_06_21_49 * | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
-| XIN.X24 | native | 1 | 9 | s | s | net_13_51_8_98 | 3.838 | 0.8540 | 0.0024 | 0.8537 | 0.8513 | 0.0024 |  |
-| XIN.X27 | native | 1 | 9 | s * | s | net_14_06_17_89 * | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
-| XIN.X28 | nfet | 3 | 2 | vbpt * | VBN | VSS * | 5.998 | 1.0134 | 0.7222 | 1.8939 | 0.2402 | 1.6537 |  |
-| XIN.X29 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.838 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
-| XIN.X30 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4139 | -0.2569 | 2.1570 |  |
-| XIN.X32 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -3.019 | -1.1022 | -0.8968 | -0.7742 | -0.1982 | 0.5761 |  |
-| XIN.X36 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.000 | -0.7160 | 1.0403 | 1.6751 | 0.0477 | 1.6273 |  |
-| XIN.X38 | nfet | 4 | 0.5 | net_14_06_32_29 | TRIM3 | t | 0.000 | -0.0572 | 0.7503 | 0.8480 | 0.0485 | 0.7995 | trim switch, triode when on |
-| XIN.X41 | native | 1 | 9 | s | s | net_14_06_28_69 | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
-| XIN.X43 | native | 1 | 9 | s | s | net_12_66_8_98 | 3.838 | 0.8540 | 0.0024 | 0.8537 | 0.8513 | 0.0024 |  |
-| XIN.X45 | pfet | 8 | 2 | ps | vbpt | pts | -3.020 | -1.1705 | -0.9876 | -1.7624 | -0.1934 | 1.5690 |  |
-| XIN.X46 | native | 1 | 9 | s * | s | net_14_06_32_29 * | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
-| XIN.X47 | native | 1 | 9 | s * | s | u1 * | 3.838 | 0.8540 | 0.0024 | 0.8537 | 0.8513 | 0.0024 |  |
-| XIN.X48 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4139 | -0.2569 | 2.1570 |  |
-| XIN.X49 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.838 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
-| XIN.X50 | native | 1 | 9 | s | s | net_15_61_8_98 | 3.838 | 0.8540 | 0.0024 | 0.8537 | 0.8513 | 0.0024 |  |
-| XIN.X51 | native | 1 | 9 | s | s | net_10_56_8_98 | 3.838 | 0.8540 | 0.0024 | 0.8537 | 0.8513 | 0.0024 |  |
-| XIN.X52 | nfet | 24 | 2 | t | vbnt | VSS | 3.838 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
-| XIN.X53 | nfet | 4 | 0.5 | net_7_61_8_98 * | TRIM1 | t * | 0.000 | -0.0572 | 0.7503 | 0.8480 | 0.0485 | 0.7995 | trim switch, triode when on |
-| XIN.X55 | native | 1 | 9 | s | s | net_7_61_8_98 | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
-| XIN.X56 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4139 | -0.2569 | 2.1570 |  |
+| XIN.X18 | native | 1 | 9 | s * | s | net_14_06_35_89 * | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
+| XIN.X19 | native | 1 | 9 | s | s | net_14_06_43_09 | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
+| XIN.X20 | native | 1 | 9 | s * | s | net_14_06_21_49 * | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
+| XIN.X21 | native | 1 | 9 | s | s | net_13_51_8_98 | 3.838 | 0.8540 | 0.0024 | 0.8537 | 0.8513 | 0.0024 |  |
+| XIN.X24 | native | 1 | 9 | s * | s | net_14_06_17_89 * | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
+| XIN.X26 | nfet | 3 | 2 | vbpt * | VBN | VSS * | 5.998 | 1.0134 | 0.7222 | 1.8939 | 0.2402 | 1.6537 |  |
+| XIN.X27 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.838 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
+| XIN.X28 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4139 | -0.2569 | 2.1570 |  |
+| XIN.X31 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -3.019 | -1.1022 | -0.8968 | -0.7742 | -0.1982 | 0.5761 |  |
+| XIN.X34 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.000 | -0.7160 | 1.0403 | 1.6751 | 0.0477 | 1.6273 |  |
+| XIN.X36 | nfet | 4 | 0.5 | net_14_06_32_29 | TRIM3 | t | 0.000 | -0.0572 | 0.7503 | 0.8480 | 0.0485 | 0.7995 | trim switch, triode when on |
+| XIN.X38 | nfet | 24 | 2 | vbnt * | vbnt | VSS * | 6.126 | 0.7918 | 0.7201 | 0.7917 | 0.1006 | 0.6911 |  |
+| XIN.X41 | nfet | 24 | 2 | t | vbnt | VSS | 3.838 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
+| XIN.X42 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.838 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
+| XIN.X43 | native | 1 | 9 | s | s | net_14_06_28_69 | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
+| XIN.X45 | native | 1 | 9 | s | s | net_12_66_8_98 | 3.838 | 0.8540 | 0.0024 | 0.8537 | 0.8513 | 0.0024 |  |
+| XIN.X47 | pfet | 8 | 2 | ps * | vbpt | pts * | -3.020 | -1.1705 | -0.9876 | -1.7624 | -0.1934 | 1.5690 |  |
+| XIN.X48 | native | 1 | 9 | s * | s | net_14_06_32_29 * | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
+| XIN.X49 | native | 1 | 9 | s * | s | u1 * | 3.838 | 0.8540 | 0.0024 | 0.8537 | 0.8513 | 0.0024 |  |
+| XIN.X50 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4139 | -0.2569 | 2.1570 |  |
+| XIN.X51 | native | 1 | 9 | s | s | net_15_61_8_98 | 3.838 | 0.8540 | 0.0024 | 0.8537 | 0.8513 | 0.0024 |  |
+| XIN.X52 | native | 1 | 9 | s | s | net_10_56_8_98 | 3.838 | 0.8540 | 0.0024 | 0.8537 | 0.8513 | 0.0024 |  |
+| XIN.X54 | nfet | 4 | 0.5 | net_7_61_8_98 * | TRIM1 | t * | 0.000 | -0.0572 | 0.7503 | 0.8480 | 0.0485 | 0.7995 | trim switch, triode when on |
+| XIN.X56 | native | 1 | 9 | s | s | net_7_61_8_98 | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
 | XIN.X57 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4139 | -0.2569 | 2.1570 |  |
-| XIN.X58 | nfet | 4 | 0.5 | net_13_51_8_98 * | TRIM2 | t * | 7.677 | 3.2727 | 0.7515 | 0.0043 | 0.9661 | -0.9618 | trim switch, triode when on |
-| XIN.X60 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.000 | -0.7161 | 1.0403 | 1.6775 | 0.0477 | 1.6297 |  |
-| XIN.X61 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.000 | -0.7160 | 1.0403 | 1.6751 | 0.0477 | 1.6273 |  |
-| XIN.X63 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.838 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
+| XIN.X58 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4139 | -0.2569 | 2.1570 |  |
+| XIN.X59 | nfet | 4 | 0.5 | net_13_51_8_98 * | TRIM2 | t * | 7.677 | 3.2727 | 0.7515 | 0.0043 | 0.9661 | -0.9618 | trim switch, triode when on |
+| XIN.X61 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.000 | -0.7161 | 1.0403 | 1.6775 | 0.0477 | 1.6297 |  |
+| XIN.X62 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.000 | -0.7160 | 1.0403 | 1.6751 | 0.0477 | 1.6273 |  |
 | XIN.X64 | nfet | 24 | 2 | t | vbnt | VSS | 3.838 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
 | XIN.X65 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -3.021 | -1.1023 | -0.8968 | -0.7710 | -0.1982 | 0.5728 |  |
 | XIN.X66 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -3.019 | -1.1022 | -0.8968 | -0.7742 | -0.1982 | 0.5761 |  |
-| XIN.X72 | pfet | 8 | 2 | ps * | vbpt | pts * | -3.020 | -1.1705 | -0.9876 | -1.7624 | -0.1934 | 1.5690 |  |
-| XIN.X73 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.838 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
+| XIN.X72 | pfet | 8 | 2 | ps | vbpt | pts | -3.020 | -1.1705 | -0.9876 | -1.7624 | -0.1934 | 1.5690 |  |
 | XIN.X74 | nfet | 24 | 2 | t | vbnt | VSS | 3.838 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
-| XIN.X76 | native | 1 | 9 | s * | s | net_7_61_8_98 * | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
+| XIN.X75 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.838 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
+| XIN.X77 | native | 1 | 9 | s * | s | net_7_61_8_98 * | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
+| XIN.X78 | pfet | 8 | 2 | ps * | vbpt | pts * | -3.020 | -1.1705 | -0.9876 | -1.7624 | -0.1934 | 1.5690 |  |
 | XIN.X79 | nfet | 4 | 0.5 | u0 * | VDD | t * | 7.677 | 3.2727 | 0.7515 | 0.0043 | 0.9661 | -0.9618 | trim switch, triode when on |
-| XIN.X80 | pfet | 8 | 2 | vbpt * | vbpt | ptrs * | -2.999 | -1.1724 | -0.9871 | -1.1723 | -0.1951 | 0.9772 |  |
 | XIN.X81 | nfet | 4 | 0.5 | net_10_56_8_98 * | TRIM2 | t * | 7.677 | 3.2727 | 0.7515 | 0.0043 | 0.9661 | -0.9618 | trim switch, triode when on |
 | XIN.X82 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4139 | -0.2569 | 2.1570 |  |
 | XIN.X83 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4139 | -0.2569 | 2.1570 |  |
@@ -2084,49 +2111,52 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X85 | native | 1 | 9 | s | s | u1 | 3.838 | 0.8540 | 0.0024 | 0.8537 | 0.8513 | 0.0024 |  |
 | XIN.X86 | native | 1 | 9 | s | s | net_14_06_32_29 | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
 | XIN.X89 | nfet | 4 | 0.5 | net_14_06_17_89 * | TRIM3 | t * | 0.000 | -0.0572 | 0.7503 | 0.8480 | 0.0485 | 0.7995 | trim switch, triode when on |
-| XIN.X92 | nfet | 4 | 0.5 | net_9_71_8_98 | TRIM1 | t | 0.000 | -0.0572 | 0.7503 | 0.8480 | 0.0485 | 0.7995 | trim switch, triode when on |
-| XIN.X93 | native | 1 | 9 | s * | s | net_14_06_28_69 * | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
-| XIN.X94 | native | 1 | 9 | s * | s | net_15_61_8_98 * | 3.838 | 0.8540 | 0.0024 | 0.8537 | 0.8513 | 0.0024 |  |
+| XIN.X91 | nfet | 4 | 0.5 | net_9_71_8_98 | TRIM1 | t | 0.000 | -0.0572 | 0.7503 | 0.8480 | 0.0485 | 0.7995 | trim switch, triode when on |
+| XIN.X92 | native | 1 | 9 | s * | s | net_14_06_28_69 * | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
+| XIN.X93 | native | 1 | 9 | s * | s | net_15_61_8_98 * | 3.838 | 0.8540 | 0.0024 | 0.8537 | 0.8513 | 0.0024 |  |
+| XIN.X94 | nfet | 24 | 2 | vbnt | vbnt | VSS | 6.126 | 0.7918 | 0.7201 | 0.7917 | 0.1006 | 0.6911 |  |
 | XIN.X96 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -3.021 | -1.1023 | -0.8968 | -0.7710 | -0.1982 | 0.5728 |  |
 | XIN.X97 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4139 | -0.2569 | 2.1570 |  |
 | XIN.X101 | nfet | 4 | 0.5 | net_14_06_21_49 * | TRIM3 | t * | 0.000 | -0.0572 | 0.7503 | 0.8480 | 0.0485 | 0.7995 | trim switch, triode when on |
 | XIN.X102 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.838 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
-| XIN.X103 | pfet | 8 | 2 | ps | vbpt | pts | -3.020 | -1.1705 | -0.9876 | -1.7624 | -0.1934 | 1.5690 |  |
-| XIN.X104 | nfet | 24 | 2 | t | vbnt | VSS | 3.838 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
-| XIN.X106 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -3.019 | -1.1022 | -0.8968 | -0.7742 | -0.1982 | 0.5761 |  |
-| XIN.X107 | pfet | 8 | 2 | vbpt | vbpt | ptrs | -2.999 | -1.1724 | -0.9871 | -1.1723 | -0.1951 | 0.9772 |  |
-| XIN.X108 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4139 | -0.2569 | 2.1570 |  |
-| XIN.X109 | nfet | 4 | 0.5 | u1 | TRIM0 | t | 7.677 | 3.2727 | 0.7515 | 0.0043 | 0.9661 | -0.9618 | trim switch, triode when on |
-| XIN.X111 | native | 1 | 9 | s | s | net_14_06_17_89 | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
+| XIN.X103 | pfet | 8 | 2 | ps * | vbpt | pts * | -3.020 | -1.1705 | -0.9876 | -1.7624 | -0.1934 | 1.5690 |  |
+| XIN.X105 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -3.019 | -1.1022 | -0.8968 | -0.7742 | -0.1982 | 0.5761 |  |
+| XIN.X106 | pfet | 8 | 2 | vbpt * | vbpt | ptrs * | -2.999 | -1.1724 | -0.9871 | -1.1723 | -0.1951 | 0.9772 |  |
+| XIN.X107 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4139 | -0.2569 | 2.1570 |  |
+| XIN.X108 | nfet | 4 | 0.5 | u1 | TRIM0 | t | 7.677 | 3.2727 | 0.7515 | 0.0043 | 0.9661 | -0.9618 | trim switch, triode when on |
+| XIN.X110 | native | 1 | 9 | s | s | net_14_06_17_89 | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
+| XIN.X114 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.838 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
 | XIN.X115 | nfet | 24 | 2 | t | vbnt | VSS | 3.838 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
-| XIN.X116 | pfet | 8 | 2 | ps | vbpt | pts | -3.020 | -1.1705 | -0.9876 | -1.7624 | -0.1934 | 1.5690 |  |
-| XIN.X117 | nfet | 4 | 0.5 | net_12_66_8_98 | TRIM2 | t | 7.677 | 3.2727 | 0.7515 | 0.0043 | 0.9661 | -0.9618 | trim switch, triode when on |
-| XIN.X119 | pfet | 8 | 2 | vbnt | VBP | VDD | -6.126 | -1.1787 | -0.9022 | -2.5379 | -0.2567 | 2.2812 |  |
-| XIN.X120 | native | 1 | 9 | s * | s | net_14_06_43_09 * | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
-| XIN.X121 | native | 1 | 9 | s * | s | net_10_56_8_98 * | 3.838 | 0.8540 | 0.0024 | 0.8537 | 0.8513 | 0.0024 |  |
-| XIN.X122 | nfet | 4 | 0.5 | net_14_06_43_09 | TRIM3 | t | 0.000 | -0.0572 | 0.7503 | 0.8480 | 0.0485 | 0.7995 | trim switch, triode when on |
+| XIN.X116 | nfet | 4 | 0.5 | net_12_66_8_98 | TRIM2 | t | 7.677 | 3.2727 | 0.7515 | 0.0043 | 0.9661 | -0.9618 | trim switch, triode when on |
+| XIN.X118 | pfet | 8 | 2 | vbnt | VBP | VDD | -6.126 | -1.1787 | -0.9022 | -2.5379 | -0.2567 | 2.2812 |  |
+| XIN.X119 | native | 1 | 9 | s * | s | net_14_06_43_09 * | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
+| XIN.X120 | native | 1 | 9 | s * | s | net_10_56_8_98 * | 3.838 | 0.8540 | 0.0024 | 0.8537 | 0.8513 | 0.0024 |  |
+| XIN.X121 | nfet | 4 | 0.5 | net_14_06_43_09 | TRIM3 | t | 0.000 | -0.0572 | 0.7503 | 0.8480 | 0.0485 | 0.7995 | trim switch, triode when on |
+| XIN.X122 | pfet | 8 | 2 | ps * | vbpt | pts * | -3.020 | -1.1705 | -0.9876 | -1.7624 | -0.1934 | 1.5690 |  |
 | XIN.X123 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4139 | -0.2569 | 2.1570 |  |
-| XIN.X124 | pfet | 8 | 2 | ps | vbpt | pts | -3.020 | -1.1705 | -0.9876 | -1.7624 | -0.1934 | 1.5690 |  |
-| XIN.X125 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.000 | -0.7161 | 1.0403 | 1.6775 | 0.0477 | 1.6297 |  |
-| XIN.X126 | native | 1 | 9 | s * | s | net_13_51_8_98 * | 3.838 | 0.8540 | 0.0024 | 0.8537 | 0.8513 | 0.0024 |  |
-| XIN.X127 | native | 1 | 9 | s * | s | net_12_66_8_98 * | 3.838 | 0.8540 | 0.0024 | 0.8537 | 0.8513 | 0.0024 |  |
-| XIN.X129 | native | 1 | 9 | s | s | u0 | 3.838 | 0.8540 | 0.0024 | 0.8537 | 0.8513 | 0.0024 |  |
-| XIN.X130 | native | 1 | 9 | s | s | net_14_06_35_89 | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
-| XIN.X131 | nfet | 4 | 0.5 | net_14_06_25_09 * | TRIM3 | t * | 0.000 | -0.0572 | 0.7503 | 0.8480 | 0.0485 | 0.7995 | trim switch, triode when on |
-| XIN.X133 | native | 1 | 9 | s * | s | net_9_71_8_98 * | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
-| XIN.X135 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -3.021 | -1.1023 | -0.8968 | -0.7710 | -0.1982 | 0.5728 |  |
-| XIN.X136 | native | 1 | 9 | s * | s | net_14_06_25_09 * | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
-| XIN.X137 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.000 | -0.7160 | 1.0403 | 1.6751 | 0.0477 | 1.6273 |  |
-| XIN.X138 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4139 | -0.2569 | 2.1570 |  |
-| XIN.X139 | nfet | 24 | 2 | t | vbnt | VSS | 3.838 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
-| XIN.X141 | nfet | 4 | 0.5 | net_15_61_8_98 | TRIM2 | t | 7.677 | 3.2727 | 0.7515 | 0.0043 | 0.9661 | -0.9618 | trim switch, triode when on |
-| XIN.X142 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4139 | -0.2569 | 2.1570 |  |
-| XIN.X143 | nfet | 4 | 0.5 | net_14_06_39_49 | TRIM3 | t | 0.000 | -0.0572 | 0.7503 | 0.8480 | 0.0485 | 0.7995 | trim switch, triode when on |
-| XIN.X145 | nfet | 3.55 | 2.75 | ND2 | INM | s | 0.000 | -0.7161 | 1.0403 | 1.6775 | 0.0477 | 1.6297 |  |
-| XIN.X146 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.000 | -0.7160 | 1.0403 | 1.6751 | 0.0477 | 1.6273 |  |
-| XIN.X147 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4139 | -0.2569 | 2.1570 |  |
-| XIN.X148 | pfet | 8 | 2 | ps * | vbpt | pts * | -3.020 | -1.1705 | -0.9876 | -1.7624 | -0.1934 | 1.5690 |  |
-| XIN.X149 | pfet | 8 | 2 | ps * | vbpt | pts * | -3.020 | -1.1705 | -0.9876 | -1.7624 | -0.1934 | 1.5690 |  |
+| XIN.X126 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.000 | -0.7161 | 1.0403 | 1.6775 | 0.0477 | 1.6297 |  |
+| XIN.X128 | native | 1 | 9 | s * | s | net_13_51_8_98 * | 3.838 | 0.8540 | 0.0024 | 0.8537 | 0.8513 | 0.0024 |  |
+| XIN.X129 | native | 1 | 9 | s * | s | net_12_66_8_98 * | 3.838 | 0.8540 | 0.0024 | 0.8537 | 0.8513 | 0.0024 |  |
+| XIN.X130 | native | 1 | 9 | s | s | u0 | 3.838 | 0.8540 | 0.0024 | 0.8537 | 0.8513 | 0.0024 |  |
+| XIN.X131 | native | 1 | 9 | s | s | net_14_06_35_89 | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
+| XIN.X132 | nfet | 4 | 0.5 | net_14_06_25_09 * | TRIM3 | t * | 0.000 | -0.0572 | 0.7503 | 0.8480 | 0.0485 | 0.7995 | trim switch, triode when on |
+| XIN.X134 | native | 1 | 9 | s * | s | net_9_71_8_98 * | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
+| XIN.X136 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -3.021 | -1.1023 | -0.8968 | -0.7710 | -0.1982 | 0.5728 |  |
+| XIN.X137 | native | 1 | 9 | s * | s | net_14_06_25_09 * | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
+| XIN.X138 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.000 | -0.7160 | 1.0403 | 1.6751 | 0.0477 | 1.6273 |  |
+| XIN.X139 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4139 | -0.2569 | 2.1570 |  |
+| XIN.X140 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.838 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
+| XIN.X141 | nfet | 24 | 2 | t | vbnt | VSS | 3.838 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
+| XIN.X142 | nfet | 24 | 2 | t | vbnt | VSS | 3.838 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
+| XIN.X144 | nfet | 4 | 0.5 | net_15_61_8_98 | TRIM2 | t | 7.677 | 3.2727 | 0.7515 | 0.0043 | 0.9661 | -0.9618 | trim switch, triode when on |
+| XIN.X145 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4139 | -0.2569 | 2.1570 |  |
+| XIN.X146 | pfet | 8 | 2 | vbnt * | VBP | VDD * | -6.126 | -1.1787 | -0.9022 | -2.5379 | -0.2567 | 2.2812 |  |
+| XIN.X147 | nfet | 4 | 0.5 | net_14_06_39_49 | TRIM3 | t | 0.000 | -0.0572 | 0.7503 | 0.8480 | 0.0485 | 0.7995 | trim switch, triode when on |
+| XIN.X149 | nfet | 3.55 | 2.75 | ND2 | INM | s | 0.000 | -0.7161 | 1.0403 | 1.6775 | 0.0477 | 1.6297 |  |
+| XIN.X150 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.000 | -0.7160 | 1.0403 | 1.6751 | 0.0477 | 1.6273 |  |
+| XIN.X151 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4139 | -0.2569 | 2.1570 |  |
+| XIN.X152 | pfet | 8 | 2 | ps | vbpt | pts | -3.020 | -1.1705 | -0.9876 | -1.7624 | -0.1934 | 1.5690 |  |
+| XIN.X153 | pfet | 8 | 2 | ps | vbpt | pts | -3.020 | -1.1705 | -0.9876 | -1.7624 | -0.1934 | 1.5690 |  |
 | XSUM.XP1 | pfet | 40 | 4 | ND1 | VBS | SRC1 | -29.679 | -1.4016 | -0.9566 | -0.5394 | -0.3949 | 0.1445 |  |
 | XSUM.XP2 | pfet | 40 | 4 | ND2 | VBS | SRC2 | -29.676 | -1.4016 | -0.9566 | -0.5370 | -0.3950 | 0.1421 |  |
 | XSUM.XNR | nfet | 3 | 2 | VBS | VBN | VSS | 5.979 | 1.0134 | 0.7222 | 1.7288 | 0.2402 | 1.4886 |  |
@@ -2166,54 +2196,53 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X2 | native | 1 | 9 | s | s | net_14_06_21_49 | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
 | XIN.X3 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -3.440 | -1.2640 | -1.0593 | -0.8880 | -0.1957 | 0.6923 |  |
 | XIN.X4 | pfet | 10 | 4 | s * | VBP | VDD * | -4.047 | -1.3466 | -1.0498 | -2.5390 | -0.2632 | 2.2758 |  |
+| XIN.X5 | pfet | 8 | 2 | vbpt | vbpt | ptrs | -3.376 | -1.3347 | -1.1472 | -1.3346 | -0.1920 | 1.1426 |  |
 | XIN.X8 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -3.442 | -1.2641 | -1.0593 | -0.8858 | -0.1958 | 0.6900 |  |
 | XIN.X9 | native | 1 | 9 | s * | s | u0 * | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
 | XIN.X10 | native | 1 | 9 | s * | s | net_14_06_39_49 * | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
 | XIN.X11 | native | 1 | 9 | s | s | net_14_06_25_09 | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
 | XIN.X12 | nfet | 4 | 0.5 | net_14_06_35_89 | TRIM3 | t | 4.358 | 3.2415 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
 | XIN.X13 | native | 1 | 9 | s | s | net_14_06_39_49 | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
-| XIN.X14 | pfet | 8 | 2 | ps * | vbpt | pts * | -3.386 | -1.3339 | -1.1474 | -1.5795 | -0.1912 | 1.3883 |  |
+| XIN.X14 | pfet | 8 | 2 | ps | vbpt | pts | -3.386 | -1.3339 | -1.1474 | -1.5795 | -0.1912 | 1.3883 |  |
 | XIN.X16 | pfet | 10 | 4 | s * | VBP | VDD * | -4.047 | -1.3466 | -1.0498 | -2.5390 | -0.2632 | 2.2758 |  |
-| XIN.X18 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.721 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0384 | N tail, triode until the N pair is nearly on |
-| XIN.X20 | nfet | 24 | 2 | vbnt | vbnt | VSS | 7.340 | 0.9029 | 0.8233 | 0.9029 | 0.0968 | 0.8061 |  |
-| XIN.X21 | native | 1 | 9 | s * | s | net_14_06_35_89 * | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
-| XIN.X22 | native | 1 | 9 | s | s | net_14_06_43_09 | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
-| XIN.X23 | native | 1 | 9 | s * | s | net_14_06_21_49 * | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
-| XIN.X24 | native | 1 | 9 | s | s | net_13_51_8_98 | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
-| XIN.X27 | native | 1 | 9 | s * | s | net_14_06_17_89 * | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
-| XIN.X28 | nfet | 3 | 2 | vbpt * | VBN | VSS * | 6.806 | 1.1180 | 0.8299 | 1.7095 | 0.2313 | 1.4782 |  |
-| XIN.X29 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.721 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0384 | N tail, triode until the N pair is nearly on |
-| XIN.X30 | pfet | 10 | 4 | s | VBP | VDD | -4.047 | -1.3466 | -1.0498 | -2.5390 | -0.2632 | 2.2758 |  |
-| XIN.X32 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -3.440 | -1.2640 | -1.0593 | -0.8880 | -0.1957 | 0.6923 |  |
-| XIN.X36 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.000 | -0.5609 | 1.0965 | 1.8038 | 0.0411 | 1.7627 |  |
-| XIN.X38 | nfet | 4 | 0.5 | net_14_06_32_29 | TRIM3 | t | 4.358 | 3.2415 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
-| XIN.X41 | native | 1 | 9 | s | s | net_14_06_28_69 | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
-| XIN.X43 | native | 1 | 9 | s | s | net_12_66_8_98 | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
-| XIN.X45 | pfet | 8 | 2 | ps | vbpt | pts | -3.386 | -1.3339 | -1.1474 | -1.5795 | -0.1912 | 1.3883 |  |
-| XIN.X46 | native | 1 | 9 | s * | s | net_14_06_32_29 * | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
-| XIN.X47 | native | 1 | 9 | s * | s | u1 * | 0.000 | 0.0164 | 0.2415 | 0.0164 | 0.0498 | -0.0333 |  |
-| XIN.X48 | pfet | 10 | 4 | s | VBP | VDD | -4.047 | -1.3466 | -1.0498 | -2.5390 | -0.2632 | 2.2758 |  |
-| XIN.X49 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.721 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0384 | N tail, triode until the N pair is nearly on |
-| XIN.X50 | native | 1 | 9 | s | s | net_15_61_8_98 | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
-| XIN.X51 | native | 1 | 9 | s | s | net_10_56_8_98 | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
-| XIN.X52 | nfet | 24 | 2 | t | vbnt | VSS | 4.721 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0384 | N tail, triode until the N pair is nearly on |
-| XIN.X53 | nfet | 4 | 0.5 | net_7_61_8_98 * | TRIM1 | t * | 0.000 | -0.0584 | 0.9026 | 0.6860 | 0.0420 | 0.6440 | trim switch, triode when on |
-| XIN.X55 | native | 1 | 9 | s | s | net_7_61_8_98 | 0.000 | 0.0164 | 0.2415 | 0.0164 | 0.0498 | -0.0333 |  |
-| XIN.X56 | pfet | 10 | 4 | s * | VBP | VDD * | -4.047 | -1.3466 | -1.0498 | -2.5390 | -0.2632 | 2.2758 |  |
+| XIN.X18 | native | 1 | 9 | s * | s | net_14_06_35_89 * | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
+| XIN.X19 | native | 1 | 9 | s | s | net_14_06_43_09 | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
+| XIN.X20 | native | 1 | 9 | s * | s | net_14_06_21_49 * | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
+| XIN.X21 | native | 1 | 9 | s | s | net_13_51_8_98 | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
+| XIN.X24 | native | 1 | 9 | s * | s | net_14_06_17_89 * | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
+| XIN.X26 | nfet | 3 | 2 | vbpt * | VBN | VSS * | 6.806 | 1.1180 | 0.8299 | 1.7095 | 0.2313 | 1.4782 |  |
+| XIN.X27 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.721 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0384 | N tail, triode until the N pair is nearly on |
+| XIN.X28 | pfet | 10 | 4 | s | VBP | VDD | -4.047 | -1.3466 | -1.0498 | -2.5390 | -0.2632 | 2.2758 |  |
+| XIN.X31 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -3.440 | -1.2640 | -1.0593 | -0.8880 | -0.1957 | 0.6923 |  |
+| XIN.X34 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.000 | -0.5609 | 1.0965 | 1.8038 | 0.0411 | 1.7627 |  |
+| XIN.X36 | nfet | 4 | 0.5 | net_14_06_32_29 | TRIM3 | t | 4.358 | 3.2415 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
+| XIN.X38 | nfet | 24 | 2 | vbnt * | vbnt | VSS * | 7.340 | 0.9029 | 0.8233 | 0.9029 | 0.0968 | 0.8061 |  |
+| XIN.X41 | nfet | 24 | 2 | t | vbnt | VSS | 4.721 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0384 | N tail, triode until the N pair is nearly on |
+| XIN.X42 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.721 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0384 | N tail, triode until the N pair is nearly on |
+| XIN.X43 | native | 1 | 9 | s | s | net_14_06_28_69 | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
+| XIN.X45 | native | 1 | 9 | s | s | net_12_66_8_98 | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
+| XIN.X47 | pfet | 8 | 2 | ps * | vbpt | pts * | -3.386 | -1.3339 | -1.1474 | -1.5795 | -0.1912 | 1.3883 |  |
+| XIN.X48 | native | 1 | 9 | s * | s | net_14_06_32_29 * | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
+| XIN.X49 | native | 1 | 9 | s * | s | u1 * | 0.000 | 0.0164 | 0.2415 | 0.0164 | 0.0498 | -0.0333 |  |
+| XIN.X50 | pfet | 10 | 4 | s | VBP | VDD | -4.047 | -1.3466 | -1.0498 | -2.5390 | -0.2632 | 2.2758 |  |
+| XIN.X51 | native | 1 | 9 | s | s | net_15_61_8_98 | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
+| XIN.X52 | native | 1 | 9 | s | s | net_10_56_8_98 | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
+| XIN.X54 | nfet | 4 | 0.5 | net_7_61_8_98 * | TRIM1 | t * | 0.000 | -0.0584 | 0.9026 | 0.6860 | 0.0420 | 0.6440 | trim switch, triode when on |
+| XIN.X56 | native | 1 | 9 | s | s | net_7_61_8_98 | 0.000 | 0.0164 | 0.2415 | 0.0164 | 0.0498 | -0.0333 |  |
 | XIN.X57 | pfet | 10 | 4 | s * | VBP | VDD * | -4.047 | -1.3466 | -1.0498 | -2.5390 | -0.2632 | 2.2758 |  |
-| XIN.X58 | nfet | 4 | 0.5 | net_13_51_8_98 * | TRIM2 | t * | 4.358 | 3.2415 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
-| XIN.X60 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.000 | -0.5609 | 1.0965 | 1.8066 | 0.0411 | 1.7655 |  |
-| XIN.X61 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.000 | -0.5609 | 1.0965 | 1.8038 | 0.0411 | 1.7627 |  |
-| XIN.X63 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.721 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0384 | N tail, triode until the N pair is nearly on |
+| XIN.X58 | pfet | 10 | 4 | s * | VBP | VDD * | -4.047 | -1.3466 | -1.0498 | -2.5390 | -0.2632 | 2.2758 |  |
+| XIN.X59 | nfet | 4 | 0.5 | net_13_51_8_98 * | TRIM2 | t * | 4.358 | 3.2415 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
+| XIN.X61 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.000 | -0.5609 | 1.0965 | 1.8066 | 0.0411 | 1.7655 |  |
+| XIN.X62 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.000 | -0.5609 | 1.0965 | 1.8038 | 0.0411 | 1.7627 |  |
 | XIN.X64 | nfet | 24 | 2 | t | vbnt | VSS | 4.721 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0384 | N tail, triode until the N pair is nearly on |
 | XIN.X65 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -3.442 | -1.2641 | -1.0593 | -0.8858 | -0.1958 | 0.6900 |  |
 | XIN.X66 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -3.440 | -1.2640 | -1.0593 | -0.8880 | -0.1957 | 0.6923 |  |
-| XIN.X72 | pfet | 8 | 2 | ps * | vbpt | pts * | -3.386 | -1.3339 | -1.1474 | -1.5795 | -0.1912 | 1.3883 |  |
-| XIN.X73 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.721 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0384 | N tail, triode until the N pair is nearly on |
+| XIN.X72 | pfet | 8 | 2 | ps | vbpt | pts | -3.386 | -1.3339 | -1.1474 | -1.5795 | -0.1912 | 1.3883 |  |
 | XIN.X74 | nfet | 24 | 2 | t | vbnt | VSS | 4.721 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0384 | N tail, triode until the N pair is nearly on |
-| XIN.X76 | native | 1 | 9 | s * | s | net_7_61_8_98 * | 0.000 | 0.0164 | 0.2415 | 0.0164 | 0.0498 | -0.0333 |  |
+| XIN.X75 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.721 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0384 | N tail, triode until the N pair is nearly on |
+| XIN.X77 | native | 1 | 9 | s * | s | net_7_61_8_98 * | 0.000 | 0.0164 | 0.2415 | 0.0164 | 0.0498 | -0.0333 |  |
+| XIN.X78 | pfet | 8 | 2 | ps * | vbpt | pts * | -3.386 | -1.3339 | -1.1474 | -1.5795 | -0.1912 | 1.3883 |  |
 | XIN.X79 | nfet | 4 | 0.5 | u0 * | VDD | t * | 4.358 | 3.2415 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
-| XIN.X80 | pfet | 8 | 2 | vbpt * | vbpt | ptrs * | -3.376 | -1.3347 | -1.1472 | -1.3346 | -0.1920 | 1.1426 |  |
 | XIN.X81 | nfet | 4 | 0.5 | net_10_56_8_98 * | TRIM2 | t * | 4.358 | 3.2415 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
 | XIN.X82 | pfet | 10 | 4 | s | VBP | VDD | -4.047 | -1.3466 | -1.0498 | -2.5390 | -0.2632 | 2.2758 |  |
 | XIN.X83 | pfet | 10 | 4 | s | VBP | VDD | -4.047 | -1.3466 | -1.0498 | -2.5390 | -0.2632 | 2.2758 |  |
@@ -2221,49 +2250,52 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X85 | native | 1 | 9 | s | s | u1 | 0.000 | 0.0164 | 0.2415 | 0.0164 | 0.0498 | -0.0333 |  |
 | XIN.X86 | native | 1 | 9 | s | s | net_14_06_32_29 | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
 | XIN.X89 | nfet | 4 | 0.5 | net_14_06_17_89 * | TRIM3 | t * | 4.358 | 3.2415 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
-| XIN.X92 | nfet | 4 | 0.5 | net_9_71_8_98 | TRIM1 | t | 0.000 | -0.0584 | 0.9026 | 0.6860 | 0.0420 | 0.6440 | trim switch, triode when on |
-| XIN.X93 | native | 1 | 9 | s * | s | net_14_06_28_69 * | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
-| XIN.X94 | native | 1 | 9 | s * | s | net_15_61_8_98 * | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
+| XIN.X91 | nfet | 4 | 0.5 | net_9_71_8_98 | TRIM1 | t | 0.000 | -0.0584 | 0.9026 | 0.6860 | 0.0420 | 0.6440 | trim switch, triode when on |
+| XIN.X92 | native | 1 | 9 | s * | s | net_14_06_28_69 * | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
+| XIN.X93 | native | 1 | 9 | s * | s | net_15_61_8_98 * | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
+| XIN.X94 | nfet | 24 | 2 | vbnt | vbnt | VSS | 7.340 | 0.9029 | 0.8233 | 0.9029 | 0.0968 | 0.8061 |  |
 | XIN.X96 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -3.442 | -1.2641 | -1.0593 | -0.8858 | -0.1958 | 0.6900 |  |
 | XIN.X97 | pfet | 10 | 4 | s * | VBP | VDD * | -4.047 | -1.3466 | -1.0498 | -2.5390 | -0.2632 | 2.2758 |  |
 | XIN.X101 | nfet | 4 | 0.5 | net_14_06_21_49 * | TRIM3 | t * | 4.358 | 3.2415 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
 | XIN.X102 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.721 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0384 | N tail, triode until the N pair is nearly on |
-| XIN.X103 | pfet | 8 | 2 | ps | vbpt | pts | -3.386 | -1.3339 | -1.1474 | -1.5795 | -0.1912 | 1.3883 |  |
-| XIN.X104 | nfet | 24 | 2 | t | vbnt | VSS | 4.721 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0384 | N tail, triode until the N pair is nearly on |
-| XIN.X106 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -3.440 | -1.2640 | -1.0593 | -0.8880 | -0.1957 | 0.6923 |  |
-| XIN.X107 | pfet | 8 | 2 | vbpt | vbpt | ptrs | -3.376 | -1.3347 | -1.1472 | -1.3346 | -0.1920 | 1.1426 |  |
-| XIN.X108 | pfet | 10 | 4 | s * | VBP | VDD * | -4.047 | -1.3466 | -1.0498 | -2.5390 | -0.2632 | 2.2758 |  |
-| XIN.X109 | nfet | 4 | 0.5 | u1 | TRIM0 | t | 0.000 | -0.0584 | 0.9026 | 0.6860 | 0.0420 | 0.6440 | trim switch, triode when on |
-| XIN.X111 | native | 1 | 9 | s | s | net_14_06_17_89 | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
+| XIN.X103 | pfet | 8 | 2 | ps * | vbpt | pts * | -3.386 | -1.3339 | -1.1474 | -1.5795 | -0.1912 | 1.3883 |  |
+| XIN.X105 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -3.440 | -1.2640 | -1.0593 | -0.8880 | -0.1957 | 0.6923 |  |
+| XIN.X106 | pfet | 8 | 2 | vbpt * | vbpt | ptrs * | -3.376 | -1.3347 | -1.1472 | -1.3346 | -0.1920 | 1.1426 |  |
+| XIN.X107 | pfet | 10 | 4 | s * | VBP | VDD * | -4.047 | -1.3466 | -1.0498 | -2.5390 | -0.2632 | 2.2758 |  |
+| XIN.X108 | nfet | 4 | 0.5 | u1 | TRIM0 | t | 0.000 | -0.0584 | 0.9026 | 0.6860 | 0.0420 | 0.6440 | trim switch, triode when on |
+| XIN.X110 | native | 1 | 9 | s | s | net_14_06_17_89 | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
+| XIN.X114 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.721 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0384 | N tail, triode until the N pair is nearly on |
 | XIN.X115 | nfet | 24 | 2 | t | vbnt | VSS | 4.721 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0384 | N tail, triode until the N pair is nearly on |
-| XIN.X116 | pfet | 8 | 2 | ps | vbpt | pts | -3.386 | -1.3339 | -1.1474 | -1.5795 | -0.1912 | 1.3883 |  |
-| XIN.X117 | nfet | 4 | 0.5 | net_12_66_8_98 | TRIM2 | t | 4.358 | 3.2415 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
-| XIN.X119 | pfet | 8 | 2 | vbnt | VBP | VDD | -6.938 | -1.3465 | -1.0653 | -2.3967 | -0.2565 | 2.1402 |  |
-| XIN.X120 | native | 1 | 9 | s * | s | net_14_06_43_09 * | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
-| XIN.X121 | native | 1 | 9 | s * | s | net_10_56_8_98 * | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
-| XIN.X122 | nfet | 4 | 0.5 | net_14_06_43_09 | TRIM3 | t | 4.358 | 3.2415 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
+| XIN.X116 | nfet | 4 | 0.5 | net_12_66_8_98 | TRIM2 | t | 4.358 | 3.2415 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
+| XIN.X118 | pfet | 8 | 2 | vbnt | VBP | VDD | -6.938 | -1.3465 | -1.0653 | -2.3967 | -0.2565 | 2.1402 |  |
+| XIN.X119 | native | 1 | 9 | s * | s | net_14_06_43_09 * | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
+| XIN.X120 | native | 1 | 9 | s * | s | net_10_56_8_98 * | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
+| XIN.X121 | nfet | 4 | 0.5 | net_14_06_43_09 | TRIM3 | t | 4.358 | 3.2415 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
+| XIN.X122 | pfet | 8 | 2 | ps * | vbpt | pts * | -3.386 | -1.3339 | -1.1474 | -1.5795 | -0.1912 | 1.3883 |  |
 | XIN.X123 | pfet | 10 | 4 | s | VBP | VDD | -4.047 | -1.3466 | -1.0498 | -2.5390 | -0.2632 | 2.2758 |  |
-| XIN.X124 | pfet | 8 | 2 | ps | vbpt | pts | -3.386 | -1.3339 | -1.1474 | -1.5795 | -0.1912 | 1.3883 |  |
-| XIN.X125 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.000 | -0.5609 | 1.0965 | 1.8066 | 0.0411 | 1.7655 |  |
-| XIN.X126 | native | 1 | 9 | s * | s | net_13_51_8_98 * | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
-| XIN.X127 | native | 1 | 9 | s * | s | net_12_66_8_98 * | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
-| XIN.X129 | native | 1 | 9 | s | s | u0 | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
-| XIN.X130 | native | 1 | 9 | s | s | net_14_06_35_89 | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
-| XIN.X131 | nfet | 4 | 0.5 | net_14_06_25_09 * | TRIM3 | t * | 4.358 | 3.2415 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
-| XIN.X133 | native | 1 | 9 | s * | s | net_9_71_8_98 * | 0.000 | 0.0164 | 0.2415 | 0.0164 | 0.0498 | -0.0333 |  |
-| XIN.X135 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -3.442 | -1.2641 | -1.0593 | -0.8858 | -0.1958 | 0.6900 |  |
-| XIN.X136 | native | 1 | 9 | s * | s | net_14_06_25_09 * | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
-| XIN.X137 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.000 | -0.5609 | 1.0965 | 1.8038 | 0.0411 | 1.7627 |  |
-| XIN.X138 | pfet | 10 | 4 | s | VBP | VDD | -4.047 | -1.3466 | -1.0498 | -2.5390 | -0.2632 | 2.2758 |  |
-| XIN.X139 | nfet | 24 | 2 | t | vbnt | VSS | 4.721 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0384 | N tail, triode until the N pair is nearly on |
-| XIN.X141 | nfet | 4 | 0.5 | net_15_61_8_98 | TRIM2 | t | 4.358 | 3.2415 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
-| XIN.X142 | pfet | 10 | 4 | s | VBP | VDD | -4.047 | -1.3466 | -1.0498 | -2.5390 | -0.2632 | 2.2758 |  |
-| XIN.X143 | nfet | 4 | 0.5 | net_14_06_39_49 | TRIM3 | t | 4.358 | 3.2415 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
-| XIN.X145 | nfet | 3.55 | 2.75 | ND2 | INM | s | 0.000 | -0.5609 | 1.0965 | 1.8066 | 0.0411 | 1.7655 |  |
-| XIN.X146 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.000 | -0.5609 | 1.0965 | 1.8038 | 0.0411 | 1.7627 |  |
-| XIN.X147 | pfet | 10 | 4 | s * | VBP | VDD * | -4.047 | -1.3466 | -1.0498 | -2.5390 | -0.2632 | 2.2758 |  |
-| XIN.X148 | pfet | 8 | 2 | ps * | vbpt | pts * | -3.386 | -1.3339 | -1.1474 | -1.5795 | -0.1912 | 1.3883 |  |
-| XIN.X149 | pfet | 8 | 2 | ps * | vbpt | pts * | -3.386 | -1.3339 | -1.1474 | -1.5795 | -0.1912 | 1.3883 |  |
+| XIN.X126 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.000 | -0.5609 | 1.0965 | 1.8066 | 0.0411 | 1.7655 |  |
+| XIN.X128 | native | 1 | 9 | s * | s | net_13_51_8_98 * | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
+| XIN.X129 | native | 1 | 9 | s * | s | net_12_66_8_98 * | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
+| XIN.X130 | native | 1 | 9 | s | s | u0 | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
+| XIN.X131 | native | 1 | 9 | s | s | net_14_06_35_89 | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
+| XIN.X132 | nfet | 4 | 0.5 | net_14_06_25_09 * | TRIM3 | t * | 4.358 | 3.2415 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
+| XIN.X134 | native | 1 | 9 | s * | s | net_9_71_8_98 * | 0.000 | 0.0164 | 0.2415 | 0.0164 | 0.0498 | -0.0333 |  |
+| XIN.X136 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -3.442 | -1.2641 | -1.0593 | -0.8858 | -0.1958 | 0.6900 |  |
+| XIN.X137 | native | 1 | 9 | s * | s | net_14_06_25_09 * | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
+| XIN.X138 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.000 | -0.5609 | 1.0965 | 1.8038 | 0.0411 | 1.7627 |  |
+| XIN.X139 | pfet | 10 | 4 | s | VBP | VDD | -4.047 | -1.3466 | -1.0498 | -2.5390 | -0.2632 | 2.2758 |  |
+| XIN.X140 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.721 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0384 | N tail, triode until the N pair is nearly on |
+| XIN.X141 | nfet | 24 | 2 | t | vbnt | VSS | 4.721 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0384 | N tail, triode until the N pair is nearly on |
+| XIN.X142 | nfet | 24 | 2 | t | vbnt | VSS | 4.721 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0384 | N tail, triode until the N pair is nearly on |
+| XIN.X144 | nfet | 4 | 0.5 | net_15_61_8_98 | TRIM2 | t | 4.358 | 3.2415 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
+| XIN.X145 | pfet | 10 | 4 | s | VBP | VDD | -4.047 | -1.3466 | -1.0498 | -2.5390 | -0.2632 | 2.2758 |  |
+| XIN.X146 | pfet | 8 | 2 | vbnt * | VBP | VDD * | -6.938 | -1.3465 | -1.0653 | -2.3967 | -0.2565 | 2.1402 |  |
+| XIN.X147 | nfet | 4 | 0.5 | net_14_06_39_49 | TRIM3 | t | 4.358 | 3.2415 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
+| XIN.X149 | nfet | 3.55 | 2.75 | ND2 | INM | s | 0.000 | -0.5609 | 1.0965 | 1.8066 | 0.0411 | 1.7655 |  |
+| XIN.X150 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.000 | -0.5609 | 1.0965 | 1.8038 | 0.0411 | 1.7627 |  |
+| XIN.X151 | pfet | 10 | 4 | s * | VBP | VDD * | -4.047 | -1.3466 | -1.0498 | -2.5390 | -0.2632 | 2.2758 |  |
+| XIN.X152 | pfet | 8 | 2 | ps | vbpt | pts | -3.386 | -1.3339 | -1.1474 | -1.5795 | -0.1912 | 1.3883 |  |
+| XIN.X153 | pfet | 8 | 2 | ps | vbpt | pts | -3.386 | -1.3339 | -1.1474 | -1.5795 | -0.1912 | 1.3883 |  |
 | XSUM.XP1 | pfet | 40 | 4 | ND1 | VBS | SRC1 | -33.737 | -1.5671 | -1.1243 | -0.5154 | -0.3916 | 0.1239 |  |
 | XSUM.XP2 | pfet | 40 | 4 | ND2 | VBS | SRC2 | -33.734 | -1.5672 | -1.1243 | -0.5127 | -0.3916 | 0.1211 |  |
 | XSUM.XNR | nfet | 3 | 2 | VBS | VBN | VSS | 6.775 | 1.1180 | 0.8299 | 1.5129 | 0.2313 | 1.2816 |  |
@@ -2303,54 +2335,53 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X2 | native | 1 | 9 | s | s | net_14_06_21_49 | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
 | XIN.X3 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -2.538 | -1.1874 | -1.0181 | -0.8696 | -0.1691 | 0.7005 |  |
 | XIN.X4 | pfet | 10 | 4 | s * | VBP | VDD * | -2.926 | -1.2579 | -1.0091 | -2.4819 | -0.2240 | 2.2579 |  |
+| XIN.X5 | pfet | 8 | 2 | vbpt | vbpt | ptrs | -2.523 | -1.2493 | -1.0953 | -1.2492 | -0.1663 | 1.0830 |  |
 | XIN.X8 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -2.539 | -1.1874 | -1.0181 | -0.8678 | -0.1691 | 0.6987 |  |
 | XIN.X9 | native | 1 | 9 | s * | s | u0 * | 2.926 | 0.7593 | 0.0740 | 0.7591 | 0.6868 | 0.0722 |  |
 | XIN.X10 | native | 1 | 9 | s * | s | net_14_06_39_49 * | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
 | XIN.X11 | native | 1 | 9 | s | s | net_14_06_25_09 | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
 | XIN.X12 | nfet | 4 | 0.5 | net_14_06_35_89 | TRIM3 | t | 0.000 | -0.0553 | 0.8505 | 0.7485 | 0.0422 | 0.7063 | trim switch, triode when on |
 | XIN.X13 | native | 1 | 9 | s | s | net_14_06_39_49 | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
-| XIN.X14 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.538 | -1.2480 | -1.0957 | -1.6896 | -0.1650 | 1.5246 |  |
+| XIN.X14 | pfet | 8 | 2 | ps | vbpt | pts | -2.538 | -1.2480 | -1.0957 | -1.6896 | -0.1650 | 1.5246 |  |
 | XIN.X16 | pfet | 10 | 4 | s * | VBP | VDD * | -2.926 | -1.2579 | -1.0091 | -2.4819 | -0.2240 | 2.2579 |  |
-| XIN.X18 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.414 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
-| XIN.X20 | nfet | 24 | 2 | vbnt | vbnt | VSS | 5.187 | 0.8537 | 0.7981 | 0.8536 | 0.0845 | 0.7692 |  |
-| XIN.X21 | native | 1 | 9 | s * | s | net_14_06_35_89 * | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
-| XIN.X22 | native | 1 | 9 | s | s | net_14_06_43_09 | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
-| XIN.X23 | native | 1 | 9 | s * | s | net_14_06_21_49 * | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
-| XIN.X24 | native | 1 | 9 | s | s | net_13_51_8_98 | 2.926 | 0.7593 | 0.0740 | 0.7591 | 0.6868 | 0.0722 |  |
-| XIN.X27 | native | 1 | 9 | s * | s | net_14_06_17_89 * | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
-| XIN.X28 | nfet | 3 | 2 | vbpt * | VBN | VSS * | 5.047 | 1.0424 | 0.8024 | 1.8289 | 0.1996 | 1.6293 |  |
-| XIN.X29 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.414 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
-| XIN.X30 | pfet | 10 | 4 | s | VBP | VDD | -2.926 | -1.2579 | -1.0091 | -2.4819 | -0.2240 | 2.2579 |  |
-| XIN.X32 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -2.538 | -1.1874 | -1.0181 | -0.8696 | -0.1691 | 0.7005 |  |
-| XIN.X36 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.000 | -0.6180 | 1.0886 | 1.8068 | 0.0414 | 1.7655 |  |
-| XIN.X38 | nfet | 4 | 0.5 | net_14_06_32_29 | TRIM3 | t | 0.000 | -0.0553 | 0.8505 | 0.7485 | 0.0422 | 0.7063 | trim switch, triode when on |
-| XIN.X41 | native | 1 | 9 | s | s | net_14_06_28_69 | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
-| XIN.X43 | native | 1 | 9 | s | s | net_12_66_8_98 | 2.926 | 0.7593 | 0.0740 | 0.7591 | 0.6868 | 0.0722 |  |
-| XIN.X45 | pfet | 8 | 2 | ps | vbpt | pts | -2.538 | -1.2480 | -1.0957 | -1.6896 | -0.1650 | 1.5246 |  |
-| XIN.X46 | native | 1 | 9 | s * | s | net_14_06_32_29 * | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
-| XIN.X47 | native | 1 | 9 | s * | s | u1 * | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
-| XIN.X48 | pfet | 10 | 4 | s | VBP | VDD | -2.926 | -1.2579 | -1.0091 | -2.4819 | -0.2240 | 2.2579 |  |
-| XIN.X49 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.414 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
-| XIN.X50 | native | 1 | 9 | s | s | net_15_61_8_98 | 2.926 | 0.7593 | 0.0740 | 0.7591 | 0.6868 | 0.0722 |  |
-| XIN.X51 | native | 1 | 9 | s | s | net_10_56_8_98 | 2.926 | 0.7593 | 0.0740 | 0.7591 | 0.6868 | 0.0722 |  |
-| XIN.X52 | nfet | 24 | 2 | t | vbnt | VSS | 3.414 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
-| XIN.X53 | nfet | 4 | 0.5 | net_7_61_8_98 * | TRIM1 | t * | 5.852 | 3.2446 | 0.8515 | 0.0030 | 0.8912 | -0.8882 | trim switch, triode when on |
-| XIN.X55 | native | 1 | 9 | s | s | net_7_61_8_98 | 2.926 | 0.7593 | 0.0740 | 0.7591 | 0.6868 | 0.0722 |  |
-| XIN.X56 | pfet | 10 | 4 | s * | VBP | VDD * | -2.926 | -1.2579 | -1.0091 | -2.4819 | -0.2240 | 2.2579 |  |
+| XIN.X18 | native | 1 | 9 | s * | s | net_14_06_35_89 * | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
+| XIN.X19 | native | 1 | 9 | s | s | net_14_06_43_09 | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
+| XIN.X20 | native | 1 | 9 | s * | s | net_14_06_21_49 * | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
+| XIN.X21 | native | 1 | 9 | s | s | net_13_51_8_98 | 2.926 | 0.7593 | 0.0740 | 0.7591 | 0.6868 | 0.0722 |  |
+| XIN.X24 | native | 1 | 9 | s * | s | net_14_06_17_89 * | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
+| XIN.X26 | nfet | 3 | 2 | vbpt * | VBN | VSS * | 5.047 | 1.0424 | 0.8024 | 1.8289 | 0.1996 | 1.6293 |  |
+| XIN.X27 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.414 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
+| XIN.X28 | pfet | 10 | 4 | s | VBP | VDD | -2.926 | -1.2579 | -1.0091 | -2.4819 | -0.2240 | 2.2579 |  |
+| XIN.X31 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -2.538 | -1.1874 | -1.0181 | -0.8696 | -0.1691 | 0.7005 |  |
+| XIN.X34 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.000 | -0.6180 | 1.0886 | 1.8068 | 0.0414 | 1.7655 |  |
+| XIN.X36 | nfet | 4 | 0.5 | net_14_06_32_29 | TRIM3 | t | 0.000 | -0.0553 | 0.8505 | 0.7485 | 0.0422 | 0.7063 | trim switch, triode when on |
+| XIN.X38 | nfet | 24 | 2 | vbnt * | vbnt | VSS * | 5.187 | 0.8537 | 0.7981 | 0.8536 | 0.0845 | 0.7692 |  |
+| XIN.X41 | nfet | 24 | 2 | t | vbnt | VSS | 3.414 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
+| XIN.X42 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.414 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
+| XIN.X43 | native | 1 | 9 | s | s | net_14_06_28_69 | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
+| XIN.X45 | native | 1 | 9 | s | s | net_12_66_8_98 | 2.926 | 0.7593 | 0.0740 | 0.7591 | 0.6868 | 0.0722 |  |
+| XIN.X47 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.538 | -1.2480 | -1.0957 | -1.6896 | -0.1650 | 1.5246 |  |
+| XIN.X48 | native | 1 | 9 | s * | s | net_14_06_32_29 * | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
+| XIN.X49 | native | 1 | 9 | s * | s | u1 * | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
+| XIN.X50 | pfet | 10 | 4 | s | VBP | VDD | -2.926 | -1.2579 | -1.0091 | -2.4819 | -0.2240 | 2.2579 |  |
+| XIN.X51 | native | 1 | 9 | s | s | net_15_61_8_98 | 2.926 | 0.7593 | 0.0740 | 0.7591 | 0.6868 | 0.0722 |  |
+| XIN.X52 | native | 1 | 9 | s | s | net_10_56_8_98 | 2.926 | 0.7593 | 0.0740 | 0.7591 | 0.6868 | 0.0722 |  |
+| XIN.X54 | nfet | 4 | 0.5 | net_7_61_8_98 * | TRIM1 | t * | 5.852 | 3.2446 | 0.8515 | 0.0030 | 0.8912 | -0.8882 | trim switch, triode when on |
+| XIN.X56 | native | 1 | 9 | s | s | net_7_61_8_98 | 2.926 | 0.7593 | 0.0740 | 0.7591 | 0.6868 | 0.0722 |  |
 | XIN.X57 | pfet | 10 | 4 | s * | VBP | VDD * | -2.926 | -1.2579 | -1.0091 | -2.4819 | -0.2240 | 2.2579 |  |
-| XIN.X58 | nfet | 4 | 0.5 | net_13_51_8_98 * | TRIM2 | t * | 5.852 | 3.2446 | 0.8515 | 0.0030 | 0.8912 | -0.8882 | trim switch, triode when on |
-| XIN.X60 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.000 | -0.6180 | 1.0886 | 1.8087 | 0.0414 | 1.7673 |  |
-| XIN.X61 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.000 | -0.6180 | 1.0886 | 1.8068 | 0.0414 | 1.7655 |  |
-| XIN.X63 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.414 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
+| XIN.X58 | pfet | 10 | 4 | s * | VBP | VDD * | -2.926 | -1.2579 | -1.0091 | -2.4819 | -0.2240 | 2.2579 |  |
+| XIN.X59 | nfet | 4 | 0.5 | net_13_51_8_98 * | TRIM2 | t * | 5.852 | 3.2446 | 0.8515 | 0.0030 | 0.8912 | -0.8882 | trim switch, triode when on |
+| XIN.X61 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.000 | -0.6180 | 1.0886 | 1.8087 | 0.0414 | 1.7673 |  |
+| XIN.X62 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.000 | -0.6180 | 1.0886 | 1.8068 | 0.0414 | 1.7655 |  |
 | XIN.X64 | nfet | 24 | 2 | t | vbnt | VSS | 3.414 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
 | XIN.X65 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -2.539 | -1.1874 | -1.0181 | -0.8678 | -0.1691 | 0.6987 |  |
 | XIN.X66 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -2.538 | -1.1874 | -1.0181 | -0.8696 | -0.1691 | 0.7005 |  |
-| XIN.X72 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.538 | -1.2480 | -1.0957 | -1.6896 | -0.1650 | 1.5246 |  |
-| XIN.X73 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.414 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
+| XIN.X72 | pfet | 8 | 2 | ps | vbpt | pts | -2.538 | -1.2480 | -1.0957 | -1.6896 | -0.1650 | 1.5246 |  |
 | XIN.X74 | nfet | 24 | 2 | t | vbnt | VSS | 3.414 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
-| XIN.X76 | native | 1 | 9 | s * | s | net_7_61_8_98 * | 2.926 | 0.7593 | 0.0740 | 0.7591 | 0.6868 | 0.0722 |  |
+| XIN.X75 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.414 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
+| XIN.X77 | native | 1 | 9 | s * | s | net_7_61_8_98 * | 2.926 | 0.7593 | 0.0740 | 0.7591 | 0.6868 | 0.0722 |  |
+| XIN.X78 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.538 | -1.2480 | -1.0957 | -1.6896 | -0.1650 | 1.5246 |  |
 | XIN.X79 | nfet | 4 | 0.5 | u0 * | VDD | t * | 5.852 | 3.2446 | 0.8515 | 0.0030 | 0.8912 | -0.8882 | trim switch, triode when on |
-| XIN.X80 | pfet | 8 | 2 | vbpt * | vbpt | ptrs * | -2.523 | -1.2493 | -1.0953 | -1.2492 | -0.1663 | 1.0830 |  |
 | XIN.X81 | nfet | 4 | 0.5 | net_10_56_8_98 * | TRIM2 | t * | 5.852 | 3.2446 | 0.8515 | 0.0030 | 0.8912 | -0.8882 | trim switch, triode when on |
 | XIN.X82 | pfet | 10 | 4 | s | VBP | VDD | -2.926 | -1.2579 | -1.0091 | -2.4819 | -0.2240 | 2.2579 |  |
 | XIN.X83 | pfet | 10 | 4 | s | VBP | VDD | -2.926 | -1.2579 | -1.0091 | -2.4819 | -0.2240 | 2.2579 |  |
@@ -2358,49 +2389,52 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X85 | native | 1 | 9 | s | s | u1 | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
 | XIN.X86 | native | 1 | 9 | s | s | net_14_06_32_29 | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
 | XIN.X89 | nfet | 4 | 0.5 | net_14_06_17_89 * | TRIM3 | t * | 0.000 | -0.0553 | 0.8505 | 0.7485 | 0.0422 | 0.7063 | trim switch, triode when on |
-| XIN.X92 | nfet | 4 | 0.5 | net_9_71_8_98 | TRIM1 | t | 5.852 | 3.2446 | 0.8515 | 0.0030 | 0.8912 | -0.8882 | trim switch, triode when on |
-| XIN.X93 | native | 1 | 9 | s * | s | net_14_06_28_69 * | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
-| XIN.X94 | native | 1 | 9 | s * | s | net_15_61_8_98 * | 2.926 | 0.7593 | 0.0740 | 0.7591 | 0.6868 | 0.0722 |  |
+| XIN.X91 | nfet | 4 | 0.5 | net_9_71_8_98 | TRIM1 | t | 5.852 | 3.2446 | 0.8515 | 0.0030 | 0.8912 | -0.8882 | trim switch, triode when on |
+| XIN.X92 | native | 1 | 9 | s * | s | net_14_06_28_69 * | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
+| XIN.X93 | native | 1 | 9 | s * | s | net_15_61_8_98 * | 2.926 | 0.7593 | 0.0740 | 0.7591 | 0.6868 | 0.0722 |  |
+| XIN.X94 | nfet | 24 | 2 | vbnt | vbnt | VSS | 5.187 | 0.8537 | 0.7981 | 0.8536 | 0.0845 | 0.7692 |  |
 | XIN.X96 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -2.539 | -1.1874 | -1.0181 | -0.8678 | -0.1691 | 0.6987 |  |
 | XIN.X97 | pfet | 10 | 4 | s * | VBP | VDD * | -2.926 | -1.2579 | -1.0091 | -2.4819 | -0.2240 | 2.2579 |  |
 | XIN.X101 | nfet | 4 | 0.5 | net_14_06_21_49 * | TRIM3 | t * | 0.000 | -0.0553 | 0.8505 | 0.7485 | 0.0422 | 0.7063 | trim switch, triode when on |
 | XIN.X102 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.414 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
-| XIN.X103 | pfet | 8 | 2 | ps | vbpt | pts | -2.538 | -1.2480 | -1.0957 | -1.6896 | -0.1650 | 1.5246 |  |
-| XIN.X104 | nfet | 24 | 2 | t | vbnt | VSS | 3.414 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
-| XIN.X106 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -2.538 | -1.1874 | -1.0181 | -0.8696 | -0.1691 | 0.7005 |  |
-| XIN.X107 | pfet | 8 | 2 | vbpt | vbpt | ptrs | -2.523 | -1.2493 | -1.0953 | -1.2492 | -0.1663 | 1.0830 |  |
-| XIN.X108 | pfet | 10 | 4 | s * | VBP | VDD * | -2.926 | -1.2579 | -1.0091 | -2.4819 | -0.2240 | 2.2579 |  |
-| XIN.X109 | nfet | 4 | 0.5 | u1 | TRIM0 | t | 0.000 | -0.0553 | 0.8505 | 0.7485 | 0.0422 | 0.7063 | trim switch, triode when on |
-| XIN.X111 | native | 1 | 9 | s | s | net_14_06_17_89 | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
+| XIN.X103 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.538 | -1.2480 | -1.0957 | -1.6896 | -0.1650 | 1.5246 |  |
+| XIN.X105 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -2.538 | -1.1874 | -1.0181 | -0.8696 | -0.1691 | 0.7005 |  |
+| XIN.X106 | pfet | 8 | 2 | vbpt * | vbpt | ptrs * | -2.523 | -1.2493 | -1.0953 | -1.2492 | -0.1663 | 1.0830 |  |
+| XIN.X107 | pfet | 10 | 4 | s * | VBP | VDD * | -2.926 | -1.2579 | -1.0091 | -2.4819 | -0.2240 | 2.2579 |  |
+| XIN.X108 | nfet | 4 | 0.5 | u1 | TRIM0 | t | 0.000 | -0.0553 | 0.8505 | 0.7485 | 0.0422 | 0.7063 | trim switch, triode when on |
+| XIN.X110 | native | 1 | 9 | s | s | net_14_06_17_89 | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
+| XIN.X114 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.414 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
 | XIN.X115 | nfet | 24 | 2 | t | vbnt | VSS | 3.414 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
-| XIN.X116 | pfet | 8 | 2 | ps | vbpt | pts | -2.538 | -1.2480 | -1.0957 | -1.6896 | -0.1650 | 1.5246 |  |
-| XIN.X117 | nfet | 4 | 0.5 | net_12_66_8_98 | TRIM2 | t | 5.852 | 3.2446 | 0.8515 | 0.0030 | 0.8912 | -0.8882 | trim switch, triode when on |
-| XIN.X119 | pfet | 8 | 2 | vbnt | VBP | VDD | -5.187 | -1.2578 | -1.0238 | -2.4461 | -0.2204 | 2.2256 |  |
-| XIN.X120 | native | 1 | 9 | s * | s | net_14_06_43_09 * | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
-| XIN.X121 | native | 1 | 9 | s * | s | net_10_56_8_98 * | 2.926 | 0.7593 | 0.0740 | 0.7591 | 0.6868 | 0.0722 |  |
-| XIN.X122 | nfet | 4 | 0.5 | net_14_06_43_09 | TRIM3 | t | 0.000 | -0.0553 | 0.8505 | 0.7485 | 0.0422 | 0.7063 | trim switch, triode when on |
+| XIN.X116 | nfet | 4 | 0.5 | net_12_66_8_98 | TRIM2 | t | 5.852 | 3.2446 | 0.8515 | 0.0030 | 0.8912 | -0.8882 | trim switch, triode when on |
+| XIN.X118 | pfet | 8 | 2 | vbnt | VBP | VDD | -5.187 | -1.2578 | -1.0238 | -2.4461 | -0.2204 | 2.2256 |  |
+| XIN.X119 | native | 1 | 9 | s * | s | net_14_06_43_09 * | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
+| XIN.X120 | native | 1 | 9 | s * | s | net_10_56_8_98 * | 2.926 | 0.7593 | 0.0740 | 0.7591 | 0.6868 | 0.0722 |  |
+| XIN.X121 | nfet | 4 | 0.5 | net_14_06_43_09 | TRIM3 | t | 0.000 | -0.0553 | 0.8505 | 0.7485 | 0.0422 | 0.7063 | trim switch, triode when on |
+| XIN.X122 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.538 | -1.2480 | -1.0957 | -1.6896 | -0.1650 | 1.5246 |  |
 | XIN.X123 | pfet | 10 | 4 | s | VBP | VDD | -2.926 | -1.2579 | -1.0091 | -2.4819 | -0.2240 | 2.2579 |  |
-| XIN.X124 | pfet | 8 | 2 | ps | vbpt | pts | -2.538 | -1.2480 | -1.0957 | -1.6896 | -0.1650 | 1.5246 |  |
-| XIN.X125 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.000 | -0.6180 | 1.0886 | 1.8087 | 0.0414 | 1.7673 |  |
-| XIN.X126 | native | 1 | 9 | s * | s | net_13_51_8_98 * | 2.926 | 0.7593 | 0.0740 | 0.7591 | 0.6868 | 0.0722 |  |
-| XIN.X127 | native | 1 | 9 | s * | s | net_12_66_8_98 * | 2.926 | 0.7593 | 0.0740 | 0.7591 | 0.6868 | 0.0722 |  |
-| XIN.X129 | native | 1 | 9 | s | s | u0 | 2.926 | 0.7593 | 0.0740 | 0.7591 | 0.6868 | 0.0722 |  |
-| XIN.X130 | native | 1 | 9 | s | s | net_14_06_35_89 | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
-| XIN.X131 | nfet | 4 | 0.5 | net_14_06_25_09 * | TRIM3 | t * | 0.000 | -0.0553 | 0.8505 | 0.7485 | 0.0422 | 0.7063 | trim switch, triode when on |
-| XIN.X133 | native | 1 | 9 | s * | s | net_9_71_8_98 * | 2.926 | 0.7593 | 0.0740 | 0.7591 | 0.6868 | 0.0722 |  |
-| XIN.X135 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -2.539 | -1.1874 | -1.0181 | -0.8678 | -0.1691 | 0.6987 |  |
-| XIN.X136 | native | 1 | 9 | s * | s | net_14_06_25_09 * | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
-| XIN.X137 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.000 | -0.6180 | 1.0886 | 1.8068 | 0.0414 | 1.7655 |  |
-| XIN.X138 | pfet | 10 | 4 | s | VBP | VDD | -2.926 | -1.2579 | -1.0091 | -2.4819 | -0.2240 | 2.2579 |  |
-| XIN.X139 | nfet | 24 | 2 | t | vbnt | VSS | 3.414 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
-| XIN.X141 | nfet | 4 | 0.5 | net_15_61_8_98 | TRIM2 | t | 5.852 | 3.2446 | 0.8515 | 0.0030 | 0.8912 | -0.8882 | trim switch, triode when on |
-| XIN.X142 | pfet | 10 | 4 | s | VBP | VDD | -2.926 | -1.2579 | -1.0091 | -2.4819 | -0.2240 | 2.2579 |  |
-| XIN.X143 | nfet | 4 | 0.5 | net_14_06_39_49 | TRIM3 | t | 0.000 | -0.0553 | 0.8505 | 0.7485 | 0.0422 | 0.7063 | trim switch, triode when on |
-| XIN.X145 | nfet | 3.55 | 2.75 | ND2 | INM | s | 0.000 | -0.6180 | 1.0886 | 1.8087 | 0.0414 | 1.7673 |  |
-| XIN.X146 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.000 | -0.6180 | 1.0886 | 1.8068 | 0.0414 | 1.7655 |  |
-| XIN.X147 | pfet | 10 | 4 | s * | VBP | VDD * | -2.926 | -1.2579 | -1.0091 | -2.4819 | -0.2240 | 2.2579 |  |
-| XIN.X148 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.538 | -1.2480 | -1.0957 | -1.6896 | -0.1650 | 1.5246 |  |
-| XIN.X149 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.538 | -1.2480 | -1.0957 | -1.6896 | -0.1650 | 1.5246 |  |
+| XIN.X126 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.000 | -0.6180 | 1.0886 | 1.8087 | 0.0414 | 1.7673 |  |
+| XIN.X128 | native | 1 | 9 | s * | s | net_13_51_8_98 * | 2.926 | 0.7593 | 0.0740 | 0.7591 | 0.6868 | 0.0722 |  |
+| XIN.X129 | native | 1 | 9 | s * | s | net_12_66_8_98 * | 2.926 | 0.7593 | 0.0740 | 0.7591 | 0.6868 | 0.0722 |  |
+| XIN.X130 | native | 1 | 9 | s | s | u0 | 2.926 | 0.7593 | 0.0740 | 0.7591 | 0.6868 | 0.0722 |  |
+| XIN.X131 | native | 1 | 9 | s | s | net_14_06_35_89 | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
+| XIN.X132 | nfet | 4 | 0.5 | net_14_06_25_09 * | TRIM3 | t * | 0.000 | -0.0553 | 0.8505 | 0.7485 | 0.0422 | 0.7063 | trim switch, triode when on |
+| XIN.X134 | native | 1 | 9 | s * | s | net_9_71_8_98 * | 2.926 | 0.7593 | 0.0740 | 0.7591 | 0.6868 | 0.0722 |  |
+| XIN.X136 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -2.539 | -1.1874 | -1.0181 | -0.8678 | -0.1691 | 0.6987 |  |
+| XIN.X137 | native | 1 | 9 | s * | s | net_14_06_25_09 * | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
+| XIN.X138 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.000 | -0.6180 | 1.0886 | 1.8068 | 0.0414 | 1.7655 |  |
+| XIN.X139 | pfet | 10 | 4 | s | VBP | VDD | -2.926 | -1.2579 | -1.0091 | -2.4819 | -0.2240 | 2.2579 |  |
+| XIN.X140 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.414 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
+| XIN.X141 | nfet | 24 | 2 | t | vbnt | VSS | 3.414 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
+| XIN.X142 | nfet | 24 | 2 | t | vbnt | VSS | 3.414 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
+| XIN.X144 | nfet | 4 | 0.5 | net_15_61_8_98 | TRIM2 | t | 5.852 | 3.2446 | 0.8515 | 0.0030 | 0.8912 | -0.8882 | trim switch, triode when on |
+| XIN.X145 | pfet | 10 | 4 | s | VBP | VDD | -2.926 | -1.2579 | -1.0091 | -2.4819 | -0.2240 | 2.2579 |  |
+| XIN.X146 | pfet | 8 | 2 | vbnt * | VBP | VDD * | -5.187 | -1.2578 | -1.0238 | -2.4461 | -0.2204 | 2.2256 |  |
+| XIN.X147 | nfet | 4 | 0.5 | net_14_06_39_49 | TRIM3 | t | 0.000 | -0.0553 | 0.8505 | 0.7485 | 0.0422 | 0.7063 | trim switch, triode when on |
+| XIN.X149 | nfet | 3.55 | 2.75 | ND2 | INM | s | 0.000 | -0.6180 | 1.0886 | 1.8087 | 0.0414 | 1.7673 |  |
+| XIN.X150 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.000 | -0.6180 | 1.0886 | 1.8068 | 0.0414 | 1.7655 |  |
+| XIN.X151 | pfet | 10 | 4 | s * | VBP | VDD * | -2.926 | -1.2579 | -1.0091 | -2.4819 | -0.2240 | 2.2579 |  |
+| XIN.X152 | pfet | 8 | 2 | ps | vbpt | pts | -2.538 | -1.2480 | -1.0957 | -1.6896 | -0.1650 | 1.5246 |  |
+| XIN.X153 | pfet | 8 | 2 | ps | vbpt | pts | -2.538 | -1.2480 | -1.0957 | -1.6896 | -0.1650 | 1.5246 |  |
 | XSUM.XP1 | pfet | 40 | 4 | ND1 | VBS | SRC1 | -25.010 | -1.4492 | -1.0747 | -0.4834 | -0.3348 | 0.1485 |  |
 | XSUM.XP2 | pfet | 40 | 4 | ND2 | VBS | SRC2 | -25.008 | -1.4492 | -1.0747 | -0.4815 | -0.3348 | 0.1466 |  |
 | XSUM.XNR | nfet | 3 | 2 | VBS | VBN | VSS | 5.029 | 1.0424 | 0.8024 | 1.6588 | 0.1996 | 1.4592 |  |

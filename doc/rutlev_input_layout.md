@@ -2,7 +2,7 @@
 
 The input stage is drawn by one klayout.db script, `layout/rutlev_input.py` (`make layout`), which writes
 build/gds/rutlev_input.gds. Every transistor is drawn as rows of fingers by one function, and every strap is
-placed by explicit coordinates in the script. The cell measures 114.84 um by 76.99 um (8842 um², the figure
+placed by explicit coordinates in the script. The cell measures 124.19 um by 76.99 um (9561 um², the figure
 rutlev_input.area_um2 of the sign-off run below), with its lower left corner at the origin. Every transistor
 is a 5 V part under HVI. The P tail's resistors and their two dummy strips are the kit's thin-oxide
 n-diffusion resistor, so HVI stops below them.
@@ -31,12 +31,12 @@ it (Magic asks for 0.76 um).
 | XMP1, XMP2 | 4 fingers each, ABBA, a dummy at each end | 9.75 x 2.5 |
 | XMN1, XMN2 | 4 fingers each, ABBA, a dummy at each end | 3.55 x 2.75 |
 | XMK (Ik source) | 14 fingers in the top row, gates on VBP | 10 x 4 |
-| XMNTR (N tail feed) | 1 finger beside XMK, sharing its VBP strap | 8 x 2 |
+| XMNTR (N tail feed) | 2 fingers beside XMK, sharing its VBP strap, drain in the middle | 8 x 2 |
 | XMPT (P tail) | 8 fingers in the P tail row, gates on VBPT, sources on PTS | 8 x 2 |
 | XMPTR (P tail diode) | 2 fingers in the middle of the P tail row, sharing their source PTRS, drains tied to the VBPT strap | 8 x 2 |
 | XMPTN (P tail feed) | 1 finger in its own p-tap ring | 3 x 2 |
 | XMNT (N tail) | 12 fingers in the N tail row, gates on VBNT | 24 x 2 |
-| XMNTD (N tail diode) | 1 finger in the middle of the N tail row, drain tied to the VBNT strap | 24 x 2 |
+| XMNTD (N tail diode) | 2 fingers in the N tail row, each a quarter of the way in from its end, drains tied to the VBNT strap | 24 x 2 |
 | XRPT, XRPTA to XRPTD | one straight strip each, with a dummy strip at either side | 1 x 93 |
 | XMD0A to XMD15B | 32 native fingers in a 4 x 8 array, 28 dummies around it | 1 x 9 |
 | XMS0 to XMS15 | 8 islands of two switches that share a T column | 4 x 0.5 |
@@ -64,21 +64,21 @@ rings, in the gap between n-tap and p-tap, which keeps them 0.86 um from the dra
 The drain nets carry this much wiring capacitance in the sign-off run below (Magic, capacitance only,
 extracted layout). Most of it is coupling to the pair's own gate net (1.5 fF to 3.2 fF, INP to the A drain
 and INM to the B drain) and to its source net, which for the P pair includes its n-well. The drain tracks run
-on to pins at the cell's right edge, past the end of the N tail's row, and that stretch adds about 1 fF to
+on to pins at the cell's right edge, past the end of the N tail's row, and that stretch adds about 1.7 fF to
 each net against the sign-off run of commit 7cc7554. ND1 also couples 2.2 fF to S, whose 1 um track runs just
 above the N pair's ring.
 
 | Net | Wiring |
 |---|---|
-| ND1 | 6.53 fF |
-| ND2 | 5.11 fF |
-| PD1 | 9.05 fF |
-| PD2 | 8.01 fF |
+| ND1 | 7.26 fF |
+| ND2 | 5.82 fF |
+| PD1 | 9.79 fF |
+| PD2 | 8.74 fF |
 
 ## Tails and their references
 
 Each tail shares one row with its reference, which copies it finger for finger. Tail and reference fingers
-have the same width and length, so the ratio is set by the finger count alone (12 to 1 for the N tail, 4 to 1
+have the same width and length, so the ratio is set by the finger count alone (12 to 2 for the N tail, 8 to 2
 for the P tail). The two devices of a row have no source or drain net in common, so each run of fingers of
 one device is an island of its own diffusion, 0.3 um from the next. The order of the fingers reads the same
 from either end, which puts the reference's centroid on the tail's. In the table, T is a tail finger, R a
@@ -86,24 +86,24 @@ reference finger, d a dummy and a slash a break in the diffusion.
 
 | Row | Fingers, left to right | Length |
 |---|---|---|
-| N tail (XMNT, XMNTD) | d T T T T T T / d R d / T T T T T T d | 45.6 um |
+| N tail (XMNT, XMNTD) | d T T T / d R d / T T T T T T / d R d / T T T d | 54.95 um |
 | P tail (XMPT, XMPTR) | d T T T T / d R R d / T T T T d | 37.95 um |
 
 The dummy at each end of a row is tied to the source beside it (VSS or PTS). Each reference island also has a
 dummy at either end, tied to the column beside it, because a finger's threshold and mobility depend on how
 far its gate stands from the ends of its diffusion, and the kit's models carry these stress terms. A lone
 reference finger would have both ends 0.55 um from its gate, nearer than almost every tail finger. With the
-dummies, the N tail's reference has 3.1 um on either side, within the spread of the tail fingers. Magic
+dummies, each of the N tail's reference fingers has 3.1 um on either side, within the spread of the tail fingers. Magic
 extracts no SA or SB, so the simulations here see none of this. LVS drops every dummy, because its gate,
 source and drain are on one net.
 
 The P tail's two reference fingers share their source column (PTRS) in the middle of the row, and their
-dummies are on VBPT, so the whole gate strap is li. The N tail's reference has a dummy on VSS beside it, whose
+dummies are on VBPT, so the whole gate strap is li. Each N tail reference finger has a dummy on VSS beside it, whose
 gate pad sits on the same top edge, and the VBNT strap crosses it in met1.
 
 The script computes each reference's centroid from the gate centres of the fingers it draws, and that of the
 replica resistor string from the strips' centres, and prints the offset from the device each one copies. The
-run of `make layout` on the working tree (not committed) gave these.
+run of `make layout` at commit a8237ca gave these.
 
 | Reference | Device | dx (um) | dy (um) |
 |---|---|---|---|
@@ -195,7 +195,8 @@ end through a met3 riser. Only the body ties still run in li through the tap rin
 
 The P tail's drains are joined in met2 along the middle of its row and drop in met3 onto the P pair's source
 track. VBNT leaves XMNTR's drain on a met3 riser in the right column, which comes down into the N tail's row
-and crosses in met2 to XMNTD's drain. XMPTN's drain sits right under a gate of the P tail, and VBPT rises
+and crosses in met2 to XMNTD's two drains. The riser leaves XMNTR's drain near the top of the row, clear of the VDD rail
+that joins XMNTR's two sources. XMPTN's drain sits right under a gate of the P tail, and VBPT rises
 from it in met3 and crosses in met2 to XMPTR's two drains. Each feed thus lands on its diode's drain in metal,
 and the li gate strap, which the diode ties to its drain, carries no current. A feed landing on the strap
 would leave the tail's gates apart from the diode's by the drop along the li.
@@ -220,12 +221,12 @@ Every port is a met1 pin (68/16) with its label (68/5) in the top cell. VSS is t
 
 ## Checks
 
-`signoff run signoff/rutlev_input.toml` on the working tree (not committed) ends in SIGNOFF PASS on the GDS
+`signoff run signoff/rutlev_input.toml` at commit a8237ca (`make signoff`) ends in SIGNOFF PASS on the GDS
 from `make layout`. DRC finds nothing in the kit's KLayout deck nor in Magic's full rules. LVS matches the
 schematic's 64 devices and 14 ports, and Netgen's log counts 59 devices and 37 nets on each side after the
 parallel fingers and the four series strips XRPTA to XRPTD are merged and the shorted dummies dropped. It
 reports 9 symmetries, because the units of one trim segment are wired alike and cannot be told apart by their
-connections. Magic's extraction (capacitance only) puts 717 fF of wiring on the cell. Because Netgen merges
+connections. Magic's extraction (capacitance only) puts 740 fF of wiring on the cell. Because Netgen merges
 XRPTA to XRPTD before it matches, the nodes between them (PTR1 to PTR3) keep layout names in the extracted
 netlist.
 
@@ -244,5 +245,6 @@ Two planted faults cover the drawing. `tests/faults/layout_segment_slip.patch` s
 (TRIM2) to unit 8 (TRIM3) in the script, and LVS then fails. It is listed as a fault of
 signoff/rutlev_input.toml, and the run above caught it. `tests/faults/unit0_switch_on_s.patch` moves XMS0's
 drain from U0 to S in the schematic and in the script alike. After `make layout` on a patched copy of the
-working tree, DRC and LVS pass and the extracted netlist has XMS0 between T and S, so the fault reaches the
-extracted netlist.
+tree at the first drawing of the matched tails (before the N tail's diode went to two fingers), DRC and LVS
+passed and the extracted netlist had XMS0 between T and S, so the fault reaches the extracted netlist. The
+sign-off run of commit a8237ca catches it in the gm ratio at tt.
