@@ -11,7 +11,7 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from sweeps import characterise, headroom  # noqa: E402
+from sweeps import characterise, crossover, headroom  # noqa: E402
 from tester import kit, trim  # noqa: E402
 
 DOC = ROOT / "doc" / "tail_knee.md"
@@ -114,11 +114,6 @@ def first_below(v, values, level):
     return None
 
 
-def first_above(v, values, level):
-    """Input where values first rise above level, scanning up, interpolated; None if never."""
-    return first_below(v, -np.asarray(values), -level)
-
-
 def analyse(plus, minus):
     """Knee, N pair turn-on and the total gm of one corner's sweeps."""
     v = plus[:, 0]
@@ -131,7 +126,7 @@ def analyse(plus, minus):
         raise KneeError(f"no N pair current at the top ({n_current[-1]:.3g} A) or no P tail current at 0 V")
     if gm.min() <= 0:
         raise KneeError("the total gm reaches zero")
-    turn_on = first_above(v, n_current, TURN_ON * n_current[-1])
+    turn_on = crossover.crossing(v, n_current, TURN_ON * n_current[-1], False)
     knee = first_below(v, margin, BOUND)
     if turn_on is None or knee is None:
         raise KneeError("no N pair turn-on or no P tail knee below VDD")

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from sweeps import tail_knee
+from sweeps import crossover, tail_knee
 
 VDD = 3.3
 V = np.linspace(0.0, VDD, round(VDD / tail_knee.STEP) + 1)
@@ -51,7 +51,7 @@ def test_first_below_scans_up(values, level, expected):
     found = tail_knee.first_below(np.arange(4.0), np.asarray(values), level)
     assert found == (pytest.approx(expected) if expected is not None else None)
     if expected is None:
-        assert tail_knee.first_above(np.arange(4.0), np.asarray(values), level) == pytest.approx(1.5)
+        assert crossover.crossing(np.arange(4.0), np.asarray(values), level, False) == pytest.approx(1.5)
 
 
 def test_no_turn_on_or_no_knee_fails():
