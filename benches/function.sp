@@ -16,7 +16,7 @@ VIN vin 0 dc {vdd/2} ac 1 pwl(0 0.3 {start} 0.3
 + {start+10u} 2.1 {start+10u+2n} 2.3 {start+11u} 2.3 {start+11u+2n} 2.5 {start+12u} 2.5 {start+12u+2n} 2.7
 + {start+13u} 2.7 {start+13u+2n} 2.9 {start+14u} 2.9 {start+14u+2n} {vdd-0.3})
 RIN vin inp 1k
-X1 vdd 0 inp inm out trim0 trim1 trim2 trim3 rutlev
+X1 vdd 0 inp inm out trim0 trim1 trim2 trim3 vdd rutlev
 RLOOP out inm 1
 CL out 0 2p
 

@@ -9,7 +9,7 @@ VTRIM3 trim3 0 dc 0
 VIN vin 0 dc {vdd/2} ac 1
 * the source and loop resistors belong to the testbench, so they are kept silent
 RIN vin inp 1k noisy=0
-X1 vdd 0 inp inm out trim0 trim1 trim2 trim3 rutlev
+X1 vdd 0 inp inm out trim0 trim1 trim2 trim3 vdd rutlev
 RLOOP out inm 1 noisy=0
 CL out 0 2p
 

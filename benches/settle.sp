@@ -11,7 +11,7 @@ VTRIM3 trim3 0 dc 0
 VIN vin 0 dc {vdd/2} ac 1 pwl(0 {lo1} 1u {lo1} {1u+edge} {hi1} 2u {hi1} {2u+edge} {lo1}
 + 3u {lo1} {3u+edge} {lo2} 4u {lo2} {4u+edge} {hi2} 5u {hi2} {5u+edge} {lo2})
 RIN vin inp 1k
-X1 vdd 0 inp inm out trim0 trim1 trim2 trim3 rutlev
+X1 vdd 0 inp inm out trim0 trim1 trim2 trim3 vdd rutlev
 RLOOP out inm 1
 CL out 0 2p
 

@@ -11,7 +11,7 @@ VTRIM3 trim3 0 dc 0
 VIN vin 0 dc {vdd/2} ac 1 pwl(0 {low} 1u {low} {1u+edge} {high} 2u {high} {2u+edge} {low}
 + 3u {low} {3u+edge} {small})
 RIN vin inp 1k
-X1 vdd 0 inp inm out trim0 trim1 trim2 trim3 rutlev
+X1 vdd 0 inp inm out trim0 trim1 trim2 trim3 vdd rutlev
 RLOOP out inm 1
 CL out 0 2p
 

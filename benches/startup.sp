@@ -5,7 +5,7 @@ Rutlev start-up from a supply ramp
 .param vdd=3.3 ramp_us=1
 .csparam ramp_us = {ramp_us}
 
-X1 vdd 0 inp inm out trim0 trim1 trim2 trim3 rutlev
+X1 vdd 0 inp inm out trim0 trim1 trim2 trim3 vdd rutlev
 VSUPPLY vdd 0 dc {vdd} pwl(0 0 {ramp_us*1u} {vdd})
 VIN vin 0 dc {vdd/2} ac 1
 RIN vin inp 1k

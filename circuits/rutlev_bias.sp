@@ -1,6 +1,18 @@
-* Rutlev bias: beta multiplier with cascode legs and start-up
+* Rutlev bias: beta multiplier with cascode legs, start-up and the EN power-down
 
-.subckt rutlev_bias VDD VSS VBN VBP VCN VCP
+.subckt rutlev_bias VDD VSS EN VBN VBP VCN VCP ENB
+
+* EN, a 3.3 V CMOS input: one inverter gives ENB for the NMOS clamps here and in rutlev_out
+XIP ENB EN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIN ENB EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* clamps while EN is low: P lines to VDD, N lines to VSS, so every mirror of the macro is off.
+* They only hold lines that are already leaving their running levels, so minimum devices do.
+XKBP VBP EN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKPC PCASCODE EN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKCP VCP EN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKBN VBN ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKCN VCN ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * core
 XP1 PMID VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8.4 l=2 ad=2.436 as=2.436 pd=17.38 ps=17.38 $ 5 % wider than XP2, so a VBN unit also carries 10 uA
@@ -50,7 +62,11 @@ XR3J PDROP2 PDROP1 VSS sky130_fd_pr__res_high_po w=0.69 l=72.5
 XS1 SENSE VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XS2 SENSE VBN PULLUP VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak
 XS3 PULLUP VBN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak
-XSU VBP SENSE VBN VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ injector
+XSU VBP SENSE INJ VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ injector
+* With VBN clamped the sense node sits at VDD, so the injector would drive about 200 uA from the
+* clamped VBP into the clamped VBN. This switch opens it while EN is low; on EN rising the bias
+* starts from zero current and the injector fires again.
+XSUE INJ EN VBN VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * cascode line bypass
 * An output step kicks PCASCODE, VCP and VCN through the cascodes' gate capacitance, and their 2.3 uA and 2.6 uA legs
@@ -64,5 +80,7 @@ Cw_vbp VBP VSS 40f
 Cw_vbn VBN VSS 30f
 Cw_vcn VCN VSS 20f
 Cw_vcp VCP VSS 20f
+Cw_en EN VSS 10f
+Cw_enb ENB VSS 30f
 
 .ends

@@ -1,6 +1,10 @@
 * Rutlev Miller output stage
 
-.subckt rutlev_out VDD VSS O1 VBN OUT
+.subckt rutlev_out VDD VSS O1 VBN EN ENB OUT
+
+* off state: driver and load both off, so OUT is high impedance; the Rz switch lets Cc float
+XKO1 O1 ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKBO VBO EN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the widest device's gate
 
 * driver, low Vdsat for the 0.2 V swing
 XN1 OUT O1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
@@ -20,7 +24,9 @@ XCVBO VBO VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * Cc (0.73 pF typical) keeps the lowest UGB above 15 MHz with high passives and phase margin above 65 deg.
 * Rz (about 4.3 kohm) is well above 1/gm of the driver, so the zero sits below the
 * second pole and makes up the phase that the fold and mirror poles take.
-XR1 O1 ZERO VSS sky130_fd_pr__res_high_po w=1 l=12
+XR1 O1 RZ VSS sky130_fd_pr__res_high_po w=1 l=12
+* Rz's switch, on Cc's side so that only its drain is left on Cc while EN is low.
+XSZ ZERO EN RZ VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XC1 ZERO OUT sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 
 * wire loads

@@ -28,7 +28,7 @@ XS vdd 0 nd1 nd2 pd1 pd2 vbn vcp vcn o1 rutlev_sum
 
 * output stage alone, OUT free, for its swing
 VO1S o1s 0 dc 0
-XOS vdd 0 o1s vbn outs rutlev_out
+XOS vdd 0 o1s vbn vdd 0 outs rutlev_out
 CLS outs 0 2p
 
 .control

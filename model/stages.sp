@@ -7,11 +7,11 @@ VTRIM0 trim0 0 dc 0
 VTRIM1 trim1 0 dc 0
 VTRIM2 trim2 0 dc 0
 VTRIM3 trim3 0 dc 0
-XB vdd 0 vbn vbp vcn vcp rutlev_bias
+XB vdd 0 vdd vbn vbp vcn vcp enb rutlev_bias
 VCM inp 0 dc {vdd/2}
 XI vdd 0 inp inp vbn vbp trim0 trim1 trim2 trim3 nd1 nd2 pd1 pd2 rutlev_input
 XS vdd 0 nd1 nd2 pd1 pd2 vbn vcp vcn o1 rutlev_sum
-XO vdd 0 o1 vbn out rutlev_out
+XO vdd 0 o1 vbn vdd enb out rutlev_out
 CL out 0 2p
 
 BERR err 0 V = v(out) - 0.5 * v(vdd)
@@ -24,7 +24,7 @@ IINJECT 0 o1 dc 0 ac 0
 VSUPPLYB vddb 0 dc {vdd}
 VO1B o1b 0 dc 0 ac 0
 VOUTB outb 0 dc {vdd/2}
-XOB vddb 0 o1b vbn outb rutlev_out
+XOB vddb 0 o1b vbn vddb 0 outb rutlev_out
 
 .control
 set wr_singlescale

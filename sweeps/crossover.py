@@ -66,7 +66,7 @@ CASES = (
 
 BENCH = f"""
 VSUP VDD 0 {{vdd}}
-XBIAS VDD 0 VBN VBP VCN VCP rutlev_bias
+XBIAS VDD 0 VDD VBN VBP VCN VCP ENB rutlev_bias
 
 * inputs
 VCM CM 0 0

@@ -308,7 +308,7 @@ VTRIM1 trim1 0 dc {trim1}
 VTRIM2 trim2 0 dc {trim2}
 VTRIM3 trim3 0 dc {trim3}
 VIN inp 0 dc 0
-X1 vdd 0 inp inm out trim0 trim1 trim2 trim3 rutlev
+X1 vdd 0 inp inm out trim0 trim1 trim2 trim3 vdd rutlev
 
 * bench servo: INM = level + (OUT - target) + correction, a unity DC loop like the openloop bench's
 VLEVEL level 0 dc 0

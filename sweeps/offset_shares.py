@@ -74,7 +74,7 @@ VTRIM2 trim2 0 dc {trim[2]}
 VTRIM3 trim3 0 dc {trim[3]}
 VIN vin 0 dc {vdd_half}
 RIN vin inp 1k
-X1 vdd 0 inp inm out trim0 trim1 trim2 trim3 rutlev
+X1 vdd 0 inp inm out trim0 trim1 trim2 trim3 vdd rutlev
 CL out 0 2p
 
 VLEVEL level 0 dc {vdd_half}

@@ -32,7 +32,7 @@ COLUMNS = ("i(VND1)", "i(VND2)", "i(VPD1)", "i(VPD2)")
 
 BENCH = """
 VSUP VDD 0 {vdd}
-XBIAS VDD 0 VBN VBP VCN VCP rutlev_bias
+XBIAS VDD 0 VDD VBN VBP VCN VCP ENB rutlev_bias
 VCM CM 0 0
 VDIFFP INP CM 0
 VDIFFM CM INM 0

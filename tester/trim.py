@@ -31,7 +31,7 @@ VTRIM2 trim2 0 dc 0
 VTRIM3 trim3 0 dc 0
 VIN vin 0 dc {vdd/2} ac 1
 RIN vin inp 1k
-X1 vdd 0 inp out out trim0 trim1 trim2 trim3 rutlev
+X1 vdd 0 inp out out trim0 trim1 trim2 trim3 vdd rutlev
 CL out 0 2p
 """
 

@@ -35,7 +35,7 @@ XRT TAP VSS VSS sky130_fd_pr__res_high_po w=1 l=8
 XC1 O1 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 .ends rutlev_sum
 
-.subckt rutlev VDD VSS INP INM OUT TRIM0 TRIM1 TRIM2 TRIM3
+.subckt rutlev VDD VSS INP INM OUT TRIM0 TRIM1 TRIM2 TRIM3 EN
 XIN VDD VSS INP INM VBN VBP ND1 ND2 PD1 PD2 rutlev_input
 XSUM VDD VSS ND1 ND2 PD1 PD2 VBP VCP VCN O1 rutlev_sum
 RLOAD O1 OUT 1k

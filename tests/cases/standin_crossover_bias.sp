@@ -1,5 +1,5 @@
 * rutlev_bias stand-in: fixed bias lines at their running levels
-.subckt rutlev_bias VDD VSS VBN VBP VCN VCP
+.subckt rutlev_bias VDD VSS EN VBN VBP VCN VCP ENB
 RSUPPLY VDD VSS 33k
 BVBN VBN VSS V = 1.0
 BVBP VBP VSS V = v(VDD, VSS) - 1.26

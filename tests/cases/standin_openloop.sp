@@ -1,5 +1,5 @@
 * rutlev stand-in: two behavioural stages, gm and offset set against the common mode by the test's params
-.subckt rutlev VDD VSS INP INM OUT TRIM0 TRIM1 TRIM2 TRIM3
+.subckt rutlev VDD VSS INP INM OUT TRIM0 TRIM1 TRIM2 TRIM3 EN
 RSUPPLY VDD VSS {ol_rsupply}
 BMID MID VSS V = v(VDD, VSS) / 2
 BCM CM VSS V = (v(INP, VSS) + v(INM, VSS)) / 2

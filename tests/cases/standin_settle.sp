@@ -1,5 +1,5 @@
 * rutlev stand-in: a VCCS into the load, its gm set by direction and by level against VDD/2
-.subckt rutlev VDD VSS INP INM OUT TRIM0 TRIM1 TRIM2 TRIM3
+.subckt rutlev VDD VSS INP INM OUT TRIM0 TRIM1 TRIM2 TRIM3 EN
 RSUPPLY VDD VSS 16.5k
 
 * one gm for each of the four steps, so every step has its own time constant

@@ -1,5 +1,5 @@
 * rutlev stand-in: bias lines that follow the supply up to their own levels through RC filters
-.subckt rutlev VDD VSS INP INM OUT TRIM0 TRIM1 TRIM2 TRIM3
+.subckt rutlev VDD VSS INP INM OUT TRIM0 TRIM1 TRIM2 TRIM3 EN
 RSUPPLY VDD VSS 16.5k
 BOUT VSS OUT I = 100u * (v(INP) - v(INM))
 
