@@ -12,8 +12,10 @@ XN1 OUT O1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 ad=23.2 as=23.2 pd=160.
 * load, 2.64 times its gate diode, about 90 uA
 * The load has its own gate at about half the VBP overdrive, so that it stays saturated with OUT
 * at VDD - 0.25 V at fast_hot. 90 uA in place of 124 uA costs about 4 deg of phase margin.
-XP1 OUT VBO VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=396 l=1 ad=114.84 as=114.84 pd=792.58 ps=792.58
-XP2 VBO VBO VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=150 l=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
+* W 264 in place of 396: the load's drain junction and overlap were most of the 0.33 pF that a
+* disabled OUT showed at VDD - 0.1 V. L stays 1, because at 0.5 the load's current rose by 60 uA at OUT = 0.3 V.
+XP1 OUT VBO VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=264 l=1 ad=76.56 as=76.56 pd=528.58 ps=528.58
+XP2 VBO VBO VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
 XN2 VBO VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=18 l=2 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 30 uA
 * OUT reaches VBO through the load's gate-drain capacitance. Three VBN units in the diode and a MIM
 * to VDD hold VBO, so the load stays a current source through the unity-gain frequency. With one unit
