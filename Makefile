@@ -8,7 +8,7 @@ CONFIG = signoff/rutlev.toml
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PLOT_PYTHON = build/plot/bin/python
 
-.PHONY: all trim function model-trim test unit model-check signoff layout layout-picture extract crossover crossings mismatch-held offset-shares settle-tail headroom tail-knee datasheet clean
+.PHONY: all trim function model-trim test unit model-check signoff layout layout-picture extract crossover crossings mismatch-held offset-shares settle-tail headroom tail-knee enable-modes datasheet clean
 
 all: trim function model-trim
 
@@ -79,6 +79,10 @@ headroom: extract
 # where the P tail leaves saturation against the N pair's turn-on, written to doc/tail_knee.md
 tail-knee: extract
 	$(PYTHON) sweeps/tail_knee.py
+
+# EN mode changes and the open loop beside a disabled neighbour at every corner, written to doc/enable_modes.md
+enable-modes: extract
+	$(PYTHON) sweeps/enable_modes.py
 
 # the datasheet reads the last `make signoff` and fails when that run is older than the sources
 datasheet: $(PLOT_PYTHON) build/plot/klayout.stamp extract

@@ -29,7 +29,7 @@ PASSIVE_PREFIXES = ("sky130_fd_pr__res_", "sky130_fd_pr__cap_")
 # bench instance and the nets its ports land on
 TOP = "x1"
 TOP_NETS = {"vdd": "vdd", "vss": "0", "inp": "inp", "inm": "inm", "out": "out",
-            "trim0": "trim0", "trim1": "trim1", "trim2": "trim2", "trim3": "trim3"}
+            "trim0": "trim0", "trim1": "trim1", "trim2": "trim2", "trim3": "trim3", "en": "vdd"}
 
 # operating-point sanity, as in the openloop bench
 OUT_TOLERANCE = 0.01

@@ -423,7 +423,7 @@ def test_missing_circuit_raises(bench, tmp_path):
 def test_stand_in_without_a_port_raises(tmp_path):
     text = (CASES / "standin_settle.sp").read_text()
     short = tmp_path / "standin_short.sp"
-    short.write_text(text.replace(" TRIM2 TRIM3\n", " TRIM2\n", 1))
+    short.write_text(text.replace(" TRIM2 TRIM3 EN\n", " TRIM2 TRIM3\n", 1))
     assert short.read_text() != text
     with pytest.raises(kit.KitError):
         run_bench("settle", None, tmp_path, {gm: 50e-6 for gm in SETTLE_GMS}, stand_in_path=short)

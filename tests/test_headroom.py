@@ -200,7 +200,7 @@ def test_devices_are_found_through_blocks_and_includes():
 ])
 def test_an_unreadable_device_fails(tmp_path, line, message):
     path = tmp_path / "circuit.sp"
-    path.write_text(f"* case\n.subckt rutlev VDD VSS INP INM OUT TRIM0 TRIM1 TRIM2 TRIM3\n{line}\n.ends\n")
+    path.write_text(f"* case\n.subckt rutlev VDD VSS INP INM OUT TRIM0 TRIM1 TRIM2 TRIM3 EN\n{line}\n.ends\n")
     with pytest.raises(headroom.HeadroomError, match=message):
         headroom.devices(path)
 
@@ -227,7 +227,7 @@ def test_ngspice_margins_have_the_known_sign(tmp_path):
     mos, _ = headroom.devices(CASES / "headroom_known.sp")
     deck = "\n".join([
         "* headroom signs", kit.corner_header("tt"), f".include {CASES / 'headroom_known.sp'}",
-        "X1 vdd 0 inp inm out trim0 0 0 0 rutlev",
+        "X1 vdd 0 inp inm out trim0 0 0 0 vdd rutlev",
         "VDD vdd 0 3.3", "VINP inp 0 1.2", "VOUT out 0 1.0", "VTRIM0 trim0 0 2.0", "VINM inm 0 3.25",
         ".control", "op", 'echo "hr_case known 3.3 1.65 0 0 0.0002 0"',
         *headroom.readout("known", mos), ".endc", ".end", ""])
