@@ -3,8 +3,8 @@
 .subckt rutlev_bias VDD VSS EN VBN VBP VCN VCP ENB
 
 * EN, a 3.3 V CMOS input: one inverter gives ENB for the NMOS clamps here and in rutlev_out
-XIP ENB EN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XIN ENB EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XENP ENB EN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XENN ENB EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * clamps while EN is low: P lines to VDD, N lines to VSS, so every mirror of the macro is off.
 * They only hold lines that are already leaving their running levels, so minimum devices do.

@@ -124,10 +124,25 @@ ROWS = (
 )
 
 
+# the power-down devices, which are off or fully on while EN is high
+EN_DEVICES = {
+    ("rutlev_bias", "XENP"): "EN inverter, at a rail",
+    ("rutlev_bias", "XENN"): "EN inverter, at a rail",
+    ("rutlev_bias", "XSUE"): "EN switch, triode when on",
+    ("rutlev_out", "XSZ"): "EN switch, triode when on",
+}
+EN_CLAMPS = {"rutlev_bias": ("XKBP", "XKPC", "XKCP", "XKBN", "XKCN"), "rutlev_out": ("XKO1", "XKBO")}
+
+
 def by_design(device):
     """Why a device may sit in triode in normal operation, or None."""
-    if device.block == "rutlev_bias" and device.instance[-1].upper() in ("XS1", "XS3"):
+    name = device.instance[-1].upper()
+    if device.block == "rutlev_bias" and name in ("XS1", "XS3"):
         return "start-up sense, triode once the bias runs"
+    if (device.block, name) in EN_DEVICES:
+        return EN_DEVICES[(device.block, name)]
+    if name in EN_CLAMPS.get(device.block, ()):
+        return "EN clamp, off while EN is high"
     if device.block != "rutlev_input" or device.kind != "nfet":
         return None
     drain, gate, source = (net.upper() for net in device.nets)
@@ -629,8 +644,8 @@ def document(runs, code_given, state):
         "table and vgs and vds are taken from the terminal that acts as the source. W and L are in um, per "
         "device as the netlist gives them. A device that carries no current, such as a trim unit that is "
         "switched out, shows whatever margin its floating nets give it. The note column names the devices "
-        "that sit in triode by design: the N tail below the crossover, the trim switches that are on and the "
-        "start-up sense devices.")
+        "that sit in triode by design: the N tail below the crossover, the trim switches that are on, the "
+        "start-up sense devices and the switches of the EN pin, and the EN clamps, which are off.")
     add("")
     dummies = runs[0]["dummies"]
     if dummies:

@@ -93,6 +93,12 @@ def test_devices_in_triode_by_design_are_named():
                               ("x1.d", "x1.g", "x1.s"))
     assert "start-up" in headroom.by_design(startup)
     assert headroom.by_design(input_device("X36", NFET, ("vbnt", "vbnt", "VSS"))) is None
+    clamp = headroom.Device(("XOUT", "XKO1"), "rutlev_out", NFET, "1", "0.5", ("O1", "ENB", "VSS"),
+                            ("x1.xout.xko1.d", "x1.xout.xko1.g", "x1.xout.xko1.s"))
+    assert "EN clamp" in headroom.by_design(clamp)
+    switch = headroom.Device(("XOUT", "XSZ"), "rutlev_out", NFET, "8", "0.5", ("ZERO", "EN", "RZ"),
+                             ("x1.xout.xsz.d", "x1.xout.xsz.g", "x1.xout.xsz.s"))
+    assert "EN switch" in headroom.by_design(switch)
     assert headroom.by_design(input_device("X35", NFET, ("ND1", "INP", "s"))) is None
     assert headroom.by_design(device("XN1")) is None
 
