@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
-"""Model bench: the model's unity-gain bandwidth against the transistors' at every open-loop input level.
+"""Model bench: the model's unity-gain bandwidth and follower output against the transistors'.
 
-At one corner it trims the transistors and measures them open loop (benches/openloop.sp), sweeps the
+At one corner it trims the transistors and measures them open loop (benches/openloop.sp), as a
+follower at the trimmed code (model/follower.sp) and on EN rising (benches/enable.sp), sweeps the
 blocks, fits the model, and runs the model in Icarus at the trimmed code and the same levels.
 """
 
 import csv
+import math
 import os
 import pathlib
 import re
@@ -22,6 +24,7 @@ NUMBER = fit.NUMBER
 OPENLOOP_LINE = re.compile(rf"^openloop ({NUMBER}) ({NUMBER}) ({NUMBER}) ({NUMBER}) ({NUMBER}) ({NUMBER})$")
 CODE_LINE = re.compile(r"^code = (-?\d+)$")
 EDGE = 0.1
+FOLLOW_MARGINS = (0.1, 0.3)
 
 
 class BenchError(RuntimeError):
@@ -65,12 +68,38 @@ def read_openloop(output):
 
 def compare(levels, transistor, model, vdd):
     """Table rows, the largest error over all levels and the largest within 0.1 V of a rail."""
-    rows = [(level, t, m, 100 * (m / t - 1)) for level, t, m in zip(levels, transistor, model)]
+    if len(levels) != len(transistor) or len(levels) != len(model):
+        raise BenchError(f"{len(levels)} levels, {len(transistor)} transistor and {len(model)} model bandwidths")
     worst = sim.largest_error(list(zip(transistor, model)))
+    rows = [(level, t, m, 100 * (m / t - 1)) for level, t, m in zip(levels, transistor, model)]
     edges = [(t, m) for level, t, m in zip(levels, transistor, model) if level <= EDGE + 1e-9
              or level >= vdd - EDGE - 1e-9]
     edge = sim.largest_error(edges)
     return rows, worst, edge
+
+
+def follow_levels(vdd):
+    """Follower levels near each rail, named as the bench prints them: 0.1 V, 0.3 V, VDD - 0.3 V, VDD - 0.1 V."""
+    low = [(f"{margin:g}".replace(".", "v"), margin) for margin in FOLLOW_MARGINS]
+    high = [(f"vdd_less_{margin:g}".replace(".", "v"), vdd - margin) for margin in reversed(FOLLOW_MARGINS)]
+    return low + high
+
+
+def follow_compare(levels, transistor, model):
+    """Rows (level, transistors' OUT - input, model's OUT - input, model less transistors), all in mV
+    but the level, and the largest absolute difference."""
+    if not levels or len(levels) != len(transistor) or len(levels) != len(model):
+        raise BenchError("the follower comparison needs one transistor and one model output a level")
+    rows = []
+    for level, t, m in zip(levels, transistor, model):
+        if not (math.isfinite(t) and math.isfinite(m)):
+            raise BenchError(f"follower output at {level:g} V is not a number")
+        rows.append((level, 1e3 * (t - level), 1e3 * (m - level), 1e3 * (m - t)))
+    return rows, max(abs(row[3]) for row in rows)
+
+
+def trim_bits(code):
+    return {f"trim_bit{bit}": (code >> bit) & 1 for bit in range(4)}
 
 
 def main():
@@ -92,6 +121,13 @@ def main():
         deck = kit.bench(ROOT / "benches" / "openloop.sp", header, replace={"../circuits/rutlev.sp": top})
         code, transistor = read_openloop(kit.run(deck, workdir, name="openloop.sp"))
         print(f"code = {code}")
+
+        # transistors: follower at the trimmed code, then EN rising
+        deck = kit.bench(ROOT / "model" / "follower.sp", header, params=trim_bits(code),
+                         replace={"../circuits/rutlev.sp": top})
+        follower = fit.follower(kit.run(deck, workdir, name="follower.sp"))
+        deck = kit.bench(ROOT / "benches" / "enable.sp", header, replace={"../circuits/rutlev.sp": top})
+        kit.run(deck, workdir, name="enable.sp")
 
         # blocks at the same corner, then the fit
         blocks.sweep(header, cells, workdir)
@@ -121,6 +157,22 @@ def main():
         print(f"largest error at {levels[worst_index]:.4f} V")
         print(f"ugb_err_edges_pct = {edge:.4g}")
         print(f"ugb_err_pct = {worst:.4g}")
+
+        # the follower near each rail, model against transistors
+        named = follow_levels(vdd)
+        follow = [level for _, level in named]
+        missing = [level for level in follow if round(level, 6) not in follower]
+        if missing:
+            raise BenchError(f"the follower run has no level {', '.join(f'{level:g}' for level in missing)} V")
+        lines = sim.run_model(vvp, workdir, fit_file, "follow", follow, vdd, code=code, name="model_follow")
+        rows, follow_worst = follow_compare(follow, [level + follower[round(level, 6)] for level in follow],
+                                            sim.follower_outputs(lines, follow))
+        print(f"{'level V':>8} {'transistors mV':>15} {'model mV':>9} {'model less transistors mV':>26}")
+        for level, t, m, difference in rows:
+            print(f"{level:>8.4f} {t:>+15.4f} {m:>+9.4f} {difference:>+26.4f}")
+        for (name, _), row in zip(named, rows):
+            print(f"follow_err_{name}_mv = {row[3]:.4g}")
+        print(f"follow_err_mv = {follow_worst:.4g}")
     except (BenchError, fit.FitError, sim.SimError, kit.KitError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -10,10 +10,12 @@ import sys
 import numpy as np
 
 CODES = 16
+POINTS = 67
 DELTA = 2e-3
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE_LINE = re.compile(rf"^(\w+) = ({NUMBER})$")
 STEERED_LINE = re.compile(rf"^steered ({NUMBER}) ({NUMBER}) ({NUMBER}) ({NUMBER})$")
+FOLLOW_LINE = re.compile(rf"^follow ({NUMBER}) ({NUMBER}) ({NUMBER})$")
 PAIR_COLUMNS = ["v-sweep", "i(vnd1)", "i(vnd2)", "i(vpd1)", "i(vpd2)", "i(vo1)"]
 SCALARS = ["g_p", "c_p", "w_p", "i_p", "i_n", "fold_p", "fold_n", "r0", "cc", "rz", "gm2", "f2", "zeta2",
            "swing_low", "swing_high", "idd"]
@@ -134,7 +136,8 @@ def fit_transimpedance(freq, z):
     """R0, Cc, zero time constant, second-order roll-off (f2, zeta2) of O1 to OUT, and the worst misfit.
 
     Z = -R0 / (1 + s R0 Cc) * (1 + s tz) / (1 + 2 zeta2 s / w2 + s^2 / w2^2). The zero and roll-off are
-    fitted by Levy's linear method between 1 MHz and 150 MHz.
+    fitted by Levy's linear method between 1 MHz and 150 MHz, with w2 held on a grid when the free fit
+    is not stable.
     """
     freq = np.asarray(freq, float)
     z = np.asarray(z, complex)
@@ -158,8 +161,26 @@ def fit_transimpedance(freq, z):
     matrix = np.vstack([columns.real * weight[:, None], columns.imag * weight[:, None]])
     vector = np.concatenate([target.real * weight, target.imag * weight])
     (a1, a2, b1), *_ = np.linalg.lstsq(matrix, vector, rcond=None)
+
+    # At fast_hot the roll-off is nearly first order and the free fit put a2 below zero, so a2 is
+    # then held on a grid of roll-off frequencies from 20 MHz to 5 GHz and the best stable fit kept.
     if a2 <= 0 or a1 <= 0:
-        raise FitError(f"the output roll-off fit is not a stable second-order section (a1 {a1:g}, a2 {a2:g})")
+        def fit_at(square):
+            fixed = np.vstack([matrix[:, 0], matrix[:, 2]]).T
+            rest = vector - square * matrix[:, 1]
+            (linear, zero), *_ = np.linalg.lstsq(fixed, rest, rcond=None)
+            error = fixed @ np.array([linear, zero]) - rest
+            return float(error @ error), linear, zero
+
+        grid = (reference / (2 * np.pi * np.geomspace(2e7, 5e9, 241))) ** 2
+        trials = [(fit_at(square), square) for square in grid]
+        stable = [(cost, linear, zero, square) for (cost, linear, zero), square in trials if linear > 0]
+        if not stable:
+            raise FitError(f"the output roll-off fit is not a stable second-order section (a1 {a1:g}, a2 {a2:g})")
+        _, a1, b1, a2 = min(stable)
+        held = True
+    else:
+        held = False
     w2 = reference / math.sqrt(a2)
     zeta2 = a1 / (2 * math.sqrt(a2))
     tz = b1 / reference
@@ -167,7 +188,8 @@ def fit_transimpedance(freq, z):
     model = (1 + s * tz) / (1 + 2 * zeta2 * s / w2 + (s / w2) ** 2)
     check = (freq > 2e6) & (freq < 6e7)
     misfit = float(np.max(np.abs(np.abs(model[check] / roll[check]) - 1)))
-    return {"r0": r0, "cc": cc, "tz": float(tz), "f2": float(w2 / (2 * np.pi)), "zeta2": float(zeta2)}, misfit
+    return {"r0": r0, "cc": cc, "tz": float(tz), "f2": float(w2 / (2 * np.pi)), "zeta2": float(zeta2),
+            "held": held}, misfit
 
 
 def fold_pole(freq, drain, delivered):
@@ -185,6 +207,46 @@ def fold_pole(freq, drain, delivered):
     pole = float(np.sum(freq[pick] ** 2) / np.sum(freq[pick] * slope))
     misfit = float(np.max(np.abs(np.degrees(np.arctan(freq[pick] / pole) - lag[pick]))))
     return pole, misfit
+
+
+def follower(text):
+    """{input level: OUT - input} from the follower deck's printout; a failed or garbled run raises."""
+    errors = {}
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith("follower:"):
+            raise FitError(f"the follower run failed: {line}")
+        if line.startswith("follow "):
+            match = FOLLOW_LINE.match(line)
+            if not match:
+                raise FitError(f"garbled follower line: {line!r}")
+            level, _, error = (float(value) for value in match.groups())
+            if round(level, 6) in errors:
+                raise FitError(f"follower level {level:g} V printed twice")
+            errors[round(level, 6)] = error
+    if not re.search(r"^follower done$", text, re.MULTILINE):
+        raise FitError("the follower run did not finish")
+    if len(errors) < 3:
+        raise FitError(f"the follower run printed {len(errors)} levels")
+    return errors
+
+
+def follower_swing(errors, vdd):
+    """The follower's output range with its input at each rail; returns (low, VDD - high).
+
+    A buffer in unity gain keeps its loop gain until the output stage is all but out of range, so
+    this is the large-signal limit of the whole loop, and it lies far outside the range where the
+    output stage alone keeps its gain.
+    """
+    low, high = min(errors), max(errors)
+    if low > 1e-6 or high < vdd - 1e-6:
+        raise FitError(f"the follower run spans {low:g} V to {high:g} V, not 0 V to VDD ({vdd:g} V)")
+    swing_low = low + errors[low]
+    swing_high = vdd - (high + errors[high])
+    for name, value in (("low", swing_low), ("high", swing_high)):
+        if not -1e-3 < value < 0.5:
+            raise FitError(f"the follower's {name} limit is {value:g} V from its rail")
+    return max(swing_low, 0.0), max(swing_high, 0.0)
 
 
 def swing_limits(o1, out, vdd):
@@ -246,6 +308,7 @@ def fit_corner(folder):
     values.update(g_p=g_p, c_p=c_p, w_p=w_p)
     report.append(f"P pair: gm {g_p * 1e6:.2f} uS, centre {c_p:.4f} V, width {1e3 * w_p:.1f} mV")
     report.append(f"{'code':>4} {'g_n uS':>8} {'c_n V':>8} {'w_n mV':>7} {'rms %':>6} {'max %':>6}")
+    corrections = []
     for code, (_, gm_n, gm_p, gm_o1) in enumerate(curves):
         g_n, c_n, w_n = fit_logistic(level, share_n * gm_n, rising=True)
         values[f"g_n_{code}"] = g_n
@@ -253,8 +316,23 @@ def fit_corner(folder):
         values[f"w_n_{code}"] = w_n
         model = logistic(level, g_p, c_p, w_p, False) + logistic(level, g_n, c_n, w_n, True)
         error = (model - gm_o1) / gm_o1.max()
+        corrections.append(gm_o1 / model)
         report.append(f"{code:>4} {g_n * 1e6:>8.2f} {c_n:>8.4f} {w_n * 1e3:>7.1f} "
                       f"{100 * math.sqrt(np.mean(error ** 2)):>6.2f} {100 * np.max(np.abs(error)):>6.2f}")
+
+    # The logistics miss the crossover's shape by up to about 6 %, which is most of the UGB error, so
+    # the measured gm over the logistics' sum is kept at every sweep level and code.
+    steps = np.diff(level)
+    if level.size != POINTS or abs(level[0]) > 1e-9 or np.ptp(steps) > 1e-6 * steps.mean():
+        raise FitError(f"the pair sweep is not {POINTS} equal steps from 0 V")
+    table = np.array(corrections)
+    if not (np.all(np.isfinite(table)) and 0 <= table.min() and table.max() < 100):
+        raise FitError(f"gm correction out of range: {table.min():.3f} to {table.max():.3f}")
+    values["gm_fix_step"] = float(steps.mean())
+    for code in range(CODES):
+        values.update({f"gm_fix_{code}_{index}": float(table[code, index]) for index in range(POINTS)})
+    report.append(f"gm over the logistics: {table.min():.4f} to {table.max():.4f} in steps of "
+                  f"{1e3 * values['gm_fix_step']:.1f} mV")
 
     # summing and output stages
     table = read_table(folder / "transimpedance.dat", ["frequency", "v(out)", "v(out)"])
@@ -265,7 +343,8 @@ def fit_corner(folder):
     values.update(r0=stage["r0"], cc=stage["cc"], rz=rz, gm2=gm2, f2=stage["f2"], zeta2=stage["zeta2"])
     report.append(f"O1 to OUT: R0 {stage['r0']:.4g} ohm, Cc {stage['cc'] * 1e12:.4f} pF, zero "
                   f"{1e-6 / (2 * math.pi * stage['tz']):.1f} MHz (Rz {rz:.0f} ohm, gm2 {gm2 * 1e3:.3f} mS), "
-                  f"roll-off {stage['f2'] * 1e-6:.1f} MHz, zeta {stage['zeta2']:.3f}, "
+                  f"roll-off {stage['f2'] * 1e-6:.1f} MHz{' (held on the grid)' if stage['held'] else ''}, "
+                  f"zeta {stage['zeta2']:.3f}, "
                   f"worst misfit 2-60 MHz {100 * misfit:.2f} %")
 
     folds = {}
@@ -278,29 +357,67 @@ def fit_corner(folder):
     report.append(f"fold poles: P {folds['p'][0] * 1e-6:.1f} MHz, N {folds['n'][0] * 1e-6:.1f} MHz, "
                   f"worst phase misfit 2-60 MHz {max(folds['p'][1], folds['n'][1]):.2f} deg")
 
-    swing = read_table(folder / "swing.dat", ["v-sweep", "v(outs)"])
-    swing_low, swing_high = swing_limits(swing[:, 0], swing[:, 1], vdd)
+    # swing from the trimmed follower when the bench ran it, else from the output stage alone
+    if (folder / "follower.log").is_file():
+        swing_low, swing_high = follower_swing(follower((folder / "follower.log").read_text()), vdd)
+        source = "follower"
+    else:
+        swing = read_table(folder / "swing.dat", ["v-sweep", "v(outs)"])
+        swing_low, swing_high = swing_limits(swing[:, 0], swing[:, 1], vdd)
+        source = "output stage alone"
     i_p, i_n = steered(pairs_log, vdd)
     values.update(i_p=share_p * i_p, i_n=share_n * i_n, swing_low=swing_low, swing_high=swing_high,
                   idd=scalars["idd_a"])
     report.append(f"tails at O1: P {share_p * i_p * 1e6:.2f} uA, N {share_n * i_n * 1e6:.2f} uA; "
-                  f"swing {swing_low:.3f} V to VDD - {swing_high:.3f} V; supply {scalars['idd_a'] * 1e6:.1f} uA")
+                  f"swing ({source}) {swing_low:.4f} V to VDD - {swing_high:.4f} V; "
+                  f"supply {scalars['idd_a'] * 1e6:.1f} uA")
+
+    # wake-up from the enable bench when it ran; a model without it stops when EN rises
+    if (folder / "enable.log").is_file():
+        values["wake"] = wake_time((folder / "enable.log").read_text())
+        report.append(f"wake-up after EN rises {values['wake'] * 1e6:.3f} us")
+    else:
+        report.append("wake-up not fitted: no enable run in this folder")
     return values, report
 
 
+def wake_time(text):
+    """Wake-up time in seconds from the enable bench's printout; a failed or missing figure raises."""
+    for line in text.splitlines():
+        if line.strip().startswith("enable:"):
+            raise FitError(f"the enable run failed: {line.strip()}")
+    wake = read_values(text, ["wake_us"])["wake_us"]
+    if not 0 < wake < 1e3:
+        raise FitError(f"wake-up time {wake:g} us is out of range")
+    return wake * 1e-6
+
+
 def write_fit(values, path):
-    """The model's fit file: one `name value` line each, scalars then the per-code values."""
+    """The model's fit file: one `name value` line each, scalars, the per-code values, then the wake time if fitted."""
     names = SCALARS + [f"{kind}_{code}" for kind in ("g_n", "c_n", "w_n") for code in range(CODES)]
+    names += ["gm_fix_step"] + [f"gm_fix_{code}_{index}" for code in range(CODES) for index in range(POINTS)]
+    if "wake" in values:
+        names.append("wake")
     missing = [name for name in names if name not in values]
     if missing:
         raise FitError(f"fit lacks {', '.join(missing)}")
     pathlib.Path(path).write_text("".join(f"{name} {values[name]:.10g}\n" for name in names))
 
 
+def gm_correction(values, code, level):
+    """The gm table's factor at one level and code, interpolated as model/rutlev.sv does."""
+    place = min(max(level / values["gm_fix_step"], 0.0), POINTS - 1.0)
+    index = min(int(place), POINTS - 2)
+    fraction = place - index
+    return ((1 - fraction) * values[f"gm_fix_{code}_{index}"]
+            + fraction * values[f"gm_fix_{code}_{index + 1}"])
+
+
 def model_gm(values, code, level):
     """The model's input-stage gm at one level and code, as model/rutlev.sv computes it."""
-    return (logistic(level, values["g_p"], values["c_p"], values["w_p"], False)
-            + logistic(level, values[f"g_n_{code}"], values[f"c_n_{code}"], values[f"w_n_{code}"], True))
+    return gm_correction(values, code, level) * (
+        logistic(level, values["g_p"], values["c_p"], values["w_p"], False)
+        + logistic(level, values[f"g_n_{code}"], values[f"c_n_{code}"], values[f"w_n_{code}"], True))
 
 
 def main(argv=None):

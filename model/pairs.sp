@@ -42,6 +42,9 @@ let pr_x = v(vdd) / 66
 set pr_step = $&pr_x
 let pr_x = v(vdd) * (1 + 1e-6)
 set pr_stop = $&pr_x
+* The step is printed with few digits, so the level sweep ends half a step past VDD to keep 67 levels.
+let pr_x = 66.5 * $pr_step
+set pr_end = $&pr_x
 
 * output stage transfer for the swing
 dc vo1s 0 $pr_stop 10m
@@ -59,11 +62,11 @@ foreach pr_code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vtrim2 dc = $&pr_b2
   alter vtrim3 dc = $&pr_b3
   alter vdiff dc = 2m
-  dc vcm 0 $pr_stop $pr_step
+  dc vcm 0 $pr_end $pr_step
   wrdata pairs_{$pr_code}_plus.dat i(vnd1) i(vnd2) i(vpd1) i(vpd2) i(vo1)
   destroy all
   alter vdiff dc = -2m
-  dc vcm 0 $pr_stop $pr_step
+  dc vcm 0 $pr_end $pr_step
   wrdata pairs_{$pr_code}_minus.dat i(vnd1) i(vnd2) i(vpd1) i(vpd2) i(vo1)
   destroy all
 end

@@ -1,7 +1,7 @@
-// Small-signal measurements on the Rutlev model: open-loop gain near unity gain, closed-loop gain
-// near its -3 dB point, and gm, each at the input levels listed in a file. A sine of a few
-// cycles is correlated after two cycles of settling, so each printed magnitude is one
-// frequency's gain. model/sim.py finds the crossings from the printed points.
+// Measurements on the Rutlev model: open-loop gain near unity gain, closed-loop gain near its
+// -3 dB point, gm, the settled follower and the wake-up after EN rises, each at the input levels
+// listed in a file. A sine of a few cycles is correlated after two cycles of settling, so each
+// printed magnitude is one frequency's gain. model/sim.py finds the crossings from the printed points.
 
 `timescale 1ps / 1fs
 
@@ -11,14 +11,17 @@ module rutlev_tb;
   localparam real STEP = 50.0;
   localparam int SETTLE_CYCLES = 2;
   localparam int CYCLES = 4;
+  localparam real CHUNK = 200.0e3;
+  localparam int CHUNKS = 500;
 
   real inp, inm_open, inm, vdd, out;
   logic [3:0] trim;
+  logic en;
   bit closed;
 
   assign inm = closed ? out : inm_open;
 
-  rutlev #(.STEP(STEP)) dut (.INP(inp), .INM(inm), .VDD(vdd), .TRIM(trim), .OUT(out));
+  rutlev #(.STEP(STEP)) dut (.INP(inp), .INM(inm), .VDD(vdd), .TRIM(trim), .EN(en), .OUT(out));
 
   // gain at one frequency: drive, settle, then correlate OUT with the drive over whole cycles
   task automatic gain_at(input real level, input real freq, input real amplitude, output real magnitude);
@@ -112,13 +115,48 @@ module rutlev_tb;
     search(code, level, 0.70710678, 1.0e-3);
   endtask
 
+  // unity-gain follower held until OUT moves less than 0.1 uV in 0.2 us
+  task automatic settle(input real level);
+    real last;
+    int chunk;
+    closed = 1;
+    inp = level;
+    last = out;
+    #(CHUNK);
+    chunk = 1;
+    while (chunk < CHUNKS && (out - last > 1.0e-7 || last - out > 1.0e-7)) begin
+      last = out;
+      #(CHUNK);
+      chunk++;
+    end
+    if (chunk >= CHUNKS) $fatal(1, "rutlev_tb: the follower did not settle at %.6f V", level);
+  endtask
+
+  // EN low for 10 us while the input moves from the first level to the second, then the time
+  // from EN rising until OUT is within 1 mV of the second level
+  task automatic wake_up(input real from, input real to);
+    real rise, idd_low, out_low;
+    settle(from);
+    en = 1'b0;
+    inp = to;
+    #(10.0e6);
+    idd_low = dut.idd;
+    out_low = out;
+    en = 1'b1;
+    rise = $realtime;
+    while ((out - to > 1.0e-3 || to - out > 1.0e-3) && $realtime - rise < 1.0e9) #(STEP);
+    if (out - to > 1.0e-3 || to - out > 1.0e-3) $fatal(1, "rutlev_tb: OUT never reached %.6f V after EN rose", to);
+    $display("asleep %.6f %.9e %.8e", to, out_low, idd_low);
+    $display("awake %.6f %.6e", to, ($realtime - rise) * 1.0e-12);
+  endtask
+
   initial begin
     string mode, levels_path;
     int code, fd, count;
     real level;
     real levels [$];
 
-    if (!$value$plusargs("mode=%s", mode)) $fatal(1, "rutlev_tb: no +mode=open|closed|gm");
+    if (!$value$plusargs("mode=%s", mode)) $fatal(1, "rutlev_tb: no +mode=open|closed|gm|follow|enable");
     if (!$value$plusargs("levels=%s", levels_path)) $fatal(1, "rutlev_tb: no +levels=FILE");
     if (!$value$plusargs("vdd=%f", vdd)) $fatal(1, "rutlev_tb: no +vdd=VOLTS");
     if (!$value$plusargs("code=%d", code)) code = -1;
@@ -134,6 +172,7 @@ module rutlev_tb;
     if (levels.size() == 0) $fatal(1, "rutlev_tb: %s lists no level", levels_path);
 
     closed = 0;
+    en = 1'b1;
     trim = (code < 0) ? 4'd0 : code[3:0];
     inp = vdd / 2.0;
     inm_open = vdd / 2.0;
@@ -156,6 +195,16 @@ module rutlev_tb;
         $display("gm %.6f %.8e", levels[i], dut.gm);
         $display("idd %.6f %.8e", levels[i], dut.idd);
       end
+    end else if (mode == "follow") begin
+      if (code < 0) $fatal(1, "rutlev_tb: follow needs +code=N");
+      foreach (levels[i]) begin
+        settle(levels[i]);
+        $display("follow %.6f %.9e", levels[i], out);
+      end
+    end else if (mode == "enable") begin
+      if (code < 0) $fatal(1, "rutlev_tb: enable needs +code=N");
+      if (levels.size() != 2) $fatal(1, "rutlev_tb: enable needs two levels, from and to");
+      wake_up(levels[0], levels[1]);
     end else $fatal(1, "rutlev_tb: unknown mode %s", mode);
     $display("rutlev_tb done");
     $finish;

@@ -12,6 +12,9 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 RESPONSE = re.compile(rf"^response ({NUMBER}) ({NUMBER}) ({NUMBER})$")
 CLOSED = re.compile(rf"^closed (\d+) ({NUMBER}) ({NUMBER}) ({NUMBER})$")
 GM = re.compile(rf"^gm ({NUMBER}) ({NUMBER})$")
+FOLLOW = re.compile(rf"^follow ({NUMBER}) ({NUMBER})$")
+ASLEEP = re.compile(rf"^asleep ({NUMBER}) ({NUMBER}) ({NUMBER})$")
+AWAKE = re.compile(rf"^awake ({NUMBER}) ({NUMBER})$")
 HALF_POWER = 1 / math.sqrt(2)
 
 
@@ -145,3 +148,28 @@ def gm_values(lines, levels):
     if missing:
         raise SimError(f"no gm at {', '.join(f'{level:g}' for level in missing)} V")
     return [found[round(level, 6)] for level in levels]
+
+
+def follower_outputs(lines, levels):
+    """The model follower's settled OUT at each level."""
+    found = {}
+    for line in lines:
+        if line.startswith("follow"):
+            match = FOLLOW.match(line)
+            if not match:
+                raise SimError(f"garbled follower line: {line!r}")
+            found[round(float(match.group(1)), 6)] = float(match.group(2))
+    missing = [level for level in levels if round(level, 6) not in found]
+    if missing:
+        raise SimError(f"no follower output at {', '.join(f'{level:g}' for level in missing)} V")
+    return [found[round(level, 6)] for level in levels]
+
+
+def wake_up(lines):
+    """(OUT and supply current while EN was low, time from EN rising until OUT was back) of an enable run."""
+    asleep = [ASLEEP.match(line) for line in lines if line.startswith("asleep")]
+    awake = [AWAKE.match(line) for line in lines if line.startswith("awake")]
+    if len(asleep) != 1 or len(awake) != 1 or not all(asleep + awake):
+        raise SimError("an enable run prints one asleep line and one awake line")
+    _, out, idd = (float(value) for value in asleep[0].groups())
+    return out, idd, float(awake[0].group(2))

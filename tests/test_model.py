@@ -7,7 +7,9 @@ import numpy as np
 import pytest
 
 from model import bench, fit, sim
+from tester import kit
 
+ROOT = pathlib.Path(__file__).resolve().parents[1]
 LEVELS = np.linspace(0, 3.3, 67)
 KNOWN = {
     "g_p": 105e-6, "c_p": 2.19, "w_p": 0.075, "share_p": 0.94, "share_n": 0.99,
@@ -134,10 +136,35 @@ def test_fit_file_lists_every_value(tmp_path):
     values, _ = fit.fit_corner(write_corner(tmp_path))
     fit.write_fit(values, tmp_path / "fit.txt")
     names = [line.split()[0] for line in (tmp_path / "fit.txt").read_text().splitlines()]
-    assert len(names) == 64 == len(set(names))
-    del values["c_n_3"]
-    with pytest.raises(fit.FitError):
-        fit.write_fit(values, tmp_path / "fit.txt")
+    # 16 scalars, 48 per-code values, the gm table's step and 16 codes of 67 levels
+    assert len(names) == 64 + 1 + 16 * 67 == len(set(names))
+    assert "wake" not in names
+    for name in ("c_n_3", "gm_fix_15_66"):
+        short = dict(values)
+        del short[name]
+        with pytest.raises(fit.FitError):
+            fit.write_fit(short, tmp_path / "fit.txt")
+
+
+def test_gm_table_restores_a_shape_that_the_logistics_miss(tmp_path):
+    folder = write_corner(tmp_path)
+    for path in folder.glob("pairs_9_*.dat"):
+        lines = path.read_text().splitlines()
+        rows = [lines[0]]
+        for line in lines[1:]:
+            fields = [float(field) for field in line.split()]
+            # 5 % more current into O1 at 2.0 V only
+            if abs(fields[0] - 2.0) < 1e-6:
+                fields[5] *= 1.05
+            rows.append(" ".join(f"{field:.12e}" for field in fields))
+        path.write_text("\n".join(rows) + "\n")
+    values, _ = fit.fit_corner(folder)
+    assert fit.gm_correction(values, 9, 2.0) == pytest.approx(1.05, rel=2e-3)
+    assert fit.gm_correction(values, 9, 2.05) == pytest.approx(1.0, rel=2e-3)
+    assert fit.gm_correction(values, 8, 2.0) == pytest.approx(1.0, rel=2e-3)
+    # halfway between two sweep levels the factor is their mean
+    assert fit.gm_correction(values, 9, 2.025) == pytest.approx(
+        (values["gm_fix_9_40"] + values["gm_fix_9_41"]) / 2, rel=1e-12)
 
 
 # readers
@@ -238,3 +265,309 @@ def test_model_refuses_a_short_fit_file(tmp_path):
     vvp = sim.compile_model(tmp_path)
     with pytest.raises(sim.SimError):
         sim.run_model(vvp, tmp_path, tmp_path / "fit.txt", "gm", [1.0], 3.3, code=7)
+
+
+def test_model_steps_a_stiff_output_roll_off(tmp_path):
+    # a fit of 1.35 GHz with damping 4.2 once ran an explicit step to nan
+    values, _ = fit.fit_corner(write_corner(tmp_path / "corner"))
+    values.update(f2=1.35e9, zeta2=4.2)
+    fit.write_fit(values, tmp_path / "fit.txt")
+    vvp = sim.compile_model(tmp_path)
+    levels = [0.3, 2.5]
+    lines = sim.run_model(vvp, tmp_path, tmp_path / "fit.txt", "open", levels, 3.3, code=7, name="open")
+    for level, unity in zip(levels, sim.unity_gain_frequencies(lines, levels)):
+        assert unity == pytest.approx(analytic_unity(values, 7, level), rel=5e-3)
+
+
+def test_model_refuses_an_unstable_output_roll_off(tmp_path):
+    values, _ = fit.fit_corner(write_corner(tmp_path / "corner"))
+    values.update(zeta2=-0.1)
+    fit.write_fit(values, tmp_path / "fit.txt")
+    vvp = sim.compile_model(tmp_path)
+    with pytest.raises(sim.SimError):
+        sim.run_model(vvp, tmp_path, tmp_path / "fit.txt", "gm", [1.0], 3.3, code=7)
+    assert "not stable" in (tmp_path / "model.log").read_text()
+
+
+def test_first_order_roll_off_is_fitted_as_a_stable_section():
+    # nearly first order, as at fast_hot, where the free fit put a2 below zero
+    freq = np.logspace(0, 9, 181)
+    s = 2j * np.pi * freq
+    r0, cc, pole = 1.4e9, 0.68e-12, 150e6
+    z = -r0 / (1 + s * r0 * cc) / (1 + s / (2 * np.pi * pole))
+    stage, misfit = fit.fit_transimpedance(freq, z)
+    assert stage["held"] and stage["f2"] > 0 and stage["zeta2"] > 0
+    assert misfit < 0.01
+    assert stage["r0"] == pytest.approx(r0, rel=1e-3)
+
+
+# closed-loop bandwidth table
+
+def closed_bandwidth(code, level):
+    return 10e6 * (1 + 0.1 * code) * (1 + 0.2 * level)
+
+
+def closed_lines(levels, codes=16):
+    """Two points of a first-order response 1 % either side of each known -3 dB frequency."""
+    lines = []
+    for code in range(codes):
+        for level in levels:
+            corner = closed_bandwidth(code, level)
+            for freq in (0.99 * corner, 1.01 * corner):
+                lines.append(f"closed {code} {level:.6f} {freq:.6e} {first_order(freq, 1.0, corner):.8e}")
+    return lines
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_closed_bandwidths_read_every_code_and_level(reverse):
+    levels = [1.9, 2.3, 2.7]
+    lines = closed_lines(levels)
+    if reverse:
+        lines = lines[::-1]
+    table = sim.closed_bandwidths(lines + ["rutlev_tb done"], levels)
+    assert len(table) == 16 and all(len(row) == 3 for row in table)
+    for code, row in enumerate(table):
+        for level, value in zip(levels, row):
+            assert value == pytest.approx(closed_bandwidth(code, level), rel=1e-3)
+
+
+@pytest.mark.parametrize("damage", ["code", "level", "garbled", "unbracketed"])
+def test_closed_bandwidths_with_a_missing_or_garbled_point_fail(damage):
+    levels = [1.9, 2.3, 2.7]
+    lines = closed_lines(levels)
+    if damage == "code":
+        lines = [line for line in lines if not line.startswith("closed 12 ")]
+    elif damage == "level":
+        lines = [line for line in lines if not line.startswith("closed 3 2.300000 ")]
+    elif damage == "garbled":
+        lines[40] = lines[40].replace("e", "x", 1)
+    else:
+        # code 5 at 1.9 V: the point above its corner lifted over half power
+        assert lines[31].startswith("closed 5 1.900000 ")
+        lines[31] = " ".join(lines[31].split()[:4] + ["0.8"])
+    with pytest.raises(sim.SimError):
+        sim.closed_bandwidths(lines, levels)
+
+
+# model bench comparison
+
+EDGE_LEVELS = [0.0, 0.1, 0.15, 1.65, 3.15, 3.2, 3.3]
+
+
+def edge_case(reverse):
+    """UGBs with the largest error overall at 1.65 V, larger errors just outside the edges than at them."""
+    transistor = [20e6] * len(EDGE_LEVELS)
+    model = [20e6 * (1 + error) for error in (0.01, 0.03, 0.05, 0.08, 0.06, -0.02, 0.0)]
+    cases = list(zip(EDGE_LEVELS, transistor, model))
+    if reverse:
+        cases = cases[::-1]
+    return [list(column) for column in zip(*cases)]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_compare_takes_the_edges_within_a_tenth_of_a_volt_of_each_rail(reverse):
+    levels, transistor, model = edge_case(reverse)
+    rows, (worst_index, worst), (edge_index, edge) = bench.compare(levels, transistor, model, 3.3)
+    assert levels[worst_index] == 1.65
+    assert worst == pytest.approx(8.0, rel=1e-9)
+    # 0.1 V and VDD - 0.1 V count as edges, 0.15 V and VDD - 0.15 V do not
+    assert edge == pytest.approx(3.0, rel=1e-9)
+    assert [row[3] for row in rows] == pytest.approx([100 * (m / t - 1) for t, m in zip(transistor, model)])
+
+
+def test_compare_edge_at_the_top_rail():
+    levels, transistor, model = edge_case(False)
+    model[5] = 20e6 * 0.96
+    _, _, (_, edge) = bench.compare(levels, transistor, model, 3.3)
+    assert edge == pytest.approx(4.0, rel=1e-9)
+
+
+def test_compare_with_a_missing_or_bad_value_fails():
+    levels, transistor, model = edge_case(False)
+    with pytest.raises(bench.BenchError):
+        bench.compare(levels, transistor, model[:-1], 3.3)
+    with pytest.raises(sim.SimError):
+        bench.compare(levels, transistor[:1] + [0.0] + transistor[2:], model, 3.3)
+    with pytest.raises(sim.SimError):
+        bench.compare(levels, transistor, model[:1] + [math.nan] + model[2:], 3.3)
+    # no level within a tenth of a volt of a rail
+    with pytest.raises(sim.SimError):
+        bench.compare([1.0, 1.65, 2.0], [20e6] * 3, [21e6] * 3, 3.3)
+
+
+# follower
+
+def follower_log(errors):
+    lines = [f"follow {level:g} {level + error:.6g} {error:.6e}" for level, error in errors.items()]
+    return "\n".join(lines + ["follower done"]) + "\n"
+
+
+FOLLOWER = {0.0: 5.4e-3, 0.1: -4.6e-5, 0.3: -5.2e-5, 1.65: 2e-5, 3.0: -6e-6, 3.2: -6.7e-6, 3.3: -1.8e-4}
+
+
+def test_follower_swing_is_the_output_with_the_input_at_each_rail():
+    errors = fit.follower(follower_log(FOLLOWER))
+    assert errors[0.1] == pytest.approx(-4.6e-5)
+    low, high = fit.follower_swing(errors, 3.3)
+    assert low == pytest.approx(5.4e-3, rel=1e-6)
+    assert high == pytest.approx(1.8e-4, rel=1e-4)
+
+
+@pytest.mark.parametrize("damage", ["unfinished", "garbled", "failed", "no rail", "twice"])
+def test_follower_with_a_missing_or_garbled_run_fails(damage):
+    text = follower_log(FOLLOWER)
+    if damage == "unfinished":
+        text = text.replace("follower done\n", "")
+    elif damage == "garbled":
+        text = text.replace("follow 0.3 ", "follow 0.3 x", 1)
+    elif damage == "failed":
+        text = "follower: operating point off at 0.1 V\n" + text
+    elif damage == "no rail":
+        text = text.replace("follow 3.3 ", "follow 3.25 ", 1)
+    else:
+        text = text.replace("follow 0.3 ", "follow 0.1 ", 1)
+    with pytest.raises(fit.FitError):
+        fit.follower_swing(fit.follower(text), 3.3)
+
+
+def test_corner_fit_takes_the_swing_from_the_follower(tmp_path):
+    folder = write_corner(tmp_path)
+    (folder / "follower.log").write_text(follower_log(FOLLOWER))
+    values, report = fit.fit_corner(folder)
+    assert values["swing_low"] == pytest.approx(5.4e-3, rel=1e-6)
+    assert values["swing_high"] == pytest.approx(1.8e-4, rel=1e-4)
+    assert any("swing (follower)" in line for line in report)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_follower_comparison_takes_the_largest_difference(reverse):
+    levels = [0.1, 0.3, 3.0, 3.2]
+    transistor = [0.1 - 4e-5, 0.3 - 5e-5, 3.0 - 6e-6, 3.2 - 7e-6]
+    model = [0.1 + 1.2e-3, 0.3 + 3e-6, 3.0 - 1.5e-3, 3.2 - 3e-6]
+    if reverse:
+        levels, transistor, model = levels[::-1], transistor[::-1], model[::-1]
+    rows, worst = bench.follow_compare(levels, transistor, model)
+    assert worst == pytest.approx(1.494, rel=1e-6)
+    for (level, t_mv, m_mv, difference), t, m in zip(rows, transistor, model):
+        assert t_mv == pytest.approx(1e3 * (t - level), abs=1e-9)
+        assert difference == pytest.approx(1e3 * (m - t), abs=1e-9) == pytest.approx(m_mv - t_mv, abs=1e-9)
+
+
+def test_follower_comparison_with_a_missing_value_fails():
+    with pytest.raises(bench.BenchError):
+        bench.follow_compare([0.1, 0.3], [0.1], [0.1, 0.3])
+    with pytest.raises(bench.BenchError):
+        bench.follow_compare([0.1], [0.1], [math.nan])
+
+
+def test_follower_levels_are_named_from_each_rail():
+    assert bench.follow_levels(3.27) == [("0v1", 0.1), ("0v3", 0.3),
+                                         ("vdd_less_0v3", pytest.approx(2.97)), ("vdd_less_0v1", pytest.approx(3.17))]
+
+
+def test_model_follower_reaches_the_fitted_swing(tmp_path):
+    folder = write_corner(tmp_path / "corner")
+    (folder / "follower.log").write_text(follower_log(FOLLOWER))
+    values, _ = fit.fit_corner(folder)
+    fit.write_fit(values, tmp_path / "fit.txt")
+    vvp = sim.compile_model(tmp_path)
+    levels = [0.0, 0.1, 3.2, 3.3]
+    lines = sim.run_model(vvp, tmp_path, tmp_path / "fit.txt", "follow", levels, 3.3, code=7, name="follow")
+    out = sim.follower_outputs(lines, levels)
+    assert out[0] == pytest.approx(5.4e-3, abs=1e-6)
+    assert out[1] == pytest.approx(0.1, abs=1e-4)
+    assert out[2] == pytest.approx(3.2, abs=1e-4)
+    assert out[3] == pytest.approx(3.3 - 1.8e-4, abs=1e-6)
+    with pytest.raises(sim.SimError):
+        sim.follower_outputs(lines, levels + [1.0])
+
+
+# EN
+
+ENABLE_LOG = "wake-up at 0.3 V after 1e-6 s low: 2.2 us, OUT 0.3 V\nwake_us = 2.35\n"
+
+
+def test_wake_time_from_the_enable_bench():
+    assert fit.wake_time(ENABLE_LOG) == pytest.approx(2.35e-6)
+    for text in ("", ENABLE_LOG.replace("2.35", "two"), ENABLE_LOG + "wake_us = 3\n",
+                 "enable: no figures, a case was not sane\n" + ENABLE_LOG):
+        with pytest.raises(fit.FitError):
+            fit.wake_time(text)
+
+
+def enabled_fit(tmp_path, wake):
+    folder = write_corner(tmp_path / "corner")
+    (folder / "follower.log").write_text(follower_log(FOLLOWER))
+    if wake is not None:
+        (folder / "enable.log").write_text(f"wake_us = {wake}\n")
+    values, _ = fit.fit_corner(folder)
+    fit.write_fit(values, tmp_path / "fit.txt")
+    return values
+
+
+def test_model_sleeps_with_en_low_and_wakes_after_the_fitted_time(tmp_path):
+    values = enabled_fit(tmp_path, 3.0)
+    assert (tmp_path / "fit.txt").read_text().splitlines()[-1] == "wake 3e-06"
+    vvp = sim.compile_model(tmp_path)
+    lines = sim.run_model(vvp, tmp_path, tmp_path / "fit.txt", "enable", [1.0, 1.01], 3.3, code=7)
+    out, idd, wake = sim.wake_up(lines)
+    assert idd == 0.0
+    assert out == pytest.approx(1.0, abs=1e-4)
+    # held for 3 us, then a 10 mV step that settles to 1 mV within a fraction of a microsecond
+    assert 3.0e-6 <= wake < 3.3e-6
+    assert values["idd"] > 0
+
+
+def test_model_without_a_wake_time_stops_when_en_rises(tmp_path):
+    enabled_fit(tmp_path, None)
+    assert "wake" not in (tmp_path / "fit.txt").read_text()
+    vvp = sim.compile_model(tmp_path)
+    lines = sim.run_model(vvp, tmp_path, tmp_path / "fit.txt", "gm", [1.0], 3.3, code=7, name="awake")
+    assert sim.gm_values(lines, [1.0])[0] > 0
+    with pytest.raises(sim.SimError):
+        sim.run_model(vvp, tmp_path, tmp_path / "fit.txt", "enable", [1.0, 1.01], 3.3, code=7)
+    assert "no wake time" in (tmp_path / "model.log").read_text()
+
+
+def test_enable_readers_refuse_a_missing_line():
+    with pytest.raises(sim.SimError):
+        sim.wake_up(["asleep 1.01 1.0 0.0"])
+    with pytest.raises(sim.SimError):
+        sim.wake_up(["asleep 1.01 1.0 0.0", "awake 1.01 soon"])
+
+
+# follower deck on a stand-in
+
+def run_follower(tmp_path, stand_in, params):
+    deck = kit.bench(ROOT / "model" / "follower.sp", kit.header("tt"), {**bench.trim_bits(9), **params},
+                     replace={"../circuits/rutlev.sp": ROOT / "tests" / "cases" / f"standin_{stand_in}.sp"})
+    return kit.run(deck, tmp_path, "follower.sp")
+
+
+@pytest.mark.slow
+def test_follower_deck_reads_offset_and_limits(tmp_path):
+    output = run_follower(tmp_path, "follower",
+                          {"fo_offset": 0.4e-3, "fo_low": 6e-3, "fo_high": 2e-3, "fo_rsupply": 16.5e3})
+    errors = fit.follower(output)
+    assert len(errors) == 31 + 6 + 31
+    for level in (0.1, 0.3, 3.0, 3.2):
+        assert errors[level] == pytest.approx(0.4e-3, abs=1e-7)
+    assert fit.follower_swing(errors, 3.3) == pytest.approx((6e-3, 2e-3), abs=1e-7)
+
+
+@pytest.mark.slow
+def test_follower_deck_fails_on_a_dead_buffer(tmp_path):
+    # the dead stand-in draws its current but holds OUT at VSS, so the top limit is the whole supply
+    errors = fit.follower(run_follower(tmp_path, "dead", {}))
+    assert errors[3.2] == pytest.approx(-3.2, abs=1e-3)
+    with pytest.raises(fit.FitError):
+        fit.follower_swing(errors, 3.3)
+
+
+@pytest.mark.slow
+def test_follower_deck_refuses_a_supply_current_out_of_range(tmp_path):
+    output = run_follower(tmp_path, "follower",
+                          {"fo_offset": 0.0, "fo_low": 6e-3, "fo_high": 2e-3, "fo_rsupply": 1e3})
+    assert "follower: operating point off" in output
+    with pytest.raises(fit.FitError):
+        fit.follower(output)

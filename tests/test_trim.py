@@ -280,3 +280,102 @@ def test_whole_circuit_needs_the_extracted_stage(tmp_path, monkeypatch):
     monkeypatch.setattr(kit, "EXTRACTED", tmp_path / "absent.spice")
     with pytest.raises(kit.KitError, match="make extract"):
         kit.circuit(tmp_path)
+
+
+# verdict of the trim on the model
+
+GM_LEVELS = [trim.TRIM_VDD * step / 66 for step in range(67)]
+
+
+def model_trim(monkeypatch, gm, closed=None):
+    """trim.py --model with the block sweeps, the fit and the Icarus runs replaced by known printouts."""
+    spreads = [0.05] * 16
+    spreads[9] = 0.01
+    rows = closed or table(spreads)
+    values = {f"c_n_{code}": 2.6 - 0.05 * code for code in range(16)}
+    monkeypatch.setattr(trim.blocks, "sweep", lambda header, netlist, workdir: None)
+    monkeypatch.setattr(trim.fit, "fit_corner", lambda folder: (values, ["fit of a made-up corner"]))
+    monkeypatch.setattr(trim.fit, "write_fit", lambda values, path: None)
+    monkeypatch.setattr(trim.sim, "compile_model", lambda workdir: pathlib.Path(workdir) / "rutlev_tb.vvp")
+    calls = []
+
+    def run_model(vvp, workdir, fit_file, mode, levels, vdd, code=None, name="model"):
+        calls.append((mode, code))
+        if mode == "closed":
+            return [f"closed {row_code} {level:.6f} {freq:.6e} {gain:.8e}"
+                    for row_code, row in enumerate(rows) for level, corner in zip(levels, row)
+                    for freq, gain in ((0.99 * corner, 0.7107), (1.01 * corner, 0.7036))] + ["rutlev_tb done"]
+        return [f"gm {level:.6f} {value:.8e}" for level, value in zip(levels, gm)] + ["rutlev_tb done"]
+
+    monkeypatch.setattr(trim.sim, "run_model", run_model)
+    for name in [name for name in os.environ if name.startswith("SIGNOFF_")]:
+        monkeypatch.delenv(name)
+    return calls
+
+
+def gm_curve(peak, at, floor_at):
+    """100 uS at every level but a peak at index at and 95 uS at index floor_at."""
+    gm = [100e-6] * len(GM_LEVELS)
+    gm[at] = peak
+    gm[floor_at] = 95e-6
+    return gm
+
+
+@pytest.mark.parametrize("at, floor_at", [(20, 50), (50, 20)])
+def test_model_verdict_passes_just_within_the_limit(monkeypatch, tmp_path, capsys, at, floor_at):
+    limit = trim.gm_limit()
+    calls = model_trim(monkeypatch, gm_curve(0.99 * limit * 95e-6, at, floor_at))
+    assert trim.main(["--model", "--corner", "tt", "--workdir", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert "code = 9" in printed
+    assert f"gm_ratio = {0.99 * limit:.3f}" in printed
+    assert "verdict: pass" in printed and "FAIL" not in printed
+    assert ("gm", 9) in calls
+
+
+@pytest.mark.parametrize("at, floor_at", [(20, 50), (50, 20)])
+def test_model_verdict_fails_just_above_the_limit(monkeypatch, tmp_path, capsys, at, floor_at):
+    limit = trim.gm_limit()
+    model_trim(monkeypatch, gm_curve(1.02 * limit * 95e-6, at, floor_at))
+    assert trim.main(["--model", "--corner", "tt", "--workdir", str(tmp_path)]) == 1
+    printed = capsys.readouterr().out
+    assert f"gm_ratio = {1.02 * limit:.3f}" in printed
+    assert "verdict: FAIL" in printed
+
+
+def test_model_limit_is_the_specification_gm_ratio():
+    assert trim.gm_limit() == 1.5
+
+
+@pytest.mark.parametrize("damage", ["missing level", "garbled", "not positive", "no bandwidth"])
+def test_model_verdict_with_a_missing_or_garbled_input_fails(monkeypatch, tmp_path, capsys, damage):
+    gm = gm_curve(110e-6, 20, 50)
+    closed = None
+    if damage == "missing level":
+        gm = gm[:-1]
+    elif damage == "not positive":
+        gm[30] = 0.0
+    elif damage == "no bandwidth":
+        closed = [[MEAN, 0.0, MEAN] for _ in range(16)]
+    calls = model_trim(monkeypatch, gm, closed)
+    if damage == "garbled":
+        run_model = trim.sim.run_model
+
+        def garbled(*args, **kwargs):
+            return [line.replace("e-0", "x-0", 1) if line.startswith("gm 1.1") else line
+                    for line in run_model(*args, **kwargs)]
+
+        monkeypatch.setattr(trim.sim, "run_model", garbled)
+    assert trim.main(["--model", "--corner", "tt", "--workdir", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert "verdict" not in captured.out
+    assert captured.err.startswith("trim: ")
+    assert calls
+
+
+def test_model_verdict_without_the_limit_row_fails(monkeypatch, tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "gm_ratio_held"\nfigure = "openloop.gm_ratio"\nmax = 2.0\n')
+    monkeypatch.setattr(kit, "LIMITS", limits)
+    with pytest.raises(trim.TrimError):
+        trim.gm_limit()
