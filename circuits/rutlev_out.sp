@@ -31,6 +31,16 @@ XR1 O1 RZ VSS sky130_fd_pr__res_high_po w=1 l=12
 XSZ ZERO EN RZ VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XC1 ZERO OUT sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 
+* overload clamp
+* With the input past VSS, O1 would rise to VDD and Cc would have to be discharged before OUT can move.
+* The clamp catches O1 about 0.4 V above its running level (1.37 V at slow_cold) and sinks the summing
+* stage's current. In normal operation it carries only subthreshold current, which costs 1 to 3.5 dB of dc
+* gain, and with EN low it is off because O1 is at VSS.
+* Its well is on VBO rather than VDD, which lowers the catch by about 0.17 V through the smaller body effect.
+* At L 0.5 the subthreshold current at O1's running level cost 11 to 16 dB of dc gain at fast_hot, and at
+* L 1 the catch was too high for slow_cold. More width only adds capacitance on O1.
+XCLAMP VSS VSS O1 VBO sky130_fd_pr__pfet_g5v0d10v5 w=30 l=0.7 ad=8.7 as=8.7 pd=60.58 ps=60.58
+
 * wire loads
 Cw_o1 O1 VSS 10f
 Cw_zero ZERO VSS 5f

@@ -353,3 +353,42 @@ landed on the tails' gate straps far from the diodes' drains. The capacitance-on
 this. Every source column that carries current now has met1, the sources meet 2 um met2 rails that reach their
 pins (the N tail's from the middle of its row, where its diode sits), and the feeds run in metal onto the
 diodes' drains. By hand the drops left are under 0.3 mV, alike for every tail finger within tens of microvolts.
+
+## A disabled OUT presented 0.33 pF
+
+With EN low and the output stage as it was (load W 396, L 1), the enable bench read 0.27 pF to 0.33 pF on OUT
+at tt, most at OUT = VDD - 0.1 V, where the load's drain junction to its n-well has almost no reverse bias.
+Taking the load's drain junction out of a scratch copy removed 0.12 pF, and its gate-drain overlap to the
+clamped VBO made up most of the rest. A load of L 0.5 at half the width brought the figure to 0.20 pF, but the
+shorter device's output conductance raised the supply current at OUT = 0.3 V from 267 uA to 329 uA at tt, past
+our 270 uA budget. The load is now W 264 at L 1, with its gate diode scaled to W 100 so that the current
+ratio stays 2.64. The disabled OUT reads at most 0.25 pF at every corner, the supply current at tt is 266 uA,
+and the lowest phase margin at fast_hot rose from 62.0° to 64.0°. The load's Vdsat rises by about a fifth.
+
+With INM on OUT, as in the chip's unity-gain connection, the pairs' gates add 0.10 pF to 0.17 pF more. The
+enable bench prints that figure beside the row's, and `make enable-modes` runs the open loop with a disabled
+Rutlev on OUT in that connection.
+
+## `ac lin 2` gave one point
+
+The enable bench's first capacitance read indexed the second point of `ac lin 2 1e6 20e6`, and ngspice
+stopped with "indexing a scalar": a linear sweep of two points returned one row. The bench now sweeps 1 MHz
+to 20 MHz in 20 points and reads the first and the last.
+
+## Overload recovery at ff with high passives
+
+With the input driven 0.3 V below VSS through 10 kohm, O1 rose to 3.2 V and the Rz switch let Cc's node stop
+near 2.4 V, so Cc had about 1.5 V of extra charge to lose at the summing stage's current before OUT could move.
+OUT was back within 1.6 mV 202 ns after the input returned to VDD/2 at tt and 293 ns at ff with high passives
+(`signoff sim overload`, schematic blocks, extracted input stage). A PMOS from O1 to VSS with its gate at VSS
+now catches O1 about 0.4 V above its running level. Its n-well sits on VBO, which lowers the catch by about
+0.17 V, and L 0.7 is the shortest at which its subthreshold current at O1's running level costs at most 3.5 dB
+of dc gain (L 0.5 cost 11 dB to 16 dB at fast_hot, and L 1 caught too high for slow_cold). The recovery is now
+97 ns to 140 ns at five corners and 180 ns at ff with high passives.
+
+What is left there is the rise of OUT by 1.6 V at about 13 V/us, with O1 held only 60 mV below its running level:
+a Miller slew, at the current that the P pair's side of the summing stage can sink from Cc. Two more attempts
+did not reach 150 ns. Cc 10 % and 20 % smaller gave 169 ns and 166 ns, and the smaller one took the phase margin
+at fast_hot to 54.1°, below the 55° row. Summing sources 25 % stronger (W 50 on 0.8 R) left the low side at
+181 ns, shortened the high side from 147 ns to 127 ns, and raised the supply current at tt to 278 uA, past our
+270 uA budget. The row stays in the pending list at that corner with its 180 ns.
