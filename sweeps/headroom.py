@@ -130,6 +130,7 @@ EN_DEVICES = {
     ("rutlev_bias", "XENN"): "EN inverter, at a rail",
     ("rutlev_bias", "XSUE"): "EN switch, triode when on",
     ("rutlev_out", "XSZ"): "EN switch, triode when on",
+    ("rutlev_out", "XCLAMP"): "overload clamp, off while O1 runs",
 }
 EN_CLAMPS = {"rutlev_bias": ("XKBP", "XKPC", "XKCP", "XKBN", "XKCN"), "rutlev_out": ("XKO1", "XKBO")}
 
