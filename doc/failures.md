@@ -324,7 +324,9 @@ low passives, but at fast_hot the fit returned a roll-off of 1.35 GHz with a dam
 fixed 50 ps steps went unstable on it (its response read nan). The diode therefore keeps its three units, and
 the load's own ratio carries the saving. These figures come from `signoff sim --schematic` of design copies
 that are not kept. On the final circuit the fits stay at or below 506 MHz and a damping of 1.27, where the
-steps are stable, but the model's integration has no guard against a stiffer fit.
+steps are stable. The model now steps its output roll-off exactly with a matrix exponential worked out once
+from the fit, and stops with a message on a section that is not stable, so a stiff fit can no longer run to
+nan (model section below).
 
 In the sign-off run of commit a8237ca (input stage extracted) the supply current is 267 uA at tt and 365 uA at
 ss with low passives, the lowest phase margin 62.0° (fast_hot, 66.8° before), the lowest UGB 15.28 MHz and the
@@ -392,3 +394,34 @@ did not reach 150 ns. Cc 10 % and 20 % smaller gave 169 ns and 166 ns, and the s
 at fast_hot to 54.1°, below the 55° row. Summing sources 25 % stronger (W 50 on 0.8 R) left the low side at
 181 ns, shortened the high side from 147 ns to 127 ns, and raised the supply current at tt to 278 uA, past our
 270 uA budget. The row stays in the pending list at that corner with its 180 ns.
+
+## Model's clipping and the crossover's shape
+
+The model clipped its output where the output stage alone keeps a tenth of its peak gain, 0.16 V to 0.39 V
+inside the rails depending on the corner, while a follower on the transistors tracks to within 0.3 mV of its
+input from 0.3 V to VDD - 0.3 V, because the loop keeps its gain until the output stage is all but out of range.
+The model now takes its range from the trimmed transistor follower with its input at each rail, and the model
+bench compares the two followers at 0.1 V, 0.3 V, VDD - 0.3 V and VDD - 0.1 V. The logistics missed the
+crossover's shape by up to about 6 % of the peak gm, which was most of the UGB error (6 % to 8 %). The fit
+now keeps the measured gm over the logistics' sum at every sweep level and code, and the error fell to 2 % to
+3 % (model bench, sign-off run). At fast_hot the free fit of the output roll-off came out unstable (its
+second-order term below zero), because the response there is nearly first order, so the roll-off frequency is
+then held on a grid from 20 MHz to 5 GHz and the best stable fit is kept.
+
+## Model's code two above the transistors' at ss with low passives
+
+The production trim reads the closed-loop bandwidth of the follower, and the model's reads 20 % to 27 % below
+the transistors' at tt (code 6: 27.2, 27.2 and 30.3 MHz against 37.5, 35.4 and 34.9 MHz at 1.9 V, 2.3 V and
+2.7 V), while its open-loop UGB agrees within 3 %. In the follower INM moves with OUT, so the input level moves
+with the signal, and the pairs' drain currents rise on both sides at 8 uA/V to 50 uA/V. The fold cancels that
+only at DC, because one side reaches O1 directly and the other through the mirror, so above a few MHz part of
+it reaches O1 as a common-mode path with a lead. The openloop bench holds INM still and never shows it: driving
+INP and INM separately on the transistors predicts their closed loop within 1 % to 3 %, and the open-loop gain
+alone predicts it 20 % to 25 % low, where the model sits. A per-code common-mode capacitance fitted from
+common-mode runs of the pairs (16 fF at code 0 to 77 fF at code 15 at tt) brought the model's closed loop to
+29.2, 29.0 and 32.3 MHz at tt, with a time constant still short of the transistors' at the crossing, and was
+tried at tt alone, in a design copy that is not kept. It was left out, because it was not run at the other
+corners or on the model bench, and its low codes gave closed-loop readings that did not repeat. The model's
+code is within one of the transistors' at five corners and two above at ss with low passives. Following the
+closed loop would need the common-mode path as a level-dependent term of its own, fitted against the measured
+differential response.
