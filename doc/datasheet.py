@@ -38,6 +38,14 @@ MODEL_LINES = {
 }
 VERDICT = re.compile(rf"^verdict: (pass|FAIL), gm ratio ({NUMBER}) at code (\d+) is (within|above) ({NUMBER})$")
 EXTRACTED_VIEW = "rutlev_input extracted from its layout, the other blocks schematic with estimated wire loads"
+# the project's own rows of the sign-off configuration that the datasheet prints, with the figure of each
+PROJECT_ROWS = {
+    "enable_off_current": "enable.idd_off_ua",
+    "enable_out_leakage": "enable.out_leak_na",
+    "enable_out_capacitance": "enable.out_cap_pf",
+    "enable_wake_up": "enable.wake_us",
+    "overload_recovery": "overload.recovery_low_ns",
+}
 PLOTS = {"gm": "datasheet_gm.png", "loop": "datasheet_loop.png", "step": "datasheet_step.png",
          "model": "datasheet_model_ugb.png"}
 
@@ -129,6 +137,49 @@ def read_table(path):
 def specs():
     limits = tomllib.loads(read_text(LIMITS))
     return limits["spec"]
+
+
+def project_specs(path=CONFIG, wanted=PROJECT_ROWS):
+    """The project's own rows that the datasheet prints, in the order given. A row that is missing, reads
+    another figure or has no limit raises."""
+    found = {entry.get("name"): entry for entry in tomllib.loads(read_text(path)).get("spec", [])}
+    result = []
+    for name, figure in wanted.items():
+        if name not in found:
+            raise DatasheetError(f"{pathlib.Path(path).name} has no row {name}")
+        spec = found[name]
+        if spec.get("figure") != figure:
+            raise DatasheetError(f"row {name} reads {spec.get('figure')}, not {figure}")
+        if ("max" in spec) == ("min" in spec):
+            raise DatasheetError(f"row {name} needs exactly one of max and min")
+        if "about" not in spec:
+            raise DatasheetError(f"row {name} has no about")
+        result.append(spec)
+    return result
+
+
+def project_rows(specs, values, report, table_rows):
+    """Values by corner of the project's rows. Each must have its figure in the report, equal to the worst of
+    its values, and a status in the sign-off table."""
+    figures = report.get("figures")
+    if not isinstance(figures, dict):
+        raise DatasheetError("report.json has no figures")
+    status = {row["Row"]: row["Status"] for row in table_rows}
+    rows = {}
+    for spec in specs:
+        name = spec["name"]
+        if f"spec.{name}" not in figures:
+            raise DatasheetError(f"the sign-off report has no figure for {name}")
+        worst = number(figures[f"spec.{name}"], f"report.json spec.{name}")
+        by_corner = row_values(spec, values)
+        least, greatest = extremes(by_corner)
+        expected = greatest if "max" in spec else least
+        if abs(worst - expected) > 1e-6 * max(abs(worst), abs(expected)):
+            raise DatasheetError(f"{name}: the report gives {worst:g}, its values {expected:g}")
+        if not status.get(spec["about"]):
+            raise DatasheetError(f"the sign-off table has no status for {name}")
+        rows[name] = by_corner
+    return rows
 
 
 def corner_entries():
@@ -295,8 +346,9 @@ def read_characterisation(path=CHARACTERISATION, root=ROOT):
     changed = stale_inputs(data["inputs"], root)
     if changed:
         raise DatasheetError("the characterisation is stale, these inputs changed since it ran: " + ", ".join(changed))
-    for deck in ("noise", "rejection", "swing", "slew"):
-        missing = [corner for corner in PLOT_CORNERS if corner not in data["decks"].get(deck, {})]
+    for deck, corners in [(deck, PLOT_CORNERS) for deck in characterise.DECKS] + \
+            [(deck, CORNERS) for deck in characterise.CORNER_DECKS]:
+        missing = [corner for corner in corners if corner not in data["decks"].get(deck, {})]
         if missing:
             raise DatasheetError(f"characterise.json has no {deck} run at {', '.join(missing)}")
     return data
@@ -453,6 +505,7 @@ def gather(run=RUN, characterisation=CHARACTERISATION):
     step("values", read_values, run / "spec" / "values.csv")
     step("table", read_table, run / "spec" / "table.md")
     step("specs", specs)
+    step("project_specs", project_specs)
     step("corners", corner_entries)
     step("characterisation", read_characterisation, characterisation)
     for corner in CORNERS:
@@ -471,6 +524,8 @@ def gather(run=RUN, characterisation=CHARACTERISATION):
             except DatasheetError as error:
                 errors.append(str(error))
         data["rows"] = rows
+    if all(name in data for name in ("project_specs", "values", "report", "table")):
+        step("project_rows", project_rows, data["project_specs"], data["values"], data["report"], data["table"])
 
     # codes from the tester, on the transistors and on the model
     if "characterisation" in data:
@@ -502,6 +557,8 @@ PINS = [
     ("INM", "input", "inverting input, tied to OUT on the chip"),
     ("OUT", "output", "buffer output, drives the ADC's 2 pF sampling capacitor"),
     ("TRIM0 to TRIM3", "input", "static trim code, 3.3 V CMOS levels, switching 1, 2, 4 and 8 diode units"),
+    ("EN", "input", "enable, 3.3 V CMOS level. High turns the buffer on. Low turns it off, with no supply "
+                    "current and OUT at high impedance"),
 ]
 
 
@@ -538,6 +595,10 @@ def compose(data, names):
     add("")
     add(table(["Pin", "Direction", "Function"], PINS))
     add("")
+    add("With EN low the buffer draws no supply current and OUT is at high impedance, so two buffers can share "
+        "one ADC input. The off-state current, leakage and capacitance of OUT and the wake-up time are rows of "
+        "the electrical characteristics below.")
+    add("")
 
     add("## Operating conditions")
     add("")
@@ -555,6 +616,7 @@ def compose(data, names):
     add("## Electrical characteristics")
     add("")
     add(f"The table gives every row of the Rutlev specification at each corner, from the {signoff_run}. "
+        "The last rows are the project's own rows for the enable pin and overload recovery. "
         "The sign-off table labels its rows "
         f"\"schematic\", while its decks held the extracted input stage, so the view given here is {EXTRACTED_VIEW}. "
         "The tt column is the typical value. Mismatch rows give the statistic of 50 fixed-seed samples.")
@@ -562,8 +624,9 @@ def compose(data, names):
     header = ["Row", "Limit"] + list(CORNERS) + ["Min", "Max", "Status", "View"]
     status = {row["Row"]: row["Status"] for row in data["table"]}
     rows = []
-    for spec in data["specs"]:
-        by_corner = data["rows"][spec["name"]]
+    every_row = {**data["rows"], **data["project_rows"]}
+    for spec in data["specs"] + data["project_specs"]:
+        by_corner = every_row[spec["name"]]
         least, greatest = extremes(by_corner)
         view = "model against transistors" if spec["name"] == "model_agreement" else "extracted input stage"
         row_status = status.get(spec["about"], "not in the table").replace(" on the schematic", "")
@@ -617,6 +680,81 @@ def compose(data, names):
     add("")
     add(f"![Settling of a 0.5 V step at tt]({names['step']})")
     add("")
+    add("A full-range step from 0.1 V to VDD − 0.1 V and back, with the same source and load, drives the output "
+        "stage to its limits. The settling time runs from the input edge until OUT stays within 1.6 mV of its "
+        "final value, and the overshoot is the excursion of OUT past that value. The peak of the rising step is "
+        "given against VDD, because it can reach above the rail "
+        f"(benches/full_step.sp, {char_run}).")
+    add("")
+    rows = []
+    for corner in CORNERS:
+        result = decks["full_step"][corner]
+        # the rising step ends 100 mV below VDD
+        peak = result["rise_overshoot_mv"] - 100
+        rows.append((corner, result["code"], fmt(result["rise_ns"]), fmt(result["rise_overshoot_mv"]), fmt(peak),
+                     fmt(result["fall_ns"]), fmt(result["fall_overshoot_mv"])))
+    add(table(["Corner", "Code", "Rising, settling (ns)", "Rising, overshoot (mV)", "Rising, peak above VDD (mV)",
+               "Falling, settling (ns)", "Falling, overshoot (mV)"], rows))
+    add("")
+
+    add("## Sampling capacitor kick-back")
+    add("")
+    add("The ADC resets its 2 pF sampling capacitor and then connects it to OUT, which carries no other load. "
+        "The bench resets the capacitor to 0 V with the input at VDD − 0.3 V, and to VDD with the input at 0.3 V, "
+        "and connects it through a switch that turns on to 10 Ω over 1 ns. Charge sharing moves OUT at once by "
+        "the step given below. The "
+        "output stage sinks current far more strongly than its load sources it, so OUT recovers faster from a "
+        "capacitor reset to VDD. The recovery time runs from the switch closing until OUT stays within 1.6 mV "
+        f"of its final value (benches/kickback.sp, {char_run}).")
+    add("")
+    rows = []
+    for corner in CORNERS:
+        result = decks["kickback"][corner]
+        rows.append((corner, result["code"], fmt(result["zero_dip_v"]), fmt(result["zero_ns"]),
+                     fmt(result["vdd_bump_v"]), fmt(result["vdd_ns"])))
+    add(table(["Corner", "Code", "Reset to 0 V, dip (V)", "Reset to 0 V, recovery (ns)", "Reset to VDD, rise (V)",
+               "Reset to VDD, recovery (ns)"], rows))
+    add("")
+
+    add("## Load capacitance")
+    add("")
+    margin = characterise.LOAD_MARGIN_DEG
+    add(f"The phase margin falls as the load grows. The largest load is the one at which the phase margin stays at "
+        f"least {margin:g}° at every input level from 0 V to VDD in 34 equal steps, measured open loop with the "
+        "output servoed to VDD/2 as the openloop bench does. It is interpolated between the loads run, on the "
+        "least margin over the levels. The table gives that least margin at 2 pF and the level where it "
+        "falls. With a larger load a small step rings more, so a load beyond the figure of its corner should be "
+        f"avoided (benches/load.sp, {char_run}).")
+    add("")
+    rows = []
+    for corner in CORNERS:
+        result = decks["load"][corner]
+        nominal = [entry for entry in result["least_margin"] if abs(entry["load_pf"] - 2.0) < 1e-9]
+        if len(nominal) != 1:
+            raise DatasheetError(f"the load run at {corner} has no 2 pF load")
+        nominal = nominal[0]
+        rows.append((corner, result["code"], fmt(nominal["pm_deg"]), fmt(nominal["level_v"]), fmt(result["max_pf"])))
+    add(table(["Corner", "Code", "Least phase margin at 2 pF (°)", "At input (V)",
+               f"Largest load for {margin:g}° (pF)"], rows))
+    add("")
+
+    add("## Trim pins while running")
+    add("")
+    add("The trim pins must be static during a conversion. A code change while the buffer runs switches diode "
+        "units in or out under the NMOS pair and kicks OUT. The bench starts at the trimmed code and flips each bit "
+        "away and back, one at a time and then all four together, with 1 ns edges, at input levels of 0.5 V, "
+        "1.9 V, 2.3 V, 2.7 V and VDD − 0.5 V. The glitch is the largest excursion of OUT from its value before "
+        "the change. The shift is the largest change of OUT still left 480 ns after a change, so it holds a slow "
+        "tail as well as any lasting error at the other code, which the bench does not tell apart "
+        f"(benches/trim_glitch.sp, {char_run}).")
+    add("")
+    rows = []
+    for corner in CORNERS:
+        result = decks["trim_glitch"][corner]
+        rows.append((corner, result["code"], fmt(result["glitch_mv"]), fmt(result["level_v"]),
+                     fmt(result["shift_mv"])))
+    add(table(["Corner", "Code", "Largest glitch (mV)", "At input (V)", "Largest shift (mV)"], rows))
+    add("")
 
     add("## Noise")
     add("")
@@ -636,7 +774,9 @@ def compose(data, names):
         "part wins. We read every device's own contributions from the noise run, take the channel noise of "
         "every switch whose contribution is negative as zero, and keep their other sources. An on switch is a "
         "small triode resistance in series with a diode unit of far higher impedance, so its real channel noise "
-        "is small. The stated figures are those, and the kit's own sums stand beside them.")
+        "is small. The NMOS switches that EN turns on in the bias block and the output stage (the EN inverter's "
+        "NMOS among them) are treated the same way. The stated figures are those, and the kit's own sums stand "
+        "beside them.")
     add("")
     if math.isfinite(largest):
         add(f"In these runs {negative} switches had a negative channel noise (unit 0's and those of the units "

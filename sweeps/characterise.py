@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet characterisation of the trimmed buffer: noise, rejection, swing, slew, supply current and trim codes."""
+"""Datasheet characterisation of the trimmed buffer on transistors, from the benches and the tester."""
 
 import argparse
 import concurrent.futures
@@ -21,6 +21,8 @@ from tester import kit  # noqa: E402
 CORNERS = ("tt", "slow_cold", "fast_hot")
 TRIM_CORNERS = ("tt", "slow_cold", "fast_hot", "ss_low_passives", "ff_high_passives", "ff_hot_low_supply")
 DECKS = ("noise", "rejection", "swing", "slew")
+# decks run at every corner of the sign-off configuration
+CORNER_DECKS = ("full_step", "kickback", "load", "trim_glitch")
 LEVELS = ("low", "high")
 WORK = ROOT / "build" / "datasheet"
 
@@ -32,13 +34,14 @@ SWING_GAIN_DB = 65.0
 SLEW_EDGES = {"rise": (1e-6, 2e-6), "fall": (2e-6, 3e-6)}
 STEP = (3e-6, 4e-6)
 SETTLE_BAND = 0.5e-3
+LOAD_MARGIN_DEG = 55.0
 FIGURE = re.compile(r"^(\w+) =\s*(.*?)\s*$")
 
 # files whose change makes a characterisation stale
 INPUTS = ["circuits/rutlev.sp", "circuits/rutlev_bias.sp", "circuits/rutlev_sum.sp", "circuits/rutlev_out.sp",
           "build/extracted/rutlev_input.spice", "benches/trim.inc", "benches/trim_pick.inc", "benches/idd.sp",
           "tester/trim.py", "tester/kit.py", "sweeps/characterise.py", "sweeps/crossings.py"]
-INPUTS += [f"benches/{deck}.sp" for deck in DECKS]
+INPUTS += [f"benches/{deck}.sp" for deck in DECKS + CORNER_DECKS]
 
 
 class CharacteriseError(RuntimeError):
@@ -128,12 +131,42 @@ def switch_names(netlist_text):
     return names
 
 
-def _is_switch(name, switches):
-    match = re.match(r"onoise\.m\.x1\.xin\.(\w+)\.", name)
-    return bool(match) and match.group(1) in switches
+# blocks with an EN port and their instances in rutlev
+ENABLE_BLOCKS = {"rutlev_bias": "xbias", "rutlev_out": "xout"}
 
 
-def noise_split(names, data, switches):
+def enable_switch_names(texts):
+    """The NMOS that EN turns on, as block instance and device (xbias.xenn), from the blocks' netlists.
+
+    With EN high these sit at no drain-source voltage, so the kit can make their channel noise negative.
+    """
+    names = set()
+    for block, text in texts.items():
+        inside = False
+        for line in text.splitlines():
+            words = line.lower().split()
+            if not words:
+                continue
+            if words[0] == ".subckt":
+                inside = len(words) > 1 and words[1] == block
+            elif words[0].startswith(".ends"):
+                inside = False
+            elif inside and "sky130_fd_pr__nfet_g5v0d10v5" in words and len(words) > 2 and words[2] == "en":
+                names.add(f"{ENABLE_BLOCKS[block]}.{words[0]}")
+    if not names:
+        raise CharacteriseError("no NMOS with its gate on EN in the bias or output block")
+    return names
+
+
+def _is_switch(name, switches, enable_switches=()):
+    match = re.match(r"onoise\.m\.x1\.(\w+)\.(\w+)\.", name)
+    if not match:
+        return False
+    block, device = match.groups()
+    return (block == "xin" and device in switches) or f"{block}.{device}" in enable_switches
+
+
+def noise_split(names, data, switches, enable_switches=()):
     """Output noise as the kit sums it and with the trim switches' channel noise taken as zero.
 
     Returns frequency, the kit's output and input densities, the stated output density (V/rtHz) and
@@ -162,7 +195,7 @@ def noise_split(names, data, switches):
 
     stated = np.zeros_like(frequency)
     for device in devices:
-        if _is_switch(device, switches):
+        if _is_switch(device, switches, enable_switches):
             # the channel noise of an on switch comes out negative, so it reads nan as a density
             for part in parts[device]:
                 values = columns[part]
@@ -174,7 +207,7 @@ def noise_split(names, data, switches):
             continue
         values = columns[device]
         if not np.all(np.isfinite(values)):
-            raise CharacteriseError(f"{device} is not finite, and it is no trim switch")
+            raise CharacteriseError(f"{device} is not finite, and it is no trim switch nor one that EN turns on")
         stated += values ** 2
     kit_out = columns["onoise_spectrum"]
     return frequency, kit_out, columns["inoise_spectrum"], np.sqrt(stated), kit_out ** 2 - stated
@@ -237,12 +270,12 @@ def read_gain(path):
     return table[:, 0], table[:, 1]
 
 
-def noise_figures(folder, switches, found):
+def noise_figures(folder, switches, found, enable_switches=()):
     """Kit and stated noise figures at both input levels of one noise run."""
     result = {}
     for level in LEVELS:
         names, data = read_raw(folder / f"noise_{level}.raw")
-        frequency, kit_out, kit_in, stated_out, switch_part = noise_split(names, data, switches)
+        frequency, kit_out, kit_in, stated_out, switch_part = noise_split(names, data, switches, enable_switches)
         negative = negative_switches(names, data, switches)
         gain_frequency, gain = read_gain(folder / f"gain_{level}.txt")
         if len(gain_frequency) != len(frequency) or not np.allclose(gain_frequency, frequency, rtol=1e-6):
@@ -387,6 +420,85 @@ def read_wave(path, columns):
     return table[:, 0], table[:, 1::2]
 
 
+# load capacitance
+
+LOAD_LINE = re.compile(r"^load (\S+) (\S+) (\S+) (\S+)$")
+
+
+def load_rows(output):
+    """(level, load in pF, UGB in MHz, phase margin) for each line that the load bench printed."""
+    rows = []
+    for line in output.splitlines():
+        line = line.strip()
+        if not line.startswith("load ") or line.startswith("load level_v"):
+            continue
+        match = LOAD_LINE.fullmatch(line)
+        if not match:
+            raise CharacteriseError(f"garbled load line {line!r}")
+        try:
+            rows.append(tuple(float(value) for value in match.groups()))
+        except ValueError as error:
+            raise CharacteriseError(f"garbled load line {line!r}") from error
+    return rows
+
+
+def largest_load(rows, levels, margin=LOAD_MARGIN_DEG):
+    """Largest load in pF at which the phase margin holds margin at every level, with the least margin
+    of each load and the level that sets it.
+
+    The load between the last that holds and the first that does not is interpolated on the least margin.
+    """
+    by_load = {}
+    for level, load, ugb, phase in rows:
+        if not all(math.isfinite(value) for value in (level, load, ugb, phase)):
+            raise CharacteriseError("load has a value that is not finite")
+        if ugb <= 0:
+            raise CharacteriseError(f"load found no unity-gain frequency at {level:g} V and {load:g} pF")
+        by_load.setdefault(load, []).append((phase, level))
+    if len(by_load) < 2:
+        raise CharacteriseError(f"load has {len(by_load)} loads, too few")
+    short = [load for load, entries in by_load.items() if len(entries) != levels]
+    if short:
+        raise CharacteriseError(f"load has not {levels} levels at {', '.join(f'{load:g} pF' for load in short)}")
+    loads = sorted(by_load)
+    least = [min(by_load[load]) for load in loads]
+    if least[0][0] < margin:
+        raise CharacteriseError(f"the phase margin is {least[0][0]:g} deg at {least[0][1]:g} V with the "
+                                f"smallest load, below {margin:g} deg")
+    index = 0
+    while index + 1 < len(loads) and least[index + 1][0] >= margin:
+        index += 1
+    if index + 1 == len(loads):
+        raise CharacteriseError(f"the phase margin holds {margin:g} deg up to the largest load, {loads[-1]:g} pF")
+    (held, _), (lost, _) = least[index], least[index + 1]
+    found = loads[index] + (loads[index + 1] - loads[index]) * (held - margin) / (held - lost)
+    table = [{"load_pf": load, "pm_deg": phase, "level_v": level} for load, (phase, level) in zip(loads, least)]
+    return found, table
+
+
+# trim glitch
+
+GLITCH_LINE = re.compile(r"^glitch at (\S+) V: (\S+) mV$")
+
+
+def glitch_levels(output):
+    """(level, largest glitch in mV) for each level that the trim_glitch bench printed."""
+    rows = []
+    for line in output.splitlines():
+        line = line.strip()
+        if not line.startswith("glitch at "):
+            continue
+        match = GLITCH_LINE.fullmatch(line)
+        try:
+            row = tuple(float(value) for value in match.groups())
+        except (AttributeError, ValueError):
+            raise CharacteriseError(f"garbled glitch line {line!r}") from None
+        if not all(math.isfinite(value) for value in row):
+            raise CharacteriseError(f"garbled glitch line {line!r}")
+        rows.append(row)
+    return rows
+
+
 # runs
 
 def run_deck(deck, corner, work):
@@ -403,11 +515,11 @@ def run_deck(deck, corner, work):
     return folder, output, found, code
 
 
-def measure(deck, corner, work, switches):
+def measure(deck, corner, work, switches, enable_switches=()):
     folder, output, found, code = run_deck(deck, corner, work)
     result = {"code": code, "run": str(folder.relative_to(ROOT))}
     if deck == "noise":
-        result.update(noise_figures(folder, switches, found))
+        result.update(noise_figures(folder, switches, found, enable_switches))
     elif deck == "rejection":
         if "operating point off" in output:
             raise CharacteriseError(f"rejection at {corner}: an operating point failed its check")
@@ -423,6 +535,27 @@ def measure(deck, corner, work, switches):
         result["fall_vus"] = slew(time, out, *SLEW_EDGES["fall"], rising=False)
         result["settle_ns"] = settling(time, out, *STEP)
         result["wave"] = str((folder / "slew.txt").relative_to(ROOT))
+    elif deck == "full_step":
+        names = ["full_rise_ns", "full_rise_overshoot_mv", "full_fall_ns", "full_fall_overshoot_mv"]
+        result.update(zip(("rise_ns", "rise_overshoot_mv", "fall_ns", "fall_overshoot_mv"), need(found, names)))
+    elif deck == "kickback":
+        names = ["kick_zero_ns", "kick_zero_dip_v", "kick_vdd_ns", "kick_vdd_bump_v"]
+        result.update(zip(("zero_ns", "zero_dip_v", "vdd_ns", "vdd_bump_v"), need(found, names)))
+    elif deck == "load":
+        if "operating point off" in output:
+            raise CharacteriseError(f"load at {corner}: an operating point failed its check")
+        levels = int(need(found, ["load_levels"])[0])
+        result["max_pf"], result["least_margin"] = largest_load(load_rows(output), levels)
+    elif deck == "trim_glitch":
+        result.update(zip(("glitch_mv", "shift_mv"), need(found, ["glitch_mv", "glitch_shift_mv"])))
+        levels = glitch_levels(output)
+        if len(levels) != 5:
+            raise CharacteriseError(f"trim_glitch at {corner} printed {len(levels)} levels, not 5")
+        level, largest = max(levels, key=lambda row: row[1])
+        if abs(largest - result["glitch_mv"]) > 1e-3 * largest:
+            raise CharacteriseError(f"trim_glitch at {corner}: its levels give {largest:g} mV, its figure "
+                                    f"{result['glitch_mv']:g} mV")
+        result["level_v"] = level
     return result
 
 
@@ -492,6 +625,8 @@ def main(argv=None):
         commit, dirty = git_state()
         hashes = input_hashes()
         switches = switch_names(kit.extracted().read_text())
+        enable_switches = enable_switch_names({block: (ROOT / "circuits" / f"{block}.sp").read_text()
+                                               for block in ENABLE_BLOCKS})
     except (CharacteriseError, kit.KitError, OSError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
@@ -502,8 +637,10 @@ def main(argv=None):
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
         for corner in CORNERS:
             for deck in DECKS:
-                jobs[pool.submit(measure, deck, corner, work, switches)] = ("deck", deck, corner)
+                jobs[pool.submit(measure, deck, corner, work, switches, enable_switches)] = ("deck", deck, corner)
         for corner in TRIM_CORNERS:
+            for deck in CORNER_DECKS:
+                jobs[pool.submit(measure, deck, corner, work, switches, enable_switches)] = ("deck", deck, corner)
             jobs[pool.submit(corner_idd, corner, work)] = ("corner_idd", "idd", corner)
         for index, crossing in enumerate(crossings.CROSSINGS):
             if crossing not in corner_conditions():

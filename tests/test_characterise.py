@@ -129,6 +129,45 @@ def test_nan_outside_the_switches_fails(tmp_path):
         characterise.noise_split(names, data, {"x62"})
 
 
+def test_enable_switch_channel_noise_is_taken_as_zero(tmp_path):
+    columns, expected = noise_columns()
+    inverter = "onoise.m.x1.xbias.xenn.msky130_fd_pr__nfet_g5v0d10v5"
+    flicker = np.full_like(FREQUENCY, 2e-9)
+    with np.errstate(invalid="ignore"):
+        columns.update({inverter: np.sqrt(flicker ** 2 - 1e-17), inverter + ".1overf": flicker,
+                        inverter + ".id": np.sqrt(np.full_like(FREQUENCY, -1e-17))})
+    names, data = characterise.read_raw(write_raw(tmp_path / "noise.raw", columns))
+    stated = characterise.noise_split(names, data, {"x61"}, {"xbias.xenn"})[3]
+    assert stated == pytest.approx(np.sqrt(expected ** 2 + flicker ** 2), rel=1e-8)
+
+    # the same device in another block is no switch
+    with pytest.raises(CharacteriseError, match="xbias.xenn.* no trim switch"):
+        characterise.noise_split(names, data, {"x61"}, {"xout.xenn"})
+
+
+def test_enable_switches_are_the_nmos_on_en():
+    bias = """.subckt rutlev_bias VDD VSS EN VBN VBP VCN VCP ENB
+XENP ENB EN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
+XENN ENB EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+XKBN VBN ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+.ends rutlev_bias
+XOTHER A EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+"""
+    out = """.subckt rutlev_out VDD VSS O1 VBN EN ENB OUT
+XSZ ZERO EN RZ VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5
+.ends rutlev_out
+"""
+    assert characterise.enable_switch_names({"rutlev_bias": bias, "rutlev_out": out}) == {"xbias.xenn", "xout.xsz"}
+    with pytest.raises(CharacteriseError, match="no NMOS with its gate on EN"):
+        characterise.enable_switch_names({"rutlev_bias": bias.replace(" EN VSS", " ENB VSS")})
+
+
+def test_enable_switches_of_the_circuit():
+    texts = {block: (characterise.ROOT / "circuits" / f"{block}.sp").read_text()
+             for block in characterise.ENABLE_BLOCKS}
+    assert {"xbias.xenn", "xout.xsz"} <= characterise.enable_switch_names(texts)
+
+
 def test_garbled_raw_files_fail(tmp_path):
     with pytest.raises(CharacteriseError, match="missing"):
         characterise.read_raw(tmp_path / "none.raw")
@@ -295,3 +334,71 @@ def test_crossings_that_are_corners_run_once():
     conditions = characterise.corner_conditions()
     assert ("ss", "low", 27, 3.3) in conditions and ("ff", "typical", 70, 3.27) in conditions
     assert ("sf", "typical", 0, 3.3) not in conditions
+
+
+# load capacitance
+
+LOADS = (2.0, 3.0, 4.0, 5.0, 6.0)
+
+
+def load_rows(levels=5, slope=5.0, dip_at=1.7, dip=2.0):
+    """Phase margin of 80 deg at 0 pF, falling by slope a pF, and dip deg lower at one level."""
+    rows = []
+    for load in LOADS:
+        for index in range(levels):
+            level = dip_at if index == 0 else 0.5 * index
+            phase = 80.0 - slope * load - (dip if level == dip_at else 0.0)
+            rows.append((level, load, 20.0, phase))
+    return rows
+
+
+def test_largest_load_is_interpolated_on_the_least_margin():
+    # 78 - 5 CL = 55 at 4.6 pF, set by the level with the dip
+    found, table = characterise.largest_load(load_rows(), 5)
+    assert found == pytest.approx(4.6)
+    assert [entry["load_pf"] for entry in table] == list(LOADS)
+    assert table[0] == {"load_pf": 2.0, "pm_deg": 68.0, "level_v": 1.7}
+    assert characterise.largest_load(load_rows()[::-1], 5)[0] == pytest.approx(4.6)
+
+
+def test_largest_load_must_lie_inside_the_sweep():
+    with pytest.raises(CharacteriseError, match="up to the largest load"):
+        characterise.largest_load(load_rows(slope=1.0), 5)
+    with pytest.raises(CharacteriseError, match="smallest load"):
+        characterise.largest_load(load_rows(slope=12.0), 5)
+
+
+def test_load_rows_must_be_whole():
+    with pytest.raises(CharacteriseError, match="not 6 levels"):
+        characterise.largest_load(load_rows(), 6)
+    rows = load_rows()
+    rows[3] = (rows[3][0], rows[3][1], 0.0, rows[3][3])
+    with pytest.raises(CharacteriseError, match="no unity-gain frequency"):
+        characterise.largest_load(rows, 5)
+    rows[3] = (rows[3][0], rows[3][1], 20.0, float("nan"))
+    with pytest.raises(CharacteriseError, match="not finite"):
+        characterise.largest_load(rows, 5)
+    with pytest.raises(CharacteriseError, match="too few"):
+        characterise.largest_load([row for row in load_rows() if row[1] == 2.0], 5)
+
+
+def test_load_rows_read_what_the_bench_prints():
+    text = "load level_v cl_pf ugb_mhz pm_deg\nload 0.1 2 20.55 72.39\nload_levels = 34\nload 0.1 2.5 20.09 68.9\n"
+    assert characterise.load_rows(text) == [(0.1, 2.0, 20.55, 72.39), (0.1, 2.5, 20.09, 68.9)]
+    with pytest.raises(CharacteriseError, match="garbled"):
+        characterise.load_rows("load 0.1 2 abc 72\n")
+    with pytest.raises(CharacteriseError, match="garbled"):
+        characterise.load_rows("load 0.1 2 20.55\n")
+
+
+def test_corner_decks_are_inputs():
+    for deck in characterise.CORNER_DECKS:
+        assert f"benches/{deck}.sp" in characterise.INPUTS
+
+
+def test_glitch_levels_read_what_the_bench_prints():
+    text = "code = 6\nglitch at 0.5 V: 1.9288 mV\nglitch at 2.8 V: 33.848 mV\nglitch_mv = 33.848\n"
+    assert characterise.glitch_levels(text) == [(0.5, 1.9288), (2.8, 33.848)]
+    for line in ("glitch at 0.5 V: nan mV\n", "glitch at 0.5 V 1.9 mV\n", "glitch at 0.5 V: x mV\n"):
+        with pytest.raises(CharacteriseError, match="garbled"):
+            characterise.glitch_levels(line)

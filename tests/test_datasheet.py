@@ -231,3 +231,107 @@ def test_figures_are_formatted_to_their_digits():
     assert datasheet.fmt(0.000412, 2) == "0.00041"
     assert datasheet.fmt(237.281, 4) == "237.3"
     assert datasheet.fmt(-0.29) == "-0.290"
+
+
+# the project's own rows
+
+CASES = datasheet.ROOT / "tests" / "cases"
+PROJECT_CONFIG = CASES / "datasheet_project_rows.toml"
+PROJECT_VALUES = CASES / "datasheet_project_values.csv"
+PROJECT_WORST = {"enable_off_current": 0.0215, "enable_out_leakage": 14.2, "enable_out_capacitance": 0.215,
+                 "enable_wake_up": 4.6, "overload_recovery": 121.3}
+
+
+def project_inputs():
+    specs = datasheet.project_specs(PROJECT_CONFIG)
+    values = datasheet.read_values(PROJECT_VALUES)
+    report = {"figures": {f"spec.{name}": worst for name, worst in PROJECT_WORST.items()}}
+    table_rows = [{"Row": spec["about"], "Status": "met on the schematic"} for spec in specs]
+    return specs, values, report, table_rows
+
+
+def test_project_rows_are_read_in_order():
+    specs = datasheet.project_specs(PROJECT_CONFIG)
+    assert [spec["name"] for spec in specs] == list(datasheet.PROJECT_ROWS)
+    assert [datasheet.limit_text(spec) for spec in specs] == [
+        "at most 1 uA", "at most 100 nA", "at most 0.3 pF", "at most 10 us", "at most 150 ns"]
+
+
+def test_project_rows_have_their_known_values():
+    rows = datasheet.project_rows(*project_inputs())
+    assert datasheet.extremes(rows["enable_off_current"]) == (0.0004, 0.0215)
+    assert rows["enable_out_capacitance"]["fast_hot"] == [("freq_mhz=1", 0.212), ("freq_mhz=20", 0.207)]
+    assert sorted(rows["overload_recovery"]) == ["fast_hot", "slow_cold", "tt"]
+    assert datasheet.cell(rows["enable_wake_up"]["slow_cold"]) == "4.600"
+
+
+@pytest.mark.parametrize("name", sorted(datasheet.PROJECT_ROWS))
+def test_project_row_missing_from_the_configuration_fails(name, tmp_path):
+    text = PROJECT_CONFIG.read_text().replace(f'name = "{name}"', 'name = "renamed"')
+    (tmp_path / "rutlev.toml").write_text(text)
+    with pytest.raises(DatasheetError, match=f"no row {name}"):
+        datasheet.project_specs(tmp_path / "rutlev.toml")
+
+
+def test_project_row_reading_another_figure_fails(tmp_path):
+    text = PROJECT_CONFIG.read_text().replace('"enable.wake_us"', '"enable.wake_ns"')
+    (tmp_path / "rutlev.toml").write_text(text)
+    with pytest.raises(DatasheetError, match="enable_wake_up reads enable.wake_ns"):
+        datasheet.project_specs(tmp_path / "rutlev.toml")
+    text = PROJECT_CONFIG.read_text().replace("max = 150\n", "")
+    (tmp_path / "rutlev.toml").write_text(text)
+    with pytest.raises(DatasheetError, match="overload_recovery needs exactly one of max and min"):
+        datasheet.project_specs(tmp_path / "rutlev.toml")
+
+
+@pytest.mark.parametrize("name", sorted(datasheet.PROJECT_ROWS))
+def test_missing_report_figure_fails(name):
+    specs, values, report, table_rows = project_inputs()
+    del report["figures"][f"spec.{name}"]
+    with pytest.raises(DatasheetError, match=f"no figure for {name}"):
+        datasheet.project_rows(specs, values, report, table_rows)
+
+
+@pytest.mark.parametrize("name", sorted(datasheet.PROJECT_ROWS))
+def test_missing_values_fail(name):
+    specs, values, report, table_rows = project_inputs()
+    with pytest.raises(DatasheetError, match=f"no value for {name}"):
+        datasheet.project_rows(specs, [value for value in values if value[0] != name], report, table_rows)
+
+
+def test_missing_corner_status_or_odd_figure_fails():
+    specs, values, report, table_rows = project_inputs()
+    without = [value for value in values if value[:2] != ("enable_wake_up", "fast_hot")]
+    with pytest.raises(DatasheetError, match="enable_wake_up has no value at fast_hot"):
+        datasheet.project_rows(specs, without, report, table_rows)
+    with pytest.raises(DatasheetError, match="no status for enable_out_leakage"):
+        datasheet.project_rows(specs, values, report, [row for row in table_rows if "leakage" not in row["Row"]])
+    report["figures"]["spec.enable_out_leakage"] = 12.6
+    with pytest.raises(DatasheetError, match="enable_out_leakage: the report gives 12.6, its values 14.2"):
+        datasheet.project_rows(specs, values, report, table_rows)
+    report["figures"]["spec.enable_out_leakage"] = None
+    with pytest.raises(DatasheetError, match="no number"):
+        datasheet.project_rows(specs, values, report, table_rows)
+    with pytest.raises(DatasheetError, match="no figures"):
+        datasheet.project_rows(specs, values, {}, table_rows)
+
+
+def test_enable_pin_follows_the_trim_pins():
+    assert [pin for pin, _, _ in datasheet.PINS][-2:] == ["TRIM0 to TRIM3", "EN"]
+
+
+def test_characterisation_needs_every_corner_deck(tmp_path):
+    (tmp_path / "deck.sp").write_text("deck")
+    decks = {deck: {corner: {} for corner in datasheet.PLOT_CORNERS} for deck in ("noise", "rejection", "swing",
+                                                                                  "slew")}
+    decks.update({deck: {corner: {} for corner in datasheet.CORNERS} for deck in ("full_step", "kickback", "load")})
+    decks["trim_glitch"] = {corner: {} for corner in datasheet.CORNERS if corner != "ff_hot_low_supply"}
+    data = {"inputs": {"deck.sp": digest("deck")}, "commit": "abc", "decks": decks, "idd": {}, "corner_idd": {},
+            "trim": {}}
+    path = tmp_path / "characterise.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(DatasheetError, match="no trim_glitch run at ff_hot_low_supply"):
+        datasheet.read_characterisation(path, tmp_path)
+    decks["trim_glitch"]["ff_hot_low_supply"] = {}
+    path.write_text(json.dumps(data))
+    assert datasheet.read_characterisation(path, tmp_path)["commit"] == "abc"
