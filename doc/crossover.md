@@ -19,7 +19,7 @@ The edges are taken at 10 % and 90 % of each pair's flat gm. The P pair's flat g
 | Case | Temp (°C) | Code | P_full (V) | P_zero (V) | N_zero (V) | N_full (V) | gm ratio |
 |---|---|---|---|---|---|---|---|
 | ss | 0 | 0 (k = 1) | 1.803 | 2.220 | above VDD | above VDD | above 1000 |
-| ss | 0 | 3 (k = 4) | 1.803 | 2.220 | 2.321 | 2.809 | 12.854 |
+| ss | 0 | 3 (k = 4) | 1.803 | 2.220 | 2.321 | 2.809 | 12.853 |
 | ss | 0 | 10 (k = 11) (best) | 1.803 | 2.220 | 1.829 | 2.336 | 1.181 |
 | ss | 0 | 15 (k = 16) | 1.803 | 2.220 | 1.702 | 2.205 | 1.414 |
 | ss | 27 | 0 (k = 1) | 1.806 | 2.264 | above VDD | above VDD | above 1000 |
@@ -46,7 +46,7 @@ The edges are taken at 10 % and 90 % of each pair's flat gm. The P pair's flat g
 | tt | 70 | 0 (k = 1) | 1.884 | 2.380 | above VDD | above VDD | above 1000 |
 | tt | 70 | 3 (k = 4) | 1.884 | 2.380 | 2.271 | 2.907 | 2.844 |
 | tt | 70 | 6 (k = 7) (best) | 1.884 | 2.380 | 1.916 | 2.516 | 1.140 |
-| tt | 70 | 15 (k = 16) | 1.884 | 2.380 | 1.549 | 2.122 | 1.623 |
+| tt | 70 | 15 (k = 16) | 1.884 | 2.380 | 1.549 | 2.122 | 1.624 |
 
 ### Fast process
 
