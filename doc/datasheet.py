@@ -45,6 +45,7 @@ PROJECT_ROWS = {
     "enable_out_capacitance": "enable.out_cap_pf",
     "enable_wake_up": "enable.wake_us",
     "overload_recovery": "overload.recovery_low_ns",
+    "model_follower_error": "model.follow_err_mv",
 }
 PLOTS = {"gm": "datasheet_gm.png", "loop": "datasheet_loop.png", "step": "datasheet_step.png",
          "model": "datasheet_model_ugb.png"}
@@ -616,7 +617,7 @@ def compose(data, names):
     add("## Electrical characteristics")
     add("")
     add(f"The table gives every row of the Rutlev specification at each corner, from the {signoff_run}. "
-        "The last rows are the project's own rows for the enable pin and overload recovery. "
+        "The last rows are the project's own rows: the enable pin, overload recovery and the model's follower. "
         "The sign-off table labels its rows "
         f"\"schematic\", while its decks held the extracted input stage, so the view given here is {EXTRACTED_VIEW}. "
         "The tt column is the typical value. Mismatch rows give the statistic of 50 fixed-seed samples.")
@@ -628,7 +629,8 @@ def compose(data, names):
     for spec in data["specs"] + data["project_specs"]:
         by_corner = every_row[spec["name"]]
         least, greatest = extremes(by_corner)
-        view = "model against transistors" if spec["name"] == "model_agreement" else "extracted input stage"
+        view = ("model against transistors" if spec["name"] in ("model_agreement", "model_follower_error")
+                else "extracted input stage")
         row_status = status.get(spec["about"], "not in the table").replace(" on the schematic", "")
         rows.append([spec["about"], limit_text(spec)] + [cell(by_corner[corner]) if corner in by_corner else ""
                                                          for corner in CORNERS]

@@ -239,7 +239,7 @@ CASES = datasheet.ROOT / "tests" / "cases"
 PROJECT_CONFIG = CASES / "datasheet_project_rows.toml"
 PROJECT_VALUES = CASES / "datasheet_project_values.csv"
 PROJECT_WORST = {"enable_off_current": 0.0215, "enable_out_leakage": 14.2, "enable_out_capacitance": 0.215,
-                 "enable_wake_up": 4.6, "overload_recovery": 121.3}
+                 "enable_wake_up": 4.6, "overload_recovery": 121.3, "model_follower_error": 0.115}
 
 
 def project_inputs():
@@ -254,7 +254,7 @@ def test_project_rows_are_read_in_order():
     specs = datasheet.project_specs(PROJECT_CONFIG)
     assert [spec["name"] for spec in specs] == list(datasheet.PROJECT_ROWS)
     assert [datasheet.limit_text(spec) for spec in specs] == [
-        "at most 1 uA", "at most 100 nA", "at most 0.3 pF", "at most 10 us", "at most 150 ns"]
+        "at most 1 uA", "at most 100 nA", "at most 0.3 pF", "at most 10 us", "at most 150 ns", "at most 2 mV"]
 
 
 def test_project_rows_have_their_known_values():
@@ -263,6 +263,7 @@ def test_project_rows_have_their_known_values():
     assert rows["enable_out_capacitance"]["fast_hot"] == [("freq_mhz=1", 0.212), ("freq_mhz=20", 0.207)]
     assert sorted(rows["overload_recovery"]) == ["fast_hot", "slow_cold", "tt"]
     assert datasheet.cell(rows["enable_wake_up"]["slow_cold"]) == "4.600"
+    assert datasheet.extremes(rows["model_follower_error"]) == (0.033, 0.115)
 
 
 @pytest.mark.parametrize("name", sorted(datasheet.PROJECT_ROWS))

@@ -37,6 +37,13 @@ unit = "ns"
 corners = ["tt", "slow_cold", "fast_hot"]
 
 [[spec]]
+name = "model_follower_error"
+about = "Model follower against the transistors near the rails"
+figure = "model.follow_err_mv"
+max = 2
+unit = "mV"
+
+[[spec]]
 name = "supply_current_budget"
 about = "Supply current at typical (the project's budget)"
 figure = "idd.idd_ua"
