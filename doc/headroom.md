@@ -4,7 +4,7 @@
 
 The summing stage stacks the NMOS mirror and its cascode under O1, which sits only one driver Vgs above ground, and the P pair's drains PD1 and PD2 sit on the mirror. With the input at 0 V the P pair carries the whole signal, so this is where the stack has the least room. With the input at VDD/2 the P tail has the least room that it has while the P pair alone carries the signal, and with OUT at 0.2 V the output driver has the least room inside the output range. Each row of the summary must keep its devices at least 0.1 V above their Vdsat in its cases. We hold OUT at its target with a bench servo on INM, as the openloop bench does, and read the operating point of every MOS device of the buffer from ngspice.
 
-All figures come from `make headroom` (sweeps/headroom.py) at commit a8237ca, with rutlev_input extracted from its layout (Magic, capacitance only) and rutlev_bias, rutlev_sum and rutlev_out as schematic with wire loads.
+All figures come from `make headroom` (sweeps/headroom.py) at commit ff7efa9, with rutlev_input extracted from its layout (Magic, capacitance only) and rutlev_bias, rutlev_sum and rutlev_out as schematic with wire loads.
 
 ## Cases
 
@@ -12,34 +12,34 @@ Each case runs at its corner's own process, passives, temperature and supply, wi
 
 | Case | Corner | Conditions | Input | OUT target | Code | OUT (V) | Supply current (uA) | INM - INP (mV) |
 |---|---|---|---|---|---|---|---|---|
-| 1 | fast_hot | ff, low passives, 70 °C, 3.33 V | 0 V | VDD/2 (1.665 V) | 5 | 1.6650 | 303.8 | -0.14 |
-| 1 | ff_hot_low_supply | ff, typical passives, 70 °C, 3.27 V | 0 V | VDD/2 (1.635 V) | 4 | 1.6350 | 251.9 | -0.10 |
-| 1 | slow_cold | ss, high passives, 0 °C, 3.27 V | 0 V | VDD/2 (1.635 V) | 8 | 1.6350 | 230.1 | -0.04 |
-| 1 | ss_low_passives | ss, low passives, 27 °C, 3.3 V | 0 V | VDD/2 (1.650 V) | 12 | 1.6500 | 356.1 | -0.09 |
-| 1 | tt | tt, typical passives, 27 °C, 3.3 V | 0 V | VDD/2 (1.650 V) | 6 | 1.6500 | 260.1 | -0.06 |
-| 2 | slow_cold | ss, high passives, 0 °C, 3.27 V | VDD | VDD/2 (1.635 V) | 8 | 1.6350 | 211.5 | 0.00 |
-| 2 | ss_low_passives | ss, low passives, 27 °C, 3.3 V | VDD | VDD/2 (1.650 V) | 12 | 1.6500 | 327.5 | -0.01 |
-| 3 | fast_hot | ff, low passives, 70 °C, 3.33 V | VDD/2 | VDD - 0.25 V (3.080 V) | 5 | 3.0800 | 287.0 | -0.14 |
-| 4 | fast_hot | ff, low passives, 70 °C, 3.33 V | VDD/2 | VDD/2 (1.665 V) | 5 | 1.6650 | 303.2 | -0.13 |
-| 4 | ff_high_passives | ff, high passives, 27 °C, 3.3 V | VDD/2 | VDD/2 (1.650 V) | 3 | 1.6500 | 191.6 | -0.04 |
-| 4 | ff_hot_low_supply | ff, typical passives, 70 °C, 3.27 V | VDD/2 | VDD/2 (1.635 V) | 4 | 1.6350 | 251.4 | -0.10 |
-| 4 | slow_cold | ss, high passives, 0 °C, 3.27 V | VDD/2 | VDD/2 (1.635 V) | 8 | 1.6350 | 229.0 | -0.03 |
-| 4 | ss_low_passives | ss, low passives, 27 °C, 3.3 V | VDD/2 | VDD/2 (1.650 V) | 12 | 1.6500 | 353.9 | -0.08 |
-| 4 | tt | tt, typical passives, 27 °C, 3.3 V | VDD/2 | VDD/2 (1.650 V) | 6 | 1.6500 | 259.5 | -0.05 |
-| 5 | fast_hot | ff, low passives, 70 °C, 3.33 V | 0.2 V | 0.2 V (0.200 V) | 5 | 0.2000 | 312.3 | -0.12 |
-| 5 | ss_low_passives | ss, low passives, 27 °C, 3.3 V | 0.2 V | 0.2 V (0.200 V) | 12 | 0.2000 | 365.3 | -0.08 |
-| 5 | tt | tt, typical passives, 27 °C, 3.3 V | 0.2 V | 0.2 V (0.200 V) | 6 | 0.2000 | 267.5 | -0.05 |
+| 1 | fast_hot | ff, low passives, 70 °C, 3.33 V | 0 V | VDD/2 (1.665 V) | 5 | 1.6650 | 303.3 | -0.13 |
+| 1 | ff_hot_low_supply | ff, typical passives, 70 °C, 3.27 V | 0 V | VDD/2 (1.635 V) | 4 | 1.6350 | 251.5 | -0.09 |
+| 1 | slow_cold | ss, high passives, 0 °C, 3.27 V | 0 V | VDD/2 (1.635 V) | 8 | 1.6350 | 229.7 | -0.03 |
+| 1 | ss_low_passives | ss, low passives, 27 °C, 3.3 V | 0 V | VDD/2 (1.650 V) | 12 | 1.6500 | 355.6 | -0.08 |
+| 1 | tt | tt, typical passives, 27 °C, 3.3 V | 0 V | VDD/2 (1.650 V) | 6 | 1.6500 | 259.7 | -0.06 |
+| 2 | slow_cold | ss, high passives, 0 °C, 3.27 V | VDD | VDD/2 (1.635 V) | 8 | 1.6350 | 211.2 | 0.00 |
+| 2 | ss_low_passives | ss, low passives, 27 °C, 3.3 V | VDD | VDD/2 (1.650 V) | 12 | 1.6500 | 327.0 | 0.00 |
+| 3 | fast_hot | ff, low passives, 70 °C, 3.33 V | VDD/2 | VDD - 0.25 V (3.080 V) | 5 | 3.0800 | 286.5 | -0.14 |
+| 4 | fast_hot | ff, low passives, 70 °C, 3.33 V | VDD/2 | VDD/2 (1.665 V) | 5 | 1.6650 | 302.7 | -0.12 |
+| 4 | ff_high_passives | ff, high passives, 27 °C, 3.3 V | VDD/2 | VDD/2 (1.650 V) | 3 | 1.6500 | 191.2 | -0.04 |
+| 4 | ff_hot_low_supply | ff, typical passives, 70 °C, 3.27 V | VDD/2 | VDD/2 (1.635 V) | 4 | 1.6350 | 251.0 | -0.08 |
+| 4 | slow_cold | ss, high passives, 0 °C, 3.27 V | VDD/2 | VDD/2 (1.635 V) | 8 | 1.6350 | 228.7 | -0.03 |
+| 4 | ss_low_passives | ss, low passives, 27 °C, 3.3 V | VDD/2 | VDD/2 (1.650 V) | 12 | 1.6500 | 353.4 | -0.08 |
+| 4 | tt | tt, typical passives, 27 °C, 3.3 V | VDD/2 | VDD/2 (1.650 V) | 6 | 1.6500 | 259.1 | -0.05 |
+| 5 | fast_hot | ff, low passives, 70 °C, 3.33 V | 0.2 V | 0.2 V (0.200 V) | 5 | 0.2000 | 311.1 | -0.10 |
+| 5 | ss_low_passives | ss, low passives, 27 °C, 3.3 V | 0.2 V | 0.2 V (0.200 V) | 12 | 0.2000 | 364.1 | -0.07 |
+| 5 | tt | tt, typical passives, 27 °C, 3.3 V | 0.2 V | 0.2 V (0.200 V) | 6 | 0.2000 | 266.6 | -0.05 |
 
 Each code is the production trim's choice on the transistors at that corner: tester/trim.py's deck measures the closed-loop bandwidth at 1.9 V, 2.3 V and 2.7 V for every code at 27 °C and 3.3 V with the corner's process and passives, and keeps the code of least spread, where spreads within 0.005 of the least count as a tie that goes to the higher code.
 
 | Corner | Code | Spread |
 |---|---|---|
-| fast_hot | 5 | 2.147 % |
-| ff_hot_low_supply | 4 | 3.275 % |
-| slow_cold | 8 | 3.032 % |
-| ss_low_passives | 12 | 1.892 % |
-| tt | 6 | 2.628 % |
-| ff_high_passives | 3 | 2.298 % |
+| fast_hot | 5 | 2.516 % |
+| ff_hot_low_supply | 4 | 3.915 % |
+| slow_cold | 8 | 4.693 % |
+| ss_low_passives | 12 | 1.903 % |
+| tt | 6 | 3.404 % |
+| ff_high_passives | 3 | 2.830 % |
 
 ## Summary
 
@@ -57,23 +57,23 @@ Each row takes its device with the smallest margin. Devices of the drawn input s
 | PD1, PD2 | P pair above saturation | 1 at slow_cold | XIN.X8 (PD2, INM, ps) | 0.5977 | 0.1 | met |
 | PD1, PD2 | P pair above saturation | 1 at ss_low_passives | XIN.X8 (PD2, INM, ps) | 0.4906 | 0.1 | met |
 | PD1, PD2 | P pair above saturation | 1 at tt | XIN.X8 (PD2, INM, ps) | 0.4991 | 0.1 | met |
-| O1 | NMOS cascode above saturation | 1 at fast_hot | XSUM.XN3 | 0.1369 | 0.1 | met |
-| O1 | NMOS cascode above saturation | 1 at ff_hot_low_supply | XSUM.XN3 | 0.1396 | 0.1 | met |
-| O1 | NMOS cascode above saturation | 1 at slow_cold | XSUM.XN3 | 0.3233 | 0.1 | met |
-| O1 | NMOS cascode above saturation | 1 at ss_low_passives | XSUM.XN3 | 0.2211 | 0.1 | met |
-| O1 | NMOS cascode above saturation | 1 at tt | XSUM.XN3 | 0.2415 | 0.1 | met |
+| O1 | NMOS cascode above saturation | 1 at fast_hot | XSUM.XN3 | 0.1364 | 0.1 | met |
+| O1 | NMOS cascode above saturation | 1 at ff_hot_low_supply | XSUM.XN3 | 0.1391 | 0.1 | met |
+| O1 | NMOS cascode above saturation | 1 at slow_cold | XSUM.XN3 | 0.3230 | 0.1 | met |
+| O1 | NMOS cascode above saturation | 1 at ss_low_passives | XSUM.XN3 | 0.2207 | 0.1 | met |
+| O1 | NMOS cascode above saturation | 1 at tt | XSUM.XN3 | 0.2411 | 0.1 | met |
 | N pair | N pair above saturation | 2 at slow_cold | XIN.X34 (ND1, INP, s) | 0.6965 | 0.1 | met |
 | N pair | N pair above saturation | 2 at ss_low_passives | XIN.X34 (ND1, INP, s) | 0.5346 | 0.1 | met |
-| Output load | PMOS load above saturation | 3 at fast_hot | XOUT.XP1 | 0.1361 | 0.1 | met |
+| Output load | PMOS load above saturation | 3 at fast_hot | XOUT.XP1 | 0.1171 | 0.1 | met |
 | PS | P tail above saturation | 4 at fast_hot | XIN.X14 (ps, vbpt, pts) | 0.1131 | 0.1 | met |
 | PS | P tail above saturation | 4 at ff_high_passives | XIN.X14 (ps, vbpt, pts) | 0.2063 | 0.1 | met |
 | PS | P tail above saturation | 4 at ff_hot_low_supply | XIN.X14 (ps, vbpt, pts) | 0.1392 | 0.1 | met |
 | PS | P tail above saturation | 4 at slow_cold | XIN.X14 (ps, vbpt, pts) | 0.0500 | 0.1 | missed |
 | PS | P tail above saturation | 4 at ss_low_passives | XIN.X14 (ps, vbpt, pts) | -0.0473 | 0.1 | missed |
 | PS | P tail above saturation | 4 at tt | XIN.X14 (ps, vbpt, pts) | 0.0834 | 0.1 | missed |
-| OUT | output driver above saturation | 5 at fast_hot | XOUT.XN1 | 0.0439 | 0.1 | missed |
-| OUT | output driver above saturation | 5 at ss_low_passives | XOUT.XN1 | 0.0507 | 0.1 | missed |
-| OUT | output driver above saturation | 5 at tt | XOUT.XN1 | 0.0698 | 0.1 | missed |
+| OUT | output driver above saturation | 5 at fast_hot | XOUT.XN1 | 0.0446 | 0.1 | missed |
+| OUT | output driver above saturation | 5 at ss_low_passives | XOUT.XN1 | 0.0513 | 0.1 | missed |
+| OUT | output driver above saturation | 5 at tt | XOUT.XN1 | 0.0704 | 0.1 | missed |
 
 6 of the 27 lines miss the bound.
 
@@ -81,7 +81,7 @@ The P tail is degenerated, and it leaves saturation as the input rises toward th
 
 ## Reading the tables
 
-The margin is |vds| - |vdsat|, so it is positive in saturation for both polarities. Currents and voltages carry the device's own sign, negative for a PMOS. vgs and vds are the model's intrinsic values, checked against the node voltages. Magic writes a device's drain and source in either order, so where the current flows the other way (marked with *) the two nets are swapped in the table and vgs and vds are taken from the terminal that acts as the source. W and L are in um, per device as the netlist gives them. A device that carries no current, such as a trim unit that is switched out, shows whatever margin its floating nets give it. The note column names the devices that sit in triode by design: the N tail below the crossover, the trim switches that are on and the start-up sense devices.
+The margin is |vds| - |vdsat|, so it is positive in saturation for both polarities. Currents and voltages carry the device's own sign, negative for a PMOS. vgs and vds are the model's intrinsic values, checked against the node voltages. Magic writes a device's drain and source in either order, so where the current flows the other way (marked with *) the two nets are swapped in the table and vgs and vds are taken from the terminal that acts as the source. W and L are in um, per device as the netlist gives them. A device that carries no current, such as a trim unit that is switched out, shows whatever margin its floating nets give it. The note column names the devices that sit in triode by design: the N tail below the crossover, the trim switches that are on, the start-up sense devices and the switches of the EN pin, and the EN clamps, which are off.
 
 The dummies, whose drain, gate and source share one net, carry no current and are left out: 28 native on VSS in rutlev_input, 4 nfet on VSS in rutlev_input, 2 pfet on vbpt in rutlev_input, 2 nfet on vbnt in rutlev_input, 2 nfet on s in rutlev_input, 2 pfet on ps in rutlev_input, 2 pfet on pts in rutlev_input.
 
@@ -91,21 +91,29 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 
 | Device | Model | W | L | Drain | Gate | Source | id (uA) | vgs (V) | vth (V) | vds (V) | vdsat (V) | Margin (V) | Note |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| XBIAS.XENP | pfet | 2 | 0.5 | ENB | EN | VDD | -0.000 | 0.0000 | -0.7011 | -3.3300 | -0.0485 | 3.2815 | EN inverter, at a rail |
+| XBIAS.XENN | nfet | 1 | 0.5 | ENB | EN | VSS | 0.000 | 3.3300 | 0.7299 | 0.0000 | 1.0405 | -1.0405 | EN inverter, at a rail |
+| XBIAS.XKBP | pfet | 1 | 0.5 | VBP | EN | VDD | -0.000 | 0.0000 | -0.6944 | -1.1788 | -0.0501 | 1.1287 | EN clamp, off while EN is high |
+| XBIAS.XKPC | pfet | 1 | 0.5 | PCASCODE | EN | VDD | -0.000 | 0.0000 | -0.6827 | -1.6043 | -0.0501 | 1.5541 | EN clamp, off while EN is high |
+| XBIAS.XKCP | pfet | 1 | 0.5 | VCP | EN | VDD | -0.000 | 0.0000 | -0.6688 | -2.1161 | -0.0501 | 2.0660 | EN clamp, off while EN is high |
+| XBIAS.XKBN | nfet | 1 | 0.5 | VBN | ENB | VSS | 0.000 | 0.0000 | 0.7286 | 1.0135 | 0.0480 | 0.9655 | EN clamp, off while EN is high |
+| XBIAS.XKCN | nfet | 1 | 0.5 | VCN | ENB | VSS | 0.000 | 0.0000 | 0.7277 | 1.6027 | 0.0480 | 1.5547 | EN clamp, off while EN is high |
 | XBIAS.XP1 | pfet | 8.4 | 2 | PMID | VBP | VDD | -5.863 | -1.1787 | -0.9023 | -0.4298 | -0.2566 | 0.1732 |  |
-| XBIAS.XP1C | pfet | 8 | 1 | VBN | PCASCODE | PMID | -5.863 | -1.1740 | -0.9869 | -1.8860 | -0.1877 | 1.6983 |  |
+| XBIAS.XP1C | pfet | 8 | 1 | VBN | PCASCODE | PMID | -5.863 | -1.1740 | -0.9869 | -1.8860 | -0.1877 | 1.6984 |  |
 | XBIAS.XP2 | pfet | 8 | 2 | VBP | VBP | VDD | -5.841 | -1.1787 | -0.9022 | -1.1785 | -0.2567 | 0.9218 |  |
 | XBIAS.XN1 | nfet | 3 | 2 | VBN | VBN | VSS | 5.863 | 1.0134 | 0.7222 | 1.0133 | 0.2402 | 0.7731 |  |
-| XBIAS.XN2 | nfet | 12 | 2 | PCASCODE | VBN | DEGEN | 5.841 | 0.8925 | 0.7691 | 1.6046 | 0.1314 | 1.4732 |  |
+| XBIAS.XN2 | nfet | 12 | 2 | PCASCODE | VBN | DEGEN | 5.841 | 0.8925 | 0.7691 | 1.6047 | 0.1314 | 1.4733 |  |
 | XBIAS.XP3 | pfet | 4 | 2 | PLEG | VBP | VDD | -3.061 | -1.1787 | -0.8846 | -0.4353 | -0.2711 | 0.1641 |  |
 | XBIAS.XP3C | pfet | 4 | 1 | VCN | PCASCODE | PLEG | -3.061 | -1.1685 | -0.9696 | -1.2913 | -0.1971 | 1.0942 |  |
-| XBIAS.XN3 | nfet | 4 | 1 | VCN | VCN | NDROP1 | 3.061 | 1.0065 | 0.9231 | 1.0064 | 0.1214 | 0.8850 |  |
-| XBIAS.XN4 | nfet | 1.5 | 2 | NLEG | VBN | VSS | 2.875 | 1.0134 | 0.7210 | 0.5982 | 0.2408 | 0.3575 |  |
-| XBIAS.XN4C | nfet | 4 | 1 | VCP | VCN | NLEG | 2.875 | 1.0042 | 0.9237 | 0.6153 | 0.1197 | 0.4956 |  |
+| XBIAS.XN3 | nfet | 4 | 1 | VCN | VCN | NDROP1 | 3.061 | 1.0064 | 0.9231 | 1.0064 | 0.1214 | 0.8850 |  |
+| XBIAS.XN4 | nfet | 1.5 | 2 | NLEG | VBN | VSS | 2.875 | 1.0134 | 0.7210 | 0.5982 | 0.2407 | 0.3574 |  |
+| XBIAS.XN4C | nfet | 4 | 1 | VCP | VCN | NLEG | 2.875 | 1.0042 | 0.9237 | 0.6154 | 0.1197 | 0.4957 |  |
 | XBIAS.XP4 | pfet | 8 | 1 | VCP | VCP | PDROP1 | -2.875 | -1.2319 | -1.1091 | -1.2318 | -0.1497 | 1.0821 |  |
-| XBIAS.XS1 | nfet | 3 | 2 | SENSE | VBN | VSS | 0.314 | 1.0135 | 0.7221 | 0.0078 | 0.2403 | -0.2326 | start-up sense, triode once the bias runs |
+| XBIAS.XS1 | nfet | 3 | 2 | SENSE | VBN | VSS | 0.314 | 1.0135 | 0.7221 | 0.0078 | 0.2403 | -0.2325 | start-up sense, triode once the bias runs |
 | XBIAS.XS2 | pfet | 0.42 | 20 | SENSE | VBN | PULLUP | -0.312 | -1.9519 | -0.9369 | -2.9575 | -0.8689 | 2.0886 |  |
 | XBIAS.XS3 | pfet | 0.42 | 20 | PULLUP | VBN | VDD | -0.312 | -2.3162 | -0.8203 | -0.3638 | -1.2283 | -0.8645 | start-up sense, triode once the bias runs |
-| XBIAS.XSU | nfet | 1 | 1 | VBP | SENSE | VBN | 0.000 | -1.0058 | 1.0417 | 1.1376 | 0.0482 | 1.0894 |  |
+| XBIAS.XSU | nfet | 1 | 1 | VBP | SENSE | INJ | 0.000 | -1.0058 | 1.0417 | 1.1376 | 0.0482 | 1.0894 |  |
+| XBIAS.XSUE | nfet | 1 | 0.5 | VBN * | EN | INJ * | 0.000 | 2.3165 | 0.9382 | 0.0000 | 0.7208 | -0.7208 | EN switch, triode when on |
 | XIN.X0 | nfet | 4 | 0.5 | net_14_06_28_69 * | TRIM3 | t * | 0.000 | -0.0572 | 0.7503 | 0.8479 | 0.0485 | 0.7994 | trim switch, triode when on |
 | XIN.X1 | native | 1 | 9 | s | s | net_9_71_8_98 | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
 | XIN.X2 | native | 1 | 9 | s | s | net_14_06_21_49 | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
@@ -211,64 +219,76 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X151 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4139 | -0.2569 | 2.1570 |  |
 | XIN.X152 | pfet | 8 | 2 | ps | vbpt | pts | -3.026 | -1.1700 | -0.9878 | -1.9603 | -0.1928 | 1.7675 |  |
 | XIN.X153 | pfet | 8 | 2 | ps | vbpt | pts | -3.026 | -1.1700 | -0.9878 | -1.9603 | -0.1928 | 1.7675 |  |
-| XSUM.XP1 | pfet | 40 | 4 | ND1 | VBS | SRC1 | -29.679 | -1.4016 | -0.9566 | -0.5396 | -0.3949 | 0.1446 |  |
-| XSUM.XP2 | pfet | 40 | 4 | ND2 | VBS | SRC2 | -29.676 | -1.4016 | -0.9566 | -0.5370 | -0.3950 | 0.1421 |  |
-| XSUM.XNR | nfet | 3 | 2 | VBS | VBN | VSS | 5.979 | 1.0134 | 0.7222 | 1.7288 | 0.2402 | 1.4886 |  |
-| XSUM.XPR | pfet | 8 | 4 | VBS | VBS | SRCR | -5.979 | -1.3964 | -0.9563 | -1.3962 | -0.3911 | 1.0051 |  |
-| XSUM.XP3 | pfet | 16 | 1 | O1 | VCP | ND1 | -29.679 | -1.3766 | -1.0843 | -1.7434 | -0.2879 | 1.4555 |  |
-| XSUM.XP4 | pfet | 16 | 1 | MIRROR | VCP | ND2 | -29.676 | -1.3792 | -1.0836 | -1.4229 | -0.2904 | 1.1325 |  |
-| XSUM.XN3 | nfet | 16 | 1 | O1 | VCN | PD1 | 29.679 | 1.0752 | 0.9151 | 0.3191 | 0.1821 | 0.1369 |  |
-| XSUM.XN4 | nfet | 16 | 1 | MIRROR | VCN | PD2 | 29.676 | 1.0715 | 0.9162 | 0.6384 | 0.1788 | 0.4597 |  |
-| XSUM.XN1 | nfet | 34 | 1.4 | PD1 | MIRROR | MSRC1 | 41.779 | 0.9726 | 0.8026 | 0.3302 | 0.1721 | 0.1582 |  |
-| XSUM.XN2 | nfet | 34 | 1.4 | PD2 | MIRROR | MSRC2 | 41.788 | 0.9726 | 0.8026 | 0.3339 | 0.1720 | 0.1618 |  |
-| XOUT.XN1 | nfet | 80 | 1 | OUT | O1 | VSS | 97.245 | 0.8467 | 0.7338 | 1.6648 | 0.1423 | 1.5225 |  |
-| XOUT.XP1 | pfet | 396 | 1 | OUT | VBO | VDD | -97.245 | -0.9731 | -0.8675 | -1.6649 | -0.1138 | 1.5511 |  |
-| XOUT.XP2 | pfet | 150 | 1 | VBO | VBO | VDD | -34.790 | -0.9731 | -0.8674 | -0.9730 | -0.1139 | 0.8592 |  |
-| XOUT.XN2 | nfet | 18 | 2 | VBO | VBN | VSS | 34.789 | 1.0134 | 0.7199 | 2.3566 | 0.2350 | 2.1216 |  |
+| XSUM.XP1 | pfet | 40 | 4 | ND1 | VBS | SRC1 | -29.678 | -1.4016 | -0.9566 | -0.5395 | -0.3949 | 0.1446 |  |
+| XSUM.XP2 | pfet | 40 | 4 | ND2 | VBS | SRC2 | -29.675 | -1.4016 | -0.9566 | -0.5370 | -0.3950 | 0.1421 |  |
+| XSUM.XNR | nfet | 3 | 2 | VBS | VBN | VSS | 5.978 | 1.0134 | 0.7222 | 1.7288 | 0.2402 | 1.4886 |  |
+| XSUM.XPR | pfet | 8 | 4 | VBS | VBS | SRCR | -5.978 | -1.3963 | -0.9563 | -1.3962 | -0.3911 | 1.0051 |  |
+| XSUM.XP3 | pfet | 16 | 1 | O1 | VCP | ND1 | -29.678 | -1.3766 | -1.0843 | -1.7439 | -0.2879 | 1.4561 |  |
+| XSUM.XP4 | pfet | 16 | 1 | MIRROR | VCP | ND2 | -29.675 | -1.3792 | -1.0836 | -1.4229 | -0.2904 | 1.1325 |  |
+| XSUM.XN3 | nfet | 16 | 1 | O1 | VCN | PD1 | 29.677 | 1.0752 | 0.9151 | 0.3186 | 0.1821 | 0.1364 |  |
+| XSUM.XN4 | nfet | 16 | 1 | MIRROR | VCN | PD2 | 29.675 | 1.0715 | 0.9162 | 0.6384 | 0.1788 | 0.4597 |  |
+| XSUM.XN1 | nfet | 34 | 1.4 | PD1 | MIRROR | MSRC1 | 41.777 | 0.9726 | 0.8026 | 0.3302 | 0.1720 | 0.1582 |  |
+| XSUM.XN2 | nfet | 34 | 1.4 | PD2 | MIRROR | MSRC2 | 41.786 | 0.9726 | 0.8026 | 0.3338 | 0.1720 | 0.1618 |  |
+| XOUT.XKO1 | nfet | 1 | 0.5 | O1 | ENB | VSS | 0.000 | 0.0000 | 0.7288 | 0.8462 | 0.0480 | 0.7982 | EN clamp, off while EN is high |
+| XOUT.XKBO | pfet | 1 | 0.5 | VBO | EN | VDD | -0.000 | 0.0000 | -0.6992 | -1.0029 | -0.0501 | 0.9527 | EN clamp, off while EN is high |
+| XOUT.XN1 | nfet | 80 | 1 | OUT | O1 | VSS | 96.686 | 0.8461 | 0.7338 | 1.6648 | 0.1420 | 1.5229 |  |
+| XOUT.XP1 | pfet | 264 | 1 | OUT | VBO | VDD | -96.686 | -1.0028 | -0.8675 | -1.6648 | -0.1328 | 1.5321 |  |
+| XOUT.XP2 | pfet | 100 | 1 | VBO | VBO | VDD | -34.784 | -1.0028 | -0.8673 | -1.0027 | -0.1329 | 0.8699 |  |
+| XOUT.XN2 | nfet | 18 | 2 | VBO | VBN | VSS | 34.783 | 1.0134 | 0.7199 | 2.3269 | 0.2350 | 2.0919 |  |
+| XOUT.XSZ | nfet | 8 | 0.5 | RZ * | EN | ZERO * | 0.000 | 2.4838 | 0.9093 | 0.0000 | 0.7344 | -0.7344 | EN switch, triode when on |
+| XOUT.XCLAMP | pfet | 30 | 0.7 | VSS | VSS | O1 | -0.001 | -0.8462 | -1.2003 | -0.8462 | -0.0564 | 0.7899 | overload clamp, off while O1 runs |
 
 ### Case 1 at ff_hot_low_supply: input 0 V, OUT at VDD/2
 
 | Device | Model | W | L | Drain | Gate | Source | id (uA) | vgs (V) | vth (V) | vds (V) | vdsat (V) | Margin (V) | Note |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| XBIAS.XENP | pfet | 2 | 0.5 | ENB | EN | VDD | -0.000 | 0.0000 | -0.7025 | -3.2700 | -0.0485 | 3.2215 | EN inverter, at a rail |
+| XBIAS.XENN | nfet | 1 | 0.5 | ENB | EN | VSS | 0.000 | 3.2700 | 0.7299 | 0.0000 | 1.0238 | -1.0238 | EN inverter, at a rail |
+| XBIAS.XKBP | pfet | 1 | 0.5 | VBP | EN | VDD | -0.000 | 0.0000 | -0.6951 | -1.1514 | -0.0501 | 1.1012 | EN clamp, off while EN is high |
+| XBIAS.XKPC | pfet | 1 | 0.5 | PCASCODE | EN | VDD | -0.000 | 0.0000 | -0.6838 | -1.5658 | -0.0501 | 1.5156 | EN clamp, off while EN is high |
+| XBIAS.XKCP | pfet | 1 | 0.5 | VCP | EN | VDD | -0.000 | 0.0000 | -0.6699 | -2.0752 | -0.0501 | 2.0251 | EN clamp, off while EN is high |
+| XBIAS.XKBN | nfet | 1 | 0.5 | VBN | ENB | VSS | 0.000 | 0.0000 | 0.7286 | 0.9843 | 0.0480 | 0.9362 | EN clamp, off while EN is high |
+| XBIAS.XKCN | nfet | 1 | 0.5 | VCN | ENB | VSS | 0.000 | 0.0000 | 0.7278 | 1.5772 | 0.0480 | 1.5292 | EN clamp, off while EN is high |
 | XBIAS.XP1 | pfet | 8.4 | 2 | PMID | VBP | VDD | -4.865 | -1.1512 | -0.9023 | -0.4133 | -0.2356 | 0.1777 |  |
 | XBIAS.XP1C | pfet | 8 | 1 | VBN | PCASCODE | PMID | -4.865 | -1.1521 | -0.9820 | -1.8719 | -0.1733 | 1.6986 |  |
 | XBIAS.XP2 | pfet | 8 | 2 | VBP | VBP | VDD | -4.851 | -1.1512 | -0.9022 | -1.1511 | -0.2357 | 0.9154 |  |
-| XBIAS.XN1 | nfet | 3 | 2 | VBN | VBN | VSS | 4.865 | 0.9842 | 0.7222 | 0.9841 | 0.2209 | 0.7632 |  |
+| XBIAS.XN1 | nfet | 3 | 2 | VBN | VBN | VSS | 4.865 | 0.9842 | 0.7222 | 0.9841 | 0.2208 | 0.7632 |  |
 | XBIAS.XN2 | nfet | 12 | 2 | PCASCODE | VBN | DEGEN | 4.851 | 0.8726 | 0.7654 | 1.5925 | 0.1218 | 1.4708 |  |
 | XBIAS.XP3 | pfet | 4 | 2 | PLEG | VBP | VDD | -2.568 | -1.1512 | -0.8846 | -0.4185 | -0.2500 | 0.1685 |  |
-| XBIAS.XP3C | pfet | 4 | 1 | VCN | PCASCODE | PLEG | -2.568 | -1.1469 | -0.9647 | -1.2737 | -0.1828 | 1.0909 |  |
+| XBIAS.XP3C | pfet | 4 | 1 | VCN | PCASCODE | PLEG | -2.568 | -1.1469 | -0.9647 | -1.2737 | -0.1828 | 1.0910 |  |
 | XBIAS.XN3 | nfet | 4 | 1 | VCN | VCN | NDROP1 | 2.568 | 0.9905 | 0.9203 | 0.9905 | 0.1136 | 0.8769 |  |
-| XBIAS.XN4 | nfet | 1.5 | 2 | NLEG | VBN | VSS | 2.390 | 0.9842 | 0.7210 | 0.5891 | 0.2214 | 0.3676 |  |
-| XBIAS.XN4C | nfet | 4 | 1 | VCP | VCN | NLEG | 2.390 | 0.9879 | 0.9211 | 0.6054 | 0.1117 | 0.4937 |  |
+| XBIAS.XN4 | nfet | 1.5 | 2 | NLEG | VBN | VSS | 2.390 | 0.9842 | 0.7210 | 0.5890 | 0.2214 | 0.3676 |  |
+| XBIAS.XN4C | nfet | 4 | 1 | VCP | VCN | NLEG | 2.390 | 0.9879 | 0.9211 | 0.6055 | 0.1117 | 0.4938 |  |
 | XBIAS.XP4 | pfet | 8 | 1 | VCP | VCP | PDROP1 | -2.390 | -1.2130 | -1.1035 | -1.2130 | -0.1392 | 1.0738 |  |
 | XBIAS.XS1 | nfet | 3 | 2 | SENSE | VBN | VSS | 0.302 | 0.9843 | 0.7221 | 0.0083 | 0.2209 | -0.2126 | start-up sense, triode once the bias runs |
-| XBIAS.XS2 | pfet | 0.42 | 20 | SENSE | VBN | PULLUP | -0.300 | -1.9287 | -0.9347 | -2.9044 | -0.8511 | 2.0533 |  |
+| XBIAS.XS2 | pfet | 0.42 | 20 | SENSE | VBN | PULLUP | -0.300 | -1.9288 | -0.9347 | -2.9044 | -0.8511 | 2.0533 |  |
 | XBIAS.XS3 | pfet | 0.42 | 20 | PULLUP | VBN | VDD | -0.300 | -2.2855 | -0.8203 | -0.3563 | -1.2032 | -0.8469 | start-up sense, triode once the bias runs |
-| XBIAS.XSU | nfet | 1 | 1 | VBP | SENSE | VBN | 0.000 | -0.9759 | 1.0341 | 1.1344 | 0.0481 | 1.0863 |  |
+| XBIAS.XSU | nfet | 1 | 1 | VBP | SENSE | INJ | 0.000 | -0.9759 | 1.0341 | 1.1344 | 0.0481 | 1.0863 |  |
+| XBIAS.XSUE | nfet | 1 | 0.5 | VBN * | EN | INJ * | 0.000 | 2.2857 | 0.9333 | 0.0000 | 0.7114 | -0.7114 | EN switch, triode when on |
 | XIN.X0 | nfet | 4 | 0.5 | net_14_06_28_69 * | TRIM3 | t * | 0.000 | -0.0530 | 0.7492 | 0.8384 | 0.0485 | 0.7899 | trim switch, triode when on |
 | XIN.X1 | native | 1 | 9 | s | s | net_9_71_8_98 | 0.000 | 0.0108 | 0.1759 | 0.0108 | 0.0573 | -0.0466 |  |
 | XIN.X2 | native | 1 | 9 | s | s | net_14_06_21_49 | 0.000 | 0.0108 | 0.1759 | 0.0108 | 0.0573 | -0.0466 |  |
 | XIN.X3 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -2.514 | -1.0831 | -0.8968 | -0.5609 | -0.1837 | 0.3772 |  |
-| XIN.X4 | pfet | 10 | 4 | s * | VBP | VDD * | -2.690 | -1.1513 | -0.8882 | -2.3677 | -0.2342 | 2.1335 |  |
+| XIN.X4 | pfet | 10 | 4 | s * | VBP | VDD * | -2.690 | -1.1513 | -0.8882 | -2.3677 | -0.2342 | 2.1336 |  |
 | XIN.X5 | pfet | 8 | 2 | vbpt | vbpt | ptrs | -2.490 | -1.1459 | -0.9809 | -1.1458 | -0.1795 | 0.9663 |  |
-| XIN.X8 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -2.516 | -1.0832 | -0.8968 | -0.5575 | -0.1838 | 0.3738 |  |
+| XIN.X8 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -2.516 | -1.0832 | -0.8968 | -0.5576 | -0.1838 | 0.3738 |  |
 | XIN.X9 | native | 1 | 9 | s * | s | u0 * | 3.766 | 0.8444 | 0.0014 | 0.8441 | 0.8432 | 0.0009 |  |
 | XIN.X10 | native | 1 | 9 | s * | s | net_14_06_39_49 * | 0.000 | 0.0108 | 0.1759 | 0.0108 | 0.0573 | -0.0466 |  |
 | XIN.X11 | native | 1 | 9 | s | s | net_14_06_25_09 | 0.000 | 0.0108 | 0.1759 | 0.0108 | 0.0573 | -0.0466 |  |
 | XIN.X12 | nfet | 4 | 0.5 | net_14_06_35_89 | TRIM3 | t | 0.000 | -0.0530 | 0.7492 | 0.8384 | 0.0485 | 0.7899 | trim switch, triode when on |
 | XIN.X13 | native | 1 | 9 | s | s | net_14_06_39_49 | 0.000 | 0.0108 | 0.1759 | 0.0108 | 0.0573 | -0.0466 |  |
 | XIN.X14 | pfet | 8 | 2 | ps | vbpt | pts | -2.515 | -1.1435 | -0.9816 | -1.9413 | -0.1773 | 1.7641 |  |
-| XIN.X16 | pfet | 10 | 4 | s * | VBP | VDD * | -2.690 | -1.1513 | -0.8882 | -2.3677 | -0.2342 | 2.1335 |  |
+| XIN.X16 | pfet | 10 | 4 | s * | VBP | VDD * | -2.690 | -1.1513 | -0.8882 | -2.3677 | -0.2342 | 2.1336 |  |
 | XIN.X18 | native | 1 | 9 | s * | s | net_14_06_35_89 * | 0.000 | 0.0108 | 0.1759 | 0.0108 | 0.0573 | -0.0466 |  |
 | XIN.X19 | native | 1 | 9 | s | s | net_14_06_43_09 | 0.000 | 0.0108 | 0.1759 | 0.0108 | 0.0573 | -0.0466 |  |
 | XIN.X20 | native | 1 | 9 | s * | s | net_14_06_21_49 * | 0.000 | 0.0108 | 0.1759 | 0.0108 | 0.0573 | -0.0466 |  |
 | XIN.X21 | native | 1 | 9 | s | s | net_13_51_8_98 | 3.766 | 0.8444 | 0.0014 | 0.8441 | 0.8432 | 0.0009 |  |
 | XIN.X24 | native | 1 | 9 | s * | s | net_14_06_17_89 * | 0.000 | 0.0108 | 0.1759 | 0.0108 | 0.0573 | -0.0466 |  |
-| XIN.X26 | nfet | 3 | 2 | vbpt * | VBN | VSS * | 4.981 | 0.9842 | 0.7222 | 1.8808 | 0.2209 | 1.6599 |  |
+| XIN.X26 | nfet | 3 | 2 | vbpt * | VBN | VSS * | 4.980 | 0.9842 | 0.7222 | 1.8808 | 0.2208 | 1.6600 |  |
 | XIN.X27 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.138 | 0.7781 | 0.7201 | 0.0530 | 0.0940 | -0.0410 | N tail, triode until the N pair is nearly on |
-| XIN.X28 | pfet | 10 | 4 | s | VBP | VDD | -2.690 | -1.1513 | -0.8882 | -2.3677 | -0.2342 | 2.1335 |  |
+| XIN.X28 | pfet | 10 | 4 | s | VBP | VDD | -2.690 | -1.1513 | -0.8882 | -2.3677 | -0.2342 | 2.1336 |  |
 | XIN.X31 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -2.514 | -1.0831 | -0.8968 | -0.5609 | -0.1837 | 0.3772 |  |
-| XIN.X34 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.000 | -0.9022 | 1.0363 | 1.6401 | 0.0477 | 1.5924 |  |
+| XIN.X34 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.000 | -0.9022 | 1.0363 | 1.6401 | 0.0477 | 1.5925 |  |
 | XIN.X36 | nfet | 4 | 0.5 | net_14_06_32_29 | TRIM3 | t | 0.000 | -0.0530 | 0.7492 | 0.8384 | 0.0485 | 0.7899 | trim switch, triode when on |
 | XIN.X38 | nfet | 24 | 2 | vbnt * | vbnt | VSS * | 5.098 | 0.7781 | 0.7201 | 0.7781 | 0.0940 | 0.6841 |  |
 | XIN.X41 | nfet | 24 | 2 | t | vbnt | VSS | 3.138 | 0.7781 | 0.7201 | 0.0530 | 0.0940 | -0.0410 | N tail, triode until the N pair is nearly on |
@@ -278,18 +298,18 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X47 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.515 | -1.1435 | -0.9816 | -1.9413 | -0.1773 | 1.7641 |  |
 | XIN.X48 | native | 1 | 9 | s * | s | net_14_06_32_29 * | 0.000 | 0.0108 | 0.1759 | 0.0108 | 0.0573 | -0.0466 |  |
 | XIN.X49 | native | 1 | 9 | s * | s | u1 * | 0.000 | 0.0108 | 0.1759 | 0.0108 | 0.0573 | -0.0466 |  |
-| XIN.X50 | pfet | 10 | 4 | s | VBP | VDD | -2.690 | -1.1513 | -0.8882 | -2.3677 | -0.2342 | 2.1335 |  |
+| XIN.X50 | pfet | 10 | 4 | s | VBP | VDD | -2.690 | -1.1513 | -0.8882 | -2.3677 | -0.2342 | 2.1336 |  |
 | XIN.X51 | native | 1 | 9 | s | s | net_15_61_8_98 | 3.766 | 0.8444 | 0.0014 | 0.8441 | 0.8432 | 0.0009 |  |
 | XIN.X52 | native | 1 | 9 | s | s | net_10_56_8_98 | 3.766 | 0.8444 | 0.0014 | 0.8441 | 0.8432 | 0.0009 |  |
 | XIN.X54 | nfet | 4 | 0.5 | net_7_61_8_98 * | TRIM1 | t * | 0.000 | -0.0530 | 0.7492 | 0.8384 | 0.0485 | 0.7899 | trim switch, triode when on |
 | XIN.X56 | native | 1 | 9 | s | s | net_7_61_8_98 | 0.000 | 0.0108 | 0.1759 | 0.0108 | 0.0573 | -0.0466 |  |
-| XIN.X57 | pfet | 10 | 4 | s * | VBP | VDD * | -2.690 | -1.1513 | -0.8882 | -2.3677 | -0.2342 | 2.1335 |  |
-| XIN.X58 | pfet | 10 | 4 | s * | VBP | VDD * | -2.690 | -1.1513 | -0.8882 | -2.3677 | -0.2342 | 2.1335 |  |
+| XIN.X57 | pfet | 10 | 4 | s * | VBP | VDD * | -2.690 | -1.1513 | -0.8882 | -2.3677 | -0.2342 | 2.1336 |  |
+| XIN.X58 | pfet | 10 | 4 | s * | VBP | VDD * | -2.690 | -1.1513 | -0.8882 | -2.3677 | -0.2342 | 2.1336 |  |
 | XIN.X59 | nfet | 4 | 0.5 | net_13_51_8_98 * | TRIM2 | t * | 7.532 | 3.2169 | 0.7504 | 0.0043 | 0.9516 | -0.9474 | trim switch, triode when on |
 | XIN.X61 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.000 | -0.9023 | 1.0363 | 1.6424 | 0.0477 | 1.5947 |  |
-| XIN.X62 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.000 | -0.9022 | 1.0363 | 1.6401 | 0.0477 | 1.5924 |  |
+| XIN.X62 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.000 | -0.9022 | 1.0363 | 1.6401 | 0.0477 | 1.5925 |  |
 | XIN.X64 | nfet | 24 | 2 | t | vbnt | VSS | 3.138 | 0.7781 | 0.7201 | 0.0530 | 0.0940 | -0.0410 | N tail, triode until the N pair is nearly on |
-| XIN.X65 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -2.516 | -1.0832 | -0.8968 | -0.5575 | -0.1838 | 0.3738 |  |
+| XIN.X65 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -2.516 | -1.0832 | -0.8968 | -0.5576 | -0.1838 | 0.3738 |  |
 | XIN.X66 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -2.514 | -1.0831 | -0.8968 | -0.5609 | -0.1837 | 0.3772 |  |
 | XIN.X72 | pfet | 8 | 2 | ps | vbpt | pts | -2.515 | -1.1435 | -0.9816 | -1.9413 | -0.1773 | 1.7641 |  |
 | XIN.X74 | nfet | 24 | 2 | t | vbnt | VSS | 3.138 | 0.7781 | 0.7201 | 0.0530 | 0.0940 | -0.0410 | N tail, triode until the N pair is nearly on |
@@ -298,8 +318,8 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X78 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.515 | -1.1435 | -0.9816 | -1.9413 | -0.1773 | 1.7641 |  |
 | XIN.X79 | nfet | 4 | 0.5 | u0 * | VDD | t * | 7.532 | 3.2169 | 0.7504 | 0.0043 | 0.9516 | -0.9474 | trim switch, triode when on |
 | XIN.X81 | nfet | 4 | 0.5 | net_10_56_8_98 * | TRIM2 | t * | 7.532 | 3.2169 | 0.7504 | 0.0043 | 0.9516 | -0.9474 | trim switch, triode when on |
-| XIN.X82 | pfet | 10 | 4 | s | VBP | VDD | -2.690 | -1.1513 | -0.8882 | -2.3677 | -0.2342 | 2.1335 |  |
-| XIN.X83 | pfet | 10 | 4 | s | VBP | VDD | -2.690 | -1.1513 | -0.8882 | -2.3677 | -0.2342 | 2.1335 |  |
+| XIN.X82 | pfet | 10 | 4 | s | VBP | VDD | -2.690 | -1.1513 | -0.8882 | -2.3677 | -0.2342 | 2.1336 |  |
+| XIN.X83 | pfet | 10 | 4 | s | VBP | VDD | -2.690 | -1.1513 | -0.8882 | -2.3677 | -0.2342 | 2.1336 |  |
 | XIN.X84 | nfet | 3.55 | 2.75 | ND2 | INM | s | 0.000 | -0.9023 | 1.0363 | 1.6424 | 0.0477 | 1.5947 |  |
 | XIN.X85 | native | 1 | 9 | s | s | u1 | 0.000 | 0.0108 | 0.1759 | 0.0108 | 0.0573 | -0.0466 |  |
 | XIN.X86 | native | 1 | 9 | s | s | net_14_06_32_29 | 0.000 | 0.0108 | 0.1759 | 0.0108 | 0.0573 | -0.0466 |  |
@@ -308,14 +328,14 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X92 | native | 1 | 9 | s * | s | net_14_06_28_69 * | 0.000 | 0.0108 | 0.1759 | 0.0108 | 0.0573 | -0.0466 |  |
 | XIN.X93 | native | 1 | 9 | s * | s | net_15_61_8_98 * | 3.766 | 0.8444 | 0.0014 | 0.8441 | 0.8432 | 0.0009 |  |
 | XIN.X94 | nfet | 24 | 2 | vbnt | vbnt | VSS | 5.098 | 0.7781 | 0.7201 | 0.7781 | 0.0940 | 0.6841 |  |
-| XIN.X96 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -2.516 | -1.0832 | -0.8968 | -0.5575 | -0.1838 | 0.3738 |  |
-| XIN.X97 | pfet | 10 | 4 | s * | VBP | VDD * | -2.690 | -1.1513 | -0.8882 | -2.3677 | -0.2342 | 2.1335 |  |
+| XIN.X96 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -2.516 | -1.0832 | -0.8968 | -0.5576 | -0.1838 | 0.3738 |  |
+| XIN.X97 | pfet | 10 | 4 | s * | VBP | VDD * | -2.690 | -1.1513 | -0.8882 | -2.3677 | -0.2342 | 2.1336 |  |
 | XIN.X101 | nfet | 4 | 0.5 | net_14_06_21_49 * | TRIM3 | t * | 0.000 | -0.0530 | 0.7492 | 0.8384 | 0.0485 | 0.7899 | trim switch, triode when on |
 | XIN.X102 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.138 | 0.7781 | 0.7201 | 0.0530 | 0.0940 | -0.0410 | N tail, triode until the N pair is nearly on |
 | XIN.X103 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.515 | -1.1435 | -0.9816 | -1.9413 | -0.1773 | 1.7641 |  |
 | XIN.X105 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -2.514 | -1.0831 | -0.8968 | -0.5609 | -0.1837 | 0.3772 |  |
 | XIN.X106 | pfet | 8 | 2 | vbpt * | vbpt | ptrs * | -2.490 | -1.1459 | -0.9809 | -1.1458 | -0.1795 | 0.9663 |  |
-| XIN.X107 | pfet | 10 | 4 | s * | VBP | VDD * | -2.690 | -1.1513 | -0.8882 | -2.3677 | -0.2342 | 2.1335 |  |
+| XIN.X107 | pfet | 10 | 4 | s * | VBP | VDD * | -2.690 | -1.1513 | -0.8882 | -2.3677 | -0.2342 | 2.1336 |  |
 | XIN.X108 | nfet | 4 | 0.5 | u1 | TRIM0 | t | 0.000 | -0.0530 | 0.7492 | 0.8384 | 0.0485 | 0.7899 | trim switch, triode when on |
 | XIN.X110 | native | 1 | 9 | s | s | net_14_06_17_89 | 0.000 | 0.0108 | 0.1759 | 0.0108 | 0.0573 | -0.0466 |  |
 | XIN.X114 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.138 | 0.7781 | 0.7201 | 0.0530 | 0.0940 | -0.0410 | N tail, triode until the N pair is nearly on |
@@ -326,7 +346,7 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X120 | native | 1 | 9 | s * | s | net_10_56_8_98 * | 3.766 | 0.8444 | 0.0014 | 0.8441 | 0.8432 | 0.0009 |  |
 | XIN.X121 | nfet | 4 | 0.5 | net_14_06_43_09 | TRIM3 | t | 0.000 | -0.0530 | 0.7492 | 0.8384 | 0.0485 | 0.7899 | trim switch, triode when on |
 | XIN.X122 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.515 | -1.1435 | -0.9816 | -1.9413 | -0.1773 | 1.7641 |  |
-| XIN.X123 | pfet | 10 | 4 | s | VBP | VDD | -2.690 | -1.1513 | -0.8882 | -2.3677 | -0.2342 | 2.1335 |  |
+| XIN.X123 | pfet | 10 | 4 | s | VBP | VDD | -2.690 | -1.1513 | -0.8882 | -2.3677 | -0.2342 | 2.1336 |  |
 | XIN.X126 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.000 | -0.9023 | 1.0363 | 1.6424 | 0.0477 | 1.5947 |  |
 | XIN.X128 | native | 1 | 9 | s * | s | net_13_51_8_98 * | 3.766 | 0.8444 | 0.0014 | 0.8441 | 0.8432 | 0.0009 |  |
 | XIN.X129 | native | 1 | 9 | s * | s | net_12_66_8_98 * | 3.766 | 0.8444 | 0.0014 | 0.8441 | 0.8432 | 0.0009 |  |
@@ -334,45 +354,56 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X131 | native | 1 | 9 | s | s | net_14_06_35_89 | 0.000 | 0.0108 | 0.1759 | 0.0108 | 0.0573 | -0.0466 |  |
 | XIN.X132 | nfet | 4 | 0.5 | net_14_06_25_09 * | TRIM3 | t * | 0.000 | -0.0530 | 0.7492 | 0.8384 | 0.0485 | 0.7899 | trim switch, triode when on |
 | XIN.X134 | native | 1 | 9 | s * | s | net_9_71_8_98 * | 0.000 | 0.0108 | 0.1759 | 0.0108 | 0.0573 | -0.0466 |  |
-| XIN.X136 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -2.516 | -1.0832 | -0.8968 | -0.5575 | -0.1838 | 0.3738 |  |
+| XIN.X136 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -2.516 | -1.0832 | -0.8968 | -0.5576 | -0.1838 | 0.3738 |  |
 | XIN.X137 | native | 1 | 9 | s * | s | net_14_06_25_09 * | 0.000 | 0.0108 | 0.1759 | 0.0108 | 0.0573 | -0.0466 |  |
-| XIN.X138 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.000 | -0.9022 | 1.0363 | 1.6401 | 0.0477 | 1.5924 |  |
-| XIN.X139 | pfet | 10 | 4 | s | VBP | VDD | -2.690 | -1.1513 | -0.8882 | -2.3677 | -0.2342 | 2.1335 |  |
+| XIN.X138 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.000 | -0.9022 | 1.0363 | 1.6401 | 0.0477 | 1.5925 |  |
+| XIN.X139 | pfet | 10 | 4 | s | VBP | VDD | -2.690 | -1.1513 | -0.8882 | -2.3677 | -0.2342 | 2.1336 |  |
 | XIN.X140 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.138 | 0.7781 | 0.7201 | 0.0530 | 0.0940 | -0.0410 | N tail, triode until the N pair is nearly on |
 | XIN.X141 | nfet | 24 | 2 | t | vbnt | VSS | 3.138 | 0.7781 | 0.7201 | 0.0530 | 0.0940 | -0.0410 | N tail, triode until the N pair is nearly on |
 | XIN.X142 | nfet | 24 | 2 | t | vbnt | VSS | 3.138 | 0.7781 | 0.7201 | 0.0530 | 0.0940 | -0.0410 | N tail, triode until the N pair is nearly on |
 | XIN.X144 | nfet | 4 | 0.5 | net_15_61_8_98 | TRIM2 | t | 7.532 | 3.2169 | 0.7504 | 0.0043 | 0.9516 | -0.9474 | trim switch, triode when on |
-| XIN.X145 | pfet | 10 | 4 | s | VBP | VDD | -2.690 | -1.1513 | -0.8882 | -2.3677 | -0.2342 | 2.1335 |  |
+| XIN.X145 | pfet | 10 | 4 | s | VBP | VDD | -2.690 | -1.1513 | -0.8882 | -2.3677 | -0.2342 | 2.1336 |  |
 | XIN.X146 | pfet | 8 | 2 | vbnt * | VBP | VDD * | -5.098 | -1.1512 | -0.9022 | -2.4916 | -0.2357 | 2.2559 |  |
 | XIN.X147 | nfet | 4 | 0.5 | net_14_06_39_49 | TRIM3 | t | 0.000 | -0.0530 | 0.7492 | 0.8384 | 0.0485 | 0.7899 | trim switch, triode when on |
 | XIN.X149 | nfet | 3.55 | 2.75 | ND2 | INM | s | 0.000 | -0.9023 | 1.0363 | 1.6424 | 0.0477 | 1.5947 |  |
-| XIN.X150 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.000 | -0.9022 | 1.0363 | 1.6401 | 0.0477 | 1.5924 |  |
-| XIN.X151 | pfet | 10 | 4 | s * | VBP | VDD * | -2.690 | -1.1513 | -0.8882 | -2.3677 | -0.2342 | 2.1335 |  |
+| XIN.X150 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.000 | -0.9022 | 1.0363 | 1.6401 | 0.0477 | 1.5925 |  |
+| XIN.X151 | pfet | 10 | 4 | s * | VBP | VDD * | -2.690 | -1.1513 | -0.8882 | -2.3677 | -0.2342 | 2.1336 |  |
 | XIN.X152 | pfet | 8 | 2 | ps | vbpt | pts | -2.515 | -1.1435 | -0.9816 | -1.9413 | -0.1773 | 1.7641 |  |
 | XIN.X153 | pfet | 8 | 2 | ps | vbpt | pts | -2.515 | -1.1435 | -0.9816 | -1.9413 | -0.1773 | 1.7641 |  |
-| XSUM.XP1 | pfet | 40 | 4 | ND1 | VBS | SRC1 | -24.675 | -1.3589 | -0.9550 | -0.5332 | -0.3609 | 0.1723 |  |
-| XSUM.XP2 | pfet | 40 | 4 | ND2 | VBS | SRC2 | -24.674 | -1.3589 | -0.9550 | -0.5310 | -0.3609 | 0.1701 |  |
-| XSUM.XNR | nfet | 3 | 2 | VBS | VBN | VSS | 4.965 | 0.9842 | 0.7222 | 1.7165 | 0.2209 | 1.4956 |  |
-| XSUM.XPR | pfet | 8 | 4 | VBS | VBS | SRCR | -4.965 | -1.3541 | -0.9546 | -1.3540 | -0.3575 | 0.9965 |  |
-| XSUM.XP3 | pfet | 16 | 1 | O1 | VCP | ND1 | -24.675 | -1.3472 | -1.0813 | -1.7109 | -0.2652 | 1.4457 |  |
-| XSUM.XP4 | pfet | 16 | 1 | MIRROR | VCP | ND2 | -24.674 | -1.3494 | -1.0807 | -1.4004 | -0.2675 | 1.1329 |  |
-| XSUM.XN3 | nfet | 16 | 1 | O1 | VCN | PD1 | 24.675 | 1.0550 | 0.9135 | 0.3084 | 0.1688 | 0.1396 |  |
-| XSUM.XN4 | nfet | 16 | 1 | MIRROR | VCN | PD2 | 24.674 | 1.0517 | 0.9145 | 0.6178 | 0.1658 | 0.4520 |  |
-| XSUM.XN1 | nfet | 34 | 1.4 | PD1 | MIRROR | MSRC1 | 34.730 | 0.9513 | 0.8007 | 0.3299 | 0.1590 | 0.1709 |  |
-| XSUM.XN2 | nfet | 34 | 1.4 | PD2 | MIRROR | MSRC2 | 34.736 | 0.9513 | 0.8007 | 0.3332 | 0.1590 | 0.1743 |  |
-| XOUT.XN1 | nfet | 80 | 1 | OUT | O1 | VSS | 80.797 | 0.8307 | 0.7338 | 1.6349 | 0.1324 | 1.5025 |  |
-| XOUT.XP1 | pfet | 396 | 1 | OUT | VBO | VDD | -80.797 | -0.9603 | -0.8675 | -1.6349 | -0.1064 | 1.5285 |  |
-| XOUT.XP2 | pfet | 150 | 1 | VBO | VBO | VDD | -28.901 | -0.9603 | -0.8674 | -0.9603 | -0.1065 | 0.8538 |  |
-| XOUT.XN2 | nfet | 18 | 2 | VBO | VBN | VSS | 28.901 | 0.9842 | 0.7199 | 2.3094 | 0.2161 | 2.0933 |  |
+| XSUM.XP1 | pfet | 40 | 4 | ND1 | VBS | SRC1 | -24.674 | -1.3589 | -0.9550 | -0.5332 | -0.3609 | 0.1723 |  |
+| XSUM.XP2 | pfet | 40 | 4 | ND2 | VBS | SRC2 | -24.673 | -1.3589 | -0.9550 | -0.5309 | -0.3609 | 0.1701 |  |
+| XSUM.XNR | nfet | 3 | 2 | VBS | VBN | VSS | 4.965 | 0.9842 | 0.7222 | 1.7165 | 0.2208 | 1.4957 |  |
+| XSUM.XPR | pfet | 8 | 4 | VBS | VBS | SRCR | -4.965 | -1.3541 | -0.9546 | -1.3540 | -0.3574 | 0.9965 |  |
+| XSUM.XP3 | pfet | 16 | 1 | O1 | VCP | ND1 | -24.674 | -1.3472 | -1.0813 | -1.7114 | -0.2652 | 1.4462 |  |
+| XSUM.XP4 | pfet | 16 | 1 | MIRROR | VCP | ND2 | -24.673 | -1.3494 | -1.0807 | -1.4005 | -0.2675 | 1.1329 |  |
+| XSUM.XN3 | nfet | 16 | 1 | O1 | VCN | PD1 | 24.673 | 1.0550 | 0.9135 | 0.3079 | 0.1688 | 0.1391 |  |
+| XSUM.XN4 | nfet | 16 | 1 | MIRROR | VCN | PD2 | 24.673 | 1.0517 | 0.9145 | 0.6178 | 0.1658 | 0.4520 |  |
+| XSUM.XN1 | nfet | 34 | 1.4 | PD1 | MIRROR | MSRC1 | 34.729 | 0.9513 | 0.8007 | 0.3299 | 0.1590 | 0.1709 |  |
+| XSUM.XN2 | nfet | 34 | 1.4 | PD2 | MIRROR | MSRC2 | 34.735 | 0.9513 | 0.8007 | 0.3332 | 0.1590 | 0.1743 |  |
+| XOUT.XKO1 | nfet | 1 | 0.5 | O1 | ENB | VSS | 0.000 | 0.0000 | 0.7288 | 0.8302 | 0.0480 | 0.7822 | EN clamp, off while EN is high |
+| XOUT.XKBO | pfet | 1 | 0.5 | VBO | EN | VDD | -0.000 | 0.0000 | -0.6996 | -0.9889 | -0.0501 | 0.9387 | EN clamp, off while EN is high |
+| XOUT.XN1 | nfet | 80 | 1 | OUT | O1 | VSS | 80.327 | 0.8302 | 0.7338 | 1.6349 | 0.1321 | 1.5028 |  |
+| XOUT.XP1 | pfet | 264 | 1 | OUT | VBO | VDD | -80.327 | -0.9888 | -0.8675 | -1.6349 | -0.1236 | 1.5113 |  |
+| XOUT.XP2 | pfet | 100 | 1 | VBO | VBO | VDD | -28.896 | -0.9888 | -0.8673 | -0.9887 | -0.1237 | 0.8651 |  |
+| XOUT.XN2 | nfet | 18 | 2 | VBO | VBN | VSS | 28.896 | 0.9842 | 0.7199 | 2.2809 | 0.2161 | 2.0648 |  |
+| XOUT.XSZ | nfet | 8 | 0.5 | RZ * | EN | ZERO * | 0.000 | 2.4398 | 0.9065 | 0.0000 | 0.7219 | -0.7219 | EN switch, triode when on |
+| XOUT.XCLAMP | pfet | 30 | 0.7 | VSS | VSS | O1 | -0.001 | -0.8302 | -1.1941 | -0.8302 | -0.0562 | 0.7740 | overload clamp, off while O1 runs |
 
 ### Case 1 at slow_cold: input 0 V, OUT at VDD/2
 
 | Device | Model | W | L | Drain | Gate | Source | id (uA) | vgs (V) | vth (V) | vds (V) | vdsat (V) | Margin (V) | Note |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| XBIAS.XENP | pfet | 2 | 0.5 | ENB | EN | VDD | -0.000 | 0.0000 | -0.9645 | -3.2700 | -0.0386 | 3.2314 | EN inverter, at a rail |
+| XBIAS.XENN | nfet | 1 | 0.5 | ENB | EN | VSS | 0.000 | 3.2700 | 0.9302 | 0.0000 | 0.8650 | -0.8650 | EN inverter, at a rail |
+| XBIAS.XKBP | pfet | 1 | 0.5 | VBP | EN | VDD | -0.000 | 0.0000 | -0.9489 | -1.3218 | -0.0397 | 1.2821 | EN clamp, off while EN is high |
+| XBIAS.XKPC | pfet | 1 | 0.5 | PCASCODE | EN | VDD | -0.000 | 0.0000 | -0.9413 | -1.7172 | -0.0397 | 1.6775 | EN clamp, off while EN is high |
+| XBIAS.XKCP | pfet | 1 | 0.5 | VCP | EN | VDD | -0.000 | 0.0000 | -0.9336 | -2.1127 | -0.0397 | 2.0730 | EN clamp, off while EN is high |
+| XBIAS.XKBN | nfet | 1 | 0.5 | VBN | ENB | VSS | 0.000 | 0.0000 | 0.9291 | 1.0704 | 0.0377 | 1.0327 | EN clamp, off while EN is high |
+| XBIAS.XKCN | nfet | 1 | 0.5 | VCN | ENB | VSS | 0.000 | 0.0000 | 0.9284 | 1.6723 | 0.0377 | 1.6346 | EN clamp, off while EN is high |
 | XBIAS.XP1 | pfet | 8.4 | 2 | PMID | VBP | VDD | -4.281 | -1.3217 | -1.1158 | -0.3791 | -0.1963 | 0.1828 |  |
 | XBIAS.XP1C | pfet | 8 | 1 | VBN | PCASCODE | PMID | -4.281 | -1.3377 | -1.2061 | -1.8200 | -0.1423 | 1.6778 |  |
 | XBIAS.XP2 | pfet | 8 | 2 | VBP | VBP | VDD | -4.320 | -1.3217 | -1.1156 | -1.3216 | -0.1964 | 1.1252 |  |
-| XBIAS.XN1 | nfet | 3 | 2 | VBN | VBN | VSS | 4.281 | 1.0703 | 0.8631 | 1.0702 | 0.1740 | 0.8963 |  |
+| XBIAS.XN1 | nfet | 3 | 2 | VBN | VBN | VSS | 4.281 | 1.0703 | 0.8631 | 1.0702 | 0.1740 | 0.8962 |  |
 | XBIAS.XN2 | nfet | 12 | 2 | PCASCODE | VBN | DEGEN | 4.352 | 0.9790 | 0.8939 | 1.4614 | 0.0964 | 1.3651 |  |
 | XBIAS.XP3 | pfet | 4 | 2 | PLEG | VBP | VDD | -2.274 | -1.3217 | -1.0986 | -0.3843 | -0.2096 | 0.1746 |  |
 | XBIAS.XP3C | pfet | 4 | 1 | VCN | PCASCODE | PLEG | -2.274 | -1.3325 | -1.1885 | -1.2129 | -0.1519 | 1.0610 |  |
@@ -383,11 +414,12 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XBIAS.XS1 | nfet | 3 | 2 | SENSE | VBN | VSS | 0.225 | 1.0704 | 0.8630 | 0.0058 | 0.1740 | -0.1682 | start-up sense, triode once the bias runs |
 | XBIAS.XS2 | pfet | 0.42 | 20 | SENSE | VBN | PULLUP | -0.225 | -1.9084 | -1.1013 | -2.9728 | -0.6842 | 2.2886 |  |
 | XBIAS.XS3 | pfet | 0.42 | 20 | PULLUP | VBN | VDD | -0.225 | -2.1994 | -1.0086 | -0.2907 | -0.9712 | -0.6805 | start-up sense, triode once the bias runs |
-| XBIAS.XSU | nfet | 1 | 1 | VBP | SENSE | VBN | 0.000 | -1.0646 | 1.2209 | 0.8778 | 0.0384 | 0.8394 |  |
+| XBIAS.XSU | nfet | 1 | 1 | VBP | SENSE | INJ | 0.000 | -1.0646 | 1.2209 | 0.8778 | 0.0384 | 0.8394 |  |
+| XBIAS.XSUE | nfet | 1 | 0.5 | VBN * | EN | INJ * | 0.000 | 2.1996 | 1.1584 | 0.0000 | 0.5453 | -0.5453 | EN switch, triode when on |
 | XIN.X0 | nfet | 4 | 0.5 | net_14_06_28_69 * | TRIM3 | t * | 4.123 | 3.2197 | 0.9325 | 0.0020 | 0.8378 | -0.8358 | trim switch, triode when on |
 | XIN.X1 | native | 1 | 9 | s | s | net_9_71_8_98 | 0.000 | 0.0379 | 0.2617 | 0.0379 | 0.0452 | -0.0073 |  |
 | XIN.X2 | native | 1 | 9 | s | s | net_14_06_21_49 | 2.062 | 0.6728 | 0.1261 | 0.6727 | 0.5520 | 0.1206 |  |
-| XIN.X3 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -2.242 | -1.2583 | -1.1096 | -0.7510 | -0.1520 | 0.5990 |  |
+| XIN.X3 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -2.242 | -1.2583 | -1.1096 | -0.7510 | -0.1520 | 0.5991 |  |
 | XIN.X4 | pfet | 10 | 4 | s * | VBP | VDD * | -2.651 | -1.3218 | -1.1002 | -2.5445 | -0.2020 | 2.3424 |  |
 | XIN.X5 | pfet | 8 | 2 | vbpt | vbpt | ptrs | -2.163 | -1.3105 | -1.1779 | -1.3104 | -0.1467 | 1.1637 |  |
 | XIN.X8 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -2.243 | -1.2584 | -1.1096 | -0.7497 | -0.1520 | 0.5977 |  |
@@ -406,7 +438,7 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X26 | nfet | 3 | 2 | vbpt * | VBN | VSS * | 4.363 | 1.0703 | 0.8631 | 1.7668 | 0.1740 | 1.5929 |  |
 | XIN.X27 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.093 | 0.9047 | 0.8565 | 0.0503 | 0.0757 | -0.0255 | N tail, triode until the N pair is nearly on |
 | XIN.X28 | pfet | 10 | 4 | s | VBP | VDD | -2.651 | -1.3218 | -1.1002 | -2.5445 | -0.2020 | 2.3424 |  |
-| XIN.X31 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -2.242 | -1.2583 | -1.1096 | -0.7510 | -0.1520 | 0.5990 |  |
+| XIN.X31 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -2.242 | -1.2583 | -1.1096 | -0.7510 | -0.1520 | 0.5991 |  |
 | XIN.X34 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.000 | -0.7254 | 1.1187 | 1.9299 | 0.0373 | 1.8927 |  |
 | XIN.X36 | nfet | 4 | 0.5 | net_14_06_32_29 | TRIM3 | t | 4.123 | 3.2197 | 0.9325 | 0.0020 | 0.8378 | -0.8358 | trim switch, triode when on |
 | XIN.X38 | nfet | 24 | 2 | vbnt * | vbnt | VSS * | 4.777 | 0.9047 | 0.8565 | 0.9047 | 0.0757 | 0.8289 |  |
@@ -420,30 +452,30 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X50 | pfet | 10 | 4 | s | VBP | VDD | -2.651 | -1.3218 | -1.1002 | -2.5445 | -0.2020 | 2.3424 |  |
 | XIN.X51 | native | 1 | 9 | s | s | net_15_61_8_98 | 0.000 | 0.0379 | 0.2617 | 0.0379 | 0.0452 | -0.0073 |  |
 | XIN.X52 | native | 1 | 9 | s | s | net_10_56_8_98 | 0.000 | 0.0379 | 0.2617 | 0.0379 | 0.0452 | -0.0073 |  |
-| XIN.X54 | nfet | 4 | 0.5 | net_7_61_8_98 * | TRIM1 | t * | 0.000 | -0.0503 | 0.9317 | 0.6372 | 0.0382 | 0.5991 | trim switch, triode when on |
+| XIN.X54 | nfet | 4 | 0.5 | net_7_61_8_98 * | TRIM1 | t * | 0.000 | -0.0503 | 0.9317 | 0.6373 | 0.0382 | 0.5991 | trim switch, triode when on |
 | XIN.X56 | native | 1 | 9 | s | s | net_7_61_8_98 | 0.000 | 0.0379 | 0.2617 | 0.0379 | 0.0452 | -0.0073 |  |
 | XIN.X57 | pfet | 10 | 4 | s * | VBP | VDD * | -2.651 | -1.3218 | -1.1002 | -2.5445 | -0.2020 | 2.3424 |  |
 | XIN.X58 | pfet | 10 | 4 | s * | VBP | VDD * | -2.651 | -1.3218 | -1.1002 | -2.5445 | -0.2020 | 2.3424 |  |
-| XIN.X59 | nfet | 4 | 0.5 | net_13_51_8_98 * | TRIM2 | t * | 0.000 | -0.0503 | 0.9317 | 0.6372 | 0.0382 | 0.5991 | trim switch, triode when on |
+| XIN.X59 | nfet | 4 | 0.5 | net_13_51_8_98 * | TRIM2 | t * | 0.000 | -0.0503 | 0.9317 | 0.6373 | 0.0382 | 0.5991 | trim switch, triode when on |
 | XIN.X61 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.000 | -0.7255 | 1.1187 | 1.9316 | 0.0373 | 1.8943 |  |
 | XIN.X62 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.000 | -0.7254 | 1.1187 | 1.9299 | 0.0373 | 1.8927 |  |
 | XIN.X64 | nfet | 24 | 2 | t | vbnt | VSS | 3.093 | 0.9047 | 0.8565 | 0.0503 | 0.0757 | -0.0255 | N tail, triode until the N pair is nearly on |
 | XIN.X65 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -2.243 | -1.2584 | -1.1096 | -0.7497 | -0.1520 | 0.5977 |  |
-| XIN.X66 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -2.242 | -1.2583 | -1.1096 | -0.7510 | -0.1520 | 0.5990 |  |
+| XIN.X66 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -2.242 | -1.2583 | -1.1096 | -0.7510 | -0.1520 | 0.5991 |  |
 | XIN.X72 | pfet | 8 | 2 | ps | vbpt | pts | -2.179 | -1.3091 | -1.1783 | -1.8177 | -0.1454 | 1.6723 |  |
 | XIN.X74 | nfet | 24 | 2 | t | vbnt | VSS | 3.093 | 0.9047 | 0.8565 | 0.0503 | 0.0757 | -0.0255 | N tail, triode until the N pair is nearly on |
 | XIN.X75 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.093 | 0.9047 | 0.8565 | 0.0503 | 0.0757 | -0.0255 | N tail, triode until the N pair is nearly on |
 | XIN.X77 | native | 1 | 9 | s * | s | net_7_61_8_98 * | 0.000 | 0.0379 | 0.2617 | 0.0379 | 0.0452 | -0.0073 |  |
 | XIN.X78 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.179 | -1.3091 | -1.1783 | -1.8177 | -0.1454 | 1.6723 |  |
 | XIN.X79 | nfet | 4 | 0.5 | u0 * | VDD | t * | 4.123 | 3.2197 | 0.9325 | 0.0020 | 0.8378 | -0.8358 | trim switch, triode when on |
-| XIN.X81 | nfet | 4 | 0.5 | net_10_56_8_98 * | TRIM2 | t * | 0.000 | -0.0503 | 0.9317 | 0.6372 | 0.0382 | 0.5991 | trim switch, triode when on |
+| XIN.X81 | nfet | 4 | 0.5 | net_10_56_8_98 * | TRIM2 | t * | 0.000 | -0.0503 | 0.9317 | 0.6373 | 0.0382 | 0.5991 | trim switch, triode when on |
 | XIN.X82 | pfet | 10 | 4 | s | VBP | VDD | -2.651 | -1.3218 | -1.1002 | -2.5445 | -0.2020 | 2.3424 |  |
 | XIN.X83 | pfet | 10 | 4 | s | VBP | VDD | -2.651 | -1.3218 | -1.1002 | -2.5445 | -0.2020 | 2.3424 |  |
 | XIN.X84 | nfet | 3.55 | 2.75 | ND2 | INM | s | 0.000 | -0.7255 | 1.1187 | 1.9316 | 0.0373 | 1.8943 |  |
 | XIN.X85 | native | 1 | 9 | s | s | u1 | 0.000 | 0.0379 | 0.2617 | 0.0379 | 0.0452 | -0.0073 |  |
 | XIN.X86 | native | 1 | 9 | s | s | net_14_06_32_29 | 2.062 | 0.6728 | 0.1261 | 0.6727 | 0.5520 | 0.1206 |  |
 | XIN.X89 | nfet | 4 | 0.5 | net_14_06_17_89 * | TRIM3 | t * | 4.123 | 3.2197 | 0.9325 | 0.0020 | 0.8378 | -0.8358 | trim switch, triode when on |
-| XIN.X91 | nfet | 4 | 0.5 | net_9_71_8_98 | TRIM1 | t | 0.000 | -0.0503 | 0.9317 | 0.6372 | 0.0382 | 0.5991 | trim switch, triode when on |
+| XIN.X91 | nfet | 4 | 0.5 | net_9_71_8_98 | TRIM1 | t | 0.000 | -0.0503 | 0.9317 | 0.6373 | 0.0382 | 0.5991 | trim switch, triode when on |
 | XIN.X92 | native | 1 | 9 | s * | s | net_14_06_28_69 * | 2.062 | 0.6728 | 0.1261 | 0.6727 | 0.5520 | 0.1206 |  |
 | XIN.X93 | native | 1 | 9 | s * | s | net_15_61_8_98 * | 0.000 | 0.0379 | 0.2617 | 0.0379 | 0.0452 | -0.0073 |  |
 | XIN.X94 | nfet | 24 | 2 | vbnt | vbnt | VSS | 4.777 | 0.9047 | 0.8565 | 0.9047 | 0.0757 | 0.8289 |  |
@@ -452,14 +484,14 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X101 | nfet | 4 | 0.5 | net_14_06_21_49 * | TRIM3 | t * | 4.123 | 3.2197 | 0.9325 | 0.0020 | 0.8378 | -0.8358 | trim switch, triode when on |
 | XIN.X102 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.093 | 0.9047 | 0.8565 | 0.0503 | 0.0757 | -0.0255 | N tail, triode until the N pair is nearly on |
 | XIN.X103 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.179 | -1.3091 | -1.1783 | -1.8177 | -0.1454 | 1.6723 |  |
-| XIN.X105 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -2.242 | -1.2583 | -1.1096 | -0.7510 | -0.1520 | 0.5990 |  |
+| XIN.X105 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -2.242 | -1.2583 | -1.1096 | -0.7510 | -0.1520 | 0.5991 |  |
 | XIN.X106 | pfet | 8 | 2 | vbpt * | vbpt | ptrs * | -2.163 | -1.3105 | -1.1779 | -1.3104 | -0.1467 | 1.1637 |  |
 | XIN.X107 | pfet | 10 | 4 | s * | VBP | VDD * | -2.651 | -1.3218 | -1.1002 | -2.5445 | -0.2020 | 2.3424 |  |
-| XIN.X108 | nfet | 4 | 0.5 | u1 | TRIM0 | t | 0.000 | -0.0503 | 0.9317 | 0.6372 | 0.0382 | 0.5991 | trim switch, triode when on |
+| XIN.X108 | nfet | 4 | 0.5 | u1 | TRIM0 | t | 0.000 | -0.0503 | 0.9317 | 0.6373 | 0.0382 | 0.5991 | trim switch, triode when on |
 | XIN.X110 | native | 1 | 9 | s | s | net_14_06_17_89 | 2.062 | 0.6728 | 0.1261 | 0.6727 | 0.5520 | 0.1206 |  |
 | XIN.X114 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.093 | 0.9047 | 0.8565 | 0.0503 | 0.0757 | -0.0255 | N tail, triode until the N pair is nearly on |
 | XIN.X115 | nfet | 24 | 2 | t | vbnt | VSS | 3.093 | 0.9047 | 0.8565 | 0.0503 | 0.0757 | -0.0255 | N tail, triode until the N pair is nearly on |
-| XIN.X116 | nfet | 4 | 0.5 | net_12_66_8_98 | TRIM2 | t | 0.000 | -0.0503 | 0.9317 | 0.6372 | 0.0382 | 0.5991 | trim switch, triode when on |
+| XIN.X116 | nfet | 4 | 0.5 | net_12_66_8_98 | TRIM2 | t | 0.000 | -0.0503 | 0.9317 | 0.6373 | 0.0382 | 0.5991 | trim switch, triode when on |
 | XIN.X118 | pfet | 8 | 2 | vbnt | VBP | VDD | -4.507 | -1.3217 | -1.1156 | -2.3651 | -0.1964 | 2.1687 |  |
 | XIN.X119 | native | 1 | 9 | s * | s | net_14_06_43_09 * | 2.062 | 0.6728 | 0.1261 | 0.6727 | 0.5520 | 0.1206 |  |
 | XIN.X120 | native | 1 | 9 | s * | s | net_10_56_8_98 * | 0.000 | 0.0379 | 0.2617 | 0.0379 | 0.0452 | -0.0073 |  |
@@ -480,7 +512,7 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X140 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.093 | 0.9047 | 0.8565 | 0.0503 | 0.0757 | -0.0255 | N tail, triode until the N pair is nearly on |
 | XIN.X141 | nfet | 24 | 2 | t | vbnt | VSS | 3.093 | 0.9047 | 0.8565 | 0.0503 | 0.0757 | -0.0255 | N tail, triode until the N pair is nearly on |
 | XIN.X142 | nfet | 24 | 2 | t | vbnt | VSS | 3.093 | 0.9047 | 0.8565 | 0.0503 | 0.0757 | -0.0255 | N tail, triode until the N pair is nearly on |
-| XIN.X144 | nfet | 4 | 0.5 | net_15_61_8_98 | TRIM2 | t | 0.000 | -0.0503 | 0.9317 | 0.6372 | 0.0382 | 0.5991 | trim switch, triode when on |
+| XIN.X144 | nfet | 4 | 0.5 | net_15_61_8_98 | TRIM2 | t | 0.000 | -0.0503 | 0.9317 | 0.6373 | 0.0382 | 0.5991 | trim switch, triode when on |
 | XIN.X145 | pfet | 10 | 4 | s | VBP | VDD | -2.651 | -1.3218 | -1.1002 | -2.5445 | -0.2020 | 2.3424 |  |
 | XIN.X146 | pfet | 8 | 2 | vbnt * | VBP | VDD * | -4.507 | -1.3217 | -1.1156 | -2.3651 | -0.1964 | 2.1687 |  |
 | XIN.X147 | nfet | 4 | 0.5 | net_14_06_39_49 | TRIM3 | t | 4.123 | 3.2197 | 0.9325 | 0.0020 | 0.8378 | -0.8358 | trim switch, triode when on |
@@ -493,21 +525,32 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XSUM.XP2 | pfet | 40 | 4 | ND2 | VBS | SRC2 | -21.627 | -1.4919 | -1.1636 | -0.4273 | -0.2951 | 0.1322 |  |
 | XSUM.XNR | nfet | 3 | 2 | VBS | VBN | VSS | 4.346 | 1.0703 | 0.8631 | 1.5923 | 0.1740 | 1.4183 |  |
 | XSUM.XPR | pfet | 8 | 4 | VBS | VBS | SRCR | -4.346 | -1.4876 | -1.1627 | -1.4874 | -0.2924 | 1.1950 |  |
-| XSUM.XP3 | pfet | 16 | 1 | O1 | VCP | ND1 | -21.628 | -1.4977 | -1.2850 | -1.6940 | -0.2140 | 1.4800 |  |
+| XSUM.XP3 | pfet | 16 | 1 | O1 | VCP | ND1 | -21.628 | -1.4977 | -1.2850 | -1.6943 | -0.2140 | 1.4803 |  |
 | XSUM.XP4 | pfet | 16 | 1 | MIRROR | VCP | ND2 | -21.627 | -1.4994 | -1.2846 | -1.4154 | -0.2157 | 1.1997 |  |
-| XSUM.XN3 | nfet | 16 | 1 | O1 | VCN | PD1 | 21.628 | 1.1650 | 1.0563 | 0.4533 | 0.1301 | 0.3233 |  |
+| XSUM.XN3 | nfet | 16 | 1 | O1 | VCN | PD1 | 21.628 | 1.1650 | 1.0563 | 0.4530 | 0.1301 | 0.3230 |  |
 | XSUM.XN4 | nfet | 16 | 1 | MIRROR | VCN | PD2 | 21.627 | 1.1637 | 1.0567 | 0.7323 | 0.1289 | 0.6034 |  |
 | XSUM.XN1 | nfet | 34 | 1.4 | PD1 | MIRROR | MSRC1 | 30.596 | 1.0566 | 0.9386 | 0.3228 | 0.1243 | 0.1985 |  |
 | XSUM.XN2 | nfet | 34 | 1.4 | PD2 | MIRROR | MSRC2 | 30.597 | 1.0566 | 0.9386 | 0.3240 | 0.1243 | 0.1998 |  |
-| XOUT.XN1 | nfet | 80 | 1 | OUT | O1 | VSS | 73.615 | 0.9607 | 0.8819 | 1.6349 | 0.1053 | 1.5296 |  |
-| XOUT.XP1 | pfet | 396 | 1 | OUT | VBO | VDD | -73.615 | -1.1670 | -1.1028 | -1.6349 | -0.0872 | 1.5478 |  |
-| XOUT.XP2 | pfet | 150 | 1 | VBO | VBO | VDD | -26.846 | -1.1670 | -1.1027 | -1.1670 | -0.0872 | 1.0798 |  |
-| XOUT.XN2 | nfet | 18 | 2 | VBO | VBN | VSS | 26.846 | 1.0703 | 0.8565 | 2.1028 | 0.1736 | 1.9292 |  |
+| XOUT.XKO1 | nfet | 1 | 0.5 | O1 | ENB | VSS | 0.000 | 0.0000 | 0.9292 | 0.9605 | 0.0377 | 0.9227 | EN clamp, off while EN is high |
+| XOUT.XKBO | pfet | 1 | 0.5 | VBO | EN | VDD | -0.000 | 0.0000 | -0.9515 | -1.1911 | -0.0397 | 1.1515 | EN clamp, off while EN is high |
+| XOUT.XN1 | nfet | 80 | 1 | OUT | O1 | VSS | 73.288 | 0.9604 | 0.8819 | 1.6349 | 0.1051 | 1.5297 |  |
+| XOUT.XP1 | pfet | 264 | 1 | OUT | VBO | VDD | -73.288 | -1.1911 | -1.1027 | -1.6349 | -0.1015 | 1.5333 |  |
+| XOUT.XP2 | pfet | 100 | 1 | VBO | VBO | VDD | -26.842 | -1.1911 | -1.1026 | -1.1910 | -0.1016 | 1.0894 |  |
+| XOUT.XN2 | nfet | 18 | 2 | VBO | VBN | VSS | 26.842 | 1.0703 | 0.8565 | 2.0787 | 0.1736 | 1.9051 |  |
+| XOUT.XSZ | nfet | 8 | 0.5 | RZ * | EN | ZERO * | 0.000 | 2.3095 | 1.1179 | 0.0000 | 0.5625 | -0.5625 | EN switch, triode when on |
+| XOUT.XCLAMP | pfet | 30 | 0.7 | VSS | VSS | O1 | -0.000 | -0.9605 | -1.3619 | -0.9605 | -0.0434 | 0.9170 | overload clamp, off while O1 runs |
 
 ### Case 1 at ss_low_passives: input 0 V, OUT at VDD/2
 
 | Device | Model | W | L | Drain | Gate | Source | id (uA) | vgs (V) | vth (V) | vds (V) | vdsat (V) | Margin (V) | Note |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| XBIAS.XENP | pfet | 2 | 0.5 | ENB | EN | VDD | -0.000 | 0.0000 | -0.9106 | -3.3000 | -0.0424 | 3.2576 | EN inverter, at a rail |
+| XBIAS.XENN | nfet | 1 | 0.5 | ENB | EN | VSS | 0.000 | 3.3000 | 0.8987 | 0.0000 | 0.9266 | -0.9266 | EN inverter, at a rail |
+| XBIAS.XKBP | pfet | 1 | 0.5 | VBP | EN | VDD | -0.000 | 0.0000 | -0.8940 | -1.3467 | -0.0436 | 1.3031 | EN clamp, off while EN is high |
+| XBIAS.XKPC | pfet | 1 | 0.5 | PCASCODE | EN | VDD | -0.000 | 0.0000 | -0.8850 | -1.8110 | -0.0436 | 1.7674 | EN clamp, off while EN is high |
+| XBIAS.XKCP | pfet | 1 | 0.5 | VCP | EN | VDD | -0.000 | 0.0000 | -0.8757 | -2.2885 | -0.0436 | 2.2449 | EN clamp, off while EN is high |
+| XBIAS.XKBN | nfet | 1 | 0.5 | VBN | ENB | VSS | 0.000 | 0.0000 | 0.8975 | 1.1181 | 0.0415 | 1.0766 | EN clamp, off while EN is high |
+| XBIAS.XKCN | nfet | 1 | 0.5 | VCN | ENB | VSS | 0.000 | 0.0000 | 0.8968 | 1.7794 | 0.0415 | 1.7379 | EN clamp, off while EN is high |
 | XBIAS.XP1 | pfet | 8.4 | 2 | PMID | VBP | VDD | -6.698 | -1.3466 | -1.0655 | -0.4546 | -0.2564 | 0.1982 |  |
 | XBIAS.XP1C | pfet | 8 | 1 | VBN | PCASCODE | PMID | -6.698 | -1.3559 | -1.1723 | -1.7266 | -0.1868 | 1.5398 |  |
 | XBIAS.XP2 | pfet | 8 | 2 | VBP | VBP | VDD | -6.693 | -1.3466 | -1.0653 | -1.3464 | -0.2565 | 1.0899 |  |
@@ -522,11 +565,12 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XBIAS.XS1 | nfet | 3 | 2 | SENSE | VBN | VSS | 0.209 | 1.1181 | 0.8298 | 0.0044 | 0.2314 | -0.2271 | start-up sense, triode once the bias runs |
 | XBIAS.XS2 | pfet | 0.42 | 20 | SENSE | VBN | PULLUP | -0.209 | -1.8830 | -1.0557 | -2.9966 | -0.7047 | 2.2919 |  |
 | XBIAS.XS3 | pfet | 0.42 | 20 | PULLUP | VBN | VDD | -0.209 | -2.1817 | -0.9602 | -0.2983 | -0.9993 | -0.7009 | start-up sense, triode once the bias runs |
-| XBIAS.XSU | nfet | 1 | 1 | VBP | SENSE | VBN | 0.000 | -1.1137 | 1.2014 | 0.8351 | 0.0424 | 0.7928 |  |
+| XBIAS.XSU | nfet | 1 | 1 | VBP | SENSE | INJ | 0.000 | -1.1137 | 1.2014 | 0.8351 | 0.0424 | 0.7928 |  |
+| XBIAS.XSUE | nfet | 1 | 0.5 | VBN * | EN | INJ * | 0.000 | 2.1819 | 1.1370 | 0.0000 | 0.5757 | -0.5757 | EN switch, triode when on |
 | XIN.X0 | nfet | 4 | 0.5 | net_14_06_28_69 * | TRIM3 | t * | 4.358 | 3.2415 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
 | XIN.X1 | native | 1 | 9 | s | s | net_9_71_8_98 | 0.000 | 0.0164 | 0.2415 | 0.0164 | 0.0498 | -0.0333 |  |
 | XIN.X2 | native | 1 | 9 | s | s | net_14_06_21_49 | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
-| XIN.X3 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -3.477 | -1.2664 | -1.0593 | -0.6906 | -0.1975 | 0.4931 |  |
+| XIN.X3 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -3.477 | -1.2664 | -1.0593 | -0.6907 | -0.1976 | 0.4931 |  |
 | XIN.X4 | pfet | 10 | 4 | s * | VBP | VDD * | -4.047 | -1.3466 | -1.0498 | -2.5390 | -0.2632 | 2.2758 |  |
 | XIN.X5 | pfet | 8 | 2 | vbpt | vbpt | ptrs | -3.376 | -1.3347 | -1.1472 | -1.3346 | -0.1920 | 1.1426 |  |
 | XIN.X8 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -3.479 | -1.2665 | -1.0593 | -0.6882 | -0.1976 | 0.4906 |  |
@@ -545,7 +589,7 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X26 | nfet | 3 | 2 | vbpt * | VBN | VSS * | 6.806 | 1.1180 | 0.8299 | 1.7095 | 0.2313 | 1.4782 |  |
 | XIN.X27 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.721 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0384 | N tail, triode until the N pair is nearly on |
 | XIN.X28 | pfet | 10 | 4 | s | VBP | VDD | -4.047 | -1.3466 | -1.0498 | -2.5390 | -0.2632 | 2.2758 |  |
-| XIN.X31 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -3.477 | -1.2664 | -1.0593 | -0.6906 | -0.1975 | 0.4931 |  |
+| XIN.X31 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -3.477 | -1.2664 | -1.0593 | -0.6907 | -0.1976 | 0.4931 |  |
 | XIN.X34 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.000 | -0.7609 | 1.0965 | 1.8037 | 0.0411 | 1.7626 |  |
 | XIN.X36 | nfet | 4 | 0.5 | net_14_06_32_29 | TRIM3 | t | 4.358 | 3.2415 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
 | XIN.X38 | nfet | 24 | 2 | vbnt * | vbnt | VSS * | 7.340 | 0.9029 | 0.8233 | 0.9029 | 0.0968 | 0.8061 |  |
@@ -568,7 +612,7 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X62 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.000 | -0.7609 | 1.0965 | 1.8037 | 0.0411 | 1.7626 |  |
 | XIN.X64 | nfet | 24 | 2 | t | vbnt | VSS | 4.721 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0384 | N tail, triode until the N pair is nearly on |
 | XIN.X65 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -3.479 | -1.2665 | -1.0593 | -0.6882 | -0.1976 | 0.4906 |  |
-| XIN.X66 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -3.477 | -1.2664 | -1.0593 | -0.6906 | -0.1975 | 0.4931 |  |
+| XIN.X66 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -3.477 | -1.2664 | -1.0593 | -0.6907 | -0.1976 | 0.4931 |  |
 | XIN.X72 | pfet | 8 | 2 | ps | vbpt | pts | -3.394 | -1.3333 | -1.1476 | -1.7766 | -0.1907 | 1.5859 |  |
 | XIN.X74 | nfet | 24 | 2 | t | vbnt | VSS | 4.721 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0384 | N tail, triode until the N pair is nearly on |
 | XIN.X75 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.721 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0384 | N tail, triode until the N pair is nearly on |
@@ -591,7 +635,7 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X101 | nfet | 4 | 0.5 | net_14_06_21_49 * | TRIM3 | t * | 4.358 | 3.2415 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
 | XIN.X102 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.721 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0384 | N tail, triode until the N pair is nearly on |
 | XIN.X103 | pfet | 8 | 2 | ps * | vbpt | pts * | -3.394 | -1.3333 | -1.1476 | -1.7766 | -0.1907 | 1.5859 |  |
-| XIN.X105 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -3.477 | -1.2664 | -1.0593 | -0.6906 | -0.1975 | 0.4931 |  |
+| XIN.X105 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -3.477 | -1.2664 | -1.0593 | -0.6907 | -0.1976 | 0.4931 |  |
 | XIN.X106 | pfet | 8 | 2 | vbpt * | vbpt | ptrs * | -3.376 | -1.3347 | -1.1472 | -1.3346 | -0.1920 | 1.1426 |  |
 | XIN.X107 | pfet | 10 | 4 | s * | VBP | VDD * | -4.047 | -1.3466 | -1.0498 | -2.5390 | -0.2632 | 2.2758 |  |
 | XIN.X108 | nfet | 4 | 0.5 | u1 | TRIM0 | t | 0.000 | -0.0584 | 0.9026 | 0.6860 | 0.0420 | 0.6440 | trim switch, triode when on |
@@ -629,24 +673,35 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X152 | pfet | 8 | 2 | ps | vbpt | pts | -3.394 | -1.3333 | -1.1476 | -1.7766 | -0.1907 | 1.5859 |  |
 | XIN.X153 | pfet | 8 | 2 | ps | vbpt | pts | -3.394 | -1.3333 | -1.1476 | -1.7766 | -0.1907 | 1.5859 |  |
 | XSUM.XP1 | pfet | 40 | 4 | ND1 | VBS | SRC1 | -33.737 | -1.5671 | -1.1243 | -0.5156 | -0.3916 | 0.1240 |  |
-| XSUM.XP2 | pfet | 40 | 4 | ND2 | VBS | SRC2 | -33.734 | -1.5672 | -1.1243 | -0.5127 | -0.3916 | 0.1211 |  |
+| XSUM.XP2 | pfet | 40 | 4 | ND2 | VBS | SRC2 | -33.733 | -1.5672 | -1.1243 | -0.5127 | -0.3916 | 0.1211 |  |
 | XSUM.XNR | nfet | 3 | 2 | VBS | VBN | VSS | 6.775 | 1.1180 | 0.8299 | 1.5129 | 0.2313 | 1.2816 |  |
 | XSUM.XPR | pfet | 8 | 4 | VBS | VBS | SRCR | -6.775 | -1.5620 | -1.1236 | -1.5618 | -0.3882 | 1.1737 |  |
-| XSUM.XP3 | pfet | 16 | 1 | O1 | VCP | ND1 | -33.737 | -1.5526 | -1.2612 | -1.5950 | -0.2851 | 1.3099 |  |
-| XSUM.XP4 | pfet | 16 | 1 | MIRROR | VCP | ND2 | -33.734 | -1.5555 | -1.2605 | -1.2620 | -0.2880 | 0.9740 |  |
-| XSUM.XN3 | nfet | 16 | 1 | O1 | VCN | PD1 | 33.737 | 1.2036 | 1.0455 | 0.3927 | 0.1717 | 0.2211 |  |
-| XSUM.XN4 | nfet | 16 | 1 | MIRROR | VCN | PD2 | 33.734 | 1.2011 | 1.0462 | 0.7262 | 0.1694 | 0.5568 |  |
-| XSUM.XN1 | nfet | 34 | 1.4 | PD1 | MIRROR | MSRC1 | 47.645 | 1.0866 | 0.9184 | 0.3576 | 0.1632 | 0.1944 |  |
-| XSUM.XN2 | nfet | 34 | 1.4 | PD2 | MIRROR | MSRC2 | 47.650 | 1.0866 | 0.9184 | 0.3601 | 0.1632 | 0.1969 |  |
-| XOUT.XN1 | nfet | 80 | 1 | OUT | O1 | VSS | 114.106 | 0.9686 | 0.8496 | 1.6498 | 0.1364 | 1.5134 |  |
-| XOUT.XP1 | pfet | 396 | 1 | OUT | VBO | VDD | -114.106 | -1.1479 | -1.0462 | -1.6499 | -0.1112 | 1.5387 |  |
-| XOUT.XP2 | pfet | 150 | 1 | VBO | VBO | VDD | -41.606 | -1.1479 | -1.0462 | -1.1479 | -0.1112 | 1.0367 |  |
-| XOUT.XN2 | nfet | 18 | 2 | VBO | VBN | VSS | 41.606 | 1.1180 | 0.8233 | 2.1517 | 0.2296 | 1.9221 |  |
+| XSUM.XP3 | pfet | 16 | 1 | O1 | VCP | ND1 | -33.737 | -1.5526 | -1.2612 | -1.5954 | -0.2851 | 1.3102 |  |
+| XSUM.XP4 | pfet | 16 | 1 | MIRROR | VCP | ND2 | -33.733 | -1.5555 | -1.2605 | -1.2620 | -0.2880 | 0.9740 |  |
+| XSUM.XN3 | nfet | 16 | 1 | O1 | VCN | PD1 | 33.736 | 1.2036 | 1.0455 | 0.3924 | 0.1717 | 0.2207 |  |
+| XSUM.XN4 | nfet | 16 | 1 | MIRROR | VCN | PD2 | 33.733 | 1.2011 | 1.0462 | 0.7262 | 0.1694 | 0.5568 |  |
+| XSUM.XN1 | nfet | 34 | 1.4 | PD1 | MIRROR | MSRC1 | 47.644 | 1.0866 | 0.9184 | 0.3576 | 0.1632 | 0.1944 |  |
+| XSUM.XN2 | nfet | 34 | 1.4 | PD2 | MIRROR | MSRC2 | 47.649 | 1.0866 | 0.9184 | 0.3601 | 0.1632 | 0.1969 |  |
+| XOUT.XKO1 | nfet | 1 | 0.5 | O1 | ENB | VSS | 0.000 | 0.0000 | 0.8977 | 0.9683 | 0.0415 | 0.9268 | EN clamp, off while EN is high |
+| XOUT.XKBO | pfet | 1 | 0.5 | VBO | EN | VDD | -0.000 | 0.0000 | -0.8973 | -1.1768 | -0.0436 | 1.1332 | EN clamp, off while EN is high |
+| XOUT.XN1 | nfet | 80 | 1 | OUT | O1 | VSS | 113.610 | 0.9682 | 0.8496 | 1.6498 | 0.1362 | 1.5136 |  |
+| XOUT.XP1 | pfet | 264 | 1 | OUT | VBO | VDD | -113.610 | -1.1767 | -1.0462 | -1.6498 | -0.1306 | 1.5193 |  |
+| XOUT.XP2 | pfet | 100 | 1 | VBO | VBO | VDD | -41.600 | -1.1767 | -1.0461 | -1.1766 | -0.1306 | 1.0460 |  |
+| XOUT.XN2 | nfet | 18 | 2 | VBO | VBN | VSS | 41.600 | 1.1180 | 0.8233 | 2.1229 | 0.2296 | 1.8933 |  |
+| XOUT.XSZ | nfet | 8 | 0.5 | RZ * | EN | ZERO * | 0.000 | 2.3317 | 1.0895 | 0.0000 | 0.6076 | -0.6076 | EN switch, triode when on |
+| XOUT.XCLAMP | pfet | 30 | 0.7 | VSS | VSS | O1 | -0.001 | -0.9683 | -1.3146 | -0.9683 | -0.0479 | 0.9204 | overload clamp, off while O1 runs |
 
 ### Case 1 at tt: input 0 V, OUT at VDD/2
 
 | Device | Model | W | L | Drain | Gate | Source | id (uA) | vgs (V) | vth (V) | vds (V) | vdsat (V) | Margin (V) | Note |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| XBIAS.XENP | pfet | 2 | 0.5 | ENB | EN | VDD | -0.000 | 0.0000 | -0.8485 | -3.3000 | -0.0424 | 3.2576 | EN inverter, at a rail |
+| XBIAS.XENN | nfet | 1 | 0.5 | ENB | EN | VSS | 0.000 | 3.3000 | 0.8390 | 0.0000 | 0.9388 | -0.9388 | EN inverter, at a rail |
+| XBIAS.XKBP | pfet | 1 | 0.5 | VBP | EN | VDD | -0.000 | 0.0000 | -0.8367 | -1.2580 | -0.0437 | 1.2142 | EN clamp, off while EN is high |
+| XBIAS.XKPC | pfet | 1 | 0.5 | PCASCODE | EN | VDD | -0.000 | 0.0000 | -0.8273 | -1.6651 | -0.0437 | 1.6214 | EN clamp, off while EN is high |
+| XBIAS.XKCP | pfet | 1 | 0.5 | VCP | EN | VDD | -0.000 | 0.0000 | -0.8168 | -2.1205 | -0.0437 | 2.0768 | EN clamp, off while EN is high |
+| XBIAS.XKBN | nfet | 1 | 0.5 | VBN | ENB | VSS | 0.000 | 0.0000 | 0.8378 | 1.0425 | 0.0417 | 1.0008 | EN clamp, off while EN is high |
+| XBIAS.XKCN | nfet | 1 | 0.5 | VCN | ENB | VSS | 0.000 | 0.0000 | 0.8370 | 1.6411 | 0.0417 | 1.5994 | EN clamp, off while EN is high |
 | XBIAS.XP1 | pfet | 8.4 | 2 | PMID | VBP | VDD | -4.943 | -1.2578 | -1.0239 | -0.3996 | -0.2204 | 0.1793 |  |
 | XBIAS.XP1C | pfet | 8 | 1 | VBN | PCASCODE | PMID | -4.943 | -1.2651 | -1.1117 | -1.8573 | -0.1600 | 1.6973 |  |
 | XBIAS.XP2 | pfet | 8 | 2 | VBP | VBP | VDD | -4.958 | -1.2578 | -1.0238 | -1.2577 | -0.2205 | 1.0372 |  |
@@ -661,7 +716,8 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XBIAS.XS1 | nfet | 3 | 2 | SENSE | VBN | VSS | 0.270 | 1.0425 | 0.8024 | 0.0068 | 0.1997 | -0.1930 | start-up sense, triode once the bias runs |
 | XBIAS.XS2 | pfet | 0.42 | 20 | SENSE | VBN | PULLUP | -0.270 | -1.9335 | -1.0327 | -2.9690 | -0.7667 | 2.2023 |  |
 | XBIAS.XS3 | pfet | 0.42 | 20 | PULLUP | VBN | VDD | -0.270 | -2.2573 | -0.9293 | -0.3234 | -1.0863 | -0.7629 | start-up sense, triode once the bias runs |
-| XBIAS.XSU | nfet | 1 | 1 | VBP | SENSE | VBN | 0.000 | -1.0357 | 1.1408 | 0.9995 | 0.0422 | 0.9574 |  |
+| XBIAS.XSU | nfet | 1 | 1 | VBP | SENSE | INJ | 0.000 | -1.0357 | 1.1408 | 0.9995 | 0.0422 | 0.9574 |  |
+| XBIAS.XSUE | nfet | 1 | 0.5 | VBN * | EN | INJ * | 0.000 | 2.2575 | 1.0571 | 0.0000 | 0.6218 | -0.6218 | EN switch, triode when on |
 | XIN.X0 | nfet | 4 | 0.5 | net_14_06_28_69 * | TRIM3 | t * | 0.000 | -0.0553 | 0.8505 | 0.7485 | 0.0422 | 0.7063 | trim switch, triode when on |
 | XIN.X1 | native | 1 | 9 | s | s | net_9_71_8_98 | 2.926 | 0.7593 | 0.0740 | 0.7591 | 0.6868 | 0.0722 |  |
 | XIN.X2 | native | 1 | 9 | s | s | net_14_06_21_49 | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
@@ -674,7 +730,7 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X11 | native | 1 | 9 | s | s | net_14_06_25_09 | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
 | XIN.X12 | nfet | 4 | 0.5 | net_14_06_35_89 | TRIM3 | t | 0.000 | -0.0553 | 0.8505 | 0.7485 | 0.0422 | 0.7063 | trim switch, triode when on |
 | XIN.X13 | native | 1 | 9 | s | s | net_14_06_39_49 | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
-| XIN.X14 | pfet | 8 | 2 | ps | vbpt | pts | -2.544 | -1.2475 | -1.0959 | -1.8878 | -0.1645 | 1.7233 |  |
+| XIN.X14 | pfet | 8 | 2 | ps | vbpt | pts | -2.544 | -1.2474 | -1.0959 | -1.8878 | -0.1645 | 1.7233 |  |
 | XIN.X16 | pfet | 10 | 4 | s * | VBP | VDD * | -2.926 | -1.2579 | -1.0091 | -2.4819 | -0.2240 | 2.2579 |  |
 | XIN.X18 | native | 1 | 9 | s * | s | net_14_06_35_89 * | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
 | XIN.X19 | native | 1 | 9 | s | s | net_14_06_43_09 | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
@@ -685,7 +741,7 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X27 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.414 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
 | XIN.X28 | pfet | 10 | 4 | s | VBP | VDD | -2.926 | -1.2579 | -1.0091 | -2.4819 | -0.2240 | 2.2579 |  |
 | XIN.X31 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -2.544 | -1.1886 | -1.0181 | -0.6710 | -0.1700 | 0.5010 |  |
-| XIN.X34 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.000 | -0.8180 | 1.0886 | 1.8067 | 0.0414 | 1.7653 |  |
+| XIN.X34 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.000 | -0.8180 | 1.0886 | 1.8067 | 0.0414 | 1.7654 |  |
 | XIN.X36 | nfet | 4 | 0.5 | net_14_06_32_29 | TRIM3 | t | 0.000 | -0.0553 | 0.8505 | 0.7485 | 0.0422 | 0.7063 | trim switch, triode when on |
 | XIN.X38 | nfet | 24 | 2 | vbnt * | vbnt | VSS * | 5.187 | 0.8537 | 0.7981 | 0.8536 | 0.0845 | 0.7692 |  |
 | XIN.X41 | nfet | 24 | 2 | t | vbnt | VSS | 3.414 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
@@ -704,11 +760,11 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X58 | pfet | 10 | 4 | s * | VBP | VDD * | -2.926 | -1.2579 | -1.0091 | -2.4819 | -0.2240 | 2.2579 |  |
 | XIN.X59 | nfet | 4 | 0.5 | net_13_51_8_98 * | TRIM2 | t * | 5.852 | 3.2446 | 0.8515 | 0.0030 | 0.8912 | -0.8882 | trim switch, triode when on |
 | XIN.X61 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.000 | -0.8180 | 1.0886 | 1.8087 | 0.0414 | 1.7673 |  |
-| XIN.X62 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.000 | -0.8180 | 1.0886 | 1.8067 | 0.0414 | 1.7653 |  |
+| XIN.X62 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.000 | -0.8180 | 1.0886 | 1.8067 | 0.0414 | 1.7654 |  |
 | XIN.X64 | nfet | 24 | 2 | t | vbnt | VSS | 3.414 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
 | XIN.X65 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -2.545 | -1.1887 | -1.0181 | -0.6691 | -0.1700 | 0.4991 |  |
 | XIN.X66 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -2.544 | -1.1886 | -1.0181 | -0.6710 | -0.1700 | 0.5010 |  |
-| XIN.X72 | pfet | 8 | 2 | ps | vbpt | pts | -2.544 | -1.2475 | -1.0959 | -1.8878 | -0.1645 | 1.7233 |  |
+| XIN.X72 | pfet | 8 | 2 | ps | vbpt | pts | -2.544 | -1.2474 | -1.0959 | -1.8878 | -0.1645 | 1.7233 |  |
 | XIN.X74 | nfet | 24 | 2 | t | vbnt | VSS | 3.414 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
 | XIN.X75 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.414 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
 | XIN.X77 | native | 1 | 9 | s * | s | net_7_61_8_98 * | 2.926 | 0.7593 | 0.0740 | 0.7591 | 0.6868 | 0.0722 |  |
@@ -753,7 +809,7 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X134 | native | 1 | 9 | s * | s | net_9_71_8_98 * | 2.926 | 0.7593 | 0.0740 | 0.7591 | 0.6868 | 0.0722 |  |
 | XIN.X136 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -2.545 | -1.1887 | -1.0181 | -0.6691 | -0.1700 | 0.4991 |  |
 | XIN.X137 | native | 1 | 9 | s * | s | net_14_06_25_09 * | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
-| XIN.X138 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.000 | -0.8180 | 1.0886 | 1.8067 | 0.0414 | 1.7653 |  |
+| XIN.X138 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.000 | -0.8180 | 1.0886 | 1.8067 | 0.0414 | 1.7654 |  |
 | XIN.X139 | pfet | 10 | 4 | s | VBP | VDD | -2.926 | -1.2579 | -1.0091 | -2.4819 | -0.2240 | 2.2579 |  |
 | XIN.X140 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.414 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
 | XIN.X141 | nfet | 24 | 2 | t | vbnt | VSS | 3.414 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
@@ -763,33 +819,44 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X146 | pfet | 8 | 2 | vbnt * | VBP | VDD * | -5.187 | -1.2578 | -1.0238 | -2.4461 | -0.2204 | 2.2256 |  |
 | XIN.X147 | nfet | 4 | 0.5 | net_14_06_39_49 | TRIM3 | t | 0.000 | -0.0553 | 0.8505 | 0.7485 | 0.0422 | 0.7063 | trim switch, triode when on |
 | XIN.X149 | nfet | 3.55 | 2.75 | ND2 | INM | s | 0.000 | -0.8180 | 1.0886 | 1.8087 | 0.0414 | 1.7673 |  |
-| XIN.X150 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.000 | -0.8180 | 1.0886 | 1.8067 | 0.0414 | 1.7653 |  |
+| XIN.X150 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.000 | -0.8180 | 1.0886 | 1.8067 | 0.0414 | 1.7654 |  |
 | XIN.X151 | pfet | 10 | 4 | s * | VBP | VDD * | -2.926 | -1.2579 | -1.0091 | -2.4819 | -0.2240 | 2.2579 |  |
-| XIN.X152 | pfet | 8 | 2 | ps | vbpt | pts | -2.544 | -1.2475 | -1.0959 | -1.8878 | -0.1645 | 1.7233 |  |
-| XIN.X153 | pfet | 8 | 2 | ps | vbpt | pts | -2.544 | -1.2475 | -1.0959 | -1.8878 | -0.1645 | 1.7233 |  |
+| XIN.X152 | pfet | 8 | 2 | ps | vbpt | pts | -2.544 | -1.2474 | -1.0959 | -1.8878 | -0.1645 | 1.7233 |  |
+| XIN.X153 | pfet | 8 | 2 | ps | vbpt | pts | -2.544 | -1.2474 | -1.0959 | -1.8878 | -0.1645 | 1.7233 |  |
 | XSUM.XP1 | pfet | 40 | 4 | ND1 | VBS | SRC1 | -25.010 | -1.4492 | -1.0747 | -0.4835 | -0.3348 | 0.1486 |  |
 | XSUM.XP2 | pfet | 40 | 4 | ND2 | VBS | SRC2 | -25.008 | -1.4492 | -1.0747 | -0.4815 | -0.3348 | 0.1466 |  |
 | XSUM.XNR | nfet | 3 | 2 | VBS | VBN | VSS | 5.029 | 1.0424 | 0.8024 | 1.6588 | 0.1996 | 1.4592 |  |
 | XSUM.XPR | pfet | 8 | 4 | VBS | VBS | SRCR | -5.029 | -1.4446 | -1.0740 | -1.4444 | -0.3317 | 1.1127 |  |
-| XSUM.XP3 | pfet | 16 | 1 | O1 | VCP | ND1 | -25.010 | -1.4449 | -1.2010 | -1.7148 | -0.2431 | 1.4717 |  |
+| XSUM.XP3 | pfet | 16 | 1 | O1 | VCP | ND1 | -25.010 | -1.4449 | -1.2010 | -1.7152 | -0.2431 | 1.4721 |  |
 | XSUM.XP4 | pfet | 16 | 1 | MIRROR | VCP | ND2 | -25.008 | -1.4469 | -1.2005 | -1.4188 | -0.2451 | 1.1737 |  |
-| XSUM.XN3 | nfet | 16 | 1 | O1 | VCN | PD1 | 25.010 | 1.1234 | 0.9951 | 0.3915 | 0.1500 | 0.2415 |  |
-| XSUM.XN4 | nfet | 16 | 1 | MIRROR | VCN | PD2 | 25.008 | 1.1215 | 0.9957 | 0.6875 | 0.1483 | 0.5393 |  |
+| XSUM.XN3 | nfet | 16 | 1 | O1 | VCN | PD1 | 25.009 | 1.1234 | 0.9951 | 0.3911 | 0.1500 | 0.2411 |  |
+| XSUM.XN4 | nfet | 16 | 1 | MIRROR | VCN | PD2 | 25.008 | 1.1215 | 0.9956 | 0.6875 | 0.1483 | 0.5393 |  |
 | XSUM.XN1 | nfet | 34 | 1.4 | PD1 | MIRROR | MSRC1 | 35.185 | 1.0178 | 0.8797 | 0.3281 | 0.1426 | 0.1854 |  |
 | XSUM.XN2 | nfet | 34 | 1.4 | PD2 | MIRROR | MSRC2 | 35.188 | 1.0178 | 0.8797 | 0.3300 | 0.1426 | 0.1874 |  |
-| XOUT.XN1 | nfet | 80 | 1 | OUT | O1 | VSS | 83.138 | 0.9092 | 0.8174 | 1.6499 | 0.1195 | 1.5304 |  |
-| XOUT.XP1 | pfet | 396 | 1 | OUT | VBO | VDD | -83.138 | -1.0822 | -1.0021 | -1.6499 | -0.0974 | 1.5525 |  |
-| XOUT.XP2 | pfet | 150 | 1 | VBO | VBO | VDD | -30.070 | -1.0822 | -1.0020 | -1.0821 | -0.0974 | 0.9847 |  |
-| XOUT.XN2 | nfet | 18 | 2 | VBO | VBN | VSS | 30.069 | 1.0424 | 0.7980 | 2.2176 | 0.1971 | 2.0205 |  |
+| XOUT.XKO1 | nfet | 1 | 0.5 | O1 | ENB | VSS | 0.000 | 0.0000 | 0.8379 | 0.9089 | 0.0417 | 0.8672 | EN clamp, off while EN is high |
+| XOUT.XKBO | pfet | 1 | 0.5 | VBO | EN | VDD | -0.000 | 0.0000 | -0.8402 | -1.1084 | -0.0437 | 1.0647 | EN clamp, off while EN is high |
+| XOUT.XN1 | nfet | 80 | 1 | OUT | O1 | VSS | 82.719 | 0.9088 | 0.8174 | 1.6499 | 0.1193 | 1.5306 |  |
+| XOUT.XP1 | pfet | 264 | 1 | OUT | VBO | VDD | -82.719 | -1.1084 | -1.0021 | -1.6499 | -0.1135 | 1.5364 |  |
+| XOUT.XP2 | pfet | 100 | 1 | VBO | VBO | VDD | -30.065 | -1.1084 | -1.0020 | -1.1083 | -0.1136 | 0.9947 |  |
+| XOUT.XN2 | nfet | 18 | 2 | VBO | VBN | VSS | 30.065 | 1.0424 | 0.7980 | 2.1914 | 0.1971 | 1.9943 |  |
+| XOUT.XSZ | nfet | 8 | 0.5 | RZ * | EN | ZERO * | 0.000 | 2.3911 | 1.0231 | 0.0000 | 0.6362 | -0.6362 | EN switch, triode when on |
+| XOUT.XCLAMP | pfet | 30 | 0.7 | VSS | VSS | O1 | -0.000 | -0.9089 | -1.2945 | -0.9089 | -0.0485 | 0.8604 | overload clamp, off while O1 runs |
 
 ### Case 2 at slow_cold: input VDD, OUT at VDD/2
 
 | Device | Model | W | L | Drain | Gate | Source | id (uA) | vgs (V) | vth (V) | vds (V) | vdsat (V) | Margin (V) | Note |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| XBIAS.XENP | pfet | 2 | 0.5 | ENB | EN | VDD | -0.000 | 0.0000 | -0.9645 | -3.2700 | -0.0386 | 3.2314 | EN inverter, at a rail |
+| XBIAS.XENN | nfet | 1 | 0.5 | ENB | EN | VSS | 0.000 | 3.2700 | 0.9302 | 0.0000 | 0.8650 | -0.8650 | EN inverter, at a rail |
+| XBIAS.XKBP | pfet | 1 | 0.5 | VBP | EN | VDD | -0.000 | 0.0000 | -0.9489 | -1.3218 | -0.0397 | 1.2821 | EN clamp, off while EN is high |
+| XBIAS.XKPC | pfet | 1 | 0.5 | PCASCODE | EN | VDD | -0.000 | 0.0000 | -0.9413 | -1.7172 | -0.0397 | 1.6775 | EN clamp, off while EN is high |
+| XBIAS.XKCP | pfet | 1 | 0.5 | VCP | EN | VDD | -0.000 | 0.0000 | -0.9336 | -2.1127 | -0.0397 | 2.0730 | EN clamp, off while EN is high |
+| XBIAS.XKBN | nfet | 1 | 0.5 | VBN | ENB | VSS | 0.000 | 0.0000 | 0.9291 | 1.0704 | 0.0377 | 1.0327 | EN clamp, off while EN is high |
+| XBIAS.XKCN | nfet | 1 | 0.5 | VCN | ENB | VSS | 0.000 | 0.0000 | 0.9284 | 1.6723 | 0.0377 | 1.6346 | EN clamp, off while EN is high |
 | XBIAS.XP1 | pfet | 8.4 | 2 | PMID | VBP | VDD | -4.281 | -1.3217 | -1.1158 | -0.3791 | -0.1963 | 0.1828 |  |
 | XBIAS.XP1C | pfet | 8 | 1 | VBN | PCASCODE | PMID | -4.281 | -1.3377 | -1.2061 | -1.8200 | -0.1423 | 1.6778 |  |
 | XBIAS.XP2 | pfet | 8 | 2 | VBP | VBP | VDD | -4.320 | -1.3217 | -1.1156 | -1.3216 | -0.1964 | 1.1252 |  |
-| XBIAS.XN1 | nfet | 3 | 2 | VBN | VBN | VSS | 4.281 | 1.0703 | 0.8631 | 1.0702 | 0.1740 | 0.8963 |  |
+| XBIAS.XN1 | nfet | 3 | 2 | VBN | VBN | VSS | 4.281 | 1.0703 | 0.8631 | 1.0702 | 0.1740 | 0.8962 |  |
 | XBIAS.XN2 | nfet | 12 | 2 | PCASCODE | VBN | DEGEN | 4.352 | 0.9790 | 0.8939 | 1.4614 | 0.0964 | 1.3651 |  |
 | XBIAS.XP3 | pfet | 4 | 2 | PLEG | VBP | VDD | -2.274 | -1.3217 | -1.0986 | -0.3843 | -0.2096 | 0.1746 |  |
 | XBIAS.XP3C | pfet | 4 | 1 | VCN | PCASCODE | PLEG | -2.274 | -1.3325 | -1.1885 | -1.2129 | -0.1519 | 1.0610 |  |
@@ -800,7 +867,8 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XBIAS.XS1 | nfet | 3 | 2 | SENSE | VBN | VSS | 0.225 | 1.0704 | 0.8630 | 0.0058 | 0.1740 | -0.1682 | start-up sense, triode once the bias runs |
 | XBIAS.XS2 | pfet | 0.42 | 20 | SENSE | VBN | PULLUP | -0.225 | -1.9084 | -1.1013 | -2.9728 | -0.6842 | 2.2886 |  |
 | XBIAS.XS3 | pfet | 0.42 | 20 | PULLUP | VBN | VDD | -0.225 | -2.1994 | -1.0086 | -0.2907 | -0.9712 | -0.6805 | start-up sense, triode once the bias runs |
-| XBIAS.XSU | nfet | 1 | 1 | VBP | SENSE | VBN | 0.000 | -1.0646 | 1.2209 | 0.8778 | 0.0384 | 0.8394 |  |
+| XBIAS.XSU | nfet | 1 | 1 | VBP | SENSE | INJ | 0.000 | -1.0646 | 1.2209 | 0.8778 | 0.0384 | 0.8394 |  |
+| XBIAS.XSUE | nfet | 1 | 0.5 | VBN * | EN | INJ * | 0.000 | 2.1996 | 1.1584 | 0.0000 | 0.5453 | -0.5453 | EN switch, triode when on |
 | XIN.X0 | nfet | 4 | 0.5 | net_14_06_28_69 * | TRIM3 | t * | 6.354 | 2.5041 | 1.0884 | 0.0042 | 0.6350 | -0.6307 | trim switch, triode when on |
 | XIN.X1 | native | 1 | 9 | s | s | net_9_71_8_98 | 0.000 | 0.2116 | 0.4097 | 0.2116 | 0.0463 | 0.1653 |  |
 | XIN.X2 | native | 1 | 9 | s | s | net_14_06_21_49 | 3.177 | 0.9636 | 0.2776 | 0.9634 | 0.6977 | 0.2657 |  |
@@ -910,21 +978,32 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XSUM.XP2 | pfet | 40 | 4 | ND2 | VBS | SRC2 | -21.661 | -1.4916 | -1.1637 | -0.4801 | -0.2948 | 0.1853 |  |
 | XSUM.XNR | nfet | 3 | 2 | VBS | VBN | VSS | 4.346 | 1.0703 | 0.8631 | 1.5923 | 0.1740 | 1.4183 |  |
 | XSUM.XPR | pfet | 8 | 4 | VBS | VBS | SRCR | -4.346 | -1.4876 | -1.1627 | -1.4874 | -0.2924 | 1.1950 |  |
-| XSUM.XP3 | pfet | 16 | 1 | O1 | VCP | ND1 | -11.288 | -1.4462 | -1.2987 | -1.6426 | -0.1622 | 1.4804 |  |
+| XSUM.XP3 | pfet | 16 | 1 | O1 | VCP | ND1 | -11.288 | -1.4462 | -1.2987 | -1.6429 | -0.1622 | 1.4807 |  |
 | XSUM.XP4 | pfet | 16 | 1 | MIRROR | VCP | ND2 | -11.288 | -1.4464 | -1.2987 | -1.5910 | -0.1624 | 1.4286 |  |
-| XSUM.XN3 | nfet | 16 | 1 | O1 | VCN | PD1 | 11.288 | 1.1314 | 1.0665 | 0.4197 | 0.1013 | 0.3185 |  |
-| XSUM.XN4 | nfet | 16 | 1 | MIRROR | VCN | PD2 | 11.288 | 1.1311 | 1.0666 | 0.4713 | 0.1011 | 0.3702 |  |
+| XSUM.XN3 | nfet | 16 | 1 | O1 | VCN | PD1 | 11.288 | 1.1314 | 1.0665 | 0.4194 | 0.1013 | 0.3182 |  |
+| XSUM.XN4 | nfet | 16 | 1 | MIRROR | VCN | PD2 | 11.288 | 1.1311 | 1.0666 | 0.4713 | 0.1011 | 0.3703 |  |
 | XSUM.XN1 | nfet | 34 | 1.4 | PD1 | MIRROR | MSRC1 | 11.288 | 0.9446 | 0.8943 | 0.4729 | 0.0825 | 0.3903 |  |
 | XSUM.XN2 | nfet | 34 | 1.4 | PD2 | MIRROR | MSRC2 | 11.288 | 0.9446 | 0.8943 | 0.4731 | 0.0825 | 0.3906 |  |
-| XOUT.XN1 | nfet | 80 | 1 | OUT | O1 | VSS | 73.615 | 0.9607 | 0.8819 | 1.6349 | 0.1053 | 1.5296 |  |
-| XOUT.XP1 | pfet | 396 | 1 | OUT | VBO | VDD | -73.615 | -1.1670 | -1.1028 | -1.6349 | -0.0872 | 1.5478 |  |
-| XOUT.XP2 | pfet | 150 | 1 | VBO | VBO | VDD | -26.846 | -1.1670 | -1.1027 | -1.1670 | -0.0872 | 1.0798 |  |
-| XOUT.XN2 | nfet | 18 | 2 | VBO | VBN | VSS | 26.846 | 1.0703 | 0.8565 | 2.1028 | 0.1736 | 1.9292 |  |
+| XOUT.XKO1 | nfet | 1 | 0.5 | O1 | ENB | VSS | 0.000 | 0.0000 | 0.9292 | 0.9605 | 0.0377 | 0.9227 | EN clamp, off while EN is high |
+| XOUT.XKBO | pfet | 1 | 0.5 | VBO | EN | VDD | -0.000 | 0.0000 | -0.9515 | -1.1911 | -0.0397 | 1.1515 | EN clamp, off while EN is high |
+| XOUT.XN1 | nfet | 80 | 1 | OUT | O1 | VSS | 73.288 | 0.9604 | 0.8819 | 1.6349 | 0.1051 | 1.5297 |  |
+| XOUT.XP1 | pfet | 264 | 1 | OUT | VBO | VDD | -73.288 | -1.1911 | -1.1027 | -1.6349 | -0.1015 | 1.5333 |  |
+| XOUT.XP2 | pfet | 100 | 1 | VBO | VBO | VDD | -26.842 | -1.1911 | -1.1026 | -1.1910 | -0.1016 | 1.0894 |  |
+| XOUT.XN2 | nfet | 18 | 2 | VBO | VBN | VSS | 26.842 | 1.0703 | 0.8565 | 2.0787 | 0.1736 | 1.9051 |  |
+| XOUT.XSZ | nfet | 8 | 0.5 | RZ * | EN | ZERO * | 0.000 | 2.3095 | 1.1179 | 0.0000 | 0.5625 | -0.5625 | EN switch, triode when on |
+| XOUT.XCLAMP | pfet | 30 | 0.7 | VSS | VSS | O1 | -0.000 | -0.9605 | -1.3619 | -0.9605 | -0.0434 | 0.9170 | overload clamp, off while O1 runs |
 
 ### Case 2 at ss_low_passives: input VDD, OUT at VDD/2
 
 | Device | Model | W | L | Drain | Gate | Source | id (uA) | vgs (V) | vth (V) | vds (V) | vdsat (V) | Margin (V) | Note |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| XBIAS.XENP | pfet | 2 | 0.5 | ENB | EN | VDD | -0.000 | 0.0000 | -0.9106 | -3.3000 | -0.0424 | 3.2576 | EN inverter, at a rail |
+| XBIAS.XENN | nfet | 1 | 0.5 | ENB | EN | VSS | 0.000 | 3.3000 | 0.8987 | 0.0000 | 0.9266 | -0.9266 | EN inverter, at a rail |
+| XBIAS.XKBP | pfet | 1 | 0.5 | VBP | EN | VDD | -0.000 | 0.0000 | -0.8940 | -1.3467 | -0.0436 | 1.3031 | EN clamp, off while EN is high |
+| XBIAS.XKPC | pfet | 1 | 0.5 | PCASCODE | EN | VDD | -0.000 | 0.0000 | -0.8850 | -1.8110 | -0.0436 | 1.7674 | EN clamp, off while EN is high |
+| XBIAS.XKCP | pfet | 1 | 0.5 | VCP | EN | VDD | -0.000 | 0.0000 | -0.8757 | -2.2885 | -0.0436 | 2.2449 | EN clamp, off while EN is high |
+| XBIAS.XKBN | nfet | 1 | 0.5 | VBN | ENB | VSS | 0.000 | 0.0000 | 0.8975 | 1.1181 | 0.0415 | 1.0766 | EN clamp, off while EN is high |
+| XBIAS.XKCN | nfet | 1 | 0.5 | VCN | ENB | VSS | 0.000 | 0.0000 | 0.8968 | 1.7794 | 0.0415 | 1.7379 | EN clamp, off while EN is high |
 | XBIAS.XP1 | pfet | 8.4 | 2 | PMID | VBP | VDD | -6.698 | -1.3466 | -1.0655 | -0.4546 | -0.2564 | 0.1982 |  |
 | XBIAS.XP1C | pfet | 8 | 1 | VBN | PCASCODE | PMID | -6.698 | -1.3559 | -1.1723 | -1.7266 | -0.1868 | 1.5398 |  |
 | XBIAS.XP2 | pfet | 8 | 2 | VBP | VBP | VDD | -6.693 | -1.3466 | -1.0653 | -1.3464 | -0.2565 | 1.0899 |  |
@@ -939,14 +1018,15 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XBIAS.XS1 | nfet | 3 | 2 | SENSE | VBN | VSS | 0.209 | 1.1181 | 0.8298 | 0.0044 | 0.2314 | -0.2271 | start-up sense, triode once the bias runs |
 | XBIAS.XS2 | pfet | 0.42 | 20 | SENSE | VBN | PULLUP | -0.209 | -1.8830 | -1.0557 | -2.9966 | -0.7047 | 2.2919 |  |
 | XBIAS.XS3 | pfet | 0.42 | 20 | PULLUP | VBN | VDD | -0.209 | -2.1817 | -0.9602 | -0.2983 | -0.9993 | -0.7009 | start-up sense, triode once the bias runs |
-| XBIAS.XSU | nfet | 1 | 1 | VBP | SENSE | VBN | 0.000 | -1.1137 | 1.2014 | 0.8351 | 0.0424 | 0.7928 |  |
+| XBIAS.XSU | nfet | 1 | 1 | VBP | SENSE | INJ | 0.000 | -1.1137 | 1.2014 | 0.8351 | 0.0424 | 0.7928 |  |
+| XBIAS.XSUE | nfet | 1 | 0.5 | VBN * | EN | INJ * | 0.000 | 2.1819 | 1.1370 | 0.0000 | 0.5757 | -0.5757 | EN switch, triode when on |
 | XIN.X0 | nfet | 4 | 0.5 | net_14_06_28_69 * | TRIM3 | t * | 6.754 | 2.5721 | 1.0513 | 0.0048 | 0.6955 | -0.6907 | trim switch, triode when on |
-| XIN.X1 | native | 1 | 9 | s | s | net_9_71_8_98 | 0.000 | 0.1681 | 0.3864 | 0.1681 | 0.0509 | 0.1172 |  |
+| XIN.X1 | native | 1 | 9 | s | s | net_9_71_8_98 | 0.000 | 0.1682 | 0.3864 | 0.1682 | 0.0509 | 0.1172 |  |
 | XIN.X2 | native | 1 | 9 | s | s | net_14_06_21_49 | 3.377 | 0.9999 | 0.2394 | 0.9997 | 0.7733 | 0.2263 |  |
-| XIN.X3 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -0.000 | -0.0000 | -1.0592 | -2.6813 | -0.0401 | 2.6412 |  |
+| XIN.X3 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -0.000 | -0.0000 | -1.0592 | -2.6813 | -0.0401 | 2.6413 |  |
 | XIN.X4 | pfet | 10 | 4 | s * | VBP | VDD * | -3.984 | -1.3467 | -1.0498 | -1.5668 | -0.2632 | 1.3036 |  |
 | XIN.X5 | pfet | 8 | 2 | vbpt | vbpt | ptrs | -3.376 | -1.3347 | -1.1472 | -1.3346 | -0.1920 | 1.1426 |  |
-| XIN.X8 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -0.000 | -0.0000 | -1.0592 | -2.6807 | -0.0401 | 2.6407 |  |
+| XIN.X8 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -0.000 | 0.0000 | -1.0592 | -2.6807 | -0.0401 | 2.6407 |  |
 | XIN.X9 | native | 1 | 9 | s * | s | u0 * | 3.377 | 0.9999 | 0.2394 | 0.9997 | 0.7733 | 0.2263 |  |
 | XIN.X10 | native | 1 | 9 | s * | s | net_14_06_39_49 * | 3.377 | 0.9999 | 0.2394 | 0.9997 | 0.7733 | 0.2263 |  |
 | XIN.X11 | native | 1 | 9 | s | s | net_14_06_25_09 | 3.377 | 0.9999 | 0.2394 | 0.9997 | 0.7733 | 0.2263 |  |
@@ -962,7 +1042,7 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X26 | nfet | 3 | 2 | vbpt * | VBN | VSS * | 6.806 | 1.1180 | 0.8299 | 1.7095 | 0.2313 | 1.4782 |  |
 | XIN.X27 | nfet | 24 | 2 | t * | vbnt | VSS * | 7.317 | 0.9029 | 0.8233 | 0.7278 | 0.0968 | 0.6310 | N tail, triode until the N pair is nearly on |
 | XIN.X28 | pfet | 10 | 4 | s | VBP | VDD | -3.984 | -1.3466 | -1.0498 | -1.5668 | -0.2632 | 1.3036 |  |
-| XIN.X31 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -0.000 | 0.0000 | -1.0592 | -2.6813 | -0.0401 | 2.6412 |  |
+| XIN.X31 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -0.000 | 0.0000 | -1.0592 | -2.6813 | -0.0401 | 2.6413 |  |
 | XIN.X34 | nfet | 3.55 | 2.75 | ND1 | INP | s | 4.003 | 1.5669 | 1.3489 | 0.7631 | 0.2285 | 0.5346 |  |
 | XIN.X36 | nfet | 4 | 0.5 | net_14_06_32_29 | TRIM3 | t | 6.754 | 2.5721 | 1.0513 | 0.0048 | 0.6955 | -0.6907 | trim switch, triode when on |
 | XIN.X38 | nfet | 24 | 2 | vbnt * | vbnt | VSS * | 7.340 | 0.9029 | 0.8233 | 0.9029 | 0.0968 | 0.8061 |  |
@@ -972,12 +1052,12 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X45 | native | 1 | 9 | s | s | net_12_66_8_98 | 3.377 | 0.9999 | 0.2394 | 0.9997 | 0.7733 | 0.2263 |  |
 | XIN.X47 | pfet | 8 | 2 | ps * | vbpt | pts * | -0.000 | -1.5902 | -1.0653 | -0.0000 | -0.4439 | -0.4439 |  |
 | XIN.X48 | native | 1 | 9 | s * | s | net_14_06_32_29 * | 3.377 | 0.9999 | 0.2394 | 0.9997 | 0.7733 | 0.2263 |  |
-| XIN.X49 | native | 1 | 9 | s * | s | u1 * | 0.000 | 0.1681 | 0.3864 | 0.1681 | 0.0509 | 0.1172 |  |
+| XIN.X49 | native | 1 | 9 | s * | s | u1 * | 0.000 | 0.1682 | 0.3864 | 0.1682 | 0.0509 | 0.1172 |  |
 | XIN.X50 | pfet | 10 | 4 | s | VBP | VDD | -3.984 | -1.3466 | -1.0498 | -1.5668 | -0.2632 | 1.3036 |  |
 | XIN.X51 | native | 1 | 9 | s | s | net_15_61_8_98 | 3.377 | 0.9999 | 0.2394 | 0.9997 | 0.7733 | 0.2263 |  |
 | XIN.X52 | native | 1 | 9 | s | s | net_10_56_8_98 | 3.377 | 0.9999 | 0.2394 | 0.9997 | 0.7733 | 0.2263 |  |
-| XIN.X54 | nfet | 4 | 0.5 | net_7_61_8_98 * | TRIM1 | t * | 0.000 | -0.7278 | 1.0499 | 0.8371 | 0.0444 | 0.7927 | trim switch, triode when on |
-| XIN.X56 | native | 1 | 9 | s | s | net_7_61_8_98 | 0.000 | 0.1681 | 0.3864 | 0.1681 | 0.0509 | 0.1172 |  |
+| XIN.X54 | nfet | 4 | 0.5 | net_7_61_8_98 * | TRIM1 | t * | 0.000 | -0.7278 | 1.0499 | 0.8371 | 0.0444 | 0.7926 | trim switch, triode when on |
+| XIN.X56 | native | 1 | 9 | s | s | net_7_61_8_98 | 0.000 | 0.1682 | 0.3864 | 0.1682 | 0.0509 | 0.1172 |  |
 | XIN.X57 | pfet | 10 | 4 | s * | VBP | VDD * | -3.984 | -1.3467 | -1.0498 | -1.5668 | -0.2632 | 1.3036 |  |
 | XIN.X58 | pfet | 10 | 4 | s * | VBP | VDD * | -3.984 | -1.3467 | -1.0498 | -1.5668 | -0.2632 | 1.3036 |  |
 | XIN.X59 | nfet | 4 | 0.5 | net_13_51_8_98 * | TRIM2 | t * | 6.754 | 2.5721 | 1.0513 | 0.0048 | 0.6955 | -0.6907 | trim switch, triode when on |
@@ -985,21 +1065,21 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X62 | nfet | 3.55 | 2.75 | ND1 | INP | s | 4.003 | 1.5669 | 1.3489 | 0.7631 | 0.2285 | 0.5346 |  |
 | XIN.X64 | nfet | 24 | 2 | t | vbnt | VSS | 7.317 | 0.9029 | 0.8233 | 0.7278 | 0.0968 | 0.6310 | N tail, triode until the N pair is nearly on |
 | XIN.X65 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -0.000 | -0.0000 | -1.0592 | -2.6807 | -0.0401 | 2.6407 |  |
-| XIN.X66 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -0.000 | -0.0000 | -1.0592 | -2.6813 | -0.0401 | 2.6412 |  |
+| XIN.X66 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -0.000 | -0.0000 | -1.0592 | -2.6813 | -0.0401 | 2.6413 |  |
 | XIN.X72 | pfet | 8 | 2 | ps | vbpt | pts | -0.000 | -1.5902 | -1.0653 | -0.0000 | -0.4439 | -0.4439 |  |
 | XIN.X74 | nfet | 24 | 2 | t | vbnt | VSS | 7.317 | 0.9029 | 0.8233 | 0.7278 | 0.0968 | 0.6310 | N tail, triode until the N pair is nearly on |
 | XIN.X75 | nfet | 24 | 2 | t * | vbnt | VSS * | 7.317 | 0.9029 | 0.8233 | 0.7278 | 0.0968 | 0.6310 | N tail, triode until the N pair is nearly on |
-| XIN.X77 | native | 1 | 9 | s * | s | net_7_61_8_98 * | 0.000 | 0.1681 | 0.3864 | 0.1681 | 0.0509 | 0.1172 |  |
+| XIN.X77 | native | 1 | 9 | s * | s | net_7_61_8_98 * | 0.000 | 0.1682 | 0.3864 | 0.1682 | 0.0509 | 0.1172 |  |
 | XIN.X78 | pfet | 8 | 2 | ps * | vbpt | pts * | -0.000 | -1.5902 | -1.0653 | -0.0000 | -0.4439 | -0.4439 |  |
 | XIN.X79 | nfet | 4 | 0.5 | u0 * | VDD | t * | 6.754 | 2.5721 | 1.0513 | 0.0048 | 0.6955 | -0.6907 | trim switch, triode when on |
 | XIN.X81 | nfet | 4 | 0.5 | net_10_56_8_98 * | TRIM2 | t * | 6.754 | 2.5721 | 1.0513 | 0.0048 | 0.6955 | -0.6907 | trim switch, triode when on |
 | XIN.X82 | pfet | 10 | 4 | s | VBP | VDD | -3.984 | -1.3466 | -1.0498 | -1.5668 | -0.2632 | 1.3036 |  |
 | XIN.X83 | pfet | 10 | 4 | s | VBP | VDD | -3.984 | -1.3466 | -1.0498 | -1.5668 | -0.2632 | 1.3036 |  |
 | XIN.X84 | nfet | 3.55 | 2.75 | ND2 | INM | s | 4.003 | 1.5669 | 1.3489 | 0.7635 | 0.2285 | 0.5350 |  |
-| XIN.X85 | native | 1 | 9 | s | s | u1 | 0.000 | 0.1681 | 0.3864 | 0.1681 | 0.0509 | 0.1172 |  |
+| XIN.X85 | native | 1 | 9 | s | s | u1 | 0.000 | 0.1682 | 0.3864 | 0.1682 | 0.0509 | 0.1172 |  |
 | XIN.X86 | native | 1 | 9 | s | s | net_14_06_32_29 | 3.377 | 0.9999 | 0.2394 | 0.9997 | 0.7733 | 0.2263 |  |
 | XIN.X89 | nfet | 4 | 0.5 | net_14_06_17_89 * | TRIM3 | t * | 6.754 | 2.5721 | 1.0513 | 0.0048 | 0.6955 | -0.6907 | trim switch, triode when on |
-| XIN.X91 | nfet | 4 | 0.5 | net_9_71_8_98 | TRIM1 | t | 0.000 | -0.7278 | 1.0499 | 0.8371 | 0.0444 | 0.7927 | trim switch, triode when on |
+| XIN.X91 | nfet | 4 | 0.5 | net_9_71_8_98 | TRIM1 | t | 0.000 | -0.7278 | 1.0499 | 0.8371 | 0.0444 | 0.7926 | trim switch, triode when on |
 | XIN.X92 | native | 1 | 9 | s * | s | net_14_06_28_69 * | 3.377 | 0.9999 | 0.2394 | 0.9997 | 0.7733 | 0.2263 |  |
 | XIN.X93 | native | 1 | 9 | s * | s | net_15_61_8_98 * | 3.377 | 0.9999 | 0.2394 | 0.9997 | 0.7733 | 0.2263 |  |
 | XIN.X94 | nfet | 24 | 2 | vbnt | vbnt | VSS | 7.340 | 0.9029 | 0.8233 | 0.9029 | 0.0968 | 0.8061 |  |
@@ -1008,10 +1088,10 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X101 | nfet | 4 | 0.5 | net_14_06_21_49 * | TRIM3 | t * | 6.754 | 2.5721 | 1.0513 | 0.0048 | 0.6955 | -0.6907 | trim switch, triode when on |
 | XIN.X102 | nfet | 24 | 2 | t * | vbnt | VSS * | 7.317 | 0.9029 | 0.8233 | 0.7278 | 0.0968 | 0.6310 | N tail, triode until the N pair is nearly on |
 | XIN.X103 | pfet | 8 | 2 | ps * | vbpt | pts * | -0.000 | -1.5902 | -1.0653 | -0.0000 | -0.4439 | -0.4439 |  |
-| XIN.X105 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -0.000 | 0.0000 | -1.0592 | -2.6813 | -0.0401 | 2.6412 |  |
+| XIN.X105 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -0.000 | 0.0000 | -1.0592 | -2.6813 | -0.0401 | 2.6413 |  |
 | XIN.X106 | pfet | 8 | 2 | vbpt * | vbpt | ptrs * | -3.376 | -1.3347 | -1.1472 | -1.3346 | -0.1920 | 1.1426 |  |
 | XIN.X107 | pfet | 10 | 4 | s * | VBP | VDD * | -3.984 | -1.3467 | -1.0498 | -1.5668 | -0.2632 | 1.3036 |  |
-| XIN.X108 | nfet | 4 | 0.5 | u1 | TRIM0 | t | 0.000 | -0.7278 | 1.0499 | 0.8371 | 0.0444 | 0.7927 | trim switch, triode when on |
+| XIN.X108 | nfet | 4 | 0.5 | u1 | TRIM0 | t | 0.000 | -0.7278 | 1.0499 | 0.8371 | 0.0444 | 0.7926 | trim switch, triode when on |
 | XIN.X110 | native | 1 | 9 | s | s | net_14_06_17_89 | 3.377 | 0.9999 | 0.2394 | 0.9997 | 0.7733 | 0.2263 |  |
 | XIN.X114 | nfet | 24 | 2 | t * | vbnt | VSS * | 7.317 | 0.9029 | 0.8233 | 0.7278 | 0.0968 | 0.6310 | N tail, triode until the N pair is nearly on |
 | XIN.X115 | nfet | 24 | 2 | t | vbnt | VSS | 7.317 | 0.9029 | 0.8233 | 0.7278 | 0.0968 | 0.6310 | N tail, triode until the N pair is nearly on |
@@ -1028,8 +1108,8 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X130 | native | 1 | 9 | s | s | u0 | 3.377 | 0.9999 | 0.2394 | 0.9997 | 0.7733 | 0.2263 |  |
 | XIN.X131 | native | 1 | 9 | s | s | net_14_06_35_89 | 3.377 | 0.9999 | 0.2394 | 0.9997 | 0.7733 | 0.2263 |  |
 | XIN.X132 | nfet | 4 | 0.5 | net_14_06_25_09 * | TRIM3 | t * | 6.754 | 2.5721 | 1.0513 | 0.0048 | 0.6955 | -0.6907 | trim switch, triode when on |
-| XIN.X134 | native | 1 | 9 | s * | s | net_9_71_8_98 * | 0.000 | 0.1681 | 0.3864 | 0.1681 | 0.0509 | 0.1172 |  |
-| XIN.X136 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -0.000 | -0.0000 | -1.0592 | -2.6807 | -0.0401 | 2.6407 |  |
+| XIN.X134 | native | 1 | 9 | s * | s | net_9_71_8_98 * | 0.000 | 0.1682 | 0.3864 | 0.1682 | 0.0509 | 0.1172 |  |
+| XIN.X136 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -0.000 | 0.0000 | -1.0592 | -2.6807 | -0.0401 | 2.6407 |  |
 | XIN.X137 | native | 1 | 9 | s * | s | net_14_06_25_09 * | 3.377 | 0.9999 | 0.2394 | 0.9997 | 0.7733 | 0.2263 |  |
 | XIN.X138 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 4.003 | 1.5669 | 1.3489 | 0.7631 | 0.2285 | 0.5346 |  |
 | XIN.X139 | pfet | 10 | 4 | s | VBP | VDD | -3.984 | -1.3466 | -1.0498 | -1.5668 | -0.2632 | 1.3036 |  |
@@ -1046,46 +1126,209 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X152 | pfet | 8 | 2 | ps | vbpt | pts | -0.000 | -1.5902 | -1.0653 | -0.0000 | -0.4439 | -0.4439 |  |
 | XIN.X153 | pfet | 8 | 2 | ps | vbpt | pts | -0.000 | -1.5902 | -1.0653 | -0.0000 | -0.4439 | -0.4439 |  |
 | XSUM.XP1 | pfet | 40 | 4 | ND1 | VBS | SRC1 | -33.807 | -1.5667 | -1.1245 | -0.5834 | -0.3911 | 0.1923 |  |
-| XSUM.XP2 | pfet | 40 | 4 | ND2 | VBS | SRC2 | -33.807 | -1.5667 | -1.1245 | -0.5830 | -0.3911 | 0.1919 |  |
+| XSUM.XP2 | pfet | 40 | 4 | ND2 | VBS | SRC2 | -33.806 | -1.5667 | -1.1245 | -0.5830 | -0.3911 | 0.1919 |  |
 | XSUM.XNR | nfet | 3 | 2 | VBS | VBN | VSS | 6.775 | 1.1180 | 0.8299 | 1.5129 | 0.2313 | 1.2816 |  |
 | XSUM.XPR | pfet | 8 | 4 | VBS | VBS | SRCR | -6.775 | -1.5620 | -1.1236 | -1.5618 | -0.3882 | 1.1737 |  |
-| XSUM.XP3 | pfet | 16 | 1 | O1 | VCP | ND1 | -17.794 | -1.4846 | -1.2787 | -1.5272 | -0.2161 | 1.3110 |  |
+| XSUM.XP3 | pfet | 16 | 1 | O1 | VCP | ND1 | -17.794 | -1.4846 | -1.2787 | -1.5275 | -0.2161 | 1.3114 |  |
 | XSUM.XP4 | pfet | 16 | 1 | MIRROR | VCP | ND2 | -17.794 | -1.4850 | -1.2786 | -1.4644 | -0.2165 | 1.2478 |  |
-| XSUM.XN3 | nfet | 16 | 1 | O1 | VCN | PD1 | 17.794 | 1.1606 | 1.0581 | 0.3498 | 0.1328 | 0.2171 |  |
+| XSUM.XN3 | nfet | 16 | 1 | O1 | VCN | PD1 | 17.793 | 1.1606 | 1.0581 | 0.3495 | 0.1328 | 0.2167 |  |
 | XSUM.XN4 | nfet | 16 | 1 | MIRROR | VCN | PD2 | 17.794 | 1.1601 | 1.0583 | 0.4124 | 0.1323 | 0.2802 |  |
-| XSUM.XN1 | nfet | 34 | 1.4 | PD1 | MIRROR | MSRC1 | 17.794 | 0.9505 | 0.8668 | 0.5373 | 0.1066 | 0.4307 |  |
+| XSUM.XN1 | nfet | 34 | 1.4 | PD1 | MIRROR | MSRC1 | 17.793 | 0.9505 | 0.8668 | 0.5373 | 0.1066 | 0.4307 |  |
 | XSUM.XN2 | nfet | 34 | 1.4 | PD2 | MIRROR | MSRC2 | 17.794 | 0.9505 | 0.8668 | 0.5379 | 0.1066 | 0.4312 |  |
-| XOUT.XN1 | nfet | 80 | 1 | OUT | O1 | VSS | 114.106 | 0.9686 | 0.8496 | 1.6498 | 0.1364 | 1.5134 |  |
-| XOUT.XP1 | pfet | 396 | 1 | OUT | VBO | VDD | -114.106 | -1.1479 | -1.0462 | -1.6499 | -0.1112 | 1.5387 |  |
-| XOUT.XP2 | pfet | 150 | 1 | VBO | VBO | VDD | -41.606 | -1.1479 | -1.0462 | -1.1479 | -0.1112 | 1.0367 |  |
-| XOUT.XN2 | nfet | 18 | 2 | VBO | VBN | VSS | 41.606 | 1.1180 | 0.8233 | 2.1517 | 0.2296 | 1.9221 |  |
+| XOUT.XKO1 | nfet | 1 | 0.5 | O1 | ENB | VSS | 0.000 | 0.0000 | 0.8977 | 0.9683 | 0.0415 | 0.9268 | EN clamp, off while EN is high |
+| XOUT.XKBO | pfet | 1 | 0.5 | VBO | EN | VDD | -0.000 | 0.0000 | -0.8973 | -1.1768 | -0.0436 | 1.1332 | EN clamp, off while EN is high |
+| XOUT.XN1 | nfet | 80 | 1 | OUT | O1 | VSS | 113.610 | 0.9682 | 0.8496 | 1.6498 | 0.1362 | 1.5136 |  |
+| XOUT.XP1 | pfet | 264 | 1 | OUT | VBO | VDD | -113.610 | -1.1767 | -1.0462 | -1.6498 | -0.1306 | 1.5193 |  |
+| XOUT.XP2 | pfet | 100 | 1 | VBO | VBO | VDD | -41.600 | -1.1767 | -1.0461 | -1.1766 | -0.1306 | 1.0460 |  |
+| XOUT.XN2 | nfet | 18 | 2 | VBO | VBN | VSS | 41.600 | 1.1180 | 0.8233 | 2.1229 | 0.2296 | 1.8933 |  |
+| XOUT.XSZ | nfet | 8 | 0.5 | RZ * | EN | ZERO * | 0.000 | 2.3317 | 1.0895 | 0.0000 | 0.6076 | -0.6076 | EN switch, triode when on |
+| XOUT.XCLAMP | pfet | 30 | 0.7 | VSS | VSS | O1 | -0.001 | -0.9683 | -1.3146 | -0.9683 | -0.0479 | 0.9204 | overload clamp, off while O1 runs |
 
 ### Case 3 at fast_hot: input VDD/2, OUT at VDD - 0.25 V
 
 | Device | Model | W | L | Drain | Gate | Source | id (uA) | vgs (V) | vth (V) | vds (V) | vdsat (V) | Margin (V) | Note |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| XBIAS.XENP | pfet | 2 | 0.5 | ENB | EN | VDD | -0.000 | 0.0000 | -0.7011 | -3.3300 | -0.0485 | 3.2815 | EN inverter, at a rail |
+| XBIAS.XENN | nfet | 1 | 0.5 | ENB | EN | VSS | 0.000 | 3.3300 | 0.7299 | 0.0000 | 1.0405 | -1.0405 | EN inverter, at a rail |
+| XBIAS.XKBP | pfet | 1 | 0.5 | VBP | EN | VDD | -0.000 | 0.0000 | -0.6944 | -1.1788 | -0.0501 | 1.1287 | EN clamp, off while EN is high |
+| XBIAS.XKPC | pfet | 1 | 0.5 | PCASCODE | EN | VDD | -0.000 | 0.0000 | -0.6827 | -1.6043 | -0.0501 | 1.5541 | EN clamp, off while EN is high |
+| XBIAS.XKCP | pfet | 1 | 0.5 | VCP | EN | VDD | -0.000 | 0.0000 | -0.6688 | -2.1161 | -0.0501 | 2.0660 | EN clamp, off while EN is high |
+| XBIAS.XKBN | nfet | 1 | 0.5 | VBN | ENB | VSS | 0.000 | 0.0000 | 0.7286 | 1.0135 | 0.0480 | 0.9655 | EN clamp, off while EN is high |
+| XBIAS.XKCN | nfet | 1 | 0.5 | VCN | ENB | VSS | 0.000 | 0.0000 | 0.7277 | 1.6027 | 0.0480 | 1.5547 | EN clamp, off while EN is high |
 | XBIAS.XP1 | pfet | 8.4 | 2 | PMID | VBP | VDD | -5.863 | -1.1787 | -0.9023 | -0.4298 | -0.2566 | 0.1732 |  |
-| XBIAS.XP1C | pfet | 8 | 1 | VBN | PCASCODE | PMID | -5.863 | -1.1740 | -0.9869 | -1.8860 | -0.1877 | 1.6983 |  |
+| XBIAS.XP1C | pfet | 8 | 1 | VBN | PCASCODE | PMID | -5.863 | -1.1740 | -0.9869 | -1.8860 | -0.1877 | 1.6984 |  |
 | XBIAS.XP2 | pfet | 8 | 2 | VBP | VBP | VDD | -5.841 | -1.1787 | -0.9022 | -1.1785 | -0.2567 | 0.9218 |  |
 | XBIAS.XN1 | nfet | 3 | 2 | VBN | VBN | VSS | 5.863 | 1.0134 | 0.7222 | 1.0133 | 0.2402 | 0.7731 |  |
-| XBIAS.XN2 | nfet | 12 | 2 | PCASCODE | VBN | DEGEN | 5.841 | 0.8925 | 0.7691 | 1.6046 | 0.1314 | 1.4732 |  |
+| XBIAS.XN2 | nfet | 12 | 2 | PCASCODE | VBN | DEGEN | 5.841 | 0.8925 | 0.7691 | 1.6047 | 0.1314 | 1.4733 |  |
 | XBIAS.XP3 | pfet | 4 | 2 | PLEG | VBP | VDD | -3.061 | -1.1787 | -0.8846 | -0.4353 | -0.2711 | 0.1641 |  |
 | XBIAS.XP3C | pfet | 4 | 1 | VCN | PCASCODE | PLEG | -3.061 | -1.1685 | -0.9696 | -1.2913 | -0.1971 | 1.0942 |  |
-| XBIAS.XN3 | nfet | 4 | 1 | VCN | VCN | NDROP1 | 3.061 | 1.0065 | 0.9231 | 1.0064 | 0.1214 | 0.8850 |  |
-| XBIAS.XN4 | nfet | 1.5 | 2 | NLEG | VBN | VSS | 2.875 | 1.0134 | 0.7210 | 0.5982 | 0.2408 | 0.3575 |  |
-| XBIAS.XN4C | nfet | 4 | 1 | VCP | VCN | NLEG | 2.875 | 1.0042 | 0.9237 | 0.6153 | 0.1197 | 0.4956 |  |
+| XBIAS.XN3 | nfet | 4 | 1 | VCN | VCN | NDROP1 | 3.061 | 1.0064 | 0.9231 | 1.0064 | 0.1214 | 0.8850 |  |
+| XBIAS.XN4 | nfet | 1.5 | 2 | NLEG | VBN | VSS | 2.875 | 1.0134 | 0.7210 | 0.5982 | 0.2407 | 0.3574 |  |
+| XBIAS.XN4C | nfet | 4 | 1 | VCP | VCN | NLEG | 2.875 | 1.0042 | 0.9237 | 0.6154 | 0.1197 | 0.4957 |  |
 | XBIAS.XP4 | pfet | 8 | 1 | VCP | VCP | PDROP1 | -2.875 | -1.2319 | -1.1091 | -1.2318 | -0.1497 | 1.0821 |  |
-| XBIAS.XS1 | nfet | 3 | 2 | SENSE | VBN | VSS | 0.314 | 1.0135 | 0.7221 | 0.0078 | 0.2403 | -0.2326 | start-up sense, triode once the bias runs |
+| XBIAS.XS1 | nfet | 3 | 2 | SENSE | VBN | VSS | 0.314 | 1.0135 | 0.7221 | 0.0078 | 0.2403 | -0.2325 | start-up sense, triode once the bias runs |
 | XBIAS.XS2 | pfet | 0.42 | 20 | SENSE | VBN | PULLUP | -0.312 | -1.9519 | -0.9369 | -2.9575 | -0.8689 | 2.0886 |  |
 | XBIAS.XS3 | pfet | 0.42 | 20 | PULLUP | VBN | VDD | -0.312 | -2.3162 | -0.8203 | -0.3638 | -1.2283 | -0.8645 | start-up sense, triode once the bias runs |
-| XBIAS.XSU | nfet | 1 | 1 | VBP | SENSE | VBN | 0.000 | -1.0058 | 1.0417 | 1.1376 | 0.0482 | 1.0894 |  |
+| XBIAS.XSU | nfet | 1 | 1 | VBP | SENSE | INJ | 0.000 | -1.0058 | 1.0417 | 1.1376 | 0.0482 | 1.0894 |  |
+| XBIAS.XSUE | nfet | 1 | 0.5 | VBN * | EN | INJ * | 0.000 | 2.3165 | 0.9382 | 0.0000 | 0.7208 | -0.7208 | EN switch, triode when on |
 | XIN.X0 | nfet | 4 | 0.5 | net_14_06_28_69 * | TRIM3 | t * | 0.000 | -0.0572 | 0.7503 | 0.8481 | 0.0485 | 0.7996 | trim switch, triode when on |
 | XIN.X1 | native | 1 | 9 | s | s | net_9_71_8_98 | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
 | XIN.X2 | native | 1 | 9 | s | s | net_14_06_21_49 | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
-| XIN.X3 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -2.944 | -1.0933 | -0.8968 | -2.2313 | -0.1914 | 2.0399 |  |
+| XIN.X3 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -2.944 | -1.0933 | -0.8968 | -2.2313 | -0.1914 | 2.0400 |  |
 | XIN.X4 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
 | XIN.X5 | pfet | 8 | 2 | vbpt | vbpt | ptrs | -2.999 | -1.1724 | -0.9871 | -1.1723 | -0.1951 | 0.9772 |  |
-| XIN.X8 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -2.947 | -1.0934 | -0.8968 | -2.2271 | -0.1915 | 2.0356 |  |
+| XIN.X8 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -2.947 | -1.0934 | -0.8968 | -2.2271 | -0.1915 | 2.0357 |  |
+| XIN.X9 | native | 1 | 9 | s * | s | u0 * | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
+| XIN.X10 | native | 1 | 9 | s * | s | net_14_06_39_49 * | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
+| XIN.X11 | native | 1 | 9 | s | s | net_14_06_25_09 | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
+| XIN.X12 | nfet | 4 | 0.5 | net_14_06_35_89 | TRIM3 | t | 0.000 | -0.0572 | 0.7503 | 0.8481 | 0.0485 | 0.7996 | trim switch, triode when on |
+| XIN.X13 | native | 1 | 9 | s | s | net_14_06_39_49 | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
+| XIN.X14 | pfet | 8 | 2 | ps | vbpt | pts | -2.952 | -1.1765 | -0.9858 | -0.3122 | -0.1991 | 0.1132 |  |
+| XIN.X16 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
+| XIN.X18 | native | 1 | 9 | s * | s | net_14_06_35_89 * | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
+| XIN.X19 | native | 1 | 9 | s | s | net_14_06_43_09 | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
+| XIN.X20 | native | 1 | 9 | s * | s | net_14_06_21_49 * | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
+| XIN.X21 | native | 1 | 9 | s | s | net_13_51_8_98 | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
+| XIN.X24 | native | 1 | 9 | s * | s | net_14_06_17_89 * | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
+| XIN.X26 | nfet | 3 | 2 | vbpt * | VBN | VSS * | 5.998 | 1.0134 | 0.7222 | 1.8939 | 0.2402 | 1.6537 |  |
+| XIN.X27 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
+| XIN.X28 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
+| XIN.X31 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -2.944 | -1.0933 | -0.8968 | -2.2313 | -0.1914 | 2.0400 |  |
+| XIN.X34 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.002 | 0.7489 | 1.0403 | 1.6746 | 0.0481 | 1.6265 |  |
+| XIN.X36 | nfet | 4 | 0.5 | net_14_06_32_29 | TRIM3 | t | 0.000 | -0.0572 | 0.7503 | 0.8481 | 0.0485 | 0.7996 | trim switch, triode when on |
+| XIN.X38 | nfet | 24 | 2 | vbnt * | vbnt | VSS * | 6.126 | 0.7918 | 0.7201 | 0.7917 | 0.1006 | 0.6911 |  |
+| XIN.X41 | nfet | 24 | 2 | t | vbnt | VSS | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
+| XIN.X42 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
+| XIN.X43 | native | 1 | 9 | s | s | net_14_06_28_69 | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
+| XIN.X45 | native | 1 | 9 | s | s | net_12_66_8_98 | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
+| XIN.X47 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.952 | -1.1765 | -0.9858 | -0.3122 | -0.1991 | 0.1132 |  |
+| XIN.X48 | native | 1 | 9 | s * | s | net_14_06_32_29 * | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
+| XIN.X49 | native | 1 | 9 | s * | s | u1 * | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
+| XIN.X50 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
+| XIN.X51 | native | 1 | 9 | s | s | net_15_61_8_98 | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
+| XIN.X52 | native | 1 | 9 | s | s | net_10_56_8_98 | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
+| XIN.X54 | nfet | 4 | 0.5 | net_7_61_8_98 * | TRIM1 | t * | 0.000 | -0.0572 | 0.7503 | 0.8481 | 0.0485 | 0.7996 | trim switch, triode when on |
+| XIN.X56 | native | 1 | 9 | s | s | net_7_61_8_98 | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
+| XIN.X57 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
+| XIN.X58 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
+| XIN.X59 | nfet | 4 | 0.5 | net_13_51_8_98 * | TRIM2 | t * | 7.679 | 3.2727 | 0.7515 | 0.0043 | 0.9661 | -0.9618 | trim switch, triode when on |
+| XIN.X61 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.001 | 0.7487 | 1.0403 | 1.6773 | 0.0481 | 1.6292 |  |
+| XIN.X62 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.002 | 0.7489 | 1.0403 | 1.6746 | 0.0481 | 1.6265 |  |
+| XIN.X64 | nfet | 24 | 2 | t | vbnt | VSS | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
+| XIN.X65 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -2.947 | -1.0934 | -0.8968 | -2.2271 | -0.1915 | 2.0357 |  |
+| XIN.X66 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -2.944 | -1.0933 | -0.8968 | -2.2313 | -0.1914 | 2.0400 |  |
+| XIN.X72 | pfet | 8 | 2 | ps | vbpt | pts | -2.952 | -1.1765 | -0.9858 | -0.3122 | -0.1991 | 0.1132 |  |
+| XIN.X74 | nfet | 24 | 2 | t | vbnt | VSS | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
+| XIN.X75 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
+| XIN.X77 | native | 1 | 9 | s * | s | net_7_61_8_98 * | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
+| XIN.X78 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.952 | -1.1765 | -0.9858 | -0.3122 | -0.1991 | 0.1132 |  |
+| XIN.X79 | nfet | 4 | 0.5 | u0 * | VDD | t * | 7.679 | 3.2727 | 0.7515 | 0.0043 | 0.9661 | -0.9618 | trim switch, triode when on |
+| XIN.X81 | nfet | 4 | 0.5 | net_10_56_8_98 * | TRIM2 | t * | 7.679 | 3.2727 | 0.7515 | 0.0043 | 0.9661 | -0.9618 | trim switch, triode when on |
+| XIN.X82 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
+| XIN.X83 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
+| XIN.X84 | nfet | 3.55 | 2.75 | ND2 | INM | s | 0.001 | 0.7487 | 1.0403 | 1.6773 | 0.0481 | 1.6292 |  |
+| XIN.X85 | native | 1 | 9 | s | s | u1 | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
+| XIN.X86 | native | 1 | 9 | s | s | net_14_06_32_29 | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
+| XIN.X89 | nfet | 4 | 0.5 | net_14_06_17_89 * | TRIM3 | t * | 0.000 | -0.0572 | 0.7503 | 0.8481 | 0.0485 | 0.7996 | trim switch, triode when on |
+| XIN.X91 | nfet | 4 | 0.5 | net_9_71_8_98 | TRIM1 | t | 0.000 | -0.0572 | 0.7503 | 0.8481 | 0.0485 | 0.7996 | trim switch, triode when on |
+| XIN.X92 | native | 1 | 9 | s * | s | net_14_06_28_69 * | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
+| XIN.X93 | native | 1 | 9 | s * | s | net_15_61_8_98 * | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
+| XIN.X94 | nfet | 24 | 2 | vbnt | vbnt | VSS | 6.126 | 0.7918 | 0.7201 | 0.7917 | 0.1006 | 0.6911 |  |
+| XIN.X96 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -2.947 | -1.0934 | -0.8968 | -2.2271 | -0.1915 | 2.0357 |  |
+| XIN.X97 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
+| XIN.X101 | nfet | 4 | 0.5 | net_14_06_21_49 * | TRIM3 | t * | 0.000 | -0.0572 | 0.7503 | 0.8481 | 0.0485 | 0.7996 | trim switch, triode when on |
+| XIN.X102 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
+| XIN.X103 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.952 | -1.1765 | -0.9858 | -0.3122 | -0.1991 | 0.1132 |  |
+| XIN.X105 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -2.944 | -1.0933 | -0.8968 | -2.2313 | -0.1914 | 2.0400 |  |
+| XIN.X106 | pfet | 8 | 2 | vbpt * | vbpt | ptrs * | -2.999 | -1.1724 | -0.9871 | -1.1723 | -0.1951 | 0.9772 |  |
+| XIN.X107 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
+| XIN.X108 | nfet | 4 | 0.5 | u1 | TRIM0 | t | 7.679 | 3.2727 | 0.7515 | 0.0043 | 0.9661 | -0.9618 | trim switch, triode when on |
+| XIN.X110 | native | 1 | 9 | s | s | net_14_06_17_89 | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
+| XIN.X114 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
+| XIN.X115 | nfet | 24 | 2 | t | vbnt | VSS | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
+| XIN.X116 | nfet | 4 | 0.5 | net_12_66_8_98 | TRIM2 | t | 7.679 | 3.2727 | 0.7515 | 0.0043 | 0.9661 | -0.9618 | trim switch, triode when on |
+| XIN.X118 | pfet | 8 | 2 | vbnt | VBP | VDD | -6.126 | -1.1787 | -0.9022 | -2.5379 | -0.2567 | 2.2812 |  |
+| XIN.X119 | native | 1 | 9 | s * | s | net_14_06_43_09 * | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
+| XIN.X120 | native | 1 | 9 | s * | s | net_10_56_8_98 * | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
+| XIN.X121 | nfet | 4 | 0.5 | net_14_06_43_09 | TRIM3 | t | 0.000 | -0.0572 | 0.7503 | 0.8481 | 0.0485 | 0.7996 | trim switch, triode when on |
+| XIN.X122 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.952 | -1.1765 | -0.9858 | -0.3122 | -0.1991 | 0.1132 |  |
+| XIN.X123 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
+| XIN.X126 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.001 | 0.7487 | 1.0403 | 1.6773 | 0.0481 | 1.6292 |  |
+| XIN.X128 | native | 1 | 9 | s * | s | net_13_51_8_98 * | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
+| XIN.X129 | native | 1 | 9 | s * | s | net_12_66_8_98 * | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
+| XIN.X130 | native | 1 | 9 | s | s | u0 | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
+| XIN.X131 | native | 1 | 9 | s | s | net_14_06_35_89 | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
+| XIN.X132 | nfet | 4 | 0.5 | net_14_06_25_09 * | TRIM3 | t * | 0.000 | -0.0572 | 0.7503 | 0.8481 | 0.0485 | 0.7996 | trim switch, triode when on |
+| XIN.X134 | native | 1 | 9 | s * | s | net_9_71_8_98 * | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
+| XIN.X136 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -2.947 | -1.0934 | -0.8968 | -2.2271 | -0.1915 | 2.0357 |  |
+| XIN.X137 | native | 1 | 9 | s * | s | net_14_06_25_09 * | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
+| XIN.X138 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.002 | 0.7489 | 1.0403 | 1.6746 | 0.0481 | 1.6265 |  |
+| XIN.X139 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
+| XIN.X140 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
+| XIN.X141 | nfet | 24 | 2 | t | vbnt | VSS | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
+| XIN.X142 | nfet | 24 | 2 | t | vbnt | VSS | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
+| XIN.X144 | nfet | 4 | 0.5 | net_15_61_8_98 | TRIM2 | t | 7.679 | 3.2727 | 0.7515 | 0.0043 | 0.9661 | -0.9618 | trim switch, triode when on |
+| XIN.X145 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
+| XIN.X146 | pfet | 8 | 2 | vbnt * | VBP | VDD * | -6.126 | -1.1787 | -0.9022 | -2.5379 | -0.2567 | 2.2812 |  |
+| XIN.X147 | nfet | 4 | 0.5 | net_14_06_39_49 | TRIM3 | t | 0.000 | -0.0572 | 0.7503 | 0.8481 | 0.0485 | 0.7996 | trim switch, triode when on |
+| XIN.X149 | nfet | 3.55 | 2.75 | ND2 | INM | s | 0.001 | 0.7487 | 1.0403 | 1.6773 | 0.0481 | 1.6292 |  |
+| XIN.X150 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.002 | 0.7489 | 1.0403 | 1.6746 | 0.0481 | 1.6265 |  |
+| XIN.X151 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
+| XIN.X152 | pfet | 8 | 2 | ps | vbpt | pts | -2.952 | -1.1765 | -0.9858 | -0.3122 | -0.1991 | 0.1132 |  |
+| XIN.X153 | pfet | 8 | 2 | ps | vbpt | pts | -2.952 | -1.1765 | -0.9858 | -0.3122 | -0.1991 | 0.1132 |  |
+| XSUM.XP1 | pfet | 40 | 4 | ND1 | VBS | SRC1 | -29.678 | -1.4016 | -0.9566 | -0.5397 | -0.3949 | 0.1448 |  |
+| XSUM.XP2 | pfet | 40 | 4 | ND2 | VBS | SRC2 | -29.675 | -1.4016 | -0.9566 | -0.5371 | -0.3950 | 0.1421 |  |
+| XSUM.XNR | nfet | 3 | 2 | VBS | VBN | VSS | 5.978 | 1.0134 | 0.7222 | 1.7288 | 0.2402 | 1.4886 |  |
+| XSUM.XPR | pfet | 8 | 4 | VBS | VBS | SRCR | -5.978 | -1.3963 | -0.9563 | -1.3962 | -0.3911 | 1.0051 |  |
+| XSUM.XP3 | pfet | 16 | 1 | O1 | VCP | ND1 | -29.672 | -1.3765 | -1.0843 | -1.7622 | -0.2877 | 1.4745 |  |
+| XSUM.XP4 | pfet | 16 | 1 | MIRROR | VCP | ND2 | -29.669 | -1.3791 | -1.0837 | -1.4257 | -0.2904 | 1.1353 |  |
+| XSUM.XN3 | nfet | 16 | 1 | O1 | VCN | PD1 | 29.671 | 1.0757 | 0.9150 | 0.3006 | 0.1826 | 0.1180 |  |
+| XSUM.XN4 | nfet | 16 | 1 | MIRROR | VCN | PD2 | 29.669 | 1.0715 | 0.9162 | 0.6357 | 0.1788 | 0.4569 |  |
+| XSUM.XN1 | nfet | 34 | 1.4 | PD1 | MIRROR | MSRC1 | 41.473 | 0.9713 | 0.8020 | 0.3311 | 0.1715 | 0.1597 |  |
+| XSUM.XN2 | nfet | 34 | 1.4 | PD2 | MIRROR | MSRC2 | 41.483 | 0.9712 | 0.8021 | 0.3353 | 0.1714 | 0.1638 |  |
+| XOUT.XKO1 | nfet | 1 | 0.5 | O1 | ENB | VSS | 0.000 | 0.0000 | 0.7288 | 0.8278 | 0.0480 | 0.7797 | EN clamp, off while EN is high |
+| XOUT.XKBO | pfet | 1 | 0.5 | VBO | EN | VDD | -0.000 | 0.0000 | -0.6992 | -1.0029 | -0.0501 | 0.9527 | EN clamp, off while EN is high |
+| XOUT.XN1 | nfet | 80 | 1 | OUT | O1 | VSS | 80.473 | 0.8277 | 0.7338 | 3.0799 | 0.1306 | 2.9493 |  |
+| XOUT.XP1 | pfet | 264 | 1 | OUT | VBO | VDD | -80.538 | -1.0028 | -0.8675 | -0.2499 | -0.1328 | 0.1171 |  |
+| XOUT.XP2 | pfet | 100 | 1 | VBO | VBO | VDD | -34.784 | -1.0028 | -0.8673 | -1.0027 | -0.1329 | 0.8699 |  |
+| XOUT.XN2 | nfet | 18 | 2 | VBO | VBN | VSS | 34.783 | 1.0134 | 0.7199 | 2.3269 | 0.2350 | 2.0919 |  |
+| XOUT.XSZ | nfet | 8 | 0.5 | RZ * | EN | ZERO * | 0.000 | 2.5022 | 0.9061 | 0.0000 | 0.7403 | -0.7403 | EN switch, triode when on |
+| XOUT.XCLAMP | pfet | 30 | 0.7 | VSS | VSS | O1 | -0.001 | -0.8278 | -1.2041 | -0.8278 | -0.0564 | 0.7713 | overload clamp, off while O1 runs |
+
+### Case 4 at fast_hot: input VDD/2, OUT at VDD/2
+
+| Device | Model | W | L | Drain | Gate | Source | id (uA) | vgs (V) | vth (V) | vds (V) | vdsat (V) | Margin (V) | Note |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| XBIAS.XENP | pfet | 2 | 0.5 | ENB | EN | VDD | -0.000 | 0.0000 | -0.7011 | -3.3300 | -0.0485 | 3.2815 | EN inverter, at a rail |
+| XBIAS.XENN | nfet | 1 | 0.5 | ENB | EN | VSS | 0.000 | 3.3300 | 0.7299 | 0.0000 | 1.0405 | -1.0405 | EN inverter, at a rail |
+| XBIAS.XKBP | pfet | 1 | 0.5 | VBP | EN | VDD | -0.000 | 0.0000 | -0.6944 | -1.1788 | -0.0501 | 1.1287 | EN clamp, off while EN is high |
+| XBIAS.XKPC | pfet | 1 | 0.5 | PCASCODE | EN | VDD | -0.000 | 0.0000 | -0.6827 | -1.6043 | -0.0501 | 1.5541 | EN clamp, off while EN is high |
+| XBIAS.XKCP | pfet | 1 | 0.5 | VCP | EN | VDD | -0.000 | 0.0000 | -0.6688 | -2.1161 | -0.0501 | 2.0660 | EN clamp, off while EN is high |
+| XBIAS.XKBN | nfet | 1 | 0.5 | VBN | ENB | VSS | 0.000 | 0.0000 | 0.7286 | 1.0135 | 0.0480 | 0.9655 | EN clamp, off while EN is high |
+| XBIAS.XKCN | nfet | 1 | 0.5 | VCN | ENB | VSS | 0.000 | 0.0000 | 0.7277 | 1.6027 | 0.0480 | 1.5547 | EN clamp, off while EN is high |
+| XBIAS.XP1 | pfet | 8.4 | 2 | PMID | VBP | VDD | -5.863 | -1.1787 | -0.9023 | -0.4298 | -0.2566 | 0.1732 |  |
+| XBIAS.XP1C | pfet | 8 | 1 | VBN | PCASCODE | PMID | -5.863 | -1.1740 | -0.9869 | -1.8860 | -0.1877 | 1.6984 |  |
+| XBIAS.XP2 | pfet | 8 | 2 | VBP | VBP | VDD | -5.841 | -1.1787 | -0.9022 | -1.1785 | -0.2567 | 0.9218 |  |
+| XBIAS.XN1 | nfet | 3 | 2 | VBN | VBN | VSS | 5.863 | 1.0134 | 0.7222 | 1.0133 | 0.2402 | 0.7731 |  |
+| XBIAS.XN2 | nfet | 12 | 2 | PCASCODE | VBN | DEGEN | 5.841 | 0.8925 | 0.7691 | 1.6047 | 0.1314 | 1.4733 |  |
+| XBIAS.XP3 | pfet | 4 | 2 | PLEG | VBP | VDD | -3.061 | -1.1787 | -0.8846 | -0.4353 | -0.2711 | 0.1641 |  |
+| XBIAS.XP3C | pfet | 4 | 1 | VCN | PCASCODE | PLEG | -3.061 | -1.1685 | -0.9696 | -1.2913 | -0.1971 | 1.0942 |  |
+| XBIAS.XN3 | nfet | 4 | 1 | VCN | VCN | NDROP1 | 3.061 | 1.0064 | 0.9231 | 1.0064 | 0.1214 | 0.8850 |  |
+| XBIAS.XN4 | nfet | 1.5 | 2 | NLEG | VBN | VSS | 2.875 | 1.0134 | 0.7210 | 0.5982 | 0.2407 | 0.3574 |  |
+| XBIAS.XN4C | nfet | 4 | 1 | VCP | VCN | NLEG | 2.875 | 1.0042 | 0.9237 | 0.6154 | 0.1197 | 0.4957 |  |
+| XBIAS.XP4 | pfet | 8 | 1 | VCP | VCP | PDROP1 | -2.875 | -1.2319 | -1.1091 | -1.2318 | -0.1497 | 1.0821 |  |
+| XBIAS.XS1 | nfet | 3 | 2 | SENSE | VBN | VSS | 0.314 | 1.0135 | 0.7221 | 0.0078 | 0.2403 | -0.2325 | start-up sense, triode once the bias runs |
+| XBIAS.XS2 | pfet | 0.42 | 20 | SENSE | VBN | PULLUP | -0.312 | -1.9519 | -0.9369 | -2.9575 | -0.8689 | 2.0886 |  |
+| XBIAS.XS3 | pfet | 0.42 | 20 | PULLUP | VBN | VDD | -0.312 | -2.3162 | -0.8203 | -0.3638 | -1.2283 | -0.8645 | start-up sense, triode once the bias runs |
+| XBIAS.XSU | nfet | 1 | 1 | VBP | SENSE | INJ | 0.000 | -1.0058 | 1.0417 | 1.1376 | 0.0482 | 1.0894 |  |
+| XBIAS.XSUE | nfet | 1 | 0.5 | VBN * | EN | INJ * | 0.000 | 2.3165 | 0.9382 | 0.0000 | 0.7208 | -0.7208 | EN switch, triode when on |
+| XIN.X0 | nfet | 4 | 0.5 | net_14_06_28_69 * | TRIM3 | t * | 0.000 | -0.0572 | 0.7503 | 0.8481 | 0.0485 | 0.7996 | trim switch, triode when on |
+| XIN.X1 | native | 1 | 9 | s | s | net_9_71_8_98 | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
+| XIN.X2 | native | 1 | 9 | s | s | net_14_06_21_49 | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
+| XIN.X3 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -2.944 | -1.0933 | -0.8968 | -2.2308 | -0.1914 | 2.0394 |  |
+| XIN.X4 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
+| XIN.X5 | pfet | 8 | 2 | vbpt | vbpt | ptrs | -2.999 | -1.1724 | -0.9871 | -1.1723 | -0.1951 | 0.9772 |  |
+| XIN.X8 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -2.947 | -1.0934 | -0.8968 | -2.2272 | -0.1915 | 2.0357 |  |
 | XIN.X9 | native | 1 | 9 | s * | s | u0 * | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
 | XIN.X10 | native | 1 | 9 | s * | s | net_14_06_39_49 * | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
 | XIN.X11 | native | 1 | 9 | s | s | net_14_06_25_09 | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
@@ -1101,8 +1344,8 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X26 | nfet | 3 | 2 | vbpt * | VBN | VSS * | 5.998 | 1.0134 | 0.7222 | 1.8939 | 0.2402 | 1.6537 |  |
 | XIN.X27 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
 | XIN.X28 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
-| XIN.X31 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -2.944 | -1.0933 | -0.8968 | -2.2313 | -0.1914 | 2.0399 |  |
-| XIN.X34 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.002 | 0.7489 | 1.0403 | 1.6746 | 0.0481 | 1.6265 |  |
+| XIN.X31 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -2.944 | -1.0933 | -0.8968 | -2.2308 | -0.1914 | 2.0394 |  |
+| XIN.X34 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.002 | 0.7489 | 1.0403 | 1.6748 | 0.0481 | 1.6267 |  |
 | XIN.X36 | nfet | 4 | 0.5 | net_14_06_32_29 | TRIM3 | t | 0.000 | -0.0572 | 0.7503 | 0.8481 | 0.0485 | 0.7996 | trim switch, triode when on |
 | XIN.X38 | nfet | 24 | 2 | vbnt * | vbnt | VSS * | 6.126 | 0.7918 | 0.7201 | 0.7917 | 0.1006 | 0.6911 |  |
 | XIN.X41 | nfet | 24 | 2 | t | vbnt | VSS | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
@@ -1120,11 +1363,11 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X57 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
 | XIN.X58 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
 | XIN.X59 | nfet | 4 | 0.5 | net_13_51_8_98 * | TRIM2 | t * | 7.679 | 3.2727 | 0.7515 | 0.0043 | 0.9661 | -0.9618 | trim switch, triode when on |
-| XIN.X61 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.001 | 0.7487 | 1.0403 | 1.6773 | 0.0481 | 1.6292 |  |
-| XIN.X62 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.002 | 0.7489 | 1.0403 | 1.6746 | 0.0481 | 1.6265 |  |
+| XIN.X61 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.002 | 0.7488 | 1.0403 | 1.6773 | 0.0481 | 1.6292 |  |
+| XIN.X62 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.002 | 0.7489 | 1.0403 | 1.6748 | 0.0481 | 1.6267 |  |
 | XIN.X64 | nfet | 24 | 2 | t | vbnt | VSS | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
-| XIN.X65 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -2.947 | -1.0934 | -0.8968 | -2.2271 | -0.1915 | 2.0356 |  |
-| XIN.X66 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -2.944 | -1.0933 | -0.8968 | -2.2313 | -0.1914 | 2.0399 |  |
+| XIN.X65 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -2.947 | -1.0934 | -0.8968 | -2.2272 | -0.1915 | 2.0357 |  |
+| XIN.X66 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -2.944 | -1.0933 | -0.8968 | -2.2308 | -0.1914 | 2.0394 |  |
 | XIN.X72 | pfet | 8 | 2 | ps | vbpt | pts | -2.952 | -1.1765 | -0.9858 | -0.3122 | -0.1991 | 0.1131 |  |
 | XIN.X74 | nfet | 24 | 2 | t | vbnt | VSS | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
 | XIN.X75 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
@@ -1134,7 +1377,7 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X81 | nfet | 4 | 0.5 | net_10_56_8_98 * | TRIM2 | t * | 7.679 | 3.2727 | 0.7515 | 0.0043 | 0.9661 | -0.9618 | trim switch, triode when on |
 | XIN.X82 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
 | XIN.X83 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
-| XIN.X84 | nfet | 3.55 | 2.75 | ND2 | INM | s | 0.001 | 0.7487 | 1.0403 | 1.6773 | 0.0481 | 1.6292 |  |
+| XIN.X84 | nfet | 3.55 | 2.75 | ND2 | INM | s | 0.002 | 0.7488 | 1.0403 | 1.6773 | 0.0481 | 1.6292 |  |
 | XIN.X85 | native | 1 | 9 | s | s | u1 | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
 | XIN.X86 | native | 1 | 9 | s | s | net_14_06_32_29 | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
 | XIN.X89 | nfet | 4 | 0.5 | net_14_06_17_89 * | TRIM3 | t * | 0.000 | -0.0572 | 0.7503 | 0.8481 | 0.0485 | 0.7996 | trim switch, triode when on |
@@ -1142,12 +1385,12 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X92 | native | 1 | 9 | s * | s | net_14_06_28_69 * | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
 | XIN.X93 | native | 1 | 9 | s * | s | net_15_61_8_98 * | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
 | XIN.X94 | nfet | 24 | 2 | vbnt | vbnt | VSS | 6.126 | 0.7918 | 0.7201 | 0.7917 | 0.1006 | 0.6911 |  |
-| XIN.X96 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -2.947 | -1.0934 | -0.8968 | -2.2271 | -0.1915 | 2.0356 |  |
+| XIN.X96 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -2.947 | -1.0934 | -0.8968 | -2.2272 | -0.1915 | 2.0357 |  |
 | XIN.X97 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
 | XIN.X101 | nfet | 4 | 0.5 | net_14_06_21_49 * | TRIM3 | t * | 0.000 | -0.0572 | 0.7503 | 0.8481 | 0.0485 | 0.7996 | trim switch, triode when on |
 | XIN.X102 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
 | XIN.X103 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.952 | -1.1765 | -0.9858 | -0.3122 | -0.1991 | 0.1131 |  |
-| XIN.X105 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -2.944 | -1.0933 | -0.8968 | -2.2313 | -0.1914 | 2.0399 |  |
+| XIN.X105 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -2.944 | -1.0933 | -0.8968 | -2.2308 | -0.1914 | 2.0394 |  |
 | XIN.X106 | pfet | 8 | 2 | vbpt * | vbpt | ptrs * | -2.999 | -1.1724 | -0.9871 | -1.1723 | -0.1951 | 0.9772 |  |
 | XIN.X107 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
 | XIN.X108 | nfet | 4 | 0.5 | u1 | TRIM0 | t | 7.679 | 3.2727 | 0.7515 | 0.0043 | 0.9661 | -0.9618 | trim switch, triode when on |
@@ -1161,16 +1404,16 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X121 | nfet | 4 | 0.5 | net_14_06_43_09 | TRIM3 | t | 0.000 | -0.0572 | 0.7503 | 0.8481 | 0.0485 | 0.7996 | trim switch, triode when on |
 | XIN.X122 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.952 | -1.1765 | -0.9858 | -0.3122 | -0.1991 | 0.1131 |  |
 | XIN.X123 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
-| XIN.X126 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.001 | 0.7487 | 1.0403 | 1.6773 | 0.0481 | 1.6292 |  |
+| XIN.X126 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.002 | 0.7488 | 1.0403 | 1.6773 | 0.0481 | 1.6292 |  |
 | XIN.X128 | native | 1 | 9 | s * | s | net_13_51_8_98 * | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
 | XIN.X129 | native | 1 | 9 | s * | s | net_12_66_8_98 * | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
 | XIN.X130 | native | 1 | 9 | s | s | u0 | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
 | XIN.X131 | native | 1 | 9 | s | s | net_14_06_35_89 | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
 | XIN.X132 | nfet | 4 | 0.5 | net_14_06_25_09 * | TRIM3 | t * | 0.000 | -0.0572 | 0.7503 | 0.8481 | 0.0485 | 0.7996 | trim switch, triode when on |
 | XIN.X134 | native | 1 | 9 | s * | s | net_9_71_8_98 * | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
-| XIN.X136 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -2.947 | -1.0934 | -0.8968 | -2.2271 | -0.1915 | 2.0356 |  |
+| XIN.X136 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -2.947 | -1.0934 | -0.8968 | -2.2272 | -0.1915 | 2.0357 |  |
 | XIN.X137 | native | 1 | 9 | s * | s | net_14_06_25_09 * | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
-| XIN.X138 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.002 | 0.7489 | 1.0403 | 1.6746 | 0.0481 | 1.6265 |  |
+| XIN.X138 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.002 | 0.7489 | 1.0403 | 1.6748 | 0.0481 | 1.6267 |  |
 | XIN.X139 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
 | XIN.X140 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
 | XIN.X141 | nfet | 24 | 2 | t | vbnt | VSS | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
@@ -1179,188 +1422,61 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X145 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
 | XIN.X146 | pfet | 8 | 2 | vbnt * | VBP | VDD * | -6.126 | -1.1787 | -0.9022 | -2.5379 | -0.2567 | 2.2812 |  |
 | XIN.X147 | nfet | 4 | 0.5 | net_14_06_39_49 | TRIM3 | t | 0.000 | -0.0572 | 0.7503 | 0.8481 | 0.0485 | 0.7996 | trim switch, triode when on |
-| XIN.X149 | nfet | 3.55 | 2.75 | ND2 | INM | s | 0.001 | 0.7487 | 1.0403 | 1.6773 | 0.0481 | 1.6292 |  |
-| XIN.X150 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.002 | 0.7489 | 1.0403 | 1.6746 | 0.0481 | 1.6265 |  |
+| XIN.X149 | nfet | 3.55 | 2.75 | ND2 | INM | s | 0.002 | 0.7488 | 1.0403 | 1.6773 | 0.0481 | 1.6292 |  |
+| XIN.X150 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.002 | 0.7489 | 1.0403 | 1.6748 | 0.0481 | 1.6267 |  |
 | XIN.X151 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
 | XIN.X152 | pfet | 8 | 2 | ps | vbpt | pts | -2.952 | -1.1765 | -0.9858 | -0.3122 | -0.1991 | 0.1131 |  |
 | XIN.X153 | pfet | 8 | 2 | ps | vbpt | pts | -2.952 | -1.1765 | -0.9858 | -0.3122 | -0.1991 | 0.1131 |  |
-| XSUM.XP1 | pfet | 40 | 4 | ND1 | VBS | SRC1 | -29.679 | -1.4016 | -0.9566 | -0.5397 | -0.3949 | 0.1448 |  |
-| XSUM.XP2 | pfet | 40 | 4 | ND2 | VBS | SRC2 | -29.676 | -1.4016 | -0.9566 | -0.5371 | -0.3950 | 0.1421 |  |
-| XSUM.XNR | nfet | 3 | 2 | VBS | VBN | VSS | 5.979 | 1.0134 | 0.7222 | 1.7288 | 0.2402 | 1.4886 |  |
-| XSUM.XPR | pfet | 8 | 4 | VBS | VBS | SRCR | -5.979 | -1.3964 | -0.9563 | -1.3962 | -0.3911 | 1.0051 |  |
-| XSUM.XP3 | pfet | 16 | 1 | O1 | VCP | ND1 | -29.673 | -1.3765 | -1.0843 | -1.7617 | -0.2877 | 1.4740 |  |
-| XSUM.XP4 | pfet | 16 | 1 | MIRROR | VCP | ND2 | -29.670 | -1.3791 | -1.0837 | -1.4256 | -0.2904 | 1.1352 |  |
-| XSUM.XN3 | nfet | 16 | 1 | O1 | VCN | PD1 | 29.673 | 1.0757 | 0.9150 | 0.3011 | 0.1826 | 0.1185 |  |
-| XSUM.XN4 | nfet | 16 | 1 | MIRROR | VCN | PD2 | 29.670 | 1.0715 | 0.9162 | 0.6356 | 0.1788 | 0.4569 |  |
-| XSUM.XN1 | nfet | 34 | 1.4 | PD1 | MIRROR | MSRC1 | 41.475 | 0.9713 | 0.8020 | 0.3312 | 0.1715 | 0.1597 |  |
-| XSUM.XN2 | nfet | 34 | 1.4 | PD2 | MIRROR | MSRC2 | 41.485 | 0.9712 | 0.8021 | 0.3353 | 0.1714 | 0.1639 |  |
-| XOUT.XN1 | nfet | 80 | 1 | OUT | O1 | VSS | 80.930 | 0.8282 | 0.7338 | 3.0799 | 0.1309 | 2.9490 |  |
-| XOUT.XP1 | pfet | 396 | 1 | OUT | VBO | VDD | -80.997 | -0.9731 | -0.8675 | -0.2499 | -0.1138 | 0.1361 |  |
-| XOUT.XP2 | pfet | 150 | 1 | VBO | VBO | VDD | -34.790 | -0.9731 | -0.8674 | -0.9730 | -0.1139 | 0.8592 |  |
-| XOUT.XN2 | nfet | 18 | 2 | VBO | VBN | VSS | 34.789 | 1.0134 | 0.7199 | 2.3566 | 0.2350 | 2.1216 |  |
-
-### Case 4 at fast_hot: input VDD/2, OUT at VDD/2
-
-| Device | Model | W | L | Drain | Gate | Source | id (uA) | vgs (V) | vth (V) | vds (V) | vdsat (V) | Margin (V) | Note |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| XBIAS.XP1 | pfet | 8.4 | 2 | PMID | VBP | VDD | -5.863 | -1.1787 | -0.9023 | -0.4298 | -0.2566 | 0.1732 |  |
-| XBIAS.XP1C | pfet | 8 | 1 | VBN | PCASCODE | PMID | -5.863 | -1.1740 | -0.9869 | -1.8860 | -0.1877 | 1.6983 |  |
-| XBIAS.XP2 | pfet | 8 | 2 | VBP | VBP | VDD | -5.841 | -1.1787 | -0.9022 | -1.1785 | -0.2567 | 0.9218 |  |
-| XBIAS.XN1 | nfet | 3 | 2 | VBN | VBN | VSS | 5.863 | 1.0134 | 0.7222 | 1.0133 | 0.2402 | 0.7731 |  |
-| XBIAS.XN2 | nfet | 12 | 2 | PCASCODE | VBN | DEGEN | 5.841 | 0.8925 | 0.7691 | 1.6046 | 0.1314 | 1.4732 |  |
-| XBIAS.XP3 | pfet | 4 | 2 | PLEG | VBP | VDD | -3.061 | -1.1787 | -0.8846 | -0.4353 | -0.2711 | 0.1641 |  |
-| XBIAS.XP3C | pfet | 4 | 1 | VCN | PCASCODE | PLEG | -3.061 | -1.1685 | -0.9696 | -1.2913 | -0.1971 | 1.0942 |  |
-| XBIAS.XN3 | nfet | 4 | 1 | VCN | VCN | NDROP1 | 3.061 | 1.0065 | 0.9231 | 1.0064 | 0.1214 | 0.8850 |  |
-| XBIAS.XN4 | nfet | 1.5 | 2 | NLEG | VBN | VSS | 2.875 | 1.0134 | 0.7210 | 0.5982 | 0.2408 | 0.3575 |  |
-| XBIAS.XN4C | nfet | 4 | 1 | VCP | VCN | NLEG | 2.875 | 1.0042 | 0.9237 | 0.6153 | 0.1197 | 0.4956 |  |
-| XBIAS.XP4 | pfet | 8 | 1 | VCP | VCP | PDROP1 | -2.875 | -1.2319 | -1.1091 | -1.2318 | -0.1497 | 1.0821 |  |
-| XBIAS.XS1 | nfet | 3 | 2 | SENSE | VBN | VSS | 0.314 | 1.0135 | 0.7221 | 0.0078 | 0.2403 | -0.2326 | start-up sense, triode once the bias runs |
-| XBIAS.XS2 | pfet | 0.42 | 20 | SENSE | VBN | PULLUP | -0.312 | -1.9519 | -0.9369 | -2.9575 | -0.8689 | 2.0886 |  |
-| XBIAS.XS3 | pfet | 0.42 | 20 | PULLUP | VBN | VDD | -0.312 | -2.3162 | -0.8203 | -0.3638 | -1.2283 | -0.8645 | start-up sense, triode once the bias runs |
-| XBIAS.XSU | nfet | 1 | 1 | VBP | SENSE | VBN | 0.000 | -1.0058 | 1.0417 | 1.1376 | 0.0482 | 1.0894 |  |
-| XIN.X0 | nfet | 4 | 0.5 | net_14_06_28_69 * | TRIM3 | t * | 0.000 | -0.0572 | 0.7503 | 0.8481 | 0.0485 | 0.7996 | trim switch, triode when on |
-| XIN.X1 | native | 1 | 9 | s | s | net_9_71_8_98 | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
-| XIN.X2 | native | 1 | 9 | s | s | net_14_06_21_49 | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
-| XIN.X3 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -2.944 | -1.0933 | -0.8968 | -2.2308 | -0.1914 | 2.0394 |  |
-| XIN.X4 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
-| XIN.X5 | pfet | 8 | 2 | vbpt | vbpt | ptrs | -2.999 | -1.1724 | -0.9871 | -1.1723 | -0.1951 | 0.9772 |  |
-| XIN.X8 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -2.947 | -1.0934 | -0.8968 | -2.2271 | -0.1915 | 2.0356 |  |
-| XIN.X9 | native | 1 | 9 | s * | s | u0 * | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
-| XIN.X10 | native | 1 | 9 | s * | s | net_14_06_39_49 * | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
-| XIN.X11 | native | 1 | 9 | s | s | net_14_06_25_09 | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
-| XIN.X12 | nfet | 4 | 0.5 | net_14_06_35_89 | TRIM3 | t | 0.000 | -0.0572 | 0.7503 | 0.8481 | 0.0485 | 0.7996 | trim switch, triode when on |
-| XIN.X13 | native | 1 | 9 | s | s | net_14_06_39_49 | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
-| XIN.X14 | pfet | 8 | 2 | ps | vbpt | pts | -2.952 | -1.1765 | -0.9858 | -0.3122 | -0.1991 | 0.1131 |  |
-| XIN.X16 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
-| XIN.X18 | native | 1 | 9 | s * | s | net_14_06_35_89 * | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
-| XIN.X19 | native | 1 | 9 | s | s | net_14_06_43_09 | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
-| XIN.X20 | native | 1 | 9 | s * | s | net_14_06_21_49 * | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
-| XIN.X21 | native | 1 | 9 | s | s | net_13_51_8_98 | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
-| XIN.X24 | native | 1 | 9 | s * | s | net_14_06_17_89 * | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
-| XIN.X26 | nfet | 3 | 2 | vbpt * | VBN | VSS * | 5.998 | 1.0134 | 0.7222 | 1.8939 | 0.2402 | 1.6537 |  |
-| XIN.X27 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
-| XIN.X28 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
-| XIN.X31 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -2.944 | -1.0933 | -0.8968 | -2.2308 | -0.1914 | 2.0394 |  |
-| XIN.X34 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.002 | 0.7489 | 1.0403 | 1.6747 | 0.0481 | 1.6266 |  |
-| XIN.X36 | nfet | 4 | 0.5 | net_14_06_32_29 | TRIM3 | t | 0.000 | -0.0572 | 0.7503 | 0.8481 | 0.0485 | 0.7996 | trim switch, triode when on |
-| XIN.X38 | nfet | 24 | 2 | vbnt * | vbnt | VSS * | 6.126 | 0.7918 | 0.7201 | 0.7917 | 0.1006 | 0.6911 |  |
-| XIN.X41 | nfet | 24 | 2 | t | vbnt | VSS | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
-| XIN.X42 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
-| XIN.X43 | native | 1 | 9 | s | s | net_14_06_28_69 | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
-| XIN.X45 | native | 1 | 9 | s | s | net_12_66_8_98 | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
-| XIN.X47 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.952 | -1.1765 | -0.9858 | -0.3122 | -0.1991 | 0.1131 |  |
-| XIN.X48 | native | 1 | 9 | s * | s | net_14_06_32_29 * | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
-| XIN.X49 | native | 1 | 9 | s * | s | u1 * | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
-| XIN.X50 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
-| XIN.X51 | native | 1 | 9 | s | s | net_15_61_8_98 | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
-| XIN.X52 | native | 1 | 9 | s | s | net_10_56_8_98 | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
-| XIN.X54 | nfet | 4 | 0.5 | net_7_61_8_98 * | TRIM1 | t * | 0.000 | -0.0572 | 0.7503 | 0.8481 | 0.0485 | 0.7996 | trim switch, triode when on |
-| XIN.X56 | native | 1 | 9 | s | s | net_7_61_8_98 | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
-| XIN.X57 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
-| XIN.X58 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
-| XIN.X59 | nfet | 4 | 0.5 | net_13_51_8_98 * | TRIM2 | t * | 7.679 | 3.2727 | 0.7515 | 0.0043 | 0.9661 | -0.9618 | trim switch, triode when on |
-| XIN.X61 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.001 | 0.7487 | 1.0403 | 1.6773 | 0.0481 | 1.6292 |  |
-| XIN.X62 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.002 | 0.7489 | 1.0403 | 1.6747 | 0.0481 | 1.6266 |  |
-| XIN.X64 | nfet | 24 | 2 | t | vbnt | VSS | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
-| XIN.X65 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -2.947 | -1.0934 | -0.8968 | -2.2271 | -0.1915 | 2.0356 |  |
-| XIN.X66 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -2.944 | -1.0933 | -0.8968 | -2.2308 | -0.1914 | 2.0394 |  |
-| XIN.X72 | pfet | 8 | 2 | ps | vbpt | pts | -2.952 | -1.1765 | -0.9858 | -0.3122 | -0.1991 | 0.1131 |  |
-| XIN.X74 | nfet | 24 | 2 | t | vbnt | VSS | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
-| XIN.X75 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
-| XIN.X77 | native | 1 | 9 | s * | s | net_7_61_8_98 * | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
-| XIN.X78 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.952 | -1.1765 | -0.9858 | -0.3122 | -0.1991 | 0.1131 |  |
-| XIN.X79 | nfet | 4 | 0.5 | u0 * | VDD | t * | 7.679 | 3.2727 | 0.7515 | 0.0043 | 0.9661 | -0.9618 | trim switch, triode when on |
-| XIN.X81 | nfet | 4 | 0.5 | net_10_56_8_98 * | TRIM2 | t * | 7.679 | 3.2727 | 0.7515 | 0.0043 | 0.9661 | -0.9618 | trim switch, triode when on |
-| XIN.X82 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
-| XIN.X83 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
-| XIN.X84 | nfet | 3.55 | 2.75 | ND2 | INM | s | 0.001 | 0.7487 | 1.0403 | 1.6773 | 0.0481 | 1.6292 |  |
-| XIN.X85 | native | 1 | 9 | s | s | u1 | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
-| XIN.X86 | native | 1 | 9 | s | s | net_14_06_32_29 | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
-| XIN.X89 | nfet | 4 | 0.5 | net_14_06_17_89 * | TRIM3 | t * | 0.000 | -0.0572 | 0.7503 | 0.8481 | 0.0485 | 0.7996 | trim switch, triode when on |
-| XIN.X91 | nfet | 4 | 0.5 | net_9_71_8_98 | TRIM1 | t | 0.000 | -0.0572 | 0.7503 | 0.8481 | 0.0485 | 0.7996 | trim switch, triode when on |
-| XIN.X92 | native | 1 | 9 | s * | s | net_14_06_28_69 * | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
-| XIN.X93 | native | 1 | 9 | s * | s | net_15_61_8_98 * | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
-| XIN.X94 | nfet | 24 | 2 | vbnt | vbnt | VSS | 6.126 | 0.7918 | 0.7201 | 0.7917 | 0.1006 | 0.6911 |  |
-| XIN.X96 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -2.947 | -1.0934 | -0.8968 | -2.2271 | -0.1915 | 2.0356 |  |
-| XIN.X97 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
-| XIN.X101 | nfet | 4 | 0.5 | net_14_06_21_49 * | TRIM3 | t * | 0.000 | -0.0572 | 0.7503 | 0.8481 | 0.0485 | 0.7996 | trim switch, triode when on |
-| XIN.X102 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
-| XIN.X103 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.952 | -1.1765 | -0.9858 | -0.3122 | -0.1991 | 0.1131 |  |
-| XIN.X105 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -2.944 | -1.0933 | -0.8968 | -2.2308 | -0.1914 | 2.0394 |  |
-| XIN.X106 | pfet | 8 | 2 | vbpt * | vbpt | ptrs * | -2.999 | -1.1724 | -0.9871 | -1.1723 | -0.1951 | 0.9772 |  |
-| XIN.X107 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
-| XIN.X108 | nfet | 4 | 0.5 | u1 | TRIM0 | t | 7.679 | 3.2727 | 0.7515 | 0.0043 | 0.9661 | -0.9618 | trim switch, triode when on |
-| XIN.X110 | native | 1 | 9 | s | s | net_14_06_17_89 | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
-| XIN.X114 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
-| XIN.X115 | nfet | 24 | 2 | t | vbnt | VSS | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
-| XIN.X116 | nfet | 4 | 0.5 | net_12_66_8_98 | TRIM2 | t | 7.679 | 3.2727 | 0.7515 | 0.0043 | 0.9661 | -0.9618 | trim switch, triode when on |
-| XIN.X118 | pfet | 8 | 2 | vbnt | VBP | VDD | -6.126 | -1.1787 | -0.9022 | -2.5379 | -0.2567 | 2.2812 |  |
-| XIN.X119 | native | 1 | 9 | s * | s | net_14_06_43_09 * | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
-| XIN.X120 | native | 1 | 9 | s * | s | net_10_56_8_98 * | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
-| XIN.X121 | nfet | 4 | 0.5 | net_14_06_43_09 | TRIM3 | t | 0.000 | -0.0572 | 0.7503 | 0.8481 | 0.0485 | 0.7996 | trim switch, triode when on |
-| XIN.X122 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.952 | -1.1765 | -0.9858 | -0.3122 | -0.1991 | 0.1131 |  |
-| XIN.X123 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
-| XIN.X126 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.001 | 0.7487 | 1.0403 | 1.6773 | 0.0481 | 1.6292 |  |
-| XIN.X128 | native | 1 | 9 | s * | s | net_13_51_8_98 * | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
-| XIN.X129 | native | 1 | 9 | s * | s | net_12_66_8_98 * | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
-| XIN.X130 | native | 1 | 9 | s | s | u0 | 3.839 | 0.8541 | 0.0024 | 0.8538 | 0.8514 | 0.0024 |  |
-| XIN.X131 | native | 1 | 9 | s | s | net_14_06_35_89 | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
-| XIN.X132 | nfet | 4 | 0.5 | net_14_06_25_09 * | TRIM3 | t * | 0.000 | -0.0572 | 0.7503 | 0.8481 | 0.0485 | 0.7996 | trim switch, triode when on |
-| XIN.X134 | native | 1 | 9 | s * | s | net_9_71_8_98 * | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
-| XIN.X136 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -2.947 | -1.0934 | -0.8968 | -2.2271 | -0.1915 | 2.0356 |  |
-| XIN.X137 | native | 1 | 9 | s * | s | net_14_06_25_09 * | 0.000 | 0.0109 | 0.1785 | 0.0109 | 0.0574 | -0.0465 |  |
-| XIN.X138 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.002 | 0.7489 | 1.0403 | 1.6747 | 0.0481 | 1.6266 |  |
-| XIN.X139 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
-| XIN.X140 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
-| XIN.X141 | nfet | 24 | 2 | t | vbnt | VSS | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
-| XIN.X142 | nfet | 24 | 2 | t | vbnt | VSS | 3.839 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
-| XIN.X144 | nfet | 4 | 0.5 | net_15_61_8_98 | TRIM2 | t | 7.679 | 3.2727 | 0.7515 | 0.0043 | 0.9661 | -0.9618 | trim switch, triode when on |
-| XIN.X145 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
-| XIN.X146 | pfet | 8 | 2 | vbnt * | VBP | VDD * | -6.126 | -1.1787 | -0.9022 | -2.5379 | -0.2567 | 2.2812 |  |
-| XIN.X147 | nfet | 4 | 0.5 | net_14_06_39_49 | TRIM3 | t | 0.000 | -0.0572 | 0.7503 | 0.8481 | 0.0485 | 0.7996 | trim switch, triode when on |
-| XIN.X149 | nfet | 3.55 | 2.75 | ND2 | INM | s | 0.001 | 0.7487 | 1.0403 | 1.6773 | 0.0481 | 1.6292 |  |
-| XIN.X150 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.002 | 0.7489 | 1.0403 | 1.6747 | 0.0481 | 1.6266 |  |
-| XIN.X151 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4137 | -0.2569 | 2.1568 |  |
-| XIN.X152 | pfet | 8 | 2 | ps | vbpt | pts | -2.952 | -1.1765 | -0.9858 | -0.3122 | -0.1991 | 0.1131 |  |
-| XIN.X153 | pfet | 8 | 2 | ps | vbpt | pts | -2.952 | -1.1765 | -0.9858 | -0.3122 | -0.1991 | 0.1131 |  |
-| XSUM.XP1 | pfet | 40 | 4 | ND1 | VBS | SRC1 | -29.679 | -1.4016 | -0.9566 | -0.5396 | -0.3949 | 0.1446 |  |
-| XSUM.XP2 | pfet | 40 | 4 | ND2 | VBS | SRC2 | -29.676 | -1.4016 | -0.9566 | -0.5371 | -0.3950 | 0.1421 |  |
-| XSUM.XNR | nfet | 3 | 2 | VBS | VBN | VSS | 5.979 | 1.0134 | 0.7222 | 1.7288 | 0.2402 | 1.4886 |  |
-| XSUM.XPR | pfet | 8 | 4 | VBS | VBS | SRCR | -5.979 | -1.3964 | -0.9563 | -1.3962 | -0.3911 | 1.0051 |  |
-| XSUM.XP3 | pfet | 16 | 1 | O1 | VCP | ND1 | -29.673 | -1.3766 | -1.0843 | -1.7434 | -0.2879 | 1.4555 |  |
-| XSUM.XP4 | pfet | 16 | 1 | MIRROR | VCP | ND2 | -29.670 | -1.3791 | -1.0837 | -1.4256 | -0.2904 | 1.1352 |  |
-| XSUM.XN3 | nfet | 16 | 1 | O1 | VCN | PD1 | 29.673 | 1.0752 | 0.9151 | 0.3191 | 0.1821 | 0.1369 |  |
-| XSUM.XN4 | nfet | 16 | 1 | MIRROR | VCN | PD2 | 29.670 | 1.0715 | 0.9162 | 0.6356 | 0.1788 | 0.4569 |  |
-| XSUM.XN1 | nfet | 34 | 1.4 | PD1 | MIRROR | MSRC1 | 41.475 | 0.9713 | 0.8020 | 0.3317 | 0.1715 | 0.1602 |  |
-| XSUM.XN2 | nfet | 34 | 1.4 | PD2 | MIRROR | MSRC2 | 41.484 | 0.9712 | 0.8021 | 0.3353 | 0.1714 | 0.1639 |  |
-| XOUT.XN1 | nfet | 80 | 1 | OUT | O1 | VSS | 97.245 | 0.8467 | 0.7338 | 1.6648 | 0.1423 | 1.5225 |  |
-| XOUT.XP1 | pfet | 396 | 1 | OUT | VBO | VDD | -97.245 | -0.9731 | -0.8675 | -1.6649 | -0.1138 | 1.5511 |  |
-| XOUT.XP2 | pfet | 150 | 1 | VBO | VBO | VDD | -34.790 | -0.9731 | -0.8674 | -0.9730 | -0.1139 | 0.8592 |  |
-| XOUT.XN2 | nfet | 18 | 2 | VBO | VBN | VSS | 34.789 | 1.0134 | 0.7199 | 2.3566 | 0.2350 | 2.1216 |  |
+| XSUM.XP1 | pfet | 40 | 4 | ND1 | VBS | SRC1 | -29.678 | -1.4016 | -0.9566 | -0.5396 | -0.3949 | 0.1446 |  |
+| XSUM.XP2 | pfet | 40 | 4 | ND2 | VBS | SRC2 | -29.675 | -1.4016 | -0.9566 | -0.5371 | -0.3950 | 0.1421 |  |
+| XSUM.XNR | nfet | 3 | 2 | VBS | VBN | VSS | 5.978 | 1.0134 | 0.7222 | 1.7288 | 0.2402 | 1.4886 |  |
+| XSUM.XPR | pfet | 8 | 4 | VBS | VBS | SRCR | -5.978 | -1.3963 | -0.9563 | -1.3962 | -0.3911 | 1.0051 |  |
+| XSUM.XP3 | pfet | 16 | 1 | O1 | VCP | ND1 | -29.672 | -1.3766 | -1.0843 | -1.7439 | -0.2878 | 1.4561 |  |
+| XSUM.XP4 | pfet | 16 | 1 | MIRROR | VCP | ND2 | -29.669 | -1.3791 | -1.0837 | -1.4257 | -0.2904 | 1.1353 |  |
+| XSUM.XN3 | nfet | 16 | 1 | O1 | VCN | PD1 | 29.671 | 1.0752 | 0.9151 | 0.3186 | 0.1821 | 0.1364 |  |
+| XSUM.XN4 | nfet | 16 | 1 | MIRROR | VCN | PD2 | 29.669 | 1.0715 | 0.9162 | 0.6356 | 0.1788 | 0.4569 |  |
+| XSUM.XN1 | nfet | 34 | 1.4 | PD1 | MIRROR | MSRC1 | 41.473 | 0.9713 | 0.8020 | 0.3316 | 0.1715 | 0.1602 |  |
+| XSUM.XN2 | nfet | 34 | 1.4 | PD2 | MIRROR | MSRC2 | 41.482 | 0.9712 | 0.8021 | 0.3353 | 0.1714 | 0.1638 |  |
+| XOUT.XKO1 | nfet | 1 | 0.5 | O1 | ENB | VSS | 0.000 | 0.0000 | 0.7288 | 0.8462 | 0.0480 | 0.7982 | EN clamp, off while EN is high |
+| XOUT.XKBO | pfet | 1 | 0.5 | VBO | EN | VDD | -0.000 | 0.0000 | -0.6992 | -1.0029 | -0.0501 | 0.9527 | EN clamp, off while EN is high |
+| XOUT.XN1 | nfet | 80 | 1 | OUT | O1 | VSS | 96.686 | 0.8461 | 0.7338 | 1.6648 | 0.1420 | 1.5229 |  |
+| XOUT.XP1 | pfet | 264 | 1 | OUT | VBO | VDD | -96.686 | -1.0028 | -0.8675 | -1.6648 | -0.1328 | 1.5321 |  |
+| XOUT.XP2 | pfet | 100 | 1 | VBO | VBO | VDD | -34.784 | -1.0028 | -0.8673 | -1.0027 | -0.1329 | 0.8699 |  |
+| XOUT.XN2 | nfet | 18 | 2 | VBO | VBN | VSS | 34.783 | 1.0134 | 0.7199 | 2.3269 | 0.2350 | 2.0919 |  |
+| XOUT.XSZ | nfet | 8 | 0.5 | RZ * | EN | ZERO * | 0.000 | 2.4838 | 0.9093 | 0.0000 | 0.7344 | -0.7344 | EN switch, triode when on |
+| XOUT.XCLAMP | pfet | 30 | 0.7 | VSS | VSS | O1 | -0.001 | -0.8462 | -1.2003 | -0.8462 | -0.0564 | 0.7899 | overload clamp, off while O1 runs |
 
 ### Case 4 at ff_high_passives: input VDD/2, OUT at VDD/2
 
 | Device | Model | W | L | Drain | Gate | Source | id (uA) | vgs (V) | vth (V) | vds (V) | vdsat (V) | Margin (V) | Note |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| XBIAS.XENP | pfet | 2 | 0.5 | ENB | EN | VDD | -0.000 | 0.0000 | -0.7848 | -3.3000 | -0.0424 | 3.2576 | EN inverter, at a rail |
+| XBIAS.XENN | nfet | 1 | 0.5 | ENB | EN | VSS | 0.000 | 3.3000 | 0.7793 | 0.0000 | 0.9515 | -0.9515 | EN inverter, at a rail |
+| XBIAS.XKBP | pfet | 1 | 0.5 | VBP | EN | VDD | -0.000 | 0.0000 | -0.7789 | -1.1770 | -0.0438 | 1.1331 | EN clamp, off while EN is high |
+| XBIAS.XKPC | pfet | 1 | 0.5 | PCASCODE | EN | VDD | -0.000 | 0.0000 | -0.7693 | -1.5292 | -0.0438 | 1.4854 | EN clamp, off while EN is high |
+| XBIAS.XKCP | pfet | 1 | 0.5 | VCP | EN | VDD | -0.000 | 0.0000 | -0.7578 | -1.9489 | -0.0438 | 1.9051 | EN clamp, off while EN is high |
+| XBIAS.XKBN | nfet | 1 | 0.5 | VBN | ENB | VSS | 0.000 | 0.0000 | 0.7779 | 0.9750 | 0.0420 | 0.9330 | EN clamp, off while EN is high |
+| XBIAS.XKCN | nfet | 1 | 0.5 | VCN | ENB | VSS | 0.000 | 0.0000 | 0.7772 | 1.4992 | 0.0420 | 1.4572 | EN clamp, off while EN is high |
 | XBIAS.XP1 | pfet | 8.4 | 2 | PMID | VBP | VDD | -3.682 | -1.1769 | -0.9824 | -0.3490 | -0.1908 | 0.1582 |  |
 | XBIAS.XP1C | pfet | 8 | 1 | VBN | PCASCODE | PMID | -3.682 | -1.1799 | -1.0521 | -1.9756 | -0.1381 | 1.8375 |  |
 | XBIAS.XP2 | pfet | 8 | 2 | VBP | VBP | VDD | -3.709 | -1.1769 | -0.9823 | -1.1768 | -0.1909 | 0.9859 |  |
 | XBIAS.XN1 | nfet | 3 | 2 | VBN | VBN | VSS | 3.682 | 0.9749 | 0.7750 | 0.9748 | 0.1734 | 0.8014 |  |
 | XBIAS.XN2 | nfet | 12 | 2 | PCASCODE | VBN | DEGEN | 3.709 | 0.8866 | 0.8086 | 1.6823 | 0.0972 | 1.5852 |  |
 | XBIAS.XP3 | pfet | 4 | 2 | PLEG | VBP | VDD | -1.985 | -1.1769 | -0.9655 | -0.3548 | -0.2039 | 0.1509 |  |
-| XBIAS.XP3C | pfet | 4 | 1 | VCN | PCASCODE | PLEG | -1.985 | -1.1741 | -1.0346 | -1.4455 | -0.1468 | 1.2987 |  |
+| XBIAS.XP3C | pfet | 4 | 1 | VCN | PCASCODE | PLEG | -1.985 | -1.1741 | -1.0346 | -1.4455 | -0.1468 | 1.2988 |  |
 | XBIAS.XN3 | nfet | 4 | 1 | VCN | VCN | NDROP1 | 1.985 | 0.9950 | 0.9474 | 0.9950 | 0.0910 | 0.9040 |  |
 | XBIAS.XN4 | nfet | 1.5 | 2 | NLEG | VBN | VSS | 1.789 | 0.9749 | 0.7738 | 0.5084 | 0.1741 | 0.3343 |  |
 | XBIAS.XN4C | nfet | 4 | 1 | VCP | VCN | NLEG | 1.789 | 0.9906 | 0.9487 | 0.8424 | 0.0880 | 0.7544 |  |
-| XBIAS.XP4 | pfet | 8 | 1 | VCP | VCP | PDROP1 | -1.789 | -1.2316 | -1.1541 | -1.2315 | -0.1108 | 1.1207 |  |
+| XBIAS.XP4 | pfet | 8 | 1 | VCP | VCP | PDROP1 | -1.788 | -1.2316 | -1.1541 | -1.2315 | -0.1108 | 1.1207 |  |
 | XBIAS.XS1 | nfet | 3 | 2 | SENSE | VBN | VSS | 0.341 | 0.9750 | 0.7750 | 0.0102 | 0.1735 | -0.1632 | start-up sense, triode once the bias runs |
 | XBIAS.XS2 | pfet | 0.42 | 20 | SENSE | VBN | PULLUP | -0.338 | -1.9774 | -1.0087 | -2.9419 | -0.8244 | 2.1175 |  |
 | XBIAS.XS3 | pfet | 0.42 | 20 | PULLUP | VBN | VDD | -0.338 | -2.3247 | -0.8980 | -0.3468 | -1.1675 | -0.8206 | start-up sense, triode once the bias runs |
-| XBIAS.XSU | nfet | 1 | 1 | VBP | SENSE | VBN | 0.000 | -0.9648 | 1.0820 | 1.1480 | 0.0420 | 1.1060 |  |
+| XBIAS.XSU | nfet | 1 | 1 | VBP | SENSE | INJ | 0.000 | -0.9648 | 1.0820 | 1.1480 | 0.0420 | 1.1060 |  |
+| XBIAS.XSUE | nfet | 1 | 0.5 | VBN * | EN | INJ * | 0.000 | 2.3250 | 0.9784 | 0.0000 | 0.6621 | -0.6621 | EN switch, triode when on |
 | XIN.X0 | nfet | 4 | 0.5 | net_14_06_28_69 * | TRIM3 | t * | 0.000 | -0.0481 | 0.7975 | 0.7987 | 0.0424 | 0.7564 | trim switch, triode when on |
 | XIN.X1 | native | 1 | 9 | s | s | net_9_71_8_98 | 3.714 | 0.8074 | 0.0507 | 0.8071 | 0.7534 | 0.0537 |  |
 | XIN.X2 | native | 1 | 9 | s | s | net_14_06_21_49 | 0.000 | 0.0128 | 0.2169 | 0.0128 | 0.0500 | -0.0372 |  |
-| XIN.X3 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -1.850 | -1.1086 | -0.9770 | -2.3046 | -0.1420 | 2.1626 |  |
+| XIN.X3 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -1.850 | -1.1086 | -0.9770 | -2.3047 | -0.1420 | 2.1627 |  |
 | XIN.X4 | pfet | 10 | 4 | s * | VBP | VDD * | -2.122 | -1.1769 | -0.9685 | -2.4403 | -0.1914 | 2.2488 |  |
 | XIN.X5 | pfet | 8 | 2 | vbpt | vbpt | ptrs | -1.887 | -1.1687 | -1.0443 | -1.1687 | -0.1446 | 1.0241 |  |
 | XIN.X8 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -1.851 | -1.1086 | -0.9770 | -2.3032 | -0.1420 | 2.1611 |  |
@@ -1379,7 +1495,7 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X26 | nfet | 3 | 2 | vbpt * | VBN | VSS * | 3.774 | 0.9749 | 0.7750 | 1.9404 | 0.1734 | 1.7670 |  |
 | XIN.X27 | nfet | 24 | 2 | t * | vbnt | VSS * | 2.476 | 0.8103 | 0.7729 | 0.0481 | 0.0760 | -0.0279 | N tail, triode until the N pair is nearly on |
 | XIN.X28 | pfet | 10 | 4 | s | VBP | VDD | -2.122 | -1.1769 | -0.9685 | -2.4403 | -0.1914 | 2.2488 |  |
-| XIN.X31 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -1.850 | -1.1086 | -0.9770 | -2.3046 | -0.1420 | 2.1626 |  |
+| XIN.X31 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -1.850 | -1.1086 | -0.9770 | -2.3047 | -0.1420 | 2.1627 |  |
 | XIN.X34 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.001 | 0.7904 | 1.0759 | 1.8349 | 0.0417 | 1.7932 |  |
 | XIN.X36 | nfet | 4 | 0.5 | net_14_06_32_29 | TRIM3 | t | 0.000 | -0.0481 | 0.7975 | 0.7987 | 0.0424 | 0.7564 | trim switch, triode when on |
 | XIN.X38 | nfet | 24 | 2 | vbnt * | vbnt | VSS * | 3.919 | 0.8103 | 0.7729 | 0.8103 | 0.0760 | 0.7343 |  |
@@ -1402,7 +1518,7 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X62 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.001 | 0.7904 | 1.0759 | 1.8349 | 0.0417 | 1.7932 |  |
 | XIN.X64 | nfet | 24 | 2 | t | vbnt | VSS | 2.476 | 0.8103 | 0.7729 | 0.0481 | 0.0760 | -0.0279 | N tail, triode until the N pair is nearly on |
 | XIN.X65 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -1.851 | -1.1086 | -0.9770 | -2.3032 | -0.1420 | 2.1611 |  |
-| XIN.X66 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -1.850 | -1.1086 | -0.9770 | -2.3046 | -0.1420 | 2.1626 |  |
+| XIN.X66 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -1.850 | -1.1086 | -0.9770 | -2.3047 | -0.1420 | 2.1627 |  |
 | XIN.X72 | pfet | 8 | 2 | ps | vbpt | pts | -1.857 | -1.1718 | -1.0433 | -0.3537 | -0.1473 | 0.2063 |  |
 | XIN.X74 | nfet | 24 | 2 | t | vbnt | VSS | 2.476 | 0.8103 | 0.7729 | 0.0481 | 0.0760 | -0.0279 | N tail, triode until the N pair is nearly on |
 | XIN.X75 | nfet | 24 | 2 | t * | vbnt | VSS * | 2.476 | 0.8103 | 0.7729 | 0.0481 | 0.0760 | -0.0279 | N tail, triode until the N pair is nearly on |
@@ -1425,7 +1541,7 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X101 | nfet | 4 | 0.5 | net_14_06_21_49 * | TRIM3 | t * | 0.000 | -0.0481 | 0.7975 | 0.7987 | 0.0424 | 0.7564 | trim switch, triode when on |
 | XIN.X102 | nfet | 24 | 2 | t * | vbnt | VSS * | 2.476 | 0.8103 | 0.7729 | 0.0481 | 0.0760 | -0.0279 | N tail, triode until the N pair is nearly on |
 | XIN.X103 | pfet | 8 | 2 | ps * | vbpt | pts * | -1.857 | -1.1718 | -1.0433 | -0.3537 | -0.1473 | 0.2063 |  |
-| XIN.X105 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -1.850 | -1.1086 | -0.9770 | -2.3046 | -0.1420 | 2.1626 |  |
+| XIN.X105 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -1.850 | -1.1086 | -0.9770 | -2.3047 | -0.1420 | 2.1627 |  |
 | XIN.X106 | pfet | 8 | 2 | vbpt * | vbpt | ptrs * | -1.887 | -1.1687 | -1.0443 | -1.1687 | -0.1446 | 1.0241 |  |
 | XIN.X107 | pfet | 10 | 4 | s * | VBP | VDD * | -2.122 | -1.1769 | -0.9685 | -2.4403 | -0.1914 | 2.2488 |  |
 | XIN.X108 | nfet | 4 | 0.5 | u1 | TRIM0 | t | 7.429 | 3.2517 | 0.7987 | 0.0036 | 0.8938 | -0.8902 | trim switch, triode when on |
@@ -1462,104 +1578,116 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X151 | pfet | 10 | 4 | s * | VBP | VDD * | -2.122 | -1.1769 | -0.9685 | -2.4403 | -0.1914 | 2.2488 |  |
 | XIN.X152 | pfet | 8 | 2 | ps | vbpt | pts | -1.857 | -1.1718 | -1.0433 | -0.3537 | -0.1473 | 0.2063 |  |
 | XIN.X153 | pfet | 8 | 2 | ps | vbpt | pts | -1.857 | -1.1718 | -1.0433 | -0.3537 | -0.1473 | 0.2063 |  |
-| XSUM.XP1 | pfet | 40 | 4 | ND1 | VBS | SRC1 | -18.678 | -1.3438 | -1.0249 | -0.4418 | -0.2881 | 0.1536 |  |
-| XSUM.XP2 | pfet | 40 | 4 | ND2 | VBS | SRC2 | -18.678 | -1.3438 | -1.0249 | -0.4404 | -0.2881 | 0.1522 |  |
+| XSUM.XP1 | pfet | 40 | 4 | ND1 | VBS | SRC1 | -18.678 | -1.3438 | -1.0249 | -0.4417 | -0.2881 | 0.1536 |  |
+| XSUM.XP2 | pfet | 40 | 4 | ND2 | VBS | SRC2 | -18.677 | -1.3438 | -1.0249 | -0.4404 | -0.2881 | 0.1522 |  |
 | XSUM.XNR | nfet | 3 | 2 | VBS | VBN | VSS | 3.764 | 0.9749 | 0.7750 | 1.7925 | 0.1734 | 1.6191 |  |
 | XSUM.XPR | pfet | 8 | 4 | VBS | VBS | SRCR | -3.764 | -1.3395 | -1.0243 | -1.3394 | -0.2852 | 1.0542 |  |
-| XSUM.XP3 | pfet | 16 | 1 | O1 | VCP | ND1 | -18.675 | -1.3432 | -1.1379 | -1.8410 | -0.2081 | 1.6328 |  |
+| XSUM.XP3 | pfet | 16 | 1 | O1 | VCP | ND1 | -18.675 | -1.3432 | -1.1379 | -1.8414 | -0.2081 | 1.6333 |  |
 | XSUM.XP4 | pfet | 16 | 1 | MIRROR | VCP | ND2 | -18.674 | -1.3446 | -1.1375 | -1.5822 | -0.2096 | 1.3726 |  |
-| XSUM.XN3 | nfet | 16 | 1 | O1 | VCN | PD1 | 18.675 | 1.0453 | 0.9426 | 0.3990 | 0.1318 | 0.2672 |  |
+| XSUM.XN3 | nfet | 16 | 1 | O1 | VCN | PD1 | 18.675 | 1.0453 | 0.9426 | 0.3986 | 0.1318 | 0.2668 |  |
 | XSUM.XN4 | nfet | 16 | 1 | MIRROR | VCN | PD2 | 18.674 | 1.0438 | 0.9430 | 0.6577 | 0.1306 | 0.5272 |  |
 | XSUM.XN1 | nfet | 34 | 1.4 | PD1 | MIRROR | MSRC1 | 26.101 | 0.9527 | 0.8408 | 0.2933 | 0.1254 | 0.1679 |  |
-| XSUM.XN2 | nfet | 34 | 1.4 | PD2 | MIRROR | MSRC2 | 26.104 | 0.9527 | 0.8408 | 0.2947 | 0.1254 | 0.1694 |  |
-| XOUT.XN1 | nfet | 80 | 1 | OUT | O1 | VSS | 60.947 | 0.8530 | 0.7852 | 1.6499 | 0.1055 | 1.5445 |  |
-| XOUT.XP1 | pfet | 396 | 1 | OUT | VBO | VDD | -60.947 | -1.0182 | -0.9580 | -1.6499 | -0.0861 | 1.5639 |  |
-| XOUT.XP2 | pfet | 150 | 1 | VBO | VBO | VDD | -21.836 | -1.0183 | -0.9578 | -1.0182 | -0.0861 | 0.9321 |  |
-| XOUT.XN2 | nfet | 18 | 2 | VBO | VBN | VSS | 21.835 | 0.9749 | 0.7727 | 2.2816 | 0.1699 | 2.1117 |  |
+| XSUM.XN2 | nfet | 34 | 1.4 | PD2 | MIRROR | MSRC2 | 26.103 | 0.9527 | 0.8408 | 0.2947 | 0.1254 | 0.1693 |  |
+| XOUT.XKO1 | nfet | 1 | 0.5 | O1 | ENB | VSS | 0.000 | 0.0000 | 0.7781 | 0.8527 | 0.0420 | 0.8107 | EN clamp, off while EN is high |
+| XOUT.XKBO | pfet | 1 | 0.5 | VBO | EN | VDD | -0.000 | 0.0000 | -0.7825 | -1.0426 | -0.0438 | 0.9988 | EN clamp, off while EN is high |
+| XOUT.XN1 | nfet | 80 | 1 | OUT | O1 | VSS | 60.588 | 0.8526 | 0.7852 | 1.6499 | 0.1052 | 1.5447 |  |
+| XOUT.XP1 | pfet | 264 | 1 | OUT | VBO | VDD | -60.588 | -1.0426 | -0.9579 | -1.6499 | -0.0994 | 1.5505 |  |
+| XOUT.XP2 | pfet | 100 | 1 | VBO | VBO | VDD | -21.833 | -1.0426 | -0.9578 | -1.0425 | -0.0995 | 0.9430 |  |
+| XOUT.XN2 | nfet | 18 | 2 | VBO | VBN | VSS | 21.833 | 0.9749 | 0.7727 | 2.2572 | 0.1699 | 2.0873 |  |
+| XOUT.XSZ | nfet | 8 | 0.5 | RZ * | EN | ZERO * | 0.000 | 2.4473 | 0.9574 | 0.0000 | 0.6616 | -0.6616 | EN switch, triode when on |
+| XOUT.XCLAMP | pfet | 30 | 0.7 | VSS | VSS | O1 | -0.000 | -0.8527 | -1.2720 | -0.8527 | -0.0490 | 0.8037 | overload clamp, off while O1 runs |
 
 ### Case 4 at ff_hot_low_supply: input VDD/2, OUT at VDD/2
 
 | Device | Model | W | L | Drain | Gate | Source | id (uA) | vgs (V) | vth (V) | vds (V) | vdsat (V) | Margin (V) | Note |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| XBIAS.XENP | pfet | 2 | 0.5 | ENB | EN | VDD | -0.000 | 0.0000 | -0.7025 | -3.2700 | -0.0485 | 3.2215 | EN inverter, at a rail |
+| XBIAS.XENN | nfet | 1 | 0.5 | ENB | EN | VSS | 0.000 | 3.2700 | 0.7299 | 0.0000 | 1.0238 | -1.0238 | EN inverter, at a rail |
+| XBIAS.XKBP | pfet | 1 | 0.5 | VBP | EN | VDD | -0.000 | 0.0000 | -0.6951 | -1.1514 | -0.0501 | 1.1012 | EN clamp, off while EN is high |
+| XBIAS.XKPC | pfet | 1 | 0.5 | PCASCODE | EN | VDD | -0.000 | 0.0000 | -0.6838 | -1.5658 | -0.0501 | 1.5156 | EN clamp, off while EN is high |
+| XBIAS.XKCP | pfet | 1 | 0.5 | VCP | EN | VDD | -0.000 | 0.0000 | -0.6699 | -2.0752 | -0.0501 | 2.0251 | EN clamp, off while EN is high |
+| XBIAS.XKBN | nfet | 1 | 0.5 | VBN | ENB | VSS | 0.000 | 0.0000 | 0.7286 | 0.9843 | 0.0480 | 0.9362 | EN clamp, off while EN is high |
+| XBIAS.XKCN | nfet | 1 | 0.5 | VCN | ENB | VSS | 0.000 | 0.0000 | 0.7278 | 1.5772 | 0.0480 | 1.5292 | EN clamp, off while EN is high |
 | XBIAS.XP1 | pfet | 8.4 | 2 | PMID | VBP | VDD | -4.865 | -1.1512 | -0.9023 | -0.4133 | -0.2356 | 0.1777 |  |
 | XBIAS.XP1C | pfet | 8 | 1 | VBN | PCASCODE | PMID | -4.865 | -1.1521 | -0.9820 | -1.8719 | -0.1733 | 1.6986 |  |
 | XBIAS.XP2 | pfet | 8 | 2 | VBP | VBP | VDD | -4.851 | -1.1512 | -0.9022 | -1.1511 | -0.2357 | 0.9154 |  |
-| XBIAS.XN1 | nfet | 3 | 2 | VBN | VBN | VSS | 4.865 | 0.9842 | 0.7222 | 0.9841 | 0.2209 | 0.7632 |  |
+| XBIAS.XN1 | nfet | 3 | 2 | VBN | VBN | VSS | 4.865 | 0.9842 | 0.7222 | 0.9841 | 0.2208 | 0.7632 |  |
 | XBIAS.XN2 | nfet | 12 | 2 | PCASCODE | VBN | DEGEN | 4.851 | 0.8726 | 0.7654 | 1.5925 | 0.1218 | 1.4708 |  |
 | XBIAS.XP3 | pfet | 4 | 2 | PLEG | VBP | VDD | -2.568 | -1.1512 | -0.8846 | -0.4185 | -0.2500 | 0.1685 |  |
-| XBIAS.XP3C | pfet | 4 | 1 | VCN | PCASCODE | PLEG | -2.568 | -1.1469 | -0.9647 | -1.2737 | -0.1828 | 1.0909 |  |
+| XBIAS.XP3C | pfet | 4 | 1 | VCN | PCASCODE | PLEG | -2.568 | -1.1469 | -0.9647 | -1.2737 | -0.1828 | 1.0910 |  |
 | XBIAS.XN3 | nfet | 4 | 1 | VCN | VCN | NDROP1 | 2.568 | 0.9905 | 0.9203 | 0.9905 | 0.1136 | 0.8769 |  |
-| XBIAS.XN4 | nfet | 1.5 | 2 | NLEG | VBN | VSS | 2.390 | 0.9842 | 0.7210 | 0.5891 | 0.2214 | 0.3676 |  |
-| XBIAS.XN4C | nfet | 4 | 1 | VCP | VCN | NLEG | 2.390 | 0.9879 | 0.9211 | 0.6054 | 0.1117 | 0.4937 |  |
+| XBIAS.XN4 | nfet | 1.5 | 2 | NLEG | VBN | VSS | 2.390 | 0.9842 | 0.7210 | 0.5890 | 0.2214 | 0.3676 |  |
+| XBIAS.XN4C | nfet | 4 | 1 | VCP | VCN | NLEG | 2.390 | 0.9879 | 0.9211 | 0.6055 | 0.1117 | 0.4938 |  |
 | XBIAS.XP4 | pfet | 8 | 1 | VCP | VCP | PDROP1 | -2.390 | -1.2130 | -1.1035 | -1.2130 | -0.1392 | 1.0738 |  |
 | XBIAS.XS1 | nfet | 3 | 2 | SENSE | VBN | VSS | 0.302 | 0.9843 | 0.7221 | 0.0083 | 0.2209 | -0.2126 | start-up sense, triode once the bias runs |
-| XBIAS.XS2 | pfet | 0.42 | 20 | SENSE | VBN | PULLUP | -0.300 | -1.9287 | -0.9347 | -2.9044 | -0.8511 | 2.0533 |  |
+| XBIAS.XS2 | pfet | 0.42 | 20 | SENSE | VBN | PULLUP | -0.300 | -1.9288 | -0.9347 | -2.9044 | -0.8511 | 2.0533 |  |
 | XBIAS.XS3 | pfet | 0.42 | 20 | PULLUP | VBN | VDD | -0.300 | -2.2855 | -0.8203 | -0.3563 | -1.2032 | -0.8469 | start-up sense, triode once the bias runs |
-| XBIAS.XSU | nfet | 1 | 1 | VBP | SENSE | VBN | 0.000 | -0.9759 | 1.0341 | 1.1344 | 0.0481 | 1.0863 |  |
+| XBIAS.XSU | nfet | 1 | 1 | VBP | SENSE | INJ | 0.000 | -0.9759 | 1.0341 | 1.1344 | 0.0481 | 1.0863 |  |
+| XBIAS.XSUE | nfet | 1 | 0.5 | VBN * | EN | INJ * | 0.000 | 2.2857 | 0.9333 | 0.0000 | 0.7114 | -0.7114 | EN switch, triode when on |
 | XIN.X0 | nfet | 4 | 0.5 | net_14_06_28_69 * | TRIM3 | t * | 0.000 | -0.0530 | 0.7492 | 0.8385 | 0.0485 | 0.7900 | trim switch, triode when on |
-| XIN.X1 | native | 1 | 9 | s | s | net_9_71_8_98 | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0465 |  |
-| XIN.X2 | native | 1 | 9 | s | s | net_14_06_21_49 | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0465 |  |
+| XIN.X1 | native | 1 | 9 | s | s | net_9_71_8_98 | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0466 |  |
+| XIN.X2 | native | 1 | 9 | s | s | net_14_06_21_49 | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0466 |  |
 | XIN.X3 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -2.447 | -1.0733 | -0.8968 | -2.1861 | -0.1764 | 2.0097 |  |
 | XIN.X4 | pfet | 10 | 4 | s * | VBP | VDD * | -2.690 | -1.1513 | -0.8882 | -2.3676 | -0.2342 | 2.1334 |  |
 | XIN.X5 | pfet | 8 | 2 | vbpt | vbpt | ptrs | -2.490 | -1.1459 | -0.9809 | -1.1458 | -0.1795 | 0.9663 |  |
-| XIN.X8 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -2.449 | -1.0734 | -0.8968 | -2.1827 | -0.1765 | 2.0063 |  |
+| XIN.X8 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -2.449 | -1.0734 | -0.8968 | -2.1828 | -0.1765 | 2.0063 |  |
 | XIN.X9 | native | 1 | 9 | s * | s | u0 * | 3.767 | 0.8445 | 0.0014 | 0.8442 | 0.8433 | 0.0009 |  |
-| XIN.X10 | native | 1 | 9 | s * | s | net_14_06_39_49 * | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0465 |  |
-| XIN.X11 | native | 1 | 9 | s | s | net_14_06_25_09 | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0465 |  |
+| XIN.X10 | native | 1 | 9 | s * | s | net_14_06_39_49 * | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0466 |  |
+| XIN.X11 | native | 1 | 9 | s | s | net_14_06_25_09 | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0466 |  |
 | XIN.X12 | nfet | 4 | 0.5 | net_14_06_35_89 | TRIM3 | t | 0.000 | -0.0530 | 0.7492 | 0.8385 | 0.0485 | 0.7900 | trim switch, triode when on |
-| XIN.X13 | native | 1 | 9 | s | s | net_14_06_39_49 | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0465 |  |
+| XIN.X13 | native | 1 | 9 | s | s | net_14_06_39_49 | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0466 |  |
 | XIN.X14 | pfet | 8 | 2 | ps | vbpt | pts | -2.453 | -1.1496 | -0.9798 | -0.3222 | -0.1830 | 0.1392 |  |
 | XIN.X16 | pfet | 10 | 4 | s * | VBP | VDD * | -2.690 | -1.1513 | -0.8882 | -2.3676 | -0.2342 | 2.1334 |  |
-| XIN.X18 | native | 1 | 9 | s * | s | net_14_06_35_89 * | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0465 |  |
-| XIN.X19 | native | 1 | 9 | s | s | net_14_06_43_09 | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0465 |  |
-| XIN.X20 | native | 1 | 9 | s * | s | net_14_06_21_49 * | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0465 |  |
+| XIN.X18 | native | 1 | 9 | s * | s | net_14_06_35_89 * | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0466 |  |
+| XIN.X19 | native | 1 | 9 | s | s | net_14_06_43_09 | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0466 |  |
+| XIN.X20 | native | 1 | 9 | s * | s | net_14_06_21_49 * | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0466 |  |
 | XIN.X21 | native | 1 | 9 | s | s | net_13_51_8_98 | 3.767 | 0.8445 | 0.0014 | 0.8442 | 0.8433 | 0.0009 |  |
-| XIN.X24 | native | 1 | 9 | s * | s | net_14_06_17_89 * | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0465 |  |
-| XIN.X26 | nfet | 3 | 2 | vbpt * | VBN | VSS * | 4.981 | 0.9842 | 0.7222 | 1.8808 | 0.2209 | 1.6599 |  |
+| XIN.X24 | native | 1 | 9 | s * | s | net_14_06_17_89 * | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0466 |  |
+| XIN.X26 | nfet | 3 | 2 | vbpt * | VBN | VSS * | 4.980 | 0.9842 | 0.7222 | 1.8808 | 0.2208 | 1.6600 |  |
 | XIN.X27 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.139 | 0.7781 | 0.7201 | 0.0530 | 0.0940 | -0.0410 | N tail, triode until the N pair is nearly on |
 | XIN.X28 | pfet | 10 | 4 | s | VBP | VDD | -2.690 | -1.1513 | -0.8882 | -2.3676 | -0.2342 | 2.1334 |  |
 | XIN.X31 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -2.447 | -1.0733 | -0.8968 | -2.1861 | -0.1764 | 2.0097 |  |
-| XIN.X34 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.001 | 0.7327 | 1.0364 | 1.6399 | 0.0480 | 1.5920 |  |
+| XIN.X34 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.001 | 0.7327 | 1.0364 | 1.6400 | 0.0480 | 1.5920 |  |
 | XIN.X36 | nfet | 4 | 0.5 | net_14_06_32_29 | TRIM3 | t | 0.000 | -0.0530 | 0.7492 | 0.8385 | 0.0485 | 0.7900 | trim switch, triode when on |
 | XIN.X38 | nfet | 24 | 2 | vbnt * | vbnt | VSS * | 5.098 | 0.7781 | 0.7201 | 0.7781 | 0.0940 | 0.6841 |  |
 | XIN.X41 | nfet | 24 | 2 | t | vbnt | VSS | 3.139 | 0.7781 | 0.7201 | 0.0530 | 0.0940 | -0.0410 | N tail, triode until the N pair is nearly on |
 | XIN.X42 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.139 | 0.7781 | 0.7201 | 0.0530 | 0.0940 | -0.0410 | N tail, triode until the N pair is nearly on |
-| XIN.X43 | native | 1 | 9 | s | s | net_14_06_28_69 | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0465 |  |
+| XIN.X43 | native | 1 | 9 | s | s | net_14_06_28_69 | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0466 |  |
 | XIN.X45 | native | 1 | 9 | s | s | net_12_66_8_98 | 3.767 | 0.8445 | 0.0014 | 0.8442 | 0.8433 | 0.0009 |  |
 | XIN.X47 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.453 | -1.1496 | -0.9798 | -0.3222 | -0.1830 | 0.1392 |  |
-| XIN.X48 | native | 1 | 9 | s * | s | net_14_06_32_29 * | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0465 |  |
-| XIN.X49 | native | 1 | 9 | s * | s | u1 * | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0465 |  |
+| XIN.X48 | native | 1 | 9 | s * | s | net_14_06_32_29 * | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0466 |  |
+| XIN.X49 | native | 1 | 9 | s * | s | u1 * | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0466 |  |
 | XIN.X50 | pfet | 10 | 4 | s | VBP | VDD | -2.690 | -1.1513 | -0.8882 | -2.3676 | -0.2342 | 2.1334 |  |
 | XIN.X51 | native | 1 | 9 | s | s | net_15_61_8_98 | 3.767 | 0.8445 | 0.0014 | 0.8442 | 0.8433 | 0.0009 |  |
 | XIN.X52 | native | 1 | 9 | s | s | net_10_56_8_98 | 3.767 | 0.8445 | 0.0014 | 0.8442 | 0.8433 | 0.0009 |  |
 | XIN.X54 | nfet | 4 | 0.5 | net_7_61_8_98 * | TRIM1 | t * | 0.000 | -0.0530 | 0.7492 | 0.8385 | 0.0485 | 0.7900 | trim switch, triode when on |
-| XIN.X56 | native | 1 | 9 | s | s | net_7_61_8_98 | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0465 |  |
+| XIN.X56 | native | 1 | 9 | s | s | net_7_61_8_98 | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0466 |  |
 | XIN.X57 | pfet | 10 | 4 | s * | VBP | VDD * | -2.690 | -1.1513 | -0.8882 | -2.3676 | -0.2342 | 2.1334 |  |
 | XIN.X58 | pfet | 10 | 4 | s * | VBP | VDD * | -2.690 | -1.1513 | -0.8882 | -2.3676 | -0.2342 | 2.1334 |  |
 | XIN.X59 | nfet | 4 | 0.5 | net_13_51_8_98 * | TRIM2 | t * | 7.534 | 3.2169 | 0.7504 | 0.0043 | 0.9516 | -0.9474 | trim switch, triode when on |
 | XIN.X61 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.001 | 0.7326 | 1.0364 | 1.6422 | 0.0480 | 1.5942 |  |
-| XIN.X62 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.001 | 0.7327 | 1.0364 | 1.6399 | 0.0480 | 1.5920 |  |
+| XIN.X62 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.001 | 0.7327 | 1.0364 | 1.6400 | 0.0480 | 1.5920 |  |
 | XIN.X64 | nfet | 24 | 2 | t | vbnt | VSS | 3.139 | 0.7781 | 0.7201 | 0.0530 | 0.0940 | -0.0410 | N tail, triode until the N pair is nearly on |
-| XIN.X65 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -2.449 | -1.0734 | -0.8968 | -2.1827 | -0.1765 | 2.0063 |  |
+| XIN.X65 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -2.449 | -1.0734 | -0.8968 | -2.1828 | -0.1765 | 2.0063 |  |
 | XIN.X66 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -2.447 | -1.0733 | -0.8968 | -2.1861 | -0.1764 | 2.0097 |  |
 | XIN.X72 | pfet | 8 | 2 | ps | vbpt | pts | -2.453 | -1.1496 | -0.9798 | -0.3222 | -0.1830 | 0.1392 |  |
 | XIN.X74 | nfet | 24 | 2 | t | vbnt | VSS | 3.139 | 0.7781 | 0.7201 | 0.0530 | 0.0940 | -0.0410 | N tail, triode until the N pair is nearly on |
 | XIN.X75 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.139 | 0.7781 | 0.7201 | 0.0530 | 0.0940 | -0.0410 | N tail, triode until the N pair is nearly on |
-| XIN.X77 | native | 1 | 9 | s * | s | net_7_61_8_98 * | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0465 |  |
+| XIN.X77 | native | 1 | 9 | s * | s | net_7_61_8_98 * | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0466 |  |
 | XIN.X78 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.453 | -1.1496 | -0.9798 | -0.3222 | -0.1830 | 0.1392 |  |
 | XIN.X79 | nfet | 4 | 0.5 | u0 * | VDD | t * | 7.534 | 3.2169 | 0.7504 | 0.0043 | 0.9516 | -0.9474 | trim switch, triode when on |
 | XIN.X81 | nfet | 4 | 0.5 | net_10_56_8_98 * | TRIM2 | t * | 7.534 | 3.2169 | 0.7504 | 0.0043 | 0.9516 | -0.9474 | trim switch, triode when on |
 | XIN.X82 | pfet | 10 | 4 | s | VBP | VDD | -2.690 | -1.1513 | -0.8882 | -2.3676 | -0.2342 | 2.1334 |  |
 | XIN.X83 | pfet | 10 | 4 | s | VBP | VDD | -2.690 | -1.1513 | -0.8882 | -2.3676 | -0.2342 | 2.1334 |  |
 | XIN.X84 | nfet | 3.55 | 2.75 | ND2 | INM | s | 0.001 | 0.7326 | 1.0364 | 1.6422 | 0.0480 | 1.5942 |  |
-| XIN.X85 | native | 1 | 9 | s | s | u1 | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0465 |  |
-| XIN.X86 | native | 1 | 9 | s | s | net_14_06_32_29 | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0465 |  |
+| XIN.X85 | native | 1 | 9 | s | s | u1 | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0466 |  |
+| XIN.X86 | native | 1 | 9 | s | s | net_14_06_32_29 | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0466 |  |
 | XIN.X89 | nfet | 4 | 0.5 | net_14_06_17_89 * | TRIM3 | t * | 0.000 | -0.0530 | 0.7492 | 0.8385 | 0.0485 | 0.7900 | trim switch, triode when on |
 | XIN.X91 | nfet | 4 | 0.5 | net_9_71_8_98 | TRIM1 | t | 0.000 | -0.0530 | 0.7492 | 0.8385 | 0.0485 | 0.7900 | trim switch, triode when on |
-| XIN.X92 | native | 1 | 9 | s * | s | net_14_06_28_69 * | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0465 |  |
+| XIN.X92 | native | 1 | 9 | s * | s | net_14_06_28_69 * | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0466 |  |
 | XIN.X93 | native | 1 | 9 | s * | s | net_15_61_8_98 * | 3.767 | 0.8445 | 0.0014 | 0.8442 | 0.8433 | 0.0009 |  |
 | XIN.X94 | nfet | 24 | 2 | vbnt | vbnt | VSS | 5.098 | 0.7781 | 0.7201 | 0.7781 | 0.0940 | 0.6841 |  |
-| XIN.X96 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -2.449 | -1.0734 | -0.8968 | -2.1827 | -0.1765 | 2.0063 |  |
+| XIN.X96 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -2.449 | -1.0734 | -0.8968 | -2.1828 | -0.1765 | 2.0063 |  |
 | XIN.X97 | pfet | 10 | 4 | s * | VBP | VDD * | -2.690 | -1.1513 | -0.8882 | -2.3676 | -0.2342 | 2.1334 |  |
 | XIN.X101 | nfet | 4 | 0.5 | net_14_06_21_49 * | TRIM3 | t * | 0.000 | -0.0530 | 0.7492 | 0.8385 | 0.0485 | 0.7900 | trim switch, triode when on |
 | XIN.X102 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.139 | 0.7781 | 0.7201 | 0.0530 | 0.0940 | -0.0410 | N tail, triode until the N pair is nearly on |
@@ -1568,12 +1696,12 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X106 | pfet | 8 | 2 | vbpt * | vbpt | ptrs * | -2.490 | -1.1459 | -0.9809 | -1.1458 | -0.1795 | 0.9663 |  |
 | XIN.X107 | pfet | 10 | 4 | s * | VBP | VDD * | -2.690 | -1.1513 | -0.8882 | -2.3676 | -0.2342 | 2.1334 |  |
 | XIN.X108 | nfet | 4 | 0.5 | u1 | TRIM0 | t | 0.000 | -0.0530 | 0.7492 | 0.8385 | 0.0485 | 0.7900 | trim switch, triode when on |
-| XIN.X110 | native | 1 | 9 | s | s | net_14_06_17_89 | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0465 |  |
+| XIN.X110 | native | 1 | 9 | s | s | net_14_06_17_89 | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0466 |  |
 | XIN.X114 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.139 | 0.7781 | 0.7201 | 0.0530 | 0.0940 | -0.0410 | N tail, triode until the N pair is nearly on |
 | XIN.X115 | nfet | 24 | 2 | t | vbnt | VSS | 3.139 | 0.7781 | 0.7201 | 0.0530 | 0.0940 | -0.0410 | N tail, triode until the N pair is nearly on |
 | XIN.X116 | nfet | 4 | 0.5 | net_12_66_8_98 | TRIM2 | t | 7.534 | 3.2169 | 0.7504 | 0.0043 | 0.9516 | -0.9474 | trim switch, triode when on |
 | XIN.X118 | pfet | 8 | 2 | vbnt | VBP | VDD | -5.098 | -1.1512 | -0.9022 | -2.4916 | -0.2357 | 2.2559 |  |
-| XIN.X119 | native | 1 | 9 | s * | s | net_14_06_43_09 * | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0465 |  |
+| XIN.X119 | native | 1 | 9 | s * | s | net_14_06_43_09 * | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0466 |  |
 | XIN.X120 | native | 1 | 9 | s * | s | net_10_56_8_98 * | 3.767 | 0.8445 | 0.0014 | 0.8442 | 0.8433 | 0.0009 |  |
 | XIN.X121 | nfet | 4 | 0.5 | net_14_06_43_09 | TRIM3 | t | 0.000 | -0.0530 | 0.7492 | 0.8385 | 0.0485 | 0.7900 | trim switch, triode when on |
 | XIN.X122 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.453 | -1.1496 | -0.9798 | -0.3222 | -0.1830 | 0.1392 |  |
@@ -1582,12 +1710,12 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X128 | native | 1 | 9 | s * | s | net_13_51_8_98 * | 3.767 | 0.8445 | 0.0014 | 0.8442 | 0.8433 | 0.0009 |  |
 | XIN.X129 | native | 1 | 9 | s * | s | net_12_66_8_98 * | 3.767 | 0.8445 | 0.0014 | 0.8442 | 0.8433 | 0.0009 |  |
 | XIN.X130 | native | 1 | 9 | s | s | u0 | 3.767 | 0.8445 | 0.0014 | 0.8442 | 0.8433 | 0.0009 |  |
-| XIN.X131 | native | 1 | 9 | s | s | net_14_06_35_89 | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0465 |  |
+| XIN.X131 | native | 1 | 9 | s | s | net_14_06_35_89 | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0466 |  |
 | XIN.X132 | nfet | 4 | 0.5 | net_14_06_25_09 * | TRIM3 | t * | 0.000 | -0.0530 | 0.7492 | 0.8385 | 0.0485 | 0.7900 | trim switch, triode when on |
-| XIN.X134 | native | 1 | 9 | s * | s | net_9_71_8_98 * | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0465 |  |
-| XIN.X136 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -2.449 | -1.0734 | -0.8968 | -2.1827 | -0.1765 | 2.0063 |  |
-| XIN.X137 | native | 1 | 9 | s * | s | net_14_06_25_09 * | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0465 |  |
-| XIN.X138 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.001 | 0.7327 | 1.0364 | 1.6399 | 0.0480 | 1.5920 |  |
+| XIN.X134 | native | 1 | 9 | s * | s | net_9_71_8_98 * | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0466 |  |
+| XIN.X136 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -2.449 | -1.0734 | -0.8968 | -2.1828 | -0.1765 | 2.0063 |  |
+| XIN.X137 | native | 1 | 9 | s * | s | net_14_06_25_09 * | 0.000 | 0.0108 | 0.1760 | 0.0108 | 0.0573 | -0.0466 |  |
+| XIN.X138 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.001 | 0.7327 | 1.0364 | 1.6400 | 0.0480 | 1.5920 |  |
 | XIN.X139 | pfet | 10 | 4 | s | VBP | VDD | -2.690 | -1.1513 | -0.8882 | -2.3676 | -0.2342 | 2.1334 |  |
 | XIN.X140 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.139 | 0.7781 | 0.7201 | 0.0530 | 0.0940 | -0.0410 | N tail, triode until the N pair is nearly on |
 | XIN.X141 | nfet | 24 | 2 | t | vbnt | VSS | 3.139 | 0.7781 | 0.7201 | 0.0530 | 0.0940 | -0.0410 | N tail, triode until the N pair is nearly on |
@@ -1597,33 +1725,44 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X146 | pfet | 8 | 2 | vbnt * | VBP | VDD * | -5.098 | -1.1512 | -0.9022 | -2.4916 | -0.2357 | 2.2559 |  |
 | XIN.X147 | nfet | 4 | 0.5 | net_14_06_39_49 | TRIM3 | t | 0.000 | -0.0530 | 0.7492 | 0.8385 | 0.0485 | 0.7900 | trim switch, triode when on |
 | XIN.X149 | nfet | 3.55 | 2.75 | ND2 | INM | s | 0.001 | 0.7326 | 1.0364 | 1.6422 | 0.0480 | 1.5942 |  |
-| XIN.X150 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.001 | 0.7327 | 1.0364 | 1.6399 | 0.0480 | 1.5920 |  |
+| XIN.X150 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.001 | 0.7327 | 1.0364 | 1.6400 | 0.0480 | 1.5920 |  |
 | XIN.X151 | pfet | 10 | 4 | s * | VBP | VDD * | -2.690 | -1.1513 | -0.8882 | -2.3676 | -0.2342 | 2.1334 |  |
 | XIN.X152 | pfet | 8 | 2 | ps | vbpt | pts | -2.453 | -1.1496 | -0.9798 | -0.3222 | -0.1830 | 0.1392 |  |
 | XIN.X153 | pfet | 8 | 2 | ps | vbpt | pts | -2.453 | -1.1496 | -0.9798 | -0.3222 | -0.1830 | 0.1392 |  |
-| XSUM.XP1 | pfet | 40 | 4 | ND1 | VBS | SRC1 | -24.675 | -1.3589 | -0.9550 | -0.5332 | -0.3609 | 0.1724 |  |
-| XSUM.XP2 | pfet | 40 | 4 | ND2 | VBS | SRC2 | -24.674 | -1.3589 | -0.9550 | -0.5310 | -0.3609 | 0.1701 |  |
-| XSUM.XNR | nfet | 3 | 2 | VBS | VBN | VSS | 4.965 | 0.9842 | 0.7222 | 1.7165 | 0.2209 | 1.4956 |  |
-| XSUM.XPR | pfet | 8 | 4 | VBS | VBS | SRCR | -4.965 | -1.3541 | -0.9546 | -1.3540 | -0.3575 | 0.9965 |  |
-| XSUM.XP3 | pfet | 16 | 1 | O1 | VCP | ND1 | -24.670 | -1.3471 | -1.0813 | -1.7109 | -0.2652 | 1.4457 |  |
-| XSUM.XP4 | pfet | 16 | 1 | MIRROR | VCP | ND2 | -24.669 | -1.3494 | -1.0807 | -1.4031 | -0.2675 | 1.1356 |  |
-| XSUM.XN3 | nfet | 16 | 1 | O1 | VCN | PD1 | 24.670 | 1.0550 | 0.9135 | 0.3084 | 0.1688 | 0.1396 |  |
-| XSUM.XN4 | nfet | 16 | 1 | MIRROR | VCN | PD2 | 24.669 | 1.0517 | 0.9145 | 0.6151 | 0.1658 | 0.4493 |  |
-| XSUM.XN1 | nfet | 34 | 1.4 | PD1 | MIRROR | MSRC1 | 34.478 | 0.9500 | 0.8002 | 0.3313 | 0.1585 | 0.1729 |  |
-| XSUM.XN2 | nfet | 34 | 1.4 | PD2 | MIRROR | MSRC2 | 34.484 | 0.9500 | 0.8002 | 0.3346 | 0.1584 | 0.1762 |  |
-| XOUT.XN1 | nfet | 80 | 1 | OUT | O1 | VSS | 80.797 | 0.8307 | 0.7338 | 1.6349 | 0.1324 | 1.5025 |  |
-| XOUT.XP1 | pfet | 396 | 1 | OUT | VBO | VDD | -80.797 | -0.9603 | -0.8675 | -1.6349 | -0.1064 | 1.5285 |  |
-| XOUT.XP2 | pfet | 150 | 1 | VBO | VBO | VDD | -28.901 | -0.9603 | -0.8674 | -0.9603 | -0.1065 | 0.8538 |  |
-| XOUT.XN2 | nfet | 18 | 2 | VBO | VBN | VSS | 28.901 | 0.9842 | 0.7199 | 2.3094 | 0.2161 | 2.0933 |  |
+| XSUM.XP1 | pfet | 40 | 4 | ND1 | VBS | SRC1 | -24.674 | -1.3589 | -0.9550 | -0.5332 | -0.3609 | 0.1724 |  |
+| XSUM.XP2 | pfet | 40 | 4 | ND2 | VBS | SRC2 | -24.673 | -1.3589 | -0.9550 | -0.5310 | -0.3609 | 0.1701 |  |
+| XSUM.XNR | nfet | 3 | 2 | VBS | VBN | VSS | 4.965 | 0.9842 | 0.7222 | 1.7165 | 0.2208 | 1.4957 |  |
+| XSUM.XPR | pfet | 8 | 4 | VBS | VBS | SRCR | -4.965 | -1.3541 | -0.9546 | -1.3540 | -0.3574 | 0.9965 |  |
+| XSUM.XP3 | pfet | 16 | 1 | O1 | VCP | ND1 | -24.669 | -1.3471 | -1.0813 | -1.7114 | -0.2652 | 1.4462 |  |
+| XSUM.XP4 | pfet | 16 | 1 | MIRROR | VCP | ND2 | -24.668 | -1.3494 | -1.0807 | -1.4031 | -0.2675 | 1.1356 |  |
+| XSUM.XN3 | nfet | 16 | 1 | O1 | VCN | PD1 | 24.668 | 1.0550 | 0.9135 | 0.3079 | 0.1688 | 0.1391 |  |
+| XSUM.XN4 | nfet | 16 | 1 | MIRROR | VCN | PD2 | 24.668 | 1.0517 | 0.9145 | 0.6151 | 0.1658 | 0.4493 |  |
+| XSUM.XN1 | nfet | 34 | 1.4 | PD1 | MIRROR | MSRC1 | 34.476 | 0.9500 | 0.8002 | 0.3313 | 0.1585 | 0.1729 |  |
+| XSUM.XN2 | nfet | 34 | 1.4 | PD2 | MIRROR | MSRC2 | 34.482 | 0.9500 | 0.8002 | 0.3346 | 0.1584 | 0.1762 |  |
+| XOUT.XKO1 | nfet | 1 | 0.5 | O1 | ENB | VSS | 0.000 | 0.0000 | 0.7288 | 0.8302 | 0.0480 | 0.7822 | EN clamp, off while EN is high |
+| XOUT.XKBO | pfet | 1 | 0.5 | VBO | EN | VDD | -0.000 | 0.0000 | -0.6996 | -0.9889 | -0.0501 | 0.9387 | EN clamp, off while EN is high |
+| XOUT.XN1 | nfet | 80 | 1 | OUT | O1 | VSS | 80.327 | 0.8302 | 0.7338 | 1.6349 | 0.1321 | 1.5028 |  |
+| XOUT.XP1 | pfet | 264 | 1 | OUT | VBO | VDD | -80.327 | -0.9888 | -0.8675 | -1.6349 | -0.1236 | 1.5113 |  |
+| XOUT.XP2 | pfet | 100 | 1 | VBO | VBO | VDD | -28.896 | -0.9888 | -0.8673 | -0.9887 | -0.1237 | 0.8651 |  |
+| XOUT.XN2 | nfet | 18 | 2 | VBO | VBN | VSS | 28.896 | 0.9842 | 0.7199 | 2.2809 | 0.2161 | 2.0648 |  |
+| XOUT.XSZ | nfet | 8 | 0.5 | RZ * | EN | ZERO * | 0.000 | 2.4398 | 0.9065 | 0.0000 | 0.7219 | -0.7219 | EN switch, triode when on |
+| XOUT.XCLAMP | pfet | 30 | 0.7 | VSS | VSS | O1 | -0.001 | -0.8302 | -1.1941 | -0.8302 | -0.0562 | 0.7740 | overload clamp, off while O1 runs |
 
 ### Case 4 at slow_cold: input VDD/2, OUT at VDD/2
 
 | Device | Model | W | L | Drain | Gate | Source | id (uA) | vgs (V) | vth (V) | vds (V) | vdsat (V) | Margin (V) | Note |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| XBIAS.XENP | pfet | 2 | 0.5 | ENB | EN | VDD | -0.000 | 0.0000 | -0.9645 | -3.2700 | -0.0386 | 3.2314 | EN inverter, at a rail |
+| XBIAS.XENN | nfet | 1 | 0.5 | ENB | EN | VSS | 0.000 | 3.2700 | 0.9302 | 0.0000 | 0.8650 | -0.8650 | EN inverter, at a rail |
+| XBIAS.XKBP | pfet | 1 | 0.5 | VBP | EN | VDD | -0.000 | 0.0000 | -0.9489 | -1.3218 | -0.0397 | 1.2821 | EN clamp, off while EN is high |
+| XBIAS.XKPC | pfet | 1 | 0.5 | PCASCODE | EN | VDD | -0.000 | 0.0000 | -0.9413 | -1.7172 | -0.0397 | 1.6775 | EN clamp, off while EN is high |
+| XBIAS.XKCP | pfet | 1 | 0.5 | VCP | EN | VDD | -0.000 | 0.0000 | -0.9336 | -2.1127 | -0.0397 | 2.0730 | EN clamp, off while EN is high |
+| XBIAS.XKBN | nfet | 1 | 0.5 | VBN | ENB | VSS | 0.000 | 0.0000 | 0.9291 | 1.0704 | 0.0377 | 1.0327 | EN clamp, off while EN is high |
+| XBIAS.XKCN | nfet | 1 | 0.5 | VCN | ENB | VSS | 0.000 | 0.0000 | 0.9284 | 1.6723 | 0.0377 | 1.6346 | EN clamp, off while EN is high |
 | XBIAS.XP1 | pfet | 8.4 | 2 | PMID | VBP | VDD | -4.281 | -1.3217 | -1.1158 | -0.3791 | -0.1963 | 0.1828 |  |
 | XBIAS.XP1C | pfet | 8 | 1 | VBN | PCASCODE | PMID | -4.281 | -1.3377 | -1.2061 | -1.8200 | -0.1423 | 1.6778 |  |
 | XBIAS.XP2 | pfet | 8 | 2 | VBP | VBP | VDD | -4.320 | -1.3217 | -1.1156 | -1.3216 | -0.1964 | 1.1252 |  |
-| XBIAS.XN1 | nfet | 3 | 2 | VBN | VBN | VSS | 4.281 | 1.0703 | 0.8631 | 1.0702 | 0.1740 | 0.8963 |  |
+| XBIAS.XN1 | nfet | 3 | 2 | VBN | VBN | VSS | 4.281 | 1.0703 | 0.8631 | 1.0702 | 0.1740 | 0.8962 |  |
 | XBIAS.XN2 | nfet | 12 | 2 | PCASCODE | VBN | DEGEN | 4.352 | 0.9790 | 0.8939 | 1.4614 | 0.0964 | 1.3651 |  |
 | XBIAS.XP3 | pfet | 4 | 2 | PLEG | VBP | VDD | -2.274 | -1.3217 | -1.0986 | -0.3843 | -0.2096 | 0.1746 |  |
 | XBIAS.XP3C | pfet | 4 | 1 | VCN | PCASCODE | PLEG | -2.274 | -1.3325 | -1.1885 | -1.2129 | -0.1519 | 1.0610 |  |
@@ -1634,7 +1773,8 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XBIAS.XS1 | nfet | 3 | 2 | SENSE | VBN | VSS | 0.225 | 1.0704 | 0.8630 | 0.0058 | 0.1740 | -0.1682 | start-up sense, triode once the bias runs |
 | XBIAS.XS2 | pfet | 0.42 | 20 | SENSE | VBN | PULLUP | -0.225 | -1.9084 | -1.1013 | -2.9728 | -0.6842 | 2.2886 |  |
 | XBIAS.XS3 | pfet | 0.42 | 20 | PULLUP | VBN | VDD | -0.225 | -2.1994 | -1.0086 | -0.2907 | -0.9712 | -0.6805 | start-up sense, triode once the bias runs |
-| XBIAS.XSU | nfet | 1 | 1 | VBP | SENSE | VBN | 0.000 | -1.0646 | 1.2209 | 0.8778 | 0.0384 | 0.8394 |  |
+| XBIAS.XSU | nfet | 1 | 1 | VBP | SENSE | INJ | 0.000 | -1.0646 | 1.2209 | 0.8778 | 0.0384 | 0.8394 |  |
+| XBIAS.XSUE | nfet | 1 | 0.5 | VBN * | EN | INJ * | 0.000 | 2.1996 | 1.1584 | 0.0000 | 0.5453 | -0.5453 | EN switch, triode when on |
 | XIN.X0 | nfet | 4 | 0.5 | net_14_06_28_69 * | TRIM3 | t * | 4.126 | 3.2196 | 0.9325 | 0.0020 | 0.8378 | -0.8358 | trim switch, triode when on |
 | XIN.X1 | native | 1 | 9 | s | s | net_9_71_8_98 | 0.000 | 0.0379 | 0.2617 | 0.0379 | 0.0452 | -0.0073 |  |
 | XIN.X2 | native | 1 | 9 | s | s | net_14_06_21_49 | 2.063 | 0.6730 | 0.1261 | 0.6728 | 0.5522 | 0.1207 |  |
@@ -1744,21 +1884,32 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XSUM.XP2 | pfet | 40 | 4 | ND2 | VBS | SRC2 | -21.627 | -1.4919 | -1.1636 | -0.4273 | -0.2951 | 0.1322 |  |
 | XSUM.XNR | nfet | 3 | 2 | VBS | VBN | VSS | 4.346 | 1.0703 | 0.8631 | 1.5923 | 0.1740 | 1.4183 |  |
 | XSUM.XPR | pfet | 8 | 4 | VBS | VBS | SRCR | -4.346 | -1.4876 | -1.1627 | -1.4874 | -0.2924 | 1.1950 |  |
-| XSUM.XP3 | pfet | 16 | 1 | O1 | VCP | ND1 | -21.619 | -1.4977 | -1.2850 | -1.6940 | -0.2140 | 1.4800 |  |
+| XSUM.XP3 | pfet | 16 | 1 | O1 | VCP | ND1 | -21.618 | -1.4977 | -1.2850 | -1.6943 | -0.2140 | 1.4803 |  |
 | XSUM.XP4 | pfet | 16 | 1 | MIRROR | VCP | ND2 | -21.617 | -1.4993 | -1.2846 | -1.4213 | -0.2156 | 1.2057 |  |
-| XSUM.XN3 | nfet | 16 | 1 | O1 | VCN | PD1 | 21.619 | 1.1650 | 1.0563 | 0.4533 | 0.1300 | 0.3233 |  |
+| XSUM.XN3 | nfet | 16 | 1 | O1 | VCN | PD1 | 21.618 | 1.1650 | 1.0563 | 0.4530 | 0.1301 | 0.3230 |  |
 | XSUM.XN4 | nfet | 16 | 1 | MIRROR | VCN | PD2 | 21.617 | 1.1637 | 1.0567 | 0.7263 | 0.1289 | 0.5974 |  |
 | XSUM.XN1 | nfet | 34 | 1.4 | PD1 | MIRROR | MSRC1 | 30.045 | 1.0539 | 0.9374 | 0.3261 | 0.1233 | 0.2029 |  |
 | XSUM.XN2 | nfet | 34 | 1.4 | PD2 | MIRROR | MSRC2 | 30.046 | 1.0539 | 0.9374 | 0.3274 | 0.1233 | 0.2041 |  |
-| XOUT.XN1 | nfet | 80 | 1 | OUT | O1 | VSS | 73.615 | 0.9607 | 0.8819 | 1.6349 | 0.1053 | 1.5296 |  |
-| XOUT.XP1 | pfet | 396 | 1 | OUT | VBO | VDD | -73.615 | -1.1670 | -1.1028 | -1.6349 | -0.0872 | 1.5478 |  |
-| XOUT.XP2 | pfet | 150 | 1 | VBO | VBO | VDD | -26.846 | -1.1670 | -1.1027 | -1.1670 | -0.0872 | 1.0798 |  |
-| XOUT.XN2 | nfet | 18 | 2 | VBO | VBN | VSS | 26.846 | 1.0703 | 0.8565 | 2.1028 | 0.1736 | 1.9292 |  |
+| XOUT.XKO1 | nfet | 1 | 0.5 | O1 | ENB | VSS | 0.000 | 0.0000 | 0.9292 | 0.9605 | 0.0377 | 0.9227 | EN clamp, off while EN is high |
+| XOUT.XKBO | pfet | 1 | 0.5 | VBO | EN | VDD | -0.000 | 0.0000 | -0.9515 | -1.1911 | -0.0397 | 1.1515 | EN clamp, off while EN is high |
+| XOUT.XN1 | nfet | 80 | 1 | OUT | O1 | VSS | 73.288 | 0.9604 | 0.8819 | 1.6349 | 0.1051 | 1.5297 |  |
+| XOUT.XP1 | pfet | 264 | 1 | OUT | VBO | VDD | -73.288 | -1.1911 | -1.1027 | -1.6349 | -0.1015 | 1.5333 |  |
+| XOUT.XP2 | pfet | 100 | 1 | VBO | VBO | VDD | -26.842 | -1.1911 | -1.1026 | -1.1910 | -0.1016 | 1.0894 |  |
+| XOUT.XN2 | nfet | 18 | 2 | VBO | VBN | VSS | 26.842 | 1.0703 | 0.8565 | 2.0787 | 0.1736 | 1.9051 |  |
+| XOUT.XSZ | nfet | 8 | 0.5 | RZ * | EN | ZERO * | 0.000 | 2.3095 | 1.1179 | 0.0000 | 0.5625 | -0.5625 | EN switch, triode when on |
+| XOUT.XCLAMP | pfet | 30 | 0.7 | VSS | VSS | O1 | -0.000 | -0.9605 | -1.3619 | -0.9605 | -0.0434 | 0.9170 | overload clamp, off while O1 runs |
 
 ### Case 4 at ss_low_passives: input VDD/2, OUT at VDD/2
 
 | Device | Model | W | L | Drain | Gate | Source | id (uA) | vgs (V) | vth (V) | vds (V) | vdsat (V) | Margin (V) | Note |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| XBIAS.XENP | pfet | 2 | 0.5 | ENB | EN | VDD | -0.000 | 0.0000 | -0.9106 | -3.3000 | -0.0424 | 3.2576 | EN inverter, at a rail |
+| XBIAS.XENN | nfet | 1 | 0.5 | ENB | EN | VSS | 0.000 | 3.3000 | 0.8987 | 0.0000 | 0.9266 | -0.9266 | EN inverter, at a rail |
+| XBIAS.XKBP | pfet | 1 | 0.5 | VBP | EN | VDD | -0.000 | 0.0000 | -0.8940 | -1.3467 | -0.0436 | 1.3031 | EN clamp, off while EN is high |
+| XBIAS.XKPC | pfet | 1 | 0.5 | PCASCODE | EN | VDD | -0.000 | 0.0000 | -0.8850 | -1.8110 | -0.0436 | 1.7674 | EN clamp, off while EN is high |
+| XBIAS.XKCP | pfet | 1 | 0.5 | VCP | EN | VDD | -0.000 | 0.0000 | -0.8757 | -2.2885 | -0.0436 | 2.2449 | EN clamp, off while EN is high |
+| XBIAS.XKBN | nfet | 1 | 0.5 | VBN | ENB | VSS | 0.000 | 0.0000 | 0.8975 | 1.1181 | 0.0415 | 1.0766 | EN clamp, off while EN is high |
+| XBIAS.XKCN | nfet | 1 | 0.5 | VCN | ENB | VSS | 0.000 | 0.0000 | 0.8968 | 1.7794 | 0.0415 | 1.7379 | EN clamp, off while EN is high |
 | XBIAS.XP1 | pfet | 8.4 | 2 | PMID | VBP | VDD | -6.698 | -1.3466 | -1.0655 | -0.4546 | -0.2564 | 0.1982 |  |
 | XBIAS.XP1C | pfet | 8 | 1 | VBN | PCASCODE | PMID | -6.698 | -1.3559 | -1.1723 | -1.7266 | -0.1868 | 1.5398 |  |
 | XBIAS.XP2 | pfet | 8 | 2 | VBP | VBP | VDD | -6.693 | -1.3466 | -1.0653 | -1.3464 | -0.2565 | 1.0899 |  |
@@ -1773,11 +1924,12 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XBIAS.XS1 | nfet | 3 | 2 | SENSE | VBN | VSS | 0.209 | 1.1181 | 0.8298 | 0.0044 | 0.2314 | -0.2271 | start-up sense, triode once the bias runs |
 | XBIAS.XS2 | pfet | 0.42 | 20 | SENSE | VBN | PULLUP | -0.209 | -1.8830 | -1.0557 | -2.9966 | -0.7047 | 2.2919 |  |
 | XBIAS.XS3 | pfet | 0.42 | 20 | PULLUP | VBN | VDD | -0.209 | -2.1817 | -0.9602 | -0.2983 | -0.9993 | -0.7009 | start-up sense, triode once the bias runs |
-| XBIAS.XSU | nfet | 1 | 1 | VBP | SENSE | VBN | 0.000 | -1.1137 | 1.2014 | 0.8351 | 0.0424 | 0.7928 |  |
+| XBIAS.XSU | nfet | 1 | 1 | VBP | SENSE | INJ | 0.000 | -1.1137 | 1.2014 | 0.8351 | 0.0424 | 0.7928 |  |
+| XBIAS.XSUE | nfet | 1 | 0.5 | VBN * | EN | INJ * | 0.000 | 2.1819 | 1.1370 | 0.0000 | 0.5757 | -0.5757 | EN switch, triode when on |
 | XIN.X0 | nfet | 4 | 0.5 | net_14_06_28_69 * | TRIM3 | t * | 4.360 | 3.2415 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
 | XIN.X1 | native | 1 | 9 | s | s | net_9_71_8_98 | 0.000 | 0.0165 | 0.2416 | 0.0165 | 0.0498 | -0.0333 |  |
 | XIN.X2 | native | 1 | 9 | s | s | net_14_06_21_49 | 2.180 | 0.7000 | 0.0963 | 0.6998 | 0.6103 | 0.0895 |  |
-| XIN.X3 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -3.197 | -1.2499 | -1.0593 | -2.3242 | -0.1850 | 2.1391 |  |
+| XIN.X3 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -3.197 | -1.2500 | -1.0593 | -2.3242 | -0.1850 | 2.1391 |  |
 | XIN.X4 | pfet | 10 | 4 | s * | VBP | VDD * | -4.047 | -1.3467 | -1.0498 | -2.5387 | -0.2632 | 2.2756 |  |
 | XIN.X5 | pfet | 8 | 2 | vbpt | vbpt | ptrs | -3.376 | -1.3347 | -1.1472 | -1.3346 | -0.1920 | 1.1426 |  |
 | XIN.X8 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -3.199 | -1.2500 | -1.0593 | -2.3217 | -0.1851 | 2.1366 |  |
@@ -1794,14 +1946,14 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X21 | native | 1 | 9 | s | s | net_13_51_8_98 | 2.180 | 0.7000 | 0.0963 | 0.6998 | 0.6103 | 0.0895 |  |
 | XIN.X24 | native | 1 | 9 | s * | s | net_14_06_17_89 * | 2.180 | 0.7000 | 0.0963 | 0.6998 | 0.6103 | 0.0895 |  |
 | XIN.X26 | nfet | 3 | 2 | vbpt * | VBN | VSS * | 6.806 | 1.1180 | 0.8299 | 1.7095 | 0.2313 | 1.4782 |  |
-| XIN.X27 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.724 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0383 | N tail, triode until the N pair is nearly on |
+| XIN.X27 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.723 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0383 | N tail, triode until the N pair is nearly on |
 | XIN.X28 | pfet | 10 | 4 | s | VBP | VDD | -4.047 | -1.3466 | -1.0498 | -2.5387 | -0.2632 | 2.2756 |  |
 | XIN.X31 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -3.197 | -1.2499 | -1.0593 | -2.3242 | -0.1850 | 2.1391 |  |
 | XIN.X34 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.004 | 0.8889 | 1.0966 | 1.8034 | 0.0419 | 1.7615 |  |
 | XIN.X36 | nfet | 4 | 0.5 | net_14_06_32_29 | TRIM3 | t | 4.360 | 3.2414 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
 | XIN.X38 | nfet | 24 | 2 | vbnt * | vbnt | VSS * | 7.340 | 0.9029 | 0.8233 | 0.9029 | 0.0968 | 0.8061 |  |
-| XIN.X41 | nfet | 24 | 2 | t | vbnt | VSS | 4.724 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0383 | N tail, triode until the N pair is nearly on |
-| XIN.X42 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.724 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0383 | N tail, triode until the N pair is nearly on |
+| XIN.X41 | nfet | 24 | 2 | t | vbnt | VSS | 4.723 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0383 | N tail, triode until the N pair is nearly on |
+| XIN.X42 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.723 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0383 | N tail, triode until the N pair is nearly on |
 | XIN.X43 | native | 1 | 9 | s | s | net_14_06_28_69 | 2.180 | 0.7000 | 0.0963 | 0.6998 | 0.6103 | 0.0895 |  |
 | XIN.X45 | native | 1 | 9 | s | s | net_12_66_8_98 | 2.180 | 0.7000 | 0.0963 | 0.6998 | 0.6103 | 0.0895 |  |
 | XIN.X47 | pfet | 8 | 2 | ps * | vbpt | pts * | -3.206 | -1.3475 | -1.1433 | -0.1572 | -0.2045 | -0.0473 |  |
@@ -1817,12 +1969,12 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X59 | nfet | 4 | 0.5 | net_13_51_8_98 * | TRIM2 | t * | 4.360 | 3.2415 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
 | XIN.X61 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.004 | 0.8888 | 1.0966 | 1.8062 | 0.0419 | 1.7643 |  |
 | XIN.X62 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.004 | 0.8889 | 1.0966 | 1.8034 | 0.0419 | 1.7615 |  |
-| XIN.X64 | nfet | 24 | 2 | t | vbnt | VSS | 4.724 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0383 | N tail, triode until the N pair is nearly on |
+| XIN.X64 | nfet | 24 | 2 | t | vbnt | VSS | 4.723 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0383 | N tail, triode until the N pair is nearly on |
 | XIN.X65 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -3.199 | -1.2500 | -1.0593 | -2.3217 | -0.1851 | 2.1366 |  |
-| XIN.X66 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -3.197 | -1.2499 | -1.0593 | -2.3242 | -0.1850 | 2.1391 |  |
+| XIN.X66 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -3.197 | -1.2500 | -1.0593 | -2.3242 | -0.1850 | 2.1391 |  |
 | XIN.X72 | pfet | 8 | 2 | ps | vbpt | pts | -3.206 | -1.3475 | -1.1433 | -0.1572 | -0.2045 | -0.0473 |  |
-| XIN.X74 | nfet | 24 | 2 | t | vbnt | VSS | 4.724 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0383 | N tail, triode until the N pair is nearly on |
-| XIN.X75 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.724 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0383 | N tail, triode until the N pair is nearly on |
+| XIN.X74 | nfet | 24 | 2 | t | vbnt | VSS | 4.723 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0383 | N tail, triode until the N pair is nearly on |
+| XIN.X75 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.723 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0383 | N tail, triode until the N pair is nearly on |
 | XIN.X77 | native | 1 | 9 | s * | s | net_7_61_8_98 * | 0.000 | 0.0165 | 0.2416 | 0.0165 | 0.0498 | -0.0333 |  |
 | XIN.X78 | pfet | 8 | 2 | ps * | vbpt | pts * | -3.206 | -1.3475 | -1.1433 | -0.1572 | -0.2045 | -0.0473 |  |
 | XIN.X79 | nfet | 4 | 0.5 | u0 * | VDD | t * | 4.360 | 3.2415 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
@@ -1840,15 +1992,15 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X96 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -3.199 | -1.2500 | -1.0593 | -2.3217 | -0.1851 | 2.1366 |  |
 | XIN.X97 | pfet | 10 | 4 | s * | VBP | VDD * | -4.047 | -1.3467 | -1.0498 | -2.5387 | -0.2632 | 2.2756 |  |
 | XIN.X101 | nfet | 4 | 0.5 | net_14_06_21_49 * | TRIM3 | t * | 4.360 | 3.2415 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
-| XIN.X102 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.724 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0383 | N tail, triode until the N pair is nearly on |
+| XIN.X102 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.723 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0383 | N tail, triode until the N pair is nearly on |
 | XIN.X103 | pfet | 8 | 2 | ps * | vbpt | pts * | -3.206 | -1.3475 | -1.1433 | -0.1572 | -0.2045 | -0.0473 |  |
 | XIN.X105 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -3.197 | -1.2499 | -1.0593 | -2.3242 | -0.1850 | 2.1391 |  |
 | XIN.X106 | pfet | 8 | 2 | vbpt * | vbpt | ptrs * | -3.376 | -1.3347 | -1.1472 | -1.3346 | -0.1920 | 1.1426 |  |
 | XIN.X107 | pfet | 10 | 4 | s * | VBP | VDD * | -4.047 | -1.3467 | -1.0498 | -2.5387 | -0.2632 | 2.2756 |  |
 | XIN.X108 | nfet | 4 | 0.5 | u1 | TRIM0 | t | 0.000 | -0.0585 | 0.9026 | 0.6861 | 0.0420 | 0.6441 | trim switch, triode when on |
 | XIN.X110 | native | 1 | 9 | s | s | net_14_06_17_89 | 2.180 | 0.7000 | 0.0963 | 0.6998 | 0.6103 | 0.0895 |  |
-| XIN.X114 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.724 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0383 | N tail, triode until the N pair is nearly on |
-| XIN.X115 | nfet | 24 | 2 | t | vbnt | VSS | 4.724 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0383 | N tail, triode until the N pair is nearly on |
+| XIN.X114 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.723 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0383 | N tail, triode until the N pair is nearly on |
+| XIN.X115 | nfet | 24 | 2 | t | vbnt | VSS | 4.723 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0383 | N tail, triode until the N pair is nearly on |
 | XIN.X116 | nfet | 4 | 0.5 | net_12_66_8_98 | TRIM2 | t | 4.360 | 3.2414 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
 | XIN.X118 | pfet | 8 | 2 | vbnt | VBP | VDD | -6.938 | -1.3465 | -1.0653 | -2.3967 | -0.2565 | 2.1402 |  |
 | XIN.X119 | native | 1 | 9 | s * | s | net_14_06_43_09 * | 2.180 | 0.7000 | 0.0963 | 0.6998 | 0.6103 | 0.0895 |  |
@@ -1867,9 +2019,9 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X137 | native | 1 | 9 | s * | s | net_14_06_25_09 * | 2.180 | 0.7000 | 0.0963 | 0.6998 | 0.6103 | 0.0895 |  |
 | XIN.X138 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.004 | 0.8889 | 1.0966 | 1.8034 | 0.0419 | 1.7615 |  |
 | XIN.X139 | pfet | 10 | 4 | s | VBP | VDD | -4.047 | -1.3466 | -1.0498 | -2.5387 | -0.2632 | 2.2756 |  |
-| XIN.X140 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.724 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0383 | N tail, triode until the N pair is nearly on |
-| XIN.X141 | nfet | 24 | 2 | t | vbnt | VSS | 4.724 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0383 | N tail, triode until the N pair is nearly on |
-| XIN.X142 | nfet | 24 | 2 | t | vbnt | VSS | 4.724 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0383 | N tail, triode until the N pair is nearly on |
+| XIN.X140 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.723 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0383 | N tail, triode until the N pair is nearly on |
+| XIN.X141 | nfet | 24 | 2 | t | vbnt | VSS | 4.723 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0383 | N tail, triode until the N pair is nearly on |
+| XIN.X142 | nfet | 24 | 2 | t | vbnt | VSS | 4.723 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0383 | N tail, triode until the N pair is nearly on |
 | XIN.X144 | nfet | 4 | 0.5 | net_15_61_8_98 | TRIM2 | t | 4.360 | 3.2414 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
 | XIN.X145 | pfet | 10 | 4 | s | VBP | VDD | -4.047 | -1.3466 | -1.0498 | -2.5387 | -0.2632 | 2.2756 |  |
 | XIN.X146 | pfet | 8 | 2 | vbnt * | VBP | VDD * | -6.938 | -1.3465 | -1.0653 | -2.3967 | -0.2565 | 2.1402 |  |
@@ -1883,21 +2035,32 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XSUM.XP2 | pfet | 40 | 4 | ND2 | VBS | SRC2 | -33.734 | -1.5672 | -1.1243 | -0.5128 | -0.3916 | 0.1213 |  |
 | XSUM.XNR | nfet | 3 | 2 | VBS | VBN | VSS | 6.775 | 1.1180 | 0.8299 | 1.5129 | 0.2313 | 1.2816 |  |
 | XSUM.XPR | pfet | 8 | 4 | VBS | VBS | SRCR | -6.775 | -1.5620 | -1.1236 | -1.5618 | -0.3882 | 1.1737 |  |
-| XSUM.XP3 | pfet | 16 | 1 | O1 | VCP | ND1 | -33.723 | -1.5526 | -1.2612 | -1.5949 | -0.2851 | 1.3099 |  |
+| XSUM.XP3 | pfet | 16 | 1 | O1 | VCP | ND1 | -33.723 | -1.5526 | -1.2612 | -1.5953 | -0.2851 | 1.3102 |  |
 | XSUM.XP4 | pfet | 16 | 1 | MIRROR | VCP | ND2 | -33.719 | -1.5554 | -1.2605 | -1.2712 | -0.2878 | 0.9833 |  |
-| XSUM.XN3 | nfet | 16 | 1 | O1 | VCN | PD1 | 33.723 | 1.2036 | 1.0455 | 0.3927 | 0.1717 | 0.2211 |  |
+| XSUM.XN3 | nfet | 16 | 1 | O1 | VCN | PD1 | 33.722 | 1.2036 | 1.0455 | 0.3923 | 0.1717 | 0.2207 |  |
 | XSUM.XN4 | nfet | 16 | 1 | MIRROR | VCN | PD2 | 33.719 | 1.2011 | 1.0462 | 0.7169 | 0.1694 | 0.5474 |  |
-| XSUM.XN1 | nfet | 34 | 1.4 | PD1 | MIRROR | MSRC1 | 46.544 | 1.0823 | 0.9165 | 0.3627 | 0.1614 | 0.2013 |  |
+| XSUM.XN1 | nfet | 34 | 1.4 | PD1 | MIRROR | MSRC1 | 46.543 | 1.0823 | 0.9165 | 0.3627 | 0.1614 | 0.2013 |  |
 | XSUM.XN2 | nfet | 34 | 1.4 | PD2 | MIRROR | MSRC2 | 46.548 | 1.0823 | 0.9165 | 0.3651 | 0.1614 | 0.2037 |  |
-| XOUT.XN1 | nfet | 80 | 1 | OUT | O1 | VSS | 114.106 | 0.9686 | 0.8496 | 1.6498 | 0.1364 | 1.5134 |  |
-| XOUT.XP1 | pfet | 396 | 1 | OUT | VBO | VDD | -114.106 | -1.1479 | -1.0462 | -1.6499 | -0.1112 | 1.5387 |  |
-| XOUT.XP2 | pfet | 150 | 1 | VBO | VBO | VDD | -41.606 | -1.1479 | -1.0462 | -1.1479 | -0.1112 | 1.0367 |  |
-| XOUT.XN2 | nfet | 18 | 2 | VBO | VBN | VSS | 41.606 | 1.1180 | 0.8233 | 2.1517 | 0.2296 | 1.9221 |  |
+| XOUT.XKO1 | nfet | 1 | 0.5 | O1 | ENB | VSS | 0.000 | 0.0000 | 0.8977 | 0.9683 | 0.0415 | 0.9268 | EN clamp, off while EN is high |
+| XOUT.XKBO | pfet | 1 | 0.5 | VBO | EN | VDD | -0.000 | 0.0000 | -0.8973 | -1.1768 | -0.0436 | 1.1332 | EN clamp, off while EN is high |
+| XOUT.XN1 | nfet | 80 | 1 | OUT | O1 | VSS | 113.610 | 0.9682 | 0.8496 | 1.6498 | 0.1362 | 1.5136 |  |
+| XOUT.XP1 | pfet | 264 | 1 | OUT | VBO | VDD | -113.610 | -1.1767 | -1.0462 | -1.6498 | -0.1306 | 1.5193 |  |
+| XOUT.XP2 | pfet | 100 | 1 | VBO | VBO | VDD | -41.600 | -1.1767 | -1.0461 | -1.1766 | -0.1306 | 1.0460 |  |
+| XOUT.XN2 | nfet | 18 | 2 | VBO | VBN | VSS | 41.600 | 1.1180 | 0.8233 | 2.1229 | 0.2296 | 1.8933 |  |
+| XOUT.XSZ | nfet | 8 | 0.5 | RZ * | EN | ZERO * | 0.000 | 2.3317 | 1.0895 | 0.0000 | 0.6076 | -0.6076 | EN switch, triode when on |
+| XOUT.XCLAMP | pfet | 30 | 0.7 | VSS | VSS | O1 | -0.001 | -0.9683 | -1.3146 | -0.9683 | -0.0479 | 0.9204 | overload clamp, off while O1 runs |
 
 ### Case 4 at tt: input VDD/2, OUT at VDD/2
 
 | Device | Model | W | L | Drain | Gate | Source | id (uA) | vgs (V) | vth (V) | vds (V) | vdsat (V) | Margin (V) | Note |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| XBIAS.XENP | pfet | 2 | 0.5 | ENB | EN | VDD | -0.000 | 0.0000 | -0.8485 | -3.3000 | -0.0424 | 3.2576 | EN inverter, at a rail |
+| XBIAS.XENN | nfet | 1 | 0.5 | ENB | EN | VSS | 0.000 | 3.3000 | 0.8390 | 0.0000 | 0.9388 | -0.9388 | EN inverter, at a rail |
+| XBIAS.XKBP | pfet | 1 | 0.5 | VBP | EN | VDD | -0.000 | 0.0000 | -0.8367 | -1.2580 | -0.0437 | 1.2142 | EN clamp, off while EN is high |
+| XBIAS.XKPC | pfet | 1 | 0.5 | PCASCODE | EN | VDD | -0.000 | 0.0000 | -0.8273 | -1.6651 | -0.0437 | 1.6214 | EN clamp, off while EN is high |
+| XBIAS.XKCP | pfet | 1 | 0.5 | VCP | EN | VDD | -0.000 | 0.0000 | -0.8168 | -2.1205 | -0.0437 | 2.0768 | EN clamp, off while EN is high |
+| XBIAS.XKBN | nfet | 1 | 0.5 | VBN | ENB | VSS | 0.000 | 0.0000 | 0.8378 | 1.0425 | 0.0417 | 1.0008 | EN clamp, off while EN is high |
+| XBIAS.XKCN | nfet | 1 | 0.5 | VCN | ENB | VSS | 0.000 | 0.0000 | 0.8370 | 1.6411 | 0.0417 | 1.5994 | EN clamp, off while EN is high |
 | XBIAS.XP1 | pfet | 8.4 | 2 | PMID | VBP | VDD | -4.943 | -1.2578 | -1.0239 | -0.3996 | -0.2204 | 0.1793 |  |
 | XBIAS.XP1C | pfet | 8 | 1 | VBN | PCASCODE | PMID | -4.943 | -1.2651 | -1.1117 | -1.8573 | -0.1600 | 1.6973 |  |
 | XBIAS.XP2 | pfet | 8 | 2 | VBP | VBP | VDD | -4.958 | -1.2578 | -1.0238 | -1.2577 | -0.2205 | 1.0372 |  |
@@ -1912,14 +2075,15 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XBIAS.XS1 | nfet | 3 | 2 | SENSE | VBN | VSS | 0.270 | 1.0425 | 0.8024 | 0.0068 | 0.1997 | -0.1930 | start-up sense, triode once the bias runs |
 | XBIAS.XS2 | pfet | 0.42 | 20 | SENSE | VBN | PULLUP | -0.270 | -1.9335 | -1.0327 | -2.9690 | -0.7667 | 2.2023 |  |
 | XBIAS.XS3 | pfet | 0.42 | 20 | PULLUP | VBN | VDD | -0.270 | -2.2573 | -0.9293 | -0.3234 | -1.0863 | -0.7629 | start-up sense, triode once the bias runs |
-| XBIAS.XSU | nfet | 1 | 1 | VBP | SENSE | VBN | 0.000 | -1.0357 | 1.1408 | 0.9995 | 0.0422 | 0.9574 |  |
+| XBIAS.XSU | nfet | 1 | 1 | VBP | SENSE | INJ | 0.000 | -1.0357 | 1.1408 | 0.9995 | 0.0422 | 0.9574 |  |
+| XBIAS.XSUE | nfet | 1 | 0.5 | VBN * | EN | INJ * | 0.000 | 2.2575 | 1.0571 | 0.0000 | 0.6218 | -0.6218 | EN switch, triode when on |
 | XIN.X0 | nfet | 4 | 0.5 | net_14_06_28_69 * | TRIM3 | t * | 0.000 | -0.0553 | 0.8505 | 0.7486 | 0.0422 | 0.7064 | trim switch, triode when on |
 | XIN.X1 | native | 1 | 9 | s | s | net_9_71_8_98 | 2.927 | 0.7594 | 0.0740 | 0.7592 | 0.6869 | 0.0722 |  |
 | XIN.X2 | native | 1 | 9 | s | s | net_14_06_21_49 | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
-| XIN.X3 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -2.464 | -1.1789 | -1.0181 | -2.3113 | -0.1628 | 2.1484 |  |
+| XIN.X3 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -2.464 | -1.1789 | -1.0181 | -2.3113 | -0.1628 | 2.1485 |  |
 | XIN.X4 | pfet | 10 | 4 | s * | VBP | VDD * | -2.926 | -1.2579 | -1.0091 | -2.4817 | -0.2240 | 2.2578 |  |
 | XIN.X5 | pfet | 8 | 2 | vbpt | vbpt | ptrs | -2.523 | -1.2493 | -1.0953 | -1.2492 | -0.1663 | 1.0830 |  |
-| XIN.X8 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -2.466 | -1.1790 | -1.0181 | -2.3093 | -0.1629 | 2.1465 |  |
+| XIN.X8 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -2.466 | -1.1790 | -1.0181 | -2.3094 | -0.1629 | 2.1465 |  |
 | XIN.X9 | native | 1 | 9 | s * | s | u0 * | 2.927 | 0.7594 | 0.0740 | 0.7592 | 0.6869 | 0.0722 |  |
 | XIN.X10 | native | 1 | 9 | s * | s | net_14_06_39_49 * | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
 | XIN.X11 | native | 1 | 9 | s | s | net_14_06_25_09 | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
@@ -1935,7 +2099,7 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X26 | nfet | 3 | 2 | vbpt * | VBN | VSS * | 5.047 | 1.0424 | 0.8024 | 1.8289 | 0.1996 | 1.6293 |  |
 | XIN.X27 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.415 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
 | XIN.X28 | pfet | 10 | 4 | s | VBP | VDD | -2.926 | -1.2579 | -1.0091 | -2.4817 | -0.2240 | 2.2578 |  |
-| XIN.X31 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -2.464 | -1.1789 | -1.0181 | -2.3113 | -0.1628 | 2.1484 |  |
+| XIN.X31 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -2.464 | -1.1789 | -1.0181 | -2.3113 | -0.1628 | 2.1485 |  |
 | XIN.X34 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.001 | 0.8319 | 1.0886 | 1.8066 | 0.0417 | 1.7649 |  |
 | XIN.X36 | nfet | 4 | 0.5 | net_14_06_32_29 | TRIM3 | t | 0.000 | -0.0553 | 0.8505 | 0.7486 | 0.0422 | 0.7064 | trim switch, triode when on |
 | XIN.X38 | nfet | 24 | 2 | vbnt * | vbnt | VSS * | 5.187 | 0.8537 | 0.7981 | 0.8536 | 0.0845 | 0.7692 |  |
@@ -1957,8 +2121,8 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X61 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.001 | 0.8318 | 1.0886 | 1.8085 | 0.0417 | 1.7668 |  |
 | XIN.X62 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.001 | 0.8319 | 1.0886 | 1.8066 | 0.0417 | 1.7649 |  |
 | XIN.X64 | nfet | 24 | 2 | t | vbnt | VSS | 3.415 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
-| XIN.X65 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -2.466 | -1.1789 | -1.0181 | -2.3093 | -0.1629 | 2.1465 |  |
-| XIN.X66 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -2.464 | -1.1789 | -1.0181 | -2.3113 | -0.1628 | 2.1484 |  |
+| XIN.X65 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -2.466 | -1.1790 | -1.0181 | -2.3094 | -0.1629 | 2.1465 |  |
+| XIN.X66 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -2.464 | -1.1789 | -1.0181 | -2.3113 | -0.1628 | 2.1485 |  |
 | XIN.X72 | pfet | 8 | 2 | ps | vbpt | pts | -2.472 | -1.2538 | -1.0940 | -0.2539 | -0.1704 | 0.0834 |  |
 | XIN.X74 | nfet | 24 | 2 | t | vbnt | VSS | 3.415 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
 | XIN.X75 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.415 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
@@ -1976,12 +2140,12 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X92 | native | 1 | 9 | s * | s | net_14_06_28_69 * | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
 | XIN.X93 | native | 1 | 9 | s * | s | net_15_61_8_98 * | 2.927 | 0.7594 | 0.0740 | 0.7592 | 0.6869 | 0.0722 |  |
 | XIN.X94 | nfet | 24 | 2 | vbnt | vbnt | VSS | 5.187 | 0.8537 | 0.7981 | 0.8536 | 0.0845 | 0.7692 |  |
-| XIN.X96 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -2.466 | -1.1789 | -1.0181 | -2.3093 | -0.1629 | 2.1465 |  |
+| XIN.X96 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -2.466 | -1.1790 | -1.0181 | -2.3094 | -0.1629 | 2.1465 |  |
 | XIN.X97 | pfet | 10 | 4 | s * | VBP | VDD * | -2.926 | -1.2579 | -1.0091 | -2.4817 | -0.2240 | 2.2578 |  |
 | XIN.X101 | nfet | 4 | 0.5 | net_14_06_21_49 * | TRIM3 | t * | 0.000 | -0.0553 | 0.8505 | 0.7486 | 0.0422 | 0.7064 | trim switch, triode when on |
 | XIN.X102 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.415 | 0.8537 | 0.7981 | 0.0553 | 0.0845 | -0.0292 | N tail, triode until the N pair is nearly on |
 | XIN.X103 | pfet | 8 | 2 | ps * | vbpt | pts * | -2.472 | -1.2538 | -1.0940 | -0.2539 | -0.1704 | 0.0834 |  |
-| XIN.X105 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -2.464 | -1.1789 | -1.0181 | -2.3113 | -0.1628 | 2.1484 |  |
+| XIN.X105 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -2.464 | -1.1789 | -1.0181 | -2.3113 | -0.1628 | 2.1485 |  |
 | XIN.X106 | pfet | 8 | 2 | vbpt * | vbpt | ptrs * | -2.523 | -1.2493 | -1.0953 | -1.2492 | -0.1663 | 1.0830 |  |
 | XIN.X107 | pfet | 10 | 4 | s * | VBP | VDD * | -2.926 | -1.2579 | -1.0091 | -2.4817 | -0.2240 | 2.2578 |  |
 | XIN.X108 | nfet | 4 | 0.5 | u1 | TRIM0 | t | 0.000 | -0.0553 | 0.8505 | 0.7486 | 0.0422 | 0.7064 | trim switch, triode when on |
@@ -2002,7 +2166,7 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X131 | native | 1 | 9 | s | s | net_14_06_35_89 | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
 | XIN.X132 | nfet | 4 | 0.5 | net_14_06_25_09 * | TRIM3 | t * | 0.000 | -0.0553 | 0.8505 | 0.7486 | 0.0422 | 0.7064 | trim switch, triode when on |
 | XIN.X134 | native | 1 | 9 | s * | s | net_9_71_8_98 * | 2.927 | 0.7594 | 0.0740 | 0.7592 | 0.6869 | 0.0722 |  |
-| XIN.X136 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -2.466 | -1.1790 | -1.0181 | -2.3093 | -0.1629 | 2.1465 |  |
+| XIN.X136 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -2.466 | -1.1790 | -1.0181 | -2.3094 | -0.1629 | 2.1465 |  |
 | XIN.X137 | native | 1 | 9 | s * | s | net_14_06_25_09 * | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
 | XIN.X138 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.001 | 0.8319 | 1.0886 | 1.8066 | 0.0417 | 1.7649 |  |
 | XIN.X139 | pfet | 10 | 4 | s | VBP | VDD | -2.926 | -1.2579 | -1.0091 | -2.4817 | -0.2240 | 2.2578 |  |
@@ -2022,49 +2186,61 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XSUM.XP2 | pfet | 40 | 4 | ND2 | VBS | SRC2 | -25.008 | -1.4492 | -1.0747 | -0.4815 | -0.3348 | 0.1467 |  |
 | XSUM.XNR | nfet | 3 | 2 | VBS | VBN | VSS | 5.029 | 1.0424 | 0.8024 | 1.6588 | 0.1996 | 1.4592 |  |
 | XSUM.XPR | pfet | 8 | 4 | VBS | VBS | SRCR | -5.029 | -1.4446 | -1.0740 | -1.4444 | -0.3317 | 1.1127 |  |
-| XSUM.XP3 | pfet | 16 | 1 | O1 | VCP | ND1 | -25.004 | -1.4449 | -1.2010 | -1.7147 | -0.2431 | 1.4717 |  |
-| XSUM.XP4 | pfet | 16 | 1 | MIRROR | VCP | ND2 | -25.003 | -1.4468 | -1.2005 | -1.4217 | -0.2451 | 1.1766 |  |
-| XSUM.XN3 | nfet | 16 | 1 | O1 | VCN | PD1 | 25.004 | 1.1234 | 0.9951 | 0.3915 | 0.1500 | 0.2415 |  |
-| XSUM.XN4 | nfet | 16 | 1 | MIRROR | VCN | PD2 | 25.003 | 1.1215 | 0.9957 | 0.6846 | 0.1483 | 0.5363 |  |
-| XSUM.XN1 | nfet | 34 | 1.4 | PD1 | MIRROR | MSRC1 | 34.892 | 1.0164 | 0.8791 | 0.3297 | 0.1421 | 0.1876 |  |
+| XSUM.XP3 | pfet | 16 | 1 | O1 | VCP | ND1 | -25.004 | -1.4448 | -1.2010 | -1.7151 | -0.2431 | 1.4721 |  |
+| XSUM.XP4 | pfet | 16 | 1 | MIRROR | VCP | ND2 | -25.002 | -1.4468 | -1.2005 | -1.4217 | -0.2451 | 1.1766 |  |
+| XSUM.XN3 | nfet | 16 | 1 | O1 | VCN | PD1 | 25.004 | 1.1234 | 0.9951 | 0.3911 | 0.1500 | 0.2411 |  |
+| XSUM.XN4 | nfet | 16 | 1 | MIRROR | VCN | PD2 | 25.002 | 1.1215 | 0.9957 | 0.6846 | 0.1483 | 0.5363 |  |
+| XSUM.XN1 | nfet | 34 | 1.4 | PD1 | MIRROR | MSRC1 | 34.892 | 1.0164 | 0.8791 | 0.3296 | 0.1421 | 0.1876 |  |
 | XSUM.XN2 | nfet | 34 | 1.4 | PD2 | MIRROR | MSRC2 | 34.895 | 1.0164 | 0.8791 | 0.3315 | 0.1421 | 0.1895 |  |
-| XOUT.XN1 | nfet | 80 | 1 | OUT | O1 | VSS | 83.138 | 0.9092 | 0.8174 | 1.6499 | 0.1195 | 1.5304 |  |
-| XOUT.XP1 | pfet | 396 | 1 | OUT | VBO | VDD | -83.138 | -1.0822 | -1.0021 | -1.6499 | -0.0974 | 1.5525 |  |
-| XOUT.XP2 | pfet | 150 | 1 | VBO | VBO | VDD | -30.070 | -1.0822 | -1.0020 | -1.0821 | -0.0974 | 0.9847 |  |
-| XOUT.XN2 | nfet | 18 | 2 | VBO | VBN | VSS | 30.069 | 1.0424 | 0.7980 | 2.2176 | 0.1971 | 2.0205 |  |
+| XOUT.XKO1 | nfet | 1 | 0.5 | O1 | ENB | VSS | 0.000 | 0.0000 | 0.8379 | 0.9089 | 0.0417 | 0.8672 | EN clamp, off while EN is high |
+| XOUT.XKBO | pfet | 1 | 0.5 | VBO | EN | VDD | -0.000 | 0.0000 | -0.8402 | -1.1084 | -0.0437 | 1.0647 | EN clamp, off while EN is high |
+| XOUT.XN1 | nfet | 80 | 1 | OUT | O1 | VSS | 82.719 | 0.9088 | 0.8174 | 1.6499 | 0.1193 | 1.5306 |  |
+| XOUT.XP1 | pfet | 264 | 1 | OUT | VBO | VDD | -82.719 | -1.1084 | -1.0021 | -1.6499 | -0.1135 | 1.5364 |  |
+| XOUT.XP2 | pfet | 100 | 1 | VBO | VBO | VDD | -30.065 | -1.1084 | -1.0020 | -1.1083 | -0.1136 | 0.9947 |  |
+| XOUT.XN2 | nfet | 18 | 2 | VBO | VBN | VSS | 30.065 | 1.0424 | 0.7980 | 2.1914 | 0.1971 | 1.9943 |  |
+| XOUT.XSZ | nfet | 8 | 0.5 | RZ * | EN | ZERO * | 0.000 | 2.3911 | 1.0231 | 0.0000 | 0.6362 | -0.6362 | EN switch, triode when on |
+| XOUT.XCLAMP | pfet | 30 | 0.7 | VSS | VSS | O1 | -0.000 | -0.9089 | -1.2945 | -0.9089 | -0.0485 | 0.8604 | overload clamp, off while O1 runs |
 
 ### Case 5 at fast_hot: input 0.2 V, OUT at 0.2 V
 
 | Device | Model | W | L | Drain | Gate | Source | id (uA) | vgs (V) | vth (V) | vds (V) | vdsat (V) | Margin (V) | Note |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| XBIAS.XENP | pfet | 2 | 0.5 | ENB | EN | VDD | -0.000 | 0.0000 | -0.7011 | -3.3300 | -0.0485 | 3.2815 | EN inverter, at a rail |
+| XBIAS.XENN | nfet | 1 | 0.5 | ENB | EN | VSS | 0.000 | 3.3300 | 0.7299 | 0.0000 | 1.0405 | -1.0405 | EN inverter, at a rail |
+| XBIAS.XKBP | pfet | 1 | 0.5 | VBP | EN | VDD | -0.000 | 0.0000 | -0.6944 | -1.1788 | -0.0501 | 1.1287 | EN clamp, off while EN is high |
+| XBIAS.XKPC | pfet | 1 | 0.5 | PCASCODE | EN | VDD | -0.000 | 0.0000 | -0.6827 | -1.6043 | -0.0501 | 1.5541 | EN clamp, off while EN is high |
+| XBIAS.XKCP | pfet | 1 | 0.5 | VCP | EN | VDD | -0.000 | 0.0000 | -0.6688 | -2.1161 | -0.0501 | 2.0660 | EN clamp, off while EN is high |
+| XBIAS.XKBN | nfet | 1 | 0.5 | VBN | ENB | VSS | 0.000 | 0.0000 | 0.7286 | 1.0135 | 0.0480 | 0.9655 | EN clamp, off while EN is high |
+| XBIAS.XKCN | nfet | 1 | 0.5 | VCN | ENB | VSS | 0.000 | 0.0000 | 0.7277 | 1.6027 | 0.0480 | 1.5547 | EN clamp, off while EN is high |
 | XBIAS.XP1 | pfet | 8.4 | 2 | PMID | VBP | VDD | -5.863 | -1.1787 | -0.9023 | -0.4298 | -0.2566 | 0.1732 |  |
-| XBIAS.XP1C | pfet | 8 | 1 | VBN | PCASCODE | PMID | -5.863 | -1.1740 | -0.9869 | -1.8860 | -0.1877 | 1.6983 |  |
+| XBIAS.XP1C | pfet | 8 | 1 | VBN | PCASCODE | PMID | -5.863 | -1.1740 | -0.9869 | -1.8860 | -0.1877 | 1.6984 |  |
 | XBIAS.XP2 | pfet | 8 | 2 | VBP | VBP | VDD | -5.841 | -1.1787 | -0.9022 | -1.1785 | -0.2567 | 0.9218 |  |
 | XBIAS.XN1 | nfet | 3 | 2 | VBN | VBN | VSS | 5.863 | 1.0134 | 0.7222 | 1.0133 | 0.2402 | 0.7731 |  |
-| XBIAS.XN2 | nfet | 12 | 2 | PCASCODE | VBN | DEGEN | 5.841 | 0.8925 | 0.7691 | 1.6046 | 0.1314 | 1.4732 |  |
+| XBIAS.XN2 | nfet | 12 | 2 | PCASCODE | VBN | DEGEN | 5.841 | 0.8925 | 0.7691 | 1.6047 | 0.1314 | 1.4733 |  |
 | XBIAS.XP3 | pfet | 4 | 2 | PLEG | VBP | VDD | -3.061 | -1.1787 | -0.8846 | -0.4353 | -0.2711 | 0.1641 |  |
 | XBIAS.XP3C | pfet | 4 | 1 | VCN | PCASCODE | PLEG | -3.061 | -1.1685 | -0.9696 | -1.2913 | -0.1971 | 1.0942 |  |
-| XBIAS.XN3 | nfet | 4 | 1 | VCN | VCN | NDROP1 | 3.061 | 1.0065 | 0.9231 | 1.0064 | 0.1214 | 0.8850 |  |
-| XBIAS.XN4 | nfet | 1.5 | 2 | NLEG | VBN | VSS | 2.875 | 1.0134 | 0.7210 | 0.5982 | 0.2408 | 0.3575 |  |
-| XBIAS.XN4C | nfet | 4 | 1 | VCP | VCN | NLEG | 2.875 | 1.0042 | 0.9237 | 0.6153 | 0.1197 | 0.4956 |  |
+| XBIAS.XN3 | nfet | 4 | 1 | VCN | VCN | NDROP1 | 3.061 | 1.0064 | 0.9231 | 1.0064 | 0.1214 | 0.8850 |  |
+| XBIAS.XN4 | nfet | 1.5 | 2 | NLEG | VBN | VSS | 2.875 | 1.0134 | 0.7210 | 0.5982 | 0.2407 | 0.3574 |  |
+| XBIAS.XN4C | nfet | 4 | 1 | VCP | VCN | NLEG | 2.875 | 1.0042 | 0.9237 | 0.6154 | 0.1197 | 0.4957 |  |
 | XBIAS.XP4 | pfet | 8 | 1 | VCP | VCP | PDROP1 | -2.875 | -1.2319 | -1.1091 | -1.2318 | -0.1497 | 1.0821 |  |
-| XBIAS.XS1 | nfet | 3 | 2 | SENSE | VBN | VSS | 0.314 | 1.0135 | 0.7221 | 0.0078 | 0.2403 | -0.2326 | start-up sense, triode once the bias runs |
+| XBIAS.XS1 | nfet | 3 | 2 | SENSE | VBN | VSS | 0.314 | 1.0135 | 0.7221 | 0.0078 | 0.2403 | -0.2325 | start-up sense, triode once the bias runs |
 | XBIAS.XS2 | pfet | 0.42 | 20 | SENSE | VBN | PULLUP | -0.312 | -1.9519 | -0.9369 | -2.9575 | -0.8689 | 2.0886 |  |
 | XBIAS.XS3 | pfet | 0.42 | 20 | PULLUP | VBN | VDD | -0.312 | -2.3162 | -0.8203 | -0.3638 | -1.2283 | -0.8645 | start-up sense, triode once the bias runs |
-| XBIAS.XSU | nfet | 1 | 1 | VBP | SENSE | VBN | 0.000 | -1.0058 | 1.0417 | 1.1376 | 0.0482 | 1.0894 |  |
+| XBIAS.XSU | nfet | 1 | 1 | VBP | SENSE | INJ | 0.000 | -1.0058 | 1.0417 | 1.1376 | 0.0482 | 1.0894 |  |
+| XBIAS.XSUE | nfet | 1 | 0.5 | VBN * | EN | INJ * | 0.000 | 2.3165 | 0.9382 | 0.0000 | 0.7208 | -0.7208 | EN switch, triode when on |
 | XIN.X0 | nfet | 4 | 0.5 | net_14_06_28_69 * | TRIM3 | t * | 0.000 | -0.0572 | 0.7503 | 0.8480 | 0.0485 | 0.7995 | trim switch, triode when on |
 | XIN.X1 | native | 1 | 9 | s | s | net_9_71_8_98 | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
 | XIN.X2 | native | 1 | 9 | s | s | net_14_06_21_49 | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
 | XIN.X3 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -3.019 | -1.1022 | -0.8968 | -0.7742 | -0.1982 | 0.5761 |  |
 | XIN.X4 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4139 | -0.2569 | 2.1570 |  |
 | XIN.X5 | pfet | 8 | 2 | vbpt | vbpt | ptrs | -2.999 | -1.1724 | -0.9871 | -1.1723 | -0.1951 | 0.9772 |  |
-| XIN.X8 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -3.021 | -1.1023 | -0.8968 | -0.7710 | -0.1982 | 0.5728 |  |
+| XIN.X8 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -3.021 | -1.1023 | -0.8968 | -0.7711 | -0.1982 | 0.5728 |  |
 | XIN.X9 | native | 1 | 9 | s * | s | u0 * | 3.838 | 0.8540 | 0.0024 | 0.8537 | 0.8513 | 0.0024 |  |
 | XIN.X10 | native | 1 | 9 | s * | s | net_14_06_39_49 * | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
 | XIN.X11 | native | 1 | 9 | s | s | net_14_06_25_09 | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
 | XIN.X12 | nfet | 4 | 0.5 | net_14_06_35_89 | TRIM3 | t | 0.000 | -0.0572 | 0.7503 | 0.8480 | 0.0485 | 0.7995 | trim switch, triode when on |
 | XIN.X13 | native | 1 | 9 | s | s | net_14_06_39_49 | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
-| XIN.X14 | pfet | 8 | 2 | ps | vbpt | pts | -3.020 | -1.1705 | -0.9876 | -1.7624 | -0.1934 | 1.5690 |  |
+| XIN.X14 | pfet | 8 | 2 | ps | vbpt | pts | -3.020 | -1.1705 | -0.9876 | -1.7624 | -0.1933 | 1.5690 |  |
 | XIN.X16 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4139 | -0.2569 | 2.1570 |  |
 | XIN.X18 | native | 1 | 9 | s * | s | net_14_06_35_89 * | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
 | XIN.X19 | native | 1 | 9 | s | s | net_14_06_43_09 | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
@@ -2082,7 +2258,7 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X42 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.838 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
 | XIN.X43 | native | 1 | 9 | s | s | net_14_06_28_69 | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
 | XIN.X45 | native | 1 | 9 | s | s | net_12_66_8_98 | 3.838 | 0.8540 | 0.0024 | 0.8537 | 0.8513 | 0.0024 |  |
-| XIN.X47 | pfet | 8 | 2 | ps * | vbpt | pts * | -3.020 | -1.1705 | -0.9876 | -1.7624 | -0.1934 | 1.5690 |  |
+| XIN.X47 | pfet | 8 | 2 | ps * | vbpt | pts * | -3.020 | -1.1705 | -0.9876 | -1.7624 | -0.1933 | 1.5690 |  |
 | XIN.X48 | native | 1 | 9 | s * | s | net_14_06_32_29 * | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
 | XIN.X49 | native | 1 | 9 | s * | s | u1 * | 3.838 | 0.8540 | 0.0024 | 0.8537 | 0.8513 | 0.0024 |  |
 | XIN.X50 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4139 | -0.2569 | 2.1570 |  |
@@ -2096,13 +2272,13 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X61 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.000 | -0.7161 | 1.0403 | 1.6775 | 0.0477 | 1.6297 |  |
 | XIN.X62 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.000 | -0.7160 | 1.0403 | 1.6751 | 0.0477 | 1.6273 |  |
 | XIN.X64 | nfet | 24 | 2 | t | vbnt | VSS | 3.838 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
-| XIN.X65 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -3.021 | -1.1023 | -0.8968 | -0.7710 | -0.1982 | 0.5728 |  |
+| XIN.X65 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -3.021 | -1.1023 | -0.8968 | -0.7711 | -0.1982 | 0.5728 |  |
 | XIN.X66 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -3.019 | -1.1022 | -0.8968 | -0.7742 | -0.1982 | 0.5761 |  |
-| XIN.X72 | pfet | 8 | 2 | ps | vbpt | pts | -3.020 | -1.1705 | -0.9876 | -1.7624 | -0.1934 | 1.5690 |  |
+| XIN.X72 | pfet | 8 | 2 | ps | vbpt | pts | -3.020 | -1.1705 | -0.9876 | -1.7624 | -0.1933 | 1.5690 |  |
 | XIN.X74 | nfet | 24 | 2 | t | vbnt | VSS | 3.838 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
 | XIN.X75 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.838 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
 | XIN.X77 | native | 1 | 9 | s * | s | net_7_61_8_98 * | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
-| XIN.X78 | pfet | 8 | 2 | ps * | vbpt | pts * | -3.020 | -1.1705 | -0.9876 | -1.7624 | -0.1934 | 1.5690 |  |
+| XIN.X78 | pfet | 8 | 2 | ps * | vbpt | pts * | -3.020 | -1.1705 | -0.9876 | -1.7624 | -0.1933 | 1.5690 |  |
 | XIN.X79 | nfet | 4 | 0.5 | u0 * | VDD | t * | 7.677 | 3.2727 | 0.7515 | 0.0043 | 0.9661 | -0.9618 | trim switch, triode when on |
 | XIN.X81 | nfet | 4 | 0.5 | net_10_56_8_98 * | TRIM2 | t * | 7.677 | 3.2727 | 0.7515 | 0.0043 | 0.9661 | -0.9618 | trim switch, triode when on |
 | XIN.X82 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4139 | -0.2569 | 2.1570 |  |
@@ -2115,11 +2291,11 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X92 | native | 1 | 9 | s * | s | net_14_06_28_69 * | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
 | XIN.X93 | native | 1 | 9 | s * | s | net_15_61_8_98 * | 3.838 | 0.8540 | 0.0024 | 0.8537 | 0.8513 | 0.0024 |  |
 | XIN.X94 | nfet | 24 | 2 | vbnt | vbnt | VSS | 6.126 | 0.7918 | 0.7201 | 0.7917 | 0.1006 | 0.6911 |  |
-| XIN.X96 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -3.021 | -1.1023 | -0.8968 | -0.7710 | -0.1982 | 0.5728 |  |
+| XIN.X96 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -3.021 | -1.1023 | -0.8968 | -0.7711 | -0.1982 | 0.5728 |  |
 | XIN.X97 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4139 | -0.2569 | 2.1570 |  |
 | XIN.X101 | nfet | 4 | 0.5 | net_14_06_21_49 * | TRIM3 | t * | 0.000 | -0.0572 | 0.7503 | 0.8480 | 0.0485 | 0.7995 | trim switch, triode when on |
 | XIN.X102 | nfet | 24 | 2 | t * | vbnt | VSS * | 3.838 | 0.7918 | 0.7201 | 0.0572 | 0.1006 | -0.0434 | N tail, triode until the N pair is nearly on |
-| XIN.X103 | pfet | 8 | 2 | ps * | vbpt | pts * | -3.020 | -1.1705 | -0.9876 | -1.7624 | -0.1934 | 1.5690 |  |
+| XIN.X103 | pfet | 8 | 2 | ps * | vbpt | pts * | -3.020 | -1.1705 | -0.9876 | -1.7624 | -0.1933 | 1.5690 |  |
 | XIN.X105 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -3.019 | -1.1022 | -0.8968 | -0.7742 | -0.1982 | 0.5761 |  |
 | XIN.X106 | pfet | 8 | 2 | vbpt * | vbpt | ptrs * | -2.999 | -1.1724 | -0.9871 | -1.1723 | -0.1951 | 0.9772 |  |
 | XIN.X107 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4139 | -0.2569 | 2.1570 |  |
@@ -2132,7 +2308,7 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X119 | native | 1 | 9 | s * | s | net_14_06_43_09 * | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
 | XIN.X120 | native | 1 | 9 | s * | s | net_10_56_8_98 * | 3.838 | 0.8540 | 0.0024 | 0.8537 | 0.8513 | 0.0024 |  |
 | XIN.X121 | nfet | 4 | 0.5 | net_14_06_43_09 | TRIM3 | t | 0.000 | -0.0572 | 0.7503 | 0.8480 | 0.0485 | 0.7995 | trim switch, triode when on |
-| XIN.X122 | pfet | 8 | 2 | ps * | vbpt | pts * | -3.020 | -1.1705 | -0.9876 | -1.7624 | -0.1934 | 1.5690 |  |
+| XIN.X122 | pfet | 8 | 2 | ps * | vbpt | pts * | -3.020 | -1.1705 | -0.9876 | -1.7624 | -0.1933 | 1.5690 |  |
 | XIN.X123 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4139 | -0.2569 | 2.1570 |  |
 | XIN.X126 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.000 | -0.7161 | 1.0403 | 1.6775 | 0.0477 | 1.6297 |  |
 | XIN.X128 | native | 1 | 9 | s * | s | net_13_51_8_98 * | 3.838 | 0.8540 | 0.0024 | 0.8537 | 0.8513 | 0.0024 |  |
@@ -2141,7 +2317,7 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X131 | native | 1 | 9 | s | s | net_14_06_35_89 | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
 | XIN.X132 | nfet | 4 | 0.5 | net_14_06_25_09 * | TRIM3 | t * | 0.000 | -0.0572 | 0.7503 | 0.8480 | 0.0485 | 0.7995 | trim switch, triode when on |
 | XIN.X134 | native | 1 | 9 | s * | s | net_9_71_8_98 * | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
-| XIN.X136 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -3.021 | -1.1023 | -0.8968 | -0.7710 | -0.1982 | 0.5728 |  |
+| XIN.X136 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -3.021 | -1.1023 | -0.8968 | -0.7711 | -0.1982 | 0.5728 |  |
 | XIN.X137 | native | 1 | 9 | s * | s | net_14_06_25_09 * | 0.000 | 0.0108 | 0.1785 | 0.0108 | 0.0574 | -0.0465 |  |
 | XIN.X138 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.000 | -0.7160 | 1.0403 | 1.6751 | 0.0477 | 1.6273 |  |
 | XIN.X139 | pfet | 10 | 4 | s | VBP | VDD | -3.290 | -1.1788 | -0.8882 | -2.4139 | -0.2569 | 2.1570 |  |
@@ -2155,27 +2331,38 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X149 | nfet | 3.55 | 2.75 | ND2 | INM | s | 0.000 | -0.7161 | 1.0403 | 1.6775 | 0.0477 | 1.6297 |  |
 | XIN.X150 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.000 | -0.7160 | 1.0403 | 1.6751 | 0.0477 | 1.6273 |  |
 | XIN.X151 | pfet | 10 | 4 | s * | VBP | VDD * | -3.290 | -1.1788 | -0.8882 | -2.4139 | -0.2569 | 2.1570 |  |
-| XIN.X152 | pfet | 8 | 2 | ps | vbpt | pts | -3.020 | -1.1705 | -0.9876 | -1.7624 | -0.1934 | 1.5690 |  |
-| XIN.X153 | pfet | 8 | 2 | ps | vbpt | pts | -3.020 | -1.1705 | -0.9876 | -1.7624 | -0.1934 | 1.5690 |  |
-| XSUM.XP1 | pfet | 40 | 4 | ND1 | VBS | SRC1 | -29.679 | -1.4016 | -0.9566 | -0.5394 | -0.3949 | 0.1445 |  |
-| XSUM.XP2 | pfet | 40 | 4 | ND2 | VBS | SRC2 | -29.676 | -1.4016 | -0.9566 | -0.5370 | -0.3950 | 0.1421 |  |
-| XSUM.XNR | nfet | 3 | 2 | VBS | VBN | VSS | 5.979 | 1.0134 | 0.7222 | 1.7288 | 0.2402 | 1.4886 |  |
-| XSUM.XPR | pfet | 8 | 4 | VBS | VBS | SRCR | -5.979 | -1.3964 | -0.9563 | -1.3962 | -0.3911 | 1.0051 |  |
-| XSUM.XP3 | pfet | 16 | 1 | O1 | VCP | ND1 | -29.679 | -1.3768 | -1.0843 | -1.7224 | -0.2880 | 1.4344 |  |
-| XSUM.XP4 | pfet | 16 | 1 | MIRROR | VCP | ND2 | -29.676 | -1.3792 | -1.0836 | -1.4231 | -0.2904 | 1.1327 |  |
-| XSUM.XN3 | nfet | 16 | 1 | O1 | VCN | PD1 | 29.679 | 1.0747 | 0.9153 | 0.3397 | 0.1817 | 0.1580 |  |
-| XSUM.XN4 | nfet | 16 | 1 | MIRROR | VCN | PD2 | 29.676 | 1.0715 | 0.9162 | 0.6382 | 0.1788 | 0.4594 |  |
-| XSUM.XN1 | nfet | 34 | 1.4 | PD1 | MIRROR | MSRC1 | 41.753 | 0.9725 | 0.8025 | 0.3308 | 0.1720 | 0.1588 |  |
-| XSUM.XN2 | nfet | 34 | 1.4 | PD2 | MIRROR | MSRC2 | 41.761 | 0.9725 | 0.8025 | 0.3340 | 0.1720 | 0.1620 |  |
-| XOUT.XN1 | nfet | 80 | 1 | OUT | O1 | VSS | 105.718 | 0.8678 | 0.7338 | 0.1998 | 0.1559 | 0.0439 |  |
-| XOUT.XP1 | pfet | 396 | 1 | OUT | VBO | VDD | -105.717 | -0.9731 | -0.8675 | -3.1299 | -0.1138 | 3.0161 |  |
-| XOUT.XP2 | pfet | 150 | 1 | VBO | VBO | VDD | -34.790 | -0.9731 | -0.8674 | -0.9730 | -0.1139 | 0.8592 |  |
-| XOUT.XN2 | nfet | 18 | 2 | VBO | VBN | VSS | 34.789 | 1.0134 | 0.7199 | 2.3566 | 0.2350 | 2.1216 |  |
+| XIN.X152 | pfet | 8 | 2 | ps | vbpt | pts | -3.020 | -1.1705 | -0.9876 | -1.7624 | -0.1933 | 1.5690 |  |
+| XIN.X153 | pfet | 8 | 2 | ps | vbpt | pts | -3.020 | -1.1705 | -0.9876 | -1.7624 | -0.1933 | 1.5690 |  |
+| XSUM.XP1 | pfet | 40 | 4 | ND1 | VBS | SRC1 | -29.678 | -1.4016 | -0.9566 | -0.5394 | -0.3949 | 0.1445 |  |
+| XSUM.XP2 | pfet | 40 | 4 | ND2 | VBS | SRC2 | -29.675 | -1.4016 | -0.9566 | -0.5370 | -0.3950 | 0.1421 |  |
+| XSUM.XNR | nfet | 3 | 2 | VBS | VBN | VSS | 5.978 | 1.0134 | 0.7222 | 1.7288 | 0.2402 | 1.4886 |  |
+| XSUM.XPR | pfet | 8 | 4 | VBS | VBS | SRCR | -5.978 | -1.3963 | -0.9563 | -1.3962 | -0.3911 | 1.0051 |  |
+| XSUM.XP3 | pfet | 16 | 1 | O1 | VCP | ND1 | -29.678 | -1.3768 | -1.0843 | -1.7235 | -0.2880 | 1.4355 |  |
+| XSUM.XP4 | pfet | 16 | 1 | MIRROR | VCP | ND2 | -29.675 | -1.3792 | -1.0836 | -1.4232 | -0.2904 | 1.1327 |  |
+| XSUM.XN3 | nfet | 16 | 1 | O1 | VCN | PD1 | 29.675 | 1.0747 | 0.9153 | 0.3387 | 0.1817 | 0.1570 |  |
+| XSUM.XN4 | nfet | 16 | 1 | MIRROR | VCN | PD2 | 29.675 | 1.0715 | 0.9162 | 0.6382 | 0.1788 | 0.4594 |  |
+| XSUM.XN1 | nfet | 34 | 1.4 | PD1 | MIRROR | MSRC1 | 41.751 | 0.9725 | 0.8025 | 0.3308 | 0.1720 | 0.1588 |  |
+| XSUM.XN2 | nfet | 34 | 1.4 | PD2 | MIRROR | MSRC2 | 41.759 | 0.9725 | 0.8025 | 0.3340 | 0.1720 | 0.1620 |  |
+| XOUT.XKO1 | nfet | 1 | 0.5 | O1 | ENB | VSS | 0.000 | 0.0000 | 0.7288 | 0.8668 | 0.0480 | 0.8188 | EN clamp, off while EN is high |
+| XOUT.XKBO | pfet | 1 | 0.5 | VBO | EN | VDD | -0.000 | 0.0000 | -0.6992 | -1.0029 | -0.0501 | 0.9527 | EN clamp, off while EN is high |
+| XOUT.XN1 | nfet | 80 | 1 | OUT | O1 | VSS | 104.608 | 0.8667 | 0.7338 | 0.1998 | 0.1552 | 0.0446 |  |
+| XOUT.XP1 | pfet | 264 | 1 | OUT | VBO | VDD | -104.607 | -1.0028 | -0.8675 | -3.1298 | -0.1328 | 2.9971 |  |
+| XOUT.XP2 | pfet | 100 | 1 | VBO | VBO | VDD | -34.784 | -1.0028 | -0.8673 | -1.0027 | -0.1329 | 0.8699 |  |
+| XOUT.XN2 | nfet | 18 | 2 | VBO | VBN | VSS | 34.783 | 1.0134 | 0.7199 | 2.3269 | 0.2350 | 2.0919 |  |
+| XOUT.XSZ | nfet | 8 | 0.5 | RZ * | EN | ZERO * | 0.000 | 2.4632 | 0.9127 | 0.0000 | 0.7279 | -0.7279 | EN switch, triode when on |
+| XOUT.XCLAMP | pfet | 30 | 0.7 | VSS | VSS | O1 | -0.002 | -0.8668 | -1.1960 | -0.8668 | -0.0563 | 0.8105 | overload clamp, off while O1 runs |
 
 ### Case 5 at ss_low_passives: input 0.2 V, OUT at 0.2 V
 
 | Device | Model | W | L | Drain | Gate | Source | id (uA) | vgs (V) | vth (V) | vds (V) | vdsat (V) | Margin (V) | Note |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| XBIAS.XENP | pfet | 2 | 0.5 | ENB | EN | VDD | -0.000 | 0.0000 | -0.9106 | -3.3000 | -0.0424 | 3.2576 | EN inverter, at a rail |
+| XBIAS.XENN | nfet | 1 | 0.5 | ENB | EN | VSS | 0.000 | 3.3000 | 0.8987 | 0.0000 | 0.9266 | -0.9266 | EN inverter, at a rail |
+| XBIAS.XKBP | pfet | 1 | 0.5 | VBP | EN | VDD | -0.000 | 0.0000 | -0.8940 | -1.3467 | -0.0436 | 1.3031 | EN clamp, off while EN is high |
+| XBIAS.XKPC | pfet | 1 | 0.5 | PCASCODE | EN | VDD | -0.000 | 0.0000 | -0.8850 | -1.8110 | -0.0436 | 1.7674 | EN clamp, off while EN is high |
+| XBIAS.XKCP | pfet | 1 | 0.5 | VCP | EN | VDD | -0.000 | 0.0000 | -0.8757 | -2.2885 | -0.0436 | 2.2449 | EN clamp, off while EN is high |
+| XBIAS.XKBN | nfet | 1 | 0.5 | VBN | ENB | VSS | 0.000 | 0.0000 | 0.8975 | 1.1181 | 0.0415 | 1.0766 | EN clamp, off while EN is high |
+| XBIAS.XKCN | nfet | 1 | 0.5 | VCN | ENB | VSS | 0.000 | 0.0000 | 0.8968 | 1.7794 | 0.0415 | 1.7379 | EN clamp, off while EN is high |
 | XBIAS.XP1 | pfet | 8.4 | 2 | PMID | VBP | VDD | -6.698 | -1.3466 | -1.0655 | -0.4546 | -0.2564 | 0.1982 |  |
 | XBIAS.XP1C | pfet | 8 | 1 | VBN | PCASCODE | PMID | -6.698 | -1.3559 | -1.1723 | -1.7266 | -0.1868 | 1.5398 |  |
 | XBIAS.XP2 | pfet | 8 | 2 | VBP | VBP | VDD | -6.693 | -1.3466 | -1.0653 | -1.3464 | -0.2565 | 1.0899 |  |
@@ -2190,14 +2377,15 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XBIAS.XS1 | nfet | 3 | 2 | SENSE | VBN | VSS | 0.209 | 1.1181 | 0.8298 | 0.0044 | 0.2314 | -0.2271 | start-up sense, triode once the bias runs |
 | XBIAS.XS2 | pfet | 0.42 | 20 | SENSE | VBN | PULLUP | -0.209 | -1.8830 | -1.0557 | -2.9966 | -0.7047 | 2.2919 |  |
 | XBIAS.XS3 | pfet | 0.42 | 20 | PULLUP | VBN | VDD | -0.209 | -2.1817 | -0.9602 | -0.2983 | -0.9993 | -0.7009 | start-up sense, triode once the bias runs |
-| XBIAS.XSU | nfet | 1 | 1 | VBP | SENSE | VBN | 0.000 | -1.1137 | 1.2014 | 0.8351 | 0.0424 | 0.7928 |  |
+| XBIAS.XSU | nfet | 1 | 1 | VBP | SENSE | INJ | 0.000 | -1.1137 | 1.2014 | 0.8351 | 0.0424 | 0.7928 |  |
+| XBIAS.XSUE | nfet | 1 | 0.5 | VBN * | EN | INJ * | 0.000 | 2.1819 | 1.1370 | 0.0000 | 0.5757 | -0.5757 | EN switch, triode when on |
 | XIN.X0 | nfet | 4 | 0.5 | net_14_06_28_69 * | TRIM3 | t * | 4.358 | 3.2415 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
 | XIN.X1 | native | 1 | 9 | s | s | net_9_71_8_98 | 0.000 | 0.0164 | 0.2415 | 0.0164 | 0.0498 | -0.0333 |  |
 | XIN.X2 | native | 1 | 9 | s | s | net_14_06_21_49 | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
-| XIN.X3 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -3.440 | -1.2640 | -1.0593 | -0.8880 | -0.1957 | 0.6923 |  |
+| XIN.X3 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -3.440 | -1.2640 | -1.0593 | -0.8881 | -0.1958 | 0.6923 |  |
 | XIN.X4 | pfet | 10 | 4 | s * | VBP | VDD * | -4.047 | -1.3466 | -1.0498 | -2.5390 | -0.2632 | 2.2758 |  |
 | XIN.X5 | pfet | 8 | 2 | vbpt | vbpt | ptrs | -3.376 | -1.3347 | -1.1472 | -1.3346 | -0.1920 | 1.1426 |  |
-| XIN.X8 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -3.442 | -1.2641 | -1.0593 | -0.8858 | -0.1958 | 0.6900 |  |
+| XIN.X8 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -3.441 | -1.2641 | -1.0593 | -0.8858 | -0.1958 | 0.6900 |  |
 | XIN.X9 | native | 1 | 9 | s * | s | u0 * | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
 | XIN.X10 | native | 1 | 9 | s * | s | net_14_06_39_49 * | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
 | XIN.X11 | native | 1 | 9 | s | s | net_14_06_25_09 | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
@@ -2213,7 +2401,7 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X26 | nfet | 3 | 2 | vbpt * | VBN | VSS * | 6.806 | 1.1180 | 0.8299 | 1.7095 | 0.2313 | 1.4782 |  |
 | XIN.X27 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.721 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0384 | N tail, triode until the N pair is nearly on |
 | XIN.X28 | pfet | 10 | 4 | s | VBP | VDD | -4.047 | -1.3466 | -1.0498 | -2.5390 | -0.2632 | 2.2758 |  |
-| XIN.X31 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -3.440 | -1.2640 | -1.0593 | -0.8880 | -0.1957 | 0.6923 |  |
+| XIN.X31 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -3.440 | -1.2640 | -1.0593 | -0.8881 | -0.1958 | 0.6923 |  |
 | XIN.X34 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.000 | -0.5609 | 1.0965 | 1.8038 | 0.0411 | 1.7627 |  |
 | XIN.X36 | nfet | 4 | 0.5 | net_14_06_32_29 | TRIM3 | t | 4.358 | 3.2415 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
 | XIN.X38 | nfet | 24 | 2 | vbnt * | vbnt | VSS * | 7.340 | 0.9029 | 0.8233 | 0.9029 | 0.0968 | 0.8061 |  |
@@ -2235,8 +2423,8 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X61 | nfet | 3.55 | 2.75 | ND2 * | INM | s * | 0.000 | -0.5609 | 1.0965 | 1.8066 | 0.0411 | 1.7655 |  |
 | XIN.X62 | nfet | 3.55 | 2.75 | ND1 | INP | s | 0.000 | -0.5609 | 1.0965 | 1.8038 | 0.0411 | 1.7627 |  |
 | XIN.X64 | nfet | 24 | 2 | t | vbnt | VSS | 4.721 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0384 | N tail, triode until the N pair is nearly on |
-| XIN.X65 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -3.442 | -1.2641 | -1.0593 | -0.8858 | -0.1958 | 0.6900 |  |
-| XIN.X66 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -3.440 | -1.2640 | -1.0593 | -0.8880 | -0.1957 | 0.6923 |  |
+| XIN.X65 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -3.441 | -1.2641 | -1.0593 | -0.8858 | -0.1958 | 0.6900 |  |
+| XIN.X66 | pfet | 9.75 | 2.5 | PD1 * | INP | ps * | -3.440 | -1.2640 | -1.0593 | -0.8881 | -0.1958 | 0.6923 |  |
 | XIN.X72 | pfet | 8 | 2 | ps | vbpt | pts | -3.386 | -1.3339 | -1.1474 | -1.5795 | -0.1912 | 1.3883 |  |
 | XIN.X74 | nfet | 24 | 2 | t | vbnt | VSS | 4.721 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0384 | N tail, triode until the N pair is nearly on |
 | XIN.X75 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.721 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0384 | N tail, triode until the N pair is nearly on |
@@ -2254,12 +2442,12 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X92 | native | 1 | 9 | s * | s | net_14_06_28_69 * | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
 | XIN.X93 | native | 1 | 9 | s * | s | net_15_61_8_98 * | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
 | XIN.X94 | nfet | 24 | 2 | vbnt | vbnt | VSS | 7.340 | 0.9029 | 0.8233 | 0.9029 | 0.0968 | 0.8061 |  |
-| XIN.X96 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -3.442 | -1.2641 | -1.0593 | -0.8858 | -0.1958 | 0.6900 |  |
+| XIN.X96 | pfet | 9.75 | 2.5 | PD2 * | INM | ps * | -3.441 | -1.2641 | -1.0593 | -0.8858 | -0.1958 | 0.6900 |  |
 | XIN.X97 | pfet | 10 | 4 | s * | VBP | VDD * | -4.047 | -1.3466 | -1.0498 | -2.5390 | -0.2632 | 2.2758 |  |
 | XIN.X101 | nfet | 4 | 0.5 | net_14_06_21_49 * | TRIM3 | t * | 4.358 | 3.2415 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
 | XIN.X102 | nfet | 24 | 2 | t * | vbnt | VSS * | 4.721 | 0.9029 | 0.8233 | 0.0584 | 0.0968 | -0.0384 | N tail, triode until the N pair is nearly on |
 | XIN.X103 | pfet | 8 | 2 | ps * | vbpt | pts * | -3.386 | -1.3339 | -1.1474 | -1.5795 | -0.1912 | 1.3883 |  |
-| XIN.X105 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -3.440 | -1.2640 | -1.0593 | -0.8880 | -0.1957 | 0.6923 |  |
+| XIN.X105 | pfet | 9.75 | 2.5 | PD1 | INP | ps | -3.440 | -1.2640 | -1.0593 | -0.8881 | -0.1958 | 0.6923 |  |
 | XIN.X106 | pfet | 8 | 2 | vbpt * | vbpt | ptrs * | -3.376 | -1.3347 | -1.1472 | -1.3346 | -0.1920 | 1.1426 |  |
 | XIN.X107 | pfet | 10 | 4 | s * | VBP | VDD * | -4.047 | -1.3466 | -1.0498 | -2.5390 | -0.2632 | 2.2758 |  |
 | XIN.X108 | nfet | 4 | 0.5 | u1 | TRIM0 | t | 0.000 | -0.0584 | 0.9026 | 0.6860 | 0.0420 | 0.6440 | trim switch, triode when on |
@@ -2280,7 +2468,7 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X131 | native | 1 | 9 | s | s | net_14_06_35_89 | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
 | XIN.X132 | nfet | 4 | 0.5 | net_14_06_25_09 * | TRIM3 | t * | 4.358 | 3.2415 | 0.9034 | 0.0023 | 0.8892 | -0.8868 | trim switch, triode when on |
 | XIN.X134 | native | 1 | 9 | s * | s | net_9_71_8_98 * | 0.000 | 0.0164 | 0.2415 | 0.0164 | 0.0498 | -0.0333 |  |
-| XIN.X136 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -3.442 | -1.2641 | -1.0593 | -0.8858 | -0.1958 | 0.6900 |  |
+| XIN.X136 | pfet | 9.75 | 2.5 | PD2 | INM | ps | -3.441 | -1.2641 | -1.0593 | -0.8858 | -0.1958 | 0.6900 |  |
 | XIN.X137 | native | 1 | 9 | s * | s | net_14_06_25_09 * | 2.179 | 0.6998 | 0.0963 | 0.6996 | 0.6101 | 0.0895 |  |
 | XIN.X138 | nfet | 3.55 | 2.75 | ND1 * | INP | s * | 0.000 | -0.5609 | 1.0965 | 1.8038 | 0.0411 | 1.7627 |  |
 | XIN.X139 | pfet | 10 | 4 | s | VBP | VDD | -4.047 | -1.3466 | -1.0498 | -2.5390 | -0.2632 | 2.2758 |  |
@@ -2297,24 +2485,35 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XIN.X152 | pfet | 8 | 2 | ps | vbpt | pts | -3.386 | -1.3339 | -1.1474 | -1.5795 | -0.1912 | 1.3883 |  |
 | XIN.X153 | pfet | 8 | 2 | ps | vbpt | pts | -3.386 | -1.3339 | -1.1474 | -1.5795 | -0.1912 | 1.3883 |  |
 | XSUM.XP1 | pfet | 40 | 4 | ND1 | VBS | SRC1 | -33.737 | -1.5671 | -1.1243 | -0.5154 | -0.3916 | 0.1239 |  |
-| XSUM.XP2 | pfet | 40 | 4 | ND2 | VBS | SRC2 | -33.734 | -1.5672 | -1.1243 | -0.5127 | -0.3916 | 0.1211 |  |
+| XSUM.XP2 | pfet | 40 | 4 | ND2 | VBS | SRC2 | -33.733 | -1.5672 | -1.1243 | -0.5127 | -0.3916 | 0.1211 |  |
 | XSUM.XNR | nfet | 3 | 2 | VBS | VBN | VSS | 6.775 | 1.1180 | 0.8299 | 1.5129 | 0.2313 | 1.2816 |  |
 | XSUM.XPR | pfet | 8 | 4 | VBS | VBS | SRCR | -6.775 | -1.5620 | -1.1236 | -1.5618 | -0.3882 | 1.1737 |  |
-| XSUM.XP3 | pfet | 16 | 1 | O1 | VCP | ND1 | -33.737 | -1.5528 | -1.2612 | -1.5758 | -0.2853 | 1.2906 |  |
-| XSUM.XP4 | pfet | 16 | 1 | MIRROR | VCP | ND2 | -33.734 | -1.5555 | -1.2605 | -1.2632 | -0.2880 | 0.9753 |  |
-| XSUM.XN3 | nfet | 16 | 1 | O1 | VCN | PD1 | 33.737 | 1.2034 | 1.0456 | 0.4118 | 0.1715 | 0.2403 |  |
-| XSUM.XN4 | nfet | 16 | 1 | MIRROR | VCN | PD2 | 33.734 | 1.2011 | 1.0462 | 0.7249 | 0.1694 | 0.5555 |  |
-| XSUM.XN1 | nfet | 34 | 1.4 | PD1 | MIRROR | MSRC1 | 47.495 | 1.0860 | 0.9181 | 0.3586 | 0.1629 | 0.1956 |  |
-| XSUM.XN2 | nfet | 34 | 1.4 | PD2 | MIRROR | MSRC2 | 47.500 | 1.0860 | 0.9181 | 0.3608 | 0.1629 | 0.1978 |  |
-| XOUT.XN1 | nfet | 80 | 1 | OUT | O1 | VSS | 123.610 | 0.9879 | 0.8496 | 0.1998 | 0.1491 | 0.0507 |  |
-| XOUT.XP1 | pfet | 396 | 1 | OUT | VBO | VDD | -123.608 | -1.1479 | -1.0462 | -3.0999 | -0.1112 | 2.9887 |  |
-| XOUT.XP2 | pfet | 150 | 1 | VBO | VBO | VDD | -41.606 | -1.1479 | -1.0462 | -1.1479 | -0.1112 | 1.0367 |  |
-| XOUT.XN2 | nfet | 18 | 2 | VBO | VBN | VSS | 41.606 | 1.1180 | 0.8233 | 2.1517 | 0.2296 | 1.9221 |  |
+| XSUM.XP3 | pfet | 16 | 1 | O1 | VCP | ND1 | -33.737 | -1.5528 | -1.2612 | -1.5767 | -0.2853 | 1.2915 |  |
+| XSUM.XP4 | pfet | 16 | 1 | MIRROR | VCP | ND2 | -33.733 | -1.5555 | -1.2605 | -1.2632 | -0.2880 | 0.9753 |  |
+| XSUM.XN3 | nfet | 16 | 1 | O1 | VCN | PD1 | 33.736 | 1.2034 | 1.0456 | 0.4109 | 0.1715 | 0.2394 |  |
+| XSUM.XN4 | nfet | 16 | 1 | MIRROR | VCN | PD2 | 33.733 | 1.2011 | 1.0462 | 0.7249 | 0.1694 | 0.5555 |  |
+| XSUM.XN1 | nfet | 34 | 1.4 | PD1 | MIRROR | MSRC1 | 47.494 | 1.0860 | 0.9181 | 0.3586 | 0.1629 | 0.1956 |  |
+| XSUM.XN2 | nfet | 34 | 1.4 | PD2 | MIRROR | MSRC2 | 47.499 | 1.0860 | 0.9181 | 0.3608 | 0.1629 | 0.1978 |  |
+| XOUT.XKO1 | nfet | 1 | 0.5 | O1 | ENB | VSS | 0.000 | 0.0000 | 0.8977 | 0.9871 | 0.0415 | 0.9456 | EN clamp, off while EN is high |
+| XOUT.XKBO | pfet | 1 | 0.5 | VBO | EN | VDD | -0.000 | 0.0000 | -0.8973 | -1.1768 | -0.0436 | 1.1332 | EN clamp, off while EN is high |
+| XOUT.XN1 | nfet | 80 | 1 | OUT | O1 | VSS | 122.488 | 0.9870 | 0.8496 | 0.1998 | 0.1485 | 0.0513 |  |
+| XOUT.XP1 | pfet | 264 | 1 | OUT | VBO | VDD | -122.486 | -1.1767 | -1.0462 | -3.0998 | -0.1306 | 2.9693 |  |
+| XOUT.XP2 | pfet | 100 | 1 | VBO | VBO | VDD | -41.600 | -1.1767 | -1.0461 | -1.1766 | -0.1306 | 1.0460 |  |
+| XOUT.XN2 | nfet | 18 | 2 | VBO | VBN | VSS | 41.600 | 1.1180 | 0.8233 | 2.1229 | 0.2296 | 1.8933 |  |
+| XOUT.XSZ | nfet | 8 | 0.5 | RZ * | EN | ZERO * | 0.000 | 2.3129 | 1.0927 | 0.0000 | 0.6013 | -0.6013 | EN switch, triode when on |
+| XOUT.XCLAMP | pfet | 30 | 0.7 | VSS | VSS | O1 | -0.001 | -0.9871 | -1.3104 | -0.9871 | -0.0478 | 0.9393 | overload clamp, off while O1 runs |
 
 ### Case 5 at tt: input 0.2 V, OUT at 0.2 V
 
 | Device | Model | W | L | Drain | Gate | Source | id (uA) | vgs (V) | vth (V) | vds (V) | vdsat (V) | Margin (V) | Note |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| XBIAS.XENP | pfet | 2 | 0.5 | ENB | EN | VDD | -0.000 | 0.0000 | -0.8485 | -3.3000 | -0.0424 | 3.2576 | EN inverter, at a rail |
+| XBIAS.XENN | nfet | 1 | 0.5 | ENB | EN | VSS | 0.000 | 3.3000 | 0.8390 | 0.0000 | 0.9388 | -0.9388 | EN inverter, at a rail |
+| XBIAS.XKBP | pfet | 1 | 0.5 | VBP | EN | VDD | -0.000 | 0.0000 | -0.8367 | -1.2580 | -0.0437 | 1.2142 | EN clamp, off while EN is high |
+| XBIAS.XKPC | pfet | 1 | 0.5 | PCASCODE | EN | VDD | -0.000 | 0.0000 | -0.8273 | -1.6651 | -0.0437 | 1.6214 | EN clamp, off while EN is high |
+| XBIAS.XKCP | pfet | 1 | 0.5 | VCP | EN | VDD | -0.000 | 0.0000 | -0.8168 | -2.1205 | -0.0437 | 2.0768 | EN clamp, off while EN is high |
+| XBIAS.XKBN | nfet | 1 | 0.5 | VBN | ENB | VSS | 0.000 | 0.0000 | 0.8378 | 1.0425 | 0.0417 | 1.0008 | EN clamp, off while EN is high |
+| XBIAS.XKCN | nfet | 1 | 0.5 | VCN | ENB | VSS | 0.000 | 0.0000 | 0.8370 | 1.6411 | 0.0417 | 1.5994 | EN clamp, off while EN is high |
 | XBIAS.XP1 | pfet | 8.4 | 2 | PMID | VBP | VDD | -4.943 | -1.2578 | -1.0239 | -0.3996 | -0.2204 | 0.1793 |  |
 | XBIAS.XP1C | pfet | 8 | 1 | VBN | PCASCODE | PMID | -4.943 | -1.2651 | -1.1117 | -1.8573 | -0.1600 | 1.6973 |  |
 | XBIAS.XP2 | pfet | 8 | 2 | VBP | VBP | VDD | -4.958 | -1.2578 | -1.0238 | -1.2577 | -0.2205 | 1.0372 |  |
@@ -2329,7 +2528,8 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XBIAS.XS1 | nfet | 3 | 2 | SENSE | VBN | VSS | 0.270 | 1.0425 | 0.8024 | 0.0068 | 0.1997 | -0.1930 | start-up sense, triode once the bias runs |
 | XBIAS.XS2 | pfet | 0.42 | 20 | SENSE | VBN | PULLUP | -0.270 | -1.9335 | -1.0327 | -2.9690 | -0.7667 | 2.2023 |  |
 | XBIAS.XS3 | pfet | 0.42 | 20 | PULLUP | VBN | VDD | -0.270 | -2.2573 | -0.9293 | -0.3234 | -1.0863 | -0.7629 | start-up sense, triode once the bias runs |
-| XBIAS.XSU | nfet | 1 | 1 | VBP | SENSE | VBN | 0.000 | -1.0357 | 1.1408 | 0.9995 | 0.0422 | 0.9574 |  |
+| XBIAS.XSU | nfet | 1 | 1 | VBP | SENSE | INJ | 0.000 | -1.0357 | 1.1408 | 0.9995 | 0.0422 | 0.9574 |  |
+| XBIAS.XSUE | nfet | 1 | 0.5 | VBN * | EN | INJ * | 0.000 | 2.2575 | 1.0571 | 0.0000 | 0.6218 | -0.6218 | EN switch, triode when on |
 | XIN.X0 | nfet | 4 | 0.5 | net_14_06_28_69 * | TRIM3 | t * | 0.000 | -0.0553 | 0.8505 | 0.7485 | 0.0422 | 0.7063 | trim switch, triode when on |
 | XIN.X1 | native | 1 | 9 | s | s | net_9_71_8_98 | 2.926 | 0.7593 | 0.0740 | 0.7591 | 0.6868 | 0.0722 |  |
 | XIN.X2 | native | 1 | 9 | s | s | net_14_06_21_49 | 0.000 | 0.0142 | 0.2308 | 0.0142 | 0.0499 | -0.0357 |  |
@@ -2439,13 +2639,17 @@ The dummies, whose drain, gate and source share one net, carry no current and ar
 | XSUM.XP2 | pfet | 40 | 4 | ND2 | VBS | SRC2 | -25.008 | -1.4492 | -1.0747 | -0.4815 | -0.3348 | 0.1466 |  |
 | XSUM.XNR | nfet | 3 | 2 | VBS | VBN | VSS | 5.029 | 1.0424 | 0.8024 | 1.6588 | 0.1996 | 1.4592 |  |
 | XSUM.XPR | pfet | 8 | 4 | VBS | VBS | SRCR | -5.029 | -1.4446 | -1.0740 | -1.4444 | -0.3317 | 1.1127 |  |
-| XSUM.XP3 | pfet | 16 | 1 | O1 | VCP | ND1 | -25.010 | -1.4450 | -1.2010 | -1.6981 | -0.2432 | 1.4549 |  |
+| XSUM.XP3 | pfet | 16 | 1 | O1 | VCP | ND1 | -25.010 | -1.4450 | -1.2010 | -1.6990 | -0.2432 | 1.4558 |  |
 | XSUM.XP4 | pfet | 16 | 1 | MIRROR | VCP | ND2 | -25.008 | -1.4469 | -1.2005 | -1.4190 | -0.2451 | 1.1739 |  |
-| XSUM.XN3 | nfet | 16 | 1 | O1 | VCN | PD1 | 25.010 | 1.1232 | 0.9951 | 0.4081 | 0.1498 | 0.2582 |  |
+| XSUM.XN3 | nfet | 16 | 1 | O1 | VCN | PD1 | 25.009 | 1.1233 | 0.9951 | 0.4072 | 0.1499 | 0.2574 |  |
 | XSUM.XN4 | nfet | 16 | 1 | MIRROR | VCN | PD2 | 25.008 | 1.1215 | 0.9956 | 0.6873 | 0.1483 | 0.5390 |  |
 | XSUM.XN1 | nfet | 34 | 1.4 | PD1 | MIRROR | MSRC1 | 35.160 | 1.0177 | 0.8797 | 0.3284 | 0.1426 | 0.1858 |  |
-| XSUM.XN2 | nfet | 34 | 1.4 | PD2 | MIRROR | MSRC2 | 35.163 | 1.0176 | 0.8797 | 0.3301 | 0.1426 | 0.1875 |  |
-| XOUT.XN1 | nfet | 80 | 1 | OUT | O1 | VSS | 90.621 | 0.9260 | 0.8174 | 0.1999 | 0.1300 | 0.0698 |  |
-| XOUT.XP1 | pfet | 396 | 1 | OUT | VBO | VDD | -90.619 | -1.0821 | -1.0021 | -3.0999 | -0.0974 | 3.0025 |  |
-| XOUT.XP2 | pfet | 150 | 1 | VBO | VBO | VDD | -30.070 | -1.0822 | -1.0020 | -1.0821 | -0.0974 | 0.9847 |  |
-| XOUT.XN2 | nfet | 18 | 2 | VBO | VBN | VSS | 30.069 | 1.0424 | 0.7980 | 2.2176 | 0.1971 | 2.0205 |  |
+| XSUM.XN2 | nfet | 34 | 1.4 | PD2 | MIRROR | MSRC2 | 35.162 | 1.0176 | 0.8797 | 0.3301 | 0.1426 | 0.1875 |  |
+| XOUT.XKO1 | nfet | 1 | 0.5 | O1 | ENB | VSS | 0.000 | 0.0000 | 0.8379 | 0.9252 | 0.0417 | 0.8834 | EN clamp, off while EN is high |
+| XOUT.XKBO | pfet | 1 | 0.5 | VBO | EN | VDD | -0.000 | 0.0000 | -0.8402 | -1.1084 | -0.0437 | 1.0647 | EN clamp, off while EN is high |
+| XOUT.XN1 | nfet | 80 | 1 | OUT | O1 | VSS | 89.686 | 0.9251 | 0.8174 | 0.1999 | 0.1295 | 0.0704 |  |
+| XOUT.XP1 | pfet | 264 | 1 | OUT | VBO | VDD | -89.685 | -1.1084 | -1.0021 | -3.0999 | -0.1135 | 2.9864 |  |
+| XOUT.XP2 | pfet | 100 | 1 | VBO | VBO | VDD | -30.065 | -1.1084 | -1.0020 | -1.1083 | -0.1136 | 0.9947 |  |
+| XOUT.XN2 | nfet | 18 | 2 | VBO | VBN | VSS | 30.065 | 1.0424 | 0.7980 | 2.1914 | 0.1971 | 1.9943 |  |
+| XOUT.XSZ | nfet | 8 | 0.5 | RZ * | EN | ZERO * | 0.000 | 2.3748 | 1.0259 | 0.0000 | 0.6310 | -0.6310 | EN switch, triode when on |
+| XOUT.XCLAMP | pfet | 30 | 0.7 | VSS | VSS | O1 | -0.000 | -0.9252 | -1.2910 | -0.9252 | -0.0484 | 0.8768 | overload clamp, off while O1 runs |
