@@ -16,7 +16,9 @@ and rutlev_out, so their figures come from the sign-off run of commit e2c4493 (i
 row names another run. A review of that circuit, by operating points at five corners, waveforms and a reading
 of every comment, added cases G1 to G5. Their fixes shrink the gate references, lower the output load's
 current, widen the P tail and redraw the input stage's tails, and their figures come from the sign-off run of
-commit a8237ca (input stage extracted) unless a row names another run.
+commit a8237ca (input stage extracted) unless a row names another run. Case E4 was taken up with the EN pin,
+and case V1 came from runs of the buffer driven past either rail; their figures come from the sign-off run of
+commit ef5ee76 (input stage extracted) unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -348,6 +350,27 @@ commit a8237ca (input stage extracted) unless a row names another run.
        0.5 V and 108 uV rms at VDD - 0.5 V (36.7 and 44.6 uV rms to 1 MHz).
      - ``make datasheet`` at commit 3f207e5 (noise section); ``tests/test_characterise.py`` (the
        switches' channel noise taken as zero, a positive one kept).
+   * - E4
+     - A disabled buffer on the shared ADC input loaded the active one: Cc reached ground through Rz and
+       the clamped O1, 0.84 pF in the plan. With Rz switched, the output load of W 396 still left
+       0.27 pF to 0.33 pF on OUT (tt), most at VDD - 0.1 V, from its drain junction and gate overlap.
+     - Serious
+     - A switch in series with Rz, on Cc's side, lets Cc float while EN is low, and the output load is
+       W 264 with its diode W 100 (the same ratio). OUT presents at most 0.254 pF at every corner with INM
+       held, and 0.40 pF to 0.42 pF with INM on OUT, where the pairs' gates add to it. The phase margin
+       beside a disabled neighbour is in the EN modes record.
+     - enable_out_capacitance at every corner (enable bench); ``make enable-modes`` (the openloop bench
+       with a disabled Rutlev on OUT at every corner, EN modes record).
+   * - V1
+     - With the input driven 0.3 V below VSS through 10 kohm, O1 pinned at VDD and Cc took on about
+       1.5 V of extra charge, so OUT was back within 1.6 mV 202 ns after the input returned to VDD/2 at tt
+       and 293 ns at ff with high passives.
+     - Moderate
+     - A PMOS from O1 to VSS, gate at VSS, n-well on VBO, W 30 and L 0.7, catches O1 about 0.4 V above its
+       running level: 97 ns to 140 ns at five corners. At ff with high passives 180 ns is left, a Miller slew
+       at the lowest current over the largest Cc. Cc 20 % smaller and summing sources 25 % stronger did not
+       reach 150 ns without loss on another row, so that corner stands in the pending list (failure notes).
+     - overload_recovery at every corner (overload bench), pending at ff with high passives.
 
 Diode arrangement
 -----------------

@@ -365,7 +365,9 @@ clamped VBO made up most of the rest. A load of L 0.5 at half the width brought 
 shorter device's output conductance raised the supply current at OUT = 0.3 V from 267 uA to 329 uA at tt, past
 our 270 uA budget. The load is now W 264 at L 1, with its gate diode scaled to W 100 so that the current
 ratio stays 2.64. The disabled OUT reads at most 0.25 pF at every corner, the supply current at tt is 266 uA,
-and the lowest phase margin at fast_hot rose from 62.0° to 64.0°. The load's Vdsat rises by about a fifth.
+and the lowest phase margin at fast_hot rose from 62.0° to 64.0° (`signoff sim`, extracted input stage, before
+the overload clamp, which took it to 63.5°). The load's Vdsat rises by about a fifth, and its headroom margin
+with OUT at VDD - 0.25 V at fast_hot falls from 0.136 V to 0.117 V (headroom record).
 
 With INM on OUT, as in the chip's unity-gain connection, the pairs' gates add 0.10 pF to 0.17 pF more. The
 enable bench prints that figure beside the row's, and `make enable-modes` runs the open loop with a disabled
