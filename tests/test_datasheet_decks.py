@@ -1,11 +1,11 @@
 import cmath
 import math
 import pathlib
-import re
 
 import pytest
 
 from sweeps import characterise
+from test_benches import figure, figures, table
 from tester import kit
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -21,24 +21,6 @@ def run_bench(bench, stand_in, folder, params=None):
     deck = kit.bench(BENCHES / f"{bench}.sp", kit.header("tt"), {**kit.corner("tt")["params"], **(params or {})},
                      replace={CIRCUIT: CASES / f"standin_{stand_in}.sp"})
     return kit.run(deck, folder, f"{bench}.sp")
-
-
-def figures(output):
-    printed = {}
-    for match in re.finditer(rf"^(\w+) = ({NUMBER})\s*$", output, re.MULTILINE):
-        printed.setdefault(match.group(1), []).append(float(match.group(2)))
-    return printed
-
-
-def figure(output, name):
-    values = figures(output).get(name, [])
-    assert len(values) == 1, f"{name} printed {len(values)} times"
-    return values[0]
-
-
-def table(output, pattern):
-    return [tuple(float(value) for value in match.groups())
-            for match in re.finditer(pattern, output, re.MULTILINE)]
 
 
 def settle_ns(tau, edge, step, band):
