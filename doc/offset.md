@@ -8,32 +8,32 @@ Rutlev's input offset comes from the threshold mismatch of its transistors and t
 
 For each group we run 50 mismatch samples (seeds 1 to 50) of the whole buffer at tt, 27 °C and 3.3 V, with mismatch on in that group only, and read the offset as 1000 × (V(INM) − V(INP)) while the openloop bench's servo holds OUT at VDD/2 with INP at the level. Every kit device is placed in a small wrapper subcircuit whose own MC_MM_SWITCH turns its mismatch on or off, and because every device is wrapped in every run, a seed gives each device the same draw in each group's run. Every sample holds code 6, the code that the production trim of tester/trim.py chooses for the nominal circuit at tt, whereas sign-off trims each sample on its own.
 
-The figures come from `make offset-shares` at commit 3f207e5, with rutlev_input extracted from its layout, other blocks schematic with wire loads.
+The figures come from `make offset-shares` at commit 072b903, with rutlev_input extracted from its layout, other blocks schematic with wire loads.
 
 ## Results
 
 | Group | Devices | Sigma at 0.5 V (mV) | Sigma at 2.8 V (mV) | Mean at 0.5 V (mV) | Mean at 2.8 V (mV) |
 |---|---|---|---|---|---|
-| Input pairs | 16 in rutlev_input | 1.64 | 1.92 | +0.08 | +0.35 |
-| Summing mirror | XN1, XN2, XRM1, XRM2 of rutlev_sum | 1.71 | 1.24 | -0.10 | +0.02 |
-| Summing sources | XRS1, XRS2, XP1, XP2 of rutlev_sum | 0.83 | 0.81 | -0.08 | -0.03 |
-| Everything else | 39 in rutlev_bias, 16 in rutlev_sum, 7 in rutlev_out, 138 in rutlev_input | 0.05 | 0.03 | -0.07 | -0.01 |
-| Root-sum-square of the groups | | 2.51 | 2.43 | | |
-| Every device | all 224 kit devices | 2.60 | 2.64 | -0.02 | +0.33 |
+| Input pairs | 16 in rutlev_input | 2.11 | 1.78 | -0.07 | -0.25 |
+| Summing mirror | XN1, XN2, XRM1, XRM2 of rutlev_sum | 1.70 | 1.31 | +0.22 | +0.13 |
+| Summing sources | XRS1, XRS2, XP1, XP2 of rutlev_sum | 0.76 | 0.74 | +0.11 | +0.15 |
+| Everything else | 47 in rutlev_bias, 16 in rutlev_sum, 11 in rutlev_out, 138 in rutlev_input | 0.05 | 0.02 | -0.05 | -0.00 |
+| Root-sum-square of the groups | | 2.81 | 2.33 | | |
+| Every device | all 236 kit devices | 2.37 | 2.33 | +0.35 | +0.04 |
 
-The groups draw independently, so their variances add and the root-sum-square of their sigmas estimates the total's. A seed gives the same draws in every run, so each sample's total can also be set against the sum of its groups, each taken from the nominal offset. The RMS of that difference is 0.079 mV at 0.5 V and 0.078 mV at 2.8 V, which is how far the offset strays from a linear sum of its parts.
+The groups draw independently, so their variances add and the root-sum-square of their sigmas estimates the total's. A seed gives the same draws in every run, so each sample's total can also be set against the sum of its groups, each taken from the nominal offset. The RMS of that difference is 0.113 mV at 0.5 V and 0.086 mV at 2.8 V, which is how far the offset strays from a linear sum of its parts.
 
-Without mismatch the buffer's offset is -0.055 mV at 0.5 V and -0.005 mV at 2.8 V. The standard error of a mean over 50 samples is the sigma divided by 7.07, and that of a sigma is about 10 % of it.
+Without mismatch the buffer's offset is -0.052 mV at 0.5 V and -0.003 mV at 2.8 V. The standard error of a mean over 50 samples is the sigma divided by 7.07, and that of a sigma is about 10 % of it.
 
 ## Against sign-off
 
-The sign-off run of signoff/rutlev.toml at commit a8237ca (input stage extracted, each sample trimmed on its own) gave 2.73 mV at 0.5 V and 2.50 mV at 2.8 V. The total here is 2.60 mV and 2.64 mV, or 95 % and 105 % of the sign-off figures. Besides the held code, the draws differ, because the wrappers change the order in which ngspice hands out a seed's random numbers, so the two runs are separate sets of samples of one spread.
+The sign-off run of signoff/rutlev.toml at commit ef5ee76 (input stage extracted, each sample trimmed on its own) gave 2.78 mV at 0.5 V and 2.31 mV at 2.8 V. The total here is 2.37 mV and 2.33 mV, or 85 % and 101 % of the sign-off figures. Besides the held code, the draws differ, because the wrappers change the order in which ngspice hands out a seed's random numbers, so the two runs are separate sets of samples of one spread.
 
 ## Checks
 
 Every run of the command checks its own method and stops on a miss:
 
-- the netlist with every device wrapped and its mismatch off, and the one with every device wrapped and the kit's mismatch_factor at 0, give the offsets of the plain netlist with the kit's switch off, within 6.0e-07 mV at both levels
+- the netlist with every device wrapped and its mismatch off, and the one with every device wrapped and the kit's mismatch_factor at 0, give the offsets of the plain netlist with the kit's switch off, within 7.0e-07 mV at both levels
 - seed 1 of the total, run a second time, gives the same offsets to every printed digit
 - no two samples of a group give the same offset, so every seed reaches the draw
 - every sample's operating point holds OUT within 10 mV of VDD/2, the servo within 1 mV, and the supply current between 100 µA and 600 µA, as the openloop bench checks its own
@@ -47,4 +47,4 @@ The table at the top of sweeps/offset_shares.py sets the groups. It picks device
 | Input pairs | rutlev_input X3, X8, X31, X34, X61, X62, X65, X66, X84, X96, X105, X126, X136, X138, X149, X150 |
 | Summing mirror | rutlev_sum XN1, XN2, XRM1, XRM2 |
 | Summing sources | rutlev_sum XRS1, XRS2, XP1, XP2 |
-| Everything else | 39 in rutlev_bias, 16 in rutlev_sum, 7 in rutlev_out, 138 in rutlev_input |
+| Everything else | 47 in rutlev_bias, 16 in rutlev_sum, 11 in rutlev_out, 138 in rutlev_input |
