@@ -391,7 +391,8 @@ of dc gain (L 0.5 cost 11 dB to 16 dB at fast_hot, and L 1 caught too high for s
 97 ns to 140 ns at five corners and 180 ns at ff with high passives.
 
 What is left there is the rise of OUT by 1.6 V at about 13 V/us, with O1 held only 60 mV below its running level:
-a Miller slew, at the current that the P pair's side of the summing stage can sink from Cc. Two more attempts
+a Miller slew, with some 11 uA that the summing stage sinks from Cc, which is at its largest there (0.86 pF in
+the model's fit). Two more attempts
 did not reach 150 ns. Cc 10 % and 20 % smaller gave 169 ns and 166 ns, and the smaller one took the phase margin
 at fast_hot to 54.1°, below the 55° row. Summing sources 25 % stronger (W 50 on 0.8 R) left the low side at
 181 ns, shortened the high side from 147 ns to 127 ns, and raised the supply current at tt to 278 uA, past our
