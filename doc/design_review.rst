@@ -370,7 +370,10 @@ commit ef5ee76 (input stage extracted) unless a row names another run.
        running level: 97 ns to 140 ns at five corners. At ff with high passives 180 ns is left, a Miller slew
        at the lowest current over the largest Cc. Cc 20 % smaller and summing sources 25 % stronger did not
        reach 150 ns without loss on another row, so that corner stands in the pending list (failure notes).
-     - overload_recovery at every corner (overload bench), pending at ff with high passives.
+       The clamp leaks most at fs and 70 °C, where the DC gain falls to 73.7 dB and the tracking error rises
+       to 1.02 mV, within their rows (crossings record).
+     - overload_recovery at every corner (overload bench), pending at ff with high passives; ``make
+       crossings`` at commit ff7efa9 (the clamp's leak at fs).
 
 Diode arrangement
 -----------------

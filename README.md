@@ -131,10 +131,17 @@ lose when the input returns. The overload bench (benches/overload.sp) drives the
 0.3 V above VDD, and times OUT back to within 1.6 mV of its level after the input returns to VDD/2: 97 ns to
 140 ns from below at five corners and 180 ns at ff with high passives, where the rest is a Miller slew at the
 lowest current over the largest Cc, and 96 ns to 147 ns from above. No phase reversal was seen.
+The clamp leaks most where O1 runs highest and the clamp catches lowest, at fs and 70 °C, a crossing outside
+the sign-off corners: the DC gain there is 73.7 dB and the tracking error 1.02 mV, both within their rows
+(crossings record).
 
 The offset shares of each group of devices, before and after the degeneration, are in the offset record and
 the failure notes, and the operating point of every device at the headroom cases is in the headroom record,
-with the P tail's knee in the tail knee record.
+with the P tail's knee in the tail knee record. At the two crossings that strain the held code most, 50
+mismatch samples each (`make mismatch-held` at commit ff7efa9, extracted) kept every held gm ratio within 2.0,
+the worst being 1.415 at ff, 70 °C and 3.27 V and 1.341 at slow_cold (crossings record). All five benches
+also meet their rows at the eleven crossings of process, passives, supply and temperature (`make crossings` at
+commit ff7efa9, whose circuits are those of the sign-off run).
 
 ## Model
 

@@ -398,6 +398,13 @@ at fast_hot to 54.1°, below the 55° row. Summing sources 25 % stronger (W 50 o
 181 ns, shortened the high side from 147 ns to 127 ns, and raised the supply current at tt to 278 uA, past our
 270 uA budget. The row stays in the pending list at that corner with its 180 ns.
 
+The clamp has its own cost at the crossing of slow NMOS and fast PMOS (fs) at 70 °C, which is not a corner of
+the sign-off (`make crossings` at commit ff7efa9, crossings record). The driver then needs the most Vgs, so O1
+runs highest, and the clamp catches lowest and leaks most. The DC gain there fell from 106.6 dB to 73.7 dB and
+the follower's tracking error rose from 0.085 mV to 1.02 mV, both within their rows. A catch that followed the
+driver's own Vgs, from a small replica of the driver, would keep the margin over the process skew. It is not
+built yet.
+
 ## Model's clipping and the crossover's shape
 
 The model clipped its output where the output stage alone keeps a tenth of its peak gain, 0.16 V to 0.39 V
