@@ -18,7 +18,7 @@ of every comment, added cases G1 to G5. Their fixes shrink the gate references, 
 current, widen the P tail and redraw the input stage's tails, and their figures come from the sign-off run of
 commit a8237ca (input stage extracted) unless a row names another run. Case E4 was taken up with the EN pin,
 and case V1 came from runs of the buffer driven past either rail; their figures come from the sign-off run of
-commit ef5ee76 (input stage extracted) unless a row names another run.
+commit 61c4b61 (input stage extracted) unless a row names another run.
 
 .. list-table::
    :header-rows: 1

@@ -46,8 +46,8 @@ JOBS = 2
 LEVEL_NAMES = ("low", "high")
 KIT_PREFIX = "sky130_fd_pr__"
 
-# sign-off run of signoff/rutlev.toml at commit ef5ee76, extracted input stage, each sample trimmed on its own
-SIGNOFF_COMMIT = "ef5ee76"
+# sign-off run of signoff/rutlev.toml at commit 61c4b61, extracted input stage, each sample trimmed on its own
+SIGNOFF_COMMIT = "61c4b61"
 SIGNOFF_SIGMA_MV = {"low": 2.78, "high": 2.31}
 
 # a wrapped netlist with mismatch off against the plain one, and a seed run twice

@@ -44,7 +44,7 @@ TRIM0..3 ->|               (1 to 16 units) over N tail,   |
 
 ## Results
 
-The figures come from `make signoff` at commit ef5ee76, which runs both configurations.
+The figures come from `make signoff` at commit 61c4b61, which runs both configurations.
 `signoff run signoff/rutlev.toml` simulates the
 whole circuit with rutlev_input extracted from its layout (Magic, capacitance only) and the other three blocks
 as schematic with estimated wire loads, and compares the real-number model with it.
@@ -175,7 +175,7 @@ openloop bench, sweeps the blocks, runs the follower and the enable bench, fits 
 the same code and levels, and prints the per-level table, the fitted values and `ugb_err_pct`, the largest
 error. It then runs both followers at 0.1 V, 0.3 V, VDD - 0.3 V and VDD - 0.1 V and prints `follow_err_mv`,
 the largest difference of the model's settled OUT from the transistors'. The figures below are from the
-sign-off run of commit ef5ee76, with rutlev_input extracted.
+sign-off run of commit 61c4b61, with rutlev_input extracted.
 
 | Corner | Code | Largest UGB error | Follower, model less transistors at 0.1 / 0.3 / VDD - 0.3 / VDD - 0.1 V (mV) | Range from the follower | Wake time |
 |---|---|---|---|---|---|
@@ -225,7 +225,7 @@ that code, and the model's gm ratio at that code with its verdict against the sp
 non-zero when the verdict fails. The second unit-0 fault (`unit0_switch_on_s_model`) runs it at tt: with the
 diode shorted, the fitted c_n at the chosen code falls from 2.05 V (code 7) to 1.06 V (code 15), and the
 model's gm ratio rises from 1.208 to 1.982 (`make datasheet` at commit ef5ee76 and the fault's run in the
-sign-off run of commit ef5ee76).
+sign-off run of commit 61c4b61).
 
 The codes below come from `tester/trim.py` and `tester/trim.py --model` at each corner, run by `make datasheet`
 at commit ef5ee76, both on the extracted input stage.

@@ -7,7 +7,7 @@ measures at its own temperature and supply. The startup bench runs with a 1 µs 
 three crossings are also corners of the sign-off configuration, so CI holds them to every row.
 
 The tables below come from one nominal run per crossing and bench, at commit ff7efa9 (the circuits and layout
-of the sign-off run of ef5ee76), with rutlev_input extracted from its layout and the other blocks as schematic
+of the sign-off run of 61c4b61), with rutlev_input extracted from its layout and the other blocks as schematic
 with wire loads. They were read from the output of
 `python3 sweeps/crossings.py --bench openloop --bench settle --bench startup --bench idd --bench function`.
 
