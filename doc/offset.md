@@ -8,7 +8,7 @@ Rutlev's input offset comes from the threshold mismatch of its transistors and t
 
 For each group we run 50 mismatch samples (seeds 1 to 50) of the whole buffer at tt, 27 °C and 3.3 V, with mismatch on in that group only, and read the offset as 1000 × (V(INM) − V(INP)) while the openloop bench's servo holds OUT at VDD/2 with INP at the level. Every kit device is placed in a small wrapper subcircuit whose own MC_MM_SWITCH turns its mismatch on or off, and because every device is wrapped in every run, a seed gives each device the same draw in each group's run. Every sample holds code 6, the code that the production trim of tester/trim.py chooses for the nominal circuit at tt, whereas sign-off trims each sample on its own.
 
-The figures come from `make offset-shares` at commit 072b903, with rutlev_input extracted from its layout, other blocks schematic with wire loads.
+The figures come from `make offset-shares` at commit 3f2953e, with rutlev_input extracted from its layout, other blocks schematic with wire loads.
 
 ## Results
 
@@ -27,7 +27,7 @@ Without mismatch the buffer's offset is -0.052 mV at 0.5 V and -0.003 mV at 2.8 
 
 ## Against sign-off
 
-The sign-off run of signoff/rutlev.toml at commit ef5ee76 (input stage extracted, each sample trimmed on its own) gave 2.78 mV at 0.5 V and 2.31 mV at 2.8 V. The total here is 2.37 mV and 2.33 mV, or 85 % and 101 % of the sign-off figures. Besides the held code, the draws differ, because the wrappers change the order in which ngspice hands out a seed's random numbers, so the two runs are separate sets of samples of one spread.
+The sign-off run of signoff/rutlev.toml at commit 61c4b61 (input stage extracted, each sample trimmed on its own) gave 2.78 mV at 0.5 V and 2.31 mV at 2.8 V. The total here is 2.37 mV and 2.33 mV, or 85 % and 101 % of the sign-off figures. Besides the held code, the draws differ, because the wrappers change the order in which ngspice hands out a seed's random numbers, so the two runs are separate sets of samples of one spread.
 
 ## Checks
 
