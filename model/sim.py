@@ -135,34 +135,30 @@ def closed_bandwidths(lines, levels, codes=16):
     return table
 
 
-def gm_values(lines, levels):
-    """The model's input-stage gm at each level."""
+def level_values(lines, levels, prefix, pattern, what, missing_what):
+    """The value that each `prefix level value` line gives, at each of levels; a garbled line or a missing
+    level raises."""
     found = {}
     for line in lines:
-        if line.startswith("gm "):
-            match = GM.match(line)
+        if line.startswith(prefix):
+            match = pattern.match(line)
             if not match:
-                raise SimError(f"garbled gm line: {line!r}")
+                raise SimError(f"garbled {what} line: {line!r}")
             found[round(float(match.group(1)), 6)] = float(match.group(2))
     missing = [level for level in levels if round(level, 6) not in found]
     if missing:
-        raise SimError(f"no gm at {', '.join(f'{level:g}' for level in missing)} V")
+        raise SimError(f"no {missing_what} at {', '.join(f'{level:g}' for level in missing)} V")
     return [found[round(level, 6)] for level in levels]
+
+
+def gm_values(lines, levels):
+    """The model's input-stage gm at each level."""
+    return level_values(lines, levels, "gm ", GM, "gm", "gm")
 
 
 def follower_outputs(lines, levels):
     """The model follower's settled OUT at each level."""
-    found = {}
-    for line in lines:
-        if line.startswith("follow"):
-            match = FOLLOW.match(line)
-            if not match:
-                raise SimError(f"garbled follower line: {line!r}")
-            found[round(float(match.group(1)), 6)] = float(match.group(2))
-    missing = [level for level in levels if round(level, 6) not in found]
-    if missing:
-        raise SimError(f"no follower output at {', '.join(f'{level:g}' for level in missing)} V")
-    return [found[round(level, 6)] for level in levels]
+    return level_values(lines, levels, "follow", FOLLOW, "follower", "follower output")
 
 
 def wake_up(lines):

@@ -112,20 +112,24 @@ def read_raw(path):
     return names, table[:, 1:]
 
 
-def switch_names(netlist_text):
-    """Instance names of the trim switches (5 V NMOS, W 4, L 0.5) in rutlev_input, lower case."""
-    names = set()
+def block_nfets(netlist_text, block):
+    """The lower-case words of every 5 V NMOS line inside the subcircuit block."""
     inside = False
     for line in netlist_text.splitlines():
         words = line.lower().split()
         if not words:
             continue
         if words[0] == ".subckt":
-            inside = len(words) > 1 and words[1] == "rutlev_input"
+            inside = len(words) > 1 and words[1] == block
         elif words[0].startswith(".ends"):
             inside = False
-        elif inside and "sky130_fd_pr__nfet_g5v0d10v5" in words and "w=4" in words and "l=0.5" in words:
-            names.add(words[0])
+        elif inside and "sky130_fd_pr__nfet_g5v0d10v5" in words:
+            yield words
+
+
+def switch_names(netlist_text):
+    """Instance names of the trim switches (5 V NMOS, W 4, L 0.5) in rutlev_input, lower case."""
+    names = {words[0] for words in block_nfets(netlist_text, "rutlev_input") if "w=4" in words and "l=0.5" in words}
     if not names:
         raise CharacteriseError("no trim switch found in the rutlev_input netlist")
     return names
@@ -140,19 +144,8 @@ def enable_switch_names(texts):
 
     With EN high these sit at no drain-source voltage, so the kit can make their channel noise negative.
     """
-    names = set()
-    for block, text in texts.items():
-        inside = False
-        for line in text.splitlines():
-            words = line.lower().split()
-            if not words:
-                continue
-            if words[0] == ".subckt":
-                inside = len(words) > 1 and words[1] == block
-            elif words[0].startswith(".ends"):
-                inside = False
-            elif inside and "sky130_fd_pr__nfet_g5v0d10v5" in words and len(words) > 2 and words[2] == "en":
-                names.add(f"{ENABLE_BLOCKS[block]}.{words[0]}")
+    names = {f"{ENABLE_BLOCKS[block]}.{words[0]}" for block, text in texts.items()
+             for words in block_nfets(text, block) if len(words) > 2 and words[2] == "en"}
     if not names:
         raise CharacteriseError("no NMOS with its gate on EN in the bias or output block")
     return names
@@ -319,21 +312,25 @@ def rejection(found, level):
 SWING_LINE = re.compile(r"^swing (\S+) (\S+) (\S+)$")
 
 
-def swing_rows(output):
-    """(level, OUT, gain in dB) for each level that the swing bench printed; a garbled line raises."""
+def printed_rows(output, name, prefix, pattern):
+    """Tuples of numbers from the lines that start with prefix, less the bench's `name level_v` header;
+    a garbled line raises."""
     rows = []
     for line in output.splitlines():
         line = line.strip()
-        if not line.startswith("swing ") or line.startswith("swing level_v"):
+        if not line.startswith(prefix) or line.startswith(f"{name} level_v"):
             continue
-        match = SWING_LINE.fullmatch(line)
-        if not match:
-            raise CharacteriseError(f"garbled swing line {line!r}")
+        match = pattern.fullmatch(line)
         try:
             rows.append(tuple(float(value) for value in match.groups()))
-        except ValueError as error:
-            raise CharacteriseError(f"garbled swing line {line!r}") from error
+        except (AttributeError, ValueError):
+            raise CharacteriseError(f"garbled {name} line {line!r}") from None
     return rows
+
+
+def swing_rows(output):
+    """(level, OUT, gain in dB) for each level that the swing bench printed; a garbled line raises."""
+    return printed_rows(output, "swing", "swing ", SWING_LINE)
 
 
 def swing(rows, mid, limit=SWING_GAIN_DB):
@@ -427,19 +424,7 @@ LOAD_LINE = re.compile(r"^load (\S+) (\S+) (\S+) (\S+)$")
 
 def load_rows(output):
     """(level, load in pF, UGB in MHz, phase margin) for each line that the load bench printed."""
-    rows = []
-    for line in output.splitlines():
-        line = line.strip()
-        if not line.startswith("load ") or line.startswith("load level_v"):
-            continue
-        match = LOAD_LINE.fullmatch(line)
-        if not match:
-            raise CharacteriseError(f"garbled load line {line!r}")
-        try:
-            rows.append(tuple(float(value) for value in match.groups()))
-        except ValueError as error:
-            raise CharacteriseError(f"garbled load line {line!r}") from error
-    return rows
+    return printed_rows(output, "load", "load ", LOAD_LINE)
 
 
 def largest_load(rows, levels, margin=LOAD_MARGIN_DEG):
@@ -483,19 +468,10 @@ GLITCH_LINE = re.compile(r"^glitch at (\S+) V: (\S+) mV$")
 
 def glitch_levels(output):
     """(level, largest glitch in mV) for each level that the trim_glitch bench printed."""
-    rows = []
-    for line in output.splitlines():
-        line = line.strip()
-        if not line.startswith("glitch at "):
-            continue
-        match = GLITCH_LINE.fullmatch(line)
-        try:
-            row = tuple(float(value) for value in match.groups())
-        except (AttributeError, ValueError):
-            raise CharacteriseError(f"garbled glitch line {line!r}") from None
+    rows = printed_rows(output, "glitch", "glitch at ", GLITCH_LINE)
+    for row in rows:
         if not all(math.isfinite(value) for value in row):
-            raise CharacteriseError(f"garbled glitch line {line!r}")
-        rows.append(row)
+            raise CharacteriseError(f"garbled glitch line: {row[1]:g} mV at {row[0]:g} V is not finite")
     return rows
 
 
