@@ -157,8 +157,9 @@ by a matrix exponential worked out once from the fit, and a section that is not 
 low the model draws no current (`idd` is 0) and OUT holds its last value in place of a high impedance. When EN
 rises, OUT stays held for the fitted wake time, and the loop then runs on from its held state. The input offset
 parameter VOS is 0 by default. The model steps at a fixed 50 ps and reads a fit file named by
-`+rutlev_fit=PATH`. Icarus (`-g2012`) and Verilator (`--timing`) build it with every warning on
-(`make model-check`, run by CI).
+`+rutlev_fit=PATH`. Icarus (`-g2012`) and Verilator (`--timing`) build it with every warning on, with its
+testbench as top (`make model-check`, run by CI). Linted alone under `-Wall`, Verilator reports `gm` and `idd`,
+which only a testbench reads, as unused.
 
 Nothing in the fit file is typed in. `model/fit.py` fits it from block runs at the corner being modelled:
 model/stages.sp gives the transimpedance from O1 to OUT (Cc, the DC gain, the zero and the roll-off), the
@@ -197,7 +198,7 @@ the switches directly, so it has no OpenROAD flow and no logic fault.
 |---|---|---|
 | VDD, VSS | supply | analog rail and ground (VSS is the substrate) |
 | INP, INM | input | 0 V to VDD |
-| OUT | output | drives 2 pF, with at least 65 dB of open-loop gain from 97 mV to VDD - 33 mV (datasheet, output range) |
+| OUT | output | drives 2 pF, with at least 65 dB of open-loop gain from 139 mV to VDD - 36.5 mV at fast_hot, the narrowest corner of the datasheet's output range (`make datasheet` at ef5ee76, extracted input stage) |
 | TRIM0 to TRIM3 | input | static trim code, 3.3 V CMOS levels, switching 1, 2, 4 and 8 diode units |
 | EN | input | 3.3 V CMOS level: high runs the buffer; low draws no supply current and leaves OUT high impedance |
 
